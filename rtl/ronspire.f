@@ -1,0 +1,3 @@
+rtl/ronspire_mash.sv
+rtl/ronspire_requantiser.sv
+rtl/ronspire_ctrl.sv
