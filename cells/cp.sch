@@ -1,0 +1,443 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -400 40 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p_iref lab=iref}
+C {ipin.sym} -400 120 0 0 {name=p_icp7 lab=icp7}
+C {ipin.sym} -400 160 0 0 {name=p_icp6 lab=icp6}
+C {ipin.sym} -400 200 0 0 {name=p_icp5 lab=icp5}
+C {ipin.sym} -400 240 0 0 {name=p_icp4 lab=icp4}
+C {ipin.sym} -400 280 0 0 {name=p_icp3 lab=icp3}
+C {ipin.sym} -400 320 0 0 {name=p_icp2 lab=icp2}
+C {ipin.sym} -400 360 0 0 {name=p_icp1 lab=icp1}
+C {ipin.sym} -400 400 0 0 {name=p_icp0 lab=icp0}
+C {ipin.sym} -400 440 0 0 {name=p_up lab=up}
+C {ipin.sym} -400 480 0 0 {name=p_upb lab=upb}
+C {ipin.sym} -400 520 0 0 {name=p_dn lab=dn}
+C {ipin.sym} -400 560 0 0 {name=p_dnb lab=dnb}
+C {iopin.sym} -400 600 0 0 {name=p_out lab=out}
+C {iopin.sym} -400 640 0 0 {name=p_dump lab=dump}
+C {opin.sym} -400 680 0 0 {name=p_vbn lab=vbn}
+C {nfet.sym} 0 0 0 0 {name=Nreference model=nmos_lvt l=40n nfin=10}
+C {lab_pin.sym} 20 -30 0 0 {name=l19 lab=iref}
+C {lab_pin.sym} -20 0 0 1 {name=l20 lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l22 lab=vss}
+T {10 uA reference at 1 uA per fin, 40 nm for mirror accuracy} 60 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 0 140 0 0 {name=Nleg0 model=nmos_lvt l=40n nfin=1}
+C {lab_pin.sym} 20 110 0 0 {name=l25 lab=leg0}
+C {lab_pin.sym} -20 140 0 1 {name=l26 lab=iref}
+C {lab_pin.sym} 20 170 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 20 140 0 0 {name=l28 lab=vss}
+T {code bit 0, 1 uA} 60 130 0 0 0.2 0.2 {}
+C {nfet.sym} 0 280 0 0 {name=Nleg1 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 20 250 0 0 {name=l31 lab=leg1}
+C {lab_pin.sym} -20 280 0 1 {name=l32 lab=iref}
+C {lab_pin.sym} 20 310 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 20 280 0 0 {name=l34 lab=vss}
+T {code bit 1, 2 uA} 60 270 0 0 0.2 0.2 {}
+C {nfet.sym} 0 420 0 0 {name=Nleg2 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 20 390 0 0 {name=l37 lab=leg2}
+C {lab_pin.sym} -20 420 0 1 {name=l38 lab=iref}
+C {lab_pin.sym} 20 450 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 20 420 0 0 {name=l40 lab=vss}
+T {code bit 2, 4 uA} 60 410 0 0 0.2 0.2 {}
+C {nfet.sym} 0 560 0 0 {name=Nleg3 model=nmos_lvt l=40n nfin=8}
+C {lab_pin.sym} 20 530 0 0 {name=l43 lab=leg3}
+C {lab_pin.sym} -20 560 0 1 {name=l44 lab=iref}
+C {lab_pin.sym} 20 590 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 20 560 0 0 {name=l46 lab=vss}
+T {code bit 3, 8 uA} 60 550 0 0 0.2 0.2 {}
+C {nfet.sym} 0 700 0 0 {name=Nleg4 model=nmos_lvt l=40n nfin=16}
+C {lab_pin.sym} 20 670 0 0 {name=l49 lab=leg4}
+C {lab_pin.sym} -20 700 0 1 {name=l50 lab=iref}
+C {lab_pin.sym} 20 730 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 20 700 0 0 {name=l52 lab=vss}
+T {code bit 4, 16 uA} 60 690 0 0 0.2 0.2 {}
+C {nfet.sym} 0 840 0 0 {name=Nleg5 model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 20 810 0 0 {name=l55 lab=leg5}
+C {lab_pin.sym} -20 840 0 1 {name=l56 lab=iref}
+C {lab_pin.sym} 20 870 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 20 840 0 0 {name=l58 lab=vss}
+T {code bit 5, 32 uA} 60 830 0 0 0.2 0.2 {}
+C {nfet.sym} 0 980 0 0 {name=Nleg6 model=nmos_lvt l=40n nfin=64}
+C {lab_pin.sym} 20 950 0 0 {name=l61 lab=leg6}
+C {lab_pin.sym} -20 980 0 1 {name=l62 lab=iref}
+C {lab_pin.sym} 20 1010 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 20 980 0 0 {name=l64 lab=vss}
+T {code bit 6, 64 uA} 60 970 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1120 0 0 {name=Nleg7 model=nmos_lvt l=40n nfin=128}
+C {lab_pin.sym} 20 1090 0 0 {name=l67 lab=leg7}
+C {lab_pin.sym} -20 1120 0 1 {name=l68 lab=iref}
+C {lab_pin.sym} 20 1150 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 20 1120 0 0 {name=l70 lab=vss}
+T {code bit 7, 128 uA} 60 1110 0 0 0.2 0.2 {}
+C {nfet.sym} 600 0 0 0 {name=Ncode0 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l73 lab=pgate}
+C {lab_pin.sym} 580 0 0 1 {name=l74 lab=icp0}
+C {lab_pin.sym} 620 30 0 0 {name=l75 lab=leg0}
+C {lab_pin.sym} 620 0 0 0 {name=l76 lab=vss}
+T {code switch, scaled with its leg} 660 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 600 140 0 0 {name=Ncode1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 110 0 0 {name=l79 lab=pgate}
+C {lab_pin.sym} 580 140 0 1 {name=l80 lab=icp1}
+C {lab_pin.sym} 620 170 0 0 {name=l81 lab=leg1}
+C {lab_pin.sym} 620 140 0 0 {name=l82 lab=vss}
+T {code switch, scaled with its leg} 660 130 0 0 0.2 0.2 {}
+C {nfet.sym} 600 280 0 0 {name=Ncode2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 620 250 0 0 {name=l85 lab=pgate}
+C {lab_pin.sym} 580 280 0 1 {name=l86 lab=icp2}
+C {lab_pin.sym} 620 310 0 0 {name=l87 lab=leg2}
+C {lab_pin.sym} 620 280 0 0 {name=l88 lab=vss}
+T {code switch, scaled with its leg} 660 270 0 0 0.2 0.2 {}
+C {nfet.sym} 600 420 0 0 {name=Ncode3 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 620 390 0 0 {name=l91 lab=pgate}
+C {lab_pin.sym} 580 420 0 1 {name=l92 lab=icp3}
+C {lab_pin.sym} 620 450 0 0 {name=l93 lab=leg3}
+C {lab_pin.sym} 620 420 0 0 {name=l94 lab=vss}
+T {code switch, scaled with its leg} 660 410 0 0 0.2 0.2 {}
+C {nfet.sym} 600 560 0 0 {name=Ncode4 model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 620 530 0 0 {name=l97 lab=pgate}
+C {lab_pin.sym} 580 560 0 1 {name=l98 lab=icp4}
+C {lab_pin.sym} 620 590 0 0 {name=l99 lab=leg4}
+C {lab_pin.sym} 620 560 0 0 {name=l100 lab=vss}
+T {code switch, scaled with its leg} 660 550 0 0 0.2 0.2 {}
+C {nfet.sym} 600 700 0 0 {name=Ncode5 model=nmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 620 670 0 0 {name=l103 lab=pgate}
+C {lab_pin.sym} 580 700 0 1 {name=l104 lab=icp5}
+C {lab_pin.sym} 620 730 0 0 {name=l105 lab=leg5}
+C {lab_pin.sym} 620 700 0 0 {name=l106 lab=vss}
+T {code switch, scaled with its leg} 660 690 0 0 0.2 0.2 {}
+C {nfet.sym} 600 840 0 0 {name=Ncode6 model=nmos_lvt l=20n nfin=64}
+C {lab_pin.sym} 620 810 0 0 {name=l109 lab=pgate}
+C {lab_pin.sym} 580 840 0 1 {name=l110 lab=icp6}
+C {lab_pin.sym} 620 870 0 0 {name=l111 lab=leg6}
+C {lab_pin.sym} 620 840 0 0 {name=l112 lab=vss}
+T {code switch, scaled with its leg} 660 830 0 0 0.2 0.2 {}
+C {nfet.sym} 600 980 0 0 {name=Ncode7 model=nmos_lvt l=20n nfin=128}
+C {lab_pin.sym} 620 950 0 0 {name=l115 lab=pgate}
+C {lab_pin.sym} 580 980 0 1 {name=l116 lab=icp7}
+C {lab_pin.sym} 620 1010 0 0 {name=l117 lab=leg7}
+C {lab_pin.sym} 620 980 0 0 {name=l118 lab=vss}
+T {code switch, scaled with its leg} 660 970 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 0 0 0 {name=Npmaster model=pmos_lvt l=40n nfin=128}
+C {lab_pin.sym} 1220 -30 0 0 {name=l121 lab=pgate}
+C {lab_pin.sym} 1180 0 0 1 {name=l122 lab=pgate}
+C {lab_pin.sym} 1220 30 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l124 lab=vdd}
+T {PMOS master, Icp/128 per fin} 1260 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 140 0 0 {name=Npcopy model=pmos_lvt l=40n nfin=128}
+C {lab_pin.sym} 1220 110 0 0 {name=l127 lab=vbn}
+C {lab_pin.sym} 1180 140 0 1 {name=l128 lab=pgate}
+C {lab_pin.sym} 1220 170 0 0 {name=l129 lab=vdd}
+C {lab_pin.sym} 1220 140 0 0 {name=l130 lab=vdd}
+T {copies Icp into the NMOS master} 1260 130 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 280 0 0 {name=Nmaster model=nmos_lvt l=40n nfin=128}
+C {lab_pin.sym} 1220 250 0 0 {name=l133 lab=vbn}
+C {lab_pin.sym} 1180 280 0 1 {name=l134 lab=vbn}
+C {lab_pin.sym} 1220 310 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1220 280 0 0 {name=l136 lab=vss}
+T {NMOS master on vbn, DAC unit is 2 fins} 1260 270 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 420 0 0 {name=Ndown model=nmos_lvt l=40n nfin=128}
+C {lab_pin.sym} 1220 390 0 0 {name=l139 lab=downsource}
+C {lab_pin.sym} 1180 420 0 1 {name=l140 lab=vbn}
+C {lab_pin.sym} 1220 450 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 1220 420 0 0 {name=l142 lab=vss}
+T {DN source, 1:1 with master} 1260 410 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 560 0 0 {name=Ndownout model=nmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 1220 530 0 0 {name=l145 lab=out}
+C {lab_pin.sym} 1180 560 0 1 {name=l146 lab=dn}
+C {lab_pin.sym} 1220 590 0 0 {name=l147 lab=downsource}
+C {lab_pin.sym} 1220 560 0 0 {name=l148 lab=vss}
+T {DN switch, low drop at 215 uA} 1260 550 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 700 0 0 {name=Ndowndump model=nmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 1220 670 0 0 {name=l151 lab=dump}
+C {lab_pin.sym} 1180 700 0 1 {name=l152 lab=dnb}
+C {lab_pin.sym} 1220 730 0 0 {name=l153 lab=downsource}
+C {lab_pin.sym} 1220 700 0 0 {name=l154 lab=vss}
+T {same as DN switch} 1260 690 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 0 0 0 {name=Npup model=pmos_lvt l=40n nfin=128}
+C {lab_pin.sym} 1820 -30 0 0 {name=l157 lab=upsource}
+C {lab_pin.sym} 1780 0 0 1 {name=l158 lab=vbp}
+C {lab_pin.sym} 1820 30 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 1820 0 0 0 {name=l160 lab=vdd}
+T {UP source, gate set by the replica loop} 1860 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 140 0 0 {name=Npupout model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 1820 110 0 0 {name=l163 lab=out}
+C {lab_pin.sym} 1780 140 0 1 {name=l164 lab=upb}
+C {lab_pin.sym} 1820 170 0 0 {name=l165 lab=upsource}
+C {lab_pin.sym} 1820 140 0 0 {name=l166 lab=vdd}
+T {UP switch, low drop for headroom at 0.5 V} 1860 130 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 280 0 0 {name=Npupdump model=pmos_lvt l=20n nfin=32}
+C {lab_pin.sym} 1820 250 0 0 {name=l169 lab=dump}
+C {lab_pin.sym} 1780 280 0 1 {name=l170 lab=up}
+C {lab_pin.sym} 1820 310 0 0 {name=l171 lab=upsource}
+C {lab_pin.sym} 1820 280 0 0 {name=l172 lab=vdd}
+T {same as UP switch} 1860 270 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 420 0 0 {name=Npreplica model=pmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 1820 390 0 0 {name=l175 lab=replicaup}
+C {lab_pin.sym} 1780 420 0 1 {name=l176 lab=vbp}
+C {lab_pin.sym} 1820 450 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 1820 420 0 0 {name=l178 lab=vdd}
+T {replica of UP at one quarter} 1860 410 0 0 0.2 0.2 {}
+C {pfet.sym} 1800 560 0 0 {name=Npreplicaswitch model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1820 530 0 0 {name=l181 lab=replica}
+C {lab_pin.sym} 1780 560 0 1 {name=l182 lab=vss}
+C {lab_pin.sym} 1820 590 0 0 {name=l183 lab=replicaup}
+C {lab_pin.sym} 1820 560 0 0 {name=l184 lab=vdd}
+T {replica of the UP switch, always on} 1860 550 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 700 0 0 {name=Nreplicaswitch model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1820 670 0 0 {name=l187 lab=replica}
+C {lab_pin.sym} 1780 700 0 1 {name=l188 lab=vdd}
+C {lab_pin.sym} 1820 730 0 0 {name=l189 lab=replicadown}
+C {lab_pin.sym} 1820 700 0 0 {name=l190 lab=vss}
+T {replica of the DN switch, always on} 1860 690 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 840 0 0 {name=Nreplica model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 1820 810 0 0 {name=l193 lab=replicadown}
+C {lab_pin.sym} 1780 840 0 1 {name=l194 lab=vbn}
+C {lab_pin.sym} 1820 870 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 1820 840 0 0 {name=l196 lab=vss}
+T {replica of DN at one quarter} 1860 830 0 0 0.2 0.2 {}
+C {capa.sym} 1800 980 0 0 {name=Creplica m=1 value="\{2p*cscale\}"}
+C {lab_pin.sym} 1800 950 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 1800 1010 0 0 {name=l200 lab=vbp}
+T {dominant pole of the replica loop} 1840 970 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 0 0 0 {name=Nreplicatailn model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 -30 0 0 {name=l203 lab=replicatailn}
+C {lab_pin.sym} 2380 0 0 1 {name=l204 lab=vbn}
+C {lab_pin.sym} 2420 30 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 2420 0 0 0 {name=l206 lab=vss}
+T {replica amplifier tail, Icp times 2/128} 2460 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 140 0 0 {name=Nreplicaminusn model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2420 110 0 0 {name=l209 lab=replicaloadp1}
+C {lab_pin.sym} 2380 140 0 1 {name=l210 lab=out}
+C {lab_pin.sym} 2420 170 0 0 {name=l211 lab=replicatailn}
+C {lab_pin.sym} 2420 140 0 0 {name=l212 lab=vss}
+T {NMOS pair, works above about 0.3 V} 2460 130 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 280 0 0 {name=Nreplicaplusn model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 2420 250 0 0 {name=l215 lab=replicaloadp2}
+C {lab_pin.sym} 2380 280 0 1 {name=l216 lab=replica}
+C {lab_pin.sym} 2420 310 0 0 {name=l217 lab=replicatailn}
+C {lab_pin.sym} 2420 280 0 0 {name=l218 lab=vss}
+C {pfet.sym} 2400 420 0 0 {name=Nreplicaloadp1 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 390 0 0 {name=l220 lab=replicaloadp1}
+C {lab_pin.sym} 2380 420 0 1 {name=l221 lab=replicaloadp1}
+C {lab_pin.sym} 2420 450 0 0 {name=l222 lab=vdd}
+C {lab_pin.sym} 2420 420 0 0 {name=l223 lab=vdd}
+T {diode load, low impedance} 2460 410 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 560 0 0 {name=Nreplicaloadp2 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 530 0 0 {name=l226 lab=replicaloadp2}
+C {lab_pin.sym} 2380 560 0 1 {name=l227 lab=replicaloadp2}
+C {lab_pin.sym} 2420 590 0 0 {name=l228 lab=vdd}
+C {lab_pin.sym} 2420 560 0 0 {name=l229 lab=vdd}
+C {pfet.sym} 2400 700 0 0 {name=Nreplicasourcen model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2420 670 0 0 {name=l231 lab=vbp}
+C {lab_pin.sym} 2380 700 0 1 {name=l232 lab=replicaloadp2}
+C {lab_pin.sym} 2420 730 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 2420 700 0 0 {name=l234 lab=vdd}
+T {sources 2 times the plus current} 2460 690 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 840 0 0 {name=Nreplicafoldp model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 810 0 0 {name=l237 lab=replicafoldn}
+C {lab_pin.sym} 2380 840 0 1 {name=l238 lab=replicaloadp1}
+C {lab_pin.sym} 2420 870 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 2420 840 0 0 {name=l240 lab=vdd}
+C {nfet.sym} 2400 980 0 0 {name=Nreplicafoldn model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 2420 950 0 0 {name=l242 lab=replicafoldn}
+C {lab_pin.sym} 2380 980 0 1 {name=l243 lab=replicafoldn}
+C {lab_pin.sym} 2420 1010 0 0 {name=l244 lab=vss}
+C {lab_pin.sym} 2420 980 0 0 {name=l245 lab=vss}
+C {nfet.sym} 2400 1120 0 0 {name=Nreplicasinkn model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 2420 1090 0 0 {name=l247 lab=vbp}
+C {lab_pin.sym} 2380 1120 0 1 {name=l248 lab=replicafoldn}
+C {lab_pin.sym} 2420 1150 0 0 {name=l249 lab=vss}
+C {lab_pin.sym} 2420 1120 0 0 {name=l250 lab=vss}
+T {sinks 2 times the minus current} 2460 1110 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 0 0 0 {name=Nreplicatailp model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 3020 -30 0 0 {name=l253 lab=replicatailp}
+C {lab_pin.sym} 2980 0 0 1 {name=l254 lab=pgate}
+C {lab_pin.sym} 3020 30 0 0 {name=l255 lab=vdd}
+C {lab_pin.sym} 3020 0 0 0 {name=l256 lab=vdd}
+T {replica amplifier tail, Icp times 2/128} 3060 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 140 0 0 {name=Nreplicaminusp model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 3020 110 0 0 {name=l259 lab=replicaloadn1}
+C {lab_pin.sym} 2980 140 0 1 {name=l260 lab=out}
+C {lab_pin.sym} 3020 170 0 0 {name=l261 lab=replicatailp}
+C {lab_pin.sym} 3020 140 0 0 {name=l262 lab=vdd}
+T {PMOS pair, works below about 0.35 V} 3060 130 0 0 0.2 0.2 {}
+C {pfet.sym} 3000 280 0 0 {name=Nreplicaplusp model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 3020 250 0 0 {name=l265 lab=replicaloadn2}
+C {lab_pin.sym} 2980 280 0 1 {name=l266 lab=replica}
+C {lab_pin.sym} 3020 310 0 0 {name=l267 lab=replicatailp}
+C {lab_pin.sym} 3020 280 0 0 {name=l268 lab=vdd}
+C {nfet.sym} 3000 420 0 0 {name=Nreplicaloadn1 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 3020 390 0 0 {name=l270 lab=replicaloadn1}
+C {lab_pin.sym} 2980 420 0 1 {name=l271 lab=replicaloadn1}
+C {lab_pin.sym} 3020 450 0 0 {name=l272 lab=vss}
+C {lab_pin.sym} 3020 420 0 0 {name=l273 lab=vss}
+T {diode load, low impedance} 3060 410 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 560 0 0 {name=Nreplicaloadn2 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 3020 530 0 0 {name=l276 lab=replicaloadn2}
+C {lab_pin.sym} 2980 560 0 1 {name=l277 lab=replicaloadn2}
+C {lab_pin.sym} 3020 590 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 3020 560 0 0 {name=l279 lab=vss}
+C {nfet.sym} 3000 700 0 0 {name=Nreplicasinkp model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3020 670 0 0 {name=l281 lab=vbp}
+C {lab_pin.sym} 2980 700 0 1 {name=l282 lab=replicaloadn2}
+C {lab_pin.sym} 3020 730 0 0 {name=l283 lab=vss}
+C {lab_pin.sym} 3020 700 0 0 {name=l284 lab=vss}
+T {sinks 2 times the plus current} 3060 690 0 0 0.2 0.2 {}
+C {nfet.sym} 3000 840 0 0 {name=Nreplicafoldn2 model=nmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 3020 810 0 0 {name=l287 lab=replicafoldp}
+C {lab_pin.sym} 2980 840 0 1 {name=l288 lab=replicaloadn1}
+C {lab_pin.sym} 3020 870 0 0 {name=l289 lab=vss}
+C {lab_pin.sym} 3020 840 0 0 {name=l290 lab=vss}
+C {pfet.sym} 3000 980 0 0 {name=Nreplicafoldp2 model=pmos_lvt l=40n nfin=2}
+C {lab_pin.sym} 3020 950 0 0 {name=l292 lab=replicafoldp}
+C {lab_pin.sym} 2980 980 0 1 {name=l293 lab=replicafoldp}
+C {lab_pin.sym} 3020 1010 0 0 {name=l294 lab=vdd}
+C {lab_pin.sym} 3020 980 0 0 {name=l295 lab=vdd}
+C {pfet.sym} 3000 1120 0 0 {name=Nreplicasourcep model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3020 1090 0 0 {name=l297 lab=vbp}
+C {lab_pin.sym} 2980 1120 0 1 {name=l298 lab=replicafoldp}
+C {lab_pin.sym} 3020 1150 0 0 {name=l299 lab=vdd}
+C {lab_pin.sym} 3020 1120 0 0 {name=l300 lab=vdd}
+T {sources 2 times the minus current} 3060 1110 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 0 0 0 {name=Nbuffertailn model=nmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 3620 -30 0 0 {name=l303 lab=buffertailn}
+C {lab_pin.sym} 3580 0 0 1 {name=l304 lab=vbn}
+C {lab_pin.sym} 3620 30 0 0 {name=l305 lab=vss}
+C {lab_pin.sym} 3620 0 0 0 {name=l306 lab=vss}
+T {dump buffer tail, Icp times 32/128} 3660 -10 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 140 0 0 {name=Nbufferminusn model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 3620 110 0 0 {name=l309 lab=bufferloadp1}
+C {lab_pin.sym} 3580 140 0 1 {name=l310 lab=dump}
+C {lab_pin.sym} 3620 170 0 0 {name=l311 lab=buffertailn}
+C {lab_pin.sym} 3620 140 0 0 {name=l312 lab=vss}
+T {NMOS pair, works above about 0.3 V} 3660 130 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 280 0 0 {name=Nbufferplusn model=nmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 3620 250 0 0 {name=l315 lab=bufferloadp2}
+C {lab_pin.sym} 3580 280 0 1 {name=l316 lab=out}
+C {lab_pin.sym} 3620 310 0 0 {name=l317 lab=buffertailn}
+C {lab_pin.sym} 3620 280 0 0 {name=l318 lab=vss}
+C {pfet.sym} 3600 420 0 0 {name=Nbufferloadp1 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3620 390 0 0 {name=l320 lab=bufferloadp1}
+C {lab_pin.sym} 3580 420 0 1 {name=l321 lab=bufferloadp1}
+C {lab_pin.sym} 3620 450 0 0 {name=l322 lab=vdd}
+C {lab_pin.sym} 3620 420 0 0 {name=l323 lab=vdd}
+T {diode load, low impedance} 3660 410 0 0 0.2 0.2 {}
+C {pfet.sym} 3600 560 0 0 {name=Nbufferloadp2 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3620 530 0 0 {name=l326 lab=bufferloadp2}
+C {lab_pin.sym} 3580 560 0 1 {name=l327 lab=bufferloadp2}
+C {lab_pin.sym} 3620 590 0 0 {name=l328 lab=vdd}
+C {lab_pin.sym} 3620 560 0 0 {name=l329 lab=vdd}
+C {pfet.sym} 3600 700 0 0 {name=Nbuffersourcen model=pmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 3620 670 0 0 {name=l331 lab=dump}
+C {lab_pin.sym} 3580 700 0 1 {name=l332 lab=bufferloadp2}
+C {lab_pin.sym} 3620 730 0 0 {name=l333 lab=vdd}
+C {lab_pin.sym} 3620 700 0 0 {name=l334 lab=vdd}
+T {sources 12 times the plus current} 3660 690 0 0 0.2 0.2 {}
+C {pfet.sym} 3600 840 0 0 {name=Nbufferfoldp model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3620 810 0 0 {name=l337 lab=bufferfoldn}
+C {lab_pin.sym} 3580 840 0 1 {name=l338 lab=bufferloadp1}
+C {lab_pin.sym} 3620 870 0 0 {name=l339 lab=vdd}
+C {lab_pin.sym} 3620 840 0 0 {name=l340 lab=vdd}
+C {nfet.sym} 3600 980 0 0 {name=Nbufferfoldn model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 3620 950 0 0 {name=l342 lab=bufferfoldn}
+C {lab_pin.sym} 3580 980 0 1 {name=l343 lab=bufferfoldn}
+C {lab_pin.sym} 3620 1010 0 0 {name=l344 lab=vss}
+C {lab_pin.sym} 3620 980 0 0 {name=l345 lab=vss}
+C {nfet.sym} 3600 1120 0 0 {name=Nbuffersinkn model=nmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 3620 1090 0 0 {name=l347 lab=dump}
+C {lab_pin.sym} 3580 1120 0 1 {name=l348 lab=bufferfoldn}
+C {lab_pin.sym} 3620 1150 0 0 {name=l349 lab=vss}
+C {lab_pin.sym} 3620 1120 0 0 {name=l350 lab=vss}
+T {sinks 12 times the minus current} 3660 1110 0 0 0.2 0.2 {}
+C {pfet.sym} 4200 0 0 0 {name=Nbuffertailp model=pmos_lvt l=40n nfin=32}
+C {lab_pin.sym} 4220 -30 0 0 {name=l353 lab=buffertailp}
+C {lab_pin.sym} 4180 0 0 1 {name=l354 lab=pgate}
+C {lab_pin.sym} 4220 30 0 0 {name=l355 lab=vdd}
+C {lab_pin.sym} 4220 0 0 0 {name=l356 lab=vdd}
+T {dump buffer tail, Icp times 32/128} 4260 -10 0 0 0.2 0.2 {}
+C {pfet.sym} 4200 140 0 0 {name=Nbufferminusp model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 4220 110 0 0 {name=l359 lab=bufferloadn1}
+C {lab_pin.sym} 4180 140 0 1 {name=l360 lab=dump}
+C {lab_pin.sym} 4220 170 0 0 {name=l361 lab=buffertailp}
+C {lab_pin.sym} 4220 140 0 0 {name=l362 lab=vdd}
+T {PMOS pair, works below about 0.35 V} 4260 130 0 0 0.2 0.2 {}
+C {pfet.sym} 4200 280 0 0 {name=Nbufferplusp model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 4220 250 0 0 {name=l365 lab=bufferloadn2}
+C {lab_pin.sym} 4180 280 0 1 {name=l366 lab=out}
+C {lab_pin.sym} 4220 310 0 0 {name=l367 lab=buffertailp}
+C {lab_pin.sym} 4220 280 0 0 {name=l368 lab=vdd}
+C {nfet.sym} 4200 420 0 0 {name=Nbufferloadn1 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 4220 390 0 0 {name=l370 lab=bufferloadn1}
+C {lab_pin.sym} 4180 420 0 1 {name=l371 lab=bufferloadn1}
+C {lab_pin.sym} 4220 450 0 0 {name=l372 lab=vss}
+C {lab_pin.sym} 4220 420 0 0 {name=l373 lab=vss}
+T {diode load, low impedance} 4260 410 0 0 0.2 0.2 {}
+C {nfet.sym} 4200 560 0 0 {name=Nbufferloadn2 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 4220 530 0 0 {name=l376 lab=bufferloadn2}
+C {lab_pin.sym} 4180 560 0 1 {name=l377 lab=bufferloadn2}
+C {lab_pin.sym} 4220 590 0 0 {name=l378 lab=vss}
+C {lab_pin.sym} 4220 560 0 0 {name=l379 lab=vss}
+C {nfet.sym} 4200 700 0 0 {name=Nbuffersinkp model=nmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 4220 670 0 0 {name=l381 lab=dump}
+C {lab_pin.sym} 4180 700 0 1 {name=l382 lab=bufferloadn2}
+C {lab_pin.sym} 4220 730 0 0 {name=l383 lab=vss}
+C {lab_pin.sym} 4220 700 0 0 {name=l384 lab=vss}
+T {sinks 12 times the plus current} 4260 690 0 0 0.2 0.2 {}
+C {nfet.sym} 4200 840 0 0 {name=Nbufferfoldn2 model=nmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 4220 810 0 0 {name=l387 lab=bufferfoldp}
+C {lab_pin.sym} 4180 840 0 1 {name=l388 lab=bufferloadn1}
+C {lab_pin.sym} 4220 870 0 0 {name=l389 lab=vss}
+C {lab_pin.sym} 4220 840 0 0 {name=l390 lab=vss}
+C {pfet.sym} 4200 980 0 0 {name=Nbufferfoldp2 model=pmos_lvt l=40n nfin=4}
+C {lab_pin.sym} 4220 950 0 0 {name=l392 lab=bufferfoldp}
+C {lab_pin.sym} 4180 980 0 1 {name=l393 lab=bufferfoldp}
+C {lab_pin.sym} 4220 1010 0 0 {name=l394 lab=vdd}
+C {lab_pin.sym} 4220 980 0 0 {name=l395 lab=vdd}
+C {pfet.sym} 4200 1120 0 0 {name=Nbuffersourcep model=pmos_lvt l=40n nfin=48}
+C {lab_pin.sym} 4220 1090 0 0 {name=l397 lab=dump}
+C {lab_pin.sym} 4180 1120 0 1 {name=l398 lab=bufferfoldp}
+C {lab_pin.sym} 4220 1150 0 0 {name=l399 lab=vdd}
+C {lab_pin.sym} 4220 1120 0 0 {name=l400 lab=vdd}
+T {sources 12 times the minus current} 4260 1110 0 0 0.2 0.2 {}
+C {capa.sym} 4200 1260 0 0 {name=Cdump m=1 value="\{2p*cscale\}"}
+C {lab_pin.sym} 4200 1230 0 0 {name=l403 lab=dump}
+C {lab_pin.sym} 4200 1290 0 0 {name=l404 lab=vss}
+T {holds dump through DAC and pump steps} 4240 1250 0 0 0.2 0.2 {}
+C {code_shown.sym} -400 820 0 0 {name=wire_loads only_toplevel=false value="cw_bufferfoldn bufferfoldn vss \{cwire\}
+cw_bufferfoldp bufferfoldp vss \{cwire\}
+cw_bufferloadn1 bufferloadn1 vss \{cwire\}
+cw_bufferloadn2 bufferloadn2 vss \{cwire\}
+cw_bufferloadp1 bufferloadp1 vss \{cwire\}
+cw_bufferloadp2 bufferloadp2 vss \{cwire\}
+cw_buffertailn buffertailn vss \{cwire\}
+cw_buffertailp buffertailp vss \{cwire\}
+cw_downsource downsource vss \{cwire\}
+cw_leg0 leg0 vss \{cwire\}
+cw_leg1 leg1 vss \{cwire\}
+cw_leg2 leg2 vss \{cwire\}
+cw_leg3 leg3 vss \{cwire\}
+cw_leg4 leg4 vss \{cwire\}
+cw_leg5 leg5 vss \{cwire\}
+cw_leg6 leg6 vss \{cwire\}
+cw_leg7 leg7 vss \{cwire\}
+cw_pgate pgate vss \{cwire\}
+cw_replica replica vss \{cwire\}
+cw_replicadown replicadown vss \{cwire\}
+cw_replicafoldn replicafoldn vss \{cwire\}
+cw_replicafoldp replicafoldp vss \{cwire\}
+cw_replicaloadn1 replicaloadn1 vss \{cwire\}
+cw_replicaloadn2 replicaloadn2 vss \{cwire\}
+cw_replicaloadp1 replicaloadp1 vss \{cwire\}
+cw_replicaloadp2 replicaloadp2 vss \{cwire\}
+cw_replicatailn replicatailn vss \{cwire\}
+cw_replicatailp replicatailp vss \{cwire\}
+cw_replicaup replicaup vss \{cwire\}
+cw_upsource upsource vss \{cwire\}
+cw_vbp vbp vss \{cwire\}"}

@@ -1,0 +1,387 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 80 0 0 {name=p3 lab=ref}
+C {ipin.sym} -300 120 0 0 {name=p4 lab=div}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=en}
+C {ipin.sym} -300 200 0 0 {name=p6 lab=force_up}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=force_dn}
+C {opin.sym} -300 280 0 0 {name=p8 lab=up}
+C {opin.sym} -300 320 0 0 {name=p9 lab=upb}
+C {opin.sym} -300 360 0 0 {name=p10 lab=dn}
+C {opin.sym} -300 400 0 0 {name=p11 lab=dnb}
+C {DFFASRHQNx1_ASAP7_75t_L.sym} 0 200 0 0 {name=xup}
+C {lab_pin.sym} 0 260 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 0 140 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -60 180 0 0 {name=l3 sig_type=std_logic lab=ref}
+C {lab_pin.sym} -60 200 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -60 220 0 0 {name=l5 sig_type=std_logic lab=resetn}
+C {lab_pin.sym} -60 240 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 60 180 0 1 {name=l7 sig_type=std_logic lab=up_qn}
+T {QN low while up} -40 270 0 0 0.15 0.15 {}
+C {DFFASRHQNx1_ASAP7_75t_L.sym} 220 200 0 0 {name=xdn}
+C {lab_pin.sym} 220 260 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 140 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 180 0 0 {name=l10 sig_type=std_logic lab=div}
+C {lab_pin.sym} 160 200 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 220 0 0 {name=l12 sig_type=std_logic lab=resetn}
+C {lab_pin.sym} 160 240 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 180 0 1 {name=l14 sig_type=std_logic lab=dn_qn}
+T {QN low while dn} 180 270 0 0 0.15 0.15 {}
+C {pfet.sym} 440 200 0 0 {name=Nbothpa model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 460 170 0 1 {name=l15 sig_type=std_logic lab=Nboth_x}
+C {lab_pin.sym} 420 200 0 0 {name=l16 sig_type=std_logic lab=up_qn}
+C {lab_pin.sym} 460 230 0 1 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 200 0 1 {name=l18 sig_type=std_logic lab=vdd}
+T {high once both flops are set} 420 245 0 0 0.15 0.15 {}
+C {pfet.sym} 660 200 0 0 {name=Nbothpb model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 680 170 0 1 {name=l19 sig_type=std_logic lab=both}
+C {lab_pin.sym} 640 200 0 0 {name=l20 sig_type=std_logic lab=dn_qn}
+C {lab_pin.sym} 680 230 0 1 {name=l21 sig_type=std_logic lab=Nboth_x}
+C {lab_pin.sym} 680 200 0 1 {name=l22 sig_type=std_logic lab=vdd}
+C {nfet.sym} 880 200 0 0 {name=Nbothna model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 900 170 0 1 {name=l23 sig_type=std_logic lab=both}
+C {lab_pin.sym} 860 200 0 0 {name=l24 sig_type=std_logic lab=up_qn}
+C {lab_pin.sym} 900 230 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 200 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {nfet.sym} 1100 200 0 0 {name=Nbothnb model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1120 170 0 1 {name=l27 sig_type=std_logic lab=both}
+C {lab_pin.sym} 1080 200 0 0 {name=l28 sig_type=std_logic lab=dn_qn}
+C {lab_pin.sym} 1120 230 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 200 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 400 0 0 {name=Ndelay1p model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 370 0 1 {name=l31 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} -20 400 0 0 {name=l32 sig_type=std_logic lab=both}
+C {lab_pin.sym} 20 430 0 1 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l34 sig_type=std_logic lab=vdd}
+T {reset delay, long devices, about 80 ps so no dead zone} -20 445 0 0 0.15 0.15 {}
+C {nfet.sym} 220 400 0 0 {name=Ndelay1n model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 240 370 0 1 {name=l35 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 200 400 0 0 {name=l36 sig_type=std_logic lab=both}
+C {lab_pin.sym} 240 430 0 1 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 400 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {pfet.sym} 440 400 0 0 {name=Ndelay2p model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 460 370 0 1 {name=l39 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 420 400 0 0 {name=l40 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 460 430 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 400 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {nfet.sym} 660 400 0 0 {name=Ndelay2n model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 680 370 0 1 {name=l43 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 640 400 0 0 {name=l44 sig_type=std_logic lab=delay1}
+C {lab_pin.sym} 680 430 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 400 0 1 {name=l46 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 400 0 0 {name=Ndelay3p model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 900 370 0 1 {name=l47 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 860 400 0 0 {name=l48 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 900 430 0 1 {name=l49 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 400 0 1 {name=l50 sig_type=std_logic lab=vdd}
+C {nfet.sym} 1100 400 0 0 {name=Ndelay3n model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1120 370 0 1 {name=l51 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 1080 400 0 0 {name=l52 sig_type=std_logic lab=delay2}
+C {lab_pin.sym} 1120 430 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 400 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 600 0 0 {name=Ndelay4p model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 570 0 1 {name=l55 sig_type=std_logic lab=delay4}
+C {lab_pin.sym} -20 600 0 0 {name=l56 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 20 630 0 1 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {nfet.sym} 220 600 0 0 {name=Ndelay4n model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 240 570 0 1 {name=l59 sig_type=std_logic lab=delay4}
+C {lab_pin.sym} 200 600 0 0 {name=l60 sig_type=std_logic lab=delay3}
+C {lab_pin.sym} 240 630 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 600 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {pfet.sym} 440 600 0 0 {name=Ndelay5p model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 460 570 0 1 {name=l63 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 420 600 0 0 {name=l64 sig_type=std_logic lab=delay4}
+C {lab_pin.sym} 460 630 0 1 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 600 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {nfet.sym} 660 600 0 0 {name=Ndelay5n model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 680 570 0 1 {name=l67 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 640 600 0 0 {name=l68 sig_type=std_logic lab=delay4}
+C {lab_pin.sym} 680 630 0 1 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 600 0 1 {name=l70 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 600 0 0 {name=Ndelay6p model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 900 570 0 1 {name=l71 sig_type=std_logic lab=delay6}
+C {lab_pin.sym} 860 600 0 0 {name=l72 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 900 630 0 1 {name=l73 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 600 0 1 {name=l74 sig_type=std_logic lab=vdd}
+C {nfet.sym} 1100 600 0 0 {name=Ndelay6n model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1120 570 0 1 {name=l75 sig_type=std_logic lab=delay6}
+C {lab_pin.sym} 1080 600 0 0 {name=l76 sig_type=std_logic lab=delay5}
+C {lab_pin.sym} 1120 630 0 1 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 600 0 1 {name=l78 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 800 0 0 {name=Nresetpa model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 770 0 1 {name=l79 sig_type=std_logic lab=Nreset_x}
+C {lab_pin.sym} -20 800 0 0 {name=l80 sig_type=std_logic lab=delay6}
+C {lab_pin.sym} 20 830 0 1 {name=l81 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l82 sig_type=std_logic lab=vdd}
+T {en low holds both flops reset} -20 845 0 0 0.15 0.15 {}
+C {pfet.sym} 220 800 0 0 {name=Nresetpb model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 240 770 0 1 {name=l83 sig_type=std_logic lab=resetn}
+C {lab_pin.sym} 200 800 0 0 {name=l84 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 240 830 0 1 {name=l85 sig_type=std_logic lab=Nreset_x}
+C {lab_pin.sym} 240 800 0 1 {name=l86 sig_type=std_logic lab=vdd}
+C {nfet.sym} 440 800 0 0 {name=Nresetna model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 460 770 0 1 {name=l87 sig_type=std_logic lab=resetn}
+C {lab_pin.sym} 420 800 0 0 {name=l88 sig_type=std_logic lab=delay6}
+C {lab_pin.sym} 460 830 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 800 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {nfet.sym} 660 800 0 0 {name=Nresetnb model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 680 770 0 1 {name=l91 sig_type=std_logic lab=resetn}
+C {lab_pin.sym} 640 800 0 0 {name=l92 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 680 830 0 1 {name=l93 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 800 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 800 0 0 {name=Nenbp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 900 770 0 1 {name=l95 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 860 800 0 0 {name=l96 sig_type=std_logic lab=en}
+C {lab_pin.sym} 900 830 0 1 {name=l97 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 800 0 1 {name=l98 sig_type=std_logic lab=vdd}
+C {nfet.sym} 1100 800 0 0 {name=Nenbn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1120 770 0 1 {name=l99 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1080 800 0 0 {name=l100 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 830 0 1 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 800 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 1000 0 0 {name=Nup_gatepa model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 970 0 1 {name=l103 sig_type=std_logic lab=up_keep}
+C {lab_pin.sym} -20 1000 0 0 {name=l104 sig_type=std_logic lab=force_up}
+C {lab_pin.sym} 20 1030 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1000 0 1 {name=l106 sig_type=std_logic lab=vdd}
+T {force acts only while disabled} -20 1045 0 0 0.15 0.15 {}
+C {pfet.sym} 220 1000 0 0 {name=Nup_gatepb model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 240 970 0 1 {name=l107 sig_type=std_logic lab=up_keep}
+C {lab_pin.sym} 200 1000 0 0 {name=l108 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 240 1030 0 1 {name=l109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1000 0 1 {name=l110 sig_type=std_logic lab=vdd}
+C {nfet.sym} 440 1000 0 0 {name=Nup_gatena model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 460 970 0 1 {name=l111 sig_type=std_logic lab=up_keep}
+C {lab_pin.sym} 420 1000 0 0 {name=l112 sig_type=std_logic lab=force_up}
+C {lab_pin.sym} 460 1030 0 1 {name=l113 sig_type=std_logic lab=Nup_gate_x}
+C {lab_pin.sym} 460 1000 0 1 {name=l114 sig_type=std_logic lab=vss}
+C {nfet.sym} 660 1000 0 0 {name=Nup_gatenb model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 680 970 0 1 {name=l115 sig_type=std_logic lab=Nup_gate_x}
+C {lab_pin.sym} 640 1000 0 0 {name=l116 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 680 1030 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 1000 0 1 {name=l118 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 1000 0 0 {name=Nup_mergepa model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 900 970 0 1 {name=l119 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} 860 1000 0 0 {name=l120 sig_type=std_logic lab=up_qn}
+C {lab_pin.sym} 900 1030 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 1000 0 1 {name=l122 sig_type=std_logic lab=vdd}
+C {pfet.sym} 1100 1000 0 0 {name=Nup_mergepb model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1120 970 0 1 {name=l123 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} 1080 1000 0 0 {name=l124 sig_type=std_logic lab=up_keep}
+C {lab_pin.sym} 1120 1030 0 1 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 1000 0 1 {name=l126 sig_type=std_logic lab=vdd}
+C {nfet.sym} 0 1200 0 0 {name=Nup_mergena model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 1170 0 1 {name=l127 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} -20 1200 0 0 {name=l128 sig_type=std_logic lab=up_qn}
+C {lab_pin.sym} 20 1230 0 1 {name=l129 sig_type=std_logic lab=Nup_merge_x}
+C {lab_pin.sym} 20 1200 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {nfet.sym} 220 1200 0 0 {name=Nup_mergenb model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 240 1170 0 1 {name=l131 sig_type=std_logic lab=Nup_merge_x}
+C {lab_pin.sym} 200 1200 0 0 {name=l132 sig_type=std_logic lab=up_keep}
+C {lab_pin.sym} 240 1230 0 1 {name=l133 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 1200 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {pfet.sym} 440 1200 0 0 {name=Nup1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 460 1170 0 1 {name=l135 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 420 1200 0 0 {name=l136 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} 460 1230 0 1 {name=l137 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 1200 0 1 {name=l138 sig_type=std_logic lab=vdd}
+T {true path, first inversion} 420 1245 0 0 0.15 0.15 {}
+C {nfet.sym} 660 1200 0 0 {name=Nup2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 680 1170 0 1 {name=l139 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 640 1200 0 0 {name=l140 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} 680 1230 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 1200 0 1 {name=l142 sig_type=std_logic lab=vss}
+C {nfet.sym} 880 1200 0 0 {name=Nup3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 900 1170 0 1 {name=l143 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} 860 1200 0 0 {name=l144 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 1230 0 1 {name=l145 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 900 1200 0 1 {name=l146 sig_type=std_logic lab=vss}
+T {always-on pass gate matches one inversion} 860 1245 0 0 0.15 0.15 {}
+C {pfet.sym} 1100 1200 0 0 {name=Nup4 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1120 1170 0 1 {name=l147 sig_type=std_logic lab=up_t}
+C {lab_pin.sym} 1080 1200 0 0 {name=l148 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1230 0 1 {name=l149 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 1120 1200 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {pfet.sym} 0 1400 0 0 {name=Nup5 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1370 0 1 {name=l151 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} -20 1400 0 0 {name=l152 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 20 1430 0 1 {name=l153 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1400 0 1 {name=l154 sig_type=std_logic lab=vdd}
+T {weak cross-coupling aligns the two crossings} -20 1445 0 0 0.15 0.15 {}
+C {nfet.sym} 220 1400 0 0 {name=Nup6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 240 1370 0 1 {name=l155 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 200 1400 0 0 {name=l156 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 240 1430 0 1 {name=l157 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 1400 0 1 {name=l158 sig_type=std_logic lab=vss}
+C {pfet.sym} 440 1400 0 0 {name=Nup7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 460 1370 0 1 {name=l159 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 420 1400 0 0 {name=l160 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 460 1430 0 1 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 1400 0 1 {name=l162 sig_type=std_logic lab=vdd}
+C {nfet.sym} 660 1400 0 0 {name=Nup8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 680 1370 0 1 {name=l163 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 640 1400 0 0 {name=l164 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 680 1430 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 1400 0 1 {name=l166 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 1400 0 0 {name=Nup9 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 900 1370 0 1 {name=l167 sig_type=std_logic lab=up}
+C {lab_pin.sym} 860 1400 0 0 {name=l168 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 900 1430 0 1 {name=l169 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 1400 0 1 {name=l170 sig_type=std_logic lab=vdd}
+T {drives the steering switches} 860 1445 0 0 0.15 0.15 {}
+C {nfet.sym} 1100 1400 0 0 {name=Nup10 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1120 1370 0 1 {name=l171 sig_type=std_logic lab=up}
+C {lab_pin.sym} 1080 1400 0 0 {name=l172 sig_type=std_logic lab=up_a}
+C {lab_pin.sym} 1120 1430 0 1 {name=l173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1400 0 1 {name=l174 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 1600 0 0 {name=Nup11 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 20 1570 0 1 {name=l175 sig_type=std_logic lab=upb}
+C {lab_pin.sym} -20 1600 0 0 {name=l176 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 20 1630 0 1 {name=l177 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l178 sig_type=std_logic lab=vdd}
+C {nfet.sym} 220 1600 0 0 {name=Nup12 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 240 1570 0 1 {name=l179 sig_type=std_logic lab=upb}
+C {lab_pin.sym} 200 1600 0 0 {name=l180 sig_type=std_logic lab=up_b}
+C {lab_pin.sym} 240 1630 0 1 {name=l181 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 1600 0 1 {name=l182 sig_type=std_logic lab=vss}
+C {pfet.sym} 440 1600 0 0 {name=Ndn_gatepa model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 460 1570 0 1 {name=l183 sig_type=std_logic lab=dn_keep}
+C {lab_pin.sym} 420 1600 0 0 {name=l184 sig_type=std_logic lab=force_dn}
+C {lab_pin.sym} 460 1630 0 1 {name=l185 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 1600 0 1 {name=l186 sig_type=std_logic lab=vdd}
+T {force acts only while disabled} 420 1645 0 0 0.15 0.15 {}
+C {pfet.sym} 660 1600 0 0 {name=Ndn_gatepb model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 680 1570 0 1 {name=l187 sig_type=std_logic lab=dn_keep}
+C {lab_pin.sym} 640 1600 0 0 {name=l188 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 680 1630 0 1 {name=l189 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 1600 0 1 {name=l190 sig_type=std_logic lab=vdd}
+C {nfet.sym} 880 1600 0 0 {name=Ndn_gatena model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 900 1570 0 1 {name=l191 sig_type=std_logic lab=dn_keep}
+C {lab_pin.sym} 860 1600 0 0 {name=l192 sig_type=std_logic lab=force_dn}
+C {lab_pin.sym} 900 1630 0 1 {name=l193 sig_type=std_logic lab=Ndn_gate_x}
+C {lab_pin.sym} 900 1600 0 1 {name=l194 sig_type=std_logic lab=vss}
+C {nfet.sym} 1100 1600 0 0 {name=Ndn_gatenb model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1120 1570 0 1 {name=l195 sig_type=std_logic lab=Ndn_gate_x}
+C {lab_pin.sym} 1080 1600 0 0 {name=l196 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1120 1630 0 1 {name=l197 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1600 0 1 {name=l198 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 1800 0 0 {name=Ndn_mergepa model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1770 0 1 {name=l199 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} -20 1800 0 0 {name=l200 sig_type=std_logic lab=dn_qn}
+C {lab_pin.sym} 20 1830 0 1 {name=l201 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1800 0 1 {name=l202 sig_type=std_logic lab=vdd}
+C {pfet.sym} 220 1800 0 0 {name=Ndn_mergepb model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 240 1770 0 1 {name=l203 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} 200 1800 0 0 {name=l204 sig_type=std_logic lab=dn_keep}
+C {lab_pin.sym} 240 1830 0 1 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 240 1800 0 1 {name=l206 sig_type=std_logic lab=vdd}
+C {nfet.sym} 440 1800 0 0 {name=Ndn_mergena model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 460 1770 0 1 {name=l207 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} 420 1800 0 0 {name=l208 sig_type=std_logic lab=dn_qn}
+C {lab_pin.sym} 460 1830 0 1 {name=l209 sig_type=std_logic lab=Ndn_merge_x}
+C {lab_pin.sym} 460 1800 0 1 {name=l210 sig_type=std_logic lab=vss}
+C {nfet.sym} 660 1800 0 0 {name=Ndn_mergenb model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 680 1770 0 1 {name=l211 sig_type=std_logic lab=Ndn_merge_x}
+C {lab_pin.sym} 640 1800 0 0 {name=l212 sig_type=std_logic lab=dn_keep}
+C {lab_pin.sym} 680 1830 0 1 {name=l213 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 1800 0 1 {name=l214 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 1800 0 0 {name=Ndn1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 900 1770 0 1 {name=l215 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 860 1800 0 0 {name=l216 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} 900 1830 0 1 {name=l217 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 1800 0 1 {name=l218 sig_type=std_logic lab=vdd}
+T {true path, first inversion} 860 1845 0 0 0.15 0.15 {}
+C {nfet.sym} 1100 1800 0 0 {name=Ndn2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1120 1770 0 1 {name=l219 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 1080 1800 0 0 {name=l220 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} 1120 1830 0 1 {name=l221 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 1800 0 1 {name=l222 sig_type=std_logic lab=vss}
+C {nfet.sym} 0 2000 0 0 {name=Ndn3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 1970 0 1 {name=l223 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} -20 2000 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2030 0 1 {name=l225 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 20 2000 0 1 {name=l226 sig_type=std_logic lab=vss}
+T {always-on pass gate matches one inversion} -20 2045 0 0 0.15 0.15 {}
+C {pfet.sym} 220 2000 0 0 {name=Ndn4 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 240 1970 0 1 {name=l227 sig_type=std_logic lab=dn_t}
+C {lab_pin.sym} 200 2000 0 0 {name=l228 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2030 0 1 {name=l229 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 240 2000 0 1 {name=l230 sig_type=std_logic lab=vdd}
+C {pfet.sym} 440 2000 0 0 {name=Ndn5 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 460 1970 0 1 {name=l231 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 420 2000 0 0 {name=l232 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 460 2030 0 1 {name=l233 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 2000 0 1 {name=l234 sig_type=std_logic lab=vdd}
+T {weak cross-coupling aligns the two crossings} 420 2045 0 0 0.15 0.15 {}
+C {nfet.sym} 660 2000 0 0 {name=Ndn6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 680 1970 0 1 {name=l235 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 640 2000 0 0 {name=l236 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 680 2030 0 1 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2000 0 1 {name=l238 sig_type=std_logic lab=vss}
+C {pfet.sym} 880 2000 0 0 {name=Ndn7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 900 1970 0 1 {name=l239 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 860 2000 0 0 {name=l240 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 900 2030 0 1 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 900 2000 0 1 {name=l242 sig_type=std_logic lab=vdd}
+C {nfet.sym} 1100 2000 0 0 {name=Ndn8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1120 1970 0 1 {name=l243 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 1080 2000 0 0 {name=l244 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 1120 2030 0 1 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 2000 0 1 {name=l246 sig_type=std_logic lab=vss}
+C {pfet.sym} 0 2200 0 0 {name=Ndn9 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 20 2170 0 1 {name=l247 sig_type=std_logic lab=dn}
+C {lab_pin.sym} -20 2200 0 0 {name=l248 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 20 2230 0 1 {name=l249 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2200 0 1 {name=l250 sig_type=std_logic lab=vdd}
+T {drives the steering switches} -20 2245 0 0 0.15 0.15 {}
+C {nfet.sym} 220 2200 0 0 {name=Ndn10 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 240 2170 0 1 {name=l251 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 200 2200 0 0 {name=l252 sig_type=std_logic lab=dn_a}
+C {lab_pin.sym} 240 2230 0 1 {name=l253 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 2200 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {pfet.sym} 440 2200 0 0 {name=Ndn11 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 460 2170 0 1 {name=l255 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 420 2200 0 0 {name=l256 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 460 2230 0 1 {name=l257 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 460 2200 0 1 {name=l258 sig_type=std_logic lab=vdd}
+C {nfet.sym} 660 2200 0 0 {name=Ndn12 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 680 2170 0 1 {name=l259 sig_type=std_logic lab=dnb}
+C {lab_pin.sym} 640 2200 0 0 {name=l260 sig_type=std_logic lab=dn_b}
+C {lab_pin.sym} 680 2230 0 1 {name=l261 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 2200 0 1 {name=l262 sig_type=std_logic lab=vss}
+C {code_shown.sym} -300 520 0 0 {name=wire_load only_toplevel=false value="cw_up_qn up_qn vss \{cwire\}
+cw_dn_qn dn_qn vss \{cwire\}
+cw_both both vss \{cwire\}
+cw_delay1 delay1 vss \{cwire\}
+cw_delay2 delay2 vss \{cwire\}
+cw_delay3 delay3 vss \{cwire\}
+cw_delay4 delay4 vss \{cwire\}
+cw_delay5 delay5 vss \{cwire\}
+cw_delay6 delay6 vss \{cwire\}
+cw_resetn resetn vss \{cwire\}
+cw_enb enb vss \{cwire\}
+cw_Nboth_x Nboth_x vss \{cwire\}
+cw_Nreset_x Nreset_x vss \{cwire\}
+cw_Nup_gate_x Nup_gate_x vss \{cwire\}
+cw_Nup_merge_x Nup_merge_x vss \{cwire\}
+cw_Ndn_gate_x Ndn_gate_x vss \{cwire\}
+cw_Ndn_merge_x Ndn_merge_x vss \{cwire\}
+cw_up_keep up_keep vss \{cwire\}
+cw_up_t up_t vss \{cwire\}
+cw_up_a up_a vss \{cwire\}
+cw_up_b up_b vss \{cwire\}
+cw_up up vss \{cwire\}
+cw_upb upb vss \{cwire\}
+cw_dn_keep dn_keep vss \{cwire\}
+cw_dn_t dn_t vss \{cwire\}
+cw_dn_a dn_a vss \{cwire\}
+cw_dn_b dn_b vss \{cwire\}
+cw_dn dn vss \{cwire\}
+cw_dnb dnb vss \{cwire\}"}

@@ -1,0 +1,213 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import dac  # noqa: E402
+import pump  # noqa: E402
+
+
+def write_table(path, rows, header="v-sweep i(vout) v(dump)"):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+# pump bench
+
+def test_mismatch_known_answer_and_sign():
+    assert pump.mismatch_pct([101e-6], [99e-6])[0] == pytest.approx(2.0, rel=1e-9)
+    assert pump.mismatch_pct([99e-6], [101e-6])[0] == pytest.approx(-2.0, rel=1e-9)
+
+
+def test_mismatch_rejects_a_dead_or_reversed_source():
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([77e-6, 0.0], [77e-6, 77e-6])
+    with pytest.raises(ValueError):
+        pump.mismatch_pct([77e-6], [-77e-6])
+
+
+def test_worst_keeps_sign_in_both_orders():
+    assert pump.worst([0.5, -1.5, 1.0]) == -1.5
+    assert pump.worst([1.0, -1.5, 0.5]) == -1.5
+    assert pump.worst([0.3, 2.0]) == 2.0
+    assert pump.worst([2.0, 0.3]) == 2.0
+    with pytest.raises(ValueError):
+        pump.worst([])
+
+
+def test_current_per_code():
+    codes = [28, 77, 215]
+    assert pump.per_code(codes, [1e-6 * code + 5e-6 for code in codes]) == pytest.approx(1e-6)
+    assert pump.per_code(codes, [2e-6 * code for code in codes]) == pytest.approx(2e-6)
+    with pytest.raises(ValueError):
+        pump.per_code([77, 77], [77e-6, 77e-6])
+
+
+def test_settle_time_of_an_exponential():
+    tau = 5e-12
+    time = np.arange(0, 2e-9, 0.1e-12)
+    start = 0.2e-9
+    current = np.where(time < start, 0.0, 77e-6 * (1 - np.exp(-(time - start) / tau)))
+    settle = pump.settle_time(time, current, start, 1.5e-9, 77e-6)
+    assert settle == pytest.approx(tau * np.log(50), rel=0.01)
+
+
+def test_settle_time_fails_when_the_current_never_settles():
+    time = np.arange(0, 1e-9, 1e-12)
+    current = np.full_like(time, 50e-6)
+    with pytest.raises(ValueError):
+        pump.settle_time(time, current, 0.1e-9, 0.9e-9, 77e-6)
+
+
+def test_crossing_finds_the_right_edge():
+    time = np.arange(0, 10) * 1.0
+    wave = np.array([0, 0, 1, 1, 1, 0, 0, 0, 1, 1], dtype=float)
+    assert pump.crossing(time, wave, 0.5, rising=True) == pytest.approx(1.5)
+    assert pump.crossing(time, wave, 0.5, rising=False) == pytest.approx(4.5)
+
+
+def test_read_table(tmp_path):
+    rows = [[0.15, 77e-6, 0.15], [0.2, 78e-6, 0.2]]
+    table = pump.read_table(write_table(tmp_path / "up.txt", rows), 3)
+    assert table.shape == (2, 3)
+    assert table[1, 1] == pytest.approx(78e-6)
+
+
+def test_read_table_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        pump.read_table(tmp_path / "absent.txt", 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("v-sweep i(vout) v(dump)\n0.15 7.7e-05 0.15\n0.2 nan-ish 0.2\n")
+    with pytest.raises(RuntimeError):
+        pump.read_table(garbled, 3)
+    short = tmp_path / "short.txt"
+    short.write_text("v-sweep i(vout) v(dump)\n0.15 7.7e-05\n0.2 7.8e-05 0.2\n")
+    with pytest.raises(RuntimeError):
+        pump.read_table(short, 3)
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(RuntimeError):
+        pump.read_table(empty, 3)
+    infinite = tmp_path / "infinite.txt"
+    infinite.write_text("v-sweep i(vout) v(dump)\n0.15 inf 0.15\n0.2 7.8e-05 0.2\n")
+    with pytest.raises(RuntimeError):
+        pump.read_table(infinite, 3)
+
+
+def test_aborted_run_counts_as_failed():
+    assert pump.ngspice_failed(0, "doAnalyses: TRAN:  Timestep too small; time = 5.49e-09")
+    assert pump.ngspice_failed(0, "tran simulation(s) aborted")
+    assert pump.ngspice_failed(1, "")
+    assert not pump.ngspice_failed(0, "No. of Data Rows : 1404\nngspice-45 done")
+
+
+# dac bench
+
+def square_pulses(plan, amplitude, period=dac.PERIOD, step=1e-12):
+    time = np.arange(0, plan[-1]["fire"] + 4 * period, step)
+    current = np.zeros_like(time)
+    for item in plan:
+        inside = (time >= item["fire"]) & (time < item["fire"] + period)
+        current[inside] = -amplitude * item["code"]
+    return time, current
+
+
+def test_pulse_charges_known_answer():
+    plan = dac.schedule((0, 64, 128, 255))
+    unit = 77e-6 / 64
+    time, current = square_pulses(plan, unit)
+    charges = dac.pulse_charges(time, current, plan)
+    expected = np.array([0, 64, 128, 255]) * unit * dac.PERIOD
+    assert charges == pytest.approx(expected, rel=2e-3, abs=1e-18)
+
+
+def test_pulse_charges_sign_follows_the_sunk_current():
+    plan = dac.schedule((0, 128, 255))
+    time, current = square_pulses(plan, -77e-6 / 64)
+    assert np.all(dac.pulse_charges(time, current, plan)[1:] < 0)
+
+
+def test_pump_current_stays_out_of_the_last_pulse_window():
+    plan = dac.schedule((0, 128, 255))
+    segments = dac.tail_segments(plan)
+    time = np.arange(0, segments["off_fire"] + 2.1 * dac.PERIOD, 1e-12)
+    current = np.where((time >= segments["up_start"]) & (time < segments["up_stop"]), 77e-6, 0.0)
+    assert dac.pulse_charges(time, current, plan) == pytest.approx([0, 0, 0], abs=1e-20)
+
+
+def test_pulse_charges_fail_outside_the_record():
+    plan = dac.schedule((0, 128, 255))
+    time = np.arange(0, plan[1]["fire"], 1e-12)
+    with pytest.raises(ValueError):
+        dac.pulse_charges(time, np.zeros_like(time), plan)
+
+
+def test_charge_fit_and_gain_error():
+    pump_current = 77e-6
+    unit = pump_current * dac.PERIOD / 64
+    codes = np.array([0, 1, 64, 127, 128, 191, 255])
+    slope, offset, nonlinearity = dac.charge_fit(codes, 1.03 * unit * codes + 2e-15)
+    assert slope == pytest.approx(1.03 * unit)
+    assert offset == pytest.approx(2e-15)
+    assert nonlinearity == pytest.approx(0, abs=1e-6)
+    assert dac.gain_error_pct(slope, pump_current) == pytest.approx(3.0, rel=1e-6)
+    assert dac.gain_error_pct(0.5 * unit, pump_current) == pytest.approx(-50.0)
+    with pytest.raises(ValueError):
+        dac.charge_fit(codes, -unit * codes)
+    with pytest.raises(ValueError):
+        dac.charge_fit([0, 255], [0, 255 * unit])
+    with pytest.raises(ValueError):
+        dac.gain_error_pct(unit, 0.0)
+
+
+def test_charge_fit_reports_a_missing_bit():
+    unit = 1e-15
+    codes = np.array([0, 1, 64, 127, 128, 191, 255])
+    broken = np.array([code & ~32 for code in codes]) * unit
+    _, _, nonlinearity = dac.charge_fit(codes, broken)
+    assert nonlinearity > 5
+
+
+def test_worst_gain_error_in_both_orders():
+    assert pump.worst([1.2, -4.0]) == -4.0
+    assert pump.worst([-4.0, 1.2]) == -4.0
+
+
+def test_pulse_widths():
+    vdd = 0.7
+    time = np.arange(0, 5e-9, 1e-12)
+    fire = np.where((time > 1e-9) & (time < 1e-9 + dac.PERIOD), vdd, 0.0)
+    widths = dac.pulse_widths(time, fire, vdd)
+    assert widths.size == 1
+    assert widths[0] == pytest.approx(dac.PERIOD, abs=2e-12)
+
+
+def test_schedule_loads_after_the_previous_pulse():
+    plan = dac.schedule()
+    for before, after in zip(plan, plan[1:]):
+        assert after["load"] > before["fire"] + dac.PERIOD
+        assert before["fire"] < after["change"] < before["fire"] + dac.PERIOD
+        assert after["load"] < after["fire"]
+
+
+def test_pump_current_known_answer_and_sign():
+    plan = dac.schedule((0, 128, 255))
+    segments = dac.tail_segments(plan)
+    time = np.arange(0, segments["off_fire"], 1e-12)
+    on = (time >= segments["up_start"]) & (time < segments["up_stop"])
+    current = np.where(on, 77e-6, 0.0)
+    assert dac.pump_current(time, current, segments) == pytest.approx(77e-6, rel=1e-3)
+    with pytest.raises(ValueError):
+        dac.pump_current(time, -current, segments)
+    with pytest.raises(ValueError):
+        dac.pump_current(time[time < segments["up_start"]], current[time < segments["up_start"]], segments)
+
+
+def test_tail_segments_follow_the_coded_pulses():
+    plan = dac.schedule()
+    segments = dac.tail_segments(plan)
+    assert segments["up_start"] > plan[-1]["fire"] + dac.WINDOW_END * dac.PERIOD
+    assert segments["up_start"] < segments["up_stop"] < segments["en_fall"] < segments["off_fire"] - dac.PERIOD
