@@ -1,0 +1,201 @@
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_vcd(path):
+    names = {}
+    changes = {}
+    time = None
+    in_header = True
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    if not any(line.startswith("$enddefinitions") for line in lines):
+        raise MeasurementError(f"{path}: no VCD header")
+    scale = 1e-15
+    for number, line in enumerate(lines):
+        line = line.strip()
+        if not line:
+            continue
+        if in_header:
+            if line.startswith("$timescale"):
+                words = line.split()
+                scale = _timescale(words[1:-1] if words[-1] == "$end" else words[1:])
+            elif line.startswith("$var"):
+                words = line.split()
+                if len(words) < 5:
+                    raise MeasurementError(f"{path}:{number + 1}: bad $var line")
+                names[words[3]] = words[4]
+                changes[words[4]] = []
+            elif line.startswith("$enddefinitions"):
+                in_header = False
+            continue
+        if line.startswith("#"):
+            try:
+                time = int(line[1:]) * scale
+            except ValueError:
+                raise MeasurementError(f"{path}:{number + 1}: bad time {line!r}")
+        elif line.startswith("$"):
+            continue
+        elif line[0] in "01xXzZ" and line[1:] in names:
+            if time is None:
+                time = 0.0
+            value = {"0": 0, "1": 1}.get(line[0], -1)
+            changes[names[line[1:]]].append((time, value))
+        else:
+            raise MeasurementError(f"{path}:{number + 1}: unparsed line {line!r}")
+    if in_header:
+        raise MeasurementError(f"{path}: header never ends")
+    return {name: np.array(values, dtype=float).reshape(-1, 2) for name, values in changes.items()}
+
+
+def _timescale(words):
+    text = "".join(words)
+    units = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
+    for unit in sorted(units, key=len, reverse=True):
+        if text.endswith(unit):
+            return float(text[: -len(unit)]) * units[unit]
+    raise MeasurementError(f"bad timescale {text!r}")
+
+
+def digital_rising(changes):
+    changes = np.asarray(changes, dtype=float)
+    if changes.ndim != 2 or len(changes) == 0:
+        raise MeasurementError("no transitions")
+    values = changes[:, 1]
+    previous = np.concatenate(([values[0]], values[:-1]))
+    rising = (values == 1) & (previous == 0)
+    return changes[rising, 0]
+
+
+def digital_value_at(changes, times):
+    changes = np.asarray(changes, dtype=float)
+    index = np.searchsorted(changes[:, 0], times, side="right") - 1
+    if np.any(index < 0):
+        raise MeasurementError("value asked before the first transition")
+    values = changes[index, 1]
+    if np.any(values < 0):
+        raise MeasurementError("unknown digital value")
+    return values.astype(int)
+
+
+def bus_value_at(signals, bits, times):
+    value = np.zeros(len(np.atleast_1d(times)), dtype=int)
+    for weight, name in enumerate(reversed(bits)):
+        if name not in signals:
+            raise MeasurementError(f"missing bus bit {name}")
+        value += digital_value_at(signals[name], times) << weight
+    return value
+
+
+def analog_crossings(time, voltage, level, rising=True):
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if len(time) < 2 or len(time) != len(voltage):
+        raise MeasurementError("waveform too short or unequal")
+    if not np.all(np.isfinite(voltage)):
+        raise MeasurementError("waveform holds non-finite values")
+    below = voltage < level
+    if rising:
+        index = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        index = np.nonzero(~below[:-1] & below[1:])[0]
+    v0, v1 = voltage[index], voltage[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def phase_error_per_cycle(osc_edges, ref_edges, ratio, period):
+    """Mean output phase error in each reference cycle, in seconds of reference time.
+
+    The oscillator's phase in reference cycles is its edge count over the ratio; the reference
+    phase is interpolated between its own edges. A late output gives a negative error.
+    """
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if len(ref_edges) < 3 or len(osc_edges) < 3:
+        raise MeasurementError("too few edges for a phase error")
+    if np.any(np.diff(ref_edges) <= 0) or np.any(np.diff(osc_edges) <= 0):
+        raise MeasurementError("edges out of order")
+    inside = (osc_edges >= ref_edges[0]) & (osc_edges < ref_edges[-1])
+    edges = osc_edges[inside]
+    count = np.nonzero(inside)[0].astype(float)
+    reference_phase = np.interp(edges, ref_edges, np.arange(len(ref_edges), dtype=float))
+    error = (count / ratio - reference_phase) * period
+    cycle = np.searchsorted(ref_edges, edges, side="right") - 1
+    cycles = len(ref_edges) - 1
+    sums = np.bincount(cycle, weights=error, minlength=cycles)
+    numbers = np.bincount(cycle, minlength=cycles)
+    if np.any(numbers == 0):
+        raise MeasurementError("a reference cycle holds no oscillator edge")
+    return ref_edges[:-1], ref_edges[1:], sums / numbers
+
+
+def settling_time(cycle_start, cycle_end, error, step_edge, tolerance, baseline_cycles=8):
+    """Time from the advanced reference edge until the cycle-mean error stays within tolerance.
+
+    The baseline is the mean error of the last whole cycles before the step. Infinity means the
+    error was still outside the tolerance in the last cycle.
+    """
+    cycle_start = np.asarray(cycle_start, dtype=float)
+    cycle_end = np.asarray(cycle_end, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if not (len(cycle_start) == len(cycle_end) == len(error)):
+        raise MeasurementError("cycle arrays differ in length")
+    if not np.all(np.isfinite(error)):
+        raise MeasurementError("non-finite phase error")
+    margin = 0.25 * np.median(cycle_end - cycle_start)
+    before = np.nonzero(cycle_end < step_edge - margin)[0]
+    if len(before) < baseline_cycles:
+        raise MeasurementError("too few cycles before the step for a baseline")
+    baseline = np.mean(error[before[-baseline_cycles:]])
+    after = cycle_end >= step_edge - margin
+    if np.count_nonzero(after) < 2:
+        raise MeasurementError("too few cycles after the step")
+    outside = np.nonzero(after & (np.abs(error - baseline) > tolerance))[0]
+    if len(outside) == 0:
+        return 0.0, baseline
+    last = outside[-1]
+    if last + 1 >= len(cycle_start):
+        return float("inf"), baseline
+    return max(cycle_end[last] - step_edge, 0.0), baseline
+
+
+def cycle_ripple(time, voltage, ref_edges, first, last):
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    ripples = []
+    for start, end in zip(ref_edges[:-1], ref_edges[1:]):
+        if start < first or end > last:
+            continue
+        window = (time >= start) & (time < end)
+        if np.count_nonzero(window) < 2:
+            raise MeasurementError("a reference cycle holds too few samples")
+        ripples.append(np.ptp(voltage[window]))
+    if not ripples:
+        raise MeasurementError("no whole reference cycle in the window")
+    return max(ripples)
+
+
+def count_errors(osc_edges, div_edges, moduli):
+    osc_edges = np.asarray(osc_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    moduli = np.asarray(moduli, dtype=int)
+    if len(div_edges) < 2:
+        raise MeasurementError("fewer than two divider edges")
+    if len(moduli) != len(div_edges) - 1:
+        raise MeasurementError("one modulus is needed for each divider cycle")
+    counts = (np.searchsorted(osc_edges, div_edges[1:], side="left")
+              - np.searchsorted(osc_edges, div_edges[:-1], side="left"))
+    return int(np.count_nonzero(counts != moduli)), counts
+
+
+def correction_sign(start, end, gain_sign, resolution):
+    change = (end - start) * gain_sign
+    if not np.isfinite(change):
+        raise MeasurementError("non-finite control voltage")
+    if abs(change) < resolution:
+        return 0
+    return 1 if change > 0 else -1

@@ -1,0 +1,253 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+import loop_measure as measure  # noqa: E402
+
+REFERENCE = 10e-9
+RATIO = 11.25
+PERIOD = REFERENCE / RATIO
+
+VCD = """$timescale 1 fs $end
+$var wire 1 ! clock $end
+$var wire 1 " data $end
+$enddefinitions $end
+$dumpvars
+0!
+1"
+$end
+#1000
+1!
+#2000
+0!
+0"
+#3000
+1!
+"""
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def oscillator_edges(count, offset=0.0):
+    return offset + np.arange(count) * PERIOD
+
+
+def reference_edges(cycles, step_cycle=None, step=0.5e-9):
+    edges = np.arange(cycles) * REFERENCE
+    if step_cycle is not None:
+        edges[step_cycle:] -= step
+    return edges
+
+
+# vcd reading
+
+def test_vcd_rising_edges(tmp_path):
+    signals = measure.read_vcd(write(tmp_path, "a.vcd", VCD))
+    assert measure.digital_rising(signals["clock"]) == pytest.approx([1e-12, 3e-12])
+    assert measure.digital_rising(signals["data"]).size == 0
+
+
+def test_vcd_value_lookup(tmp_path):
+    signals = measure.read_vcd(write(tmp_path, "a.vcd", VCD))
+    value = measure.bus_value_at(signals, ["clock", "data"], np.array([0.5e-12, 1.5e-12, 2.5e-12]))
+    assert list(value) == [1, 3, 0]
+
+
+def test_vcd_garbled_line_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_vcd(write(tmp_path, "a.vcd", VCD + "1?\n"))
+
+
+def test_vcd_without_header_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_vcd(write(tmp_path, "a.vcd", "#10\n1!\n"))
+
+
+def test_vcd_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_vcd(tmp_path / "none.vcd")
+
+
+def test_bus_with_missing_bit_fails(tmp_path):
+    signals = measure.read_vcd(write(tmp_path, "a.vcd", VCD))
+    with pytest.raises(measure.MeasurementError):
+        measure.bus_value_at(signals, ["clock", "absent"], np.array([1.5e-12]))
+
+
+# analog crossings
+
+def test_analog_crossings_pick_the_asked_edge():
+    time = np.linspace(0, 4e-9, 4001)
+    voltage = 0.35 + 0.35 * np.sin(2 * np.pi * time / 1e-9)
+    rising = measure.analog_crossings(time, voltage, 0.35, rising=True)
+    falling = measure.analog_crossings(time, voltage, 0.35, rising=False)
+    assert rising == pytest.approx([1e-9, 2e-9, 3e-9], abs=1e-13)
+    assert falling == pytest.approx([0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9], abs=1e-13)
+
+
+def test_analog_crossings_reject_nan():
+    with pytest.raises(measure.MeasurementError):
+        measure.analog_crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+
+
+# phase error
+
+def test_late_output_gives_negative_error():
+    reference = reference_edges(12)
+    late = measure.phase_error_per_cycle(oscillator_edges(140, 30e-12), reference, RATIO, REFERENCE)[2]
+    early = measure.phase_error_per_cycle(oscillator_edges(140, -30e-12), reference, RATIO, REFERENCE)[2]
+    assert late - early == pytest.approx(np.full(11, -60e-12), abs=1e-15)
+
+
+def test_reference_step_shows_as_the_step():
+    reference = reference_edges(12, step_cycle=6)
+    start, end, error = measure.phase_error_per_cycle(oscillator_edges(140), reference, RATIO, REFERENCE)
+    assert error[:5] == pytest.approx(np.zeros(5), abs=1e-15)
+    assert error[6:] - error[0] == pytest.approx(np.full(5, -0.5e-9), abs=1e-15)
+
+
+def test_phase_error_needs_ordered_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_error_per_cycle(oscillator_edges(140)[::-1], reference_edges(12), RATIO, REFERENCE)
+
+
+# settling
+
+def decaying_error(cycles, step_cycle, tau_cycles):
+    start = np.arange(cycles) * REFERENCE
+    end = start + REFERENCE
+    error = np.zeros(cycles)
+    after = np.arange(cycles - step_cycle)
+    error[step_cycle:] = -500e-12 * np.exp(-after / tau_cycles)
+    return start, end, error
+
+
+def test_settling_time_of_a_known_decay():
+    start, end, error = decaying_error(300, 20, 40.0)
+    settled, baseline = measure.settling_time(start, end, error, 20 * REFERENCE, 10e-12)
+    # exp(-k/40) < 0.02 first at k = 157, so the last cycle outside is 156
+    assert baseline == pytest.approx(0.0)
+    assert settled == pytest.approx(157 * REFERENCE)
+
+
+def test_settling_time_follows_the_baseline():
+    start, end, error = decaying_error(300, 20, 40.0)
+    shifted = measure.settling_time(start, end, error + 100e-12, 20 * REFERENCE, 10e-12)
+    assert shifted[0] == pytest.approx(157 * REFERENCE)
+    assert shifted[1] == pytest.approx(100e-12)
+
+
+def test_unsettled_run_is_infinite():
+    start, end, error = decaying_error(100, 20, 40.0)
+    assert measure.settling_time(start, end, error, 20 * REFERENCE, 10e-12)[0] == float("inf")
+
+
+def test_settling_needs_a_baseline():
+    start, end, error = decaying_error(100, 3, 4.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(start, end, error, 3 * REFERENCE, 10e-12)
+
+
+def test_settling_rejects_nan():
+    start, end, error = decaying_error(100, 20, 4.0)
+    error[50] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.settling_time(start, end, error, 20 * REFERENCE, 10e-12)
+
+
+# ripple
+
+@pytest.mark.parametrize("order", [(1e-3, 3e-3), (3e-3, 1e-3)])
+def test_ripple_is_the_worst_cycle(order):
+    time = np.linspace(0, 20e-9, 2001)
+    amplitude = np.where(time < 10e-9, order[0], order[1])
+    voltage = 0.3 + 0.5 * amplitude * np.sin(2 * np.pi * time / 2e-9)
+    edges = np.array([0.0, 10e-9, 20e-9])
+    assert measure.cycle_ripple(time, voltage, edges, 0.0, 20e-9) == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_ripple_without_a_whole_cycle_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_ripple([0, 1e-9], [0.3, 0.3], np.array([0.0, 10e-9]), 5e-9, 20e-9)
+
+
+# counts
+
+def divider_edges(moduli, delay=30e-12):
+    counts = np.concatenate(([5], 5 + np.cumsum(moduli)))
+    return counts * PERIOD + delay
+
+
+@pytest.mark.parametrize("wrong", [0, 2])
+def test_count_errors_find_a_wrong_cycle(wrong):
+    moduli = np.array([11, 12, 10, 13])
+    osc = oscillator_edges(80)
+    applied = moduli.copy()
+    applied[wrong] += 1
+    assert measure.count_errors(osc, divider_edges(moduli), moduli)[0] == 0
+    assert measure.count_errors(osc, divider_edges(moduli), applied)[0] == 1
+
+
+def test_count_errors_need_one_modulus_a_cycle():
+    with pytest.raises(measure.MeasurementError):
+        measure.count_errors(oscillator_edges(80), divider_edges([11, 12]), [11])
+
+
+# correction sign
+
+def test_correction_sign():
+    assert measure.correction_sign(0.300, 0.302, 1, 1e-4) == 1
+    assert measure.correction_sign(0.302, 0.300, 1, 1e-4) == -1
+    assert measure.correction_sign(0.300, 0.302, -1, 1e-4) == -1
+    assert measure.correction_sign(0.300, 0.30001, 1, 1e-4) == 0
+
+
+def test_correction_sign_rejects_nan():
+    with pytest.raises(measure.MeasurementError):
+        measure.correction_sign(0.3, np.nan, 1, 1e-4)
+
+
+# loop set-up
+
+def test_lock_point_on_a_linear_table():
+    control = np.array([0.2, 0.3, 0.4])
+    frequency = 1.125e9 + 400e6 * (control - 0.25)
+    voltage, gain = loop.lock_point({"control": control, "frequency": frequency})
+    assert voltage == pytest.approx(0.25)
+    assert gain == pytest.approx(400e6)
+
+
+def test_lock_point_outside_the_band_fails():
+    with pytest.raises(loop.BenchError):
+        loop.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.3e9])})
+
+
+def test_lock_point_with_falling_gain_fails():
+    with pytest.raises(loop.BenchError):
+        loop.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.0e9])})
+
+
+def test_pump_code_holds_the_trim_product():
+    assert loop.pump_code(400e6, 1.0) == 77
+    assert loop.pump_code(800e6, 1.0) == 38
+    assert loop.pump_code(400e6, 1.2) == 64
+
+
+def test_case_with_an_unknown_block_fails(tmp_path):
+    path = write(tmp_path, "case.toml", '[blocks]\nmixer = "transistor"\n')
+    with pytest.raises(loop.BenchError):
+        loop.load_case(path)
+
+
+def test_case_with_a_transistor_dac_needs_the_transistor_pump(tmp_path):
+    path = write(tmp_path, "case.toml", '[blocks]\nqnc_dac = "transistor"\n')
+    with pytest.raises(loop.BenchError):
+        loop.load_case(path)
