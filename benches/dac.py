@@ -124,6 +124,12 @@ xpump vdd 0 iref {pump_bits} up upb dn dnb out dump vbn cp
 xdac vdd 0 vbn fire en {dac_bits} load out dump qnc_dac
 * gear, because trap rings on iref when the register loads a new code and the run aborts
 .options method=gear
+* a 10 GOhm shunt on every node, because at ff -40 C the extracted kit cells have nodes held by
+* leakage alone and the operating point diverges to nan; it adds a fixed 40 pA at out
+.options rshunt=1e10
+* a 1e-17 C charge tolerance, because at ff the register's first load edge otherwise shrinks
+* the step to 1e-23 s and aborts
+.options chgtol=1e-17
 .control
 set wr_singlescale
 set wr_vecnames
