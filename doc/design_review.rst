@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, from the specification and the plan alone, and again later from the same two documents. Each finding below is a failing case worked through the plan, with its fix and the bench or test that must show the fix holds. Where that bench does not exist yet, the last column says so and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR1
+     - Filter sized as a second-order loop (C1 60 pF, C2 2.5 pF, R3 6 kOhm, C3 1 pF) gives 5.15 MHz at tt and 2.5 dB peaking at ss with sampling delay.
+     - serious
+     - C1 120 pF, C2 2 pF, R3 2 kOhm, C3 0.5 pF, trim target Icp R1 Kvco / N of 2 pi times 2.6 MHz.
+     - Model bench, rows ``bandwidth`` and ``peaking``. Not built yet (pending).
+   * - DR2
+     - The DAC fires with the next edge's code, because the logic updates the code before the pulse of the current edge.
+     - serious
+     - ``qnc_dac`` holds the code in its own register, loaded on ``sample`` after its pulse.
+     - Lock bench (DAC charge of each cycle against the phase error it carried) and the modulator bench's timing case.
+   * - DR3
+     - DAC charge lands 1.3 to 3 periods after the pump's variable charge, leaving 2.6 to 7 ps in band and 15 mV of reference-rate ripple.
+     - serious
+     - Pump and DAC charge a 4 pF sampling capacitor, and only the net charge moves into the filter, three to four periods after the divider edge.
+     - Settle bench (``vctrl_ripple_mv``). The model and noise budget are not built yet (pending).
+   * - DR4
+     - An UP pulse of four periods at 185 uA lifts the pump node past the supply, so pump charge compresses with p and cancellation breaks.
+     - serious
+     - Sampling capacitor of DR3, control range 0.2 to 0.42 V at ss.
+     - Pump bench over 0.15 to 0.5 V, DAC bench with the pump at both ends of the control range.
+   * - DR5
+     - Bands do not overlap by 5% at half the nominal gain.
+     - serious
+     - 6-bit bank with a 1.3% step, span of at least 6.5% at the lowest-gain corner.
+     - Oscillator bench, rows ``band_overlap``, ``band_cover_low``, ``band_cover_high`` at every corner.
+   * - DR6
+     - A 6-bit pump code of 4 uA steps cannot reach the trim target at ff, N 12.5 and low gain.
+     - serious
+     - 8-bit code of 1 uA steps.
+     - Pump bench at codes 28, 77 and 215. Trim logic and cold start are not built yet (pending).
+   * - DR7
+     - 1.5 ps sigma per quadrature spacing fails the 4 ps limit in half the seed sets.
+     - serious
+     - 1.0 ps sigma per spacing, with the ring and its buffers in the mismatch bench.
+     - ``spine_mc``, row ``quadrature_mismatch``.
+   * - DR8
+     - A 7-bit code of 32 (p + 2) wraps to 0 about once in 400,000 cycles.
+     - serious
+     - 8-bit code of 64 (p + 2), saturating at 0 and 255.
+     - Modulator bench, requantiser saturation case.
+   * - DR9
+     - Noise budget lines misstated.
+     - minor
+     - Budget restated, 2.0 ps in total.
+     - Model bench, jitter by source. Not built yet (pending).
+   * - DR10
+     - The whole-IP run takes longer than the bench default.
+     - minor
+     - ``minutes = 60`` on the lock bench.
+     - CI log run time.
+   * - DR11
+     - Six buffers on eight ring nodes skew the stages.
+     - minor
+     - Eight identical buffers, dummies where no load is needed.
+     - Spine bench, row ``quadrature_corners``.
+   * - DR12
+     - One inverting stage per lane segment hands odd lanes the complement.
+     - minor
+     - Two inverting stages per segment.
+     - Spine bench, which prints the phase of each lane against lane 0.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R2.1
+     - An idle 2/3 cell toggles freely and rejoins in an arbitrary state, so the first count after the modulus crosses 7/8 or 15/16 is wrong. N = 10.3 and N = 12.3 cross these boundaries in normal operation.
+     - serious
+     - Idle cells are held in the state from which they rejoin correctly.
+     - Divider bench, the project's own row ``divider_transitions``, every ordered pair of moduli 6 to 16 and the calibration modulus 4.
+   * - R2.2
+     - With the forcing network at ``vctrl``, the trim current drops across R3 + R1/8 and drives the pump out of compliance, so trim reads the gain low.
+     - serious
+     - The forcing resistance joins at the R1/C2 node, ahead of R3, and ``sample`` is held closed while ``cal_force`` is high.
+     - Filter bench (forced level). A transistor bench of pump and filter in both forced states is not built yet (pending).
+   * - R2.3
+     - The sampling capacitor keeps about two thirds of its charge at each sample, a discrete pole near 3.3 MHz at tt and 2.4 MHz at ss, which puts peaking near 2.4 dB at ss.
+     - serious
+     - Rebudget the loop with the retained charge included.
+     - Model bench, rows ``bandwidth`` and ``peaking``. Not built yet (pending).
+   * - R2.4
+     - Lock is declared, and held, while the loop slips cycles slowly, because each window restarts its count.
+     - serious
+     - Carry the difference of reference and divider counts across windows, drop lock when it moves by two, and require a longer slip-free interval before lock.
+     - Logic bench, lock detection cases. Lock detection is not built yet (pending).

@@ -1,0 +1,173 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from divider_measure import (MeasurementError, applied_moduli, boundary_sequence, change_delays,
+                             count_errors, cycle_counts, edge_delays, eulerian_sequence,
+                             load_waveforms, rising_edges, sweep_part,
+                             transition_sequence)
+
+period = 0.8e-9
+delay = 66e-12
+vdd = 0.7
+step = 5e-12
+
+
+def square(time, rises, width):
+    wave = np.zeros_like(time)
+    for start in rises:
+        wave[(time >= start) & (time < start + width)] = vdd
+    return wave
+
+
+def divider_waves(moduli, change_after=0.5e-9, shift=None):
+    clock_rises = np.arange(1, sum(moduli) + 4) * period
+    output_rises = [clock_rises[0] + delay]
+    for modulus in moduli:
+        output_rises.append(output_rises[-1] + modulus * period)
+    if shift is not None:
+        output_rises[shift] += period
+    time = np.arange(0, clock_rises[-1] + period, step)
+    clock = square(time, clock_rises, period / 2)
+    output = square(time, output_rises, 2 * period)
+    words = np.full(time.size, moduli[0])
+    for edge, modulus in zip(output_rises, moduli):
+        words[time >= edge + change_after] = modulus
+    bits = [np.where((words >> bit) & 1, vdd, 0.0) for bit in range(4, -1, -1)]
+    return time, clock, output, bits
+
+
+def measure(moduli, **options):
+    time, clock, output, bits = divider_waves(moduli, **options)
+    clock_edges = rising_edges(time, clock, vdd / 2)
+    output_edges = rising_edges(time, output, vdd / 2)
+    counts = cycle_counts(clock_edges, output_edges)
+    applied = applied_moduli(time, bits, output_edges, vdd)
+    return counts, applied, clock_edges, output_edges
+
+
+def test_known_counts():
+    moduli = [6, 16, 4, 7, 8, 15]
+    counts, applied, _, _ = measure(moduli)
+    assert counts == moduli
+    assert applied == moduli
+    assert count_errors(counts, applied) == 0
+
+
+def test_count_off_by_one_is_caught():
+    counts, applied, _, _ = measure([6, 16, 4, 7], shift=2)
+    assert counts == [6, 17, 3, 7]
+    assert count_errors(counts, [6, 16, 4, 7]) == 2
+
+
+def test_factor_of_two_is_caught():
+    moduli = [8, 8, 8]
+    counts, _, _, _ = measure([16, 16, 16])
+    assert count_errors(counts, moduli) == 3
+
+
+def test_late_modulus_change_is_an_error():
+    counts, applied, _, _ = measure([6, 12, 9], change_after=1.2e-9)
+    assert applied[1] == -1
+    assert count_errors(counts, applied) >= 1
+
+
+def test_rising_edges_ignore_falling_edges():
+    time = np.arange(0, 3e-9, step)
+    wave = square(time, [1e-9], 1e-9)
+    edges = rising_edges(time, wave, vdd / 2)
+    assert edges.size == 1
+    assert edges[0] == pytest.approx(1e-9, abs=step)
+
+
+def test_delay_and_change_times():
+    _, _, clock_edges, output_edges = measure([6, 10, 13])
+    delays = edge_delays(clock_edges, output_edges)
+    assert np.allclose(delays, delay, atol=step)
+    time, _, _, bits = divider_waves([6, 10, 13], change_after=0.7e-9)
+    changes = change_delays(time, bits, output_edges, vdd)
+    assert np.allclose(changes, 0.7e-9, atol=step)
+
+
+def test_sequence_covers_every_transition():
+    sequence = transition_sequence()
+    pairs = set(zip(sequence, sequence[1:]))
+    assert all((first, second) in pairs for first in range(6, 17) for second in range(6, 17))
+    assert all((4, modulus) in pairs and (modulus, 4) in pairs for modulus in range(6, 17))
+    assert len(sequence) == 144
+
+
+def test_boundary_sequence_crosses_every_boundary():
+    sequence = boundary_sequence()
+    pairs = list(zip(sequence, sequence[1:]))
+    assert len(pairs) == len(set(pairs)) == 31
+    for first, second in [(6, 8), (7, 8), (7, 15), (6, 16), (7, 16), (8, 16), (15, 16), (15, 8),
+                          (4, 6), (4, 8), (4, 16), (4, 31), (31, 16)]:
+        assert (first, second) in pairs and (second, first) in pairs
+    assert {(6, 7), (7, 6), (8, 12), (12, 9), (9, 8)} <= set(pairs)
+    assert sequence[0] == 4
+    assert sum(sequence[1:]) == 340
+
+
+def test_boundary_sequence_counted_right_and_wrong():
+    sequence = boundary_sequence()
+    counts, applied, _, _ = measure(sequence[1:])
+    assert applied == sequence[1:]
+    assert count_errors(counts, applied) == 0
+    counts, _, _, _ = measure(sequence[1:], shift=5)
+    assert count_errors(counts, sequence[1:]) == 2
+
+
+def test_sweep_parts_hold_every_pair():
+    parts = [sweep_part(part) for part in range(1, 5)]
+    pairs = [pair for part in parts for pair in zip(part, part[1:])]
+    sequence = transition_sequence()
+    assert pairs == list(zip(sequence, sequence[1:]))
+    assert all(part[-1] == following[0] for part, following in zip(parts, parts[1:]))
+    cycles = [sum(part[1:]) for part in parts]
+    assert max(cycles) - min(cycles) <= 16
+    with pytest.raises(MeasurementError):
+        sweep_part(5)
+
+
+def test_broken_circuit_fails():
+    with pytest.raises(MeasurementError):
+        eulerian_sequence([(4, 8), (8, 4), (6, 7), (7, 6)], 4)
+
+
+def test_count_errors_rejects_missing_cycles():
+    with pytest.raises(MeasurementError):
+        count_errors([6, 7], [6, 7, 8])
+    with pytest.raises(MeasurementError):
+        count_errors([], [])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        load_waveforms(tmp_path / "absent.txt", ["ck", "out"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 0 0 0\n1e-12 0.1 1e-12 oops\n")
+    with pytest.raises(MeasurementError):
+        load_waveforms(path, ["ck", "out"])
+    path.write_text("0 0 0\n1e-12 0.1 1e-12\n")
+    with pytest.raises(MeasurementError):
+        load_waveforms(path, ["ck", "out"])
+    path.write_text("0 0 0 0\n0 0.1 0 0.2\n")
+    with pytest.raises(MeasurementError):
+        load_waveforms(path, ["ck", "out"])
+
+
+def test_waveform_file_known_answer(tmp_path):
+    time = np.arange(0, 2e-9, step)
+    wave = square(time, [0.5e-9], 0.5e-9)
+    path = tmp_path / "waves.txt"
+    np.savetxt(path, np.column_stack([time, wave, time, vdd - wave]))
+    loaded_time, waves = load_waveforms(path, ["ck", "out"])
+    assert rising_edges(loaded_time, waves["ck"], vdd / 2)[0] == pytest.approx(0.5e-9, abs=step)
+    assert rising_edges(loaded_time, waves["out"], vdd / 2)[0] == pytest.approx(1.0e-9, abs=step)

@@ -1,0 +1,46 @@
+# Ronspire
+
+Ronspire is a spread-spectrum fractional-N clock generator for the transmitter of a four-lane 5 Gb/s serial link on ASAP7. A charge-pump PLL multiplies a 100 MHz reference by N = 9.95 to 12.5 into 0.995 to 1.25 GHz, in four quadrature phases from a four-stage pseudo-differential ring. A MASH 1-1-1 modulator dithers a multi-modulus divider, and a current-steering DAC mirrored from the pump cancels the modulator's accumulated phase error in charge. The DAC fires for exactly one oscillator period, so its gain follows pump current and oscillator period without calibration. Pump and DAC charge meet on a sampling capacitor, and only their sum moves into a third-order passive filter. A spine of cross-coupled inverter repeaters carries the phases to the four lanes. The design is pre-layout, on the kit's low-threshold FinFET models, at 0.7 V ±5% from -40 to 125 °C.
+
+```
+ref ─► pfd ─► cp ──┬─► loop_filter (sampler, R1 C1 C2, R3 C3) ─► vctrl ─► ring ─► ckbuf x8 ─┬─► spine ─► lanes 0..3
+        ▲          │        ▲ sample                                                          │
+        │      qnc_dac ◄────┴──── retimer (oscillator clock) ◄────────────────────────────────┤
+        │          ▲ code                                                                     │
+        └── div ◄──┼── divider ◄────────────────────────────────────────────────────────────────┘
+                   │      ▲ modulus
+              ronspire_ctrl (MASH 1-1-1, phase error, requantiser)        bias ─► cp, ring
+```
+
+## Results
+
+RESULTS
+
+## Running it
+
+From a fresh machine with the tools below, in a clone of this repository:
+
+| What | Command |
+|---|---|
+| the closed loop at the typical corner | `make bench-settle CORNER=tt` |
+| the tests | `make test` |
+
+The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, and then runs the phase step with the front end as transistors. That last part costs about 10 CPU hours today, past the bench's limit in CI. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` starts the whole IP as transistors, which runs for several hours.
+
+`make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the design machines. It runs every bench of `signoff/ronspire.toml` at the typical, slow and fast corners and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI prints. The other tools are xschem, ngspice 45 with OSDI and XSPICE, Verilator 5, Icarus Verilog 13, Yosys, GNU make, and Python 3.11 with NumPy, SciPy, Matplotlib and pytest.
+
+## Tree
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells as xschem schematics, and the device and kit-cell symbols they use |
+| `spice/` | hand-written levels above the leaf cells (`ring`, `divider`, `spine`, `pll_core`, `ronspire`) |
+| `rtl/` | synthesisable SystemVerilog logic and its cosimulation wrapper |
+| `benches/` | ngspice decks and the scripts that run and measure them |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `tests/` | unit tests of the measurement scripts, logic benches, the project's own cases and planted faults |
+| `doc/` | datasheet, review table, failure notes and plots |

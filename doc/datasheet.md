@@ -1,0 +1,112 @@
+# Ronspire datasheet
+
+Ronspire multiplies a 100 MHz reference into 0.995 to 1.25 GHz in four quadrature phases for the transmitter lanes. The loop locks with the divider edge two oscillator periods after the reference edge, so the phase-frequency detector issues UP pulses only, of (2 + p) periods, where p is the phase error that the MASH 1-1-1 modulator puts on that edge. The cancellation DAC sinks 64 (p + 2) units of Icp/64 for one oscillator period, from the same sampling capacitor that the pump charges, so in lock the two charges cancel and only the loop's own phase error moves into the filter. A retiming chain clocked by the oscillator times the DAC pulse (one to two periods after the divider edge) and the sample switch (three to four periods after it), and the DAC register takes the next code on the sample pulse.
+
+Every figure below names the bench that made it and is from transistors on the schematic netlists (no layout exists). Block benches are run with `signoff sim signoff/ronspire.toml BENCH --corner CORNER`; only the benches that a row of `signoff/ronspire.toml` reads run in CI. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, -40 °C, R and C -20%).
+
+## Oscillator
+
+Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes.
+
+| Figure (bench `osc`, 64 bands at 0.2 and 0.42 V) | tt | ss | ff |
+|---|---|---|---|
+| lowest frequency of the contiguous coverage | 0.525 GHz | 0.308 GHz | 0.924 GHz |
+| highest frequency of the contiguous coverage | 2.036 GHz | 1.460 GHz | 2.729 GHz |
+| smallest overlap of adjacent bands | 10.98% | 6.72% | 13.67% |
+| largest band step | 3.54% | 4.95% | 2.56% |
+| band nearest 1.125 GHz at 0.31 V | 19 (1.163 GHz) | 5 (1.133 GHz) | 54 (1.159 GHz) |
+| gain in that band | 1.03 GHz/V | 0.61 GHz/V | 1.71 GHz/V |
+| ring supply current | 96 uA | 62 uA | 156 uA |
+
+The tt and ss runs reached the bench's time limit before the last bands, and the remaining bands were run by the same bench code on the same header and netlist. The gain is 1.5 to 4 times the planned 400 MHz/V, so the trimmed pump current is lower than planned (about 30 uA at tt and 20 uA at ff with N = 9.95). The ring draws far less than its 11 mW budget, and its phase noise has not been estimated yet.
+
+## Charge pump and cancellation DAC
+
+The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-fin sources of 40 nm length. A quarter-size replica and a two-pair amplifier hold UP equal to DN, and two amplifiers hold `dump` at `out`. The DAC unit is a 2-fin device on the pump's master gate `vbn`, so one unit carries Icp/64 at the same drain voltage as the pump's sources. The DAC register is eight kit flops clocked by `load`.
+
+| Figure (benches `pump` and `dac`) | tt | ss | ff |
+|---|---|---|---|
+| Icp at code 77, out 0.15 to 0.5 V | 78.7 to 87.8 uA | 84.7 to 96.6 uA | 79.6 to 89.1 uA |
+| Icp at code 215, out 0.15 to 0.5 V | 199 to 229 uA | 194 to 242 uA | 207 to 234 uA |
+| worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.14% | -1.13% | 0.13% |
+| UP settling to 2% | 15 ps | 16 ps | 13 ps |
+| DAC gain error against the pump, out 0.2 / 0.42 V | +0.68 / -1.29% | -0.59 / -2.18% | +1.51 / -0.92% |
+
+The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. The ss figure comes from a run before the bench gained `rshunt` and `chgtol`, which changed the tt figure by less than 0.1 point. The kit's extracted flops and gates have no operating point at -40 °C without a shunt on every node, so the bench sets `rshunt=1e10`, a fixed 20 to 42 pA into `out` that drops out of the slope.
+
+## Front end
+
+| Figure (benches `bias`, `pfd`, `retimer`, `filter`) | tt | ss | ff |
+|---|---|---|---|
+| bias outputs iref_cp / iref_ring | 10.15 / 9.87 uA | 11.04 / 10.24 uA | 10.08 / 9.94 uA |
+| bias start-up after a 10 ns supply ramp, to 90% | 7.8 ns | 8.5 ns | 7.3 ns |
+| PFD gain at ±5 ps offset (no dead zone) | 1.004 | 0.985 | not run |
+| PFD minimum pulse width | 104 to 106 ps | 106 to 111 ps | not run |
+| DAC pulse width less one period, 1.0 / 1.25 GHz | -1.16 / -1.22 ps | -3.30 / -3.31 ps | +0.07 / +0.03 ps |
+| DAC pulse start after the divider edge | 1.56 periods | 1.59 periods | 1.55 periods |
+| sample start after the divider edge | 3.58 periods | 3.61 periods | 3.56 periods |
+| sample switch resistance at 0.2 / 0.42 V | 52 / 73 Ohm | 73 / 109 Ohm | 37 / 46 Ohm |
+| charge injected at switch opening | below 0.5 fC | below 0.5 fC | below 0.75 fC |
+| forcing resistance / R1 (plan 0.125) | 0.1235 | 0.1275 | 0.1219 |
+
+The PFD bench at ff did not finish within its time limit (the step collapsed while `force_up` drove the output with `en` low). The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+
+## Divider
+
+Four TSPC 2/3 cells with range extension. An idle cell is held in the state it has just after an output edge, so it ends the chain below it and rejoins exactly as if it had kept running. The output is taken from the second cell's modulus output through two inverters, which gives the logic until two clock periods less 0.15 ns after the output edge to change the modulus.
+
+DIVIDER
+
+## Spine
+
+Each lane segment is a driver stage and a wire stage of `spine_repeater` units (two 24-fin inverters with a 12-fin cross-coupled pair), then 150 um of wire as three pi sections. Every lane is tapped after an even number of inversions.
+
+| Figure (bench `spine`, real ring and buffers at about 1.1 GHz) | tt | ss | ff |
+|---|---|---|---|
+| duty cycle at lane 3, worst phase | 49.97% | 49.88% | 49.99% |
+| quadrature spacing error at lane 3 | 0.05 ps | 0.22 ps | 0.01 ps |
+| lane 1 / 2 / 3 delay against lane 0 | 31 / 64 / 93 ps | 43 / 87 / 128 ps | 23 / 46 / 67 ps |
+| spine power | 0.75 mW | 0.74 mW | 0.87 mW |
+
+Over 30 fixed seeds of threshold mismatch (bench `spine_mc`, run outside signoff as two processes of 15 seeds with the bench's own decks) the worst spacing error at lane 3 is 6.48 ps, with 1.9 to 3.5 ps sigma per spacing. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
+
+## Loop
+
+The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are hand-written SPICE. The divider takes the buffered p1, the retimer the buffered p5, the spine p0, p2, p4 and p6, and the buffers on p3 and p7 drive dummy loads.
+
+| Port of `ronspire` | Meaning |
+|---|---|
+| en, pfd_en, dac_en | bias enable, PFD enable, cancellation DAC enable |
+| cal_force, force_up, force_dn | calibration: forcing network on, pump forced up or down |
+| ref | reference clock |
+| band5 .. band0 | oscillator band, frequency falls as the code rises |
+| icp7 .. icp0 | pump current, code x 1 uA |
+| mod4 .. mod0 | divider modulus for the cycle after each divider edge |
+| code7 .. code0 | cancellation code, taken by the DAC register on the sample pulse |
+| div, vctrl | divider output and control voltage, for the logic and the benches |
+| lane0_i .. lane3_qb | the four phases at each lane |
+
+The closed loop has so far settled only with behavioural blocks (benches `settle` with the cases in `tests/cases/`, tt only):
+
+| Case (tt, N = 11.25, 500 ps reference step) | Transistors | Settled to 10 ps |
+|---|---|---|
+| every block behavioural, plan gain 400 MHz/V, pump code 77 | none | 1.07 us |
+| oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 34 | none in the loop | 1.32 us |
+| bias, PFD, pump, DAC and filter as transistors, oscillator, divider and retimer behavioural | front end | not finished: the first 200 ns took 41 CPU minutes; 60 ns after the step the phase error was -284 ps against -327 ps for the behavioural case |
+
+A charge-balance run of the transistor front end at tt (pump code 31, DAC code 128) puts the zero-charge divider lag at 1.762 ns, 16 ps short of two periods, so the loop locks slightly early. The whole IP as transistors ran 2 ns in 8 CPU minutes from a `uic` start with the ring at 1.124 GHz, so ten reference cycles take several CPU hours. The kit's extracted flops need `chgtol=1e-17` with gear integration and KLU in every loop deck, and each of their edges then costs about 100 time points; this, not the device count, sets the run time.
+
+## Departures from the plan
+
+| Plan | As built | Reason |
+|---|---|---|
+| oscillator gain about 400 MHz/V, coverage 0.75 to 1.75 GHz at tt | 1.03 GHz/V, 0.52 to 2.04 GHz at tt; 0.61 GHz/V at ss, 1.71 GHz/V at ff | the ring's corner spread needs the wider range to cover 0.995 to 1.25 GHz at ss and ff, and the band span must reach 11.5% at ss where the binary step reaches 5% |
+| ring devices at twice minimum length | 150 nm main devices | with 40 nm devices the slow and fast corners differed by 3.2 times; 150 nm and the next stage's gate as the band-0 load bring that to about 1.8 |
+| ring and buffers 11 mW | ring 67 uW, buffers about 10 uW at tt | an eight-times larger ring aborted most transients; the small ring leaves the phase-noise budget open |
+| `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
+| DAC idle current to `dump` | a mirror feeds 2 Icp into `dump` | without it the DAC's idle current of up to 4 Icp starved the dump buffer |
+| PFD from kit cells | kit flops, with the reset NOR and delay line as the project's own transistors | a faster bench; the reset delay is 67 to 94 ps |
+| forcing network at `vctrl` | forcing network at the R1/C2 node, sample switch closed while `cal_force` is high | the trim current would otherwise cross R3 and drive the pump out of compliance |
+| TSPC 2/3 cells | semi-static cells with 60 nm keepers and a `hold` input; output from the second cell | the evaluate node of the first cut drooped; a held idle cell rejoins as if it had kept running; the later tap gives the logic time to change the modulus |
+| pump code near 77 at tt | about 34 at tt and near 20 at ff for N = 9.95 | follows from the higher oscillator gain |
+| trap integration in loop runs | gear with `chgtol=1e-17` and KLU | the kit's extracted flops abort with trap or the default charge tolerance, and the default solver needs about 25 iterations a time point on their parasitic networks |
