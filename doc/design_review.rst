@@ -24,37 +24,37 @@ First review
      - The DAC fires with the next edge's code, because the logic updates the code before the pulse of the current edge.
      - serious
      - ``qnc_dac`` holds the code in its own register, loaded on ``sample`` after its pulse.
-     - Lock bench (DAC charge of each cycle against the phase error it carried) and the modulator bench's timing case.
+     - The modulator bench's timing case passes. The lock bench's DAC charge of each cycle against its phase error needs the whole-IP run, which does not finish yet (pending).
    * - DR3
      - DAC charge lands 1.3 to 3 periods after the pump's variable charge, leaving 2.6 to 7 ps in band and 15 mV of reference-rate ripple.
      - serious
      - Pump and DAC charge a 4 pF sampling capacitor, and only the net charge moves into the filter, three to four periods after the divider edge.
-     - Settle bench (``vctrl_ripple_mv``). The model and noise budget are not built yet (pending).
+     - Settle bench (``vctrl_ripple_mv``), 0.03 to 0.06 mV in the behavioural cases at tt. The transistor settle run, the model and the noise budget are pending.
    * - DR4
      - An UP pulse of four periods at 185 uA lifts the pump node past the supply, so pump charge compresses with p and cancellation breaks.
      - serious
      - Sampling capacitor of DR3, control range 0.2 to 0.42 V at ss.
-     - Pump bench over 0.15 to 0.5 V, DAC bench with the pump at both ends of the control range.
+     - Pump bench, UP within 1.2% of DN from 0.15 to 0.5 V at every corner. DAC bench at 0.2 and 0.42 V, gain error within 2.2% at every corner.
    * - DR5
      - Bands do not overlap by 5% at half the nominal gain.
      - serious
      - 6-bit bank with a 1.3% step, span of at least 6.5% at the lowest-gain corner.
-     - Oscillator bench, rows ``band_overlap``, ``band_cover_low``, ``band_cover_high`` at every corner.
+     - Oscillator bench, rows ``band_overlap``, ``band_cover_low``, ``band_cover_high`` at every corner. The smallest overlap is 6.7% at ss.
    * - DR6
      - A 6-bit pump code of 4 uA steps cannot reach the trim target at ff, N 12.5 and low gain.
      - serious
      - 8-bit code of 1 uA steps.
-     - Pump bench at codes 28, 77 and 215. Trim logic and cold start are not built yet (pending).
+     - Pump bench at codes 28, 77 and 215. The measured oscillator gain puts the trimmed code near 34 at tt and near 20 at ff, still inside the 8-bit range. Trim logic and cold start are pending.
    * - DR7
      - 1.5 ps sigma per quadrature spacing fails the 4 ps limit in half the seed sets.
      - serious
      - 1.0 ps sigma per spacing, with the ring and its buffers in the mismatch bench.
-     - ``spine_mc``, row ``quadrature_mismatch``.
+     - ``spine_mc``, row ``quadrature_mismatch``. Unmet at 6.48 ps, with 1.9 to 3.5 ps sigma per spacing, most of it from the clock buffers (pending).
    * - DR8
      - A 7-bit code of 32 (p + 2) wraps to 0 about once in 400,000 cycles.
      - serious
      - 8-bit code of 64 (p + 2), saturating at 0 and 255.
-     - Modulator bench, requantiser saturation case.
+     - Modulator bench, requantiser saturation case, which passes.
    * - DR9
      - Noise budget lines misstated.
      - minor
@@ -69,12 +69,12 @@ First review
      - Six buffers on eight ring nodes skew the stages.
      - minor
      - Eight identical buffers, dummies where no load is needed.
-     - Spine bench, row ``quadrature_corners``.
+     - Spine bench, row ``quadrature_corners``, met at every corner.
    * - DR12
      - One inverting stage per lane segment hands odd lanes the complement.
      - minor
      - Two inverting stages per segment.
-     - Spine bench, which prints the phase of each lane against lane 0.
+     - Spine bench, which prints the phase of each lane against lane 0. Every lane has the input polarity.
 
 Second review
 -------------
@@ -97,7 +97,7 @@ Second review
      - With the forcing network at ``vctrl``, the trim current drops across R3 + R1/8 and drives the pump out of compliance, so trim reads the gain low.
      - serious
      - The forcing resistance joins at the R1/C2 node, ahead of R3, and ``sample`` is held closed while ``cal_force`` is high.
-     - Filter bench (forced level). A transistor bench of pump and filter in both forced states is not built yet (pending).
+     - Filter bench, forced ``vctrl`` at mid-supply and forcing resistance 0.12 to 0.13 times R1 at the three corners. At the passive crossings the switch resistance moves that ratio by 6 to 11%. A transistor bench of pump and filter in both forced states is pending.
    * - R2.3
      - The sampling capacitor keeps about two thirds of its charge at each sample, a discrete pole near 3.3 MHz at tt and 2.4 MHz at ss, which puts peaking near 2.4 dB at ss.
      - serious

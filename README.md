@@ -14,7 +14,26 @@ ref ─► pfd ─► cp ──┬─► loop_filter (sampler, R1 C1 C2, R3 C3) 
 
 ## Results
 
-RESULTS
+Figures are from transistors on the schematic netlists (nothing analog is drawn) unless the last column says otherwise, and come from `signoff run signoff/ronspire.toml` in CI, bench by bench. Every row that is not met stands in `signoff/pending` with its reason.
+
+| Row | Limit | tt | ss | ff | Bench | From |
+|---|---|---|---|---|---|---|
+| band_cover_low | at most 0.995 GHz | 0.525 | 0.308 | 0.924 | osc | transistors |
+| band_cover_high | at least 1.25 GHz | 2.036 | 1.460 | 2.729 | osc | transistors |
+| band_overlap | at least 5% | 10.98 | 6.72 | 13.67 | osc | transistors |
+| duty_cycle | 47 to 53% | 49.97 | 49.88 | 49.99 | spine | transistors |
+| quadrature_corners | at most 4 ps | 0.05 | 0.22 | 0.01 | spine | transistors |
+| quadrature_mismatch | at most 4 ps over 30 seeds | 6.48 | – | – | spine_mc | transistors, unmet |
+| divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
+| logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
+| lock_typical, lock_corners | settled within 2 us | no figure | no figure | no figure | settle | transistor front end, run does not finish |
+| count_typical, count_corners | 0 count errors | no figure | no figure | no figure | lock | whole IP, run does not finish |
+| correction_typical, correction_corners | sign +1 | no figure | no figure | no figure | lock | whole IP, run does not finish |
+| power | at most 50 mW | no figure | – | – | lock | whole IP, run does not finish |
+| bandwidth, peaking, jitter, spread, cold start, cancellation match, model agreement | as specified | not built | | | model | model |
+| logic bench, routing and slack of the logic | as specified | not built | | | logic, flow | |
+
+The closed loop so far settles only with behavioural blocks: 1.07 us with every block behavioural and 1.32 us with the oscillator fitted to the transistor ring at tt (`make loop-step1` and the cases in `tests/cases/`). Neither is a figure of the row `lock_typical`, which needs the front end as transistors. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 

@@ -30,9 +30,9 @@ The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-f
 | Icp at code 215, out 0.15 to 0.5 V | 199 to 229 uA | 194 to 242 uA | 207 to 234 uA |
 | worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.14% | -1.13% | 0.13% |
 | UP settling to 2% | 15 ps | 16 ps | 13 ps |
-| DAC gain error against the pump, out 0.2 / 0.42 V | +0.68 / -1.29% | -0.59 / -2.18% | +1.51 / -0.92% |
+| DAC gain error against the pump, out 0.2 / 0.42 V | +0.68 / -1.29% | -0.56 / -2.13% | +1.51 / -0.92% |
 
-The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. The ss figure comes from a run before the bench gained `rshunt` and `chgtol`, which changed the tt figure by less than 0.1 point. The kit's extracted flops and gates have no operating point at -40 °C without a shunt on every node, so the bench sets `rshunt=1e10`, a fixed 20 to 42 pA into `out` that drops out of the slope.
+The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. The kit's extracted flops and gates have no operating point at -40 °C without a shunt on every node, so the bench sets `rshunt=1e10`, a fixed 20 to 42 pA into `out` that drops out of the slope.
 
 ## Front end
 
@@ -55,7 +55,14 @@ The PFD bench at ff did not finish within its time limit (the step collapsed whi
 
 Four TSPC 2/3 cells with range extension. An idle cell is held in the state it has just after an output edge, so it ends the chain below it and rejoins exactly as if it had kept running. The output is taken from the second cell's modulus output through two inverters, which gives the logic until two clock periods less 0.15 ns after the output edge to change the modulus.
 
-DIVIDER
+| Figure (bench `divider`, 31 modulus steps at 1.25 GHz) | tt | ss | ff |
+|---|---|---|---|
+| cycles whose count differs from the applied modulus | 0 | 0 | 0 |
+| clock edge to output rising edge | 66.9 ps | 86.5 ps | 55.0 ps |
+| spread of that delay over the run | 0.13 ps | 0.12 ps | 0.18 ps |
+| divider power | 4.26 uW | 3.78 uW | 5.27 uW |
+
+The sequence crosses the 7/8 and 15/16 boundaries both ways from the ends of each range and steps to and from the calibration modulus 4, with the modulus changing 0.36 to 0.96 ns after each output edge. The full sweep of every ordered pair of moduli 6 to 16 (`make divider-sweep`) has not been run.
 
 ## Spine
 
@@ -68,7 +75,7 @@ Each lane segment is a driver stage and a wire stage of `spine_repeater` units (
 | lane 1 / 2 / 3 delay against lane 0 | 31 / 64 / 93 ps | 43 / 87 / 128 ps | 23 / 46 / 67 ps |
 | spine power | 0.75 mW | 0.74 mW | 0.87 mW |
 
-Over 30 fixed seeds of threshold mismatch (bench `spine_mc`, run outside signoff as two processes of 15 seeds with the bench's own decks) the worst spacing error at lane 3 is 6.48 ps, with 1.9 to 3.5 ps sigma per spacing. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
+Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt) the worst spacing error at lane 3 is 6.48 ps against the 4 ps limit, with 1.9 to 3.5 ps sigma per spacing. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
 
 ## Loop
 
