@@ -18,7 +18,7 @@ Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, st
 | gain in that band | 1.03 GHz/V | 0.61 GHz/V | 1.71 GHz/V |
 | ring supply current | 96 uA | 62 uA | 156 uA |
 
-The tt and ss runs reached the bench's time limit before the last bands, and the remaining bands were run by the same bench code on the same header and netlist. The gain is 1.5 to 4 times the planned 400 MHz/V, so the trimmed pump current is lower than planned (about 30 uA at tt and 20 uA at ff with N = 9.95). The ring draws far less than its 11 mW budget, and its phase noise has not been estimated yet.
+The table is the `osc` bench of the CI run of `signoff run`, which finished all 64 bands at each corner. The gain is 1.5 to 4 times the planned 400 MHz/V, so the trimmed pump current is lower than planned (about 30 uA at tt and 20 uA at ff with N = 9.95). The ring draws far less than its 11 mW budget, and its phase noise has not been estimated yet.
 
 ## Charge pump and cancellation DAC
 
