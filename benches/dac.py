@@ -17,6 +17,43 @@ FIRST_FIRE = 2
 WINDOW_START = 0.5
 WINDOW_END = 1.9
 
+# fire flop of own transistors, the register flop of qnc_dac with an output inverter:
+# the slave takes d on the rising edge of ck and q is its complement
+PULSE_FLOP = """.subckt pulse_flop vdd vss ck d q
+Nckp ck_n ck vdd vdd pmos_lvt l=20n nfin=2
+Nckn ck_n ck vss vss nmos_lvt l=20n nfin=2
+Nlocalp ck_local ck_n vdd vdd pmos_lvt l=20n nfin=2
+Nlocaln ck_local ck_n vss vss nmos_lvt l=20n nfin=2
+Nmasterinn master ck_n d vss nmos_lvt l=20n nfin=1
+Nmasterinp master ck_local d vdd pmos_lvt l=20n nfin=1
+Nmasteroutp masterout master vdd vdd pmos_lvt l=20n nfin=1
+Nmasteroutn masterout master vss vss nmos_lvt l=20n nfin=1
+Nmasterholdp masterhold masterout vdd vdd pmos_lvt l=20n nfin=1
+Nmasterholdn masterhold masterout vss vss nmos_lvt l=20n nfin=1
+Nmasterkeepn master ck_local masterhold vss nmos_lvt l=20n nfin=1
+Nmasterkeepp master ck_n masterhold vdd pmos_lvt l=20n nfin=1
+Nslaveinn notheld ck_local masterout vss nmos_lvt l=20n nfin=1
+Nslaveinp notheld ck_n masterout vdd pmos_lvt l=20n nfin=1
+Nheldp held notheld vdd vdd pmos_lvt l=20n nfin=1
+Nheldn held notheld vss vss nmos_lvt l=20n nfin=1
+Nslaveholdp slavehold held vdd vdd pmos_lvt l=20n nfin=1
+Nslaveholdn slavehold held vss vss nmos_lvt l=20n nfin=1
+Nslavekeepn notheld ck_n slavehold vss nmos_lvt l=20n nfin=1
+Nslavekeepp notheld ck_local slavehold vdd pmos_lvt l=20n nfin=1
+* equal pull-up and pull-down, so fire stays one period wide
+Noutp q held vdd vdd pmos_lvt l=20n nfin=2
+Noutn q held vss vss nmos_lvt l=20n nfin=2
+cw_ck_n ck_n vss {cwire}
+cw_ck_local ck_local vss {cwire}
+cw_master master vss {cwire}
+cw_masterout masterout vss {cwire}
+cw_masterhold masterhold vss {cwire}
+cw_notheld notheld vss {cwire}
+cw_held held vss {cwire}
+cw_slavehold slavehold vss {cwire}
+cw_q q vss {cwire}
+.ends"""
+
 
 def schedule(codes=CODES):
     # pulse j fires from clock edge 3j+2 to 3j+3 and its code loads one period after
@@ -55,50 +92,49 @@ def steps(changes, initial):
     return points
 
 
+def buffered(name, source):
+    # every input through an oscillator buffer, which does not invert
+    return [f"v{name}_in {name}_in 0 {source}", f"x{name}_driver vdd 0 {name}_in {name} ckbuf"]
+
+
 def stimulus(vdd, codes=CODES):
     plan = schedule(codes)
     segments = tail_segments(plan)
     stop = segments["off_fire"] + (WINDOW_END + 0.1) * PERIOD
     lines = []
 
-    # clock, rising at (k + 0.5) T after its driver
-    lines.append(f"vck_in ck_in 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
-    lines.append("xck_driver 0 vdd ck_in ck INVx2_ASAP7_75t_L")
+    # clock, rising at (k + 0.5) T
+    lines += buffered("ck", f"pulse({vdd} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
 
     # pulse flop, D low across exactly one rising edge of ck
     arm = []
     for centre in [item["fire"] for item in plan] + [segments["off_fire"]]:
-        arm.append((centre - 0.5 * PERIOD, 1))
-        arm.append((centre + 0.5 * PERIOD, 0))
-    lines.append(f"varm_in arm_in 0 {pwl(steps(arm, 0), vdd)}")
-    lines.append("xarm_driver 0 vdd arm_in arm INVx1_ASAP7_75t_L")
-    lines.append("xpulse 0 vdd ck arm fire DFFHQNx1_ASAP7_75t_L")
+        arm.append((centre - 0.5 * PERIOD, 0))
+        arm.append((centre + 0.5 * PERIOD, 1))
+    lines += buffered("arm", pwl(steps(arm, 1), vdd))
+    lines.append("xpulse vdd 0 ck arm fire pulse_flop")
 
     # register load
     load = []
     for item in plan:
-        load.append((item["load"], 0))
-        load.append((item["load"] + 0.5 * PERIOD, 1))
-    lines.append(f"vload_in load_in 0 {pwl(steps(load, 1), vdd)}")
-    lines.append("xload_driver 0 vdd load_in load INVx1_ASAP7_75t_L")
+        load.append((item["load"], 1))
+        load.append((item["load"] + 0.5 * PERIOD, 0))
+    lines += buffered("load", pwl(steps(load, 0), vdd))
 
     # code inputs
     for bit in range(8):
-        changes = [(max(item["change"], 0.1 * PERIOD), 0 if item["code"] >> bit & 1 else 1) for item in plan]
+        changes = [(max(item["change"], 0.1 * PERIOD), item["code"] >> bit & 1) for item in plan]
         initial = changes[0][1]
-        lines.append(f"vcode{bit}_in code{bit}_in 0 {pwl(steps(changes[1:], initial), vdd)}")
-        lines.append(f"xcode{bit}_driver 0 vdd code{bit}_in code{bit} INVx1_ASAP7_75t_L")
+        lines += buffered(f"code{bit}", pwl(steps(changes[1:], initial), vdd))
 
     # pump UP, then en low
-    up = [(segments["up_start"], 0), (segments["up_stop"], 1)]
-    upb = [(segments["up_start"], 1), (segments["up_stop"], 0)]
-    lines.append(f"vup_in up_in 0 {pwl(steps(up, 1), vdd)}")
-    lines.append(f"vupb_in upb_in 0 {pwl(steps(upb, 0), vdd)}")
-    lines.append(f"ven_in en_in 0 {pwl(steps([(segments['en_fall'], 1)], 0), vdd)}")
-    lines.append(f"vdn_in dn_in 0 {vdd}")
-    lines.append(f"vdnb_in dnb_in 0 0")
-    for name in ("up", "upb", "dn", "dnb", "en"):
-        lines.append(f"x{name}_driver 0 vdd {name}_in {name} INVx1_ASAP7_75t_L")
+    up = [(segments["up_start"], 1), (segments["up_stop"], 0)]
+    upb = [(segments["up_start"], 0), (segments["up_stop"], 1)]
+    lines += buffered("up", pwl(steps(up, 0), vdd))
+    lines += buffered("upb", pwl(steps(upb, 1), vdd))
+    lines += buffered("dn", "0")
+    lines += buffered("dnb", f"{vdd}")
+    lines += buffered("en", pwl(steps([(segments["en_fall"], 0)], 1), vdd))
     return "\n".join(lines), plan, segments, stop
 
 
@@ -109,12 +145,21 @@ def common(header, netlist):
     return bias, pump_bits, dac_bits
 
 
+def initial_conditions(vdd):
+    # the pulse flop holds arm high, so fire starts low; the register holds code 0
+    nodes = [("xpulse.master", vdd), ("xpulse.notheld", 0)]
+    for bit in range(8):
+        nodes += [(f"xdac.notheld{bit}", vdd), (f"xdac.held{bit}", 0)]
+    return ".ic " + " ".join(f"v({node})={level:.4g}" for node, level in nodes)
+
+
 def pulse_deck(header, netlist, vdd, out):
     bias, pump_bits, dac_bits = common(header, netlist)
     sources, plan, segments, stop = stimulus(vdd)
     return f"""dac charge per code
 .include {header}
 .include {netlist}
+{PULSE_FLOP}
 vdd vdd 0 {{vdd}}
 {bias}
 {code_sources(PUMP_CODE, "pump")}
@@ -122,23 +167,36 @@ vout out 0 {out}
 xpump vdd 0 iref {pump_bits} up upb dn dnb out dump vbn cp
 {sources}
 xdac vdd 0 vbn fire en {dac_bits} load out dump qnc_dac
-* gear, because trap rings on iref when the register loads a new code and the run aborts
-.options method=gear
-* a 10 GOhm shunt on every node, because at ff -40 C the extracted kit cells have nodes held by
-* leakage alone and the operating point diverges to nan; it adds a fixed 40 pA at out
-.options rshunt=1e10
-* a 1e-17 C charge tolerance, because at ff the register's first load edge otherwise shrinks
-* the step to 1e-23 s and aborts
-.options chgtol=1e-17
+* transient recipe for flops on ASAP7: gear, operating point with the flop states set, 5 ps step
+.options method=gear maxord=2 chgtol=1e-17 klu
+{initial_conditions(vdd)}
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1p {stop:.6e} 0 5p
 wrdata pulses.txt i(vout) v(fire) v(dump)
+rusage all
 quit
 .endc
 .end
 """, plan, segments
+
+
+def run_cost(log):
+    # CPU seconds, time points and Newton iterations of the transient, from rusage all
+    marks = {"cpu_s": "Total analysis time (seconds) =",
+             "time_points": "Transient timepoints =",
+             "newton_iterations": "Transient iterations ="}
+    cost = {}
+    for name, mark in marks.items():
+        lines = [line for line in log.splitlines() if line.strip().startswith(mark)]
+        if not lines:
+            raise RuntimeError(f"no '{mark}' in the log")
+        try:
+            cost[name] = float(lines[-1].split("=")[1])
+        except ValueError:
+            raise RuntimeError(f"garbled '{lines[-1].strip()}' in the log") from None
+    return cost
 
 
 def pump_current(time, current, segments, period=PERIOD):
@@ -223,6 +281,7 @@ def main():
 
         deck, plan, segments = pulse_deck(header, netlist, vdd, out)
         run(deck, "pulses.sp", folder)
+        cost = run_cost((folder / "pulses.sp.log").read_text())
         wave = read_table(folder / "pulses.txt", 4)
         time, current, fire = wave[:, 0], wave[:, 1], wave[:, 2]
         widths = pulse_widths(time, fire, vdd)
@@ -245,6 +304,9 @@ def main():
         for item, charge in zip(plan, charges):
             print(f"dac_charge_fc_{label}_code{item['code']} = {1e15 * charge:.3f}")
         print(f"dac_gain_error_pct_{label} = {errors[label]:.3f}")
+        print(f"cpu_s_{label} = {cost['cpu_s']:.1f}")
+        print(f"time_points_{label} = {cost['time_points']:.0f}")
+        print(f"newton_iterations_{label} = {cost['newton_iterations']:.0f}")
 
     print(f"dac_gain_error_pct = {worst(list(errors.values())):.3f}")
 

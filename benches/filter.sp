@@ -37,8 +37,8 @@ Ndrive2n sample sample_b 0 0 nmos_lvt l=20n nfin=4
 csample_b sample_b 0 0.5f
 csample sample 0 2f
 
-* charge injection with no signal: vctrl bled to the level through 100 kOhm (12 us on C1), in bled to vctrl
-* through 1 MOhm (4 us), so in starts at the filter level whatever the leakage of the forcing switches
+* charge injection with no signal: vctrl bled to the level through 100 kOhm (33 us on C1), in bled to vctrl
+* through 1 MOhm (3 us), so in starts at the filter level whatever the leakage of the forcing switches
 * the switch opens about 30 ps after sample_src falls at 11 ns
 xinject_low vdd 0 in_inject_low vctrl_inject_low sample tie_low loop_filter
 rbleed_in_low in_inject_low vctrl_inject_low 1meg
@@ -47,7 +47,7 @@ xinject_high vdd 0 in_inject_high vctrl_inject_high sample tie_low loop_filter
 rbleed_in_high in_inject_high vctrl_inject_high 1meg
 rbleed_out_high vctrl_inject_high level_high 100k
 
-* charge packet: 100 uA from 2 to 7 ns into in, 500 fC or 125 mV on the sampling capacitor
+* charge packet: 100 uA from 2 to 7 ns into in, 500 fC or 167 mV on the sampling capacitor
 xpacket vdd 0 in_packet vctrl_packet sample tie_low loop_filter
 rbleed_in_packet in_packet vctrl_packet 1meg
 rbleed_out_packet vctrl_packet level_mid 100k
@@ -62,7 +62,7 @@ let ron_high_ohm = (v(in_ron_high)-v(xron_high.filter))/1u
 let force_level_v = v(vctrl_force)
 let force_level_frac = v(vctrl_force)/v(vdd)
 let force_r_ohm = (v(xforce_load.filter)-v(xforce.filter))/100u
-let force_r_over_r1 = force_r_ohm/(6000*v(rscale))
+let force_r_over_r1 = force_r_ohm/(4000*v(rscale))
 let force_trim_in_v = v(in_force_load)
 let idle_leak_na = i(vleak)*1e9
 echo "ron_low_ohm = $&ron_low_ohm"
@@ -82,8 +82,8 @@ meas tran high_closed find v(in_inject_high) at=11n
 meas tran high_open find v(in_inject_high) at=11.4n
 let pedestal_low_mv = (low_open-low_closed)*1e3
 let pedestal_high_mv = (high_open-high_closed)*1e3
-let injection_low_fc = (low_open-low_closed)*4e-12*scale*1e15
-let injection_high_fc = (high_open-high_closed)*4e-12*scale*1e15
+let injection_low_fc = (low_open-low_closed)*3e-12*scale*1e15
+let injection_high_fc = (high_open-high_closed)*3e-12*scale*1e15
 echo "pedestal_low_mv = $&pedestal_low_mv"
 echo "pedestal_high_mv = $&pedestal_high_mv"
 echo "injection_low_fc = $&injection_low_fc"
@@ -103,7 +103,7 @@ let vctrl_step_20ns_mv = (packet_vctrl_20-packet_vctrl_start)*1e3
 let vctrl_step_50ns_mv = (packet_vctrl_50-packet_vctrl_start)*1e3
 let vctrl_step_110ns_mv = (packet_vctrl_110-packet_vctrl_start)*1e3
 let vctrl_step_peak_mv = (packet_vctrl_peak-packet_vctrl_start)*1e3
-let vctrl_step_final_mv = 500e-15/(126.5e-12*scale)*1e3
+let vctrl_step_final_mv = 500e-15/(334.5e-12*scale)*1e3
 echo "packet_in_mv = $&packet_in_mv"
 echo "settle_residual_pct = $&settle_residual_pct"
 echo "vctrl_step_20ns_mv = $&vctrl_step_20ns_mv"

@@ -21,13 +21,14 @@ N_INT = 11
 N_FRAC = round(0.25 * 2**24)
 STEP = 0.5e-9
 TOLERANCE = 0.02 * STEP
-SETTLE_RUN = 3e-6
+SETTLE_RUN = 2e-6
 PRESTEP_CYCLES = 12
 LOCK_CYCLES = 10
-LOCK_OFFSET = 20e-12
+LOCK_OFFSET = 200e-12
 UNIT_CURRENT = 1e-6
-TRIM_TARGET = 2 * math.pi * 2.6e6
-R1 = 6e3
+TRIM_TARGET = 2 * math.pi * 2.7e6
+R1 = 4e3
+CS = 3e-12
 CONTROL_LOW = 0.2
 CONTROL_HIGH = 0.42
 BLOCKS = ("bias", "pfd", "cp", "qnc_dac", "loop_filter", "retimer")
@@ -78,10 +79,11 @@ def load_case(path):
     return case
 
 
-def run_ngspice(deck_text, name, workdir, outputs):
-    deck = workdir / f"{name}.sp"
+def run_ngspice(deck_text, name, workdir, outputs, deck=None):
     log = workdir / f"{name}.log"
-    deck.write_text(deck_text)
+    if deck is None:
+        deck = workdir / f"{name}.sp"
+        deck.write_text(deck_text)
     for output in outputs:
         (workdir / output).unlink(missing_ok=True)
     start = time.time()
@@ -100,7 +102,18 @@ def run_ngspice(deck_text, name, workdir, outputs):
         if not (workdir / output).exists():
             raise BenchError(f"{name}: ngspice wrote no {output}")
     print(f"# {name}: {seconds:.0f} s", file=sys.stderr)
-    return seconds
+    return seconds, run_statistics(text)
+
+
+def run_statistics(text):
+    found = {}
+    for key, pattern in (("cpu_s", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
+                         ("time_points", r"Transient timepoints\s*=\s*([0-9]+)"),
+                         ("newton_iterations", r"Transient iterations\s*=\s*([0-9]+)")):
+        match = re.findall(pattern, text)
+        if match:
+            found[key] = float(match[-1])
+    return found
 
 
 def header_lines(info, transistors):
@@ -109,6 +122,22 @@ def header_lines(info, transistors):
     if not info["header"] or not info["netlist"]:
         raise BenchError("transistor blocks need SIGNOFF_HEADER and SIGNOFF_NETLIST (run through signoff)")
     return f".include {info['header']}\n.include {info['netlist']}\n"
+
+
+def retimer_start(vdd):
+    return {"captured_n": vdd, "previous": 0.0, "firing": 0.0, "waited_n": vdd, "sampling": 0.0}
+
+
+def pfd_start(prefix, vdd):
+    levels = {"up_arm": 0, "up_armb": vdd, "up_qn": vdd, "dn_arm": 0, "dn_armb": vdd, "dn_qn": vdd}
+    return [f"v({prefix}{node})={level}" for node, level in levels.items()]
+
+
+def register_start(prefix, code, vdd):
+    levels = []
+    for bit, level in zip(range(7, -1, -1), bits(code, 8)):
+        levels += [f"v({prefix}held{bit})={vdd if level else 0}", f"v({prefix}notheld{bit})={0 if level else vdd}"]
+    return levels
 
 
 def bits(value, width):
@@ -130,7 +159,7 @@ def bus(prefix, width):
 
 def plan_oscillator(vdd):
     centre = RATIO * REFERENCE_HZ
-    gain = 400e6
+    gain = 1.03e9
     control = np.linspace(0.0, vdd, 8)
     return {"source": "plan", "band": None, "control": control,
             "frequency": centre + gain * (control - 0.31)}
@@ -145,7 +174,7 @@ def ring_deck(info, band, levels, period, waveform):
             points += [f"{time:.4e} {levels[index - 1]}", f"{time + ramp:.4e} {level}"]
         windows.append((level, time + settle_time, time + settle_time + measure_time))
         time += settle_time + measure_time
-    step = min(max(period / 100, 4e-12), 10e-12)
+    step = min(max(period / 200, 2e-12), 5e-12)
     band_bits = bits(band, 6)
     lines = [f"ring fit, band {band}", header_lines(info, True), f".include {ROOT / 'spice' / 'ring.sp'}",
              "vdd vdd 0 {vdd}", f"vcontrol vctrl 0 pwl({' '.join(points)})",
@@ -163,7 +192,8 @@ def ring_deck(info, band, levels, period, waveform):
     initial = [f"v(p{node})={level:.4f}" for node, level in enumerate(start)]
     initial += [f"v(band{position})={vdd if level else 0:.4f}"
                 for position, level in zip(range(5, -1, -1), band_bits)]
-    lines += [".ic " + " ".join(initial), ".options method=trap chgtol=1e-17 klu",
+    # gear, because the band lines' 200 Ohm and 0.15 fF make them stiff and trap stopped on them at ff
+    lines += [".ic " + " ".join(initial), ".options method=gear maxord=2 chgtol=1e-17 klu",
               f".tran {step / 2:.3e} {time:.4e} 0 {step:.3e} uic",
               ".control", "set wr_singlescale", "run", f"wrdata {waveform} v(p0)-v(p4)", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", windows
@@ -223,9 +253,10 @@ def fitted_divider(info, workdir):
         "xdrive vdd 0 clock_source clock ckbuf",
         static_sources("mod", N_INT, 5, "{vdd}"),
         f"xdivider vdd 0 clock {bus('mod', 5)} div divider",
-        "xpfd_load 0 vdd div pfd_load INVx2_ASAP7_75t_L",
-        "xretimer_load 0 vdd div retimer_load INVx1_ASAP7_75t_L",
-        ".options method=gear chgtol=1e-17 klu",
+        "xpfd_load vdd 0 div pfd_load ckbuf",
+        "xretimer_load vdd 0 div retimer_load ckbuf",
+        "* rshunt gives the divider's dynamic nodes a path, without which its operating point fails at ff",
+        ".options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10",
         f".tran 1p {stop:.4e} 0 2p",
         ".control", "set wr_singlescale", "run", "wrdata divider.txt v(clock) v(div)", "quit", ".endc", ".end",
     ]
@@ -268,7 +299,7 @@ def lock_point(oscillator):
 
 def pump_code(gain, rscale):
     current = TRIM_TARGET * RATIO / (R1 * rscale * gain)
-    return int(min(max(round(current / UNIT_CURRENT), 28), 215))
+    return int(min(max(round(current / UNIT_CURRENT), 1), 255))
 
 
 # settle deck
@@ -345,12 +376,12 @@ adivider_delay d_div_raw d_div divider_delay
     # pfd
     if "pfd" in transistor:
         lines.append(f"""abridge_ref [d_ref] [ref_source] bridge
-xref_drive1 0 vdd ref_source ref_mid INVx2_ASAP7_75t_L
-xref_drive2 0 vdd ref_mid ref INVx2_ASAP7_75t_L
+xref_drive vdd 0 ref_source ref ckbuf
 .model divider_edge dac_bridge(out_low=0 out_high={vdd} t_rise={divider['rise']:.3e} t_fall={divider['rise']:.3e})
 abridge_div [d_div] [div_source] divider_edge
-xdiv_drive 0 vdd div_source div BUFx2_ASAP7_75t_L
+xdiv_drive vdd 0 div_source div ckbuf
 xpfd vdd 0 ref div enable 0 0 up upb dn dnb pfd""")
+        lines.append(".ic " + " ".join(pfd_start("xpfd.", vdd)))
     else:
         lines.append(f"""aup d_high d_ref d_low d_pfd_clear d_up d_upb flop
 adn d_high d_div d_low d_pfd_clear d_dn d_dnb flop
@@ -363,7 +394,7 @@ abridge_pfd [d_up d_upb d_dn d_dnb] [up upb dn dnb] bridge""")
     # retimer
     if "retimer" in transistor:
         lines.append("""abridge_osc [d_clock] [osc_source] bridge
-xosc_drive 0 vdd osc_source ck BUFx2_ASAP7_75t_L
+xosc_drive vdd 0 osc_source ck ckbuf
 xretimer vdd 0 ck div vdd fire sample retimer""")
         if "pfd" not in transistor:
             raise BenchError("the transistor retimer needs the analog div of the transistor pfd case")
@@ -399,6 +430,7 @@ Nring_load iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=10""")
         for bit in range(7, -1, -1):
             lines.append(f"rcode{bit} code_source{bit} code{bit} 1k")
         lines.append(f"xdac vdd 0 vbn fire enable {bus('code', 8)} sample in dump qnc_dac")
+        lines.append(".ic " + " ".join(register_start("xdac.", 128, vdd)))
     else:
         lines.append("abridge_sample_digital [sample] [d_sample_edge] sample_detect")
         lines.append(f".model sample_detect adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)")
@@ -415,28 +447,26 @@ Nring_load iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=10""")
         lines.append("xfilter vdd 0 in vctrl sample 0 loop_filter")
         ic_nodes = ["in", "vctrl", "xfilter.filter", "xfilter.integral"]
     else:
-        lines.append(f"""cs in 0 {{4p*cscale}}
+        lines.append(f"""cs in 0 {{3p*cscale}}
 ssample in filter_top sample 0 sample_switch
 .model sample_switch sw(vt={vdd / 2} vh=0 ron=300 roff=1e12)
-c2 filter_top 0 {{2p*cscale}}
-r1 filter_top filter_mid {{6k*rscale}}
-c1 filter_mid 0 {{120p*cscale}}
-r3 filter_top vctrl {{2k*rscale}}
+c2 filter_top 0 {{1p*cscale}}
+r1 filter_top filter_mid {{4k*rscale}}
+c1 filter_mid 0 {{330p*cscale}}
+r3 filter_top vctrl {{1k*rscale}}
 c3 vctrl 0 {{0.5p*cscale}}""")
         ic_nodes = ["in", "filter_top", "filter_mid", "vctrl"]
     lines.append(".ic " + " ".join(f"v({node})={control:.5f}" for node in ic_nodes))
 
     saved = ["d_clock", "d_ref", "d_div", "d_reset"] + [f"d_mod{bit}" for bit in range(4, -1, -1)] \
         + [f"d_code{bit}" for bit in range(7, -1, -1)]
-    # write the waveforms every 200 ns, so a run stopped by its time limit still leaves data to read
-    checkpoints = np.arange(200e-9, stop, 200e-9)
+    # no stop-and-resume checkpoints: each resume at a stop time failed with timestep too small
     dump = [f"wrdata control.txt v(vctrl) v(in)", f"eprvcd {' '.join(saved)} > digital.vcd"]
-    control_lines = [f"stop when time = {point:.6e}" for point in checkpoints] + ["run"]
-    for _ in checkpoints:
-        control_lines += dump + ["resume"]
+    control_lines = ["run"]
     control_lines += ["rusage all"] + dump + ["quit"]
     lines.append(f"""
-.options method={case.get('method', 'gear')} chgtol=1e-17 klu xtrtol={case.get('xtrtol', 1)}
+* reltol 2e-3 takes a fifth off the run; 5e-3 and chgtol 1e-16 stop with timestep too small
+.options method={case.get('method', 'gear')} maxord=2 chgtol=1e-17 klu xtrtol={case.get('xtrtol', 1)} reltol=2e-3
 .tran 10p {stop:.6e} 0 {case.get('max_step', '50p')}
 .control
 set wr_singlescale
@@ -501,8 +531,9 @@ def settle(case, info, workdir):
     elif all(case["blocks"][block] == "transistor" for block in front_end):
         gap = front_end_offset(info, workdir, code)["gap"]
     deck, step_edge = settle_deck(case, info, oscillator, divider, code, control, library, workdir, gap)
-    seconds = run_ngspice(deck, "settle", workdir, ["digital.vcd", "control.txt"])
+    seconds, statistics = run_ngspice(deck, "settle", workdir, ["digital.vcd", "control.txt"])
     figures = measure_settle(workdir, step_edge)
+    figures.update(statistics)
     figures.update({"lock_vctrl_v": control, "kvco_mhz_per_v": gain / 1e6, "pump_code": code,
                     "divider_delay_ps": divider["delay"] * 1e12, "run_s": seconds})
     if oscillator["band"] is not None:
@@ -510,14 +541,6 @@ def settle(case, info, workdir):
     return figures
 
 # lock run
-
-def checkpoint_lines(stop, interval, dump):
-    points = np.arange(interval, stop, interval)
-    lines = [f"stop when time = {point:.6e}" for point in points] + ["run"]
-    for _ in points:
-        lines += dump + ["resume"]
-    return lines + ["rusage all"] + dump + ["quit"]
-
 
 def logic_inputs(div_node):
     levels = bits(N_FRAC, 24) + bits(N_INT, 5)
@@ -547,13 +570,11 @@ def front_end_offset(info, workdir, code):
     lines = [
         "front end charge balance", header_lines(info, True), "vdd vdd 0 {vdd}",
         f"vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
-        "xclock 0 vdd clock_source retimer_clock BUFx2_ASAP7_75t_L",
+        "xclock vdd 0 clock_source retimer_clock ckbuf",
         f"vref ref_source 0 pwl({pulses(ref_edges, 2e-9)})",
-        "xref1 0 vdd ref_source ref_mid INVx2_ASAP7_75t_L",
-        "xref2 0 vdd ref_mid ref INVx2_ASAP7_75t_L",
+        "xref vdd 0 ref_source ref ckbuf",
         f"vdiv div_source 0 pwl({pulses(div_edges, 2 * period)})",
-        "xdiv1 0 vdd div_source div_mid INVx2_ASAP7_75t_L",
-        "xdiv2 0 vdd div_mid div INVx2_ASAP7_75t_L",
+        "xdiv vdd 0 div_source div ckbuf",
         f"venable enable 0 pwl(0 0 {enable:.4e} 0 {enable + 20e-12:.4e} {vdd})",
         static_sources("icp", code, 8, "{vdd}"),
         static_sources("code", 128, 8, "{vdd}"),
@@ -566,8 +587,10 @@ def front_end_offset(info, workdir, code):
         "vsense pump_out in 0",
         "xfilter vdd 0 in vctrl sample 0 loop_filter",
         ".ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(xfilter.integral)=0.31",
-        ".options method=gear chgtol=1e-17 klu",
-        f".tran 1p {stop:.4e} 0 10p",
+        ".ic " + " ".join(register_start("xdac.", 128, vdd) + pfd_start("xpfd.", vdd)
+                          + [f"v(xretimer.{node})={level:.4f}" for node, level in retimer_start(vdd).items()]),
+        ".options method=gear maxord=2 chgtol=1e-17 klu",
+        f".tran 1p {stop:.4e} 0 5p",
         ".control", "set wr_singlescale", "run", "wrdata front.txt i(vsense) v(div) v(ref)", "quit", ".endc", ".end",
     ]
     run_ngspice("\n".join(lines) + "\n", "front_end", workdir, ["front.txt"])
@@ -595,82 +618,21 @@ def front_end_offset(info, workdir, code):
             "div_delay": float(np.mean(div_seen - np.array(div_edges)))}
 
 
-def lock_deck(info, band, code, control, library, workdir, reference_edges, enable_time, reset_time, stop,
-              ring_only):
-    vdd = info["vdd"]
-    lines = [f"ronspire whole IP, {'start-up' if ring_only else 'ten reference cycles'}",
-             header_lines(info, True),
-             ".include spice/ronspire.sp", ".include spice/lane_load.sp"]
+def lock_setup(info, band, code, control, library, workdir, reference_edges, enable_time, reset_time, stop):
     reference = ["0 0s"]
     for edge in reference_edges:
         reference += [f"{edge:.15e} 1s", f"{edge + 0.5 / REFERENCE_HZ:.15e} 0s"]
     (workdir / "lock_reference.txt").write_text("\n".join(reference) + "\n")
     (workdir / "lock_reset.txt").write_text(f"0 0s\n{reset_time:.6e} 1s\n")
     (workdir / "lock_enable.txt").write_text(f"0 0s\n{enable_time:.6e} 1s\n")
-    lanes = " ".join(f"lane{lane}_{phase}" for lane in range(4) for phase in ("i", "ib", "q", "qb"))
-    lines.append(f"""vdd_ip vdd_ip 0 {{vdd}}
-vdd vdd 0 {{vdd}}
-.model logic_high d_pullup
-.model logic_low d_pulldown
-ahigh d_high logic_high
-alow d_low logic_low
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=20p t_fall=20p)
-.model sense adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p)
-
-* reference through a kit inverter pair
-aref [d_ref] reference_source
-.model reference_source d_source(input_file="lock_reference.txt")
-abridge_ref [d_ref] [ref_source] bridge
-xref1 0 vdd ref_source ref_mid INVx2_ASAP7_75t_L
-xref2 0 vdd ref_mid ref INVx2_ASAP7_75t_L
-
-* logic through d_cosim
-areset [d_reset] reset_source
-.model reset_source d_source(input_file="lock_reset.txt")
-aenable [d_enable] enable_source
-.model enable_source d_source(input_file="lock_enable.txt")
-abridge_div [div] [d_div] sense
-alogic [{logic_inputs('d_div')}] [{bus('d_code', 8)} {bus('d_mod', 5)}] logic
-.model logic d_cosim(simulation="{library}" delay=100p)
-abridge_logic [{bus('d_code', 8)} {bus('d_mod', 5)} d_enable d_enable] [{bus('code_source', 8)} {bus('mod_source', 5)} pfd_en_source dac_en_source] bridge""")
-    for name in [f"code{bit}" for bit in range(7, -1, -1)] + [f"mod{bit}" for bit in range(4, -1, -1)] \
-            + ["pfd_en", "dac_en"]:
-        lines.append(f"r{name} {name}_source {name} 1k")
-    lines.append(static_sources("band", band, 6, "{vdd}").replace(" band", " band_source"))
-    for position in range(5, -1, -1):
-        lines.append(f"rband{position} band_source{position} band{position} 200")
-    lines.append(static_sources("icp", code, 8, "{vdd}").replace(" icp", " icp_source"))
-    for position in range(7, -1, -1):
-        lines.append(f"ricp{position} icp_source{position} icp{position} 200")
-    lines.append("ren en_source en 200\nven en_source 0 {vdd}")
-    lines.append(f"xdut vdd_ip 0 en pfd_en dac_en 0 0 0 ref {bus('band', 6)} {bus('icp', 8)} {bus('mod', 5)} "
-                 f"{bus('code', 8)} div vctrl {lanes} ronspire")
-    for lane in range(4):
-        lines.append(f"xlane{lane} vdd 0 lane{lane}_i lane{lane}_ib lane{lane}_q lane{lane}_qb lane_load")
-    # start with uic: the operating point of the whole IP with the ring held by .ic does not converge,
-    # so the static lines, the ring pattern and the filter are given their levels here
-    start = [vdd, vdd, vdd / 2, 0, 0, 0, vdd / 2, vdd]
-    initial = [f"v(xdut.xcore.p{node})={level:.4f}" for node, level in enumerate(start)]
-    initial += [f"v({node})={control:.5f}" for node in
-                ("vctrl", "xdut.xcore.in", "xdut.xcore.xfilter.filter", "xdut.xcore.xfilter.integral")]
-    initial += [f"v(band{position})={vdd if level else 0}" for position, level in zip(range(5, -1, -1), bits(band, 6))]
-    initial += [f"v(icp{position})={vdd if level else 0}" for position, level in zip(range(7, -1, -1), bits(code, 8))]
-    initial += [f"v(en)={vdd}"]
-    lines.append(".ic " + " ".join(initial))
-    saved = "v(xdut.xcore.divider_clock) v(div) v(vctrl) v(xdut.xcore.in) v(xdut.xcore.fire) " \
-            "v(xdut.xcore.sample) v(ref) i(vdd_ip)"
-    lines.append(f"""
-.options method=gear chgtol=1e-17 klu
-.tran 1p {stop:.6e} 0 4p uic
-.control
-set wr_singlescale
-save {saved}
-""" + "\n".join(checkpoint_lines(stop, 10e-9, [f"wrdata lock.txt {saved}",
-                 f"eprvcd d_ref d_div d_reset {bus('d_mod', 5)} {bus('d_code', 8)} > lock.vcd"])) + """
-.endc
-.end
-""")
-    return "\n".join(lines)
+    lines = [header_lines(info, True).rstrip("\n"),
+             f".include {ROOT / 'spice' / 'ronspire.sp'}",
+             f'.model logic d_cosim(simulation="{library}" delay=100p)']
+    levels = [f"band{bit}={level}" for bit, level in zip(range(5, -1, -1), bits(band, 6))]
+    levels += [f"icp{bit}={level}" for bit, level in zip(range(7, -1, -1), bits(code, 8))]
+    lines.append(".param " + " ".join(levels))
+    lines.append(f".param control={control:.6f} stop={stop:.6e}")
+    (workdir / "lock_setup.sp").write_text("\n".join(lines) + "\n")
 
 
 def ring_start(info, band, control, workdir):
@@ -692,8 +654,8 @@ def ring_start(info, band, control, workdir):
         lines.append(f"xbuffer{node} vdd 0 p{node} {output} ckbuf")
     lines += [f"xdivider vdd 0 divider_clock {bus('mod', 5)} div divider",
               "xretimer vdd 0 retimer_clock div vdd fire sample retimer",
-              "xdummy3 0 vdd dummy3 dummy3_out INVx1_ASAP7_75t_L",
-              "xdummy7 0 vdd dummy7 dummy7_out INVx1_ASAP7_75t_L",
+              "xdummy3 vdd 0 dummy3 dummy3_out ckbuf",
+              "xdummy7 vdd 0 dummy7 dummy7_out ckbuf",
               "cdummy3 dummy3_out 0 {cwire}", "cdummy7 dummy7_out 0 {cwire}",
               "xspine_i vdd 0 i ib spine_i spine_ib spine_repeater",
               "xspine_q vdd 0 q qb spine_q spine_qb spine_repeater"]
@@ -702,8 +664,10 @@ def ring_start(info, band, control, workdir):
     start = [vdd, vdd, vdd / 2, 0, 0, 0, vdd / 2, vdd]
     initial = [f"v(p{node})={level:.4f}" for node, level in enumerate(start)]
     initial += [f"v(band{position})={vdd if level else 0}" for position, level in zip(range(5, -1, -1), bits(band, 6))]
+    initial += [f"v(xretimer.{node})={level:.4f}" for node, level in retimer_start(vdd).items()]
     lines.append(".ic " + " ".join(initial))
-    lines += [".options method=gear chgtol=1e-17 klu", f".tran 1p {stop:.4e} 0 4p uic",
+    # start with uic, as the lock deck must, so the first divider edge falls alike in both
+    lines += [".options method=gear maxord=2 chgtol=1e-17 klu reltol=2e-3", f".tran 1p {stop:.4e} 0 5p uic",
               ".control", "set wr_singlescale", "run", "wrdata startup.txt v(divider_clock) v(div)", "quit",
               ".endc", ".end"]
     run_ngspice("\n".join(lines) + "\n", "ring_start", workdir, ["startup.txt"])
@@ -753,10 +717,12 @@ def lock(case, info, workdir):
                   for cycle in range(1, LOCK_CYCLES + 2)]
     enable_time = first + 6 * period_target
     stop = references[-1] + 6 * period_target
-    deck = lock_deck(info, oscillator["band"], code, corrected, library, workdir, references, enable_time,
-                     first - 2e-9, stop, False)
-    seconds = run_ngspice(deck, "lock", workdir, ["lock.txt", "lock.vcd"])
+    lock_setup(info, oscillator["band"], code, corrected, library, workdir, references, enable_time,
+               first - 2e-9, stop)
+    seconds, statistics = run_ngspice(None, "lock", workdir, ["lock.txt", "lock.vcd"],
+                                      deck=ROOT / "benches" / "lock.sp")
     figures = measure_lock(workdir, info, gain, enable_time, lock_gap)
+    figures.update(statistics)
     figures.update({"band": oscillator["band"], "pump_code": code, "lock_vctrl_v": corrected,
                     "startup_frequency_error_ppm": (frequency / (RATIO * REFERENCE_HZ) - 1) * 1e6,
                     "front_end_gap_ps": lock_gap * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
@@ -773,7 +739,7 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     time = data[:, 0]
     clock = measure.analog_crossings(time, data[:, 1], vdd / 2, rising=True)
     div = measure.analog_crossings(time, data[:, 2], vdd / 2, rising=True)
-    vctrl, node_in, fire = data[:, 3], data[:, 4], data[:, 5]
+    vctrl, node_in, fire, sample = data[:, 3], data[:, 4], data[:, 5], data[:, 6]
     ref = measure.analog_crossings(time, data[:, 7], vdd / 2, rising=True)
     supply = data[:, 8]
     signals = measure.read_vcd(workdir / "lock.vcd")
@@ -802,13 +768,19 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     codes = measure.bus_value_at(signals, [f"d_code{bit}" for bit in range(7, -1, -1)], divs - 0.05e-9)
     fire_edges = measure.analog_crossings(time, fire, vdd / 2, rising=True)
     fire_ends = measure.analog_crossings(time, fire, vdd / 2, rising=False)
-    capacitance = 4e-12 * info["cscale"]
+    sample_edges = measure.analog_crossings(time, sample, vdd / 2, rising=True)
+    capacitance = CS * info["cscale"]
     for index, (reference, divider) in enumerate(zip(cycles[:-1], divs), start=1):
         rise = fire_edges[np.searchsorted(fire_edges, divider)]
         fall = fire_ends[np.searchsorted(fire_ends, rise)]
         before = float(np.interp(rise - 30e-12, time, node_in))
         after = float(np.interp(fall + 30e-12, time, node_in))
         figures[f"cycle{index}_dac_charge_fc"] = (before - after) * capacitance * 1e15
+        # pump less DAC charge left on Cs just before it is shared with C2
+        shared = sample_edges[np.searchsorted(sample_edges, divider)]
+        start = float(np.interp(reference - 30e-12, time, node_in))
+        end = float(np.interp(shared - 10e-12, time, node_in))
+        figures[f"cycle{index}_net_charge_fc"] = (end - start) * capacitance * 1e15
         figures[f"cycle{index}_phase_error_periods"] = (divider - reference - lock_gap) / period
         figures[f"cycle{index}_applied_error_periods"] = codes[index - 1] / 64 - 2
     return figures

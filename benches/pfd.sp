@@ -1,10 +1,10 @@
 pfd pulse widths against phase offset, reset width, forcing
 
-* ref and div at 100 MHz through kit buffers, one offset per reference cycle, the first cycle is a warm-up
+* ref and div at 100 MHz through ckbufs, one offset per reference cycle, the first cycle is a warm-up
 vref_in ref_in 0 pwl(0n 0 2n 0 2.02n {vdd} 7n {vdd} 7.02n 0 12n 0 12.02n {vdd} 17n {vdd} 17.02n 0 22n 0 22.02n {vdd} 27n {vdd} 27.02n 0 32n 0 32.02n {vdd} 37n {vdd} 37.02n 0 42n 0 42.02n {vdd} 47n {vdd} 47.02n 0 52n 0 52.02n {vdd} 57n {vdd} 57.02n 0 62n 0 62.02n {vdd} 67n {vdd} 67.02n 0 72n 0 72.02n {vdd} 77n {vdd} 77.02n 0 82n 0 82.02n {vdd} 87n {vdd} 87.02n 0 92n 0 92.02n {vdd} 97n {vdd} 97.02n 0)
 vdiv_in div_in 0 pwl(0n 0 2n 0 2.02n {vdd} 7n {vdd} 7.02n 0 11.5n 0 11.52n {vdd} 16.5n {vdd} 16.52n 0 21.9n 0 21.92n {vdd} 26.9n {vdd} 26.92n 0 31.98n 0 32n {vdd} 36.98n {vdd} 37n 0 41.995n 0 42.015n {vdd} 46.995n {vdd} 47.015n 0 52n 0 52.02n {vdd} 57n {vdd} 57.02n 0 62.005n 0 62.025n {vdd} 67.005n {vdd} 67.025n 0 72.02n 0 72.04n {vdd} 77.02n {vdd} 77.04n 0 82.1n 0 82.12n {vdd} 87.1n {vdd} 87.12n 0 92.5n 0 92.52n {vdd} 97.5n {vdd} 97.52n 0)
-xref_buf 0 vdd ref_in ref BUFx2_ASAP7_75t_L
-xdiv_buf 0 vdd div_in div BUFx2_ASAP7_75t_L
+xref_buf vdd 0 ref_in ref ckbuf
+xdiv_buf vdd 0 div_in div ckbuf
 
 * static controls through 1 kOhm, en starts low so the flops start reset
 ven_src en_src 0 pwl(0 0 1n 0 1.02n {vdd} 100n {vdd} 100.02n 0)
@@ -33,9 +33,13 @@ cdnb_wire dnb 0 1f
 vload_low vss_load 0 0.3
 vload_high vdd_load 0 0.3
 
-.options method=trap
-* hold the step at 5 ps, longer steps at kit-cell edges fail with timestep too small
-.tran 1p 113n 0 5p
+.options method=gear maxord=2 chgtol=1e-17 klu
+* acct prints CPU seconds, time points and iterations; a .control block with run would make batch mode run the transient twice
+.options acct
+* en is low at the operating point, so both flops start disarmed
+.ic v(xdut.up_arm)=0 v(xdut.up_armb)={vdd} v(xdut.up_qn)={vdd} v(xdut.dn_arm)=0 v(xdut.dn_armb)={vdd} v(xdut.dn_qn)={vdd}
+* hold the step at 2 ps: at 5 ps a leading edge in an otherwise quiet cell reaches up 2.6 ps early, as much as the gain error measured
+.tran 1p 113n 0 2p
 
 .meas tran up_m500 trig v(up) val={vdd/2} rise=2 targ v(up) val={vdd/2} fall=2
 .meas tran dn_m500 trig v(dn) val={vdd/2} rise=2 targ v(dn) val={vdd/2} fall=2
@@ -66,7 +70,7 @@ vload_high vdd_load 0 0.3
 .meas tran net_ps_p500 param='(up_p500-dn_p500)*1e12'
 .meas tran gain_error_ps param='max(max(max(max(max(max(max(max(abs((up_m500-dn_m500)*1e12-(-500)),abs((up_m100-dn_m100)*1e12-(-100))),abs((up_m20-dn_m20)*1e12-(-20))),abs((up_m5-dn_m5)*1e12-(-5))),abs((up_0-dn_0)*1e12-(0))),abs((up_p5-dn_p5)*1e12-(5))),abs((up_p20-dn_p20)*1e12-(20))),abs((up_p100-dn_p100)*1e12-(100))),abs((up_p500-dn_p500)*1e12-(500)))'
 .meas tran small_offset_gain param='(up_p5-dn_p5-up_m5+dn_m5)/10p'
-.meas tran reset_delay trig v(xdut.both) val={vdd/2} rise=3 targ v(xdut.delay6) val={vdd/2} rise=3
+.meas tran reset_delay trig v(xdut.both_b) val={vdd/2} fall=3 targ v(xdut.reset) val={vdd/2} rise=3
 .meas tran reset_delay_ps param='reset_delay*1e12'
 .meas tran reset_ps param='dn_p500*1e12'
 .meas tran reset_up_ps param='up_m500*1e12'
@@ -90,4 +94,5 @@ vload_high vdd_load 0 0.3
 .meas tran force_dn_up_v find v(up) at=110n
 .meas tran idle_up_v find v(up) at=107n
 .meas tran idle_dn_v find v(dn) at=107n
+
 .end

@@ -11,7 +11,7 @@ Ndiv1n div_b div_in 0 0 nmos_lvt l=20n nfin=2
 Ndiv2p div div_b vdd vdd pmos_lvt l=20n nfin=2
 Ndiv2n div div_b 0 0 nmos_lvt l=20n nfin=2
 cdiv_b div_b 0 0.5f
-* en low for the first periods flushes the start-up state of the flops
+* en low for the first periods holds both outputs low
 ven_src en_src 0 pwl(0 0 2.2n 0 2.22n {vdd} 15.4n {vdd} 15.42n 0)
 ren_src en_src en 1k
 vdd vdd 0 {vdd}
@@ -29,10 +29,10 @@ Nsample_fp vdd sample vdd vdd pmos_lvt l=20n nfin=2
 cfire fire 0 1f
 csample sample 0 2f
 
-.options method=trap
-* hold the step at 2 ps, longer steps here fail with timestep too small at clock edges
-* start from zero with uic, the operating point of the flops does not converge at ff and -40 C
-.tran 1p 21.8n 0 2p uic
+* flop state nodes as at div low: the output nodes float while ck is low, so the operating point needs them
+.ic v(xdut.captured_n)={vdd} v(xdut.previous)=0 v(xdut.firing)=0 v(xdut.waited_n)={vdd} v(xdut.sampling)=0
+.options method=gear maxord=2 chgtol=1e-17 klu
+.tran 1p 21.8n 0 5p
 
 .meas tran fire_w_1000mhz trig v(fire) val={vdd/2} td=2.5n rise=1 targ v(fire) val={vdd/2} td=2.5n fall=1
 .meas tran sample_w_1000mhz trig v(sample) val={vdd/2} td=2.5n rise=1 targ v(sample) val={vdd/2} td=2.5n fall=1
@@ -52,4 +52,10 @@ csample sample 0 2f
 .meas tran sample_start_periods_1250mhz param='sample_at_1250mhz/0.8n'
 .meas tran fire_max_en_low_v max v(fire) from=17.4n to=21.8n
 .meas tran sample_max_en_low_v max v(sample) from=17.4n to=21.8n
+
+.control
+run
+rusage all
+quit
+.endc
 .end

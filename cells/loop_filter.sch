@@ -10,7 +10,7 @@ C {iopin.sym} -300 80 0 0 {name=p3 lab=in}
 C {opin.sym} -300 120 0 0 {name=p4 lab=vctrl}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=sample}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=cal_force}
-C {capa.sym} 0 200 0 0 {name=Csample value="\{4p*cscale\}" m=1}
+C {capa.sym} 0 200 0 0 {name=Csample value="\{3p*cscale\}" m=1}
 C {lab_pin.sym} 0 170 0 0 {name=l1 sig_type=std_logic lab=in}
 C {lab_pin.sym} 0 230 0 1 {name=l2 sig_type=std_logic lab=vss}
 T {sampling capacitor, pump and DAC charge it} -20 245 0 0 0.15 0.15 {}
@@ -25,16 +25,16 @@ C {lab_pin.sym} 460 170 0 1 {name=l7 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 200 0 0 {name=l8 sig_type=std_logic lab=close_b}
 C {lab_pin.sym} 460 230 0 1 {name=l9 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 460 200 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {capa.sym} 660 200 0 0 {name=C2 value="\{2p*cscale\}" m=1}
+C {capa.sym} 660 200 0 0 {name=C2 value="\{1p*cscale\}" m=1}
 C {lab_pin.sym} 660 170 0 0 {name=l11 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 660 230 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {res.sym} 880 200 0 0 {name=R1 value="\{6k*rscale\}" m=1}
+C {res.sym} 880 200 0 0 {name=R1 value="\{4k*rscale\}" m=1}
 C {lab_pin.sym} 880 170 0 0 {name=l13 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 880 230 0 1 {name=l14 sig_type=std_logic lab=integral}
-C {capa.sym} 1100 200 0 0 {name=C1 value="\{120p*cscale\}" m=1}
+C {capa.sym} 1100 200 0 0 {name=C1 value="\{330p*cscale\}" m=1}
 C {lab_pin.sym} 1100 170 0 0 {name=l15 sig_type=std_logic lab=integral}
 C {lab_pin.sym} 1100 230 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {res.sym} 0 400 0 0 {name=R3 value="\{2k*rscale\}" m=1}
+C {res.sym} 0 400 0 0 {name=R3 value="\{1k*rscale\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l17 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 0 430 0 1 {name=l18 sig_type=std_logic lab=vctrl}
 C {capa.sym} 220 400 0 0 {name=C3 value="\{0.5p*cscale\}" m=1}
@@ -87,11 +87,11 @@ C {lab_pin.sym} 860 600 0 0 {name=l54 sig_type=std_logic lab=force_b}
 C {lab_pin.sym} 900 630 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 900 600 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {divider switches, wide so the resistors set R1/8} 860 645 0 0 0.15 0.15 {}
-C {res.sym} 1100 600 0 0 {name=Rforce_high value="\{1.3k*rscale\}" m=1}
+C {res.sym} 1100 600 0 0 {name=Rforce_high value="\{0.8k*rscale\}" m=1}
 C {lab_pin.sym} 1100 570 0 0 {name=l57 sig_type=std_logic lab=force_high}
 C {lab_pin.sym} 1100 630 0 1 {name=l58 sig_type=std_logic lab=filter}
-T {with the switch about 1.5k, two in parallel give R1/8 at mid-supply} 1080 645 0 0 0.15 0.15 {}
-C {res.sym} 0 800 0 0 {name=Rforce_low value="\{1.3k*rscale\}" m=1}
+T {each branch with its switch is about 1k, two in parallel give R1/8 at mid-supply} 1080 645 0 0 0.15 0.15 {}
+C {res.sym} 0 800 0 0 {name=Rforce_low value="\{0.8k*rscale\}" m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l59 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 0 830 0 1 {name=l60 sig_type=std_logic lab=force_low}
 C {nfet.sym} 220 800 0 0 {name=Nforcen model=nmos_lvt l=20n nfin=32}

@@ -108,3 +108,68 @@ Second review
      - serious
      - Carry the difference of reference and divider counts across windows, drop lock when it moves by two, and require a longer slip-free interval before lock.
      - Logic bench, lock detection cases. Lock detection is not built yet (pending).
+
+Third review
+------------
+
+The third review read the netlists, decks and logs of a clean CI run after the first transistor cut, together with a discrete-time model of the sampled filter and short runs of small circuits on the simulator's numerics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR13
+     - Kit flops inside the IP stop the settle and lock transients with "Timestep too small" and cost twice a plain transistor per Newton iteration.
+     - serious
+     - The PFD, the DAC register and the retimer use the project's own flops and gates; no kit cell in a loop deck is driven from an ideal source; every deck follows the transient recipe.
+     - Benches ``pfd``, ``retimer`` and ``dac`` at tt, ss and ff ran to their ends. The front-end charge-balance run and the ring characterisation of the loop benches run at tt. The settle run at tt does not finish within its limit (pending ``lock_typical``).
+   * - DR14
+     - The sampling capacitor keeps about four fifths of each cycle's net charge, a discrete pole near the loop bandwidth, and the first filter peaks at 1.6 dB (tt) to 2.4 dB (ss).
+     - serious
+     - Filter resized on the sampled model: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm, C3 0.5 pF, trim target 2 pi times 2.7 MHz.
+     - The filter holds these values (bench ``filter`` at tt, ss and ff). Rows ``bandwidth`` and ``peaking`` need the model bench, not built yet (pending).
+   * - DR15
+     - The first-cut ring (67 uW) alone integrates to about 4.7 ps against a 1.5 ps share.
+     - serious
+     - The noise budget sets the ring's scale, devices and capacitors scaled together.
+     - Noise budget not built yet (pending ``jitter_spread_off``, ``jitter_spread_on``).
+   * - DR16
+     - A preset error of 1 to 5 mV on C1 stretches the settle run to 2.7 to 5.4 us.
+     - serious
+     - Every filter node, C1 included, is preset from the inverse of the fitted tuning curve, and the run lasts 2 us after the step.
+     - The settle bench presets ``in``, the C2 node, the C1 node and ``vctrl`` to the same lock voltage and runs 2 us after the step. With every block behavioural it settles in 1.15 us at tt (``make loop-step1``).
+   * - DR17
+     - The bench table summed to 320 CPU minutes, and a 3 us settle run at a 5 ps step is at least 34 CPU minutes.
+     - serious
+     - The settle run's front end takes large steps between edges, the run lasts 2 us after the step, and the table is rebudgeted to 270 CPU minutes.
+     - Not met. The settle run at tt needs about 40 CPU minutes, because each front-end edge takes 120 to 450 time points near 0.65 ps; the lock run at tt needs about an hour.
+   * - DR18
+     - A count-based lock detector shows lock about 75% of the time on a loop slipping 0.05%.
+     - serious
+     - A phase-window test beside the carried count difference.
+     - Logic bench, slow-slip case. Lock detection is not built yet (pending).
+   * - DR19
+     - A 20 ps reference offset moves ``vctrl`` by only 0.1 mV in ten cycles, which a small start or gain error reverses.
+     - serious
+     - 200 ps offset, start from a preset lock, and the sign also read from the first cycle's net charge on Cs.
+     - Lock bench: 200 ps offset, and it prints the net pump-less-DAC charge on Cs of every cycle.
+   * - DR20
+     - A spread triangle in the fractional word wraps at integer N and steps the output by 10%.
+     - serious
+     - The triangle moves the whole 29-bit ratio, and integer and fraction are split after it.
+     - Spread profile not built yet (pending).
+   * - DR21
+     - Trim accuracy was stated as 3%; a code step is 4.9% at the smallest current and C1 biases the count.
+     - minor
+     - Wait 7.5 us before each count window, state the trim error as 5%.
+     - Trim not built yet (pending).
+   * - DR22
+     - Rational fractions such as 0.25 give an 8-cycle pattern of tones instead of shaped noise.
+     - minor
+     - Force the fraction's least significant bit to 1 inside the modulator.
+     - Not built yet: the modulator takes the fraction as given (pending).

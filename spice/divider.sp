@@ -4,8 +4,12 @@
 * Hold each idle cell in its end-of-cycle state (q low, modout high) rather than gating its clock.
 * A held cell then ends the chain below it, and it rejoins exactly as if it had run, so the
 * first count after a 7/8 or 15/16 crossing is right.
-xhold2 vss vdd mod4 mod3 hold2 NOR2xp33_ASAP7_75t_L
-xhold3 vss vdd mod4 hold3 INVx1_ASAP7_75t_L
+Nhold2p1 hold2_x mod4 vdd vdd pmos_lvt l=20n nfin=2
+Nhold2p2 hold2 mod3 hold2_x vdd pmos_lvt l=20n nfin=2
+Nhold2n1 hold2 mod4 vss vss nmos_lvt l=20n nfin=1
+Nhold2n2 hold2 mod3 vss vss nmos_lvt l=20n nfin=1
+Nhold3p hold3 mod4 vdd vdd pmos_lvt l=20n nfin=1
+Nhold3n hold3 mod4 vss vss nmos_lvt l=20n nfin=1
 
 * 2/3 chain
 x0 vdd vss ck mod0 vss modout1 ck1 modout0 tspc23
@@ -23,6 +27,7 @@ Noutn2 out outb vss vss nmos_lvt l=20n nfin=4
 
 * wire loads
 cw_hold2 hold2 vss {cwire}
+cw_hold2_x hold2_x vss {cwire}
 cw_hold3 hold3 vss {cwire}
 cw_ck1 ck1 vss {cwire}
 cw_ck2 ck2 vss {cwire}

@@ -1,5 +1,5 @@
-.include spice/ring.sp
-.include spice/divider.sp
+.include ring.sp
+.include divider.sp
 
 .subckt pll_core vdd vss en pfd_en dac_en cal_force force_up force_dn ref
 + band5 band4 band3 band2 band1 band0
@@ -27,9 +27,11 @@ xbuffer7 vdd vss p7 dummy7 ckbuf
 xdivider vdd vss divider_clock mod4 mod3 mod2 mod1 mod0 div divider
 xretimer vdd vss retimer_clock div en fire sample retimer
 
-* dummy loads give p3 and p7 the clock-pin load of the divider and retimer buffers
-xdummy3 vss vdd dummy3 dummy3_out INVx1_ASAP7_75t_L
-xdummy7 vss vdd dummy7 dummy7_out INVx1_ASAP7_75t_L
+* dummy loads give p3 and p7 a clock-pin load like the divider's and retimer's
+Ndummy3p dummy3_out dummy3 vdd vdd pmos_lvt l=20n nfin=2
+Ndummy3n dummy3_out dummy3 vss vss nmos_lvt l=20n nfin=2
+Ndummy7p dummy7_out dummy7 vdd vdd pmos_lvt l=20n nfin=2
+Ndummy7n dummy7_out dummy7 vss vss nmos_lvt l=20n nfin=2
 
 cw_in in vss {cwire}
 cw_dump dump vss {cwire}

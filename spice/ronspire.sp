@@ -1,5 +1,5 @@
-.include spice/pll_core.sp
-.include spice/spine.sp
+.include pll_core.sp
+.include spine.sp
 
 .subckt ronspire vdd vss en pfd_en dac_en cal_force force_up force_dn ref
 + band5 band4 band3 band2 band1 band0

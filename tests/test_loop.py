@@ -236,9 +236,9 @@ def test_lock_point_with_falling_gain_fails():
 
 
 def test_pump_code_holds_the_trim_product():
-    assert loop.pump_code(400e6, 1.0) == 77
-    assert loop.pump_code(800e6, 1.0) == 38
-    assert loop.pump_code(400e6, 1.2) == 64
+    assert loop.pump_code(1.03e9, 1.0) == 46
+    assert loop.pump_code(2.06e9, 1.0) == 23
+    assert loop.pump_code(1.03e9, 1.2) == 39
 
 
 def test_case_with_an_unknown_block_fails(tmp_path):

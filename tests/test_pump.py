@@ -211,3 +211,79 @@ def test_tail_segments_follow_the_coded_pulses():
     segments = dac.tail_segments(plan)
     assert segments["up_start"] > plan[-1]["fire"] + dac.WINDOW_END * dac.PERIOD
     assert segments["up_start"] < segments["up_stop"] < segments["en_fall"] < segments["off_fire"] - dac.PERIOD
+
+
+def pwl_level(line, time):
+    values = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    return float(np.interp(time, times, levels))
+
+
+def source_line(text, name):
+    lines = [line for line in text.splitlines() if line.startswith(f"v{name}_in ")]
+    assert len(lines) == 1
+    return lines[0]
+
+
+def test_stimulus_has_no_kit_cell_and_buffers_every_input():
+    text, _, _, _ = dac.stimulus(0.7)
+    assert "ASAP7" not in text
+    drivers = [line for line in text.splitlines() if line.startswith("x") and "_driver " in line]
+    assert len(drivers) == 16
+    assert all(line.split()[1:3] == ["vdd", "0"] and line.endswith(" ckbuf") for line in drivers)
+
+
+def test_stimulus_levels_are_not_inverted():
+    vdd = 0.7
+    text, plan, segments, _ = dac.stimulus(vdd, (0, 128, 255))
+    load = source_line(text, "load")
+    for item in plan:
+        assert pwl_level(load, item["load"] - 0.1 * dac.PERIOD) == pytest.approx(0)
+        assert pwl_level(load, item["load"] + 0.25 * dac.PERIOD) == pytest.approx(vdd)
+        for bit in range(8):
+            expected = vdd if item["code"] >> bit & 1 else 0
+            assert pwl_level(source_line(text, f"code{bit}"), item["load"]) == pytest.approx(expected)
+    en = source_line(text, "en")
+    assert pwl_level(en, segments["en_fall"] - dac.PERIOD) == pytest.approx(vdd)
+    assert pwl_level(en, segments["en_fall"] + dac.PERIOD) == pytest.approx(0)
+    up = source_line(text, "up")
+    assert pwl_level(up, segments["up_start"] - dac.PERIOD) == pytest.approx(0)
+    assert pwl_level(up, 0.5 * (segments["up_start"] + segments["up_stop"])) == pytest.approx(vdd)
+
+
+def test_arm_is_low_across_one_clock_edge_per_pulse():
+    vdd = 0.7
+    text, plan, segments, stop = dac.stimulus(vdd, (0, 128, 255))
+    arm = source_line(text, "arm")
+    edges = (np.arange(int(stop / dac.PERIOD)) + 0.5) * dac.PERIOD
+    low = [edge for edge in edges if pwl_level(arm, edge) < vdd / 2]
+    centres = [item["fire"] for item in plan] + [segments["off_fire"]]
+    assert len(low) == len(centres)
+    assert np.all(np.abs(np.array(low) - np.array(centres)) < 0.5 * dac.PERIOD)
+    assert low[:len(plan)] == pytest.approx([item["fire"] for item in plan], abs=1e-15)
+
+
+def test_initial_conditions_name_existing_state_nodes():
+    line = dac.initial_conditions(0.7)
+    assert line.startswith(".ic ")
+    schematic = (Path(__file__).resolve().parents[1] / "cells" / "qnc_dac.sch").read_text()
+    for bit in range(8):
+        assert f"v(xdac.notheld{bit})=0.7" in line
+        assert f"v(xdac.held{bit})=0 " in line + " "
+        assert f"lab=notheld{bit}}}" in schematic and f"lab=held{bit}}}" in schematic
+    assert "v(xpulse.master)=0.7" in line and "v(xpulse.notheld)=0" in line
+    assert " master " in dac.PULSE_FLOP and " notheld " in dac.PULSE_FLOP
+
+
+def test_run_cost_known_answer():
+    log = ("Total iterations = 15806\nTransient iterations = 15317\nTransient timepoints = 5696\n"
+           "Accepted timepoints = 4973\nTotal analysis time (seconds) = 31.4852\n")
+    assert dac.run_cost(log) == {"cpu_s": 31.4852, "time_points": 5696, "newton_iterations": 15317}
+
+
+def test_run_cost_missing_or_garbled_fails():
+    with pytest.raises(RuntimeError):
+        dac.run_cost("Transient iterations = 15317\nTransient timepoints = 5696\n")
+    with pytest.raises(RuntimeError):
+        dac.run_cost("Transient iterations = many\nTransient timepoints = 5696\n"
+                     "Total analysis time (seconds) = 31.4\n")

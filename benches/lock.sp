@@ -1,0 +1,154 @@
+ronspire whole IP, ten reference cycles from a preset lock
+
+* lock_setup.sp, written by benches/loop.py in the run folder, includes the kit header, the cell
+* netlists and spice/ronspire.sp, defines the d_cosim model `logic`, and sets
+* vdd, band5..band0 and icp7..icp0 (0 or 1), control (the preset lock voltage) and stop
+.include lock_setup.sp
+
+vdd_ip vdd_ip 0 {vdd}
+vdd vdd 0 {vdd}
+
+* digital levels and bridges
+.model logic_high d_pullup
+.model logic_low d_pulldown
+ahigh d_high logic_high
+alow d_low logic_low
+.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
+.model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* reference through an own buffer
+aref [d_ref] reference_source
+.model reference_source d_source(input_file="lock_reference.txt")
+abridge_ref [d_ref] [ref_source] bridge
+xref vdd 0 ref_source ref ckbuf
+
+* modulator through d_cosim at n_frac 0.25 and n_int 11
+areset [d_reset] reset_source
+.model reset_source d_source(input_file="lock_reset.txt")
+aenable [d_enable] enable_source
+.model enable_source d_source(input_file="lock_enable.txt")
+abridge_div [div] [d_div] sense
+alogic [d_low d_high d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
++ d_low d_low d_low d_low d_low d_low d_low d_low
++ d_low d_high d_low d_high d_high
++ d_high d_reset d_div]
++ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_mod4 d_mod3 d_mod2 d_mod1 d_mod0] logic
+abridge_logic [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_enable d_enable]
++ [code_source7 code_source6 code_source5 code_source4 code_source3 code_source2 code_source1 code_source0
++ mod_source4 mod_source3 mod_source2 mod_source1 mod_source0 pfd_en_source dac_en_source] bridge
+rcode7 code_source7 code7 1k
+rcode6 code_source6 code6 1k
+rcode5 code_source5 code5 1k
+rcode4 code_source4 code4 1k
+rcode3 code_source3 code3 1k
+rcode2 code_source2 code2 1k
+rcode1 code_source1 code1 1k
+rcode0 code_source0 code0 1k
+rmod4 mod_source4 mod4 1k
+rmod3 mod_source3 mod3 1k
+rmod2 mod_source2 mod2 1k
+rmod1 mod_source1 mod1 1k
+rmod0 mod_source0 mod0 1k
+rpfd_en pfd_en_source pfd_en 1k
+rdac_en dac_en_source dac_en 1k
+
+* band and pump codes from the bench's search
+vband5 band_source5 0 {band5*vdd}
+vband4 band_source4 0 {band4*vdd}
+vband3 band_source3 0 {band3*vdd}
+vband2 band_source2 0 {band2*vdd}
+vband1 band_source1 0 {band1*vdd}
+vband0 band_source0 0 {band0*vdd}
+rband5 band_source5 band5 200
+rband4 band_source4 band4 200
+rband3 band_source3 band3 200
+rband2 band_source2 band2 200
+rband1 band_source1 band1 200
+rband0 band_source0 band0 200
+vicp7 icp_source7 0 {icp7*vdd}
+vicp6 icp_source6 0 {icp6*vdd}
+vicp5 icp_source5 0 {icp5*vdd}
+vicp4 icp_source4 0 {icp4*vdd}
+vicp3 icp_source3 0 {icp3*vdd}
+vicp2 icp_source2 0 {icp2*vdd}
+vicp1 icp_source1 0 {icp1*vdd}
+vicp0 icp_source0 0 {icp0*vdd}
+ricp7 icp_source7 icp7 200
+ricp6 icp_source6 icp6 200
+ricp5 icp_source5 icp5 200
+ricp4 icp_source4 icp4 200
+ricp3 icp_source3 icp3 200
+ricp2 icp_source2 icp2 200
+ricp1 icp_source1 icp1 200
+ricp0 icp_source0 icp0 200
+ven en_source 0 {vdd}
+ren en_source en 200
+
+* lane input buffer: the kit BUFx4f_ASAP7_75t_L's devices (4-fin input, 12-fin output) as own transistors
+* Its extracted netlist's 192 transistors and parasitic nodes cost a fifth of every Newton iteration of
+* this run, and only their input load reaches the IP; the spine bench keeps the extracted cell.
+.subckt lane_buffer vdd vss in out
+Ninp middle in vdd vdd pmos_lvt l=20n nfin=4
+Ninn middle in vss vss nmos_lvt l=20n nfin=4
+Noutp out middle vdd vdd pmos_lvt l=20n nfin=12
+Noutn out middle vss vss nmos_lvt l=20n nfin=12
+cw_middle middle vss {cwire}
+cw_out out vss {cwire}
+cload out vss {20f*cscale}
+.ends lane_buffer
+
+.subckt lane vdd vss i ib q qb
+xi vdd vss i out_i lane_buffer
+xib vdd vss ib out_ib lane_buffer
+xq vdd vss q out_q lane_buffer
+xqb vdd vss qb out_qb lane_buffer
+.ends lane
+
+* IP and lane loads
+xdut vdd_ip 0 en pfd_en dac_en 0 0 0 ref band5 band4 band3 band2 band1 band0
++ icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 mod4 mod3 mod2 mod1 mod0
++ code7 code6 code5 code4 code3 code2 code1 code0 div vctrl
++ lane0_i lane0_ib lane0_q lane0_qb lane1_i lane1_ib lane1_q lane1_qb
++ lane2_i lane2_ib lane2_q lane2_qb lane3_i lane3_ib lane3_q lane3_qb ronspire
+xlane0 vdd 0 lane0_i lane0_ib lane0_q lane0_qb lane
+xlane1 vdd 0 lane1_i lane1_ib lane1_q lane1_qb lane
+xlane2 vdd 0 lane2_i lane2_ib lane2_q lane2_qb lane
+xlane3 vdd 0 lane3_i lane3_ib lane3_q lane3_qb lane
+
+* preset lock: ring pattern, static lines and filter at the lock voltage
+* Start with uic from these levels: the operating point of the whole IP fails in gmin and source
+* stepping, with singular-matrix warnings on the dynamic nodes of the flops and divider cells.
+.ic v(xdut.xcore.p0)={vdd} v(xdut.xcore.p1)={vdd} v(xdut.xcore.p2)={vdd/2} v(xdut.xcore.p3)=0
++ v(xdut.xcore.p4)=0 v(xdut.xcore.p5)=0 v(xdut.xcore.p6)={vdd/2} v(xdut.xcore.p7)={vdd}
++ v(vctrl)={control} v(xdut.xcore.in)={control} v(xdut.xcore.xfilter.filter)={control}
++ v(xdut.xcore.xfilter.integral)={control}
+.ic v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
++ v(band1)={band1*vdd} v(band0)={band0*vdd} v(icp7)={icp7*vdd} v(icp6)={icp6*vdd} v(icp5)={icp5*vdd}
++ v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}
+
+* flop states, so the operating point holds no latch between its states
+.ic v(xdut.xcore.xpfd.up_arm)=0 v(xdut.xcore.xpfd.up_armb)={vdd} v(xdut.xcore.xpfd.up_qn)={vdd}
++ v(xdut.xcore.xpfd.dn_arm)=0 v(xdut.xcore.xpfd.dn_armb)={vdd} v(xdut.xcore.xpfd.dn_qn)={vdd}
+.ic v(xdut.xcore.xretimer.captured_n)={vdd} v(xdut.xcore.xretimer.previous)=0 v(xdut.xcore.xretimer.firing)=0
++ v(xdut.xcore.xretimer.waited_n)={vdd} v(xdut.xcore.xretimer.sampling)=0
+.ic v(xdut.xcore.xdac.held7)={vdd} v(xdut.xcore.xdac.notheld7)=0
++ v(xdut.xcore.xdac.held6)=0 v(xdut.xcore.xdac.notheld6)={vdd} v(xdut.xcore.xdac.held5)=0 v(xdut.xcore.xdac.notheld5)={vdd}
++ v(xdut.xcore.xdac.held4)=0 v(xdut.xcore.xdac.notheld4)={vdd} v(xdut.xcore.xdac.held3)=0 v(xdut.xcore.xdac.notheld3)={vdd}
++ v(xdut.xcore.xdac.held2)=0 v(xdut.xcore.xdac.notheld2)={vdd} v(xdut.xcore.xdac.held1)=0 v(xdut.xcore.xdac.notheld1)={vdd}
++ v(xdut.xcore.xdac.held0)=0 v(xdut.xcore.xdac.notheld0)={vdd}
+
+* reltol 2e-3 keeps edge counts and the correction sign at about a third less CPU
+.options method=gear maxord=2 chgtol=1e-17 klu reltol=2e-3
+.tran 1p {stop} 0 5p uic
+
+.control
+set wr_singlescale
+save v(xdut.xcore.divider_clock) v(div) v(vctrl) v(xdut.xcore.in) v(xdut.xcore.fire) v(xdut.xcore.sample) v(ref) i(vdd_ip)
+run
+rusage all
+wrdata lock.txt v(xdut.xcore.divider_clock) v(div) v(vctrl) v(xdut.xcore.in) v(xdut.xcore.fire) v(xdut.xcore.sample) v(ref) i(vdd_ip)
+eprvcd d_ref d_div d_reset d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 > lock.vcd
+quit
+.endc
+.end

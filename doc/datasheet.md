@@ -18,11 +18,11 @@ Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, st
 | gain in that band | 1.03 GHz/V | 0.61 GHz/V | 1.71 GHz/V |
 | ring supply current | 96 uA | 62 uA | 156 uA |
 
-The table is the `osc` bench of the CI run of `signoff run`, which finished all 64 bands at each corner. The gain is 1.5 to 4 times the planned 400 MHz/V, so the trimmed pump current is lower than planned (about 30 uA at tt and 20 uA at ff with N = 9.95). The ring draws far less than its 11 mW budget, and its phase noise has not been estimated yet.
+The table is the `osc` bench of the CI run of `signoff run`, which finished all 64 bands at each corner. The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet.
 
 ## Charge pump and cancellation DAC
 
-The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-fin sources of 40 nm length. A quarter-size replica and a two-pair amplifier hold UP equal to DN, and two amplifiers hold `dump` at `out`. The DAC unit is a 2-fin device on the pump's master gate `vbn`, so one unit carries Icp/64 at the same drain voltage as the pump's sources. The DAC register is eight kit flops clocked by `load`.
+The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-fin sources of 40 nm length. A quarter-size replica and a two-pair amplifier hold UP equal to DN, and two amplifiers hold `dump` at `out`. The DAC unit is a 2-fin device on the pump's master gate `vbn`, so one unit carries Icp/64 at the same drain voltage as the pump's sources. The DAC register is eight static master-slave flops of the project's own, clocked by `load`.
 
 | Figure (benches `pump` and `dac`) | tt | ss | ff |
 |---|---|---|---|
@@ -30,9 +30,9 @@ The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-f
 | Icp at code 215, out 0.15 to 0.5 V | 199 to 229 uA | 194 to 242 uA | 207 to 234 uA |
 | worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.14% | -1.13% | 0.13% |
 | UP settling to 2% | 15 ps | 16 ps | 13 ps |
-| DAC gain error against the pump, out 0.2 / 0.42 V | +0.68 / -1.29% | -0.56 / -2.13% | +1.51 / -0.92% |
+| DAC gain error against the pump, out 0.2 / 0.42 V | +0.92 / -0.84% | -0.47 / -1.77% | +1.73 / -0.53% |
 
-The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. The kit's extracted flops and gates have no operating point at -40 °C without a shunt on every node, so the bench sets `rshunt=1e10`, a fixed 20 to 42 pA into `out` that drops out of the slope.
+The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse flop is the register's own flop with an output inverter. The pump rows come from the pump bench before the DAC's register was redrawn; the pump itself did not change.
 
 ## Front end
 
@@ -40,16 +40,18 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 |---|---|---|---|
 | bias outputs iref_cp / iref_ring | 10.15 / 9.87 uA | 11.04 / 10.24 uA | 10.08 / 9.94 uA |
 | bias start-up after a 10 ns supply ramp, to 90% | 7.8 ns | 8.5 ns | 7.3 ns |
-| PFD gain at ±5 ps offset (no dead zone) | 1.004 | 0.985 | not run |
-| PFD minimum pulse width | 104 to 106 ps | 106 to 111 ps | not run |
-| DAC pulse width less one period, 1.0 / 1.25 GHz | -1.16 / -1.22 ps | -3.30 / -3.31 ps | +0.07 / +0.03 ps |
-| DAC pulse start after the divider edge | 1.56 periods | 1.59 periods | 1.55 periods |
-| sample start after the divider edge | 3.58 periods | 3.61 periods | 3.56 periods |
-| sample switch resistance at 0.2 / 0.42 V | 52 / 73 Ohm | 73 / 109 Ohm | 37 / 46 Ohm |
-| charge injected at switch opening | below 0.5 fC | below 0.5 fC | below 0.75 fC |
-| forcing resistance / R1 (plan 0.125) | 0.1235 | 0.1275 | 0.1219 |
+| PFD gain at ±5 ps offset (no dead zone) | 1.05 | 1.44 | 1.04 |
+| PFD worst error of UP less DN width, -500 to +500 ps | 3.2 ps | 8.9 ps | 3.0 ps |
+| PFD reset delay | 79 ps | 111 ps | 58 ps |
+| PFD UP / DN width at zero offset | 59 / 62 ps | not kept | 56 / 59 ps |
+| DAC pulse width less one period, 1.0 / 1.25 GHz | +0.73 / +0.76 ps | +0.61 / +0.59 ps | +1.06 / +1.06 ps |
+| DAC pulse start after the divider edge | 1.53 periods | 1.55 periods | 1.53 periods |
+| sample start after the divider edge | 3.54 periods | 3.55 periods | 3.53 periods |
+| sample switch resistance at 0.2 / 0.42 V | 52 / 73 Ohm | 73 / 109 Ohm | 37 / 45 Ohm |
+| charge injected at switch opening, 0.2 / 0.42 V | -0.44 / +0.35 fC | -0.21 / +0.43 fC | -0.68 / +0.32 fC |
+| forcing resistance / R1 (plan 0.125) | 0.1241 | 0.1309 | 0.1214 |
 
-The PFD bench at ff did not finish within its time limit (the step collapsed while `force_up` drove the output with `en` low). The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The sampled model that must confirm bandwidth and peaking with them is not built yet. The PFD and the retimer are built from the project's own flops and gates: two static resettable flops and a NAND with six 65 nm inverters as the reset delay in the PFD, five true-single-phase flops in the retimer. At ss the PFD adds about 9 ps to DN when the divider leads by 500 ps, which the gain at ±5 ps shows as 1.44. In lock the PFD issues UP alone for about two periods, so this part of its curve is used only during acquisition. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
 
 ## Divider
 
@@ -93,27 +95,27 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop has so far settled only with behavioural blocks (benches `settle` with the cases in `tests/cases/`, tt only):
+The closed loop settles with behavioural blocks (bench `settle` with the cases in `tests/cases/`, tt only, filter of the revised plan):
 
 | Case (tt, N = 11.25, 500 ps reference step) | Transistors | Settled to 10 ps |
 |---|---|---|
-| every block behavioural, plan gain 400 MHz/V, pump code 77 | none | 1.07 us |
-| oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 34 | none in the loop | 1.32 us |
-| bias, PFD, pump, DAC and filter as transistors, oscillator, divider and retimer behavioural | front end | not finished: the first 200 ns took 41 CPU minutes; 60 ns after the step the phase error was -284 ps against -327 ps for the behavioural case |
+| every block behavioural, gain 1.03 GHz/V, pump code 46 (`make loop-step1`) | none | 1.15 us |
+| oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 | none in the loop | 1.53 us |
+| bias, PFD, pump, DAC and filter as transistors, oscillator, divider and retimer behavioural (the bench's own setting) | front end | not finished within 45 minutes |
 
-A charge-balance run of the transistor front end at tt (pump code 31, DAC code 128) puts the zero-charge divider lag at 1.762 ns, 16 ps short of two periods, so the loop locks slightly early. The whole IP as transistors ran 2 ns in 8 CPU minutes from a `uic` start with the ring at 1.124 GHz, so ten reference cycles take several CPU hours. The kit's extracted flops need `chgtol=1e-17` with gear integration and KLU in every loop deck, and each of their edges then costs about 100 time points; this, not the device count, sets the run time.
+The transistor settle run is the bench's own setting and what CI runs. Its front end has no kit cell left, and it runs at tt, but each reference cycle costs about 1,300 time points (see the failure note on the settle run's CPU time), so the 2.1 us run needs about 40 CPU minutes against the plan's 15 and the bench's limit of 30. At ss it stops with "Timestep too small" at the second enabled reference edge, and at ff it did not finish within 45 minutes either.
+
+The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping. The first 3 ns cost 18,409 Newton iterations (8.1 ms each).
 
 ## Departures from the plan
 
 | Plan | As built | Reason |
 |---|---|---|
-| oscillator gain about 400 MHz/V, coverage 0.75 to 1.75 GHz at tt | 1.03 GHz/V, 0.52 to 2.04 GHz at tt; 0.61 GHz/V at ss, 1.71 GHz/V at ff | the ring's corner spread needs the wider range to cover 0.995 to 1.25 GHz at ss and ff, and the band span must reach 11.5% at ss where the binary step reaches 5% |
 | ring devices at twice minimum length | 150 nm main devices | with 40 nm devices the slow and fast corners differed by 3.2 times; 150 nm and the next stage's gate as the band-0 load bring that to about 1.8 |
-| ring and buffers 11 mW | ring 67 uW, buffers about 10 uW at tt | an eight-times larger ring aborted most transients; the small ring leaves the phase-noise budget open |
+| ring 2 mW, scaled by the noise budget | ring 67 uW at tt, the first cut | the noise budget that sets the scale is not built yet |
 | `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
 | DAC idle current to `dump` | a mirror feeds 2 Icp into `dump` | without it the DAC's idle current of up to 4 Icp starved the dump buffer |
-| PFD from kit cells | kit flops, with the reset NOR and delay line as the project's own transistors | a faster bench; the reset delay is 67 to 94 ps |
 | forcing network at `vctrl` | forcing network at the R1/C2 node, sample switch closed while `cal_force` is high | the trim current would otherwise cross R3 and drive the pump out of compliance |
 | TSPC 2/3 cells | semi-static cells with 60 nm keepers and a `hold` input; output from the second cell | the evaluate node of the first cut drooped; a held idle cell rejoins as if it had kept running; the later tap gives the logic time to change the modulus |
-| pump code near 77 at tt | about 34 at tt and near 20 at ff for N = 9.95 | follows from the higher oscillator gain |
-| trap integration in loop runs | gear with `chgtol=1e-17` and KLU | the kit's extracted flops abort with trap or the default charge tolerance, and the default solver needs about 25 iterations a time point on their parasitic networks |
+| lanes loaded by the kit's BUFx4f in every bench | the lock run's lanes loaded by the BUFx4f's devices as own transistors; the spine bench keeps the kit cell | the extracted cell costs a fifth of each Newton iteration of the lock run, and only its input load reaches the IP |
+| lock run from an operating point | lock run from `uic` with the ring pattern, the static lines, the filter and every flop preset | the operating point of the whole IP fails in gmin and source stepping |

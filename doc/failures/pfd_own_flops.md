@@ -1,0 +1,11 @@
+# PFD on own flops: lagging edge late, bench run twice
+
+The PFD's kit flops were replaced by own static flops with an asynchronous reset, and the bench's kit input buffers by ckbufs. Three things went wrong before the bench measured what it should.
+
+| What was seen (`signoff sim signoff/ronspire.toml pfd --corner tt`) | Cause | Fix |
+|---|---|---|
+| Every `.meas param` line failed with "insertnumber: fails", and the run took twice as long | A `.control` block with `run` and `rusage all`: ngspice in batch mode runs the control block and then the deck's `.tran` a second time, and the second pass cannot substitute the measured parameters | No `.control` block. `.options acct` prints the CPU seconds, time points and iterations at the end of the batch run |
+| Gain error 12.3 ps, the lagging output about 6 ps later than the leading one, overlap pulse 30 ps | The reset NOR hung directly on `up_qn` and `dn_qn`, so its Miller load on one flop's output depended on the other's state. The 61 ps reset delay gave an overlap pulse too short to check for a dead zone | `up_q` and `dn_q` inverters feed a NAND, so the AND loads neither flop's output. Six 65 nm inverters give a 79 ps reset delay |
+| With that fixed, the lagging output was still 2.5 to 2.9 ps later than the leading one at a 5 ps maximum step (gain error 6.1 ps) | Integration error. The merge gate and output drivers take 80 ps from `up_qn` to `up`. For a leading edge the rest of the cell is quiet, so the step grows to its 5 ps maximum on those slow edges. At a 1 ps step the two agree within 0.05 ps. `trtol=1` at 5 ps left 1.7 ps | The bench holds the step at 2 ps: lead and lag agree within 0.15 ps, and the gain error is within 0.12 ps of a 1 ps run. It costs 58,000 time points where 5 ps took 26,000 |
+
+The remaining 2.7 ps, DN wider than UP at every offset, comes from the loads: the bench loads `up` with PMOS steering-switch gates and `dn` with NMOS gates, so the two outputs rise and fall differently.
