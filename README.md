@@ -46,7 +46,7 @@ From a fresh machine with the tools below, in a clone of this repository:
 
 The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, and then runs the phase step with the front end as transistors. That last part needs about 40 CPU minutes today, past the bench's 30-minute limit in CI. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), which needs about an hour.
 
-`make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The last complete CI run took 76 minutes on 8 cores, past its 45-minute aim, because the settle and lock benches run to their time limits (30 and 60 minutes) at every corner. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 
