@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from pump import bias_lines, code_sources, read_table, run, spiceinit, worst
+from run_cost import run_cost
 
 FREQUENCY = 1.1e9
 PERIOD = 1 / FREQUENCY
@@ -180,23 +181,6 @@ quit
 .endc
 .end
 """, plan, segments
-
-
-def run_cost(log):
-    # CPU seconds, time points and Newton iterations of the transient, from rusage all
-    marks = {"cpu_s": "Total analysis time (seconds) =",
-             "time_points": "Transient timepoints =",
-             "newton_iterations": "Transient iterations ="}
-    cost = {}
-    for name, mark in marks.items():
-        lines = [line for line in log.splitlines() if line.strip().startswith(mark)]
-        if not lines:
-            raise RuntimeError(f"no '{mark}' in the log")
-        try:
-            cost[name] = float(lines[-1].split("=")[1])
-        except ValueError:
-            raise RuntimeError(f"garbled '{lines[-1].strip()}' in the log") from None
-    return cost
 
 
 def pump_current(time, current, segments, period=PERIOD):

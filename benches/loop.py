@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
+from run_cost import run_cost  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
@@ -102,18 +103,7 @@ def run_ngspice(deck_text, name, workdir, outputs, deck=None):
         if not (workdir / output).exists():
             raise BenchError(f"{name}: ngspice wrote no {output}")
     print(f"# {name}: {seconds:.0f} s", file=sys.stderr)
-    return seconds, run_statistics(text)
-
-
-def run_statistics(text):
-    found = {}
-    for key, pattern in (("cpu_s", r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)"),
-                         ("time_points", r"Transient timepoints\s*=\s*([0-9]+)"),
-                         ("newton_iterations", r"Transient iterations\s*=\s*([0-9]+)")):
-        match = re.findall(pattern, text)
-        if match:
-            found[key] = float(match[-1])
-    return found
+    return seconds, text
 
 
 def header_lines(info, transistors):
@@ -461,9 +451,8 @@ c3 vctrl 0 {{0.5p*cscale}}""")
     saved = ["d_clock", "d_ref", "d_div", "d_reset"] + [f"d_mod{bit}" for bit in range(4, -1, -1)] \
         + [f"d_code{bit}" for bit in range(7, -1, -1)]
     # no stop-and-resume checkpoints: each resume at a stop time failed with timestep too small
-    dump = [f"wrdata control.txt v(vctrl) v(in)", f"eprvcd {' '.join(saved)} > digital.vcd"]
-    control_lines = ["run"]
-    control_lines += ["rusage all"] + dump + ["quit"]
+    control_lines = ["run", "rusage all", "wrdata control.txt v(vctrl) v(in)",
+                     f"eprvcd {' '.join(saved)} > digital.vcd", "quit"]
     lines.append(f"""
 * reltol 2e-3 takes a fifth off the run; 5e-3 and chgtol 1e-16 stop with timestep too small
 .options method={case.get('method', 'gear')} maxord=2 chgtol=1e-17 klu xtrtol={case.get('xtrtol', 1)} reltol=2e-3
@@ -531,9 +520,9 @@ def settle(case, info, workdir):
     elif all(case["blocks"][block] == "transistor" for block in front_end):
         gap = front_end_offset(info, workdir, code)["gap"]
     deck, step_edge = settle_deck(case, info, oscillator, divider, code, control, library, workdir, gap)
-    seconds, statistics = run_ngspice(deck, "settle", workdir, ["digital.vcd", "control.txt"])
+    seconds, log = run_ngspice(deck, "settle", workdir, ["digital.vcd", "control.txt"])
     figures = measure_settle(workdir, step_edge)
-    figures.update(statistics)
+    figures.update(run_cost(log))
     figures.update({"lock_vctrl_v": control, "kvco_mhz_per_v": gain / 1e6, "pump_code": code,
                     "divider_delay_ps": divider["delay"] * 1e12, "run_s": seconds})
     if oscillator["band"] is not None:
@@ -541,11 +530,6 @@ def settle(case, info, workdir):
     return figures
 
 # lock run
-
-def logic_inputs(div_node):
-    levels = bits(N_FRAC, 24) + bits(N_INT, 5)
-    return " ".join("d_high" if level else "d_low" for level in levels) + f" d_high d_reset {div_node}"
-
 
 def front_end_offset(info, workdir, code):
     """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later."""
@@ -719,10 +703,9 @@ def lock(case, info, workdir):
     stop = references[-1] + 6 * period_target
     lock_setup(info, oscillator["band"], code, corrected, library, workdir, references, enable_time,
                first - 2e-9, stop)
-    seconds, statistics = run_ngspice(None, "lock", workdir, ["lock.txt", "lock.vcd"],
-                                      deck=ROOT / "benches" / "lock.sp")
+    seconds, log = run_ngspice(None, "lock", workdir, ["lock.txt", "lock.vcd"], deck=ROOT / "benches" / "lock.sp")
     figures = measure_lock(workdir, info, gain, enable_time, lock_gap)
-    figures.update(statistics)
+    figures.update(run_cost(log))
     figures.update({"band": oscillator["band"], "pump_code": code, "lock_vctrl_v": corrected,
                     "startup_frequency_error_ppm": (frequency / (RATIO * REFERENCE_HZ) - 1) * 1e6,
                     "front_end_gap_ps": lock_gap * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
@@ -766,21 +749,10 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     figures = {"count_errors": errors, "correction_sign": sign, "power_mw": power * 1e3,
                "vctrl_change_uv": (end_v - start_v) * 1e6}
     codes = measure.bus_value_at(signals, [f"d_code{bit}" for bit in range(7, -1, -1)], divs - 0.05e-9)
-    fire_edges = measure.analog_crossings(time, fire, vdd / 2, rising=True)
-    fire_ends = measure.analog_crossings(time, fire, vdd / 2, rising=False)
-    sample_edges = measure.analog_crossings(time, sample, vdd / 2, rising=True)
-    capacitance = CS * info["cscale"]
+    charges = measure.cycle_charges(time, node_in, fire, sample, cycles[:-1], divs, vdd / 2, CS * info["cscale"])
     for index, (reference, divider) in enumerate(zip(cycles[:-1], divs), start=1):
-        rise = fire_edges[np.searchsorted(fire_edges, divider)]
-        fall = fire_ends[np.searchsorted(fire_ends, rise)]
-        before = float(np.interp(rise - 30e-12, time, node_in))
-        after = float(np.interp(fall + 30e-12, time, node_in))
-        figures[f"cycle{index}_dac_charge_fc"] = (before - after) * capacitance * 1e15
-        # pump less DAC charge left on Cs just before it is shared with C2
-        shared = sample_edges[np.searchsorted(sample_edges, divider)]
-        start = float(np.interp(reference - 30e-12, time, node_in))
-        end = float(np.interp(shared - 10e-12, time, node_in))
-        figures[f"cycle{index}_net_charge_fc"] = (end - start) * capacitance * 1e15
+        figures[f"cycle{index}_dac_charge_fc"] = charges["dac"][index - 1] * 1e15
+        figures[f"cycle{index}_net_charge_fc"] = charges["net"][index - 1] * 1e15
         figures[f"cycle{index}_phase_error_periods"] = (divider - reference - lock_gap) / period
         figures[f"cycle{index}_applied_error_periods"] = codes[index - 1] / 64 - 2
     return figures

@@ -199,3 +199,37 @@ def correction_sign(start, end, gain_sign, resolution):
     if abs(change) < resolution:
         return 0
     return 1 if change > 0 else -1
+
+
+def _next_edge(edges, after, what):
+    index = np.searchsorted(edges, after)
+    if index >= len(edges):
+        raise MeasurementError(f"no {what} after {after:.4e} s")
+    return edges[index]
+
+
+def cycle_charges(time, node_in, fire, sample, references, dividers, threshold, capacitance):
+    """Charge that the DAC takes from Cs in each cycle, and the pump-less-DAC charge left on Cs.
+
+    The DAC charge is the fall of Cs across the fire pulse after the divider edge; the net charge
+    is the change of Cs from just before the reference edge to just before the sample switch closes.
+    """
+    time = np.asarray(time, dtype=float)
+    node_in = np.asarray(node_in, dtype=float)
+    if not np.all(np.isfinite(node_in)):
+        raise MeasurementError("non-finite voltage on Cs")
+    rises = analog_crossings(time, fire, threshold, rising=True)
+    falls = analog_crossings(time, fire, threshold, rising=False)
+    samples = analog_crossings(time, sample, threshold, rising=True)
+    dac, net = [], []
+    for reference, divider in zip(references, dividers):
+        rise = _next_edge(rises, divider, "DAC pulse")
+        fall = _next_edge(falls, rise, "end of the DAC pulse")
+        shared = _next_edge(samples, divider, "sample pulse")
+        before = np.interp(rise - 30e-12, time, node_in)
+        after = np.interp(fall + 30e-12, time, node_in)
+        dac.append(float(before - after) * capacitance)
+        start = np.interp(reference - 30e-12, time, node_in)
+        end = np.interp(shared - 10e-12, time, node_in)
+        net.append(float(end - start) * capacitance)
+    return {"dac": dac, "net": net}

@@ -251,3 +251,38 @@ def test_case_with_a_transistor_dac_needs_the_transistor_pump(tmp_path):
     path = write(tmp_path, "case.toml", '[blocks]\nqnc_dac = "transistor"\n')
     with pytest.raises(loop.BenchError):
         loop.load_case(path)
+
+
+def charge_waves(sample_pulse=True):
+    time = np.arange(0, 10e-9, 1e-12)
+    node_in = np.full_like(time, 0.30)
+    pump = (time > 1e-9) & (time <= 3e-9)
+    node_in[pump] += 0.05 * (time[pump] - 1e-9) / 2e-9
+    node_in[time > 3e-9] += 0.05
+    fire = np.where((time > 4e-9) & (time < 5e-9), 0.7, 0.0)
+    dac = (time > 4e-9) & (time <= 5e-9)
+    node_in[dac] -= 0.03 * (time[dac] - 4e-9) / 1e-9
+    node_in[time > 5e-9] -= 0.03
+    sample = np.where((time > 6e-9) & (time < 7e-9) & sample_pulse, 0.7, 0.0)
+    node_in[time > 6e-9] -= 0.01
+    return time, node_in, fire, sample
+
+
+def test_cycle_charges_known_answer():
+    time, node_in, fire, sample = charge_waves()
+    charges = measure.cycle_charges(time, node_in, fire, sample, [1e-9], [3e-9], 0.35, 3e-12)
+    assert charges["dac"][0] == pytest.approx(90e-15, rel=0.01)
+    assert charges["net"][0] == pytest.approx(60e-15, rel=0.01)
+
+
+def test_cycle_charges_without_a_sample_pulse_fail():
+    time, node_in, fire, sample = charge_waves(sample_pulse=False)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_charges(time, node_in, fire, sample, [1e-9], [3e-9], 0.35, 3e-12)
+
+
+def test_cycle_charges_reject_nan():
+    time, node_in, fire, sample = charge_waves()
+    node_in[5000] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_charges(time, node_in, fire, sample, [1e-9], [3e-9], 0.35, 3e-12)

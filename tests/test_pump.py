@@ -274,16 +274,3 @@ def test_initial_conditions_name_existing_state_nodes():
     assert "v(xpulse.master)=0.7" in line and "v(xpulse.notheld)=0" in line
     assert " master " in dac.PULSE_FLOP and " notheld " in dac.PULSE_FLOP
 
-
-def test_run_cost_known_answer():
-    log = ("Total iterations = 15806\nTransient iterations = 15317\nTransient timepoints = 5696\n"
-           "Accepted timepoints = 4973\nTotal analysis time (seconds) = 31.4852\n")
-    assert dac.run_cost(log) == {"cpu_s": 31.4852, "time_points": 5696, "newton_iterations": 15317}
-
-
-def test_run_cost_missing_or_garbled_fails():
-    with pytest.raises(RuntimeError):
-        dac.run_cost("Transient iterations = 15317\nTransient timepoints = 5696\n")
-    with pytest.raises(RuntimeError):
-        dac.run_cost("Transient iterations = many\nTransient timepoints = 5696\n"
-                     "Total analysis time (seconds) = 31.4\n")

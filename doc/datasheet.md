@@ -32,7 +32,7 @@ The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-f
 | UP settling to 2% | 15 ps | 16 ps | 13 ps |
 | DAC gain error against the pump, out 0.2 / 0.42 V | +0.92 / -0.84% | -0.47 / -1.77% | +1.73 / -0.53% |
 
-The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse flop is the register's own flop with an output inverter. The pump rows come from the pump bench before the DAC's register was redrawn; the pump itself did not change.
+The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse flop is the register's own flop with an output inverter. The DAC rows come from `signoff sim` runs of the `dac` bench on this cut at each corner. The pump rows come from the same command on the `pump` bench before the DAC's register was redrawn; the pump itself did not change.
 
 ## Front end
 
@@ -51,7 +51,7 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | charge injected at switch opening, 0.2 / 0.42 V | -0.44 / +0.35 fC | -0.21 / +0.43 fC | -0.68 / +0.32 fC |
 | forcing resistance / R1 (plan 0.125) | 0.1241 | 0.1309 | 0.1214 |
 
-The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The sampled model that must confirm bandwidth and peaking with them is not built yet. The PFD and the retimer are built from the project's own flops and gates: two static resettable flops and a NAND with six 65 nm inverters as the reset delay in the PFD, five true-single-phase flops in the retimer. At ss the PFD adds about 9 ps to DN when the divider leads by 500 ps, which the gain at ±5 ps shows as 1.44. In lock the PFD issues UP alone for about two periods, so this part of its curve is used only during acquisition. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The sampled model that must confirm bandwidth and peaking with them is not built yet. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates: two static resettable flops and a NAND with six 65 nm inverters as the reset delay in the PFD, five true-single-phase flops in the retimer. At ss the PFD adds about 9 ps to DN when the divider leads by 500 ps, which the gain at ±5 ps shows as 1.44. In lock the PFD issues UP alone for about two periods, so this part of its curve is used only during acquisition. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
 
 ## Divider
 
@@ -100,12 +100,12 @@ The closed loop settles with behavioural blocks (bench `settle` with the cases i
 | Case (tt, N = 11.25, 500 ps reference step) | Transistors | Settled to 10 ps |
 |---|---|---|
 | every block behavioural, gain 1.03 GHz/V, pump code 46 (`make loop-step1`) | none | 1.15 us |
-| oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 | none in the loop | 1.53 us |
-| bias, PFD, pump, DAC and filter as transistors, oscillator, divider and retimer behavioural (the bench's own setting) | front end | not finished within 45 minutes |
+| oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
+| bias, PFD, pump, DAC and filter as transistors, oscillator, divider and retimer behavioural (the bench's own setting, `signoff sim` at tt with a 45-minute limit, and the CI run with 30) | front end | not finished |
 
 The transistor settle run is the bench's own setting and what CI runs. Its front end has no kit cell left, and it runs at tt, but each reference cycle costs about 1,300 time points (see the failure note on the settle run's CPU time), so the 2.1 us run needs about 40 CPU minutes against the plan's 15 and the bench's limit of 30. At ss it stops with "Timestep too small" at the second enabled reference edge, and at ff it did not finish within 45 minutes either.
 
-The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping. The first 3 ns cost 18,409 Newton iterations (8.1 ms each).
+The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping. In a 3 ns run of that deck at tt, made by hand with ngspice in the bench's run folder, the first 3 ns cost 18,409 Newton iterations at 8.1 ms each, against 17,885 at 10 ms with the extracted lane buffers.
 
 ## Departures from the plan
 
