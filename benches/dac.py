@@ -18,8 +18,8 @@ FIRST_FIRE = 2
 WINDOW_START = 0.5
 WINDOW_END = 1.9
 
-# fire flop of own transistors, the register flop of qnc_dac with an output inverter:
-# the slave takes d on the rising edge of ck and q is its complement
+# fire flop of own transistors, a static master-slave flop of pass gates with an output
+# inverter: the slave takes d on the rising edge of ck and q is its complement
 PULSE_FLOP = """.subckt pulse_flop vdd vss ck d q
 Nckp ck_n ck vdd vdd pmos_lvt l=20n nfin=2
 Nckn ck_n ck vss vss nmos_lvt l=20n nfin=2

@@ -128,8 +128,7 @@ xlane3 vdd 0 lane3_i lane3_ib lane3_q lane3_qb lane
 + v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}
 
 * flop states, so the operating point holds no latch between its states
-.ic v(xdut.xcore.xpfd.up_arm)=0 v(xdut.xcore.xpfd.up_armb)={vdd} v(xdut.xcore.xpfd.up_qn)={vdd}
-+ v(xdut.xcore.xpfd.dn_arm)=0 v(xdut.xcore.xpfd.dn_armb)={vdd} v(xdut.xcore.xpfd.dn_qn)={vdd}
+.ic v(xdut.xcore.xpfd.up_arm)=0 v(xdut.xcore.xpfd.up_n)={vdd} v(xdut.xcore.xpfd.dn_arm)=0 v(xdut.xcore.xpfd.dn_n)={vdd}
 .ic v(xdut.xcore.xretimer.captured_n)={vdd} v(xdut.xcore.xretimer.previous)=0 v(xdut.xcore.xretimer.firing)=0
 + v(xdut.xcore.xretimer.waited_n)={vdd} v(xdut.xcore.xretimer.sampling)=0
 .ic v(xdut.xcore.xdac.held7)={vdd} v(xdut.xcore.xdac.notheld7)=0
@@ -138,8 +137,9 @@ xlane3 vdd 0 lane3_i lane3_ib lane3_q lane3_qb lane
 + v(xdut.xcore.xdac.held2)=0 v(xdut.xcore.xdac.notheld2)={vdd} v(xdut.xcore.xdac.held1)=0 v(xdut.xcore.xdac.notheld1)={vdd}
 + v(xdut.xcore.xdac.held0)=0 v(xdut.xcore.xdac.notheld0)={vdd}
 
-* reltol 2e-3 keeps edge counts and the correction sign at about a third less CPU
-.options method=gear maxord=2 chgtol=1e-17 klu reltol=2e-3
+* reltol 2e-3 keeps edge counts and the correction sign at about a third less CPU; xtrtol 7, because
+* with code models in the deck ngspice overrides trtol with xtrtol, whose default is 1
+.options method=gear maxord=2 chgtol=1e-17 klu reltol=2e-3 xtrtol=7
 .tran 1p {stop} 0 5p uic
 
 .control

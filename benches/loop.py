@@ -119,7 +119,7 @@ def retimer_start(vdd):
 
 
 def pfd_start(prefix, vdd):
-    levels = {"up_arm": 0, "up_armb": vdd, "up_qn": vdd, "dn_arm": 0, "dn_armb": vdd, "dn_qn": vdd}
+    levels = {"up_arm": 0, "up_n": vdd, "dn_arm": 0, "dn_n": vdd}
     return [f"v({prefix}{node})={level}" for node, level in levels.items()]
 
 
@@ -454,8 +454,10 @@ c3 vctrl 0 {{0.5p*cscale}}""")
     control_lines = ["run", "rusage all", "wrdata control.txt v(vctrl) v(in)",
                      f"eprvcd {' '.join(saved)} > digital.vcd", "quit"]
     lines.append(f"""
-* reltol 2e-3 takes a fifth off the run; 5e-3 and chgtol 1e-16 stop with timestep too small
-.options method={case.get('method', 'gear')} maxord=2 chgtol=1e-17 klu xtrtol={case.get('xtrtol', 1)} reltol=2e-3
+* xtrtol 7: with code models in the deck ngspice overrides trtol with xtrtol, default 1 ("Override trtol
+* to 1 for xspice 'A' devices"), which held every front-end edge near 0.65 ps steps; 7 is trtol's default
+* rshunt as in the front-end run, for the same stack nodes
+.options method={case.get('method', 'gear')} maxord=2 chgtol=1e-17 klu xtrtol={case.get('xtrtol', 7)} rshunt=1e10
 .tran 10p {stop:.6e} 0 {case.get('max_step', '50p')}
 .control
 set wr_singlescale
@@ -573,7 +575,9 @@ def front_end_offset(info, workdir, code):
         ".ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(xfilter.integral)=0.31",
         ".ic " + " ".join(register_start("xdac.", 128, vdd) + pfd_start("xpfd.", vdd)
                           + [f"v(xretimer.{node})={level:.4f}" for node, level in retimer_start(vdd).items()]),
-        ".options method=gear maxord=2 chgtol=1e-17 klu",
+        "* rshunt gives the stack nodes between two off devices the conductance that the OSDI devices",
+        "* leave out; without it the operating point failed at ff, and 1e10 Ohm loads a node by under 0.1 nA",
+        ".options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10",
         f".tran 1p {stop:.4e} 0 5p",
         ".control", "set wr_singlescale", "run", "wrdata front.txt i(vsense) v(div) v(ref)", "quit", ".endc", ".end",
     ]

@@ -37,7 +37,7 @@ vload_high vdd_load 0 0.3
 * acct prints CPU seconds, time points and iterations; a .control block with run would make batch mode run the transient twice
 .options acct
 * en is low at the operating point, so both flops start disarmed
-.ic v(xdut.up_arm)=0 v(xdut.up_armb)={vdd} v(xdut.up_qn)={vdd} v(xdut.dn_arm)=0 v(xdut.dn_armb)={vdd} v(xdut.dn_qn)={vdd}
+.ic v(xdut.up_arm)=0 v(xdut.up_n)={vdd} v(xdut.dn_arm)=0 v(xdut.dn_n)={vdd}
 * hold the step at 2 ps: at 5 ps a leading edge in an otherwise quiet cell reaches up 2.6 ps early, as much as the gain error measured
 .tran 1p 113n 0 2p
 
@@ -70,7 +70,7 @@ vload_high vdd_load 0 0.3
 .meas tran net_ps_p500 param='(up_p500-dn_p500)*1e12'
 .meas tran gain_error_ps param='max(max(max(max(max(max(max(max(abs((up_m500-dn_m500)*1e12-(-500)),abs((up_m100-dn_m100)*1e12-(-100))),abs((up_m20-dn_m20)*1e12-(-20))),abs((up_m5-dn_m5)*1e12-(-5))),abs((up_0-dn_0)*1e12-(0))),abs((up_p5-dn_p5)*1e12-(5))),abs((up_p20-dn_p20)*1e12-(20))),abs((up_p100-dn_p100)*1e12-(100))),abs((up_p500-dn_p500)*1e12-(500)))'
 .meas tran small_offset_gain param='(up_p5-dn_p5-up_m5+dn_m5)/10p'
-.meas tran reset_delay trig v(xdut.both_b) val={vdd/2} fall=3 targ v(xdut.reset) val={vdd/2} rise=3
+.meas tran reset_delay trig v(xdut.both) val={vdd/2} rise=3 targ v(xdut.reset) val={vdd/2} rise=3
 .meas tran reset_delay_ps param='reset_delay*1e12'
 .meas tran reset_ps param='dn_p500*1e12'
 .meas tran reset_up_ps param='up_m500*1e12'

@@ -4,21 +4,18 @@
 + lane2_i lane2_ib lane2_q lane2_qb
 + lane3_i lane3_ib lane3_q lane3_qb
 
-* Stages are parallel spine_repeater units. The first driver is a single unit, which keeps the
-* load on the 4-fin ckbuf near a fanout of six. Later drivers are two units and every wire stage
-* is four, sized for threshold mismatch rather than speed.
+* Each stage is one cell of one, two or four spine_repeater units' size. The first driver is a
+* single unit, which keeps the load on the 4-fin ckbuf near a fanout of six. Later drivers are
+* spine_repeater_double and every wire stage is spine_repeater_quad, sized for threshold mismatch
+* rather than speed. A cell of several units has one device per position with the units' total
+* fins: its mismatch, scaled by fins, is that of the units in parallel, and a simulation pays for
+* one device where it paid for two or four.
 
 * segment 0
 xdriver0_i_0 vdd vss i ib mid0_i mid0_ib spine_repeater
-xwire0_i_0 vdd vss mid0_i mid0_ib drive0_i drive0_ib spine_repeater
-xwire0_i_1 vdd vss mid0_i mid0_ib drive0_i drive0_ib spine_repeater
-xwire0_i_2 vdd vss mid0_i mid0_ib drive0_i drive0_ib spine_repeater
-xwire0_i_3 vdd vss mid0_i mid0_ib drive0_i drive0_ib spine_repeater
+xwire0_i_0 vdd vss mid0_i mid0_ib drive0_i drive0_ib spine_repeater_quad
 xdriver0_q_0 vdd vss q qb mid0_q mid0_qb spine_repeater
-xwire0_q_0 vdd vss mid0_q mid0_qb drive0_q drive0_qb spine_repeater
-xwire0_q_1 vdd vss mid0_q mid0_qb drive0_q drive0_qb spine_repeater
-xwire0_q_2 vdd vss mid0_q mid0_qb drive0_q drive0_qb spine_repeater
-xwire0_q_3 vdd vss mid0_q mid0_qb drive0_q drive0_qb spine_repeater
+xwire0_q_0 vdd vss mid0_q mid0_qb drive0_q drive0_qb spine_repeater_quad
 
 * segment 0 wire, three pi sections of 50 um
 cnear0_0_i drive0_i vss {5f*cscale}
@@ -59,18 +56,10 @@ r0_2_qb wire0_2_qb lane0_qb {300*rscale}
 cfar0_2_qb lane0_qb vss {5f*cscale}
 
 * segment 1
-xdriver1_i_0 vdd vss lane0_i lane0_ib mid1_i mid1_ib spine_repeater
-xdriver1_i_1 vdd vss lane0_i lane0_ib mid1_i mid1_ib spine_repeater
-xwire1_i_0 vdd vss mid1_i mid1_ib drive1_i drive1_ib spine_repeater
-xwire1_i_1 vdd vss mid1_i mid1_ib drive1_i drive1_ib spine_repeater
-xwire1_i_2 vdd vss mid1_i mid1_ib drive1_i drive1_ib spine_repeater
-xwire1_i_3 vdd vss mid1_i mid1_ib drive1_i drive1_ib spine_repeater
-xdriver1_q_0 vdd vss lane0_q lane0_qb mid1_q mid1_qb spine_repeater
-xdriver1_q_1 vdd vss lane0_q lane0_qb mid1_q mid1_qb spine_repeater
-xwire1_q_0 vdd vss mid1_q mid1_qb drive1_q drive1_qb spine_repeater
-xwire1_q_1 vdd vss mid1_q mid1_qb drive1_q drive1_qb spine_repeater
-xwire1_q_2 vdd vss mid1_q mid1_qb drive1_q drive1_qb spine_repeater
-xwire1_q_3 vdd vss mid1_q mid1_qb drive1_q drive1_qb spine_repeater
+xdriver1_i_0 vdd vss lane0_i lane0_ib mid1_i mid1_ib spine_repeater_double
+xwire1_i_0 vdd vss mid1_i mid1_ib drive1_i drive1_ib spine_repeater_quad
+xdriver1_q_0 vdd vss lane0_q lane0_qb mid1_q mid1_qb spine_repeater_double
+xwire1_q_0 vdd vss mid1_q mid1_qb drive1_q drive1_qb spine_repeater_quad
 
 * segment 1 wire, three pi sections of 50 um
 cnear1_0_i drive1_i vss {5f*cscale}
@@ -111,18 +100,10 @@ r1_2_qb wire1_2_qb lane1_qb {300*rscale}
 cfar1_2_qb lane1_qb vss {5f*cscale}
 
 * segment 2
-xdriver2_i_0 vdd vss lane1_i lane1_ib mid2_i mid2_ib spine_repeater
-xdriver2_i_1 vdd vss lane1_i lane1_ib mid2_i mid2_ib spine_repeater
-xwire2_i_0 vdd vss mid2_i mid2_ib drive2_i drive2_ib spine_repeater
-xwire2_i_1 vdd vss mid2_i mid2_ib drive2_i drive2_ib spine_repeater
-xwire2_i_2 vdd vss mid2_i mid2_ib drive2_i drive2_ib spine_repeater
-xwire2_i_3 vdd vss mid2_i mid2_ib drive2_i drive2_ib spine_repeater
-xdriver2_q_0 vdd vss lane1_q lane1_qb mid2_q mid2_qb spine_repeater
-xdriver2_q_1 vdd vss lane1_q lane1_qb mid2_q mid2_qb spine_repeater
-xwire2_q_0 vdd vss mid2_q mid2_qb drive2_q drive2_qb spine_repeater
-xwire2_q_1 vdd vss mid2_q mid2_qb drive2_q drive2_qb spine_repeater
-xwire2_q_2 vdd vss mid2_q mid2_qb drive2_q drive2_qb spine_repeater
-xwire2_q_3 vdd vss mid2_q mid2_qb drive2_q drive2_qb spine_repeater
+xdriver2_i_0 vdd vss lane1_i lane1_ib mid2_i mid2_ib spine_repeater_double
+xwire2_i_0 vdd vss mid2_i mid2_ib drive2_i drive2_ib spine_repeater_quad
+xdriver2_q_0 vdd vss lane1_q lane1_qb mid2_q mid2_qb spine_repeater_double
+xwire2_q_0 vdd vss mid2_q mid2_qb drive2_q drive2_qb spine_repeater_quad
 
 * segment 2 wire, three pi sections of 50 um
 cnear2_0_i drive2_i vss {5f*cscale}
@@ -163,18 +144,10 @@ r2_2_qb wire2_2_qb lane2_qb {300*rscale}
 cfar2_2_qb lane2_qb vss {5f*cscale}
 
 * segment 3
-xdriver3_i_0 vdd vss lane2_i lane2_ib mid3_i mid3_ib spine_repeater
-xdriver3_i_1 vdd vss lane2_i lane2_ib mid3_i mid3_ib spine_repeater
-xwire3_i_0 vdd vss mid3_i mid3_ib drive3_i drive3_ib spine_repeater
-xwire3_i_1 vdd vss mid3_i mid3_ib drive3_i drive3_ib spine_repeater
-xwire3_i_2 vdd vss mid3_i mid3_ib drive3_i drive3_ib spine_repeater
-xwire3_i_3 vdd vss mid3_i mid3_ib drive3_i drive3_ib spine_repeater
-xdriver3_q_0 vdd vss lane2_q lane2_qb mid3_q mid3_qb spine_repeater
-xdriver3_q_1 vdd vss lane2_q lane2_qb mid3_q mid3_qb spine_repeater
-xwire3_q_0 vdd vss mid3_q mid3_qb drive3_q drive3_qb spine_repeater
-xwire3_q_1 vdd vss mid3_q mid3_qb drive3_q drive3_qb spine_repeater
-xwire3_q_2 vdd vss mid3_q mid3_qb drive3_q drive3_qb spine_repeater
-xwire3_q_3 vdd vss mid3_q mid3_qb drive3_q drive3_qb spine_repeater
+xdriver3_i_0 vdd vss lane2_i lane2_ib mid3_i mid3_ib spine_repeater_double
+xwire3_i_0 vdd vss mid3_i mid3_ib drive3_i drive3_ib spine_repeater_quad
+xdriver3_q_0 vdd vss lane2_q lane2_qb mid3_q mid3_qb spine_repeater_double
+xwire3_q_0 vdd vss mid3_q mid3_qb drive3_q drive3_qb spine_repeater_quad
 
 * segment 3 wire, three pi sections of 50 um
 cnear3_0_i drive3_i vss {5f*cscale}

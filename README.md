@@ -26,14 +26,14 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | quadrature_mismatch | at most 4 ps over 30 seeds | 6.48 | – | – | spine_mc | transistors, unmet |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | no figure | no figure | no figure | settle | transistor front end; does not finish in 30 minutes at tt and ff, stops at ss |
+| lock_typical, lock_corners | settled within 2 us | 1.42 us | 1.49 us | 1.10 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner (signoff sim runs; the CI run is recorded below) |
 | count_typical, count_corners | 0 count errors | no figure | no figure | no figure | lock | whole IP, does not finish in 60 minutes at tt |
 | correction_typical, correction_corners | sign +1 | no figure | no figure | no figure | lock | whole IP, does not finish in 60 minutes at tt |
 | power | at most 50 mW | no figure | – | – | lock | whole IP, does not finish in 60 minutes at tt |
 | bandwidth, peaking, jitter, spread, cold start, cancellation match, model agreement | as specified | not built | | | model | model |
 | logic bench, routing and slack of the logic | as specified | not built | | | logic, flow | |
 
-The closed loop so far settles only with behavioural blocks: 1.15 us with every block behavioural and 1.53 us with the oscillator fitted to the transistor ring at tt (`make loop-step1` and the cases in `tests/cases/`). Neither is a figure of the row `lock_typical`, which needs the front end as transistors. The front end now holds no kit cell and its runs complete at tt, but each reference cycle of the settle run costs about 1,300 time points, so the run needs about 40 CPU minutes, and the whole-IP lock run about an hour. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads) does not yet finish its ten reference cycles within the lock bench's 60 minutes, so count, correction and power have no figure. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -44,7 +44,7 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, and then runs the phase step with the front end as transistors. That last part needs about 40 CPU minutes today, past the bench's 30-minute limit in CI. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), which needs about an hour.
+The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: about 25 minutes on one core (the phase step itself 19 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), which does not finish within an hour yet.
 
 The last complete CI run took 76 minutes on 8 cores, past its 45-minute aim, because the settle and lock benches run to their time limits (30 and 60 minutes) at every corner. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 

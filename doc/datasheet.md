@@ -22,7 +22,7 @@ The table is the `osc` bench of the CI run of `signoff run`, which finished all 
 
 ## Charge pump and cancellation DAC
 
-The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-fin sources of 40 nm length. A quarter-size replica and a two-pair amplifier hold UP equal to DN, and two amplifiers hold `dump` at `out`. The DAC unit is a 2-fin device on the pump's master gate `vbn`, so one unit carries Icp/64 at the same drain voltage as the pump's sources. The DAC register is eight static master-slave flops of the project's own, clocked by `load`.
+The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-fin sources of 40 nm length. A quarter-size replica and a two-pair amplifier hold UP equal to DN, and two amplifiers hold `dump` at `out`. The DAC unit is a 2-fin device on the pump's master gate `vbn`, so one unit carries Icp/64 at the same drain voltage as the pump's sources. The DAC register is eight latches of the project's own, transparent while `load` is high; the code from the logic changes only at the next divider edge, at least six periods after `load` ends. In the four-period cycles of band search and trim `load` ends at the next divider edge, which is harmless because the logic holds the code at 128 while cancellation is off.
 
 | Figure (benches `pump` and `dac`) | tt | ss | ff |
 |---|---|---|---|
@@ -32,7 +32,7 @@ The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-f
 | UP settling to 2% | 15 ps | 16 ps | 13 ps |
 | DAC gain error against the pump, out 0.2 / 0.42 V | +0.92 / -0.84% | -0.47 / -1.77% | +1.73 / -0.53% |
 
-The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse flop is the register's own flop with an output inverter. The DAC rows come from `signoff sim` runs of the `dac` bench on this cut at each corner. The pump rows come from the same command on the `pump` bench before the DAC's register was redrawn; the pump itself did not change.
+The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. The DAC rows come from `signoff sim` runs of the `dac` bench at each corner, with the register as latches; they match the runs with the earlier master-slave register within 0.01 percentage points. The pump rows come from the same command on the `pump` bench before the DAC's register was redrawn; the pump itself did not change.
 
 ## Front end
 
@@ -40,10 +40,11 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 |---|---|---|---|
 | bias outputs iref_cp / iref_ring | 10.15 / 9.87 uA | 11.04 / 10.24 uA | 10.08 / 9.94 uA |
 | bias start-up after a 10 ns supply ramp, to 90% | 7.8 ns | 8.5 ns | 7.3 ns |
-| PFD gain at ±5 ps offset (no dead zone) | 1.05 | 1.44 | 1.04 |
-| PFD worst error of UP less DN width, -500 to +500 ps | 3.2 ps | 8.9 ps | 3.0 ps |
-| PFD reset delay | 79 ps | 111 ps | 58 ps |
-| PFD UP / DN width at zero offset | 59 / 62 ps | not kept | 56 / 59 ps |
+| PFD gain at ±5 ps offset (no dead zone) | 1.03 | 1.05 | 1.03 |
+| PFD worst error of UP less DN width, -500 to +500 ps | 3.7 ps | 5.5 ps | 3.2 ps |
+| PFD reset delay, both flops set to reset | 27 ps | 37 ps | 21 ps |
+| PFD reference edge to UP | 37 ps | 50 ps | 30 ps |
+| PFD UP / DN width at zero offset | 59 / 62 ps | 78 / 82 ps | 47 / 49 ps |
 | DAC pulse width less one period, 1.0 / 1.25 GHz | +0.73 / +0.76 ps | +0.61 / +0.59 ps | +1.06 / +1.06 ps |
 | DAC pulse start after the divider edge | 1.53 periods | 1.55 periods | 1.53 periods |
 | sample start after the divider edge | 3.54 periods | 3.55 periods | 3.53 periods |
@@ -51,7 +52,7 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | charge injected at switch opening, 0.2 / 0.42 V | -0.44 / +0.35 fC | -0.21 / +0.43 fC | -0.68 / +0.32 fC |
 | forcing resistance / R1 (plan 0.125) | 0.1241 | 0.1309 | 0.1214 |
 
-The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The sampled model that must confirm bandwidth and peaking with them is not built yet. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates: two static resettable flops and a NAND with six 65 nm inverters as the reset delay in the PFD, five true-single-phase flops in the retimer. At ss the PFD adds about 9 ps to DN when the divider leads by 500 ps, which the gain at ±5 ps shows as 1.44. In lock the PFD issues UP alone for about two periods, so this part of its curve is used only during acquisition. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The sampled model that must confirm bandwidth and peaking with them is not built yet. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
 
 ## Divider
 
@@ -68,16 +69,16 @@ The sequence crosses the 7/8 and 15/16 boundaries both ways from the ends of eac
 
 ## Spine
 
-Each lane segment is a driver stage and a wire stage of `spine_repeater` units (two 24-fin inverters with a 12-fin cross-coupled pair), then 150 um of wire as three pi sections. Every lane is tapped after an even number of inversions.
+Each lane segment is a driver stage and a wire stage, then 150 um of wire as three pi sections. A stage is one repeater cell of one, two or four units' size: `spine_repeater` (two 24-fin inverters with a 12-fin cross-coupled pair) for the first driver, `spine_repeater_double` for the later drivers and `spine_repeater_quad` for every wire stage. A cell of several units has one device per position with the units' total fins, which costs the simulator a quarter of four parallel units and carries the same mismatch. Every lane is tapped after an even number of inversions.
 
-| Figure (bench `spine`, real ring and buffers at about 1.1 GHz) | tt | ss | ff |
+| Figure (bench `spine`, real ring and buffers at about 1.1 GHz, `signoff sim` runs) | tt | ss | ff |
 |---|---|---|---|
 | duty cycle at lane 3, worst phase | 49.97% | 49.88% | 49.99% |
-| quadrature spacing error at lane 3 | 0.05 ps | 0.22 ps | 0.01 ps |
-| lane 1 / 2 / 3 delay against lane 0 | 31 / 64 / 93 ps | 43 / 87 / 128 ps | 23 / 46 / 67 ps |
+| quadrature spacing error at lane 3 | 0.07 ps | 0.22 ps | 0.01 ps |
+| lane 1 / 2 / 3 delay against lane 0 | 31 / 63 / 93 ps | 43 / 87 / 127 ps | 22 / 46 / 67 ps |
 | spine power | 0.75 mW | 0.74 mW | 0.87 mW |
 
-Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt) the worst spacing error at lane 3 is 6.48 ps against the 4 ps limit, with 1.9 to 3.5 ps sigma per spacing. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
+Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt, `signoff sim` with the spine as single cells) the worst spacing error at lane 3 is 6.92 ps against the 4 ps limit, with 2.4 to 3.2 ps sigma per spacing; with the earlier parallel units it was 6.48 ps. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
 
 ## Loop
 
@@ -95,17 +96,30 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles with behavioural blocks (bench `settle` with the cases in `tests/cases/`, tt only, filter of the revised plan):
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench fits its behavioural oscillator and divider to the ring and divider benches at its own corner, finds the front end's lock gap from a transistor charge-balance run, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. Each corner below is one `signoff sim signoff/ronspire.toml settle --corner CORNER` run:
+
+| Figure (bench `settle`, front end as transistors) | tt | ss | ff |
+|---|---|---|---|
+| settled to 10 ps (2% of the step) | 1.42 us | 1.49 us | 1.10 us |
+| overshoot | 11.6% | 18.1% | 12.1% |
+| phase offset at the end against the baseline | 6.7 ps | 8.4 ps | 4.2 ps |
+| reference-rate ripple of `vctrl` | 0.34 mV | 0.77 mV | 0.51 mV |
+| band, lock voltage, fitted gain | 21, 0.319 V, 903 MHz/V | 5, 0.297 V, 671 MHz/V | 57, 0.312 V, 1,615 MHz/V |
+| pump code | 53 | 59 | 37 |
+| phase-step run: CPU seconds, time points, Newton iterations | 1,155 s, 181,270, 549,410 | 1,079 s, 168,140, 506,020 | 1,359 s, 194,630, 594,120 |
+| whole bench, wall time | 25.4 min | 23.6 min | 29.5 min |
+
+In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, about 2.1 ms an iteration. The run is over the plan's 15 CPU minutes a corner and inside the bench's 40-minute limit; the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
+
+With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end:
 
 | Case (tt, N = 11.25, 500 ps reference step) | Transistors | Settled to 10 ps |
 |---|---|---|
 | every block behavioural, gain 1.03 GHz/V, pump code 46 (`make loop-step1`) | none | 1.15 us |
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
-| bias, PFD, pump, DAC and filter as transistors, oscillator, divider and retimer behavioural (the bench's own setting, `signoff sim` at tt with a 45-minute limit, and the CI run with 30) | front end | not finished |
+| the bench's own setting (table above) | front end | 1.42 us |
 
-The transistor settle run is the bench's own setting and what CI runs. Its front end has no kit cell left, and it runs at tt, but each reference cycle costs about 1,300 time points (see the failure note on the settle run's CPU time), so the 2.1 us run needs about 40 CPU minutes against the plan's 15 and the bench's limit of 30. At ss it stops with "Timestep too small" at the second enabled reference edge, and at ff it did not finish within 45 minutes either.
-
-The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping. In a 3 ns run of that deck at tt, made by hand with ngspice in the bench's run folder, the first 3 ns cost 18,409 Newton iterations at 8.1 ms each, against 17,885 at 10 ms with the extracted lane buffers.
+The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. With the lighter PFD, the DAC register as latches and `xtrtol=7`, a run of the deck by hand at tt took 28,785 Newton iterations from 10 to 20 ns, about 2,900 a simulated nanosecond at about 9 ms each with the spine as parallel units, so the 123 ns run with its 5 to 7 minutes of characterisation did not finish within the bench's 60 minutes (`signoff sim` at tt). The spine's parallel units are now single cells (1,100 devices down to 860), which cuts the cost of a Newton iteration by about a fifth.
 
 ## Departures from the plan
 
@@ -118,4 +132,6 @@ The lock run places the whole IP (loop, spine and lane loads, the modulator thro
 | forcing network at `vctrl` | forcing network at the R1/C2 node, sample switch closed while `cal_force` is high | the trim current would otherwise cross R3 and drive the pump out of compliance |
 | TSPC 2/3 cells | semi-static cells with 60 nm keepers and a `hold` input; output from the second cell | the evaluate node of the first cut drooped; a held idle cell rejoins as if it had kept running; the later tap gives the logic time to change the modulus |
 | lanes loaded by the kit's BUFx4f in every bench | the lock run's lanes loaded by the BUFx4f's devices as own transistors; the spine bench keeps the kit cell | the extracted cell costs a fifth of each Newton iteration of the lock run, and only its input load reaches the IP |
+| PFD: reset through a delay of about 80 ps | reset is the NOR of the two active-low flop outputs through one 150 nm inverter and a NAND with `en`, 27 ps from both set to reset; UP and DN stay 59 and 62 ps wide at zero offset at tt | the six-inverter delay and the static flops held the settle run's steps near 0.65 ps for about 200 ps every cycle |
+| DAC register of own flops | eight latches, transparent while `load` is high | half the devices and no switching while `load` is low; the code changes only at the next divider edge |
 | lock run from an operating point | lock run from `uic` with the ring pattern, the static lines, the filter and every flop preset | the operating point of the whole IP fails in gmin and source stepping |
