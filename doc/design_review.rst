@@ -127,7 +127,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - Kit flops inside the IP stop the settle and lock transients with "Timestep too small" and cost twice a plain transistor per Newton iteration.
      - serious
      - The PFD, the DAC register and the retimer use the project's own flops and gates; no kit cell in a loop deck is driven from an ideal source; every deck follows the transient recipe.
-     - Benches ``pfd``, ``retimer`` and ``dac`` at tt, ss and ff ran to their ends. The settle bench ran to its end at tt, ss and ff (``signoff sim``), its front end as transistors, and printed its CPU seconds, time points and Newton iterations. The lock run at tt does not finish within its limit (pending ``count_typical``).
+     - Benches ``pfd``, ``retimer`` and ``dac`` at tt, ss and ff ran to their ends. The settle bench ran to its end at tt, ss and ff in CI, its front end as transistors, settled (rows ``lock_typical`` and ``lock_corners`` met) and printed its CPU seconds, time points and Newton iterations. The lock run ends at every corner in CI but gives no figure yet (pending ``count_typical``).
    * - DR14
      - The sampling capacitor keeps about four fifths of each cycle's net charge, a discrete pole near the loop bandwidth, and the first filter peaks at 1.6 dB (tt) to 2.4 dB (ss).
      - serious
@@ -147,7 +147,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - The bench table summed to 320 CPU minutes, and a 3 us settle run at a 5 ps step is at least 34 CPU minutes.
      - serious
      - The settle run's front end takes large steps between edges, the run lasts 2 us after the step, and the table is rebudgeted to 270 CPU minutes.
-     - Not met. The settle bench takes 24 to 30 minutes a corner, its phase step 18 to 23 CPU minutes, after a lighter PFD, the DAC register as latches and ``xtrtol=7`` (ngspice had held trtol at 1 with code models present); the lock run at tt does not finish within an hour.
+     - Not met. In CI the settle bench takes 17 to 20 minutes a corner, its phase step 13 to 15 CPU minutes, after a lighter PFD, the DAC register as latches and ``xtrtol=7`` (ngspice had held trtol at 1 with code models present); the lock bench takes 31 to 49 minutes against 35, and the CI run 61 minutes against 45.
    * - DR18
      - A count-based lock detector shows lock about 75% of the time on a loop slipping 0.05%.
      - serious

@@ -22,18 +22,18 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | band_cover_high | at least 1.25 GHz | 2.036 | 1.460 | 2.729 | osc | transistors |
 | band_overlap | at least 5% | 10.98 | 6.72 | 13.67 | osc | transistors |
 | duty_cycle | 47 to 53% | 49.97 | 49.88 | 49.99 | spine | transistors |
-| quadrature_corners | at most 4 ps | 0.05 | 0.22 | 0.01 | spine | transistors |
-| quadrature_mismatch | at most 4 ps over 30 seeds | 6.48 | – | – | spine_mc | transistors, unmet |
+| quadrature_corners | at most 4 ps | 0.07 | 0.22 | 0.01 | spine | transistors |
+| quadrature_mismatch | at most 4 ps over 30 seeds | 6.92 | – | – | spine_mc | transistors, unmet |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | 1.42 us | 1.49 us | 1.10 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner (signoff sim runs; the CI run is recorded below) |
-| count_typical, count_corners | 0 count errors | no figure | no figure | no figure | lock | whole IP, does not finish in 60 minutes at tt |
-| correction_typical, correction_corners | sign +1 | no figure | no figure | no figure | lock | whole IP, does not finish in 60 minutes at tt |
-| power | at most 50 mW | no figure | – | – | lock | whole IP, does not finish in 60 minutes at tt |
+| lock_typical, lock_corners | settled within 2 us | 1.42 us | 1.49 us | 1.10 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
+| count_typical, count_corners | 0 count errors | no figure | no figure | no figure | lock | whole IP; the run ends, its measurement and the pump's start do not work yet |
+| correction_typical, correction_corners | sign +1 | no figure | no figure | no figure | lock | whole IP, as above |
+| power | at most 50 mW | no figure | – | – | lock | whole IP, as above |
 | bandwidth, peaking, jitter, spread, cold start, cancellation match, model agreement | as specified | not built | | | model | model |
 | logic bench, routing and slack of the logic | as specified | not built | | | logic, flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads) does not yet finish its ten reference cycles within the lock bench's 60 minutes, so count, correction and power have no figure. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads) now runs its ten reference cycles at every corner, in 27 to 43 CPU minutes, but gives no count, correction or power yet: the bench's measurement looks for one divider edge too many, and after the run's `uic` start the pump delivers almost no charge, so `vctrl` falls (see the failure note on the lock run). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -44,9 +44,9 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: about 25 minutes on one core (the phase step itself 19 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), which does not finish within an hour yet.
+The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 18 minutes in the CI run (the phase step 14 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), about 37 minutes.
 
-The last complete CI run took 76 minutes on 8 cores, past its 45-minute aim, because the settle and lock benches run to their time limits (30 and 60 minutes) at every corner. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The last complete CI run took 61 minutes on 8 cores, past its 45-minute aim: the lock bench takes 31 to 49 minutes a corner and the settle bench 17 to 20. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

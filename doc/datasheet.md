@@ -96,7 +96,7 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench fits its behavioural oscillator and divider to the ring and divider benches at its own corner, finds the front end's lock gap from a transistor charge-balance run, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. Each corner below is one `signoff sim signoff/ronspire.toml settle --corner CORNER` run:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench fits its behavioural oscillator and divider to the ring and divider benches at its own corner, finds the front end's lock gap from a transistor charge-balance run, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. Each corner below is the bench's run in CI (`signoff run`); `signoff sim` runs made while the change was prepared gave the same settling figures:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
@@ -106,10 +106,10 @@ The closed loop settles after a 500 ps reference step with the front end as tran
 | reference-rate ripple of `vctrl` | 0.34 mV | 0.77 mV | 0.51 mV |
 | band, lock voltage, fitted gain | 21, 0.319 V, 903 MHz/V | 5, 0.297 V, 671 MHz/V | 57, 0.312 V, 1,615 MHz/V |
 | pump code | 53 | 59 | 37 |
-| phase-step run: CPU seconds, time points, Newton iterations | 1,155 s, 181,270, 549,410 | 1,079 s, 168,140, 506,020 | 1,359 s, 194,630, 594,120 |
-| whole bench, wall time | 25.4 min | 23.6 min | 29.5 min |
+| phase-step run: CPU seconds, time points, Newton iterations | 830 s, 181,369, 549,867 | 783 s, 168,260, 506,600 | 890 s, 194,629, 594,123 |
+| whole bench, wall time | 18.0 min | 16.6 min | 19.6 min |
 
-In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, about 2.1 ms an iteration. The run is over the plan's 15 CPU minutes a corner and inside the bench's 40-minute limit; the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
+In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in the CI run (2.1 ms in the `signoff sim` runs, made with other runs beside them). With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 40-minute limit; the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
 With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end:
 
@@ -119,7 +119,15 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 1.42 us |
 
-The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. With the lighter PFD, the DAC register as latches and `xtrtol=7`, a run of the deck by hand at tt took 28,785 Newton iterations from 10 to 20 ns, about 2,900 a simulated nanosecond at about 9 ms each with the spine as parallel units, so the 123 ns run with its 5 to 7 minutes of characterisation did not finish within the bench's 60 minutes (`signoff sim` at tt). The spine's parallel units are now single cells (1,100 devices down to 860), which cuts the cost of a Newton iteration by about a fifth.
+The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. In the CI run the deck reached its end at every corner for the first time, with the lighter front end, `xtrtol=7` and the spine as single cells (1,100 devices down to 860):
+
+| Lock run (CI) | tt | ss | ff |
+|---|---|---|---|
+| CPU seconds, time points, Newton iterations | 1,939 s, 123,515, 388,405 | 1,607 s, 100,052, 317,952 | 2,567 s, 154,453, 479,822 |
+| whole bench, wall time | 37.4 min | 30.8 min | 48.5 min |
+| `vctrl` at the first and last counted reference edge | 0.319 / 0.264 V | 0.297 / 0.269 V | 0.311 / 0.256 V |
+
+It gives no count, correction or power yet. The measurement looks for eleven divider edges in a window that holds ten, and `vctrl` falls where the 200 ps early reference should raise it: the PFD's UP pulses are right (1.81 ns at tt) and the DAC sinks its code's charge, but the pump delivers almost none, most likely because the `uic` start leaves its amplifiers in a wrong state. The failure note on the lock run gives the figures.
 
 ## Departures from the plan
 
