@@ -33,7 +33,7 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | bandwidth, peaking, jitter, spread, cold start, cancellation match, model agreement | as specified | not built | | | model | model |
 | logic bench, routing and slack of the logic | as specified | not built | | | logic, flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads) now runs its ten reference cycles at every corner, in 27 to 43 CPU minutes, but gives no count, correction or power yet: the bench's measurement looks for one divider edge too many, and after the run's `uic` start the pump delivers almost no charge, so `vctrl` falls (see the failure note on the lock run). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads) now runs its ten reference cycles at every corner, in 27 to 43 CPU minutes, but gives no count, correction or power yet: the bench's measurement looks for one divider edge too many, and after the run's `uic` start the pump's UP source stays off (its gate, held by 2 pF, starts at the supply and slews slowly), so `vctrl` falls (see the failure note on the lock run). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 

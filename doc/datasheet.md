@@ -127,7 +127,7 @@ The lock run places the whole IP (loop, spine and lane loads, the modulator thro
 | whole bench, wall time | 37.4 min | 30.8 min | 48.5 min |
 | `vctrl` at the first and last counted reference edge | 0.319 / 0.264 V | 0.297 / 0.269 V | 0.311 / 0.256 V |
 
-It gives no count, correction or power yet. The measurement looks for eleven divider edges in a window that holds ten, and `vctrl` falls where the 200 ps early reference should raise it: the PFD's UP pulses are right (1.81 ns at tt) and the DAC sinks its code's charge, but the pump delivers almost none, most likely because the `uic` start leaves its amplifiers in a wrong state. The failure note on the lock run gives the figures.
+It gives no count, correction or power yet. The measurement looks for eleven divider edges in a window that holds ten, and `vctrl` falls where the 200 ps early reference should raise it: the PFD's UP pulses are right (1.81 ns at tt) and the DAC sinks its code's charge, but the pump delivers almost none: under the `uic` start the UP source's gate `vbp`, held by 2 pF, starts at the supply and the replica amplifier pulls it down by only about 2 mV a nanosecond, so the UP source stays off for the whole run. The failure note on the lock run gives the figures.
 
 ## Departures from the plan
 
