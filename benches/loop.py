@@ -579,11 +579,12 @@ def front_end_offset(info, workdir, code):
         "* leave out; without it the operating point failed at ff, and 1e10 Ohm loads a node by under 0.1 nA",
         ".options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10",
         f".tran 1p {stop:.4e} 0 5p",
-        ".control", "set wr_singlescale", "run", "wrdata front.txt i(vsense) v(div) v(ref)", "quit", ".endc", ".end",
+        ".control", "set wr_singlescale", "run", "wrdata front.txt i(vsense) v(div) v(ref) v(xcp.vbp)", "quit",
+        ".endc", ".end",
     ]
     run_ngspice("\n".join(lines) + "\n", "front_end", workdir, ["front.txt"])
     data = np.loadtxt(workdir / "front.txt")
-    if data.ndim != 2 or data.shape[1] < 4:
+    if data.ndim != 2 or data.shape[1] < 5:
         raise BenchError("front.txt is garbled")
     time, current = data[:, 0], data[:, 1]
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
@@ -601,12 +602,13 @@ def front_end_offset(info, workdir, code):
     if slope <= 0:
         raise BenchError(f"pump charge falls as the divider edge moves later ({slope:.3e} C/s)")
     gap = float(0.5 * (seen_gap[1] + seen_gap[3]) - balance / slope)
-    return {"gap": gap, "current": slope, "offset_charge": balance,
+    return {"gap": gap, "current": slope, "offset_charge": balance, "pump_gate": float(data[0, 4]),
             "input_delay": float(np.mean(ref_seen - (np.array(ref_edges)))),
             "div_delay": float(np.mean(div_seen - np.array(div_edges)))}
 
 
-def lock_setup(info, band, code, control, library, workdir, reference_edges, enable_time, reset_time, stop):
+def lock_setup(info, band, code, control, pump_gate, library, workdir, reference_edges, enable_time, reset_time,
+               stop):
     reference = ["0 0s"]
     for edge in reference_edges:
         reference += [f"{edge:.15e} 1s", f"{edge + 0.5 / REFERENCE_HZ:.15e} 0s"]
@@ -619,7 +621,7 @@ def lock_setup(info, band, code, control, library, workdir, reference_edges, ena
     levels = [f"band{bit}={level}" for bit, level in zip(range(5, -1, -1), bits(band, 6))]
     levels += [f"icp{bit}={level}" for bit, level in zip(range(7, -1, -1), bits(code, 8))]
     lines.append(".param " + " ".join(levels))
-    lines.append(f".param control={control:.6f} stop={stop:.6e}")
+    lines.append(f".param control={control:.6f} pump_gate={pump_gate:.6f} stop={stop:.6e}")
     (workdir / "lock_setup.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -681,7 +683,10 @@ def lock(case, info, workdir):
     control, gain = lock_point(oscillator)
     code = case.get("pump_code") or pump_code(gain, info["rscale"])
     if "gap" in case:
-        front = {"gap": float(case["gap"]), "input_delay": float(case["input_delay"]), "offset_charge": 0.0}
+        if "pump_gate" not in case:
+            raise BenchError("a case that sets the gap must also set pump_gate, the pump's UP gate voltage")
+        front = {"gap": float(case["gap"]), "input_delay": float(case["input_delay"]), "offset_charge": 0.0,
+                 "pump_gate": float(case["pump_gate"])}
     else:
         front = front_end_offset(info, workdir, code)
     library = ROOT / "build" / "cosim" / "ronspire_cosim.so"
@@ -705,8 +710,8 @@ def lock(case, info, workdir):
                   for cycle in range(1, LOCK_CYCLES + 2)]
     enable_time = first + 6 * period_target
     stop = references[-1] + 6 * period_target
-    lock_setup(info, oscillator["band"], code, corrected, library, workdir, references, enable_time,
-               first - 2e-9, stop)
+    lock_setup(info, oscillator["band"], code, corrected, front["pump_gate"], library, workdir, references,
+               enable_time, first - 2e-9, stop)
     seconds, log = run_ngspice(None, "lock", workdir, ["lock.txt", "lock.vcd"], deck=ROOT / "benches" / "lock.sp")
     figures = measure_lock(workdir, info, gain, enable_time, lock_gap)
     figures.update(run_cost(log))
@@ -735,11 +740,12 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     if len(active) < LOCK_CYCLES + 1:
         raise BenchError(f"only {len(active)} reference edges after the enable")
     cycles = active[: LOCK_CYCLES + 1]
-    divs = np.array([div[np.searchsorted(div, edge)] for edge in cycles[:-1]])
-    div_cycle = div[(div >= divs[0]) & (div <= divs[-1] + 0.5 / REFERENCE_HZ)]
-    div_cycle = div_cycle[: LOCK_CYCLES + 1]
+    # ten cycles need eleven divider edges, the last one after the eleventh reference edge
+    follows = measure.divider_edges_after(cycles, div)
+    divs = follows[:-1]
+    div_cycle = div[(div >= follows[0]) & (div <= follows[-1])][: LOCK_CYCLES + 1]
     if len(div_cycle) < LOCK_CYCLES + 1:
-        raise BenchError("too few divider edges in the ten cycles")
+        raise BenchError(f"{len(div_cycle)} divider edges in the ten cycles")
     moduli = measure.bus_value_at(signals, [f"d_mod{bit}" for bit in range(4, -1, -1)], div_cycle[1:] - 0.1e-9)
     errors, counts = measure.count_errors(clock, div_cycle, moduli)
 

@@ -192,6 +192,15 @@ def count_errors(osc_edges, div_edges, moduli):
     return int(np.count_nonzero(counts != moduli)), counts
 
 
+def divider_edges_after(references, div_edges):
+    references = np.asarray(references, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
+    index = np.searchsorted(div_edges, references, side="right")
+    if len(references) == 0 or np.any(index >= len(div_edges)):
+        raise MeasurementError("a reference edge has no divider edge after it")
+    return div_edges[index]
+
+
 def correction_sign(start, end, gain_sign, resolution):
     change = (end - start) * gain_sign
     if not np.isfinite(change):

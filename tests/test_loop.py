@@ -286,3 +286,23 @@ def test_cycle_charges_reject_nan():
     node_in[5000] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.cycle_charges(time, node_in, fire, sample, [1e-9], [3e-9], 0.35, 3e-12)
+
+
+def test_divider_edges_after_known_answer():
+    follows = measure.divider_edges_after([0.0, 10e-9, 20e-9], [-1e-9, 2e-9, 12.5e-9, 21e-9, 30e-9])
+    assert np.allclose(follows, [2e-9, 12.5e-9, 21e-9])
+
+
+def test_divider_edges_after_skip_an_edge_before_the_reference():
+    follows = measure.divider_edges_after([10e-9], [9.9e-9, 11.8e-9])
+    assert np.allclose(follows, [11.8e-9])
+
+
+def test_divider_edges_after_the_last_reference_fail_when_missing():
+    with pytest.raises(measure.MeasurementError):
+        measure.divider_edges_after([0.0, 10e-9], [2e-9, 8e-9])
+
+
+def test_divider_edges_after_no_reference_fail():
+    with pytest.raises(measure.MeasurementError):
+        measure.divider_edges_after([], [2e-9])
