@@ -124,9 +124,10 @@ xlane3 vdd 0 lane3_i lane3_ib lane3_q lane3_qb lane
 + v(xdut.xcore.p4)=0 v(xdut.xcore.p5)=0 v(xdut.xcore.p6)={vdd/2} v(xdut.xcore.p7)={vdd}
 + v(vctrl)={control} v(xdut.xcore.in)={control} v(xdut.xcore.xfilter.filter)={control}
 + v(xdut.xcore.xfilter.integral)={control}
-* preset the UP source's gate: under uic it starts at the supply, and the replica amplifier slews its
-* 2 pF by about 2 mV a ns, which kept the UP source off for the whole run
-.ic v(xdut.xcore.xcp.vbp)={pump_gate}
+* preset the UP source's gate: left alone under uic it starts at the supply, and the replica amplifier
+* slews its 2 pF by about 2 mV a ns, which kept the UP source off for the whole run. The 2 pF hangs from
+* the supply, which uic takes at 0 V when it sets the initial charges, so the preset is pump_gate less vdd.
+.ic v(xdut.xcore.xcp.vbp)={pump_gate-vdd}
 .ic v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
 + v(band1)={band1*vdd} v(band0)={band0*vdd} v(icp7)={icp7*vdd} v(icp6)={icp6*vdd} v(icp5)={icp5*vdd}
 + v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}
