@@ -127,7 +127,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - Kit flops inside the IP stop the settle and lock transients with "Timestep too small" and cost twice a plain transistor per Newton iteration.
      - serious
      - The PFD, the DAC register and the retimer use the project's own flops and gates; no kit cell in a loop deck is driven from an ideal source; every deck follows the transient recipe.
-     - Benches ``pfd``, ``retimer`` and ``dac`` at tt, ss and ff ran to their ends. The settle bench ran to its end at tt, ss and ff in CI, its front end as transistors, settled (rows ``lock_typical`` and ``lock_corners`` met) and printed its CPU seconds, time points and Newton iterations. The lock run ends at every corner in CI but gives no figure yet (pending ``count_typical``).
+     - Benches ``pfd``, ``retimer`` and ``dac`` at tt, ss and ff ran to their ends. The settle bench ran to its end at tt, ss and ff in CI, its front end as transistors, settled (rows ``lock_typical`` and ``lock_corners`` met) and printed its CPU seconds, time points and Newton iterations. The lock run (whole IP as transistors) ends at every corner in CI with no count error and the right correction sign.
    * - DR14
      - The sampling capacitor keeps about four fifths of each cycle's net charge, a discrete pole near the loop bandwidth, and the first filter peaks at 1.6 dB (tt) to 2.4 dB (ss).
      - serious
@@ -157,7 +157,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - A 20 ps reference offset moves ``vctrl`` by only 0.1 mV in ten cycles, which a small start or gain error reverses.
      - serious
      - 200 ps offset, start from a preset lock, and the sign also read from the first cycle's net charge on Cs.
-     - Lock bench: 200 ps offset, and it prints the net pump-less-DAC charge on Cs of every cycle.
+     - Lock bench: 200 ps offset, and it prints the net pump-less-DAC charge on Cs of every cycle. In CI the sign is +1 at tt, ss and ff, and the first cycle's net charge at tt is +11.8 fC against the 10.6 fC that 200 ps of pump current gives.
    * - DR20
      - A spread triangle in the fractional word wraps at integer N and steps the output by 10%.
      - serious

@@ -27,13 +27,13 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
 | lock_typical, lock_corners | settled within 2 us | 1.42 us | 1.49 us | 1.10 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
-| count_typical, count_corners | 0 count errors | no figure | no figure | no figure | lock | whole IP; the run ends, its measurement and the pump's start do not work yet |
-| correction_typical, correction_corners | sign +1 | no figure | no figure | no figure | lock | whole IP, as above |
-| power | at most 50 mW | no figure | – | – | lock | whole IP, as above |
+| count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | whole IP as transistors, ten reference cycles from a preset lock |
+| correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | whole IP as transistors |
+| power | at most 50 mW | 1.24 mW | – | – | lock | whole IP as transistors, loop and spine |
 | bandwidth, peaking, jitter, spread, cold start, cancellation match, model agreement | as specified | not built | | | model | model |
 | logic bench, routing and slack of the logic | as specified | not built | | | logic, flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads) now runs its ten reference cycles at every corner, in 27 to 43 CPU minutes, but gives no count, correction or power yet: the bench's measurement looks for one divider edge too many, and after the run's `uic` start the pump's UP source stays off (its gate, held by 2 pF, starts at the supply and slews slowly), so `vctrl` falls (see the failure note on the lock run). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, `vctrl` moves the right way, and the IP draws 1.24 mW at tt. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -44,9 +44,9 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 18 minutes in the CI run (the phase step 14 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), about 37 minutes.
+The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 18 to 21 minutes in CI (the phase step 14 to 17 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), about 43 minutes.
 
-The last complete CI run took 61 minutes on 8 cores, past its 45-minute aim: the lock bench takes 31 to 49 minutes a corner and the settle bench 17 to 20. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+A complete CI run takes about 65 minutes on 8 cores, past its 45-minute aim: the lock bench takes 36 to 52 minutes a corner and the settle bench 19 to 23. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

@@ -119,15 +119,18 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 1.42 us |
 
-The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. In the CI run the deck reached its end at every corner for the first time, with the lighter front end, `xtrtol=7` and the spine as single cells (1,100 devices down to 860):
+The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. The UP source's gate `vbp`, held by 2 pF, is preset from the front-end run's operating point; left to the `uic` start it began at the supply and kept the pump off for the whole run (see the failure note on the lock run). Figures from a complete CI run of this deck, whose verdict failed only on pending rows that these figures had met and on the power row's unit check, both mended since:
 
-| Lock run (CI) | tt | ss | ff |
+| Lock run (whole IP, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
-| CPU seconds, time points, Newton iterations | 1,939 s, 123,515, 388,405 | 1,607 s, 100,052, 317,952 | 2,567 s, 154,453, 479,822 |
-| whole bench, wall time | 37.4 min | 30.8 min | 48.5 min |
-| `vctrl` at the first and last counted reference edge | 0.319 / 0.264 V | 0.297 / 0.269 V | 0.311 / 0.256 V |
+| count errors | 0 | 0 | 0 |
+| correction sign (`vctrl` change) | +1 (+1.88 mV) | +1 (+2.13 mV) | +1 (+0.78 mV) |
+| power, loop and spine | 1.24 mW | 1.24 mW | 1.28 mW |
+| net charge on Cs in the first cycle, DAC charge | +11.8 fC, 92.8 fC | +13.9 fC, 113.4 fC | +8.4 fC, 66.5 fC |
+| CPU seconds, time points, Newton iterations | 2,250 s, 126,665, 396,844 | 1,836 s, 101,198, 321,232 | 2,687 s, 158,243, 491,374 |
+| whole bench, wall time | 43.0 min | 36.2 min | 51.8 min |
 
-It gives no count, correction or power yet. The measurement looks for eleven divider edges in a window that holds ten, and `vctrl` falls where the 200 ps early reference should raise it: the PFD's UP pulses are right (1.81 ns at tt) and the DAC sinks its code's charge, but the pump delivers almost none: under the `uic` start the UP source's gate `vbp`, held by 2 pF, starts at the supply and the replica amplifier pulls it down by only about 2 mV a nanosecond, so the UP source stays off for the whole run. The failure note on the lock run gives the figures.
+The net charge on Cs starts near the 10.6 fC that 200 ps of pump current gives at tt and falls each cycle as the loop pulls the divider edge in. The run is over the plan's 35 CPU minutes a corner.
 
 ## Departures from the plan
 
