@@ -109,7 +109,7 @@ The closed loop settles after a 500 ps reference step with the front end as tran
 | phase-step run: CPU seconds, time points, Newton iterations | 830 s, 181,369, 549,867 | 783 s, 168,260, 506,600 | 890 s, 194,629, 594,123 |
 | whole bench, wall time | 18.0 min | 16.6 min | 19.6 min |
 
-In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in the CI run (2.1 ms in the `signoff sim` runs, made with other runs beside them). With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 40-minute limit; the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
+In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in the CI run (2.1 ms in the `signoff sim` runs, made with other runs beside them). With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 30-minute limit (at most 23 minutes in the CI runs); the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
 With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end:
 

@@ -17,4 +17,4 @@ Fixed in three steps, each measured on 40 ns pieces of the settle deck at tt run
 
 The largest step was the tolerance. With code models in a deck ngspice overrides trtol with xtrtol, whose default is 1, and says so in the log ("Override trtol to 1 for xspice 'A' devices"); a trtol set in `.options` had no effect at all (identical iteration counts). The recipe's figures were measured at trtol 7, so `xtrtol=7` restores that truncation tolerance. The earlier PFD at `xtrtol=7` and default reltol stopped with "Timestep too small" at 17.7 ns, its first enabled reference edge; the new one runs. The 2.1 us run at tt then took 1,155 CPU seconds (181,270 time points, 549,410 Newton iterations) and settled in 1.42 us; the whole bench, with its ring, divider and front-end characterisation, 25 minutes. That meets the bench's 30-minute limit, not the plan's 15 CPU minutes for the run with its characterisation.
 
-At ff the same bench took 29.5 minutes (the 2.1 us run 1,359 CPU seconds, 594,120 Newton iterations), at the bench's limit, which is now 40 minutes. Loosening further stopped the run: with reltol 2e-3 and a 100 ps maximum step it ended with "Timestep too small" at 1.42 us at tt and at 33 ns at ff, and by 1.42 us it had used as many Newton iterations as the whole default run.
+At ff the same bench took 29.5 minutes (the 2.1 us run 1,359 CPU seconds, 594,120 Newton iterations), at the bench's 30-minute limit with other runs beside it; in the CI runs the bench took 19.6 and 22.5 minutes at ff, so the limit stays at 30. Loosening further stopped the run: with reltol 2e-3 and a 100 ps maximum step it ended with "Timestep too small" at 1.42 us at tt and at 33 ns at ff, and by 1.42 us it had used as many Newton iterations as the whole default run.
