@@ -1,0 +1,51 @@
+module ronspire_pfd_model #(
+  parameter real   RESET_DELAY = 80.0e-12,
+  parameter string PLUSARG     = ""
+) (
+  input  logic ref_clk,
+  input  logic div,
+  input  logic en,
+  input  logic force_up,
+  input  logic force_dn,
+  output logic up,
+  output logic dn
+);
+  timeunit 1ps;
+  timeprecision 1fs;
+
+  localparam real Picosecond = 1.0e-12;
+
+  function automatic real setting(input string name, input real value);
+    real given;
+    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
+    return value;
+  endfunction
+
+  real reset_delay = setting("reset_delay", RESET_DELAY);
+
+  logic up_state;
+  logic dn_state;
+  logic clear;
+  wire  hold = clear || !en;
+
+  always_ff @(posedge ref_clk or posedge hold) up_state <= !hold;
+  always_ff @(posedge div or posedge hold) dn_state <= !hold;
+
+  // reset both flops a delay after both are set, and keep them reset for as long again
+  /* verilator lint_off ZERODLY */
+  initial begin
+    clear = 1'b0;
+    forever begin
+      wait (up_state && dn_state);
+      #(reset_delay / Picosecond);
+      clear = 1'b1;
+      #(reset_delay / Picosecond);
+      clear = 1'b0;
+    end
+  end
+  /* verilator lint_on ZERODLY */
+
+  assign up = up_state || force_up;
+  assign dn = dn_state || force_dn;
+
+endmodule
