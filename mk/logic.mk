@@ -1,12 +1,13 @@
 LOGIC_SOURCES := $(shell cat rtl/ronspire.f)
 COSIM_SOURCES := $(LOGIC_SOURCES) rtl/ronspire_cosim.sv
 
-.PHONY: cosim logic-lint logic-modulator logic-reset logic-cosim
+.PHONY: cosim logic-lint logic-modulator logic-reset logic-cosim logic-bench
 all: build/cosim/ronspire_cosim.so
 cosim: build/cosim/ronspire_cosim.so
 TEST_TARGETS += logic-lint logic-modulator logic-reset logic-cosim
 
 logic-lint:
+	verilator --lint-only -Wall --top-module ronspire_ctrl $(LOGIC_SOURCES)
 	verilator --lint-only -Wall --top-module ronspire_cosim $(COSIM_SOURCES)
 
 # vlnggen names its output after a .v source, so a build from .sv files comes out as .so and is renamed
@@ -30,3 +31,6 @@ logic-cosim: build/cosim/ronspire_cosim.so
 	@mkdir -p build/logic
 	ngspice -b tests/cases/logic_cosim_smoke.cir > build/logic/cosim_smoke.log 2>&1 || { cat build/logic/cosim_smoke.log; exit 1; }
 	@grep -E '^(edge|miss)|passed' build/logic/cosim_smoke.log
+
+logic-bench:
+	sh benches/logic_bench.sh

@@ -1,34 +1,256 @@
 module ronspire_ctrl (
+  input  logic        ref_clk,
   input  logic        div_clk,
   input  logic        rst_n,
-  input  logic        qnc_en,
-  input  logic [4:0]  n_int,
-  input  logic [23:0] n_frac,
-  output logic [4:0]  modulus,
-  output logic [7:0]  dac_code
+  input  logic [4:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic [4:0]  mod,
+  output logic [7:0]  dac_code,
+  output logic [5:0]  band,
+  output logic [7:0]  icp,
+  output logic        pfd_en,
+  output logic        force_up,
+  output logic        force_dn,
+  output logic        cal_force,
+  output logic        qnc_en,
+  output logic        lock,
+  output logic        cal_fail
 );
 
-  logic signed [3:0]  offset;
-  logic signed [26:0] phase_next;
+  logic        ref_reset_n, div_reset_n;
 
-  ronspire_mash mash (
-    .clock      (div_clk),
-    .reset_n    (rst_n),
-    .fraction   (n_frac),
-    .offset     (offset),
-    .phase_next (phase_next)
+  logic        start, qnc_enable, spread_enable, manual, restart, configuration_written;
+  logic [28:0] ratio;
+  logic [15:0] spread_depth, spread_half_period, trim_gain, trim_difference;
+  logic [5:0]  band_preset, search_band;
+  logic [7:0]  pump_preset, trim_code;
+  logic [3:0]  state_code;
+  logic        search_start, search_done, search_fail;
+  logic        trim_start, trim_done, trim_fail;
+  logic        loop_closed, lock_lost;
+  logic        setup_send, setup_busy;
+  logic [85:0] setup_word;
+
+  logic [15:0] divider_count;
+  logic [7:0]  window_misses;
+
+  logic [85:0] div_setup;
+  logic        div_run;
+  logic        reference_high;
+  logic        early, early_sampled, early_checked;
+  logic        window_miss;
+  logic [28:0] spread_ratio;
+  logic [4:0]  integer_delayed;
+
+  ronspire_reset_synchroniser ref_reset_sync (
+    .clock          (ref_clk),
+    .reset_n        (rst_n),
+    .synchronised_n (ref_reset_n)
   );
 
-  // the code registered at edge k is for edge k + 1, so it takes p after this edge's modulus
-  ronspire_requantiser requantiser (
-    .clock   (div_clk),
-    .reset_n (rst_n),
-    .enable  (qnc_en),
-    .phase   (phase_next),
-    .code    (dac_code)
+  ronspire_reset_synchroniser div_reset_sync (
+    .clock          (div_clk),
+    .reset_n        (rst_n),
+    .synchronised_n (div_reset_n)
   );
 
-  // n_int is static configuration, so only the offset needs a register
-  assign modulus = n_int + 5'(offset);
+  // reference domain
+  ronspire_registers registers (
+    .clock                 (ref_clk),
+    .reset_n               (ref_reset_n),
+    .address               (reg_addr),
+    .write_data            (reg_wdata),
+    .write_enable          (reg_we),
+    .read_data             (reg_rdata),
+    .start                 (start),
+    .qnc_enable            (qnc_enable),
+    .spread_enable         (spread_enable),
+    .manual                (manual),
+    .ratio                 (ratio),
+    .spread_depth          (spread_depth),
+    .spread_half_period    (spread_half_period),
+    .band_preset           (band_preset),
+    .pump_preset           (pump_preset),
+    .trim_gain             (trim_gain),
+    .restart               (restart),
+    .configuration_written (configuration_written),
+    .lock                  (lock),
+    .cal_fail              (cal_fail),
+    .lock_lost             (lock_lost),
+    .state                 (state_code),
+    .band_result           (band),
+    .pump_result           (icp),
+    .trim_difference       (trim_difference)
+  );
+
+  ronspire_sequencer sequencer (
+    .clock        (ref_clk),
+    .reset_n      (ref_reset_n),
+    .start        (start),
+    .restart      (restart),
+    .manual       (manual),
+    .band_preset  (band_preset),
+    .pump_preset  (pump_preset),
+    .search_start (search_start),
+    .search_done  (search_done),
+    .search_fail  (search_fail),
+    .search_band  (search_band),
+    .trim_start   (trim_start),
+    .trim_done    (trim_done),
+    .trim_fail    (trim_fail),
+    .trim_code    (trim_code),
+    .state_code   (state_code),
+    .band         (band),
+    .icp          (icp),
+    .cal_force    (cal_force),
+    .loop_closed  (loop_closed),
+    .cal_fail     (cal_fail)
+  );
+
+  ronspire_band_search band_search (
+    .clock         (ref_clk),
+    .reset_n       (ref_reset_n),
+    .start         (search_start),
+    .ratio         (ratio),
+    .divider_count (divider_count),
+    .band          (search_band),
+    .done          (search_done),
+    .fail          (search_fail)
+  );
+
+  ronspire_trim trim (
+    .clock         (ref_clk),
+    .reset_n       (ref_reset_n),
+    .start         (trim_start),
+    .ratio         (ratio),
+    .trim_gain     (trim_gain),
+    .pump_preset   (pump_preset),
+    .divider_count (divider_count),
+    .force_up      (force_up),
+    .force_dn      (force_dn),
+    .pump_code     (trim_code),
+    .difference    (trim_difference),
+    .done          (trim_done),
+    .fail          (trim_fail)
+  );
+
+  ronspire_lock_detect lock_detect (
+    .clock         (ref_clk),
+    .reset_n       (ref_reset_n),
+    .enable        (loop_closed),
+    .divider_count (divider_count),
+    .window_misses (window_misses),
+    .lock          (lock),
+    .lost          (lock_lost)
+  );
+
+  ronspire_spread_setup spread_setup (
+    .clock              (ref_clk),
+    .reset_n            (ref_reset_n),
+    .written            (configuration_written),
+    .qnc_enable         (qnc_enable),
+    .spread_enable      (spread_enable),
+    .ratio              (ratio),
+    .spread_depth       (spread_depth),
+    .spread_half_period (spread_half_period),
+    .handshake_busy     (setup_busy),
+    .send               (setup_send),
+    .word               (setup_word)
+  );
+
+  assign pfd_en = loop_closed;
+  assign qnc_en = loop_closed;
+
+  // crossings
+  ronspire_handshake #(.Width(86)) setup_handshake (
+    .source_clock        (ref_clk),
+    .source_reset_n      (ref_reset_n),
+    .send                (setup_send),
+    .source_data         (setup_word),
+    .busy                (setup_busy),
+    .destination_clock   (div_clk),
+    .destination_reset_n (div_reset_n),
+    .destination_data    (div_setup)
+  );
+
+  ronspire_synchroniser run_sync (
+    .clock        (div_clk),
+    .reset_n      (div_reset_n),
+    .data         (loop_closed),
+    .synchronised (div_run)
+  );
+
+  ronspire_count_crossing #(.Width(16)) divider_edges (
+    .source_clock        (div_clk),
+    .source_reset_n      (div_reset_n),
+    .increment           (1'b1),
+    .destination_clock   (ref_clk),
+    .destination_reset_n (ref_reset_n),
+    .count               (divider_count)
+  );
+
+  // the first stage samples the reference level at each divider edge: in lock every edge falls
+  // 0 to 4 periods after the reference edge, inside the reference's high half. Edges whose p is
+  // below -1.5 may fall next to the reference edge and are not judged, so no sample is marginal.
+  ronspire_synchroniser reference_level_sync (
+    .clock        (div_clk),
+    .reset_n      (div_reset_n),
+    .data         (ref_clk),
+    .synchronised (reference_high)
+  );
+
+  always_ff @(posedge div_clk or negedge div_reset_n) begin
+    if (!div_reset_n) begin
+      early_sampled <= 1'b0;
+      early_checked <= 1'b0;
+    end else begin
+      early_sampled <= early;
+      early_checked <= early_sampled;
+    end
+  end
+
+  assign window_miss = !reference_high && !early_checked;
+
+  ronspire_count_crossing #(.Width(8)) window_miss_count (
+    .source_clock        (div_clk),
+    .source_reset_n      (div_reset_n),
+    .increment           (window_miss),
+    .destination_clock   (ref_clk),
+    .destination_reset_n (ref_reset_n),
+    .count               (window_misses)
+  );
+
+  // divider domain
+  ronspire_spread spread (
+    .clock          (div_clk),
+    .reset_n        (div_reset_n),
+    .enable         (div_run && div_setup[84]),
+    .ratio          (div_setup[83:55]),
+    .step_quotient  (div_setup[54:32]),
+    .step_remainder (div_setup[31:16]),
+    .half_period    (div_setup[15:0]),
+    .spread_ratio   (spread_ratio)
+  );
+
+  always_ff @(posedge div_clk or negedge div_reset_n) begin
+    if (!div_reset_n)
+      integer_delayed <= '0;
+    else
+      integer_delayed <= spread_ratio[28:24];
+  end
+
+  ronspire_modulator modulator (
+    .clock        (div_clk),
+    .reset_n      (div_reset_n),
+    .run          (div_run),
+    .qnc_enable   (div_setup[85]),
+    .fraction     (spread_ratio[23:0]),
+    .integer_part (integer_delayed),
+    .modulus      (mod),
+    .dac_code     (dac_code),
+    .early        (early)
+  );
 
 endmodule

@@ -1,6 +1,7 @@
 module ronspire_mash (
   input  logic               clock,
   input  logic               reset_n,
+  input  logic               clear,
   input  logic [23:0]        fraction,
   output logic signed [3:0]  offset,
   output logic signed [26:0] phase_next
@@ -29,6 +30,15 @@ module ronspire_mash (
 
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
+      accumulator1    <= '0;
+      accumulator2    <= '0;
+      accumulator3    <= '0;
+      carry2_delayed  <= 1'b0;
+      carry3_delayed  <= 1'b0;
+      carry3_delayed2 <= 1'b0;
+      offset          <= '0;
+      phase           <= '0;
+    end else if (clear) begin
       accumulator1    <= '0;
       accumulator2    <= '0;
       accumulator3    <= '0;

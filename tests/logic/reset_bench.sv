@@ -1,28 +1,45 @@
 module reset_bench;
 
+  logic        ref_clk = 1'b0;
   logic        div_clk = 1'b0;
   logic        rst_n;
-  logic        qnc_en = 1'b1;
-  logic [4:0]  n_int = 5'd11;
-  logic [23:0] n_frac = 24'h400000;
-  logic [4:0]  modulus;
+  logic [4:0]  reg_addr = 5'd9;
+  logic [15:0] reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [4:0]  mod;
   logic [7:0]  dac_code;
+  logic [5:0]  band;
+  logic [7:0]  icp;
+  logic        pfd_en, force_up, force_dn, cal_force, qnc_en, lock, cal_fail;
 
-  logic [12:0] unknown_in_reset = '0;
-  logic [12:0] unknown_after = '0;
-  logic [31:0] moduli_seen = '0;
+  logic [49:0] unknown_in_reset = '0;
+  logic [49:0] unknown_after = '0;
+  logic [49:0] unknown_any;
+  logic [63:0] bands_seen = '0;
   int          value_misses = 0;
   int          passed = 0;
   int          failed = 0;
 
   ronspire_ctrl dut (
-    .div_clk  (div_clk),
-    .rst_n    (rst_n),
-    .qnc_en   (qnc_en),
-    .n_int    (n_int),
-    .n_frac   (n_frac),
-    .modulus  (modulus),
-    .dac_code (dac_code)
+    .ref_clk   (ref_clk),
+    .div_clk   (div_clk),
+    .rst_n     (rst_n),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_we    (reg_we),
+    .reg_rdata (reg_rdata),
+    .mod       (mod),
+    .dac_code  (dac_code),
+    .band      (band),
+    .icp       (icp),
+    .pfd_en    (pfd_en),
+    .force_up  (force_up),
+    .force_dn  (force_dn),
+    .cal_force (cal_force),
+    .qnc_en    (qnc_en),
+    .lock      (lock),
+    .cal_fail  (cal_fail)
   );
 
   task automatic check(input bit ok, input string what);
@@ -35,39 +52,43 @@ module reset_bench;
     end
   endtask
 
-  function automatic logic [12:0] unknown_bits();
-    logic [12:0] outputs;
-    logic [12:0] bits;
-    outputs = {dac_code, modulus};
-    for (int i = 0; i < 13; i++) bits[i] = $isunknown(outputs[i]);
+  function automatic logic [49:0] unknown_bits();
+    logic [49:0] outputs;
+    logic [49:0] bits;
+    outputs = {reg_rdata, mod, dac_code, band, icp, pfd_en, force_up, force_dn, cal_force, qnc_en, lock, cal_fail};
+    for (int i = 0; i < 50; i++) bits[i] = $isunknown(outputs[i]);
     return bits;
   endfunction
 
-  initial forever #5 div_clk = !div_clk;
+  // reference at 100 MHz, divider output of a 1.1 GHz ring at modulus 4
+  initial forever #5000 ref_clk = !ref_clk;
+  initial forever #1818 div_clk = !div_clk;
 
-  // every output bit is sampled at every time unit once reset is asserted
+  // every output bit is sampled every nanosecond once reset is asserted
   initial begin
-    #1 rst_n = 1'b0;
-    repeat (60) begin
-      #1;
+    #100 rst_n = 1'b0;
+    repeat (200) begin
+      #1000;
       unknown_in_reset |= unknown_bits();
-      if (modulus !== n_int || dac_code !== 8'd128) value_misses++;
+      if (mod !== 5'd4 || dac_code !== 8'd128 || pfd_en !== 1'b0 || cal_force !== 1'b1
+          || force_up !== 1'b0 || force_dn !== 1'b0 || lock !== 1'b0 || cal_fail !== 1'b0)
+        value_misses++;
     end
 
-    #2 rst_n = 1'b1;
-    repeat (4000) begin
-      #1;
+    #300 rst_n = 1'b1;
+    repeat (8000) begin
+      #1000;
       unknown_after |= unknown_bits();
-      if (!$isunknown(modulus)) moduli_seen[modulus] = 1'b1;
-      if ($time > 2000 && $time < 2500) qnc_en = 1'b0;
-      else qnc_en = 1'b1;
+      if (!$isunknown(band)) bands_seen[band] = 1'b1;
     end
 
-    $display("unknown_outputs = %0d", $countones(unknown_in_reset | unknown_after));
+    // Icarus miscounts $countones of a wide expression, so the union is formed first
+    unknown_any = unknown_in_reset | unknown_after;
+    $display("unknown_outputs = %0d", $countones(unknown_any));
     check(unknown_in_reset == '0, $sformatf("no unknown output bit while reset is held (%b)", unknown_in_reset));
     check(unknown_after == '0, $sformatf("no unknown output bit after release (%b)", unknown_after));
-    check(value_misses == 0, $sformatf("modulus n_int and code 128 while reset is held (%0d misses)", value_misses));
-    check($countones(moduli_seen) >= 4, $sformatf("modulator runs after release (%0d moduli seen)", $countones(moduli_seen)));
+    check(value_misses == 0, $sformatf("loop open, modulus 4 and code 128 while reset is held (%0d misses)", value_misses));
+    check($countones(bands_seen) >= 2, $sformatf("band search starts after release (%0d bands seen)", $countones(bands_seen)));
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "reset test failed");
     $finish;
