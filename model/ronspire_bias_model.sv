@@ -12,14 +12,8 @@ module ronspire_bias_model #(
   localparam real Picosecond = 1.0e-12;
   localparam int  StepsPerTimeConstant = 8;
 
-  function automatic real setting(input string name, input real value);
-    real given;
-    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
-    return value;
-  endfunction
-
-  real current = setting("iref", IREF);
-  real settle_time = setting("settle_time", SETTLE_TIME);
+  real current = ronspire_model_settings::setting(PLUSARG, "iref", IREF);
+  real settle_time = ronspire_model_settings::setting(PLUSARG, "settle_time", SETTLE_TIME);
   real level;
 
   // step the start-up exponential, then hold the final value exactly so the pump stays piecewise constant

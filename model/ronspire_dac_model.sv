@@ -12,13 +12,7 @@ module ronspire_dac_model #(
   timeunit 1ps;
   timeprecision 1fs;
 
-  function automatic real setting(input string name, input real value);
-    real given;
-    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
-    return value;
-  endfunction
-
-  real gain_error = setting("gain_error", GAIN_ERROR);
+  real gain_error = ronspire_model_settings::setting(PLUSARG, "gain_error", GAIN_ERROR);
 
   logic [7:0] held;
 

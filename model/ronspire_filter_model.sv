@@ -25,25 +25,19 @@ module ronspire_filter_model #(
 
   localparam real Picosecond = 1.0e-12;
 
-  function automatic real setting(input string name, input real value);
-    real given;
-    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
-    return value;
-  endfunction
-
-  real rscale = setting("rscale", RSCALE);
-  real cscale = setting("cscale", CSCALE);
-  real cs = setting("cs", CS) * cscale;
-  real c2 = setting("c2", C2) * cscale;
-  real r1 = setting("r1", R1) * rscale;
-  real c1 = setting("c1", C1) * cscale;
-  real r3 = setting("r3", R3) * rscale;
-  real c3 = setting("c3", C3) * cscale;
-  real r_force = setting("force_ratio", FORCE_RATIO) * r1;
-  real v_force = setting("v_force", V_FORCE);
-  real vdd = setting("vdd", VDD);
-  real v_start = setting("v_start", V_START);
-  real step = setting("step", STEP);
+  real rscale = ronspire_model_settings::setting(PLUSARG, "rscale", RSCALE);
+  real cscale = ronspire_model_settings::setting(PLUSARG, "cscale", CSCALE);
+  real cs = ronspire_model_settings::setting(PLUSARG, "cs", CS) * cscale;
+  real c2 = ronspire_model_settings::setting(PLUSARG, "c2", C2) * cscale;
+  real r1 = ronspire_model_settings::setting(PLUSARG, "r1", R1) * rscale;
+  real c1 = ronspire_model_settings::setting(PLUSARG, "c1", C1) * cscale;
+  real r3 = ronspire_model_settings::setting(PLUSARG, "r3", R3) * rscale;
+  real c3 = ronspire_model_settings::setting(PLUSARG, "c3", C3) * cscale;
+  real r_force = ronspire_model_settings::setting(PLUSARG, "force_ratio", FORCE_RATIO) * r1;
+  real v_force = ronspire_model_settings::setting(PLUSARG, "v_force", V_FORCE);
+  real vdd = ronspire_model_settings::setting(PLUSARG, "vdd", VDD);
+  real v_start = ronspire_model_settings::setting(PLUSARG, "v_start", V_START);
+  real step = ronspire_model_settings::setting(PLUSARG, "step", STEP);
 
   real  v_sample;
   real  v_c2;

@@ -15,13 +15,7 @@ module ronspire_pfd_model #(
 
   localparam real Picosecond = 1.0e-12;
 
-  function automatic real setting(input string name, input real value);
-    real given;
-    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
-    return value;
-  endfunction
-
-  real reset_delay = setting("reset_delay", RESET_DELAY);
+  real reset_delay = ronspire_model_settings::setting(PLUSARG, "reset_delay", RESET_DELAY);
 
   logic up_state;
   logic dn_state;

@@ -15,14 +15,8 @@ module ronspire_pump_model #(
   timeunit 1ps;
   timeprecision 1fs;
 
-  function automatic real setting(input string name, input real value);
-    real given;
-    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
-    return value;
-  endfunction
-
-  real scale = setting("scale", SCALE);
-  real mismatch = setting("mismatch", MISMATCH);
+  real scale = ronspire_model_settings::setting(PLUSARG, "scale", SCALE);
+  real mismatch = ronspire_model_settings::setting(PLUSARG, "mismatch", MISMATCH);
 
   // mismatch is (UP - DN) / Icp, split evenly about the master
   always_comb begin

@@ -15,16 +15,10 @@ module ronspire_ring_model #(
 
   localparam real Picosecond = 1.0e-12;
 
-  function automatic real setting(input string name, input real value);
-    real given;
-    if (PLUSARG != "" && $value$plusargs({PLUSARG, name, "=%f"}, given)) return given;
-    return value;
-  endfunction
-
-  real frequency = setting("frequency", FREQUENCY);
-  real ratio = setting("ratio", RATIO);
-  real kappa = setting("kappa", KAPPA);
-  real v_mid = setting("v_mid", V_MID);
+  real frequency = ronspire_model_settings::setting(PLUSARG, "frequency", FREQUENCY);
+  real ratio = ronspire_model_settings::setting(PLUSARG, "ratio", RATIO);
+  real kappa = ronspire_model_settings::setting(PLUSARG, "kappa", KAPPA);
+  real v_mid = ronspire_model_settings::setting(PLUSARG, "v_mid", V_MID);
 
   // band 0 runs at frequency at v_mid, each band step multiplies it by ratio
   // defaults: band 19 gives 1.163 GHz and 1.03 GHz/V at 0.31 V, as the transistor ring at tt; the ratio spreads
