@@ -1,0 +1,299 @@
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_measure as measure  # noqa: E402
+import loop_model  # noqa: E402
+from dac import OUTS, PUMP_CODE  # noqa: E402
+from loop import BenchError, bits, corner, header_lines, run_ngspice  # noqa: E402
+from run_cost import run_cost  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_HZ = 100e6
+RATIOS = (9.95, 11.25, 12.5)
+SPREAD = 0.005
+GAIN_FACTORS = (0.9, 1.0, 1.1)
+LOW, HIGH = 0.2, 0.42
+LEVEL_TIME = 8e-9
+SLOW_LEVEL_TIME = 20e-9
+SETTLE_TIME = 3e-9
+RUN_LENGTH = 220e-6
+RESET_RELEASE = 20e-9
+SPREAD_DEPTH = 328 / 65536
+
+
+def ring_setup(info, band, levels, level_time, workdir):
+    stop = level_time * len(levels)
+    levels = list(levels) + [levels[-1]] * (3 - len(levels))
+    lines = [header_lines(info, True).rstrip("\n"), f".include {ROOT / 'spice' / 'ring.sp'}"]
+    lines.append(".param " + " ".join(f"band{bit}={level}" for bit, level in zip(range(5, -1, -1), bits(band, 6))))
+    lines.append(".param " + " ".join(f"level{index}={level:.4f}" for index, level in enumerate(levels)))
+    lines.append(f".param level_time={level_time:.3e} stop={stop:.3e}")
+    (workdir / "ring_fit_setup.sp").write_text("\n".join(lines) + "\n")
+
+
+def window_frequencies(time, wave, count, level_time=LEVEL_TIME):
+    """Mean frequency of the rising zero crossings in the measured part of each level."""
+    crossings = measure.analog_crossings(time, wave, 0.0, rising=True)
+    frequencies = []
+    for index in range(count):
+        start = index * level_time + SETTLE_TIME
+        inside = crossings[(crossings >= start) & (crossings <= (index + 1) * level_time)]
+        if len(inside) < 3:
+            raise BenchError(f"ring gave {len(inside)} edges at level {index}")
+        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(frequencies)
+
+
+def ring_run(info, workdir, band, levels, cost, level_time=LEVEL_TIME):
+    name = f"ring_band{band:02d}_{len(levels)}"
+    ring_setup(info, band, levels, level_time, workdir)
+    _, log = run_ngspice(None, name, workdir, ["ring_fit.txt"], deck=ROOT / "benches" / "ring_fit.sp")
+    for key, value in run_cost(log).items():
+        cost[key] = cost.get(key, 0.0) + value
+    data = np.loadtxt(workdir / "ring_fit.txt")
+    if data.ndim != 2 or data.shape[1] < 2:
+        raise BenchError(f"{name}: ring_fit.txt is garbled")
+    (workdir / "ring_fit.txt").rename(workdir / f"{name}.txt")
+    return window_frequencies(data[:, 0], data[:, 1], len(levels), level_time)
+
+
+def predicted_band(target, middles):
+    """Band for the target, interpolated in log frequency between the bands measured so far."""
+    codes = sorted(middles)
+    logs = np.log([middles[code] for code in codes])
+    if len(codes) < 2 or np.any(np.diff(logs) >= 0):
+        raise BenchError(f"measured bands do not fall in frequency as the code rises: {middles}")
+    return int(round(float(np.interp(-math.log(target), -logs, codes))))
+
+
+def tuning_curve(levels, frequencies):
+    """Quadratic through the three levels; the frequency must rise with vctrl."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(levels) != 3 or np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError("ring frequency does not rise with vctrl over the three levels")
+    return np.polyfit(levels, frequencies, 2)
+
+
+def lock_point(curve, target, low=LOW, high=HIGH):
+    """Control voltage for the target on a tuning curve, and the local gain there."""
+    roots = [root.real for root in np.roots(curve - np.array([0, 0, target]))
+             if abs(root.imag) < 1e-12 and low - 0.02 <= root.real <= high + 0.02]
+    if not roots:
+        raise BenchError(f"{target / 1e9:.4f} GHz is outside the band's range")
+    voltage = min(roots, key=lambda root: abs(root - 0.5 * (low + high)))
+    return voltage, float(np.polyval(np.polyder(curve), voltage))
+
+
+def nearest_band(info, workdir, target, middles, forced, cost):
+    """Band whose frequency at the forced voltage is nearest the target, as the logic's search picks it,
+    from single-level runs of the predicted band and its neighbour on the target's side."""
+    band = predicted_band(target, middles)
+    for _ in range(8):
+        if band not in middles:
+            middles[band] = ring_run(info, workdir, band, [forced], cost)[0]
+        # frequency falls as the code rises, so a band too slow has its nearer neighbour below it
+        neighbour = band - 1 if middles[band] < target else band + 1
+        if not 0 <= neighbour <= 63:
+            return band
+        if neighbour not in middles:
+            middles[neighbour] = ring_run(info, workdir, neighbour, [forced], cost)[0]
+        if abs(middles[neighbour] - target) >= abs(middles[band] - target):
+            return band
+        guess = predicted_band(target, middles)
+        band = neighbour if guess == band else guess
+    raise BenchError(f"no band settled nearest {target / 1e9:.4f} GHz")
+
+
+def fit_ring(info, workdir, cost):
+    """For each ratio, the band that the logic's search picks, its gain at the forced voltage, which the
+    trim measures, and its lock points at N and at the spread's bottom."""
+    forced = info["vdd"] / 2
+    levels = (LOW, forced, HIGH)
+    # band 63 runs near 0.3 GHz at ss, so it gets a longer level
+    middles = {0: ring_run(info, workdir, 0, [forced], cost)[0],
+               63: ring_run(info, workdir, 63, [forced], cost, SLOW_LEVEL_TIME)[0]}
+    bands = {}
+    for target_ratio in RATIOS:
+        target = target_ratio * REFERENCE_HZ
+        band = nearest_band(info, workdir, target, middles, forced, cost)
+        curve = tuning_curve(levels, ring_run(info, workdir, band, levels, cost))
+        entry = {"band": band, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
+        entry["voltage"], entry["gain"] = lock_point(curve, target)
+        entry["bottom_voltage"], entry["bottom_gain"] = lock_point(curve, target * (1 - SPREAD))
+        bands[target_ratio] = entry
+    codes = np.array(sorted(middles))
+    slope, intercept = np.polyfit(codes, np.log([middles[code] for code in codes]), 1)
+    kappa = float(np.mean([entry["trim_gain"] / middles[entry["band"]] for entry in bands.values()]))
+    table = {"top": float(np.exp(intercept)), "ratio": float(np.exp(slope)), "kappa": kappa, "v_mid": forced}
+    return bands, table
+
+
+def loop_rows(bands, rscale, cscale):
+    """Bandwidth and peaking after trim at each ratio and spread extreme, with the gain 10% either
+    side of the trim point's and at the lock point's own local gain."""
+    rows = []
+    for ratio, entry in bands.items():
+        code = loop_model.trimmed_code(entry["trim_gain"], ratio, rscale)
+        icp = code * loop_model.UNIT_CURRENT
+        for name, at, local in ((f"N {ratio:g}", ratio, entry["gain"]),
+                                (f"N {ratio:g} spread bottom", ratio * (1 - SPREAD), entry["bottom_gain"])):
+            gains = [(f"trim point x{factor:g}", entry["trim_gain"] * factor) for factor in GAIN_FACTORS]
+            gains.append(("local", local))
+            for label, gain in gains:
+                loop = loop_model.Loop(kvco=gain, ratio=at, icp=icp, rscale=rscale, cscale=cscale)
+                rows.append((f"{name}, {label}", *loop_model.bandwidth_and_peaking(loop)))
+    return rows
+
+
+def parse_figures(text, names):
+    """The bench's 'name = value' lines; each wanted name must be there, once, as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"garbled line: {line.strip()}") from None
+            if not math.isfinite(value) or match.group(1) in found:
+                raise BenchError(f"line not finite or repeated: {line.strip()}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}")
+    return found
+
+
+def dac_run(workdir, cost):
+    """The DAC bench at this corner, with the pump at both ends of the control range."""
+    folder = workdir / "dac"
+    folder.mkdir(exist_ok=True)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "dac.py")], cwd=ROOT,
+                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    (folder / "dac_bench.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"DAC bench failed (exit {result.returncode})\n{result.stdout[-1500:]}")
+    names = [f"{name}_{end}" for end in ("low", "high")
+             for name in ("dac_gain_error_pct", "pump_up_ua", "cpu_s", "time_points", "newton_iterations")]
+    found = parse_figures(result.stdout, names)
+    for key in ("cpu_s", "time_points", "newton_iterations"):
+        cost[key] = cost.get(key, 0.0) + found[f"{key}_low"] + found[f"{key}_high"]
+    return {"errors": [found["dac_gain_error_pct_low"], found["dac_gain_error_pct_high"]],
+            "unit_current": 0.5 * (found["pump_up_ua_low"] + found["pump_up_ua_high"]) * 1e-6 / PUMP_CODE}
+
+
+def model_run(info, table, dac, workdir):
+    build = workdir / "model_build.log"
+    sources = (ROOT / "rtl" / "ronspire.f").read_text().split()
+    sources = [str(ROOT / source) for source in sources]
+    sources += [str(path) for path in sorted((ROOT / "model").glob("*.sv"))]
+    sources += [str(ROOT / "benches" / "loop_harness.sv"), str(ROOT / "benches" / "model_bench.sv")]
+    command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ",
+               "-Wno-PROCASSINIT", "-Wno-ZERODLY", "--timescale", "1ps/1fs",
+               "--build-jobs", "2", "--top-module", "model_bench", "--Mdir", str(workdir / "model_obj"), *sources]
+    with open(build, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"Verilator build failed, see {build}")
+    vdd = info["vdd"]
+    arguments = [f"+ronspire_ring_frequency={table['top']:.6e}", f"+ronspire_ring_ratio={table['ratio']:.8f}",
+                 f"+ronspire_ring_kappa={table['kappa']:.6f}", f"+ronspire_ring_v_mid={table['v_mid']:.5f}",
+                 f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
+                 f"+ronspire_filter_vdd={vdd}", f"+ronspire_filter_v_force={vdd / 2:.5f}",
+                 f"+ronspire_pump_scale={dac['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
+                 f"+ronspire_dac_gain_error={np.mean(dac['errors']) / 100:.6f}"]
+    before = os.times()
+    result = subprocess.run([str(workdir / "model_obj" / "Vmodel_bench"), *arguments], cwd=workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    after = os.times()
+    (workdir / "model_run.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"model run failed (exit {result.returncode})\n{result.stdout[-1500:]}")
+    seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
+    return parse_model_run(result.stdout), seconds
+
+
+def parse_model_run(text):
+    """Figures from the model run's 'name ratio = value' lines; every one must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"model (\w+) ([0-9.]+) = (\S+)", line.strip())
+        if match:
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise BenchError(f"garbled model line: {line.strip()}") from None
+            if not math.isfinite(value):
+                raise BenchError(f"model line is not finite: {line.strip()}")
+            found[(match.group(1), float(match.group(2)))] = value
+    wanted = [("lock_us", ratio) for ratio in RATIOS] + [("cal_fail", ratio) for ratio in RATIOS]
+    wanted += [("spread_depth_pct", 11.25), ("spread_rate_khz", 11.25)]
+    missing = [key for key in wanted if key not in found]
+    if missing:
+        raise BenchError(f"model run gave no {missing}")
+    return found
+
+
+def main():
+    info = corner()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_"))
+    workdir.mkdir(parents=True, exist_ok=True)
+    cost = {}
+    lines = []
+    try:
+        bands, table = fit_ring(info, workdir, cost)
+        rows = loop_rows(bands, info["rscale"], info["cscale"])
+        dac = dac_run(workdir, cost)
+        figures, model_seconds = model_run(info, table, dac, workdir)
+    except (BenchError, measure.MeasurementError, OSError, ValueError) as problem:
+        print(f"model failed: {problem}", file=sys.stderr)
+        return 1
+
+    for ratio, entry in bands.items():
+        print(f"# N {ratio:g}: band {entry['band']}, {entry['trim_gain'] / 1e6:.0f} MHz/V at the forced "
+              f"{table['v_mid']:.3f} V, trimmed code {loop_model.trimmed_code(entry['trim_gain'], ratio, info['rscale'])}; "
+              f"lock at {entry['voltage']:.4f} V, {entry['gain'] / 1e6:.0f} MHz/V; spread bottom at "
+              f"{entry['bottom_voltage']:.4f} V, {entry['bottom_gain'] / 1e6:.0f} MHz/V", file=sys.stderr)
+    print(f"# ring table: band 0 at {table['top'] / 1e9:.4f} GHz, {table['ratio']:.5f} per band, "
+          f"gain {table['kappa']:.4f} of the frequency per volt at {table['v_mid']:.3f} V", file=sys.stderr)
+    for name, bandwidth, peaking in rows:
+        print(f"# {name}: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB", file=sys.stderr)
+        lines += [("bandwidth_mhz", bandwidth / 1e6), ("peaking_db", peaking)]
+    # a lock without calibration is no cold start, so it counts as none within the run
+    for ratio in RATIOS:
+        lock = figures[("lock_us", ratio)]
+        if figures[("cal_fail", ratio)]:
+            print(f"# N {ratio:g}: calibration failed (cal_fail), lock at {lock:.1f} us on the nearest band "
+                  "and preset code", file=sys.stderr)
+            lock = RUN_LENGTH * 1e6
+        elif lock < 0:
+            print(f"# N {ratio:g}: no lock within the {RUN_LENGTH * 1e6:.0f} us run", file=sys.stderr)
+            lock = RUN_LENGTH * 1e6
+        lines.append(("cold_lock_us", lock))
+    print(f"# DAC gain error against the pump {dac['errors'][0]:+.3f}% at {OUTS['low']} V, {dac['errors'][1]:+.3f}% "
+          f"at {OUTS['high']} V; pump {dac['unit_current'] * 1e6:.4f} uA a code", file=sys.stderr)
+    lines.append(("dac_gain_error_pct", max(abs(error) for error in dac["errors"])))
+    lines += [("spread_depth_pct", figures[("spread_depth_pct", 11.25)]),
+              ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
+              ("model_cpu_s", model_seconds)]
+    lines += sorted(cost.items())
+    for name, value in lines:
+        if not math.isfinite(value):
+            print(f"model: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,79 @@
+ring with its eight buffers, one band at up to three control levels
+
+* ring_fit_setup.sp, written by benches/model.py in the run folder, includes the kit header, the
+* cell netlists and spice/ring.sp, and sets vdd, band5..band0 (0 or 1), level0..level2 (control
+* voltages), level_time (the time at each level) and stop (one, two or three level times)
+.include ring_fit_setup.sp
+
+vdd vdd 0 {vdd}
+iref_source vdd iref_ring 10u
+
+* control steps: 3 ns to settle, the rest of each level measured
+vcontrol vctrl 0 pwl(0 {level0} {level_time} {level0} {level_time+0.2e-9} {level1}
++ {2*level_time} {level1} {2*level_time+0.2e-9} {level2} {3*level_time} {level2})
+
+* band lines from a 200 Ohm source, as the logic's outputs drive them
+vband5 band_source5 0 {band5*vdd}
+vband4 band_source4 0 {band4*vdd}
+vband3 band_source3 0 {band3*vdd}
+vband2 band_source2 0 {band2*vdd}
+vband1 band_source1 0 {band1*vdd}
+vband0 band_source0 0 {band0*vdd}
+rband5 band_source5 band5 200
+rband4 band_source4 band4 200
+rband3 band_source3 band3 200
+rband2 band_source2 band2 200
+rband1 band_source1 band1 200
+rband0 band_source0 band0 200
+cband5 band5 0 {cwire}
+cband4 band4 0 {cwire}
+cband3 band3 0 {cwire}
+cband2 band2 0 {cwire}
+cband1 band1 0 {cwire}
+cband0 band0 0 {cwire}
+
+xring vdd 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+
+* eight buffers, each into the next stage's input
+xbuffer0 vdd 0 p0 b0 ckbuf
+xbuffer1 vdd 0 p1 b1 ckbuf
+xbuffer2 vdd 0 p2 b2 ckbuf
+xbuffer3 vdd 0 p3 b3 ckbuf
+xbuffer4 vdd 0 p4 b4 ckbuf
+xbuffer5 vdd 0 p5 b5 ckbuf
+xbuffer6 vdd 0 p6 b6 ckbuf
+xbuffer7 vdd 0 p7 b7 ckbuf
+xload0 0 vdd b0 load0 INVx1_ASAP7_75t_L
+xload1 0 vdd b1 load1 INVx1_ASAP7_75t_L
+xload2 0 vdd b2 load2 INVx1_ASAP7_75t_L
+xload3 0 vdd b3 load3 INVx1_ASAP7_75t_L
+xload4 0 vdd b4 load4 INVx1_ASAP7_75t_L
+xload5 0 vdd b5 load5 INVx1_ASAP7_75t_L
+xload6 0 vdd b6 load6 INVx1_ASAP7_75t_L
+xload7 0 vdd b7 load7 INVx1_ASAP7_75t_L
+cload0 load0 0 {1f*cscale}
+cload1 load1 0 {1f*cscale}
+cload2 load2 0 {1f*cscale}
+cload3 load3 0 {1f*cscale}
+cload4 load4 0 {1f*cscale}
+cload5 load5 0 {1f*cscale}
+cload6 load6 0 {1f*cscale}
+cload7 load7 0 {1f*cscale}
+
+* start the ring in its running pattern, the band lines at their levels
+.ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
++ v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
++ v(band1)={band1*vdd} v(band0)={band0*vdd}
+
+* gear, because the band lines' 200 Ohm and 0.15 fF make them stiff and trap stopped on them at ff
+.options method=gear maxord=2 chgtol=1e-17 klu
+.tran 2p {stop} 0 4p uic
+
+.control
+set wr_singlescale
+run
+wrdata ring_fit.txt v(p0)-v(p4)
+rusage all
+quit
+.endc
+.end
