@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
+import loop_model  # noqa: E402
 from run_cost import run_cost  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -486,9 +487,21 @@ def measure_settle(workdir, step_edge):
         late = error[-1] - baseline
         raise BenchError(f"not settled: the phase error was {late * 1e12:.1f} ps off its baseline in the last cycle")
     after = end >= step_edge
-    return {"settled_us": settled * 1e6, "vctrl_ripple_mv": ripple * 1e3,
-            "final_offset_ps": (final - baseline) * 1e12,
-            "overshoot_pct": float(np.max(error[after] - baseline)) / STEP * 100}
+    figures = {"settled_us": settled * 1e6, "vctrl_ripple_mv": ripple * 1e3,
+               "final_offset_ps": (final - baseline) * 1e12,
+               "overshoot_pct": float(np.max(error[after] - baseline)) / STEP * 100}
+    return figures, (start, error, baseline)
+
+
+def model_agreement(measured, step_edge, gain, current, lead, info):
+    """The sampled-loop model on the same step, with the run's fitted gain, measured pump current
+    and divider lag, against the transistor run's phase error."""
+    start, error, baseline = measured
+    loop = loop_model.Loop(kvco=gain, ratio=RATIO, icp=current, rscale=info["rscale"], cscale=info["cscale"],
+                           lead=lead)
+    model = loop_model.step_response(loop, len(start), STEP)
+    difference = measure.model_difference(start, error, baseline, step_edge, model)
+    return {"model_error_pct": difference / STEP * 100, "model_pump_ua": current * 1e6}
 
 
 def cosim_library(name):
@@ -516,14 +529,18 @@ def settle(case, info, workdir):
     code = case.get("pump_code") or pump_code(gain, info["rscale"])
     library = cosim_library(case.get("library", "settle_digital"))
     gap = None
+    current = code * UNIT_CURRENT
     front_end = ("pfd", "cp", "qnc_dac", "loop_filter")
     if case.get("gap"):
         gap = float(case["gap"])
     elif all(case["blocks"][block] == "transistor" for block in front_end):
-        gap = front_end_offset(info, workdir, code)["gap"]
+        front = front_end_offset(info, workdir, code)
+        gap, current = front["gap"], front["current"]
     deck, step_edge = settle_deck(case, info, oscillator, divider, code, control, library, workdir, gap)
     seconds, log = run_ngspice(deck, "settle", workdir, ["digital.vcd", "control.txt"])
-    figures = measure_settle(workdir, step_edge)
+    figures, measured = measure_settle(workdir, step_edge)
+    lead = (gap if gap is not None else 2.0 / (RATIO * REFERENCE_HZ)) * RATIO * REFERENCE_HZ
+    figures.update(model_agreement(measured, step_edge, gain, current, lead, info))
     figures.update(run_cost(log))
     figures.update({"lock_vctrl_v": control, "kvco_mhz_per_v": gain / 1e6, "pump_code": code,
                     "divider_delay_ps": divider["delay"] * 1e12, "run_s": seconds})

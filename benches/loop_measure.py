@@ -242,3 +242,21 @@ def cycle_charges(time, node_in, fire, sample, references, dividers, threshold, 
         end = np.interp(shared - 10e-12, time, node_in)
         net.append(float(end - start) * capacitance)
     return {"dac": dac, "net": net}
+
+
+def model_difference(cycle_start, error, baseline, step_edge, model_errors):
+    """Largest difference between the measured cycle-mean phase error after the step, less its
+    baseline, and the model's, taken as the mean of its values at the cycle's two reference edges."""
+    cycle_start = np.asarray(cycle_start, dtype=float)
+    error = np.asarray(error, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    if len(cycle_start) != len(error) or not np.all(np.isfinite(error)) or not np.all(np.isfinite(model_errors)):
+        raise MeasurementError("cycle arrays differ in length or hold non-finite values")
+    margin = 0.25 * np.median(np.diff(cycle_start))
+    after = np.nonzero(cycle_start >= step_edge - margin)[0]
+    if len(after) < 2:
+        raise MeasurementError("too few cycles after the step")
+    count = min(len(after), len(model_errors) - 1)
+    model_mean = 0.5 * (model_errors[:count] + model_errors[1:count + 1])
+    measured = error[after[:count]] - baseline
+    return float(np.max(np.abs(measured - model_mean)))

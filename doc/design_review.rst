@@ -19,12 +19,12 @@ First review
      - Filter sized as a second-order loop (C1 60 pF, C2 2.5 pF, R3 6 kOhm, C3 1 pF) gives 5.15 MHz at tt and 2.5 dB peaking at ss with sampling delay.
      - serious
      - C1 120 pF, C2 2 pF, R3 2 kOhm, C3 0.5 pF, trim target Icp R1 Kvco / N of 2 pi times 2.6 MHz.
-     - Model bench, rows ``bandwidth`` and ``peaking``. Not built yet (pending).
+     - Model bench, rows ``bandwidth`` and ``peaking``: with the gain 10% either side of the trim point, 3.52 to 4.41 MHz and at most 1.50 dB at every corner; at the lock point's own gain the bandwidth reaches 5.04 MHz at ss and 8.48 MHz at ff (pending, see DR21).
    * - DR2
      - The DAC fires with the next edge's code, because the logic updates the code before the pulse of the current edge.
      - serious
      - ``qnc_dac`` holds the code in its own register, loaded on ``sample`` after its pulse.
-     - The modulator bench's timing case passes. The lock bench's DAC charge of each cycle against its phase error needs the whole-IP run, which does not finish yet (pending).
+     - The modulator bench's timing case passes. In the logic bench around the model, the code that each DAC pulse fires matches 64 times the net pump pulse of the edge it follows within 1.5 codes in all 11,397 cycles in lock. The lock bench prints the DAC charge of each cycle against its phase error.
    * - DR3
      - DAC charge lands 1.3 to 3 periods after the pump's variable charge, leaving 2.6 to 7 ps in band and 15 mV of reference-rate ripple.
      - serious
@@ -34,7 +34,7 @@ First review
      - An UP pulse of four periods at 185 uA lifts the pump node past the supply, so pump charge compresses with p and cancellation breaks.
      - serious
      - Sampling capacitor of DR3, control range 0.2 to 0.42 V at ss.
-     - Pump bench, UP within 1.2% of DN from 0.15 to 0.5 V at every corner. DAC bench at 0.2 and 0.42 V, gain error within 2.2% at every corner.
+     - Pump bench, UP within 1.2% of DN from 0.15 to 0.5 V at every corner. DAC bench at 0.2 and 0.42 V, gain error within 2.2% at every corner; the model bench runs it at each corner for row ``cancellation_match``.
    * - DR5
      - Bands do not overlap by 5% at half the nominal gain.
      - serious
@@ -44,7 +44,7 @@ First review
      - A 6-bit pump code of 4 uA steps cannot reach the trim target at ff, N 12.5 and low gain.
      - serious
      - 8-bit code of 1 uA steps.
-     - Pump bench at codes 28, 77 and 215. The measured oscillator gain puts the trimmed code near 34 at tt and near 20 at ff, still inside the 8-bit range. Trim logic and cold start are pending.
+     - Pump bench at codes 28, 77 and 215. The measured oscillator gain puts the trimmed code near 34 at tt and near 20 at ff, still inside the 8-bit range. Logic bench trim cases at both ends of gain and N (codes 25 and 104, each within one step of the target). Model bench, row ``cold_start``: 85.9 to 88.7 us at tt and ss; at ff the band search finds no band for N = 9.95 at the forced voltage (pending).
    * - DR7
      - 1.5 ps sigma per quadrature spacing fails the 4 ps limit in half the seed sets.
      - serious
@@ -102,7 +102,7 @@ Second review
      - The sampling capacitor keeps about two thirds of its charge at each sample, a discrete pole near 3.3 MHz at tt and 2.4 MHz at ss, which puts peaking near 2.4 dB at ss.
      - serious
      - Rebudget the loop with the retained charge included.
-     - Model bench, rows ``bandwidth`` and ``peaking``. Not built yet (pending).
+     - Model bench, rows ``bandwidth`` and ``peaking``: with the gain 10% either side of the trim point, 3.52 to 4.41 MHz and at most 1.50 dB at every corner; at the lock point's own gain the bandwidth reaches 5.04 MHz at ss and 8.48 MHz at ff (pending, see DR21).
    * - R2.4
      - Lock is declared, and held, while the loop slips cycles slowly, because each window restarts its count.
      - serious
@@ -132,7 +132,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - The sampling capacitor keeps about four fifths of each cycle's net charge, a discrete pole near the loop bandwidth, and the first filter peaks at 1.6 dB (tt) to 2.4 dB (ss).
      - serious
      - Filter resized on the sampled model: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm, C3 0.5 pF, trim target 2 pi times 2.7 MHz.
-     - The filter holds these values (bench ``filter`` at tt, ss and ff). Rows ``bandwidth`` and ``peaking`` need the model bench, not built yet (pending).
+     - The filter holds these values (bench ``filter`` at tt, ss and ff). The sampled-loop model of the model bench gives 0.40 dB on the plan's typical values, and 1.53 dB for the first filter where the continuous approximation gives 0.60 dB. Peaking is at most 1.50 dB at every corner.
    * - DR15
      - The first-cut ring (67 uW) alone integrates to about 4.7 ps against a 1.5 ps share.
      - serious
@@ -142,7 +142,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - A preset error of 1 to 5 mV on C1 stretches the settle run to 2.7 to 5.4 us.
      - serious
      - Every filter node, C1 included, is preset from the inverse of the fitted tuning curve, and the run lasts 2 us after the step.
-     - The settle bench presets ``in``, the C2 node, the C1 node and ``vctrl`` to the same lock voltage and runs 2 us after the step. With every block behavioural it settles in 1.15 us at tt (``make loop-step1``).
+     - The settle bench presets ``in``, the C2 node, the C1 node and ``vctrl`` to the same lock voltage and runs 2 us after the step. With every block behavioural it settles in 1.15 us at tt (``make loop-step1``). The settle bench also runs the sampled-loop model on the same step: it stays within 11.1% (tt), 3.0% (ss) and 7.1% (ff) of the step from the transistor front end.
    * - DR17
      - The bench table summed to 320 CPU minutes, and a 3 us settle run at a 5 ps step is at least 34 CPU minutes.
      - serious
@@ -152,7 +152,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - A count-based lock detector shows lock about 75% of the time on a loop slipping 0.05%.
      - serious
      - A phase-window test beside the carried count difference.
-     - Logic bench, slow-slip case. Lock detection is not built yet (pending).
+     - Logic bench, case of a loop 0.05% off with the pump dead: never locks in 200 us. The window test samples the reference level at each divider edge and skips edges whose p is below -1.5.
    * - DR19
      - A 20 ps reference offset moves ``vctrl`` by only 0.1 mV in ten cycles, which a small start or gain error reverses.
      - serious
@@ -162,14 +162,14 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - A spread triangle in the fractional word wraps at integer N and steps the output by 10%.
      - serious
      - The triangle moves the whole 29-bit ratio, and integer and fraction are split after it.
-     - Spread profile not built yet (pending).
+     - Logic bench, spread cases at N = 10.000, 11.000 and 12.000: 0.494% down-spread, lock held, no step above 0.034% between 1 us windows. Planted fault ``spread_on_fraction`` (the triangle on the fraction alone) fails the logic bench. Model bench, rows ``spread_depth`` and ``spread_rate``: 0.494% and 32.01 kHz at every corner.
    * - DR21
      - Trim accuracy was stated as 3%; a code step is 4.9% at the smallest current and C1 biases the count.
      - minor
      - Wait 7.5 us before each count window, state the trim error as 5%.
-     - Trim not built yet (pending).
+     - Logic bench, trim cases at N = 9.95 with gain 1.66 times and R 1.2 times, and N = 12.5 with gain 0.59 times and R 0.8 times: codes within one step of the target (model with the plan's parameters). The forced bench on transistors is pending. The model bench shows a further error the plan did not budget: the trim measures the ring's gain at the forced voltage, and at ss and ff the lock point's own gain differs from it by 31% and 128% (pending, failure note on the trimmed gain).
    * - DR22
      - Rational fractions such as 0.25 give an 8-cycle pattern of tones instead of shaped noise.
      - minor
      - Force the fraction's least significant bit to 1 inside the modulator.
-     - Not built yet: the modulator takes the fraction as given (pending).
+     - Modulator bench: at N = 11.25, 12.5 and 10.0 no pattern of moduli repeats with a period up to 64. The closed-form check at N = 11.25 needs the noise budget (pending).

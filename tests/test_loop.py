@@ -306,3 +306,27 @@ def test_divider_edges_after_the_last_reference_fail_when_missing():
 def test_divider_edges_after_no_reference_fail():
     with pytest.raises(measure.MeasurementError):
         measure.divider_edges_after([], [2e-9])
+
+
+def test_model_difference_known_answer():
+    period = 10e-9
+    start = np.arange(20) * period
+    model = -500e-12 * np.exp(-np.arange(21) / 4.0)
+    baseline = 3e-12
+    measured = np.concatenate((np.full(8, baseline), baseline + 0.5 * (model[:12] + model[1:13])))
+    step_edge = start[8]
+    assert measure.model_difference(start, measured, baseline, step_edge, model) == pytest.approx(0.0, abs=1e-18)
+    doubled = np.concatenate((np.full(8, baseline), baseline + (model[:12] + model[1:13])))
+    difference = measure.model_difference(start, doubled, baseline, step_edge, model)
+    assert difference == pytest.approx(0.5 * 500e-12 * (1 + np.exp(-0.25)), rel=1e-9)
+
+
+def test_model_difference_needs_cycles_after_and_finite_values():
+    start = np.arange(10) * 10e-9
+    model = np.zeros(11)
+    with pytest.raises(measure.MeasurementError):
+        measure.model_difference(start, np.zeros(10), 0.0, start[-1] + 5e-9, model)
+    garbled = np.zeros(10)
+    garbled[3] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.model_difference(start, garbled, 0.0, start[2], model)

@@ -9,12 +9,13 @@ ref ─► pfd ─► cp ──┬─► loop_filter (sampler, R1 C1 C2, R3 C3) 
         │          ▲ code                                                                     │
         └── div ◄──┼── divider ◄────────────────────────────────────────────────────────────────┘
                    │      ▲ modulus
-              ronspire_ctrl (MASH 1-1-1, phase error, requantiser)        bias ─► cp, ring
+              ronspire_ctrl (registers, sequencer, band search, trim,    bias ─► cp, ring
+                             lock detection, spread, MASH 1-1-1, requantiser)
 ```
 
 ## Results
 
-Figures are from transistors on the schematic netlists (nothing analog is drawn) unless the last column says otherwise, and come from `signoff run signoff/ronspire.toml` in CI, bench by bench. Every row that is not met stands in `signoff/pending` with its reason.
+Figures are from transistors on the schematic netlists (nothing analog is drawn) unless the last column says otherwise, and come from `signoff run signoff/ronspire.toml` in CI, bench by bench, except the rows of the model bench and `model_agreement`, which come from `signoff sim` runs of the same benches at each corner. Every row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | From |
 |---|---|---|---|---|---|---|
@@ -30,10 +31,18 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | whole IP as transistors, ten reference cycles from a preset lock |
 | correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | whole IP as transistors |
 | power | at most 50 mW | 1.24 mW | – | – | lock | whole IP as transistors, loop and spine |
-| bandwidth, peaking, jitter, spread, cold start, cancellation match, model agreement | as specified | not built | | | model | model |
-| logic bench, routing and slack of the logic | as specified | not built | | | logic, flow | |
+| bandwidth | 3 to 5 MHz after trim | 3.41 to 4.41 | 3.38 to 5.04 | 3.80 to 8.48 | model | sampled-loop model on the ring counted at the corner, unmet at ss and ff |
+| peaking | at most 2 dB | 0.45 | 1.39 | 1.50 | model | sampled-loop model |
+| spread_depth | 0.45 to 0.52% | 0.494 | 0.494 | 0.494 | model | real-number models with the real logic |
+| spread_rate | 31 to 33 kHz | 32.01 | 32.01 | 32.01 | model | real-number models with the real logic |
+| cold_start | at most 200 us | 85.9 | 88.7 | N = 9.95 fails calibration | model | real-number models with the real logic, unmet at ff |
+| cancellation_match | at most 5% | 0.92 | 1.77 | 1.73 | model | DAC bench inside the model bench, transistors |
+| model_agreement | model within 20% of the step | 11.1% | 3.0% | 7.1% | settle | sampled-loop model against the transistor front end |
+| jitter, quantisation formula | as specified | not built | | | model | |
+| logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
+| routing and slack of the logic | as specified | not built | | | flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, `vctrl` moves the right way, and the IP draws 1.24 mW at tt. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.42 us at tt, 1.49 us at ss and 1.10 us at ff. The whole IP as transistors (loop, spine and lane loads, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, `vctrl` moves the right way, and the IP draws 1.24 mW at tt. The control logic calibrates itself in the real-number model of the loop: from reset it searches the band, trims the pump current and declares lock in 86 to 89 us at tt and ss. The sampled-loop model puts the bandwidth after trim at 3.4 to 4.4 MHz at tt, but at ss and ff the ring's gain at the lock point can differ from the gain that the trim measured by more than the plan allows, and at ff the band search finds no band for N = 9.95 (see the failure note on the trimmed gain). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -44,9 +53,9 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 18 to 21 minutes in CI (the phase step 14 to 17 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), about 43 minutes.
+The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 18 to 21 minutes in CI (the phase step 14 to 17 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), about 43 minutes. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about seven minutes).
 
-A complete CI run takes about 65 minutes on 8 cores, past its 45-minute aim: the lock bench takes 36 to 52 minutes a corner and the settle bench 19 to 23. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The last complete CI run without other load took about 65 minutes on 8 cores, past its 45-minute aim: the lock bench takes 36 to 52 minutes a corner and the settle bench 19 to 23, close to their limits of 60 and 30 minutes. A CI run made while other simulations shared the machine timed out on the settle bench at tt and the lock bench at ff. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 
@@ -59,6 +68,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 | `cells/` | leaf cells as xschem schematics, and the device and kit-cell symbols they use |
 | `spice/` | hand-written levels above the leaf cells (`ring`, `divider`, `spine`, `pll_core`, `ronspire`) |
 | `rtl/` | synthesisable SystemVerilog logic and its cosimulation wrapper |
+| `model/` | real-number SystemVerilog models of the analog blocks |
 | `benches/` | ngspice decks and the scripts that run and measure them |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | unit tests of the measurement scripts, logic benches, the project's own cases and planted faults |

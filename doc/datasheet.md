@@ -52,7 +52,7 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | charge injected at switch opening, 0.2 / 0.42 V | -0.44 / +0.35 fC | -0.21 / +0.43 fC | -0.68 / +0.32 fC |
 | forcing resistance / R1 (plan 0.125) | 0.1241 | 0.1309 | 0.1214 |
 
-The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The sampled model that must confirm bandwidth and peaking with them is not built yet. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
 
 ## Divider
 
@@ -106,8 +106,11 @@ The closed loop settles after a 500 ps reference step with the front end as tran
 | reference-rate ripple of `vctrl` | 0.34 mV | 0.77 mV | 0.51 mV |
 | band, lock voltage, fitted gain | 21, 0.319 V, 903 MHz/V | 5, 0.297 V, 671 MHz/V | 57, 0.312 V, 1,615 MHz/V |
 | pump code | 53 | 59 | 37 |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 11.1% | 3.0% | 7.1% |
 | phase-step run: CPU seconds, time points, Newton iterations | 830 s, 181,369, 549,867 | 783 s, 168,260, 506,600 | 890 s, 194,629, 594,123 |
 | whole bench, wall time | 18.0 min | 16.6 min | 19.6 min |
+
+The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured (59.6 uA at tt for code 53, 72.3 uA at ss for code 59, 42.8 uA at ff for code 37) and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. The model figures come from `signoff sim` runs of the bench at each corner made after the model joined it; every other figure in the table is from the CI run, whose settling figures the by-hand runs repeated. With every block behavioural (`make loop-step1`) the same comparison gives 4.5%.
 
 In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in the CI run (2.1 ms in the `signoff sim` runs, made with other runs beside them). With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 30-minute limit (at most 23 minutes in the CI runs); the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
@@ -131,6 +134,120 @@ The lock run places the whole IP (loop, spine and lane loads, the modulator thro
 | whole bench, wall time | 43.0 min | 36.2 min | 51.8 min |
 
 The net charge on Cs starts near the 10.6 fC that 200 ps of pump current gives at tt and falls each cycle as the loop pulls the divider edge in. The run is over the plan's 35 CPU minutes a corner.
+
+## Logic
+
+`ronspire_ctrl` (in `rtl/`) runs on two clocks. The register block, sequencer, band search, trim and lock detection run on `ref_clk`. The spread triangle, the MASH 1-1-1 modulator, the phase-error accumulator and the requantiser run on `div_clk`, the divider output. After reset the controller loads N = 11.25 with cancellation on and spread off, and starts calibration at once.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| ref_clk, div_clk, rst_n | in | 1 | clocks and asynchronous reset, released on each clock through its own synchroniser |
+| reg_addr, reg_wdata, reg_we | in | 5, 16, 1 | register write on `ref_clk` |
+| reg_rdata | out | 16 | register read, combinational from `reg_addr` |
+| mod | out | 5 | divider modulus for the cycle after each divider edge, 4 while the loop is open |
+| dac_code | out | 8 | cancellation code for the next divider edge, 128 while the loop is open |
+| band, icp | out | 6, 8 | oscillator band and pump current code |
+| pfd_en, qnc_en | out | 1 each | PFD and cancellation DAC enable, high while the loop is closed |
+| cal_force, force_up, force_dn | out | 1 each | forcing network on, pump forced up or down |
+| lock, cal_fail | out | 1 each | status |
+
+| Address | Register | Reset | Range and meaning |
+|---|---|---|---|
+| 0 | control | 3 | bit 0 start, bit 1 cancellation (code follows p; off holds 128), bit 2 spread, bit 3 manual (band and pump code from registers 6 and 7, no calibration). A write with start set restarts the sequence; start clear holds the loop open. |
+| 1 | ratio integer | 11 | 9 to 12 |
+| 2 | ratio fraction, bits 23 to 16 | 0x40 | 0 to 255 |
+| 3 | ratio fraction, bits 15 to 0 | 0 | |
+| 4 | spread depth | 328 | down-spread in units of 2^-16 of N (328 is 0.50%), 0 to 1311 |
+| 5 | spread half-period | 1562 | divider cycles from top to bottom of the triangle (1562 gives 32.0 kHz), at least 64 |
+| 6 | band | 32 | band in manual mode, 0 to 63 |
+| 7 | pump code | 47 | pump code in manual mode and during the trim's count, 1 to 255 |
+| 8 | trim gain | 5559 | target count difference per unit of N in 1/256 counts (21.7 counts for 2 pi times 2.7 MHz), at least 1 |
+| 9 | status | | bit 0 lock, bit 1 cal_fail, bit 2 lock lost, bit 3 write clamped, bits 7 to 4 sequencer state; writing 1 to bit 2 or 3 clears it |
+| 10, 11, 12 | band, pump code, trim difference | | read only: the band and code in use and the last count difference |
+
+A write outside a register's range is clamped to the nearest end and sets the clamp flag; so does a write to an address above 12.
+
+| State | Code | Loop | Leaves when |
+|---|---|---|---|
+| idle | 0 | open, forced at mid-supply, modulus 4 | start is set |
+| bias settle | 1 | as idle | 256 reference cycles have passed |
+| band search | 2 | as idle, trial bands | six windows (seven if every trial was too slow) |
+| trim | 3 | as idle, pump forced up, then down | two windows of 2,048 cycles, each after 750 |
+| closed | 4 | PFD, DAC and modulator running | restart or start cleared |
+| failed | 5 | closed on the nearest band and code, `cal_fail` high | restart or start cleared |
+
+Band search is a binary search over the six band bits. Each trial counts divider edges at modulus 4 over 256 reference cycles after 16 cycles of settling, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The band chosen is the trial whose count was nearest the target. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The search fails when the nearest count is more than 1/32 off the target.
+
+The trim forces the pump up and then down into the forcing network, waits 750 reference cycles each time for C1 to settle (five times (R1 + R1/8) C1), and counts divider edges over 2,048 cycles. The new code is the preset code times the target difference over the measured difference, rounded, with a serial divider. A difference of zero or less, or a code outside 1 to 255, sets `cal_fail`.
+
+Lock detection has two tests, and lock is declared after 1,024 reference cycles that pass both. The count test carries the difference between reference and divider edge counts from the start of qualification and fails when it has moved by two. The window test samples `ref_clk` at every divider edge through a two-stage synchroniser: in lock every divider edge falls 0 to 4 oscillator periods after the reference edge, inside the reference's high half (5 ns). An edge whose phase error p is below -1.5 may fall within half a period of the reference edge, where the sample would be marginal, so such edges are not judged. A loop that slips 5 ps a cycle leaves the window within about 300 cycles. The window is the reference's high half, so the reference's duty cycle must stay within about 40 to 60%.
+
+The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bits) down by N times the depth register and back. The reference domain computes the amplitude and divides it by the half-period with a serial divider; the divider domain adds the quotient each cycle and carries the remainder, so each half-period ends exactly at the amplitude. The integer and fractional parts are split after the triangle, and the fraction's least significant bit is forced to 1, so a rational fraction such as 0.25 gives a sequence of period 2^24 instead of a short pattern of tones.
+
+| Crossing | From, to | Scheme |
+|---|---|---|
+| ratio, spread step and half-period, cancellation and spread enables | `ref_clk` to `div_clk` | `setup_handshake`: a held 86-bit word, request and acknowledge toggles through two-stage synchronisers |
+| loop closed (modulator run) | `ref_clk` to `div_clk` | `run_sync`, two stages |
+| divider edge count | `div_clk` to `ref_clk` | `divider_edges`, a 16-bit Gray counter through two stages |
+| window misses | `div_clk` to `ref_clk` | `window_miss_count`, an 8-bit Gray counter through two stages |
+| reference level at the divider edge | `ref_clk` to `div_clk` | `reference_level_sync`, two stages; its first stage is the window test's sampler |
+| reset release | `rst_n` to each clock | `ref_reset_sync`, `div_reset_sync` |
+
+The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang` (11,370 generic cells, most of them in the two multipliers of the spread setup and the trim).
+
+### Logic bench
+
+The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with ten instances side by side for 200 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. From the last run of the bench:
+
+| Case | Result |
+|---|---|
+| N = 11.25, typical | locks 86.0 us after reset; band 23, the nearest, 0.63% below the target at mid-supply; pump code 50 against 49.9 |
+| N = 11.25, DAC code against the pump pulse of the edge it follows | 11,397 pulses in lock, none more than 1.5 codes off, worst 1.01 |
+| N = 9.95, gain 1.66 times, R 1.2 times | locks at 86.2 us; band 30, the nearest; code 25 against 25.2 |
+| N = 12.5, gain 0.59 times, R 0.8 times | locks at 86.0 us; band 16, the nearest; code 104 against 103.1 |
+| every band too slow for the target | `cal_fail` set, state failed, closed on band 0, never locks |
+| loop 0.05% off, pump dead | never locks in 200 us (207 window misses) |
+| spread on at N = 10.000, 11.000, 12.000 | locks at 86 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
+| 8% jump of the ring's frequency at 150 us | lock drops once, the lost flag is set, and the loop locks again |
+| registers on a bare controller | reset values, clamps of ratio, band and pump code, clamp flag clear, start 0 holds the loop open |
+
+The bench takes about 100 CPU seconds for the simulation and about a minute for the Verilator build.
+
+## Model
+
+The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency is f_b (1 + kappa (v - v_mid)) on a geometric band table, and the divider and retimer count oscillator edges as the transistor blocks do. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_frequency=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers.
+
+The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of the plan: the pump's net charge lands on Cs at the reference edge, Cs and C2 share charge three periods after the divider edge and stay joined for one period, and the continuous filter and the oscillator run between samples. Each sub-interval is discretised exactly with a matrix exponential. It gives the closed-loop phase transfer and the transfers from a charge on Cs and from the oscillator's own phase to the output. On the plan's typical values (gain 1.03 GHz/V, code 46) it gives 3.94 MHz and 0.40 dB; the continuous third-order approximation of the same filter gives 3.15 MHz. For the first filter of the plan (R1 6 kOhm, C1 120 pF, C2 2 pF, Cs 4 pF) the sampled model gives 1.53 dB of peaking where the continuous one gives 0.60 dB. The join is treated as an instant charge share. The filter bench's switch of 37 to 109 Ohm with Cs in series with C2 gives a join time constant below 0.1 ns; run with the switch as a resistance, the typical case peaks 0.03 dB higher at 100 Ohm and 0.14 dB higher at 300 Ohm.
+
+The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`) at the forced voltage vdd/2 for bands 0 and 63 and for the bands around each target, picks for N = 9.95, 11.25 and 12.5 the band nearest the target at that voltage, as the logic's search does, and runs that band at 0.2 V, vdd/2 and 0.42 V. The gain at vdd/2 is what the trim measures, so it sets the trimmed pump code; the lock voltage and its local gain at N and at the spread's bottom (0.995 N) come from the quadratic through the three levels. The sampled model then gives bandwidth and peaking at each ratio and spread extreme, with the gain at the trim point and 10% either side of it, and at the lock point's own local gain. Last, the real-number models with the real `ronspire_ctrl` run in Verilator with the ring table fitted to the counted bands, the corner's R and C scales and supply: cold start at each ratio, and spread on at N = 11.25 for the spread's depth and rate. The pump, DAC and PFD keep their nominal parameters in this run, because the trim absorbs the pump's current error.
+
+Figures from `signoff sim signoff/ronspire.toml model --corner CORNER` at each corner (ring runs on transistors, the sampled loop and the real-number models in Python and Verilator):
+
+| Model bench | tt | ss | ff |
+|---|---|---|---|
+| band at the forced voltage for N = 9.95 / 11.25 / 12.5 | 29 / 22 / 17 | 9 / 5 / 3 | 63 / 63 / 52 |
+| gain at the forced voltage (vdd/2), which the trim measures | 544 / 603 / 653 MHz/V | 460 / 513 / 544 MHz/V | 636 / 636 / 691 MHz/V |
+| lock voltage | 0.365 / 0.350 / 0.353 V | 0.349 / 0.298 / 0.343 V | 0.244 / 0.370 / 0.371 V |
+| local gain at lock | 464 / 601 / 631 MHz/V | 394 / 671 / 495 MHz/V | 1,448 / 618 / 664 MHz/V |
+| bandwidth, gain 10% either side of the trim point, N and spread bottom | 3.56 to 4.41 MHz | 3.52 to 4.24 MHz | 3.54 to 4.41 MHz |
+| bandwidth at the lock point's local gain, N and spread bottom | 3.41 to 4.30 MHz | 3.38 to 5.04 MHz | 3.80 to 8.48 MHz |
+| largest peaking | 0.45 dB | 1.39 dB | 1.50 dB |
+| DAC gain error against the pump at 0.2 / 0.42 V (DAC bench inside the model bench) | +0.92 / -0.84% | see the DAC rows above | +1.73 / -0.53% |
+| cold start, reset to lock (real-number models, real logic) | 85.9 us at every N | 85.9 to 88.7 us | N = 9.95: `cal_fail`; 85.9 us at the others |
+| spread depth and rate at N = 11.25, 0.50% and 32 kHz set | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz |
+| CPU seconds of the transistor runs (ring and DAC), the Verilator run | 352 s, 23 s | 220 s, 23 s | 314 s, 32 s |
+
+The tt and ss columns come from runs made before the DAC bench joined the model bench; their ring and Verilator figures do not depend on it. The ring's gain falls as `vctrl` rises, and the bands are coarse at ss (steps up to 4.95%), so the lock point can lie far enough from the forced voltage that its local gain differs from the trimmed gain by more than the plan's 10%: 31% at ss (N = 11.25, band 5, 5.04 MHz at the spread's bottom) and 128% at ff (N = 9.95). At ff no band is within 1/32 of 0.995 GHz at the forced 0.367 V (band 63, the slowest, runs at about 1.12 GHz there, although it reaches 0.92 GHz at 0.2 V), so the band search fails at N = 9.95, `cal_fail` is set, and the loop closes on band 63 with the preset code; the bandwidth figures for that case assume the trimmed code and stand only as a bound. Both stand in the open list (see the failure note on the trimmed gain).
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there.
+
+| Fault | Slip | Row that catches it | Seen on a patched copy |
+|---|---|---|---|
+| `spine_narrow_q_wire` | q pair of the far segments routed at minimum width | `quadrature_corners` | caught in the CI runs |
+| `spread_on_fraction` | spread triangle taken from the fractional word alone | `logic_bench` | three failed checks of the logic bench (spread cases at N = 10.000, 11.000 and 12.000 spread by -9.5 to -7.8%) |
+| `dac_short_msb_source` | DAC's bit-7 source drawn with the fins of bit 6 | `cancellation_match` | DAC bench at tt: gain error -24.7% at 0.2 V and -25.6% at 0.42 V |
 
 ## Departures from the plan
 
