@@ -15,7 +15,7 @@ ref ─► pfd ─► cp ──┬─► loop_filter (sampler, R1 C1 C2, R3 C3) 
 
 ## Results
 
-Figures are from transistors on the schematic netlists (nothing analog is drawn) unless the last column says otherwise, and come from `signoff run signoff/ronspire.toml` in CI, bench by bench, except the rows of the model bench and `model_agreement`, which come from `signoff sim` runs of the same benches at each corner. Every row that is not met stands in `signoff/pending` with its reason.
+Figures are from transistors on the schematic netlists (nothing analog is drawn) unless the last column says otherwise, and come from `signoff run signoff/ronspire.toml` in CI, bench by bench. Every row that is not met stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench | From |
 |---|---|---|---|---|---|---|
@@ -53,9 +53,9 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 18 to 21 minutes in CI (the phase step 14 to 17 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), about 43 minutes. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about seven minutes).
+The settle run at tt characterises the ring and divider, fits its behavioural oscillator and divider to them, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 22 to 27 minutes in the last CI run (the phase step 17 to 21 CPU minutes, against the plan's 15 for the whole bench). `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the whole IP as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 47 minutes at tt in the last CI run. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about five minutes).
 
-The last complete CI run without other load took about 65 minutes on 8 cores, past its 45-minute aim: the lock bench takes 36 to 52 minutes a corner and the settle bench 19 to 23, close to their limits of 60 and 30 minutes. A CI run made while other simulations shared the machine timed out on the settle bench at tt and the lock bench at ff. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The last CI run took 78 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN), past its 45-minute aim: the lock bench took 38 to 55 minutes a corner and the settle bench 22 to 27, close to their limits of 60 and 30 minutes, and the three planted faults 11 minutes. A CI run made while other simulations shared the machine timed out on the settle bench at tt and the lock bench at ff. `make` netlists every schematic with xschem and builds the logic's cosimulation library. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

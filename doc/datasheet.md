@@ -107,12 +107,12 @@ The closed loop settles after a 500 ps reference step with the front end as tran
 | band, lock voltage, fitted gain | 21, 0.319 V, 903 MHz/V | 5, 0.297 V, 671 MHz/V | 57, 0.312 V, 1,615 MHz/V |
 | pump code | 53 | 59 | 37 |
 | sampled-loop model on the same step: largest difference from the run, share of the step | 11.1% | 3.0% | 7.1% |
-| phase-step run: CPU seconds, time points, Newton iterations | 830 s, 181,369, 549,867 | 783 s, 168,260, 506,600 | 890 s, 194,629, 594,123 |
-| whole bench, wall time | 18.0 min | 16.6 min | 19.6 min |
+| phase-step run: CPU seconds, time points, Newton iterations | 1,164 s, 181,369, 549,867 | 1,045 s, 168,260, 506,600 | 1,234 s, 194,629, 594,123 |
+| whole bench, wall time | 24 min | 22 min | 27 min |
 
-The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured (59.6 uA at tt for code 53, 72.3 uA at ss for code 59, 42.8 uA at ff for code 37) and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. The model figures come from `signoff sim` runs of the bench at each corner made after the model joined it; every other figure in the table is from the CI run, whose settling figures the by-hand runs repeated. With every block behavioural (`make loop-step1`) the same comparison gives 4.5%.
+The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured (59.6 uA at tt for code 53, 72.3 uA at ss for code 59, 42.8 uA at ff for code 37) and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. The table is the CI run of this revision; `signoff sim` runs made while it was prepared gave the same settling and model figures. With every block behavioural (`make loop-step1`) the same comparison gives 4.5%.
 
-In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in the CI run (2.1 ms in the `signoff sim` runs, made with other runs beside them). With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 30-minute limit (at most 23 minutes in the CI runs); the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
+In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in an earlier CI run and 2.1 ms in the last, which ran more benches beside it. With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 30-minute limit (27 minutes at ff in the last CI run); the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
 With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end:
 
@@ -122,7 +122,7 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 1.42 us |
 
-The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. The UP source's gate `vbp`, held by 2 pF, is preset from the front-end run's operating point; left to the `uic` start it began at the supply and kept the pump off for the whole run (see the failure note on the lock run). Figures from a complete CI run of this deck, whose verdict failed only on pending rows that these figures had met and on the power row's unit check, both mended since:
+The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. The UP source's gate `vbp`, held by 2 pF, is preset from the front-end run's operating point; left to the `uic` start it began at the supply and kept the pump off for the whole run (see the failure note on the lock run). Figures from the CI run of this revision:
 
 | Lock run (whole IP, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
@@ -130,10 +130,10 @@ The lock run places the whole IP (loop, spine and lane loads, the modulator thro
 | correction sign (`vctrl` change) | +1 (+1.88 mV) | +1 (+2.13 mV) | +1 (+0.78 mV) |
 | power, loop and spine | 1.24 mW | 1.24 mW | 1.28 mW |
 | net charge on Cs in the first cycle, DAC charge | +11.8 fC, 92.8 fC | +13.9 fC, 113.4 fC | +8.4 fC, 66.5 fC |
-| CPU seconds, time points, Newton iterations | 2,250 s, 126,665, 396,844 | 1,836 s, 101,198, 321,232 | 2,687 s, 158,243, 491,374 |
-| whole bench, wall time | 43.0 min | 36.2 min | 51.8 min |
+| CPU seconds, time points, Newton iterations | 2,526 s, 126,665, 396,844 | 1,950 s, 101,198, 321,232 | 2,830 s, 158,243, 491,374 |
+| whole bench, wall time | 47 min | 38 min | 55 min |
 
-The net charge on Cs starts near the 10.6 fC that 200 ps of pump current gives at tt and falls each cycle as the loop pulls the divider edge in. The run is over the plan's 35 CPU minutes a corner.
+The net charge on Cs starts near the 10.6 fC that 200 ps of pump current gives at tt and falls each cycle as the loop pulls the divider edge in. The run is over the plan's 35 CPU minutes a corner, and at ff the bench ends 5 minutes inside its 60-minute limit.
 
 ## Logic
 
@@ -221,7 +221,7 @@ The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of th
 
 The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`) at the forced voltage vdd/2 for bands 0 and 63 and for the bands around each target, picks for N = 9.95, 11.25 and 12.5 the band nearest the target at that voltage, as the logic's search does, and runs that band at 0.2 V, vdd/2 and 0.42 V. The gain at vdd/2 is what the trim measures, so it sets the trimmed pump code; the lock voltage and its local gain at N and at the spread's bottom (0.995 N) come from the quadratic through the three levels. The sampled model then gives bandwidth and peaking at each ratio and spread extreme, with the gain at the trim point and 10% either side of it, and at the lock point's own local gain. Last, the real-number models with the real `ronspire_ctrl` run in Verilator with the ring table fitted to the counted bands, the corner's R and C scales and supply: cold start at each ratio, and spread on at N = 11.25 for the spread's depth and rate. The pump, DAC and PFD keep their nominal parameters in this run, because the trim absorbs the pump's current error.
 
-Figures from `signoff sim signoff/ronspire.toml model --corner CORNER` at each corner (ring runs on transistors, the sampled loop and the real-number models in Python and Verilator):
+Figures from the model bench in the CI run of this revision (ring and DAC runs on transistors, the sampled loop and the real-number models in Python and Verilator); `signoff sim` runs made while it was prepared gave the same figures:
 
 | Model bench | tt | ss | ff |
 |---|---|---|---|
@@ -232,16 +232,16 @@ Figures from `signoff sim signoff/ronspire.toml model --corner CORNER` at each c
 | bandwidth, gain 10% either side of the trim point, N and spread bottom | 3.56 to 4.41 MHz | 3.52 to 4.24 MHz | 3.54 to 4.41 MHz |
 | bandwidth at the lock point's local gain, N and spread bottom | 3.41 to 4.30 MHz | 3.38 to 5.04 MHz | 3.80 to 8.48 MHz |
 | largest peaking | 0.45 dB | 1.39 dB | 1.50 dB |
-| DAC gain error against the pump at 0.2 / 0.42 V (DAC bench inside the model bench) | +0.92 / -0.84% | see the DAC rows above | +1.73 / -0.53% |
+| DAC gain error against the pump at 0.2 / 0.42 V (DAC bench inside the model bench) | +0.92 / -0.84% | -0.46 / -1.77% | +1.73 / -0.53% |
 | cold start, reset to lock (real-number models, real logic) | 85.9 us at every N | 85.9 to 88.7 us | N = 9.95: `cal_fail`; 85.9 us at the others |
 | spread depth and rate at N = 11.25, 0.50% and 32 kHz set | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz |
-| CPU seconds of the transistor runs (ring and DAC), the Verilator run | 352 s, 23 s | 220 s, 23 s | 314 s, 32 s |
+| CPU seconds of the transistor runs (ring and DAC), the Verilator run | 317 s, 27 s | 237 s, 25 s | 314 s, 26 s |
 
-The tt and ss columns come from runs made before the DAC bench joined the model bench; their ring and Verilator figures do not depend on it. The ring's gain falls as `vctrl` rises, and the bands are coarse at ss (steps up to 4.95%), so the lock point can lie far enough from the forced voltage that its local gain differs from the trimmed gain by more than the plan's 10%: 31% at ss (N = 11.25, band 5, 5.04 MHz at the spread's bottom) and 128% at ff (N = 9.95). At ff no band is within 1/32 of 0.995 GHz at the forced 0.367 V (band 63, the slowest, runs at about 1.12 GHz there, although it reaches 0.92 GHz at 0.2 V), so the band search fails at N = 9.95, `cal_fail` is set, and the loop closes on band 63 with the preset code; the bandwidth figures for that case assume the trimmed code and stand only as a bound. Both stand in the open list (see the failure note on the trimmed gain).
+The ring's gain falls as `vctrl` rises, and the bands are coarse at ss (steps up to 4.95%), so the lock point can lie far enough from the forced voltage that its local gain differs from the trimmed gain by more than the plan's 10%: 31% at ss (N = 11.25, band 5, 5.04 MHz at the spread's bottom) and 128% at ff (N = 9.95). At ff no band is within 1/32 of 0.995 GHz at the forced 0.367 V (band 63, the slowest, runs at about 1.12 GHz there, although it reaches 0.92 GHz at 0.2 V), so the band search fails at N = 9.95, `cal_fail` is set, and the loop closes on band 63 with the preset code; the bandwidth figures for that case assume the trimmed code and stand only as a bound. Both stand in the open list (see the failure note on the trimmed gain).
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there.
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The last CI run caught all three (11 minutes).
 
 | Fault | Slip | Row that catches it | Seen on a patched copy |
 |---|---|---|---|
