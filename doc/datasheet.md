@@ -193,11 +193,11 @@ The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bi
 | reference level at the divider edge | `ref_clk` to `div_clk` | `reference_level_sync`, two stages; its first stage is the window test's sampler |
 | reset release | `rst_n` to each clock | `ref_reset_sync`, `div_reset_sync` |
 
-The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang` (11,370 generic cells, most of them in the two multipliers of the spread setup and the trim).
+The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang` (11,370 generic cells from `yosys -p "read_slang ...; synth -flatten -top ronspire_ctrl; stat"` run by hand, most of them in the two multipliers of the spread setup and the trim).
 
 ### Logic bench
 
-The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with ten instances side by side for 200 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. From the last run of the bench:
+The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with ten instances side by side for 200 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. From bench `logic` in the CI run of this revision; `make logic-bench` run by hand printed the same lines:
 
 | Case | Result |
 |---|---|
@@ -211,7 +211,7 @@ The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `r
 | 8% jump of the ring's frequency at 150 us | lock drops once, the lost flag is set, and the loop locks again |
 | registers on a bare controller | reset values, clamps of ratio, band and pump code, clamp flag clear, start 0 holds the loop open |
 
-The bench takes about 100 CPU seconds for the simulation and about a minute for the Verilator build.
+In that CI run the simulation took 85 CPU seconds (94 in a by-hand run), after about a minute of Verilator build.
 
 ## Model
 
