@@ -193,18 +193,11 @@ def dac_run(workdir, cost):
 
 
 def model_run(info, table, dac, workdir):
-    build = workdir / "model_build.log"
-    sources = (ROOT / "rtl" / "ronspire.f").read_text().split()
-    sources = [str(ROOT / source) for source in sources]
-    sources += [str(path) for path in sorted((ROOT / "model").glob("*.sv"))]
-    sources += [str(ROOT / "benches" / "loop_harness.sv"), str(ROOT / "benches" / "model_bench.sv")]
-    command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-BLKSEQ",
-               "-Wno-PROCASSINIT", "-Wno-ZERODLY", "--timescale", "1ps/1fs",
-               "--build-jobs", "2", "--top-module", "model_bench", "--Mdir", str(workdir / "model_obj"), *sources]
-    with open(build, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    result = subprocess.run(["sh", str(ROOT / "benches" / "verilate_loop.sh"), "model_bench",
+                             "benches/model_bench.sv", str(workdir / "model_obj")], cwd=ROOT,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
-        raise BenchError(f"Verilator build failed, see {build}")
+        raise BenchError(f"Verilator build failed\n{result.stdout[-1500:]}")
     vdd = info["vdd"]
     arguments = [f"+ronspire_ring_frequency={table['top']:.6e}", f"+ronspire_ring_ratio={table['ratio']:.8f}",
                  f"+ronspire_ring_kappa={table['kappa']:.6f}", f"+ronspire_ring_v_mid={table['v_mid']:.5f}",
