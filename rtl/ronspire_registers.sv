@@ -49,62 +49,25 @@ module ronspire_registers (
   logic        clamped;
   logic [15:0] kept;
 
-  // range of each writable field
+  function automatic logic [16:0] limited(input logic [15:0] value, input logic [15:0] low,
+                                          input logic [15:0] high);
+    if (value < low) return {1'b1, low};
+    if (value > high) return {1'b1, high};
+    return {1'b0, value};
+  endfunction
+
+  // range of each writable field; control bits above the fourth are dropped, not clamped
   always_comb begin
-    kept    = write_data;
-    clamped = 1'b0;
+    {clamped, kept} = {1'b0, write_data};
     unique case (address)
-      Control: begin
-        kept    = {12'd0, write_data[3:0]};
-        clamped = write_data[15:4] != '0;
-      end
-      RatioInteger: begin
-        if (write_data < 16'd9) begin
-          kept    = 16'd9;
-          clamped = 1'b1;
-        end else if (write_data > 16'd12) begin
-          kept    = 16'd12;
-          clamped = 1'b1;
-        end
-      end
-      RatioFractionHigh: begin
-        kept    = {8'd0, write_data[7:0]};
-        clamped = write_data[15:8] != '0;
-        if (clamped) kept = 16'd255;
-      end
-      SpreadDepth: begin
-        if (write_data > 16'd1311) begin
-          kept    = 16'd1311;
-          clamped = 1'b1;
-        end
-      end
-      SpreadHalfPeriod: begin
-        if (write_data < 16'd64) begin
-          kept    = 16'd64;
-          clamped = 1'b1;
-        end
-      end
-      Band: begin
-        if (write_data > 16'd63) begin
-          kept    = 16'd63;
-          clamped = 1'b1;
-        end
-      end
-      PumpCode: begin
-        if (write_data < 16'd1) begin
-          kept    = 16'd1;
-          clamped = 1'b1;
-        end else if (write_data > 16'd255) begin
-          kept    = 16'd255;
-          clamped = 1'b1;
-        end
-      end
-      TrimGain: begin
-        if (write_data < 16'd1) begin
-          kept    = 16'd1;
-          clamped = 1'b1;
-        end
-      end
+      Control:           {clamped, kept} = {write_data[15:4] != '0, 12'd0, write_data[3:0]};
+      RatioInteger:      {clamped, kept} = limited(write_data, 16'd9, 16'd12);
+      RatioFractionHigh: {clamped, kept} = limited(write_data, 16'd0, 16'd255);
+      SpreadDepth:       {clamped, kept} = limited(write_data, 16'd0, 16'd1311);
+      SpreadHalfPeriod:  {clamped, kept} = limited(write_data, 16'd64, 16'hffff);
+      Band:              {clamped, kept} = limited(write_data, 16'd0, 16'd63);
+      PumpCode:          {clamped, kept} = limited(write_data, 16'd1, 16'd255);
+      TrimGain:          {clamped, kept} = limited(write_data, 16'd1, 16'hffff);
       default: ;
     endcase
   end
