@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from pump import bias_lines, code_sources, read_table, run, spiceinit, worst
-from run_cost import run_cost
+from spice_run import run_cost
 
 FREQUENCY = 1.1e9
 PERIOD = 1 / FREQUENCY

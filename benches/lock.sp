@@ -1,6 +1,6 @@
 ronspire whole IP, ten reference cycles from a preset lock
 
-* lock_setup.sp, written by benches/loop.py in the run folder, includes the kit header, the cell
+* lock_setup.sp, written by benches/lock.py in the run folder, includes the kit header, the cell
 * netlists and spice/ronspire.sp, defines the d_cosim model `logic`, and sets
 * vdd, band5..band0 and icp7..icp0 (0 or 1), control (the preset lock voltage), pump_gate (the pump's
 * UP source gate at the front-end run's operating point) and stop

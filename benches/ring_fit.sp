@@ -1,6 +1,6 @@
 ring with its eight buffers, one band at up to three control levels
 
-* ring_fit_setup.sp, written by benches/model.py in the run folder, includes the kit header, the
+* ring_fit_setup.sp, written by benches/ring_search.py in the run folder, includes the kit header, the
 * cell netlists and spice/ring.sp, and sets vdd, band5..band0 (0 or 1), level0..level2 (control
 * voltages), level_time (the time at each level) and stop (one, two or three level times)
 .include ring_fit_setup.sp

@@ -11,4 +11,4 @@ build/loop/settle_digital.so: $(SETTLE_DIGITAL_SOURCES)
 	@test -s $@ || { cat $(@D)/settle_digital.log; echo "$@: vlnggen made no library"; exit 1; }
 
 loop-step1: build/loop/settle_digital.so
-	python3 benches/loop.py settle --case tests/cases/loop_step1_behavioural.toml
+	python3 benches/settle.py --case tests/cases/loop_step1_behavioural.toml

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import loop  # noqa: E402
+import loop_blocks  # noqa: E402
 import loop_measure as measure  # noqa: E402
 
 REFERENCE = 10e-9
@@ -220,37 +220,37 @@ def test_correction_sign_rejects_nan():
 def test_lock_point_on_a_linear_table():
     control = np.array([0.2, 0.3, 0.4])
     frequency = 1.125e9 + 400e6 * (control - 0.25)
-    voltage, gain = loop.lock_point({"control": control, "frequency": frequency})
+    voltage, gain = loop_blocks.lock_point({"control": control, "frequency": frequency})
     assert voltage == pytest.approx(0.25)
     assert gain == pytest.approx(400e6)
 
 
 def test_lock_point_outside_the_band_fails():
-    with pytest.raises(loop.BenchError):
-        loop.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.3e9])})
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.3e9])})
 
 
 def test_lock_point_with_falling_gain_fails():
-    with pytest.raises(loop.BenchError):
-        loop.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.0e9])})
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.0e9])})
 
 
 def test_pump_code_holds_the_trim_product():
-    assert loop.pump_code(1.03e9, 1.0) == 46
-    assert loop.pump_code(2.06e9, 1.0) == 23
-    assert loop.pump_code(1.03e9, 1.2) == 39
+    assert loop_blocks.pump_code(1.03e9, 1.0) == 46
+    assert loop_blocks.pump_code(2.06e9, 1.0) == 23
+    assert loop_blocks.pump_code(1.03e9, 1.2) == 39
 
 
 def test_case_with_an_unknown_block_fails(tmp_path):
     path = write(tmp_path, "case.toml", '[blocks]\nmixer = "transistor"\n')
-    with pytest.raises(loop.BenchError):
-        loop.load_case(path)
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.load_case(path)
 
 
 def test_case_with_a_transistor_dac_needs_the_transistor_pump(tmp_path):
     path = write(tmp_path, "case.toml", '[blocks]\nqnc_dac = "transistor"\n')
-    with pytest.raises(loop.BenchError):
-        loop.load_case(path)
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.load_case(path)
 
 
 def charge_waves(sample_pulse=True):

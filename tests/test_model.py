@@ -6,51 +6,52 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model  # noqa: E402
-from loop import BenchError  # noqa: E402
+import ring_search  # noqa: E402
+from loop_blocks import BenchError  # noqa: E402
 
 
 def ring_wave(frequencies):
-    time = np.arange(0, model.LEVEL_TIME * len(frequencies), 1e-12)
+    time = np.arange(0, ring_search.LEVEL_TIME * len(frequencies), 1e-12)
     phase = np.zeros_like(time)
     for index, frequency in enumerate(frequencies):
-        inside = time >= index * model.LEVEL_TIME
-        phase[inside] = 2 * np.pi * frequency * (time[inside] - index * model.LEVEL_TIME) + 10.0 * index
+        inside = time >= index * ring_search.LEVEL_TIME
+        phase[inside] = 2 * np.pi * frequency * (time[inside] - index * ring_search.LEVEL_TIME) + 10.0 * index
     return time, np.sin(phase)
 
 
 def test_window_frequencies_known_answer():
     time, wave = ring_wave([1.0e9, 1.2e9, 1.4e9])
-    found = model.window_frequencies(time, wave, 3)
+    found = ring_search.window_frequencies(time, wave, 3)
     assert found == pytest.approx([1.0e9, 1.2e9, 1.4e9], rel=2e-3)
 
 
 def test_window_frequencies_long_level():
-    time = np.arange(0, model.SLOW_LEVEL_TIME, 1e-12)
-    found = model.window_frequencies(time, np.sin(2 * np.pi * 0.3e9 * time), 1, model.SLOW_LEVEL_TIME)
+    time = np.arange(0, ring_search.SLOW_LEVEL_TIME, 1e-12)
+    found = ring_search.window_frequencies(time, np.sin(2 * np.pi * 0.3e9 * time), 1, ring_search.SLOW_LEVEL_TIME)
     assert found == pytest.approx([0.3e9], rel=2e-3)
 
 
 def test_window_frequencies_needs_edges():
-    time = np.arange(0, model.LEVEL_TIME, 1e-12)
+    time = np.arange(0, ring_search.LEVEL_TIME, 1e-12)
     with pytest.raises(BenchError):
-        model.window_frequencies(time, np.sin(2 * np.pi * 1e8 * time), 1)
+        ring_search.window_frequencies(time, np.sin(2 * np.pi * 1e8 * time), 1)
 
 
 def test_predicted_band_falls_with_code():
     table = {code: 2.0e9 * 0.98 ** code for code in (0, 20, 63)}
-    assert model.predicted_band(2.0e9 * 0.98 ** 28, table) == 28
-    assert model.predicted_band(2.0e9 * 0.98 ** 11, table) == 11
-    assert model.predicted_band(3.0e9, table) == 0
-    assert model.predicted_band(0.1e9, table) == 63
+    assert ring_search.predicted_band(2.0e9 * 0.98 ** 28, table) == 28
+    assert ring_search.predicted_band(2.0e9 * 0.98 ** 11, table) == 11
+    assert ring_search.predicted_band(3.0e9, table) == 0
+    assert ring_search.predicted_band(0.1e9, table) == 63
     with pytest.raises(BenchError):
-        model.predicted_band(1.125e9, {0: 0.5e9, 63: 1.0e9})
+        ring_search.predicted_band(1.125e9, {0: 0.5e9, 63: 1.0e9})
 
 
 def test_lock_point_known_answer():
     levels = [0.2, 0.31, 0.42]
     frequencies = [1.0e9 + 1.0e9 * (level - 0.2) + 0.5e9 * (level - 0.2) ** 2 for level in levels]
-    curve = model.tuning_curve(levels, frequencies)
-    voltage, gain = model.lock_point(curve, 1.1e9)
+    curve = ring_search.tuning_curve(levels, frequencies)
+    voltage, gain = ring_search.lock_point(curve, 1.1e9)
     expected = 0.2 + (-1.0 + np.sqrt(1.0 + 2.0 * 0.1)) / 1.0
     assert voltage == pytest.approx(expected, abs=1e-9)
     assert gain == pytest.approx(1.0e9 + 1.0e9 * (expected - 0.2), rel=1e-9)
@@ -58,10 +59,10 @@ def test_lock_point_known_answer():
 
 def test_lock_point_rejects_falling_and_outside():
     with pytest.raises(BenchError):
-        model.tuning_curve([0.2, 0.31, 0.42], [1.2e9, 1.1e9, 1.0e9])
-    curve = model.tuning_curve([0.2, 0.31, 0.42], [1.0e9, 1.1e9, 1.2e9])
+        ring_search.tuning_curve([0.2, 0.31, 0.42], [1.2e9, 1.1e9, 1.0e9])
+    curve = ring_search.tuning_curve([0.2, 0.31, 0.42], [1.0e9, 1.1e9, 1.2e9])
     with pytest.raises(BenchError):
-        model.lock_point(curve, 1.5e9)
+        ring_search.lock_point(curve, 1.5e9)
 
 
 def test_loop_rows_gain_moves_bandwidth():
@@ -114,14 +115,14 @@ def test_nearest_band_on_uneven_table(monkeypatch):
         runs.append(band)
         return np.array([table[band]])
 
-    monkeypatch.setattr(model, "ring_run", fake_run)
+    monkeypatch.setattr(ring_search, "ring_run", fake_run)
     for target in (table[10] * 0.999, table[37] * 1.004, table[52] * 0.996):
         middles = {0: table[0], 63: table[63]}
-        band = model.nearest_band({}, None, target, middles, 0.35, {})
+        band = ring_search.nearest_band({}, None, target, middles, 0.35, {})
         assert band == min(range(64), key=lambda code: abs(table[code] - target))
     assert len(runs) < 20
     middles = {0: table[0], 63: table[63]}
-    assert model.nearest_band({}, None, 3.0e9, middles, 0.35, {}) == 0
+    assert ring_search.nearest_band({}, None, 3.0e9, middles, 0.35, {}) == 0
 
 
 DAC = """bias_from_cell = 1

@@ -1,0 +1,95 @@
+import os
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spice_run  # noqa: E402
+from spice_run import SimulationError, run, run_cost  # noqa: E402
+
+COST = "Transient iterations = 20\nTransient timepoints = 8\nTotal analysis time (seconds) = 2.0\n"
+
+
+def test_run_cost_known_answer():
+    log = ("Total iterations = 15806\nTransient iterations = 15317\nTransient timepoints = 5696\n"
+           "Accepted timepoints = 4973\nTotal analysis time (seconds) = 31.4852\n")
+    assert run_cost(log) == {"cpu_s": 31.4852, "time_points": 5696, "newton_iterations": 15317}
+
+
+def test_run_cost_takes_the_last_report():
+    first = "Transient iterations = 10\nTransient timepoints = 5\nTotal analysis time (seconds) = 1.0\n"
+    assert run_cost(first + COST)["newton_iterations"] == 20
+
+
+def test_run_cost_missing_or_garbled_fails():
+    with pytest.raises(ValueError):
+        run_cost("Transient iterations = 15317\nTransient timepoints = 5696\n")
+    with pytest.raises(ValueError):
+        run_cost("Transient iterations = many\nTransient timepoints = 5696\nTotal analysis time (seconds) = 31.4\n")
+
+
+def fake_ngspice(tmp_path, monkeypatch, log, data=None, code=0):
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    lines = ["#!/bin/sh", f"cat > \"$3\" <<'END'\n{log}END"]
+    if data is not None:
+        lines.append(f"printf '{data}' > out.txt")
+    lines.append(f"exit {code}")
+    tool.write_text("\n".join(lines) + "\n")
+    tool.chmod(tool.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_run_returns_cost_of_a_complete_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, COST, "0 0\\n1e-9 1\\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    _, _, cost = run(deck, tmp_path, outputs=["out.txt"], stop=1e-9)
+    assert cost == {"cpu_s": 2.0, "time_points": 8, "newton_iterations": 20}
+
+
+@pytest.mark.parametrize("log", ["doAnalyses: TRAN:  Timestep too small; time = 2e-11\n" + COST,
+                                 "run simulation(s) aborted\n" + COST,
+                                 "Error: no such vector v(x)\n" + COST])
+def test_run_fails_on_a_failure_in_the_log(tmp_path, monkeypatch, log):
+    fake_ngspice(tmp_path, monkeypatch, log, "0 0\\n1e-9 1\\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path, outputs=["out.txt"])
+
+
+def test_run_fails_short_of_its_stop_or_without_output(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, COST, "0 0\\n0.5e-9 1\\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path, outputs=["out.txt"], stop=1e-9)
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path, outputs=["missing.txt"])
+
+
+def test_run_fails_on_exit_code(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, COST, "0 0\\n1e-9 1\\n", code=1)
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(SimulationError):
+        run(deck, tmp_path, outputs=["out.txt"])
+
+
+def test_run_fails_without_cost(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "no cost here\n", "0 0\\n1e-9 1\\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.end\n")
+    with pytest.raises(ValueError):
+        run(deck, tmp_path, outputs=["out.txt"])
+
+
+def test_setup_needs_the_header(tmp_path):
+    with pytest.raises(SimulationError):
+        spice_run.write_setup(tmp_path, {"header": None, "netlist": None})
+    path = spice_run.write_setup(tmp_path, {"header": "h.sp", "netlist": "n.sp"}, band=5, control=0.31)
+    text = path.read_text()
+    assert ".include h.sp" in text and ".param band=5" in text and ".param control=3.1" in text
