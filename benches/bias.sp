@@ -73,5 +73,6 @@ echo "iref_slow_ramp_ua = $&iref_slow_ramp_ua"
 echo "iref_ring_slow_ramp_ua = $&iref_ring_slow_ramp_ua"
 echo "start_slow_us = $&start_slow_us"
 
+rusage all
 .endc
 .end

@@ -111,5 +111,6 @@ echo "vctrl_step_50ns_mv = $&vctrl_step_50ns_mv"
 echo "vctrl_step_110ns_mv = $&vctrl_step_110ns_mv"
 echo "vctrl_step_peak_mv = $&vctrl_step_peak_mv"
 echo "vctrl_step_final_mv = $&vctrl_step_final_mv"
+rusage all
 .endc
 .end

@@ -93,3 +93,20 @@ def test_setup_needs_the_header(tmp_path):
     path = spice_run.write_setup(tmp_path, {"header": "h.sp", "netlist": "n.sp"}, band=5, control=0.31)
     text = path.read_text()
     assert ".include h.sp" in text and ".param band=5" in text and ".param control=3.1" in text
+
+
+def test_deck_cost_prints_the_run_logs_cost(tmp_path, monkeypatch, capsys):
+    import deck_cost
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 3.5\n" + COST)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert deck_cost.main() == 0
+    printed = capsys.readouterr().out
+    assert "cpu_s = 2\n" in printed and "time_points = 8\n" in printed and "newton_iterations = 20\n" in printed
+
+
+def test_deck_cost_fails_without_a_log_or_a_cost(tmp_path, monkeypatch):
+    import deck_cost
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert deck_cost.main() == 1
+    (tmp_path / "run.log").write_text("no cost\n")
+    assert deck_cost.main() == 1
