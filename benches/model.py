@@ -3,19 +3,21 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import loop_model  # noqa: E402
-from dac import OUTS, PUMP_CODE  # noqa: E402
-from loop_blocks import BenchError, corner  # noqa: E402
+import spice_run  # noqa: E402
+from loop_blocks import BenchError  # noqa: E402
+from pump import add_cost  # noqa: E402
 from ring_search import fit_ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model_bench" / "Vmodel_bench"
 REFERENCE_HZ = 100e6
 RATIOS = (9.95, 11.25, 12.5)
 SPREAD = 0.005
@@ -42,59 +44,29 @@ def loop_rows(bands, rscale, cscale):
     return rows
 
 
-def parse_figures(text, names):
-    """The bench's 'name = value' lines; each wanted name must be there, once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise BenchError(f"garbled line: {line.strip()}") from None
-            if not math.isfinite(value) or match.group(1) in found:
-                raise BenchError(f"line not finite or repeated: {line.strip()}")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"no {', '.join(missing)}")
-    return found
+def dac_run(info, workdir, cost):
+    """DAC gain error against the pump at both ends of the control range, from the DAC bench's shortest run."""
+    errors, currents = [], []
+    for label, out in dac.OUTS.items():
+        figures, run_cost = dac.measure(info, workdir / f"dac_{label}", out, tail=False)
+        add_cost(cost, run_cost)
+        errors.append(figures["dac_gain_error_pct"])
+        currents.append(figures["pump_up_ua"])
+    return {"errors": errors, "unit_current": float(np.mean(currents)) * 1e-6 / dac.PUMP_CODE}
 
 
-def dac_run(workdir, cost):
-    """The DAC bench at this corner, with the pump at both ends of the control range."""
-    folder = workdir / "dac"
-    folder.mkdir(exist_ok=True)
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "dac.py")], cwd=ROOT,
-                            env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "dac_bench.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"DAC bench failed (exit {result.returncode})\n{result.stdout[-1500:]}")
-    names = [f"{name}_{end}" for end in ("low", "high")
-             for name in ("dac_gain_error_pct", "pump_up_ua", "cpu_s", "time_points", "newton_iterations")]
-    found = parse_figures(result.stdout, names)
-    for key in ("cpu_s", "time_points", "newton_iterations"):
-        cost[key] = cost.get(key, 0.0) + found[f"{key}_low"] + found[f"{key}_high"]
-    return {"errors": [found["dac_gain_error_pct_low"], found["dac_gain_error_pct_high"]],
-            "unit_current": 0.5 * (found["pump_up_ua_low"] + found["pump_up_ua_high"]) * 1e-6 / PUMP_CODE}
-
-
-def model_run(info, table, dac, workdir):
-    result = subprocess.run(["sh", str(ROOT / "benches" / "verilate_loop.sh"), "model_bench",
-                             "benches/model_bench.sv", str(workdir / "model_obj")], cwd=ROOT,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"Verilator build failed\n{result.stdout[-1500:]}")
+def model_run(info, table, gains, workdir):
+    if not BINARY.is_file():
+        raise BenchError(f"{BINARY.relative_to(ROOT)} is missing: make all builds it")
     vdd = info["vdd"]
     arguments = [f"+ronspire_ring_frequency={table['top']:.6e}", f"+ronspire_ring_ratio={table['ratio']:.8f}",
                  f"+ronspire_ring_kappa={table['kappa']:.6f}", f"+ronspire_ring_v_mid={table['v_mid']:.5f}",
                  f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
                  f"+ronspire_filter_vdd={vdd}", f"+ronspire_filter_v_force={vdd / 2:.5f}",
-                 f"+ronspire_pump_scale={dac['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
-                 f"+ronspire_dac_gain_error={np.mean(dac['errors']) / 100:.6f}"]
+                 f"+ronspire_pump_scale={gains['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
+                 f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}"]
     before = os.times()
-    result = subprocess.run([str(workdir / "model_obj" / "Vmodel_bench"), *arguments], cwd=workdir,
+    result = subprocess.run([str(BINARY), *arguments], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     after = os.times()
     (workdir / "model_run.log").write_text(result.stdout)
@@ -126,17 +98,17 @@ def parse_model_run(text):
 
 
 def main():
-    info = corner()
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="model_"))
-    workdir.mkdir(parents=True, exist_ok=True)
+    info = spice_run.corner()
+    workdir = spice_run.run_folder("model")
     cost = {}
     lines = []
     try:
         bands, table = fit_ring(info, workdir, cost)
         rows = loop_rows(bands, info["rscale"], info["cscale"])
-        dac = dac_run(workdir, cost)
-        figures, model_seconds = model_run(info, table, dac, workdir)
-    except (BenchError, measure.MeasurementError, OSError, ValueError) as problem:
+        gains = dac_run(info, workdir, cost)
+        figures, model_seconds = model_run(info, table, gains, workdir)
+    except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,
+            ValueError) as problem:
         print(f"model failed: {problem}", file=sys.stderr)
         return 1
 
@@ -161,9 +133,10 @@ def main():
             print(f"# N {ratio:g}: no lock within the {RUN_LENGTH * 1e6:.0f} us run", file=sys.stderr)
             lock = RUN_LENGTH * 1e6
         lines.append(("cold_lock_us", lock))
-    print(f"# DAC gain error against the pump {dac['errors'][0]:+.3f}% at {OUTS['low']} V, {dac['errors'][1]:+.3f}% "
-          f"at {OUTS['high']} V; pump {dac['unit_current'] * 1e6:.4f} uA a code", file=sys.stderr)
-    lines.append(("dac_gain_error_pct", max(abs(error) for error in dac["errors"])))
+    print(f"# DAC gain error against the pump {gains['errors'][0]:+.3f}% at {dac.OUTS['low']} V, "
+          f"{gains['errors'][1]:+.3f}% at {dac.OUTS['high']} V; pump {gains['unit_current'] * 1e6:.4f} uA a code",
+          file=sys.stderr)
+    lines.append(("dac_gain_error_pct", max(abs(error) for error in gains["errors"])))
     lines += [("spread_depth_pct", figures[("spread_depth_pct", 11.25)]),
               ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
               ("model_cpu_s", model_seconds)]

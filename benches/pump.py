@@ -1,146 +1,56 @@
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run  # noqa: E402
 
 CODES = (28, 77, 215)
 NOMINAL = 77
 OUT_LOW = 0.15
 OUT_HIGH = 0.5
 OUT_STEP = 0.025
+PULSE_START = 2e-9
 PULSE = 3.6e-9
+PULSE_STOP = PULSE_START + PULSE + 3e-9
 SETTLE_BAND = 0.02
-ABORT_MARKS = ("Timestep too small", "simulation(s) aborted", "Error:", "Error on line", "incomplete or empty netlist")
-
-
-def code_sources(code, prefix="code"):
-    lines = []
-    for bit in range(8):
-        level = "{vdd}" if code >> bit & 1 else "0"
-        lines.append(f"v{prefix}{bit} {prefix}{bit} 0 {level}")
-    return "\n".join(lines)
-
-
-def bias_lines(netlist_text):
-    # the bias cell sources iref once it is built, a bench source stands in until then
-    if ".subckt bias " in netlist_text.lower():
-        return "xbias vdd 0 vdd iref iref_ring bias\nnring iref_ring iref_ring 0 0 nmos_lvt l=40n nfin=10", True
-    return "iref vdd iref dc 10u", False
-
-
-def drivers(names):
-    # each steering input through a kit inverter, so the pump sees a real source
-    lines = []
-    for name in names:
-        lines.append(f"v{name}_in {name}_in 0 0")
-        lines.append(f"x{name}_driver 0 vdd {name}_in {name} INVx1_ASAP7_75t_L")
-    return "\n".join(lines)
-
-
-def dc_deck(header, netlist, code, vdd):
-    netlist_text = Path(netlist).read_text()
-    bias, _ = bias_lines(netlist_text)
-    bits = " ".join(f"code{bit}" for bit in range(7, -1, -1))
-    return f"""pump current over output voltage
-.include {header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-{bias}
-{code_sources(code)}
-{drivers(["up", "upb", "dn", "dnb"])}
-vout out 0 0.3
-cload out 0 {{4p*cscale}}
-xpump vdd 0 iref {bits} up upb dn dnb out dump vbn cp
-.control
-set wr_singlescale
-set wr_vecnames
-* up steered to out: inverter inputs are the complements
-alter vup_in dc = 0
-alter vupb_in dc = {vdd}
-alter vdn_in dc = {vdd}
-alter vdnb_in dc = 0
-dc vout {OUT_LOW} {OUT_HIGH + 1e-6} {OUT_STEP}
-wrdata up.txt i(vout) v(dump)
-alter vup_in dc = {vdd}
-alter vupb_in dc = 0
-alter vdn_in dc = 0
-alter vdnb_in dc = {vdd}
-dc vout {OUT_LOW} {OUT_HIGH + 1e-6} {OUT_STEP}
-wrdata down.txt i(vout) v(dump)
-alter vdn_in dc = {vdd}
-alter vdnb_in dc = 0
-dc vout {OUT_LOW} {OUT_HIGH + 1e-6} {OUT_STEP}
-wrdata idle.txt i(vout) v(dump)
-quit
-.endc
-.end
-"""
-
-
-def pulse_deck(header, netlist, code, vdd):
-    netlist_text = Path(netlist).read_text()
-    bias, _ = bias_lines(netlist_text)
-    bits = " ".join(f"code{bit}" for bit in range(7, -1, -1))
-    start = 2e-9
-    edge = 20e-12
-    stop = start + PULSE + 3e-9
-    # up_in falls to start the pulse because the driver inverts
-    up_in = f"pwl(0 {vdd} {start} {vdd} {start + edge} 0 {start + PULSE} 0 {start + PULSE + edge} {vdd})"
-    upb_in = f"pwl(0 0 {start} 0 {start + edge} {vdd} {start + PULSE} {vdd} {start + PULSE + edge} 0)"
-    return f"""pump switching
-.include {header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-{bias}
-{code_sources(code)}
-vup_in up_in 0 {up_in}
-vupb_in upb_in 0 {upb_in}
-vdn_in dn_in 0 {{vdd}}
-vdnb_in dnb_in 0 0
-xup_driver 0 vdd up_in up INVx1_ASAP7_75t_L
-xupb_driver 0 vdd upb_in upb INVx1_ASAP7_75t_L
-xdn_driver 0 vdd dn_in dn INVx1_ASAP7_75t_L
-xdnb_driver 0 vdd dnb_in dnb INVx1_ASAP7_75t_L
-vout out 0 0.3
-xpump vdd 0 iref {bits} up upb dn dnb out dump vbn cp
-.control
-set wr_singlescale
-set wr_vecnames
-tran 1p {stop:.4g} 0 1p
-wrdata pulse.txt i(vout) v(up)
-quit
-.endc
-.end
-"""
+COST_NAMES = ("cpu_s", "time_points", "newton_iterations")
 
 
 def read_table(path, columns):
+    """A wrdata table of at least two rows, its first line the vector names or the first row."""
     path = Path(path)
     if not path.is_file():
         raise RuntimeError(f"{path}: missing")
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if len(header) < columns:
-        raise RuntimeError(f"{path}: header has {len(header)} columns, expected {columns}")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if lines and lines[0] and not numeric(lines[0][0]):
+        lines = lines[1:]
+    if len(lines) < 2:
+        raise RuntimeError(f"{path}: {len(lines)} rows")
+    width = len(lines[0])
+    if width < columns:
+        raise RuntimeError(f"{path}: {width} columns, expected {columns}")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(header):
-            raise RuntimeError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+    for number, fields in enumerate(lines, start=1):
+        if len(fields) != width:
+            raise RuntimeError(f"{path}: row {number} has {len(fields)} fields, expected {width}")
         try:
             rows.append([float(field) for field in fields])
         except ValueError as error:
-            raise RuntimeError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise RuntimeError(f"{path}: {len(rows)} rows")
+            raise RuntimeError(f"{path}: row {number}: {error}") from None
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise RuntimeError(f"{path}: value not finite")
     return table
+
+
+def numeric(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
 
 
 def mismatch_pct(up, down):
@@ -196,49 +106,59 @@ def crossing(time, wave, level, rising=True):
     raise ValueError("no crossing")
 
 
-def ngspice_failed(returncode, log):
-    return returncode != 0 or any(mark in log for mark in ABORT_MARKS)
+def add_cost(total, cost):
+    for name in COST_NAMES:
+        total[name] = total.get(name, 0.0) + cost[name]
 
 
-def run(deck_text, name, directory):
-    path = Path(directory) / name
-    path.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=directory, capture_output=True, text=True)
-    (Path(directory) / f"{name}.log").write_text(result.stdout + result.stderr)
-    # an aborted ASAP7 run can exit 0, so the log is read as well
-    if ngspice_failed(result.returncode, result.stdout + result.stderr):
-        raise RuntimeError(f"{name}: ngspice failed, see {name}.log")
+def print_cost(cost, suffix=""):
+    print(f"cpu_s{suffix} = {cost['cpu_s']:.1f}")
+    print(f"time_points{suffix} = {cost['time_points']:.0f}")
+    print(f"newton_iterations{suffix} = {cost['newton_iterations']:.0f}")
 
 
-def spiceinit(directory):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    Path(directory, ".spiceinit").write_text(
-        f"set num_threads=1\nset ngbehavior=hsa\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+def sweep(info, directory, code, total):
+    folder = directory / f"code{code}"
+    folder.mkdir(exist_ok=True)
+    spice_run.write_setup(folder, info, "pump_setup.sp", pump_code=code)
+    outputs = ("up.txt", "down.txt", "idle.txt")
+    _, _, cost = spice_run.run(spice_run.BENCHES / "pump.sp", folder, "pump", outputs)
+    add_cost(total, cost)
+    tables = [read_table(folder / output, 3) for output in outputs]
+    expected = int(round((OUT_HIGH - OUT_LOW) / OUT_STEP)) + 1
+    for table in tables:
+        if table.shape[0] != expected or abs(table[0, 0] - OUT_LOW) > 1e-9 or abs(table[-1, 0] - OUT_HIGH) > 1e-6:
+            raise RuntimeError(f"code {code}: sweep has {table.shape[0]} points from {table[0, 0]:.4g} V, "
+                               f"expected {expected} from {OUT_LOW} V")
+    return tables
+
+
+def pulse(info, directory, total):
+    folder = directory / "pulse"
+    folder.mkdir(exist_ok=True)
+    spice_run.write_setup(folder, info, "pump_setup.sp", pump_code=NOMINAL, start=PULSE_START, width=PULSE,
+                          stop=PULSE_STOP)
+    _, _, cost = spice_run.run(spice_run.BENCHES / "pump_pulse.sp", folder, "pump_pulse", ("pulse.txt",),
+                               stop=PULSE_STOP)
+    add_cost(total, cost)
+    return read_table(folder / "pulse.txt", 3)
 
 
 def main():
-    directory = os.environ["SIGNOFF_DIR"]
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(directory)
-    _, from_cell = bias_lines(Path(netlist).read_text())
-    print(f"bias_from_cell = {int(from_cell)}")
+    info = spice_run.corner()
+    directory = spice_run.run_folder("pump")
+    vdd = info["vdd"]
+    netlist = Path(info["netlist"] or "")
+    if not netlist.is_file() or ".subckt bias " not in netlist.read_text().lower():
+        raise RuntimeError("the cell netlists hold no bias cell")
+    print("bias_from_cell = 1")
 
+    total = {}
     mid = {}
     worst_mismatch = {}
     for code in CODES:
-        folder = Path(directory) / f"code{code}"
-        folder.mkdir(exist_ok=True)
-        Path(folder, ".spiceinit").write_text(Path(directory, ".spiceinit").read_text())
-        run(dc_deck(header, netlist, code, vdd), "pump.sp", folder)
-        up = read_table(folder / "up.txt", 3)
-        down = read_table(folder / "down.txt", 3)
-        idle = read_table(folder / "idle.txt", 3)
+        up, down, idle = sweep(info, directory, code, total)
         out = up[:, 0]
-        expected = int(round((OUT_HIGH - OUT_LOW) / OUT_STEP)) + 1
-        if out.size != expected or down.shape[0] != expected or idle.shape[0] != expected:
-            raise RuntimeError(f"code {code}: sweep has {out.size} points, expected {expected}")
         # vout takes the current that the pump sources into out
         up_current = up[:, 1]
         down_current = -down[:, 1]
@@ -261,11 +181,7 @@ def main():
     print(f"mismatch_pct = {worst(list(worst_mismatch.values())):.3f}")
     print(f"icp_per_code_ua = {1e6 * per_code(list(mid), list(mid.values())):.4f}")
 
-    folder = Path(directory) / "pulse"
-    folder.mkdir(exist_ok=True)
-    Path(folder, ".spiceinit").write_text(Path(directory, ".spiceinit").read_text())
-    run(pulse_deck(header, netlist, NOMINAL, vdd), "pulse.sp", folder)
-    wave = read_table(folder / "pulse.txt", 3)
+    wave = pulse(info, directory, total)
     time, current, up = wave[:, 0], wave[:, 1], wave[:, 2]
     start = crossing(time, up, vdd / 2, rising=True)
     stop = crossing(time, up, vdd / 2, rising=False)
@@ -275,11 +191,12 @@ def main():
     print(f"up_settle_ps = {1e12 * settle_time(time, current, start, stop - 0.1e-9, final):.1f}")
     print(f"up_pulse_charge_fc = {1e15 * charge:.2f}")
     print(f"up_pulse_width_ps = {1e12 * (stop - start):.1f}")
+    print_cost(total)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (RuntimeError, ValueError, KeyError) as error:
+    except (RuntimeError, ValueError, KeyError, spice_run.SimulationError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -17,6 +17,18 @@ LOW, HIGH = 0.2, 0.42
 LEVEL_TIME = 8e-9
 SLOW_LEVEL_TIME = 20e-9
 SETTLE_TIME = 3e-9
+# the ring starts in its running pattern and holds its period from the first cycle on, its first rising
+# crossing about 0.8 of a period in, so half a nanosecond and 2.5 expected periods hold the three crossings
+# of a count
+FIT_SETTLE_TIME = 0.5e-9
+FIT_CYCLES = 2.5
+SEARCH_SHARE = 0.9
+SLOWEST_SHARE = 0.2
+LOW_END_SHARE = 0.7
+
+
+class FewEdges(BenchError):
+    pass
 
 
 def ring_setup(info, band, levels, level_time, workdir):
@@ -29,21 +41,29 @@ def ring_setup(info, band, levels, level_time, workdir):
     (workdir / "ring_fit_setup.sp").write_text("\n".join(lines) + "\n")
 
 
-def window_frequencies(time, wave, count, level_time=LEVEL_TIME):
+def window_frequencies(time, wave, count, level_time=LEVEL_TIME, settle=SETTLE_TIME):
     """Mean frequency of the rising zero crossings in the measured part of each level."""
     crossings = measure.analog_crossings(time, wave, 0.0, rising=True)
     frequencies = []
     for index in range(count):
-        start = index * level_time + SETTLE_TIME
+        start = index * level_time + settle
         inside = crossings[(crossings >= start) & (crossings <= (index + 1) * level_time)]
         if len(inside) < 3:
-            raise BenchError(f"ring gave {len(inside)} edges at level {index}")
+            raise FewEdges(f"ring gave {len(inside)} edges at level {index}")
         frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
     return np.array(frequencies)
 
 
-def ring_run(info, workdir, band, levels, cost, level_time=LEVEL_TIME):
-    name = f"ring_band{band:02d}_{len(levels)}"
+def ring_run(info, workdir, band, levels, cost, level_time=LEVEL_TIME, settle=SETTLE_TIME):
+    """Frequency at each level; a level too short for three edges is run once more at twice the time."""
+    try:
+        return counted(info, workdir, band, levels, cost, level_time, settle)
+    except FewEdges:
+        return counted(info, workdir, band, levels, cost, 2 * level_time, settle)
+
+
+def counted(info, workdir, band, levels, cost, level_time, settle):
+    name = f"ring_band{band:02d}_" + "_".join(f"{round(1000 * level)}" for level in levels)
     ring_setup(info, band, levels, level_time, workdir)
     _, log = run_ngspice(None, name, workdir, ["ring_fit.txt"], deck=ROOT / "benches" / "ring_fit.sp")
     for key, value in run_cost(log).items():
@@ -52,7 +72,7 @@ def ring_run(info, workdir, band, levels, cost, level_time=LEVEL_TIME):
     if data.ndim != 2 or data.shape[1] < 2:
         raise BenchError(f"{name}: ring_fit.txt is garbled")
     (workdir / "ring_fit.txt").rename(workdir / f"{name}.txt")
-    return window_frequencies(data[:, 0], data[:, 1], len(levels), level_time)
+    return window_frequencies(data[:, 0], data[:, 1], len(levels), level_time, settle)
 
 
 def predicted_band(target, middles):
@@ -62,6 +82,16 @@ def predicted_band(target, middles):
     if len(codes) < 2 or np.any(np.diff(logs) >= 0):
         raise BenchError(f"measured bands do not fall in frequency as the code rises: {middles}")
     return int(round(float(np.interp(-math.log(target), -logs, codes))))
+
+
+def ladder_band(target, middles):
+    """Band for the target, interpolated in period between the bands measured so far: each band adds
+    about the same delay, so the period is near linear in the code where the frequency is not."""
+    codes = sorted(middles)
+    periods = 1 / np.array([middles[code] for code in codes])
+    if len(codes) < 2 or np.any(np.diff(periods) <= 0):
+        raise BenchError(f"measured bands do not fall in frequency as the code rises: {middles}")
+    return int(round(float(np.interp(1 / target, periods, codes))))
 
 
 def tuning_curve(levels, frequencies):
@@ -83,19 +113,19 @@ def lock_point(curve, target, low=LOW, high=HIGH):
     return voltage, float(np.polyval(np.polyder(curve), voltage))
 
 
-def nearest_band(info, workdir, target, middles, forced, cost):
+def nearest_band(info, workdir, target, middles, forced, cost, level_time=LEVEL_TIME, settle=SETTLE_TIME):
     """Band whose frequency at the forced voltage is nearest the target, as the logic's search picks it,
     from single-level runs of the predicted band and its neighbour on the target's side."""
     band = predicted_band(target, middles)
     for _ in range(8):
         if band not in middles:
-            middles[band] = ring_run(info, workdir, band, [forced], cost)[0]
+            middles[band] = ring_run(info, workdir, band, [forced], cost, level_time, settle)[0]
         # frequency falls as the code rises, so a band too slow has its nearer neighbour below it
         neighbour = band - 1 if middles[band] < target else band + 1
         if not 0 <= neighbour <= 63:
             return band
         if neighbour not in middles:
-            middles[neighbour] = ring_run(info, workdir, neighbour, [forced], cost)[0]
+            middles[neighbour] = ring_run(info, workdir, neighbour, [forced], cost, level_time, settle)[0]
         if abs(middles[neighbour] - target) >= abs(middles[band] - target):
             return band
         guess = predicted_band(target, middles)
@@ -103,19 +133,36 @@ def nearest_band(info, workdir, target, middles, forced, cost):
     raise BenchError(f"no band settled nearest {target / 1e9:.4f} GHz")
 
 
+def fit_level_time(frequency):
+    return FIT_SETTLE_TIME + FIT_CYCLES / frequency
+
+
+def fit_count(info, workdir, band, level, cost, expected):
+    return ring_run(info, workdir, band, [level], cost, fit_level_time(expected), FIT_SETTLE_TIME)[0]
+
+
 def fit_ring(info, workdir, cost):
     """For each ratio, the band that the logic's search picks, its gain at the forced voltage, which the
-    trim measures, and its lock points at N and at the spread's bottom."""
+    trim measures, and its lock points at N and at the spread's bottom.
+
+    Each run counts one band at one level over a few periods of the frequency it expects; a shorter
+    level is run again. The search's count at the forced voltage is the middle point of the chosen band's
+    curve, whose ends are counted in runs of their own."""
     forced = info["vdd"] / 2
-    levels = (LOW, forced, HIGH)
-    # band 63 runs near 0.3 GHz at ss, so it gets a longer level
-    middles = {0: ring_run(info, workdir, 0, [forced], cost)[0],
-               63: ring_run(info, workdir, 63, [forced], cost, SLOW_LEVEL_TIME)[0]}
+    fastest = REFERENCE_HZ * max(RATIOS)
+    middles = {0: fit_count(info, workdir, 0, forced, cost, fastest)}
+    middles[63] = fit_count(info, workdir, 63, forced, cost, SLOWEST_SHARE * middles[0])
     bands = {}
     for target_ratio in RATIOS:
         target = target_ratio * REFERENCE_HZ
-        band = nearest_band(info, workdir, target, middles, forced, cost)
-        curve = tuning_curve(levels, ring_run(info, workdir, band, levels, cost))
+        search_time = fit_level_time(SEARCH_SHARE * target)
+        guess = ladder_band(target, middles)
+        if guess not in middles:
+            middles[guess] = ring_run(info, workdir, guess, [forced], cost, search_time, FIT_SETTLE_TIME)[0]
+        band = nearest_band(info, workdir, target, middles, forced, cost, search_time, FIT_SETTLE_TIME)
+        low = fit_count(info, workdir, band, LOW, cost, LOW_END_SHARE * middles[band])
+        high = fit_count(info, workdir, band, HIGH, cost, middles[band])
+        curve = tuning_curve((LOW, forced, HIGH), (low, middles[band], high))
         entry = {"band": band, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
         entry["voltage"], entry["gain"] = lock_point(curve, target)
         entry["bottom_voltage"], entry["bottom_gain"] = lock_point(curve, target * (1 - SPREAD))

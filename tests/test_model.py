@@ -111,7 +111,7 @@ def test_nearest_band_on_uneven_table(monkeypatch):
         table.append(table[-1] * (0.99 if code % 2 else 0.97))
     runs = []
 
-    def fake_run(info, workdir, band, levels, cost):
+    def fake_run(info, workdir, band, levels, cost, *timing):
         runs.append(band)
         return np.array([table[band]])
 
@@ -125,22 +125,74 @@ def test_nearest_band_on_uneven_table(monkeypatch):
     assert ring_search.nearest_band({}, None, 3.0e9, middles, 0.35, {}) == 0
 
 
-DAC = """bias_from_cell = 1
-dac_gain_error_pct_low = 0.920
-dac_gain_error_pct_high = -0.835
-pump_up_ua_low = 81.366
-"""
+def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BINARY", model.ROOT / "build" / "absent" / "Vmodel_bench")
+    info = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0}
+    table = {"top": 2e9, "ratio": 0.98, "kappa": 0.8, "v_mid": 0.35}
+    with pytest.raises(BenchError, match="make all"):
+        model.model_run(info, table, {"unit_current": 1e-6, "errors": [0.9, -0.8]}, tmp_path)
 
 
-def test_parse_figures_known_answer():
-    found = model.parse_figures(DAC, ["dac_gain_error_pct_low", "dac_gain_error_pct_high", "pump_up_ua_low"])
-    assert found == {"dac_gain_error_pct_low": 0.92, "dac_gain_error_pct_high": -0.835, "pump_up_ua_low": 81.366}
+def ladder_ring(table, slope, runs):
+    # frequency of each band at the forced 0.35 V, rising by slope a volt along a straight line
+    def fake_run(info, workdir, band, levels, cost, level_time=None, settle=None):
+        runs.append((band, tuple(levels), level_time))
+        return np.array([table[band] * (1 + slope * (level - 0.35)) for level in levels])
+    return fake_run
 
 
-def test_parse_figures_missing_garbled_repeated():
+def test_fit_ring_reuses_the_forced_level(monkeypatch):
+    table = [1 / (0.5e-9 + 17.7e-12 * code) for code in range(64)]
+    runs = []
+    monkeypatch.setattr(ring_search, "ring_run", ladder_ring(table, 0.8, runs))
+    bands, fitted = ring_search.fit_ring({"vdd": 0.7}, None, {})
+    for ratio, entry in bands.items():
+        target = ratio * ring_search.REFERENCE_HZ
+        assert entry["band"] == min(range(64), key=lambda code: abs(table[code] - target))
+        assert entry["trim_gain"] == pytest.approx(0.8 * table[entry["band"]], rel=1e-9)
+        assert table[entry["band"]] * (1 + 0.8 * (entry["voltage"] - 0.35)) == pytest.approx(target, rel=1e-9)
+    ends = [run[1][0] for run in runs if run[1][0] != 0.35]
+    assert ends == [ring_search.LOW, ring_search.HIGH] * 3
+    assert all(len(run[1]) == 1 for run in runs)
+    assert len(runs) <= 2 + 3 * 4
+    steps = [table[code + 1] / table[code] for code in range(63)]
+    assert min(steps) < fitted["ratio"] < max(steps)
+    assert fitted["kappa"] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_ring_run_retries_a_short_level(monkeypatch):
+    times = []
+
+    def fake_counted(info, workdir, band, levels, cost, level_time, settle):
+        times.append(level_time)
+        if level_time < 5e-9:
+            raise ring_search.FewEdges("ring gave 2 edges at level 0")
+        return np.array([1e9])
+
+    monkeypatch.setattr(ring_search, "counted", fake_counted)
+    assert ring_search.ring_run({}, None, 10, [0.35], {}, 4e-9, 0.5e-9)[0] == 1e9
+    assert times == [4e-9, 8e-9]
+    times.clear()
+    with pytest.raises(ring_search.FewEdges):
+        ring_search.ring_run({}, None, 10, [0.35], {}, 2e-9, 0.5e-9)
+    assert times == [2e-9, 4e-9]
+
+
+def test_window_frequencies_short_settle():
+    time = np.arange(0, 5e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 0.9e9 * time + 0.3)
+    found = ring_search.window_frequencies(time, wave, 1, 5e-9, ring_search.FIT_SETTLE_TIME)
+    assert found == pytest.approx([0.9e9], rel=1e-3)
     with pytest.raises(BenchError):
-        model.parse_figures(DAC, ["dac_gain_error_pct_low", "pump_up_ua_high"])
+        ring_search.window_frequencies(time, wave, 1, 5e-9)
+
+
+def test_ladder_band_on_an_even_delay_ladder():
+    periods = {code: 0.5e-9 + code * 17.7e-12 for code in range(64)}
+    middles = {code: 1 / periods[code] for code in (0, 63)}
+    for code in (5, 22, 29, 40):
+        assert ring_search.ladder_band(1 / periods[code], middles) == code
+    assert ring_search.ladder_band(3e9, middles) == 0
+    assert ring_search.ladder_band(0.1e9, middles) == 63
     with pytest.raises(BenchError):
-        model.parse_figures(DAC.replace("0.920", "0.9.2"), ["dac_gain_error_pct_low"])
-    with pytest.raises(BenchError):
-        model.parse_figures(DAC + "dac_gain_error_pct_low = 1.0\n", ["dac_gain_error_pct_low"])
+        ring_search.ladder_band(1e9, {0: 0.5e9, 63: 1.0e9})

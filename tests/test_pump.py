@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -76,6 +77,14 @@ def test_read_table(tmp_path):
     assert table[1, 1] == pytest.approx(78e-6)
 
 
+def test_read_table_without_names(tmp_path):
+    path = tmp_path / "pulses.txt"
+    path.write_text("1e-12 7.7e-05 0 0.2\n2e-12 7.8e-05 0.7 0.2\n")
+    table = pump.read_table(path, 4)
+    assert table.shape == (2, 4)
+    assert table[1, 2] == pytest.approx(0.7)
+
+
 def test_read_table_missing_or_garbled_fails(tmp_path):
     with pytest.raises(RuntimeError):
         pump.read_table(tmp_path / "absent.txt", 3)
@@ -95,13 +104,6 @@ def test_read_table_missing_or_garbled_fails(tmp_path):
     infinite.write_text("v-sweep i(vout) v(dump)\n0.15 inf 0.15\n0.2 7.8e-05 0.2\n")
     with pytest.raises(RuntimeError):
         pump.read_table(infinite, 3)
-
-
-def test_aborted_run_counts_as_failed():
-    assert pump.ngspice_failed(0, "doAnalyses: TRAN:  Timestep too small; time = 5.49e-09")
-    assert pump.ngspice_failed(0, "tran simulation(s) aborted")
-    assert pump.ngspice_failed(1, "")
-    assert not pump.ngspice_failed(0, "No. of Data Rows : 1404\nngspice-45 done")
 
 
 # dac bench
@@ -213,64 +215,50 @@ def test_tail_segments_follow_the_coded_pulses():
     assert segments["up_start"] < segments["up_stop"] < segments["en_fall"] < segments["off_fire"] - dac.PERIOD
 
 
-def pwl_level(line, time):
-    values = [float(field) for field in line.split("pwl(")[1].rstrip(")").split()]
-    times, levels = values[0::2], values[1::2]
-    return float(np.interp(time, times, levels))
+def level(table, name, time):
+    return float(np.interp(time, table[:, 0], table[:, 1 + dac.STIMULUS.index(name)]))
 
 
-def source_line(text, name):
-    lines = [line for line in text.splitlines() if line.startswith(f"v{name}_in ")]
-    assert len(lines) == 1
-    return lines[0]
-
-
-def test_stimulus_has_no_kit_cell_and_buffers_every_input():
-    text, _, _, _ = dac.stimulus(0.7)
-    assert "ASAP7" not in text
-    drivers = [line for line in text.splitlines() if line.startswith("x") and "_driver " in line]
-    assert len(drivers) == 16
-    assert all(line.split()[1:3] == ["vdd", "0"] and line.endswith(" ckbuf") for line in drivers)
+def test_stimulus_runs_past_the_stop():
+    table, _, _, stop = dac.stimulus(0.7)
+    assert table[-1, 0] > stop
+    assert np.all(np.diff(table[:, 0]) > 0)
+    assert table.shape[1] == 1 + len(dac.STIMULUS)
 
 
 def test_stimulus_levels_are_not_inverted():
     vdd = 0.7
-    text, plan, segments, _ = dac.stimulus(vdd, (0, 128, 255))
-    load = source_line(text, "load")
+    table, plan, segments, _ = dac.stimulus(vdd, (0, 128, 255))
     for item in plan:
-        assert pwl_level(load, item["load"] - 0.1 * dac.PERIOD) == pytest.approx(0)
-        assert pwl_level(load, item["load"] + 0.25 * dac.PERIOD) == pytest.approx(vdd)
+        assert level(table, "load", item["load"] - 0.1 * dac.PERIOD) == pytest.approx(0)
+        assert level(table, "load", item["load"] + 0.25 * dac.PERIOD) == pytest.approx(vdd)
         for bit in range(8):
             expected = vdd if item["code"] >> bit & 1 else 0
-            assert pwl_level(source_line(text, f"code{bit}"), item["load"]) == pytest.approx(expected)
-    en = source_line(text, "en")
-    assert pwl_level(en, segments["en_fall"] - dac.PERIOD) == pytest.approx(vdd)
-    assert pwl_level(en, segments["en_fall"] + dac.PERIOD) == pytest.approx(0)
-    up = source_line(text, "up")
-    assert pwl_level(up, segments["up_start"] - dac.PERIOD) == pytest.approx(0)
-    assert pwl_level(up, 0.5 * (segments["up_start"] + segments["up_stop"])) == pytest.approx(vdd)
+            assert level(table, f"code{bit}", item["load"]) == pytest.approx(expected)
+    assert level(table, "en", segments["en_fall"] - dac.PERIOD) == pytest.approx(vdd)
+    assert level(table, "en", segments["en_fall"] + dac.PERIOD) == pytest.approx(0)
+    assert level(table, "up", segments["up_start"] - dac.PERIOD) == pytest.approx(0)
+    assert level(table, "up", 0.5 * (segments["up_start"] + segments["up_stop"])) == pytest.approx(vdd)
+    assert level(table, "upb", 0.5 * (segments["up_start"] + segments["up_stop"])) == pytest.approx(0)
 
 
 def test_arm_is_low_across_one_clock_edge_per_pulse():
     vdd = 0.7
-    text, plan, segments, stop = dac.stimulus(vdd, (0, 128, 255))
-    arm = source_line(text, "arm")
+    table, plan, segments, stop = dac.stimulus(vdd, (0, 128, 255))
     edges = (np.arange(int(stop / dac.PERIOD)) + 0.5) * dac.PERIOD
-    low = [edge for edge in edges if pwl_level(arm, edge) < vdd / 2]
+    low = [edge for edge in edges if level(table, "arm", edge) < vdd / 2]
     centres = [item["fire"] for item in plan] + [segments["off_fire"]]
     assert len(low) == len(centres)
     assert np.all(np.abs(np.array(low) - np.array(centres)) < 0.5 * dac.PERIOD)
     assert low[:len(plan)] == pytest.approx([item["fire"] for item in plan], abs=1e-15)
 
 
-def test_initial_conditions_name_existing_state_nodes():
-    line = dac.initial_conditions(0.7)
-    assert line.startswith(".ic ")
-    schematic = (Path(__file__).resolve().parents[1] / "cells" / "qnc_dac.sch").read_text()
+def test_deck_columns_and_initial_states_match():
+    benches = Path(__file__).resolve().parents[1] / "benches"
+    deck = (benches / "dac.sp").read_text()
+    source = deck[deck.index("astimulus"):deck.index(") stimulus")]
+    assert re.findall(r"(\w+)_in 0", source) == list(dac.STIMULUS)
+    schematic = (benches.parent / "cells" / "qnc_dac.sch").read_text()
     for bit in range(8):
-        assert f"v(xdac.notheld{bit})=0.7" in line
-        assert f"v(xdac.held{bit})=0 " in line + " "
+        assert f"v(xdac.notheld{bit})={{vdd}}" in deck and f"v(xdac.held{bit})=0" in deck
         assert f"lab=notheld{bit}}}" in schematic and f"lab=held{bit}}}" in schematic
-    assert "v(xpulse.master)=0.7" in line and "v(xpulse.notheld)=0" in line
-    assert " master " in dac.PULSE_FLOP and " notheld " in dac.PULSE_FLOP
-
