@@ -17,7 +17,7 @@ from pump import add_cost  # noqa: E402
 from ring_search import fit_ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-BINARY = ROOT / "build" / "model_bench" / "Vmodel_bench"
+BINARIES = {name: ROOT / "build" / "model_bench" / name / "Vmodel_bench" for name in ("ratios", "spread")}
 REFERENCE_HZ = 100e6
 RATIOS = (9.95, 11.25, 12.5)
 SPREAD = 0.005
@@ -56,8 +56,11 @@ def dac_run(info, workdir, cost):
 
 
 def model_run(info, table, gains, workdir):
-    if not BINARY.is_file():
-        raise BenchError(f"{BINARY.relative_to(ROOT)} is missing: make all builds it")
+    """Cold start at each ratio and the spread profile, from the real-number models with the real logic;
+    the three ratios and the spread run as two binaries, so that the ratios stop at lock."""
+    missing = [str(path.relative_to(ROOT)) for path in BINARIES.values() if not path.is_file()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing: make all builds the model bench")
     vdd = info["vdd"]
     arguments = [f"+ronspire_ring_frequency={table['top']:.6e}", f"+ronspire_ring_ratio={table['ratio']:.8f}",
                  f"+ronspire_ring_kappa={table['kappa']:.6f}", f"+ronspire_ring_v_mid={table['v_mid']:.5f}",
@@ -65,15 +68,18 @@ def model_run(info, table, gains, workdir):
                  f"+ronspire_filter_vdd={vdd}", f"+ronspire_filter_v_force={vdd / 2:.5f}",
                  f"+ronspire_pump_scale={gains['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
                  f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}"]
+    text = ""
     before = os.times()
-    result = subprocess.run([str(BINARY), *arguments], cwd=workdir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for name, binary in BINARIES.items():
+        result = subprocess.run([str(binary), *arguments], cwd=workdir,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        (workdir / f"model_{name}.log").write_text(result.stdout)
+        if result.returncode != 0:
+            raise BenchError(f"model run {name} failed (exit {result.returncode})\n{result.stdout[-1500:]}")
+        text += result.stdout
     after = os.times()
-    (workdir / "model_run.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"model run failed (exit {result.returncode})\n{result.stdout[-1500:]}")
     seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    return parse_model_run(result.stdout), seconds
+    return parse_model_run(text), seconds
 
 
 def parse_model_run(text):

@@ -10,8 +10,12 @@ build/model/Vmodel_smoke: $(MODEL_SOURCES) tests/logic/model_smoke.sv
 model-smoke: build/model/Vmodel_smoke
 	$<
 
-# the model bench runs this binary at each corner; a fault's copy keeps it, since no fault touches the logic
-all: build/model_bench/Vmodel_bench
+# the model bench runs these binaries at each corner; a fault's copy keeps them, since no fault touches the logic
+MODEL_BENCH_SOURCES := $(MODEL_SOURCES) $(shell cat rtl/ronspire.f) rtl/ronspire.f benches/loop_harness.sv benches/model_bench.sv benches/verilate_loop.sh
+all: build/model_bench/ratios/Vmodel_bench build/model_bench/spread/Vmodel_bench
 
-build/model_bench/Vmodel_bench: $(MODEL_SOURCES) $(shell cat rtl/ronspire.f) rtl/ronspire.f benches/loop_harness.sv benches/model_bench.sv benches/verilate_loop.sh
-	sh benches/verilate_loop.sh model_bench benches/model_bench.sv $(@D)
+build/model_bench/ratios/Vmodel_bench: $(MODEL_BENCH_SOURCES)
+	sh benches/verilate_loop.sh model_bench benches/model_bench.sv $(@D) -GSpreadRun=0
+
+build/model_bench/spread/Vmodel_bench: $(MODEL_BENCH_SOURCES)
+	sh benches/verilate_loop.sh model_bench benches/model_bench.sv $(@D) -GSpreadRun=1

@@ -126,7 +126,8 @@ def test_nearest_band_on_uneven_table(monkeypatch):
 
 
 def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
-    monkeypatch.setattr(model, "BINARY", model.ROOT / "build" / "absent" / "Vmodel_bench")
+    monkeypatch.setattr(model, "BINARIES", {"ratios": model.BINARIES["ratios"],
+                                            "spread": model.ROOT / "build" / "absent" / "Vmodel_bench"})
     info = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0}
     table = {"top": 2e9, "ratio": 0.98, "kappa": 0.8, "v_mid": 0.35}
     with pytest.raises(BenchError, match="make all"):
