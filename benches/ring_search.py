@@ -152,7 +152,7 @@ def fit_ring(info, workdir, cost):
     fastest = REFERENCE_HZ * max(RATIOS)
     middles = {0: fit_count(info, workdir, 0, forced, cost, fastest)}
     middles[63] = fit_count(info, workdir, 63, forced, cost, SLOWEST_SHARE * middles[0])
-    bands = {}
+    bands, ends = {}, {}
     for target_ratio in RATIOS:
         target = target_ratio * REFERENCE_HZ
         search_time = fit_level_time(SEARCH_SHARE * target)
@@ -160,9 +160,11 @@ def fit_ring(info, workdir, cost):
         if guess not in middles:
             middles[guess] = ring_run(info, workdir, guess, [forced], cost, search_time, FIT_SETTLE_TIME)[0]
         band = nearest_band(info, workdir, target, middles, forced, cost, search_time, FIT_SETTLE_TIME)
-        low = fit_count(info, workdir, band, LOW, cost, LOW_END_SHARE * middles[band])
-        high = fit_count(info, workdir, band, HIGH, cost, middles[band])
-        curve = tuning_curve((LOW, forced, HIGH), (low, middles[band], high))
+        # at ff the two lower ratios can share the slowest band
+        if band not in ends:
+            ends[band] = (fit_count(info, workdir, band, LOW, cost, LOW_END_SHARE * middles[band]),
+                          fit_count(info, workdir, band, HIGH, cost, middles[band]))
+        curve = tuning_curve((LOW, forced, HIGH), (ends[band][0], middles[band], ends[band][1]))
         entry = {"band": band, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
         entry["voltage"], entry["gain"] = lock_point(curve, target)
         entry["bottom_voltage"], entry["bottom_gain"] = lock_point(curve, target * (1 - SPREAD))

@@ -197,3 +197,14 @@ def test_ladder_band_on_an_even_delay_ladder():
     assert ring_search.ladder_band(0.1e9, middles) == 63
     with pytest.raises(BenchError):
         ring_search.ladder_band(1e9, {0: 0.5e9, 63: 1.0e9})
+
+
+def test_fit_ring_counts_a_shared_band_once(monkeypatch):
+    # a fast corner: every band above 1.14 GHz, so the two lower ratios both take band 63
+    table = [1 / (0.35e-9 + 8.25e-12 * code) for code in range(64)]
+    runs = []
+    monkeypatch.setattr(ring_search, "ring_run", ladder_ring(table, 1.5, runs))
+    bands, _ = ring_search.fit_ring({"vdd": 0.7}, None, {})
+    assert bands[9.95]["band"] == bands[11.25]["band"] == 63
+    ends = [run[:2] for run in runs if run[1][0] != 0.35]
+    assert len(ends) == len(set(ends)) == 4
