@@ -22,23 +22,24 @@ set wr_singlescale
 set wr_vecnames
 op
 let high = v(vdd)
+set supply = $&high
 * up steered to out
-alter vup_in dc = $&high
+alter vup_in dc = $supply
 alter vupb_in dc = 0
 alter vdn_in dc = 0
-alter vdnb_in dc = $&high
+alter vdnb_in dc = $supply
 dc vout 0.15 0.500001 0.025
 wrdata up.txt i(vout) v(dump)
 * down steered to out
 alter vup_in dc = 0
-alter vupb_in dc = $&high
-alter vdn_in dc = $&high
+alter vupb_in dc = $supply
+alter vdn_in dc = $supply
 alter vdnb_in dc = 0
 dc vout 0.15 0.500001 0.025
 wrdata down.txt i(vout) v(dump)
 * both steered to dump
 alter vdn_in dc = 0
-alter vdnb_in dc = $&high
+alter vdnb_in dc = $supply
 dc vout 0.15 0.500001 0.025
 wrdata idle.txt i(vout) v(dump)
 rusage all
