@@ -8,4 +8,4 @@ The file source gives the right levels at time 0: a copy of the deck with its ou
 
 ## Fix
 
-`.options rshunt=1e12` in the DAC deck: 0.7 pA a node at most, which moves no charge that the bench can see. The gain error with it is +1.732 / -0.528% at ff (out 0.2 / 0.42 V), -0.463 / -1.767% at ss and +0.919 / -0.834% at tt, within 0.002 percentage points of the deck with PWL sources.
+`.options rshunt=1e12` in the DAC deck: 0.7 pA a node at most, which moves no charge that the bench can see. With it the gain error is +0.919 / -0.834% at tt (out 0.2 / 0.42 V), -0.463 / -1.767% at ss and +1.732 / -0.528% at ff; the deck with PWL sources gave +0.920 / -0.835% at tt.
