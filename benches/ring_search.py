@@ -17,11 +17,11 @@ LOW, HIGH = 0.2, 0.42
 LEVEL_TIME = 8e-9
 SLOW_LEVEL_TIME = 20e-9
 SETTLE_TIME = 3e-9
-# the ring starts in its running pattern and holds its period from the first cycle on, its first rising
-# crossing about 0.8 of a period in, so half a nanosecond and 2.5 expected periods hold the three crossings
-# of a count
+# the ring starts in its running pattern and holds its period from the first cycle on, so the fit counts
+# from half a nanosecond; 1.7 expected periods hold the three crossings of one whole period with 13% to
+# spare
 FIT_SETTLE_TIME = 0.5e-9
-FIT_CYCLES = 2.5
+FIT_CYCLES = 1.7
 SEARCH_SHARE = 0.9
 SLOWEST_SHARE = 0.2
 LOW_END_SHARE = 0.7
@@ -42,15 +42,19 @@ def ring_setup(info, band, levels, level_time, workdir):
 
 
 def window_frequencies(time, wave, count, level_time=LEVEL_TIME, settle=SETTLE_TIME):
-    """Mean frequency of the rising zero crossings in the measured part of each level."""
-    crossings = measure.analog_crossings(time, wave, 0.0, rising=True)
+    """Mean frequency over the whole periods between the first and the last zero crossing of the same
+    direction in the measured part of each level."""
+    crossings = np.sort(np.concatenate([measure.analog_crossings(time, wave, 0.0, rising=True),
+                                        measure.analog_crossings(time, wave, 0.0, rising=False)]))
     frequencies = []
     for index in range(count):
         start = index * level_time + settle
         inside = crossings[(crossings >= start) & (crossings <= (index + 1) * level_time)]
         if len(inside) < 3:
             raise FewEdges(f"ring gave {len(inside)} edges at level {index}")
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
+        # an odd count of crossings spans whole periods, whatever the duty cycle
+        inside = inside[:len(inside) - 1 + len(inside) % 2]
+        frequencies.append((len(inside) - 1) / 2 / (inside[-1] - inside[0]))
     return np.array(frequencies)
 
 

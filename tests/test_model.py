@@ -180,12 +180,23 @@ def test_ring_run_retries_a_short_level(monkeypatch):
 
 
 def test_window_frequencies_short_settle():
-    time = np.arange(0, 5e-9, 1e-12)
+    time = np.arange(0, 3.5e-9, 1e-12)
     wave = np.sin(2 * np.pi * 0.9e9 * time + 0.3)
-    found = ring_search.window_frequencies(time, wave, 1, 5e-9, ring_search.FIT_SETTLE_TIME)
+    found = ring_search.window_frequencies(time, wave, 1, 3.5e-9, ring_search.FIT_SETTLE_TIME)
     assert found == pytest.approx([0.9e9], rel=1e-3)
     with pytest.raises(BenchError):
-        ring_search.window_frequencies(time, wave, 1, 5e-9)
+        ring_search.window_frequencies(time, wave, 1, 3.5e-9)
+
+
+def test_window_frequencies_whole_periods_of_a_skewed_wave():
+    # 30% duty: a half-period count would read 0.6 or 1.4 times the frequency
+    time = np.arange(0, 8e-9, 0.5e-12)
+    phase = (time * 1.0e9 + 0.1) % 1.0
+    wave = np.where(phase < 0.3, 1.0, -1.0) + 0.01 * np.sin(2 * np.pi * 1.0e9 * time)
+    for stop in (1.9e-9, 2.2e-9, 2.6e-9, 8e-9):
+        inside = time <= stop
+        found = ring_search.window_frequencies(time[inside], wave[inside], 1, stop, 0.0)
+        assert found == pytest.approx([1.0e9], rel=2e-3)
 
 
 def test_ladder_band_on_an_even_delay_ladder():
