@@ -149,9 +149,9 @@ def fit_ring(info, workdir, cost):
     """For each ratio, the band that the logic's search picks, its gain at the forced voltage, which the
     trim measures, and its lock points at N and at the spread's bottom.
 
-    Each level is counted over a few periods of the frequency it expects; a shorter level is run again.
-    The search's count at the forced voltage is the middle point of the chosen band's curve, whose ends
-    are counted in one run of their own."""
+    Each run counts one band at one level over a few periods of the frequency it expects; a shorter
+    level is run again. The search's count at the forced voltage is the middle point of the chosen band's
+    curve, whose ends are counted in runs of their own."""
     forced = info["vdd"] / 2
     fastest = REFERENCE_HZ * max(RATIOS)
     middles = {0: fit_count(info, workdir, 0, forced, cost, fastest)}
@@ -166,10 +166,13 @@ def fit_ring(info, workdir, cost):
         band = nearest_band(info, workdir, target, middles, forced, cost, search_time, FIT_SETTLE_TIME)
         # at ff the two lower ratios can share the slowest band
         if band not in ends:
-            # the low end runs second: started there, the starved rails would still be charging
-            level_time = fit_level_time(LOW_END_SHARE * middles[band])
-            ends[band] = ring_run(info, workdir, band, [HIGH, LOW], cost, level_time, FIT_SETTLE_TIME)
-        high, low = ends[band]
+            # the starved rails charge slowly at the low end, where the first period after the start runs
+            # 0.1% long and the first after a step from the high end 0.1% short, so it waits as long as
+            # the search of the other benches does
+            low_time = SETTLE_TIME + FIT_CYCLES / (LOW_END_SHARE * middles[band])
+            ends[band] = (ring_run(info, workdir, band, [LOW], cost, low_time, SETTLE_TIME)[0],
+                          fit_count(info, workdir, band, HIGH, cost, middles[band]))
+        low, high = ends[band]
         curve = tuning_curve((LOW, forced, HIGH), (low, middles[band], high))
         entry = {"band": band, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
         entry["voltage"], entry["gain"] = lock_point(curve, target)

@@ -152,10 +152,10 @@ def test_fit_ring_reuses_the_forced_level(monkeypatch):
         assert entry["band"] == min(range(64), key=lambda code: abs(table[code] - target))
         assert entry["trim_gain"] == pytest.approx(0.8 * table[entry["band"]], rel=1e-9)
         assert table[entry["band"]] * (1 + 0.8 * (entry["voltage"] - 0.35)) == pytest.approx(target, rel=1e-9)
-    ends = [run[1] for run in runs if len(run[1]) > 1]
-    assert ends == [(ring_search.HIGH, ring_search.LOW)] * 3
-    assert all(run[1] == (0.35,) for run in runs if len(run[1]) == 1)
-    assert len(runs) <= 2 + 3 * 3
+    ends = [run[1][0] for run in runs if run[1][0] != 0.35]
+    assert ends == [ring_search.LOW, ring_search.HIGH] * 3
+    assert all(len(run[1]) == 1 for run in runs)
+    assert len(runs) <= 2 + 3 * 4
     steps = [table[code + 1] / table[code] for code in range(63)]
     assert min(steps) < fitted["ratio"] < max(steps)
     assert fitted["kappa"] == pytest.approx(0.8, rel=1e-9)
@@ -217,5 +217,5 @@ def test_fit_ring_counts_a_shared_band_once(monkeypatch):
     monkeypatch.setattr(ring_search, "ring_run", ladder_ring(table, 1.5, runs))
     bands, _ = ring_search.fit_ring({"vdd": 0.7}, None, {})
     assert bands[9.95]["band"] == bands[11.25]["band"] == 63
-    ends = [run[:2] for run in runs if len(run[1]) > 1]
-    assert len(ends) == len(set(ends)) == 2
+    ends = [run[:2] for run in runs if run[1][0] != 0.35]
+    assert len(ends) == len(set(ends)) == 4
