@@ -17,9 +17,9 @@ LOW, HIGH = 0.2, 0.42
 LEVEL_TIME = 8e-9
 SLOW_LEVEL_TIME = 20e-9
 SETTLE_TIME = 3e-9
-# the ring starts in its running pattern and holds its period from the first cycle on, so the fit counts
-# from half a nanosecond; 1.7 expected periods hold the three crossings of one whole period with 13% to
-# spare
+# the ring starts in its running pattern, its first period within 0.12% of the settled one (ss, forced
+# voltage), so the fit counts from half a nanosecond; 1.7 expected periods hold the three crossings of
+# one whole period with 13% to spare
 FIT_SETTLE_TIME = 0.5e-9
 FIT_CYCLES = 1.7
 SEARCH_SHARE = 0.9
@@ -166,9 +166,8 @@ def fit_ring(info, workdir, cost):
         band = nearest_band(info, workdir, target, middles, forced, cost, search_time, FIT_SETTLE_TIME)
         # at ff the two lower ratios can share the slowest band
         if band not in ends:
-            # the starved rails charge slowly at the low end, where the first period after the start runs
-            # 0.1% long and the first after a step from the high end 0.1% short, so it waits as long as
-            # the search of the other benches does
+            # wait the full settling time at the low end, where the starved rails charge slowly: the first
+            # period after the start runs 0.1% long, and the first after a step from the high end 0.1% short
             low_time = SETTLE_TIME + FIT_CYCLES / (LOW_END_SHARE * middles[band])
             ends[band] = (ring_run(info, workdir, band, [LOW], cost, low_time, SETTLE_TIME)[0],
                           fit_count(info, workdir, band, HIGH, cost, middles[band]))
