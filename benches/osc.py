@@ -1,16 +1,18 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import osc_measure as measure
+from spice_run import SimulationError, corner, run, run_cost, run_folder, write_setup
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-RING = ROOT / 'spice' / 'ring.sp'
+DECK = ROOT / 'benches' / 'osc.sp'
+SCHEDULE = 'osc_schedule.txt'
+WAVEFORM = 'osc.txt'
 CONTROL_LOW = 0.20
 CONTROL_HIGH = 0.42
 CONTROL_CENTRE = 0.31
@@ -18,144 +20,132 @@ CENTRE_GHZ = 1.125
 TARGET_GHZ = (0.995, 1.25)
 BITS = 6
 RAMP = 50e-12
-FIRST_SETTLE = 1.2
+# trap stopped on a too small step at 8 and 10 ps
+MAXIMUM_STEP = 5e-12
+ATTEMPTS = 3
+FIRST_PERIOD = 0.8e-9
+MARGIN = 1.15
+START = 1.5
+# the rails follow a control step more slowly than a band step
 SETTLE = 0.8
-MEASURE = 2.3
-ATTEMPTS = 4
+CONTROL_SETTLE = 2.0
+MEASURE = 1.5
+# band 0 first, then runs that grow as the prediction of each band's period firms up
+GROUPS = ((0, 2), (2, 8), (8, 24), (24, 64))
+FIT_BANDS = 8
 
 
-class SimulationError(RuntimeError):
-    pass
+def band_levels(band, vdd):
+    return [vdd if (band >> bit) & 1 else 0.0 for bit in range(BITS - 1, -1, -1)]
 
 
-def deck(band, levels, period, maximum_step, vdd, header, netlist, waveform):
-    bits = [(band >> bit) & 1 for bit in range(BITS - 1, -1, -1)]
+def plan(points, periods, vdd):
+    """Schedule segments and measuring windows for (band, control) points at their predicted periods."""
     segments = []
+    windows = []
     time = 0.0
-    points = [f'0 {levels[0]}']
-    for index, level in enumerate(levels):
-        settle = FIRST_SETTLE if index == 0 else SETTLE
-        if index:
-            points.append(f'{time:.4e} {levels[index - 1]}')
-            points.append(f'{time + RAMP:.4e} {level}')
-        start = time + settle * period
-        stop = start + MEASURE * period
-        segments.append((level, start, stop))
-        time = stop
-    lines = [
-        f'osc band {band}',
-        f'.include {header}',
-        f'.include {netlist}',
-        f'.include {RING}',
-        f'Vring vdd_ring 0 {vdd}',
-        f'Vbuffer vdd_buffer 0 {vdd}',
-        f'Vlogic vdd_logic 0 {vdd}',
-        f'Vcontrol vctrl 0 pwl({" ".join(points)})',
-    ]
-    # the ring only terminates iref_ring, so a plain 10 uA stands in for the bias cell
-    lines.append('Ireference vdd_logic iref_ring 10u')
-    # band bits are static, so 200 Ohm stands in for the band-line buffers
-    for position, bit in zip(range(BITS - 1, -1, -1), bits):
-        lines.append(f'Vband{position} bandsource{position} 0 {vdd if bit else 0}')
-        lines.append(f'Rband{position} bandsource{position} band{position} 200')
-        lines.append(f'Cband{position} band{position} 0 {{cwire}}')
-    nodes = ' '.join(f'p{k}' for k in range(8))
-    bands = ' '.join(f'band{k}' for k in range(BITS - 1, -1, -1))
-    lines.append(f'xring vdd_ring 0 vctrl iref_ring {bands} {nodes} ring')
-    # one buffer per node, each loaded by a kit inverter standing for a flop clock pin
-    for k in range(8):
-        lines.append(f'xbuffer{k} vdd_buffer 0 p{k} out{k} ckbuf')
-        lines.append(f'xload{k} 0 vdd_logic out{k} load{k} INVx1_ASAP7_75t_L')
-        lines.append(f'Cload{k} load{k} 0 {{1f*cscale}}')
-    high, low = vdd, 0.0
-    start = {0: high, 1: high, 2: vdd / 2, 3: low, 4: low, 5: low, 6: vdd / 2, 7: high}
-    # start the band lines at their level too, because charging the switch gates at t = 0 aborts the run
-    start_nodes = [f'v(p{k})={value:.4f}' for k, value in start.items()]
-    start_nodes += [f'v(band{position})={vdd if bit else 0:.4f}' for position, bit in zip(range(BITS - 1, -1, -1), bits)]
-    lines.append('.ic ' + ' '.join(start_nodes))
-    lines += [
-        '.control',
-        'option method=trap',
-        f'tran {maximum_step / 2:.3e} {time:.4e} 0 {maximum_step:.3e} uic',
-        f'wrdata {waveform} v(p0)-v(p4) i(Vring) i(Vbuffer)',
-        'echo osc_done',
-        '.endc',
-        '.end',
-    ]
-    return '\n'.join(lines) + '\n', segments, time
+    previous = None
+    for (band, control), period in zip(points, periods):
+        if previous is None:
+            settle = START
+        else:
+            settle = SETTLE if control == previous else CONTROL_SETTLE
+        previous = control
+        settle *= MARGIN * period
+        duration = settle + MEASURE * MARGIN * period + RAMP
+        windows.append((time + settle, time + duration - RAMP))
+        segments.append((band_levels(band, vdd) + [control], duration))
+        time += duration
+    return segments, windows, time
 
 
-def simulate(workdir, name, band, levels, period, environment, maximum_step=None):
-    if maximum_step is None:
-        maximum_step = min(max(period / 100, 4e-12), 12e-12)
+def predict(measured, bands):
+    """Period of each band at each control end, extrapolated linearly in the code from the last bands
+    measured and never shorter than the slowest of them, since the period grows with the code."""
+    known = sorted(measured)[-FIT_BANDS:]
+    predicted = {band: [0.0, 0.0] for band in bands}
+    for side in (0, 1):
+        periods = [1 / measured[code][side] for code in known]
+        slope, intercept = np.polyfit(known, periods, 1) if len(known) > 1 else (0.0, periods[0])
+        for band in bands:
+            predicted[band][side] = max(intercept + max(slope, 0.0) * band, max(periods))
+    return predicted
+
+
+def simulate(folder, info, name, points, periods, cost):
+    step = MAXIMUM_STEP
     problems = []
-    for attempt in range(ATTEMPTS):
-        waveform = workdir / f'{name}.data'
-        text, segments, stop = deck(band, levels, period, maximum_step, environment['vdd'],
-                                    environment['header'], environment['netlist'], waveform)
-        path = workdir / f'{name}.sp'
-        path.write_text(text)
-        waveform.unlink(missing_ok=True)
-        result = subprocess.run(['ngspice', '-b', path.name], cwd=workdir, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (workdir / f'{name}.log').write_text(log)
-
-        # an aborted ASAP7 run can exit 0, so the log and the data decide
-        failed = (result.returncode != 0 or 'osc_done' not in log or 'aborted' in log
-                  or 'Timestep too small' in log or not waveform.exists())
-        if not failed:
-            time, columns = measure.read_waveform(waveform)
-            failed = time[-1] < 0.999 * stop
-        if failed:
-            (workdir / f'{name}.failed{attempt + 1}.log').write_text(log)
-            problems.append(f'attempt {attempt + 1}: simulation failed with a {maximum_step:.1e} s step')
-            maximum_step /= 3
-            continue
-
-        # a band slower than its guess leaves too few cycles, so the next attempt runs longer
+    for attempt in range(1, ATTEMPTS + 1):
+        segments, windows, stop = plan(points, periods, info['vdd'])
+        rows = measure.schedule(segments, RAMP)
+        (folder / SCHEDULE).write_text(''.join(' '.join(f'{value:.6e}' for value in row) + '\n' for row in rows))
+        write_setup(folder, info, 'osc_setup.sp', step=step, stop=stop)
+        run_name = f'{name}_{attempt}'
         try:
-            frequencies = [measure.frequency(time, columns[:, 0], start, finish) for _, start, finish in segments]
-        except ValueError as error:
-            problems.append(f'attempt {attempt + 1}: {error}')
-            period *= 1.6
+            _, _, figures = run(DECK, folder, run_name, [WAVEFORM], stop)
+        except SimulationError as error:
+            log = folder / f'{run_name}.log'
+            try:
+                figures = run_cost(log.read_text(errors='replace'))
+            except (OSError, ValueError):
+                figures = {}
+            add_cost(cost, figures)
+            problems.append(f'attempt {attempt}: {str(error).splitlines()[0]} with a {step:.2e} s step')
+            step /= 2
             continue
-        break
-    else:
-        raise SimulationError(f'{name}: ' + '; '.join(problems) + f', see {name}.log')
-    currents = []
-    for _, start, finish in segments:
-        window = (time >= start) & (time <= finish)
-        duration = time[window][-1] - time[window][0]
-        ring = -np.trapezoid(columns[window, 1], time[window]) / duration
-        buffer = -np.trapezoid(columns[window, 2], time[window]) / duration
-        currents.append((ring, buffer))
-    return frequencies, currents
+        add_cost(cost, figures)
+        waveform = folder / f'{run_name}.txt'
+        (folder / WAVEFORM).replace(waveform)
+        time, columns = measure.read_waveform(waveform)
+        try:
+            frequencies = [measure.phase_frequency(time, columns[:, :4], start, finish) for start, finish in windows]
+        except ValueError as error:
+            # a band slower than predicted leaves too few cycles, so the next attempt runs longer
+            problems.append(f'attempt {attempt}: {error}')
+            periods = [1.6 * period for period in periods]
+            continue
+        currents = [average_currents(time, columns[:, 4:6], start, finish) for start, finish in windows]
+        return frequencies, currents
+    raise SimulationError(f'{name}: ' + '; '.join(problems))
+
+
+def average_currents(time, currents, start, stop):
+    window = (time >= start) & (time <= stop)
+    duration = time[window][-1] - time[window][0]
+    return [-np.trapezoid(column, time[window]) / duration for column in currents[window].T]
+
+
+def add_cost(total, figures):
+    for key, value in figures.items():
+        total[key] = total.get(key, 0.0) + value
 
 
 def main():
-    workdir = pathlib.Path(os.environ['SIGNOFF_DIR'])
-    environment = {
-        'vdd': float(os.environ['SIGNOFF_VDD']),
-        'header': os.environ['SIGNOFF_HEADER'],
-        'netlist': os.environ['SIGNOFF_NETLIST'],
-    }
+    folder = run_folder('osc')
+    info = corner()
     pdk = os.environ.get('PDK_ROOT', '/opt/pdk')
-    (workdir / '.spiceinit').write_text(f'set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n')
+    (folder / '.spiceinit').write_text(f'set num_threads=1\nosdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n')
+    cost = {}
 
-    # every band at both control ends, each band starting from the last one's period
-    # band 0 is the fastest at every corner, so a long first guess only costs cycles
-    period = 1e-9
-    step = 5e-12
-    bands = []
-    rows = []
-    for band in range(2 ** BITS):
-        (low, high), _ = simulate(workdir, f'band{band:02d}', band, [CONTROL_LOW, CONTROL_HIGH], period,
-                                  environment, step)
-        step = None
-        bands.append((low, high))
-        rows.append((band, CONTROL_LOW, CONTROL_HIGH, f'{low / 1e9:.6f}', f'{high / 1e9:.6f}'))
-        period = 1.05 / low
-    measure.write_tuning(workdir / 'tuning.csv', rows,
+    # every band at both control ends, in runs of neighbouring bands, each run down the bands at one end
+    # and back up them at the other, so that the control moves once a run
+    measured = {}
+    for first, last in GROUPS:
+        bands = list(range(first, last))
+        predicted = predict(measured, bands) if measured else {band: [FIRST_PERIOD] * 2 for band in bands}
+        points = []
+        periods = []
+        for side, order in ((0, bands), (1, bands[::-1])):
+            for band in order:
+                points.append((band, (CONTROL_LOW, CONTROL_HIGH)[side]))
+                periods.append(predicted[band][side])
+        frequencies, _ = simulate(folder, info, f'bands{first:02d}', points, periods, cost)
+        for (band, control), frequency in zip(points, frequencies):
+            measured.setdefault(band, [0.0, 0.0])[0 if control == CONTROL_LOW else 1] = frequency
+    bands = [tuple(measured[band]) for band in range(2 ** BITS)]
+    rows = [(band, CONTROL_LOW, CONTROL_HIGH, f'{low / 1e9:.6f}', f'{high / 1e9:.6f}')
+            for band, (low, high) in enumerate(bands)]
+    measure.write_tuning(folder / 'tuning.csv', rows,
                          ['band', 'vctrl_low_v', 'vctrl_high_v', 'f_low_ghz', 'f_high_ghz'])
 
     cover_low, cover_high, worst, (first, last) = measure.coverage(bands, CENTRE_GHZ * 1e9)
@@ -170,7 +160,8 @@ def main():
     nominal = min(range(len(bands)), key=lambda code: abs(math.log(math.sqrt(bands[code][0] * bands[code][1])
                                                                   / (CENTRE_GHZ * 1e9))))
     levels = [CONTROL_CENTRE - 0.01, CONTROL_CENTRE, CONTROL_CENTRE + 0.01]
-    frequencies, currents = simulate(workdir, 'nominal', nominal, levels, 1.05 / bands[nominal][0], environment)
+    frequencies, currents = simulate(folder, info, 'nominal', [(nominal, level) for level in levels],
+                                     [1 / bands[nominal][0]] * len(levels), cost)
     kvco = (frequencies[2] - frequencies[0]) / (levels[2] - levels[0])
 
     print(f'cover_low_ghz = {cover_low / 1e9:.4f}')
@@ -190,6 +181,9 @@ def main():
     print(f'kvco_mhz_per_v = {kvco / 1e6:.1f}')
     print(f'ring_current_ua = {currents[1][0] * 1e6:.2f}')
     print(f'buffer_current_ua = {currents[1][1] * 1e6:.2f}')
+    print(f'cpu_s = {cost["cpu_s"]:.1f}')
+    print(f'time_points = {cost["time_points"]:.0f}')
+    print(f'newton_iterations = {cost["newton_iterations"]:.0f}')
 
 
 if __name__ == '__main__':

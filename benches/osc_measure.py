@@ -49,6 +49,42 @@ def frequency(time, signal, start, stop, level=0.0, minimum_cycles=2):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
+def phase_frequency(time, pairs, start, stop, minimum_periods=4, spread=0.01):
+    """Mean frequency from the rising and falling crossings of every differential phase pair between
+    start and stop, each period taken between crossings of one kind, so a window of one and a half
+    cycles gives at least four periods."""
+    periods = []
+    for column in np.asarray(pairs).T:
+        for sign in (1, -1):
+            crossings = rising_crossings(time, sign * column)
+            periods.extend(np.diff(crossings[(crossings >= start) & (crossings <= stop)]))
+    if len(periods) < minimum_periods:
+        raise ValueError(f'{len(periods)} periods from {start:.3e} to {stop:.3e} s, need {minimum_periods}')
+    periods = np.array(periods)
+    if periods.max() > (1 + spread) * periods.min():
+        raise ValueError(f'periods from {periods.min():.4e} to {periods.max():.4e} s, not settled')
+    return 1 / periods.mean()
+
+
+def schedule(segments, ramp):
+    """Rows of a piecewise-linear schedule, each (time, *levels), from segments of (levels, duration):
+    every segment holds its levels and moves to the next one's over ramp at its end."""
+    if not segments:
+        raise ValueError('empty schedule')
+    rows = [(0.0, *segments[0][0])]
+    time = 0.0
+    for (levels, duration), following in zip(segments, segments[1:] + [None]):
+        if duration <= ramp:
+            raise ValueError(f'segment of {duration:.3e} s is no longer than the {ramp:.3e} s ramp')
+        time += duration
+        if following is None:
+            rows.append((time, *levels))
+        else:
+            rows.append((time - ramp, *levels))
+            rows.append((time, *following[0]))
+    return rows
+
+
 def overlap(first, second):
     """Overlap of two bands (low, high) as a share of the carrier at its centre; negative for a gap."""
     low = max(first[0], second[0])

@@ -4,6 +4,7 @@ ring with its eight buffers, one band at up to three control levels
 * cell netlists and spice/ring.sp, and sets vdd, band5..band0 (0 or 1), level0..level2 (control
 * voltages), level_time (the time at each level) and stop (one, two or three level times)
 .include ring_fit_setup.sp
+.include osc_loads.sp
 
 vdd vdd 0 {vdd}
 iref_source vdd iref_ring 10u
@@ -34,31 +35,8 @@ cband0 band0 0 {cwire}
 
 xring vdd 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
-* eight buffers, each into the next stage's input
-xbuffer0 vdd 0 p0 b0 ckbuf
-xbuffer1 vdd 0 p1 b1 ckbuf
-xbuffer2 vdd 0 p2 b2 ckbuf
-xbuffer3 vdd 0 p3 b3 ckbuf
-xbuffer4 vdd 0 p4 b4 ckbuf
-xbuffer5 vdd 0 p5 b5 ckbuf
-xbuffer6 vdd 0 p6 b6 ckbuf
-xbuffer7 vdd 0 p7 b7 ckbuf
-xload0 0 vdd b0 load0 INVx1_ASAP7_75t_L
-xload1 0 vdd b1 load1 INVx1_ASAP7_75t_L
-xload2 0 vdd b2 load2 INVx1_ASAP7_75t_L
-xload3 0 vdd b3 load3 INVx1_ASAP7_75t_L
-xload4 0 vdd b4 load4 INVx1_ASAP7_75t_L
-xload5 0 vdd b5 load5 INVx1_ASAP7_75t_L
-xload6 0 vdd b6 load6 INVx1_ASAP7_75t_L
-xload7 0 vdd b7 load7 INVx1_ASAP7_75t_L
-cload0 load0 0 {1f*cscale}
-cload1 load1 0 {1f*cscale}
-cload2 load2 0 {1f*cscale}
-cload3 load3 0 {1f*cscale}
-cload4 load4 0 {1f*cscale}
-cload5 load5 0 {1f*cscale}
-cload6 load6 0 {1f*cscale}
-cload7 load7 0 {1f*cscale}
+* buffers and their next stages, as in the oscillator bench
+xoutputs vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ring_outputs
 
 * start the ring in its running pattern, the band lines at their levels
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}

@@ -147,3 +147,51 @@ def test_tuning_table(tmp_path):
     path.write_text(','.join(fields) + '\n')
     with pytest.raises(ValueError):
         measure.read_tuning(path)
+
+
+def phases(frequency, stop=6e-9, step=5e-12, duty=0.5):
+    rng = np.random.default_rng(2)
+    time = np.cumsum(step * (0.5 + rng.random(int(stop / step))))
+    pairs = []
+    for pair in range(4):
+        cycle = (frequency * time - pair / 8) % 1
+        pairs.append(np.where(cycle < duty, 1.0, -1.0) * np.abs(np.sin(2 * math.pi * cycle)) ** 0.2)
+    return time, np.column_stack(pairs)
+
+
+def test_phase_frequency_known_answer():
+    time, pairs = phases(1.1e9)
+    assert measure.phase_frequency(time, pairs, 1e-9, 1e-9 + 1.6 / 1.1e9) == pytest.approx(1.1e9, rel=1e-3)
+    time, pairs = phases(0.55e9, stop=12e-9)
+    assert measure.phase_frequency(time, pairs, 2e-9, 2e-9 + 1.6 / 0.55e9) == pytest.approx(0.55e9, rel=1e-3)
+
+
+def test_phase_frequency_with_uneven_duty():
+    time, pairs = phases(0.8e9, duty=0.35)
+    assert measure.phase_frequency(time, pairs, 1e-9, 1e-9 + 1.6 / 0.8e9) == pytest.approx(0.8e9, rel=1e-3)
+
+
+def test_phase_frequency_needs_periods():
+    time, pairs = phases(1e9)
+    with pytest.raises(ValueError):
+        measure.phase_frequency(time, pairs, 1e-9, 2.2e-9)
+    with pytest.raises(ValueError):
+        measure.phase_frequency(time, pairs[:, :1], 1e-9, 2.6e-9)
+
+
+def test_phase_frequency_rejects_unsettled_signal():
+    time = np.linspace(0, 6e-9, 30001)
+    pairs = np.column_stack([np.sin(2 * math.pi * (0.8e9 * time + 0.05e18 * time ** 2 - pair / 8))
+                             for pair in range(4)])
+    with pytest.raises(ValueError):
+        measure.phase_frequency(time, pairs, 0, 6e-9)
+
+
+def test_schedule_holds_then_ramps():
+    rows = measure.schedule([([0.0, 0.2], 1e-9), ([0.7, 0.42], 2e-9)], 50e-12)
+    assert rows == [(0.0, 0.0, 0.2), (pytest.approx(0.95e-9), 0.0, 0.2), (pytest.approx(1e-9), 0.7, 0.42),
+                    (pytest.approx(3e-9), 0.7, 0.42)]
+    with pytest.raises(ValueError):
+        measure.schedule([([0.0], 1e-9), ([0.7], 40e-12)], 50e-12)
+    with pytest.raises(ValueError):
+        measure.schedule([], 50e-12)
