@@ -16,6 +16,9 @@ WAVEFORM = 'osc.txt'
 CONTROL_LOW = 0.20
 CONTROL_HIGH = 0.42
 CONTROL_CENTRE = 0.31
+CONTROLS = (CONTROL_LOW, CONTROL_HIGH)
+# gain at the centre of the control range in the band nearest the centre frequency
+NOMINAL_LEVELS = (CONTROL_CENTRE - 0.01, CONTROL_CENTRE, CONTROL_CENTRE + 0.01)
 CENTRE_GHZ = 1.125
 TARGET_GHZ = (0.995, 1.25)
 BITS = 6
@@ -24,15 +27,18 @@ RAMP = 50e-12
 MAXIMUM_STEP = 5e-12
 ATTEMPTS = 3
 FIRST_PERIOD = 0.8e-9
-MARGIN = 1.15
+MARGIN = 1.1
+RETRY_STRETCH = 1.5
 START = 1.5
-# the rails follow a control step more slowly than a band step
-SETTLE = 0.8
+# the rails settle within 0.75 of a period after a band step, even at a carry into band4, and follow a
+# control step more slowly
+SETTLE = 0.75
 CONTROL_SETTLE = 2.0
-MEASURE = 1.5
+MEASURE = 1.3
 # band 0 first, then runs that grow as the prediction of each band's period firms up
 GROUPS = ((0, 2), (2, 8), (8, 24), (24, 64))
 FIT_BANDS = 8
+PAST_CENTRE = 0.05
 
 
 def band_levels(band, vdd):
@@ -72,7 +78,9 @@ def predict(measured, bands):
     return predicted
 
 
-def simulate(folder, info, name, points, periods, cost):
+def run_schedule(folder, info, name, points, periods, cost):
+    """One run of the deck through the points. Returns (frequency, currents) for each point, or None where
+    its window held no settled frequency."""
     step = MAXIMUM_STEP
     problems = []
     for attempt in range(1, ATTEMPTS + 1):
@@ -84,9 +92,8 @@ def simulate(folder, info, name, points, periods, cost):
         try:
             _, _, figures = run(DECK, folder, run_name, [WAVEFORM], stop)
         except SimulationError as error:
-            log = folder / f'{run_name}.log'
             try:
-                figures = run_cost(log.read_text(errors='replace'))
+                figures = run_cost((folder / f'{run_name}.log').read_text(errors='replace'))
             except (OSError, ValueError):
                 figures = {}
             add_cost(cost, figures)
@@ -97,20 +104,50 @@ def simulate(folder, info, name, points, periods, cost):
         waveform = folder / f'{run_name}.txt'
         (folder / WAVEFORM).replace(waveform)
         time, columns = measure.read_waveform(waveform)
-        try:
-            frequencies = [measure.phase_frequency(time, columns[:, :4], start, finish) for start, finish in windows]
-        except ValueError as error:
-            # a band slower than predicted leaves too few cycles, so the next attempt runs longer
-            problems.append(f'attempt {attempt}: {error}')
-            periods = [1.6 * period for period in periods]
-            continue
-        currents = [average_currents(time, columns[:, 4:6], start, finish) for start, finish in windows]
-        return frequencies, currents
+        results = []
+        for start, finish in windows:
+            try:
+                frequency = measure.phase_frequency(time, columns[:, :4], start, finish)
+            except ValueError as error:
+                print(f'osc: {run_name}: {error}', file=sys.stderr)
+                results.append(None)
+                continue
+            results.append((frequency, average_currents(time, columns[:, 4:6], start, start + 1 / frequency)))
+        return results
     raise SimulationError(f'{name}: ' + '; '.join(problems))
 
 
+def measure_points(folder, info, name, points, periods, cost):
+    """Frequency and supply currents at every (band, control) point. A point whose window fell short,
+    a band slower than predicted, runs again alone with a longer window."""
+    results = {}
+    pending = list(zip(points, periods))
+    for attempt in range(1, ATTEMPTS + 1):
+        outcome = run_schedule(folder, info, f'{name}_pass{attempt}', [point for point, _ in pending],
+                               [period for _, period in pending], cost)
+        failed = []
+        for (point, period), result in zip(pending, outcome):
+            if result is None:
+                failed.append((point, RETRY_STRETCH * period))
+            else:
+                results[point] = result
+        if not failed:
+            return results
+        pending = failed
+    raise SimulationError(f'{name}: no settled frequency at band and control {[point for point, _ in pending]}')
+
+
+def nearest_band(measured):
+    """Band whose centre is nearest the centre frequency in log, among the bands measured."""
+    return min(measured, key=lambda code: abs(math.log(math.sqrt(measured[code][0] * measured[code][1])
+                                                       / (CENTRE_GHZ * 1e9))))
+
+
 def average_currents(time, currents, start, stop):
+    """Mean supply currents from start to stop, one whole period for an unbiased mean."""
     window = (time >= start) & (time <= stop)
+    if window.sum() < 3:
+        raise ValueError(f'{window.sum()} samples from {start:.3e} to {stop:.3e} s')
     duration = time[window][-1] - time[window][0]
     return [-np.trapezoid(column, time[window]) / duration for column in currents[window].T]
 
@@ -129,7 +166,11 @@ def main():
 
     # every band at both control ends, in runs of neighbouring bands, each run down the bands at one end
     # and back up them at the other, so that the control moves once a run
+    # The nominal band's three levels ride at the end of the first run after the bands pass the centre
+    # frequency, and run alone only if no run is left or the band nearest the centre moves later.
     measured = {}
+    nominal = None
+    gain = None
     for first, last in GROUPS:
         bands = list(range(first, last))
         predicted = predict(measured, bands) if measured else {band: [FIRST_PERIOD] * 2 for band in bands}
@@ -137,11 +178,28 @@ def main():
         periods = []
         for side, order in ((0, bands), (1, bands[::-1])):
             for band in order:
-                points.append((band, (CONTROL_LOW, CONTROL_HIGH)[side]))
+                points.append((band, CONTROLS[side]))
                 periods.append(predicted[band][side])
-        frequencies, _ = simulate(folder, info, f'bands{first:02d}', points, periods, cost)
-        for (band, control), frequency in zip(points, frequencies):
-            measured.setdefault(band, [0.0, 0.0])[0 if control == CONTROL_LOW else 1] = frequency
+        if nominal is not None and gain is None:
+            points += [(nominal, level) for level in NOMINAL_LEVELS]
+            periods += [1 / measured[nominal][0]] * len(NOMINAL_LEVELS)
+        results = measure_points(folder, info, f'bands{first:02d}', points, periods, cost)
+        for band in bands:
+            measured[band] = [results[(band, control)][0] for control in CONTROLS]
+        if nominal is not None and gain is None:
+            gain = [results[(nominal, level)] for level in NOMINAL_LEVELS]
+        centre = math.sqrt(measured[last - 1][0] * measured[last - 1][1])
+        if nominal is None and centre < CENTRE_GHZ * 1e9 * (1 - PAST_CENTRE):
+            nominal = nearest_band(measured)
+    if nearest_band(measured) != nominal or gain is None:
+        nominal = nearest_band(measured)
+        results = measure_points(folder, info, 'nominal', [(nominal, level) for level in NOMINAL_LEVELS],
+                                 [1 / measured[nominal][0]] * len(NOMINAL_LEVELS), cost)
+        gain = [results[(nominal, level)] for level in NOMINAL_LEVELS]
+    frequencies = [frequency for frequency, _ in gain]
+    currents = [current for _, current in gain]
+    kvco = (frequencies[2] - frequencies[0]) / (NOMINAL_LEVELS[2] - NOMINAL_LEVELS[0])
+
     bands = [tuple(measured[band]) for band in range(2 ** BITS)]
     rows = [(band, CONTROL_LOW, CONTROL_HIGH, f'{low / 1e9:.6f}', f'{high / 1e9:.6f}')
             for band, (low, high) in enumerate(bands)]
@@ -155,14 +213,6 @@ def main():
     worst_target = min((measure.overlap(bands[code], bands[code + 1]) for code in target), default=-math.inf)
     spans = [(high - low) / (0.5 * (high + low)) for low, high in bands]
     steps = [abs(math.log(bands[code][0] / bands[code + 1][0])) for code in range(len(bands) - 1)]
-
-    # gain at the centre of the control range in the band nearest the centre frequency
-    nominal = min(range(len(bands)), key=lambda code: abs(math.log(math.sqrt(bands[code][0] * bands[code][1])
-                                                                  / (CENTRE_GHZ * 1e9))))
-    levels = [CONTROL_CENTRE - 0.01, CONTROL_CENTRE, CONTROL_CENTRE + 0.01]
-    frequencies, currents = simulate(folder, info, 'nominal', [(nominal, level) for level in levels],
-                                     [1 / bands[nominal][0]] * len(levels), cost)
-    kvco = (frequencies[2] - frequencies[0]) / (levels[2] - levels[0])
 
     print(f'cover_low_ghz = {cover_low / 1e9:.4f}')
     print(f'cover_high_ghz = {cover_high / 1e9:.4f}')

@@ -49,10 +49,10 @@ def frequency(time, signal, start, stop, level=0.0, minimum_cycles=2):
     return (len(crossings) - 1) / (crossings[-1] - crossings[0])
 
 
-def phase_frequency(time, pairs, start, stop, minimum_periods=4, spread=0.01):
+def phase_frequency(time, pairs, start, stop, minimum_periods=2, spread=0.01):
     """Mean frequency from the rising and falling crossings of every differential phase pair between
-    start and stop, each period taken between crossings of one kind, so a window of one and a half
-    cycles gives at least four periods."""
+    start and stop, each period taken between crossings of one kind, so a window of 1.3 cycles gives
+    at least two periods."""
     periods = []
     for column in np.asarray(pairs).T:
         for sign in (1, -1):

@@ -1,6 +1,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / 'benches'))
@@ -39,3 +40,39 @@ def test_predict_never_shorter_than_the_slowest_measured():
     assert predicted[2] == pytest.approx([1e-9, 1 / 1.2e9])
     single = osc.predict({0: (1.0e9, 1.25e9)}, [1, 2])
     assert single[2] == pytest.approx([1e-9, 0.8e-9])
+
+
+def test_nearest_band_in_both_orders():
+    measured = {0: (1.3e9, 1.5e9), 1: (1.05e9, 1.2e9), 2: (0.9e9, 1.0e9)}
+    assert osc.nearest_band(measured) == 1
+    reverse = {0: (0.9e9, 1.0e9), 1: (1.3e9, 1.5e9), 2: (1.05e9, 1.2e9)}
+    assert osc.nearest_band(reverse) == 2
+
+
+def test_points_short_of_cycles_run_again_alone(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_run(folder, info, name, points, periods, cost):
+        calls.append((list(points), list(periods)))
+        return [None if point == (1, 0.2) and len(calls) == 1 else (1 / period, [0.0, 0.0])
+                for point, period in zip(points, periods)]
+
+    monkeypatch.setattr(osc, 'run_schedule', fake_run)
+    results = osc.measure_points(tmp_path, {}, 'bands', [(0, 0.2), (1, 0.2)], [1e-9, 2e-9], {})
+    assert calls[1] == ([(1, 0.2)], [pytest.approx(osc.RETRY_STRETCH * 2e-9)])
+    assert results[(0, 0.2)][0] == pytest.approx(1e9)
+    assert results[(1, 0.2)][0] == pytest.approx(1 / (osc.RETRY_STRETCH * 2e-9))
+
+
+def test_points_that_never_settle_fail(monkeypatch, tmp_path):
+    monkeypatch.setattr(osc, 'run_schedule', lambda *arguments: [None] * len(arguments[3]))
+    with pytest.raises(osc.SimulationError):
+        osc.measure_points(tmp_path, {}, 'bands', [(0, 0.2)], [1e-9], {})
+
+
+def test_average_currents_over_one_period():
+    time = np.linspace(0, 3e-9, 30001)
+    currents = np.column_stack([-(1e-4 + 5e-5 * np.sin(2 * np.pi * 1e9 * time)), -2e-5 * np.ones_like(time)])
+    assert osc.average_currents(time, currents, 0.3e-9, 1.3e-9) == pytest.approx([1e-4, 2e-5], rel=1e-4)
+    with pytest.raises(ValueError):
+        osc.average_currents(time, currents, 4e-9, 5e-9)

@@ -174,9 +174,11 @@ def test_phase_frequency_with_uneven_duty():
 def test_phase_frequency_needs_periods():
     time, pairs = phases(1e9)
     with pytest.raises(ValueError):
-        measure.phase_frequency(time, pairs, 1e-9, 2.2e-9)
+        measure.phase_frequency(time, pairs, 1e-9, 2.1e-9)
     with pytest.raises(ValueError):
-        measure.phase_frequency(time, pairs[:, :1], 1e-9, 2.6e-9)
+        measure.phase_frequency(time, np.zeros_like(pairs), 1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        measure.phase_frequency(time, np.full_like(pairs, np.nan), 1e-9, 5e-9)
 
 
 def test_phase_frequency_rejects_unsettled_signal():
