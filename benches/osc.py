@@ -23,7 +23,7 @@ CENTRE_GHZ = 1.125
 TARGET_GHZ = (0.995, 1.25)
 BITS = 6
 RAMP = 50e-12
-# trap stopped on a too small step at 8 and 10 ps
+# trap and gear both stopped on too small a step at 8 to 20 ps
 MAXIMUM_STEP = 5e-12
 ATTEMPTS = 3
 FIRST_PERIOD = 0.8e-9

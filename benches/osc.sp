@@ -1,9 +1,9 @@
 oscillator: ring, buffers and their next stages through a schedule of bands and control levels
 
 * osc_setup.sp, written by benches/osc.py in the run folder, includes the kit header and the cell
-* netlists and sets step (the maximum time step) and stop. osc_schedule.txt, beside it, holds the
-* schedule: one row per corner point of time, band5 to band0 in volts, vctrl in volts, held linear
-* between rows.
+* netlists (ring_stage, ckbuf, spine_repeater) and sets step (the maximum time step) and stop.
+* osc_schedule.txt, beside it, holds the schedule: rows of time, band5 to band0 and vctrl, all in
+* volts, linear between rows.
 .include osc_setup.sp
 .include ../spice/ring.sp
 .include osc_loads.sp
@@ -43,6 +43,8 @@ xoutputs vdd_buffer vdd_load 0 p0 p1 p2 p3 p4 p5 p6 p7 ring_outputs
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
 
 * trap, since no flop is clocked here; xtrtol, because the schedule's code model sets it in place of trtol
+* reltol 2e-3, as for counting: at 3e-3 a 5 ps run of band 21 at tt took 40% fewer time points than at
+* 1e-3, and its period moved by 100 ppm
 .options method=trap chgtol=1e-17 klu xtrtol=7 reltol=2e-3
 .tran {step} {stop} 0 {step}
 

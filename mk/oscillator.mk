@@ -1,6 +1,7 @@
 OSC_CORNERS := tt ss ff
 OSC_TUNING = build/signoff/osc.$(1)/spec/osc/$(1)/tuning.csv
-OSC_SOURCES := build/cells/ring_stage.spice build/cells/ckbuf.spice spice/ring.sp benches/osc.py benches/osc_measure.py
+OSC_SOURCES := build/cells/ring_stage.spice build/cells/ckbuf.spice build/cells/spine_repeater.spice spice/ring.sp \
+	benches/osc.sp benches/osc_loads.sp benches/osc.py benches/osc_measure.py benches/spice_run.py
 
 PLOTS += doc/tuning.png
 
