@@ -23,7 +23,7 @@ CENTRE_GHZ = 1.125
 TARGET_GHZ = (0.995, 1.25)
 BITS = 6
 RAMP = 50e-12
-# trap and gear both stopped on too small a step at 8 to 20 ps
+# trap and gear both stopped on too small a step at 8 to 20 ps, and trap at 5 ps at ff
 MAXIMUM_STEP = 5e-12
 ATTEMPTS = 3
 FIRST_PERIOD = 0.8e-9
@@ -78,10 +78,9 @@ def predict(measured, bands):
     return predicted
 
 
-def run_schedule(folder, info, name, points, periods, cost):
+def run_schedule(folder, info, name, points, periods, cost, step):
     """One run of the deck through the points. Returns (frequency, currents) for each point, or None where
-    its window held no settled frequency."""
-    step = MAXIMUM_STEP
+    its window held no settled frequency, and the step that ran."""
     problems = []
     for attempt in range(1, ATTEMPTS + 1):
         segments, windows, stop = plan(points, periods, info['vdd'])
@@ -113,18 +112,18 @@ def run_schedule(folder, info, name, points, periods, cost):
                 results.append(None)
                 continue
             results.append((frequency, average_currents(time, columns[:, 4:6], start, start + 1 / frequency)))
-        return results
+        return results, step
     raise SimulationError(f'{name}: ' + '; '.join(problems))
 
 
-def measure_points(folder, info, name, points, periods, cost):
-    """Frequency and supply currents at every (band, control) point. A point whose window fell short,
-    a band slower than predicted, runs again alone with a longer window."""
+def measure_points(folder, info, name, points, periods, cost, step):
+    """Frequency and supply currents at every (band, control) point, and the step that ran. A point whose
+    window fell short, a band slower than predicted, runs again alone with a longer window."""
     results = {}
     pending = list(zip(points, periods))
     for attempt in range(1, ATTEMPTS + 1):
-        outcome = run_schedule(folder, info, f'{name}_pass{attempt}', [point for point, _ in pending],
-                               [period for _, period in pending], cost)
+        outcome, step = run_schedule(folder, info, f'{name}_pass{attempt}', [point for point, _ in pending],
+                                     [period for _, period in pending], cost, step)
         failed = []
         for (point, period), result in zip(pending, outcome):
             if result is None:
@@ -132,7 +131,7 @@ def measure_points(folder, info, name, points, periods, cost):
             else:
                 results[point] = result
         if not failed:
-            return results
+            return results, step
         pending = failed
     raise SimulationError(f'{name}: no settled frequency at band and control {[point for point, _ in pending]}')
 
@@ -171,6 +170,8 @@ def main():
     measured = {}
     nominal = None
     gain = None
+    # a step that failed once fails again in the later runs, so they start from the one that ran
+    step = MAXIMUM_STEP
     for first, last in GROUPS:
         bands = list(range(first, last))
         predicted = predict(measured, bands) if measured else {band: [FIRST_PERIOD] * 2 for band in bands}
@@ -183,7 +184,7 @@ def main():
         if nominal is not None and gain is None:
             points += [(nominal, level) for level in NOMINAL_LEVELS]
             periods += [1 / measured[nominal][0]] * len(NOMINAL_LEVELS)
-        results = measure_points(folder, info, f'bands{first:02d}', points, periods, cost)
+        results, step = measure_points(folder, info, f'bands{first:02d}', points, periods, cost, step)
         for band in bands:
             measured[band] = [results[(band, control)][0] for control in CONTROLS]
         if nominal is not None and gain is None:
@@ -193,8 +194,8 @@ def main():
             nominal = nearest_band(measured)
     if nearest_band(measured) != nominal or gain is None:
         nominal = nearest_band(measured)
-        results = measure_points(folder, info, 'nominal', [(nominal, level) for level in NOMINAL_LEVELS],
-                                 [1 / measured[nominal][0]] * len(NOMINAL_LEVELS), cost)
+        results, _ = measure_points(folder, info, 'nominal', [(nominal, level) for level in NOMINAL_LEVELS],
+                                    [1 / measured[nominal][0]] * len(NOMINAL_LEVELS), cost, step)
         gain = [results[(nominal, level)] for level in NOMINAL_LEVELS]
     frequencies = [frequency for frequency, _ in gain]
     currents = [current for _, current in gain]

@@ -52,22 +52,23 @@ def test_nearest_band_in_both_orders():
 def test_points_short_of_cycles_run_again_alone(monkeypatch, tmp_path):
     calls = []
 
-    def fake_run(folder, info, name, points, periods, cost):
+    def fake_run(folder, info, name, points, periods, cost, step):
         calls.append((list(points), list(periods)))
         return [None if point == (1, 0.2) and len(calls) == 1 else (1 / period, [0.0, 0.0])
-                for point, period in zip(points, periods)]
+                for point, period in zip(points, periods)], step / 2
 
     monkeypatch.setattr(osc, 'run_schedule', fake_run)
-    results = osc.measure_points(tmp_path, {}, 'bands', [(0, 0.2), (1, 0.2)], [1e-9, 2e-9], {})
+    results, step = osc.measure_points(tmp_path, {}, 'bands', [(0, 0.2), (1, 0.2)], [1e-9, 2e-9], {}, 4e-12)
+    assert step == pytest.approx(1e-12)
     assert calls[1] == ([(1, 0.2)], [pytest.approx(osc.RETRY_STRETCH * 2e-9)])
     assert results[(0, 0.2)][0] == pytest.approx(1e9)
     assert results[(1, 0.2)][0] == pytest.approx(1 / (osc.RETRY_STRETCH * 2e-9))
 
 
 def test_points_that_never_settle_fail(monkeypatch, tmp_path):
-    monkeypatch.setattr(osc, 'run_schedule', lambda *arguments: [None] * len(arguments[3]))
+    monkeypatch.setattr(osc, 'run_schedule', lambda *arguments: ([None] * len(arguments[3]), arguments[-1]))
     with pytest.raises(osc.SimulationError):
-        osc.measure_points(tmp_path, {}, 'bands', [(0, 0.2)], [1e-9], {})
+        osc.measure_points(tmp_path, {}, 'bands', [(0, 0.2)], [1e-9], {}, 5e-12)
 
 
 def test_average_currents_over_one_period():
