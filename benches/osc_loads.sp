@@ -12,7 +12,7 @@ xbuffer7 vdd_buffer vss p7 dummy7 ckbuf
 
 * spine first stage
 * Leave the spine's quad repeaters out. Their load shapes only the first stage's output edge, which
-* moved the ring's period by under 20 ppm at tt, and they would cost as much again.
+* moved band 21's period at tt by under 20 ppm, and they would cost as much again.
 xdriver_i vdd_load vss i ib mid_i mid_ib spine_repeater
 xdriver_q vdd_load vss q qb mid_q mid_qb spine_repeater
 
