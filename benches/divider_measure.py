@@ -5,11 +5,10 @@ class MeasurementError(Exception):
     pass
 
 
-# ordered pairs that cross the 7/8 or 15/16 boundary from the extremes of each range,
-# the calibration modulus 4 and the top modulus 31, in both directions
-boundary_pairs = [(6, 8), (7, 8), (7, 15), (6, 16), (7, 16), (8, 16), (15, 16), (15, 8),
-                  (4, 6), (4, 8), (4, 16), (4, 31), (31, 16)]
-same_range_steps = [(6, 7), (7, 6), (8, 12), (12, 9), (9, 8)]
+# both directions of each crossing of the 7/8 and 15/16 boundaries from the ends of each range,
+# from the calibration modulus 4 and to the top modulus 31
+crossing_pairs = [(6, 8), (7, 8), (7, 15), (6, 16), (7, 16), (8, 16), (15, 16),
+                  (4, 8), (4, 16), (4, 31)]
 
 
 def eulerian_sequence(pairs, start):
@@ -31,21 +30,27 @@ def eulerian_sequence(pairs, start):
     return sequence
 
 
-def boundary_sequence():
-    pairs = [(first, second) for pair in boundary_pairs for first, second in (pair, pair[::-1])]
-    return eulerian_sequence(pairs + same_range_steps, 4)
+def modulus_range(modulus):
+    # cells that count: two below 8, three below 16, four from 16
+    return 2 if modulus < 8 else 3 if modulus < 16 else 4
 
 
-def transition_sequence(operating=range(6, 17), calibration=4):
-    # every ordered pair of operating moduli, self pairs included,
-    # and every step into and out of the calibration modulus
+def crossing_sequence():
+    pairs = [(first, second) for pair in crossing_pairs for first, second in (pair, pair[::-1])]
+    return eulerian_sequence(pairs, 4)
+
+
+def transition_sequence(operating=range(6, 17), calibration=4, top=31):
+    # every ordered pair of operating moduli, self pairs included, every step into and out of
+    # the calibration modulus, and both ways between the top modulus and the ends of the range
     nodes = list(operating)
     pairs = [(first, second) for first in nodes for second in nodes]
     pairs += [(node, calibration) for node in nodes] + [(calibration, node) for node in nodes]
+    pairs += [(top, nodes[-1]), (nodes[-1], top), (top, calibration), (calibration, top)]
     return eulerian_sequence(pairs, calibration)
 
 
-def sweep_part(part, parts=4):
+def sweep_part(part, parts=8):
     # consecutive parts share their boundary modulus, so together they hold every pair of the sweep
     sequence = transition_sequence()
     if not 1 <= part <= parts:
@@ -54,6 +59,40 @@ def sweep_part(part, parts=4):
     cuts = [0] + [int(np.searchsorted(cycles, cycles[-1] * index / parts)) + 1
                   for index in range(1, parts)] + [len(sequence) - 1]
     return sequence[cuts[part - 1]:cuts[part] + 1]
+
+
+def reference_edges(output_edges, period, buffer_delay, lead=2):
+    # in lock the reference leads each divider edge by two oscillator periods
+    events = []
+    for edge in output_edges:
+        rise = edge - lead * period - buffer_delay
+        if rise <= 0:
+            continue
+        if events and rise <= events[-1][0]:
+            raise MeasurementError(f"reference edge at {rise:.3e} s overlaps the pulse before it")
+        events += [(rise, 1), (edge + period - buffer_delay, 0)]
+    return events
+
+
+def source_events(schedule, references, bits=5):
+    # d_source lines: time, the modulus word MSB first, then the reference
+    if not schedule or schedule[0][0] != 0:
+        raise MeasurementError("the modulus schedule must start at time 0")
+    events = sorted([(time, "modulus", value) for time, value in schedule]
+                    + [(time, "reference", level) for time, level in references], key=lambda event: event[0])
+    state = {"modulus": schedule[0][1], "reference": 0}
+    lines = []
+    for time, kind, value in events:
+        if kind == "modulus" and not 0 <= value < 1 << bits:
+            raise MeasurementError(f"modulus {value} does not fit {bits} bits")
+        state[kind] = value
+        word = [(state["modulus"] >> bit) & 1 for bit in range(bits - 1, -1, -1)] + [state["reference"]]
+        line = f"{time:.6e} " + " ".join(f"{level}s" for level in word)
+        if lines and lines[-1][0] == f"{time:.6e}":
+            lines[-1] = (lines[-1][0], line)
+        else:
+            lines.append((f"{time:.6e}", line))
+    return "".join(line + "\n" for _, line in lines)
 
 
 def load_waveforms(path, names):

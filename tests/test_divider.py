@@ -5,10 +5,10 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from divider_measure import (MeasurementError, applied_moduli, boundary_sequence, change_delays,
-                             count_errors, cycle_counts, edge_delays, eulerian_sequence,
-                             load_waveforms, rising_edges, sweep_part,
-                             transition_sequence)
+from divider_measure import (MeasurementError, applied_moduli, change_delays, count_errors,
+                             crossing_sequence, cycle_counts, edge_delays, eulerian_sequence,
+                             load_waveforms, modulus_range, reference_edges, rising_edges,
+                             source_events, sweep_part, transition_sequence)
 
 period = 0.8e-9
 delay = 66e-12
@@ -97,23 +97,28 @@ def test_sequence_covers_every_transition():
     pairs = set(zip(sequence, sequence[1:]))
     assert all((first, second) in pairs for first in range(6, 17) for second in range(6, 17))
     assert all((4, modulus) in pairs and (modulus, 4) in pairs for modulus in range(6, 17))
-    assert len(sequence) == 144
+    assert {(16, 31), (31, 16), (4, 31), (31, 4)} <= pairs
+    assert len(sequence) == 148
 
 
-def test_boundary_sequence_crosses_every_boundary():
-    sequence = boundary_sequence()
+def test_modulus_range_boundaries():
+    assert [modulus_range(modulus) for modulus in (4, 7, 8, 15, 16, 31)] == [2, 2, 3, 3, 4, 4]
+
+
+def test_crossing_sequence_crosses_every_boundary():
+    sequence = crossing_sequence()
     pairs = list(zip(sequence, sequence[1:]))
-    assert len(pairs) == len(set(pairs)) == 31
-    for first, second in [(6, 8), (7, 8), (7, 15), (6, 16), (7, 16), (8, 16), (15, 16), (15, 8),
-                          (4, 6), (4, 8), (4, 16), (4, 31), (31, 16)]:
+    assert len(pairs) == len(set(pairs)) == 20
+    for first, second in [(6, 8), (7, 8), (7, 15), (6, 16), (7, 16), (8, 16), (15, 16),
+                          (4, 8), (4, 16), (4, 31)]:
         assert (first, second) in pairs and (second, first) in pairs
-    assert {(6, 7), (7, 6), (8, 12), (12, 9), (9, 8)} <= set(pairs)
-    assert sequence[0] == 4
-    assert sum(sequence[1:]) == 340
+    assert all(modulus_range(first) != modulus_range(second) for first, second in pairs)
+    assert sequence[0] == sequence[-1] == 4
+    assert sum(sequence[1:]) == 218
 
 
-def test_boundary_sequence_counted_right_and_wrong():
-    sequence = boundary_sequence()
+def test_crossing_sequence_counted_right_and_wrong():
+    sequence = crossing_sequence()
     counts, applied, _, _ = measure(sequence[1:])
     assert applied == sequence[1:]
     assert count_errors(counts, applied) == 0
@@ -122,15 +127,17 @@ def test_boundary_sequence_counted_right_and_wrong():
 
 
 def test_sweep_parts_hold_every_pair():
-    parts = [sweep_part(part) for part in range(1, 5)]
+    parts = [sweep_part(part) for part in range(1, 9)]
     pairs = [pair for part in parts for pair in zip(part, part[1:])]
     sequence = transition_sequence()
     assert pairs == list(zip(sequence, sequence[1:]))
     assert all(part[-1] == following[0] for part, following in zip(parts, parts[1:]))
     cycles = [sum(part[1:]) for part in parts]
-    assert max(cycles) - min(cycles) <= 16
+    assert max(cycles) <= sum(crossing_sequence()[1:])
     with pytest.raises(MeasurementError):
-        sweep_part(5)
+        sweep_part(9)
+    with pytest.raises(MeasurementError):
+        sweep_part(0)
 
 
 def test_broken_circuit_fails():
@@ -171,3 +178,42 @@ def test_waveform_file_known_answer(tmp_path):
     loaded_time, waves = load_waveforms(path, ["ck", "out"])
     assert rising_edges(loaded_time, waves["ck"], vdd / 2)[0] == pytest.approx(0.5e-9, abs=step)
     assert rising_edges(loaded_time, waves["out"], vdd / 2)[0] == pytest.approx(1.0e-9, abs=step)
+
+
+def test_reference_leads_each_edge_by_two_periods():
+    events = reference_edges([0.5e-9, 3.7e-9, 28.5e-9], period, 20e-12)
+    assert [level for _, level in events] == [1, 0, 1, 0]
+    assert events[0][0] == pytest.approx(3.7e-9 - 1.6e-9 - 20e-12)
+    assert events[1][0] == pytest.approx(3.7e-9 + 0.8e-9 - 20e-12)
+    assert events[2][0] == pytest.approx(28.5e-9 - 1.6e-9 - 20e-12)
+
+
+def test_reference_pulses_must_not_overlap():
+    with pytest.raises(MeasurementError):
+        reference_edges([5e-9, 7e-9], period, 20e-12)
+
+
+def test_source_events_known_lines():
+    text = source_events([(0.0, 4), (1e-9, 31), (2e-9, 8)], [(2e-9, 1), (3e-9, 0)])
+    assert text.splitlines() == [
+        "0.000000e+00 0s 0s 1s 0s 0s 0s",
+        "1.000000e-09 1s 1s 1s 1s 1s 0s",
+        "2.000000e-09 0s 1s 0s 0s 0s 1s",
+        "3.000000e-09 0s 1s 0s 0s 0s 0s",
+    ]
+
+
+def test_source_events_in_time_order():
+    text = source_events([(0.0, 6), (3e-9, 16)], [(1e-9, 1), (2e-9, 0)])
+    times = [float(line.split()[0]) for line in text.splitlines()]
+    assert times == sorted(times)
+    assert text.splitlines()[-1] == "3.000000e-09 1s 0s 0s 0s 0s 0s"
+
+
+def test_source_events_reject_bad_schedules():
+    with pytest.raises(MeasurementError):
+        source_events([(1e-9, 6)], [])
+    with pytest.raises(MeasurementError):
+        source_events([(0.0, 6), (1e-9, 32)], [])
+    with pytest.raises(MeasurementError):
+        source_events([], [])
