@@ -5,9 +5,10 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice_run
-from divider_measure import (MeasurementError, applied_moduli, crossing_sequence, change_delays,
-                             count_errors, cycle_counts, edge_delays, load_waveforms,
-                             reference_edges, rising_edges, source_events, sweep_part)
+from divider_measure import (MeasurementError, applied_moduli, average_power, change_delays,
+                             count_errors, crossing_sequence, cycle_counts, edge_delays,
+                             load_waveforms, reference_edges, rising_edges, source_events,
+                             sweep_part)
 
 DECK = spice_run.BENCHES / "divider.sp"
 WAVEFORMS = "divider.txt"
@@ -66,8 +67,7 @@ def main():
     errors = count_errors(counts, moduli) + abs(len(sequence) - 1 - len(counts))
     delays = edge_delays(clock_edges, output_edges)
     changes = change_delays(time, bits, output_edges, vdd)
-    window = (time >= output_edges[0]) & (time <= output_edges[-1])
-    current = np.trapezoid(waves["supply"][window], time[window]) / (time[window][-1] - time[window][0])
+    power = average_power(time, waves["supply"], vdd, output_edges[0], output_edges[-1])
 
     print(f"count_errors = {errors}")
     print(f"cycles = {len(counts)}")
@@ -75,7 +75,7 @@ def main():
     print(f"delay_spread_ps = {np.ptp(delays) * 1e12:.2f}")
     print(f"mod_change_min_ns = {np.min(changes) * 1e9:.3f}")
     print(f"mod_change_max_ns = {np.max(changes) * 1e9:.3f}")
-    print(f"power_uw = {-current * vdd * 1e6:.2f}")
+    print(f"power_uw = {power * 1e6:.2f}")
     for key in spice_run.COST_MARKS:
         print(f"{key} = {start_cost[key] + cost[key]:.6g}")
     for index, (count, modulus) in enumerate(zip(counts, moduli)):

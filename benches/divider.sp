@@ -78,7 +78,7 @@ csample sample 0 2f
 + v(xretimer.sampling)=0 v(xpfd.up_arm)={vdd} v(xpfd.up_n)={vdd} v(xpfd.dn_arm)={vdd} v(xpfd.dn_n)={vdd}
 
 * rshunt lets the operating point converge with the dynamic nodes of the 2/3 chain.
-* reltol=2e-3 and a 20 ps step put the output edge within 0.3 ps of a 5 ps, reltol=1e-3 run at tt, enough
+* reltol=2e-3 and a 20 ps step put the output edge within 0.35 ps of a 5 ps, reltol=1e-3 run at tt, enough
 * for counting. chgtol=1e-16 takes 40% fewer Newton iterations but aborts at PFD resets and modulus changes.
 .options method=gear maxord=2 chgtol=1e-17 reltol=2e-3 klu xtrtol=7 rshunt=1e10
 .tran 1p {stop} 0 20p

@@ -168,3 +168,12 @@ def change_delays(time, bits, output_edges, vdd):
         if inside.size:
             delays.append(inside[0] - start)
     return np.array(delays)
+
+
+def average_power(time, supply_current, vdd, start, end):
+    # a source delivering power carries negative current in ngspice
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError(f"no points between {start:.3e} and {end:.3e} s")
+    span = time[window][-1] - time[window][0]
+    return -np.trapezoid(supply_current[window], time[window]) / span * vdd

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from divider_measure import (MeasurementError, applied_moduli, change_delays, count_errors,
+from divider_measure import (MeasurementError, applied_moduli, average_power, change_delays,
+                             count_errors,
                              crossing_sequence, cycle_counts, edge_delays, eulerian_sequence,
                              load_waveforms, modulus_range, reference_edges, rising_edges,
                              source_events, sweep_part, transition_sequence)
@@ -34,8 +35,9 @@ def divider_waves(moduli, change_after=0.5e-9, shift=None):
     clock = square(time, clock_rises, period / 2)
     output = square(time, output_rises, 2 * period)
     words = np.full(time.size, moduli[0])
-    for edge, modulus in zip(output_rises, moduli):
-        words[time >= edge + change_after] = modulus
+    delays = np.broadcast_to(change_after, len(moduli))
+    for edge, modulus, after in zip(output_rises, moduli, delays):
+        words[time >= edge + after] = modulus
     bits = [np.where((words >> bit) & 1, vdd, 0.0) for bit in range(4, -1, -1)]
     return time, clock, output, bits
 
@@ -90,6 +92,29 @@ def test_delay_and_change_times():
     time, _, _, bits = divider_waves([6, 10, 13], change_after=0.7e-9)
     changes = change_delays(time, bits, output_edges, vdd)
     assert np.allclose(changes, 0.7e-9, atol=step)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_change_times_in_both_orders(order):
+    after = np.array([0.35e-9, 0.95e-9, 0.65e-9])[::order]
+    time, clock, output, bits = divider_waves([6, 10, 13], change_after=after)
+    output_edges = rising_edges(time, output, vdd / 2)
+    # the first word equals the start word, so the first change is after the second edge
+    changes = change_delays(time, bits, output_edges, vdd)
+    assert np.allclose(changes, after[1:], atol=step)
+    assert np.min(changes) == pytest.approx(min(after[1:]), abs=step)
+    assert np.max(changes) == pytest.approx(max(after[1:]), abs=step)
+
+
+def test_average_power_known_answer_and_sign():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full(time.size, -2e-6)
+    current[time > 5e-9] = -6e-6
+    assert average_power(time, current, vdd, 0, 5e-9) == pytest.approx(1.4e-6, rel=0.02)
+    assert average_power(time, current, vdd, 6e-9, 10e-9) == pytest.approx(4.2e-6, rel=1e-6)
+    assert average_power(time, -current, vdd, 6e-9, 10e-9) < 0
+    with pytest.raises(MeasurementError):
+        average_power(time, current, vdd, 20e-9, 30e-9)
 
 
 def test_sequence_covers_every_transition():
