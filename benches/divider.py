@@ -14,7 +14,8 @@ DECK = spice_run.BENCHES / "divider.sp"
 WAVEFORMS = "divider.txt"
 SCHEDULE = "divider_schedule.txt"
 NAMES = ["ck", "out", "mod4", "mod3", "mod2", "mod1", "mod0", "supply"]
-CHANGE_AFTER = (0.35e-9, 0.65e-9, 0.95e-9)
+# 10 ps inside the 0.35 to 0.95 ns window, for the bridge and buffer delay that differs by corner
+CHANGE_AFTER = (0.36e-9, 0.65e-9, 0.94e-9)
 # bridge ramp to mid-supply and one ckbuf
 BUFFER_DELAY = 20e-12
 
