@@ -16,4 +16,4 @@ Half the points fall in the 250 ps after the divider clock rises, where the seri
 
 chgtol=1e-16 ran the 16 ns without modulus changes, but the transition run aborted with "Timestep too small" at 17.4 ns with a 50 ps step, 12 ps into a modulus change from 6 to 8, and at 28.5 ns with a 20 ps step, at a PFD reset; both named `xp1.mid`. The bench keeps chgtol=1e-17 and takes reltol 2e-3 and a 20 ps step, which is enough for counting.
 
-The transition list dropped its 11 steps within a range and kept the 20 that cross the 7/8 or 15/16 boundary (218 clock periods in place of 340). The steps within a range run in the full sweep, now in eight parts of at most 205 periods. At tt the bench took 149,000 Newton iterations and 613 CPU seconds, still over the 4 minutes that the plan gives it.
+The transition list dropped its 11 steps within a range and kept the 20 that cross the 7/8 or 15/16 boundary (218 clock periods in place of 340). The steps within a range run in the full sweep, now in eight parts of at most 205 periods. At tt, ss and ff the bench took 149,000, 131,000 and 169,000 Newton iterations (593, 485 and 612 CPU seconds), still over the 4 minutes a corner that the plan gives it.
