@@ -7,24 +7,22 @@ class MeasurementError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, names):
+    """Columns of a wrdata file written with a single time scale and no header, named time and names."""
     try:
         with open(path) as handle:
-            names = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasurementError(f"{path}: {error.strerror}")
-    if not names or names[0] != "time":
-        raise MeasurementError(f"{path}: no header line starting with time")
     try:
         data = np.array(rows, dtype=float)
     except ValueError:
-        raise MeasurementError(f"{path}: a line that is not numbers")
-    if data.ndim != 2 or data.shape[1] != len(names) or len(data) < 10:
-        raise MeasurementError(f"{path}: {len(rows)} rows do not match {len(names)} columns")
+        raise MeasurementError(f"{path}: a line that is not {len(names) + 1} numbers")
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(data) < 10:
+        raise MeasurementError(f"{path}: {len(rows)} rows do not match {len(names) + 1} columns")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: time not increasing or values not finite")
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
+    return dict(zip(["time", *names], data.T))
 
 
 def crossings(time, voltage, level, rising):
