@@ -12,7 +12,7 @@ from spine_measure import PHASES, MeasurementError, crossings, lane_figures, lan
 BENCHES = Path(__file__).resolve().parent
 FREQUENCY = 1.125e9
 RING_CYCLES = 10
-START_CYCLES = 2
+START_CYCLES = 1
 SETTLE_CYCLES = 2
 MEASURE_CYCLES = 2
 # band and control voltage that put the ring near 1.125 GHz at each corner, and at a crossing of
@@ -39,16 +39,18 @@ def stop_time(settle_cycles, measure_cycles):
 
 
 def ring_state(table, vdd):
-    """Ring node voltages at the last rising edge of p2, named as the spine decks' .ic reads them."""
+    """Ring node voltages midway between the last rising edges of p0 and p2, named as the lane decks' .ic reads
+    them. There the buffered i, q, ib and qb all sit at a rail, so the spine's latches have one operating point."""
+    missing = [node for node in RING_NODES if node not in table]
+    if missing:
+        raise MeasurementError(f"no waveform for {', '.join(missing)}")
     time = table["time"]
-    rises = crossings(time, table["p2"], vdd / 2, True)
-    if len(rises) < 2:
+    rises_q = crossings(time, table["p2"], vdd / 2, True)
+    rises_i = crossings(time, table["p0"], vdd / 2, True)
+    if len(rises_q) < 2 or not np.any(rises_i < rises_q[-1]):
         raise MeasurementError("the ring alone does not oscillate")
-    index = int(np.argmin(np.abs(time - rises[-1])))
-    state = {}
-    for node in RING_NODES:
-        state["ring_" + node.removeprefix("xring.")] = float(table[node][index])
-    return state
+    instant = (rises_i[rises_i < rises_q[-1]][-1] + rises_q[-1]) / 2
+    return {"ring_" + node.removeprefix("xring."): float(np.interp(instant, time, table[node])) for node in RING_NODES}
 
 
 def add_cost(total, cost):
@@ -56,13 +58,14 @@ def add_cost(total, cost):
         total[key] = total.get(key, 0.0) + value
 
 
-def ring_start(folder, info, temperature, cost):
+def ring_start(folder, info, cost):
+    """Band, control voltage and the ring's running state from its run alone: what the lane decks need."""
+    params = ring_params(info["name"], float(os.environ.get("SIGNOFF_TEMP", "nan")))
     stop = RING_CYCLES / FREQUENCY
-    spice_run.write_setup(folder, info, "spine_ring_setup.sp", ring_stop=stop,
-                          **ring_params(info["name"], temperature))
-    _, _, figures = spice_run.run(BENCHES / "spine_ring.sp", folder, "spine_ring", ["spine_ring.txt"], stop)
-    add_cost(cost, figures)
-    return ring_state(read_table(folder / "spine_ring.txt", RING_NODES), info["vdd"])
+    spice_run.write_setup(folder, info, "spine_ring_setup.sp", ring_stop=stop, **params)
+    _, _, run_cost = spice_run.run(BENCHES / "spine_ring.sp", folder, "spine_ring", ["spine_ring.txt"], stop)
+    add_cost(cost, run_cost)
+    return params | ring_state(read_table(folder / "spine_ring.txt", RING_NODES), info["vdd"])
 
 
 def measured_cycles(table, vdd, cycles):
@@ -97,21 +100,16 @@ def figures(table, vdd):
     return result
 
 
-def temperature():
-    return float(os.environ.get("SIGNOFF_TEMP", "nan"))
-
-
 def main():
     info = spice_run.corner()
     folder = spice_run.run_folder("spine")
     cost = {}
     try:
-        state = ring_start(folder, info, temperature(), cost)
+        start = ring_start(folder, info, cost)
         stop = stop_time(SETTLE_CYCLES, MEASURE_CYCLES)
-        spice_run.write_setup(folder, info, "spine_setup.sp", stop=stop, **ring_params(info["name"], temperature()),
-                              **state)
-        _, _, figures_cost = spice_run.run(BENCHES / "spine.sp", folder, "spine", ["spine.txt"], stop)
-        add_cost(cost, figures_cost)
+        spice_run.write_setup(folder, info, "spine_setup.sp", stop=stop, **start)
+        _, _, run_cost = spice_run.run(BENCHES / "spine.sp", folder, "spine", ["spine.txt"], stop)
+        add_cost(cost, run_cost)
         result = figures(read_table(folder / "spine.txt", SPINE_VECTORS), info["vdd"])
     except (MeasurementError, SimulationError, ValueError) as error:
         print(f"spine bench: {error}", file=sys.stderr)

@@ -6,7 +6,8 @@ ring, buffers, spine and lane loads, nominal devices
 .include spine_setup.sp
 .include spine_lanes.sp
 
-.options method=trap chgtol=1e-17 klu
+* chgtol at its default, as in spine_mc.sp
+.options method=trap klu
 .csparam stop={stop}
 
 .control

@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 from pathlib import Path
@@ -6,13 +5,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice_run
 import spine
-from spine_measure import PHASES, MeasurementError, lane_figures
+from spice_run import SimulationError
+from spine_measure import PHASES, MeasurementError, lane_figures, read_table
 
 SEEDS = range(1, 31)
-MEASURE_CYCLES = 1
 SETTLE_CYCLES = 1
-MAX_STEP = 2e-12
+MEASURE_CYCLES = 1
+SAMPLE_VECTORS = [*PHASES, *(f"lane3_{phase}" for phase in PHASES)]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -35,68 +36,46 @@ def logical_lines(text):
     return lines
 
 
-def read_subcircuits(texts):
+def netlist_lines(path, folder, skip):
+    """Logical lines of a netlist and, in place, of every file it includes: an include is looked up beside
+    its includer first, then in the run folder, as ngspice does."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}")
+    lines = []
+    for line in logical_lines(text):
+        if line.startswith(".include"):
+            name = line.split(None, 1)[1].strip("'\"")
+            included = path.parent / name
+            if not included.exists():
+                included = Path(folder) / name
+            if str(included.resolve()) not in skip:
+                lines += netlist_lines(included, folder, skip)
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_subcircuits(lines):
     subcircuits = {}
     top = []
     current = None
-    for text in texts:
-        for line in logical_lines(text):
-            words = line.split()
-            keyword = words[0].lower()
-            if keyword == ".subckt":
-                if current or any("=" in word for word in words[2:]):
-                    raise NetlistError(f"nested or parameterised subcircuit: {line!r}")
-                current = words[1]
-                subcircuits[current] = (words[2:], [])
-            elif keyword == ".ends":
-                current = None
-            elif current:
-                subcircuits[current][1].append(line)
-            else:
-                top.append(line)
-    return subcircuits, top
-
-
-def expand(line, subcircuits, nodes, path, out):
-    words = line.split()
-    kind = words[0][0].lower()
-    if kind == "x":
-        name = words[-1]
-        if name not in subcircuits or any("=" in word for word in words[1:]):
-            raise NetlistError(f"unknown subcircuit or instance parameters: {line!r}")
-        ports, body = subcircuits[name]
-        actual = [nodes(word) for word in words[1:-1]]
-        if len(actual) != len(ports):
-            raise NetlistError(f"{words[0]} has {len(actual)} nodes for {len(ports)} ports of {name}")
-        inner = f"{path}{words[0]}."
-        mapping = dict(zip(ports, actual))
-
-        def local(node):
-            return "0" if node == "0" else mapping.get(node, inner + node)
-
-        for child in body:
-            expand(child, subcircuits, local, inner, out)
-    elif kind in "nrcvi":
-        count = 4 if kind == "n" else 2
-        if len(words) < count + 2:
-            raise NetlistError(f"short element line: {line!r}")
-        element = f"{words[0]}.{path.rstrip('.')}" if path else words[0]
-        out.append(" ".join([element, *map(nodes, words[1:count + 1]), *words[count + 1:]]))
-    elif kind == ".":
-        raise NetlistError(f"control line inside a subcircuit: {line!r}")
-    else:
-        raise NetlistError(f"element kind {words[0][0]!r} not handled: {line!r}")
-
-
-def flatten(texts):
-    subcircuits, top = read_subcircuits(texts)
-    out = []
-    for line in top:
-        if line.startswith("."):
-            out.append(line)
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            if current or any("=" in word for word in words[2:]):
+                raise NetlistError(f"nested or parameterised subcircuit: {line!r}")
+            current = words[1]
+            subcircuits[current] = []
+        elif words[0] == ".ends":
+            current = None
+        elif current:
+            subcircuits[current].append(line)
         else:
-            expand(line, subcircuits, lambda node: node, "", out)
-    return out
+            top.append(line)
+    return subcircuits, top
 
 
 def length(text):
@@ -106,73 +85,89 @@ def length(text):
     return float(match[1]) * SCALE.get(match[2], 1.0)
 
 
-def with_mismatch(lines, sigma, seed):
-    generator = np.random.default_rng(seed)
-    out = []
+def walk(lines, subcircuits, path, out):
     for line in lines:
-        if line[0] in "Nn":
-            fields = dict(word.split("=", 1) for word in line.split()[6:] if "=" in word)
+        words = line.split()
+        kind = words[0][0]
+        if kind == "x":
+            name = words[-1]
+            if name not in subcircuits or any("=" in word for word in words[1:]):
+                raise NetlistError(f"unknown subcircuit or instance parameters: {line!r}")
+            walk(subcircuits[name], subcircuits, path + [words[0]], out)
+        elif kind == "n":
+            fields = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             if "l" not in fields or "nfin" not in fields:
                 raise NetlistError(f"device without l and nfin: {line!r}")
-            area = int(fields["nfin"]) * length(fields["l"]) / 20e-9
-            line += f" delvtrand={generator.normal() * sigma / np.sqrt(area):.6g}"
-        out.append(line)
+            name = ".".join(["n", *path, words[0]]) if path else words[0]
+            out.append((name, int(fields["nfin"]), length(fields["l"])))
+
+
+def devices(lines):
+    """Every transistor of a netlist in instance order: ngspice's name, fins and length."""
+    subcircuits, top = read_subcircuits(lines)
+    out = []
+    walk(top, subcircuits, [], out)
     return out
 
 
-def mismatch_deck(folder, sigma, seed, start):
-    body, stop = spine.bench_deck(folder, os.environ.get("SIGNOFF_CORNER", ""), float(os.environ["SIGNOFF_VDD"]),
-                                  os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], MEASURE_CYCLES,
-                                  settle_cycles=SETTLE_CYCLES, step=MAX_STEP, start=start)
-    title, *lines = body.splitlines()
-    includes = [line for line in lines if line.startswith(".include")]
-    texts = [Path(line.split(None, 1)[1]).read_text() for line in includes[1:]]
-    circuit = [line for line in lines if not line.startswith(".include")]
-    control = circuit.index(".control")
-    flat = flatten(texts + ["\n".join(circuit[:control])])
-    return "\n".join([title, includes[0], *with_mismatch(flat, sigma, seed), *circuit[control:], ""]), stop
+def mismatch(found, sigma, seed):
+    """delvtrand of each device: sigma over the square root of its area in units of one fin of 20 nm."""
+    generator = np.random.default_rng(seed)
+    return [(name, generator.normal() * sigma / np.sqrt(fins * size / 20e-9)) for name, fins, size in found]
+
+
+def write_mismatch(folder, offsets, seed):
+    path = Path(folder) / f"mismatch{seed}.spiceinit"
+    path.write_text(f"* seed {seed}\n" + "".join(f"alter @{name}[delvtrand]={value:.6g}\n" for name, value in offsets))
+    return path
+
+
+def summary(lanes, sources):
+    """Worst spacing error, spacing spreads and worst duty cycle over the samples' lane 3 and ckbuf figures."""
+    errors = np.array([lane["spacing_ps"] for lane in lanes])
+    inputs = np.array([source["spacing_ps"] for source in sources])
+    duties = np.array([lane["duty_pct"] for lane in lanes])
+    result = {"quad_error_ps": float(np.max(np.abs(errors)))}
+    result |= {f"spacing{index}_sigma_ps": errors[:, index].std(ddof=1) for index in range(4)}
+    # spread at the ckbuf outputs, which carry the ring and buffer mismatch alone
+    result["input_quad_error_ps"] = float(np.max(np.abs(inputs)))
+    result |= {f"input_spacing{index}_sigma_ps": inputs[:, index].std(ddof=1) for index in range(4)}
+    result["duty_pct"] = float(duties[np.argmax(np.abs(duties - 50))])
+    return result
 
 
 def main():
-    folder, vdd = spine.environment()
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    sigma = float(os.environ.get("SIGNOFF_SIGMA_VT", "nan"))
-    if not sigma > 0:
-        print("spine_mc: SIGNOFF_SIGMA_VT not set", file=sys.stderr)
+    info = spice_run.corner()
+    folder = spice_run.run_folder("spine_mc")
+    if not info["sigma_vt"] > 0:
+        print("spine_mc: sigma_vt must be positive", file=sys.stderr)
         return 1
-    errors = []
-    inputs = []
-    duties = []
-    seed = "none"
+    cost = {}
+    lanes, sources = [], []
     try:
-        band, control = spine.ring_setting(corner)
-        # every sample starts from the nominal ring's settled state and settles to its own
-        start = spine.ring_state(folder, vdd, band, control, os.environ["SIGNOFF_HEADER"],
-                                 os.environ["SIGNOFF_NETLIST"], 1 / spine.FREQUENCY)
-        for seed in SEEDS:
-            text, stop = mismatch_deck(folder, sigma, seed, start)
-            table = spine.lane_table(spine.simulate(folder, text, f"seed{seed}", stop))
-            spine.measured_cycles(table, vdd, MEASURE_CYCLES)
-            lane = lane_figures(table, "lane3", vdd, MEASURE_CYCLES)
-            source = lane_figures({"time": table["time"], **{f"in_{p}": table[p] for p in PHASES}}, "in", vdd,
-                                  MEASURE_CYCLES)
-            errors.append(lane["spacing_ps"])
-            inputs.append(source["spacing_ps"])
-            duties.append(lane["duty_pct"])
-            print(f"seed{seed}_quad_error_ps = {np.max(np.abs(lane['spacing_ps'])):.4f}", flush=True)
-    except (MeasurementError, NetlistError, OSError) as error:
-        print(f"spine_mc seed {seed}: {error}", file=sys.stderr)
+        start = spine.ring_start(folder, info, cost)
+        stop = spine.stop_time(SETTLE_CYCLES, MEASURE_CYCLES)
+        spice_run.write_setup(folder, info, "spine_mc_setup.sp", stop=stop, samples=len(SEEDS), **start)
+        deck = spine.BENCHES / "spine_mc.sp"
+        found = devices(netlist_lines(deck, folder, {str(Path(info["header"]).resolve())}))
+        for sample, seed in enumerate(SEEDS, 1):
+            write_mismatch(folder, mismatch(found, info["sigma_vt"], seed), sample)
+        outputs = [f"sample{sample}.txt" for sample in range(1, len(SEEDS) + 1)]
+        _, _, run_cost = spice_run.run(deck, folder, "spine_mc", outputs, stop)
+        spine.add_cost(cost, run_cost)
+        for sample, seed in enumerate(SEEDS, 1):
+            table = read_table(folder / f"sample{sample}.txt", SAMPLE_VECTORS)
+            if table["time"][-1] < stop * (1 - 1e-6):
+                raise MeasurementError(f"sample {sample} ended at {table['time'][-1]:.4e} s")
+            spine.measured_cycles(table, info["vdd"], MEASURE_CYCLES)
+            lanes.append(lane_figures(table, "lane3", info["vdd"], MEASURE_CYCLES))
+            sources.append(spine.source_figures(table, info["vdd"], MEASURE_CYCLES))
+            print(f"seed{seed}_quad_error_ps = {np.max(np.abs(lanes[-1]['spacing_ps'])):.4f}")
+    except (MeasurementError, NetlistError, SimulationError, ValueError) as error:
+        print(f"spine_mc: {error}", file=sys.stderr)
         return 1
-    errors = np.array(errors)
-    inputs = np.array(inputs)
-    print(f"quad_error_ps = {np.max(np.abs(errors)):.4f}")
-    for index in range(4):
-        print(f"spacing{index}_sigma_ps = {errors[:, index].std(ddof=1):.4f}")
-    # spread at the ckbuf outputs, which carry the ring and buffer mismatch alone
-    print(f"input_quad_error_ps = {np.max(np.abs(inputs)):.4f}")
-    for index in range(4):
-        print(f"input_spacing{index}_sigma_ps = {inputs[:, index].std(ddof=1):.4f}")
-    print(f"duty_pct = {duties[int(np.argmax(np.abs(np.array(duties) - 50)))]:.4f}")
+    for name, value in (summary(lanes, sources) | cost).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -15,7 +15,7 @@ cload_qb qb 0 5f
 * start from an operating point with the supplies up can settle at half the frequency.
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
 
-.options method=trap chgtol=1e-17 klu
+.options method=trap klu
 .csparam ring_stop={ring_stop}
 
 .control

@@ -6,8 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from spine_measure import MeasurementError, lane_figures, lane_phase_ps, read_table, supply_power_mw
-from spine import measured_cycles, read_ascii_raw
-from spine_mc import NetlistError, flatten, with_mismatch
+from spine import RING_NODES, measured_cycles, ring_params, ring_state, stop_time
+from spine_mc import NetlistError, devices, mismatch, netlist_lines, summary, write_mismatch
 
 VDD = 0.7
 PERIOD = 1e-9
@@ -86,22 +86,81 @@ def test_flat_and_missing_waveforms_fail():
 
 def test_read_table(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("time v(a)\n" + "".join(f"{k * 1e-12} {k * 0.01}\n" for k in range(20)))
-    assert read_table(good)["v(a)"][5] == pytest.approx(0.05)
-    for name, text in [("garbled", "time v(a)\n" + "0 0.1\nx 0.2\n" * 10),
-                       ("short", "time v(a)\n0 0.1\n1e-12\n"),
-                       ("headless", "0 0.1\n" * 20)]:
+    good.write_text("".join(f" {k * 1e-12:.6e}  {k * 0.01:.6e}  {-k * 0.02:.6e}\n" for k in range(20)))
+    table = read_table(good, ["a", "b"])
+    assert table["time"][5] == pytest.approx(5e-12)
+    assert table["a"][5] == pytest.approx(0.05)
+    assert table["b"][5] == pytest.approx(-0.1)
+    with pytest.raises(MeasurementError):
+        read_table(good, ["a"])
+    for name, text in [("garbled", "0 0.1 0.2\nx 0.2 0.3\n" * 10),
+                       ("short", "0 0.1 0.2\n1e-12 0.1 0.2\n"),
+                       ("ragged", "0 0.1 0.2\n" + "1e-12 0.1\n" * 12),
+                       ("backwards", "".join(f"{(20 - k) * 1e-12} 0.1 0.2\n" for k in range(20)))]:
         path = tmp_path / f"{name}.txt"
         path.write_text(text)
         with pytest.raises(MeasurementError):
-            read_table(path)
+            read_table(path, ["a", "b"])
     with pytest.raises(MeasurementError):
-        read_table(tmp_path / "missing.txt")
+        read_table(tmp_path / "missing.txt", ["a", "b"])
+
+
+def ring_table(delays):
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    table = {"time": time}
+    for node, delay in zip(RING_NODES, delays):
+        table[node] = clock(time, delay * PERIOD, 0.5)
+    return table
+
+
+def test_ring_state_between_rises_of_p0_and_p2():
+    table = ring_table([0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0, 0])
+    table["xring.vsp"] = np.full_like(table["time"], 0.66)
+    table["xring.vsn"] = np.full_like(table["time"], 0.03)
+    state = ring_state(table, VDD)
+    # p1 crosses there, p5 with it; i and q's sources p0 and p2 and their complements sit at the rails
+    assert state["ring_p1"] == pytest.approx(VDD / 2, abs=0.01)
+    assert state["ring_p5"] == pytest.approx(VDD / 2, abs=0.01)
+    assert [state[f"ring_p{node}"] for node in (0, 2, 3, 4, 6, 7)] == pytest.approx([VDD, 0, 0, 0, VDD, VDD])
+    assert state["ring_vsp"] == pytest.approx(0.66) and state["ring_vsn"] == pytest.approx(0.03)
+    assert sorted(state) == sorted(["ring_p" + str(node) for node in range(8)] + ["ring_vsp", "ring_vsn"])
+
+
+def test_ring_state_takes_the_last_cycle():
+    table = ring_table([0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0, 0])
+    table["xring.vsp"] = np.where(table["time"] > 3 * PERIOD, 0.6, 0.5)
+    assert ring_state(table, VDD)["ring_vsp"] == pytest.approx(0.6)
+
+
+def test_ring_state_fails_without_oscillation_or_node():
+    table = ring_table([0] * 10)
+    table["p2"] = np.full_like(table["time"], VDD)
+    with pytest.raises(MeasurementError):
+        ring_state(table, VDD)
+    table = ring_table([0.25] * 10)
+    del table["xring.vsn"]
+    with pytest.raises(MeasurementError):
+        ring_state(table, VDD)
+
+
+def test_ring_params_bits_and_corners():
+    assert ring_params("tt", 25) == {"control": 0.31, "band5": 0, "band4": 1, "band3": 0, "band2": 1, "band1": 1,
+                                     "band0": 0}
+    assert ring_params("ff", 125)["band0"] == 1 and ring_params("ff", 125)["band3"] == 1
+    assert ring_params("ff", 25)["band5"] == 1 and ring_params("ff", 25)["band4"] == 1
+    with pytest.raises(MeasurementError):
+        ring_params("sf", 25)
+
+
+def test_stop_time_covers_the_cycles():
+    assert stop_time(1, 1) == pytest.approx(4 / 1.125e9 + 300e-12)
+    assert stop_time(2, 2) - stop_time(1, 1) == pytest.approx(2 / 1.125e9)
 
 
 CELLS = """.subckt inverter VSS VDD A Y
 NM0 Y A VSS VSS nmos_lvt l=2e-08 nfin=1 $x=0.071
-NM1 Y A VDD VDD pmos_lvt l=40n nfin=4
+NM1 Y A VDD VDD pmos_lvt l=40n
++ nfin=4
 C1 Y vss 0.1f $X=0
 .ends
 .subckt pair vdd vss a y
@@ -111,69 +170,85 @@ x2 vss vdd mid y inverter
 """
 
 
-def test_flatten_names_and_nodes():
-    lines = flatten([CELLS, "vsupply vdd 0 0.7\nxtop vdd 0 in out pair\n.tran 1p 1n"])
-    assert "nm0.xtop.x1 xtop.mid in 0 0 nmos_lvt l=2e-08 nfin=1" in lines
-    assert "nm1.xtop.x2 out xtop.mid vdd vdd pmos_lvt l=40n nfin=4" in lines
-    assert "c1.xtop.x2 out 0 0.1f" in lines
-    assert lines[0] == "vsupply vdd 0 0.7" and lines[-1] == ".tran 1p 1n"
-    assert len(lines) == 8
+def test_devices_names_order_and_sizes():
+    lines = netlist_text(CELLS + "vsupply vdd 0 0.7\nxtop vdd 0 in out pair\nNalone a b 0 0 nmos_lvt l=20n nfin=2\n")
+    assert devices(lines) == [("n.xtop.x1.nm0", 1, pytest.approx(20e-9)), ("n.xtop.x1.nm1", 4, pytest.approx(40e-9)),
+                              ("n.xtop.x2.nm0", 1, pytest.approx(20e-9)), ("n.xtop.x2.nm1", 4, pytest.approx(40e-9)),
+                              ("nalone", 2, pytest.approx(20e-9))]
 
 
-def test_flatten_refuses_what_it_cannot_map():
-    for text in ["xtop a b pair", "xtop vdd 0 a b pair m=2", "etop a 0 b 0 1"]:
+def netlist_text(text):
+    from spine_mc import logical_lines
+    return logical_lines(text)
+
+
+def test_devices_refuses_what_it_cannot_name():
+    for text in ["xtop a b missing", "xtop vdd 0 a b pair m=2", "ntop d g s b nmos_lvt l=20n",
+                 "ntop d g s b nmos_lvt nfin=2", "ntop d g s b nmos_lvt l=20q nfin=2"]:
         with pytest.raises(NetlistError):
-            flatten([CELLS, text])
+            devices(netlist_text(CELLS + text))
+
+
+def test_netlist_lines_follow_includes(tmp_path):
+    decks = tmp_path / "decks"
+    run = tmp_path / "run"
+    decks.mkdir()
+    run.mkdir()
+    (decks / "cells.sp").write_text(CELLS)
+    (run / "setup.sp").write_text(".include ../decks/cells.sp\n.include kit.sp\n")
+    (run / "kit.sp").write_text(".model nmos_lvt bsimcmg\nNmodel d g s b nmos_lvt\n")
+    (decks / "bench.sp").write_text("bench\n.include setup.sp\nxtop vdd 0 in out pair\n")
+    lines = netlist_lines(decks / "bench.sp", run, {str((run / "kit.sp").resolve())})
+    assert [name for name, _, _ in devices(lines)] == ["n.xtop.x1.nm0", "n.xtop.x1.nm1", "n.xtop.x2.nm0",
+                                                          "n.xtop.x2.nm1"]
+    with pytest.raises(NetlistError):
+        devices(netlist_lines(decks / "bench.sp", run, set()))
+    (run / "kit.sp").unlink()
+    with pytest.raises(NetlistError):
+        netlist_lines(decks / "bench.sp", run, set())
 
 
 def test_mismatch_scales_with_area():
-    small = ["n1 d g s b nmos_lvt l=20n nfin=1"] * 4000
-    large = ["n1 d g s b nmos_lvt l=40n nfin=8"] * 4000
+    small = [("n.a", 1, 20e-9)] * 4000
+    large = [("n.b", 8, 40e-9)] * 4000
 
-    def offsets(lines):
-        return np.array([float(line.split("delvtrand=")[1]) for line in with_mismatch(lines, 0.02, 3)])
+    def offsets(found, seed=3):
+        return np.array([value for _, value in mismatch(found, 0.02, seed)])
 
     assert offsets(small).std() == pytest.approx(0.02, rel=0.05)
     assert offsets(large).std() == pytest.approx(0.005, rel=0.05)
-    assert with_mismatch(small[:5], 0.02, 3) == with_mismatch(small[:5], 0.02, 3)
-    assert with_mismatch(small[:5], 0.02, 3) != with_mismatch(small[:5], 0.02, 4)
-    with pytest.raises(NetlistError):
-        with_mismatch(["n1 d g s b nmos_lvt l=20n"], 0.02, 1)
+    assert offsets(small).mean() == pytest.approx(0, abs=0.002)
+    assert np.array_equal(offsets(small[:5]), offsets(small[:5]))
+    assert not np.array_equal(offsets(small[:5]), offsets(small[:5], seed=4))
 
 
-RAW = """Title: ring alone
-Date: none
-Plotname: Transient Analysis
-Flags: real
-No. Variables: 3
-No. Points: 2
-Variables:
-\t0\ttime\ttime
-\t1\tv(p0)\tvoltage
-\t2\tv(xring.vsp)\tvoltage
-Values:
- 0\t0.000000e+00
-\t7.000000e-01
-\t5.500000e-01
- 1\t1.000000e-12
-\t6.900000e-01
-\t5.600000e-01
-"""
+def test_write_mismatch(tmp_path):
+    path = write_mismatch(tmp_path, [("n.xtop.x1.nm0", 0.0123456789), ("n.xtop.x1.nm1", -2e-5)], 7)
+    assert path.name == "mismatch7.spiceinit"
+    assert path.read_text().splitlines()[1:] == ["alter @n.xtop.x1.nm0[delvtrand]=0.0123457",
+                                                 "alter @n.xtop.x1.nm1[delvtrand]=-2e-05"]
 
 
-def test_ascii_raw(tmp_path):
-    path = tmp_path / "ring.raw"
-    path.write_text(RAW)
-    table = read_ascii_raw(path)
-    assert table["time"][1] == pytest.approx(1e-12)
-    assert table["v(p0)"][1] == pytest.approx(0.69)
-    assert table["v(xring.vsp)"][0] == pytest.approx(0.55)
-    path.write_text(RAW.replace("\t5.600000e-01\n", ""))
-    with pytest.raises(MeasurementError):
-        read_ascii_raw(path)
-    path.write_text(RAW.replace("Values:", "Data:"))
-    with pytest.raises(MeasurementError):
-        read_ascii_raw(path)
+def figures_of(spacings, duty):
+    return {"spacing_ps": np.array(spacings, dtype=float), "duty_pct": duty}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_worst_in_either_order(order):
+    lanes = [figures_of([1, -1, 0.5, -0.5], 50.5), figures_of([-3, 2, 0.5, 0.5], 47.5),
+             figures_of([0.2, 0.1, -0.1, -0.2], 52)][::order]
+    sources = [figures_of([0.1, 0, 0, -0.1], 50), figures_of([-0.4, 0.2, 0.1, 0.1], 50),
+               figures_of([0.2, 0.1, -0.1, -0.2], 50)][::order]
+    result = summary(lanes, sources)
+    assert result["quad_error_ps"] == pytest.approx(3)
+    assert result["duty_pct"] == pytest.approx(47.5)
+    assert result["input_quad_error_ps"] == pytest.approx(0.4)
+    assert result["spacing0_sigma_ps"] == pytest.approx(np.std([1, -3, 0.2], ddof=1))
+
+
+def test_summary_needs_two_samples():
+    with pytest.raises((ValueError, IndexError)):
+        summary([], [])
 
 
 def test_measured_cycles_rejects_wrong_carrier():
