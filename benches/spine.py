@@ -35,7 +35,8 @@ def ring_params(name, temperature):
 
 
 def stop_time(settle_cycles, measure_cycles):
-    return (START_CYCLES + settle_cycles + measure_cycles + 1) / FREQUENCY + 300e-12
+    # 500 ps beyond the cycles: lane 3 runs at about 1.09 GHz, 7/8 of a cycle and the spine's delay behind the start
+    return (START_CYCLES + settle_cycles + measure_cycles + 1) / FREQUENCY + 500e-12
 
 
 def ring_state(table, vdd):

@@ -153,7 +153,7 @@ def test_ring_params_bits_and_corners():
 
 
 def test_stop_time_covers_the_cycles():
-    assert stop_time(1, 1) == pytest.approx(4 / 1.125e9 + 300e-12)
+    assert stop_time(1, 1) == pytest.approx(4 / 1.125e9 + 500e-12)
     assert stop_time(2, 2) - stop_time(1, 1) == pytest.approx(2 / 1.125e9)
 
 

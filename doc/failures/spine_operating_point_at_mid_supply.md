@@ -1,0 +1,14 @@
+# Spine operating point fails with the ring held mid-edge
+
+The spine decks start from an operating point with the ring's nodes held at their values from the ring's run
+alone, where the earlier benches started from `uic`. The first version held the ring at a rising edge of p2.
+The nominal deck converged at tt, but in the mismatch deck the operating point of seed 28 failed after dynamic
+gmin, true gmin and source stepping ("Transient op failed, timestep too small", trouble named at `iref_ring`
+and `vctrl`), and ended the loop over the seeds after 27 of 30.
+
+At a rising edge of p2 both p2 and p6 sit at mid-supply. Their ckbufs then drive q and qb of the spine
+half-way, and every cross-coupled stage of the q pair has three operating points close together.
+
+The ring is now held midway between the last rising edges of p0 and p2. There p1 and p5 cross, and p0, p2,
+p4 and p6 (the sources of i, q, ib and qb) are near their rails, so the spine's stages each have one
+operating point. Seed 28 then converged, as did the nominal deck at tt, ss and ff.
