@@ -116,8 +116,8 @@ def mismatch(found, sigma, seed):
     return [(name, generator.normal() * sigma / np.sqrt(fins * size / 20e-9)) for name, fins, size in found]
 
 
-def write_mismatch(folder, offsets, seed):
-    path = Path(folder) / f"mismatch{seed}.spiceinit"
+def write_mismatch(folder, offsets, sample, seed):
+    path = Path(folder) / f"mismatch{sample}.spiceinit"
     path.write_text(f"* seed {seed}\n" + "".join(f"alter @{name}[delvtrand]={value:.6g}\n" for name, value in offsets))
     return path
 
@@ -151,7 +151,7 @@ def main():
         deck = spine.BENCHES / "spine_mc.sp"
         found = devices(netlist_lines(deck, folder, {str(Path(info["header"]).resolve())}))
         for sample, seed in enumerate(SEEDS, 1):
-            write_mismatch(folder, mismatch(found, info["sigma_vt"], seed), sample)
+            write_mismatch(folder, mismatch(found, info["sigma_vt"], seed), sample, seed)
         outputs = [f"sample{sample}.txt" for sample in range(1, len(SEEDS) + 1)]
         _, _, run_cost = spice_run.run(deck, folder, "spine_mc", outputs, stop)
         spine.add_cost(cost, run_cost)

@@ -223,9 +223,9 @@ def test_mismatch_scales_with_area():
 
 
 def test_write_mismatch(tmp_path):
-    path = write_mismatch(tmp_path, [("n.xtop.x1.nm0", 0.0123456789), ("n.xtop.x1.nm1", -2e-5)], 7)
-    assert path.name == "mismatch7.spiceinit"
-    assert path.read_text().splitlines()[1:] == ["alter @n.xtop.x1.nm0[delvtrand]=0.0123457",
+    path = write_mismatch(tmp_path, [("n.xtop.x1.nm0", 0.0123456789), ("n.xtop.x1.nm1", -2e-5)], 2, 7)
+    assert path.name == "mismatch2.spiceinit"
+    assert path.read_text().splitlines() == ["* seed 7","alter @n.xtop.x1.nm0[delvtrand]=0.0123457",
                                                  "alter @n.xtop.x1.nm1[delvtrand]=-2e-05"]
 
 
