@@ -7,7 +7,7 @@ ring, buffers, spine and lane loads, nominal devices
 .include spine_lanes.sp
 
 * chgtol at its default, as in spine_mc.sp
-.options method=trap klu
+.options method=trap klu rshunt=1e12
 .csparam stop={stop}
 
 .control

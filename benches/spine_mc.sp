@@ -9,7 +9,7 @@ ring, buffers, spine and lane loads over fixed-seed threshold mismatch
 
 * Keep chgtol at its default. With no flops the 3 ps step runs clean, and 1e-17 makes the truncation
 * test cut the step to about 1.5 ps, which costs twice as much.
-.options method=trap klu
+.options method=trap klu rshunt=1e12
 .csparam stop={stop}
 .csparam samples={samples}
 
