@@ -1,9 +1,7 @@
 import math
 import os
-import re
 import subprocess
 import sys
-import time
 import tomllib
 from pathlib import Path
 
@@ -11,8 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
+import spice_run  # noqa: E402
+from spice_run import corner  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
 REFERENCE_HZ = 100e6
 RATIO = 11.25
 N_INT = 11
@@ -30,6 +31,7 @@ CS = 3e-12
 CONTROL_LOW = 0.2
 CONTROL_HIGH = 0.42
 BLOCKS = ("bias", "pfd", "cp", "qnc_dac", "loop_filter", "retimer")
+COST_NAMES = ("cpu_s", "time_points", "newton_iterations")
 
 SETTLE_DEFAULT = {
     "name": "settle",
@@ -40,22 +42,8 @@ SETTLE_DEFAULT = {
 }
 
 
-
-
 class BenchError(Exception):
     pass
-
-
-def corner():
-    env = os.environ
-    return {
-        "name": env.get("SIGNOFF_CORNER", "tt"),
-        "vdd": float(env.get("SIGNOFF_VDD", "0.7")),
-        "rscale": float(env.get("SIGNOFF_RSCALE", "1.0")),
-        "cscale": float(env.get("SIGNOFF_CSCALE", "1.0")),
-        "header": env.get("SIGNOFF_HEADER"),
-        "netlist": env.get("SIGNOFF_NETLIST"),
-    }
 
 
 def load_case(path):
@@ -73,6 +61,8 @@ def load_case(path):
             raise BenchError(f"{path}: block {block} is {mode!r}")
     if blocks["qnc_dac"] == "transistor" and blocks["cp"] != "transistor":
         raise BenchError(f"{path}: the transistor DAC mirrors vbn of the transistor pump")
+    if blocks["retimer"] != "behavioural":
+        raise BenchError(f"{path}: the retimer runs on the behavioural oscillator's digital clock")
     case.setdefault("oscillator", "fitted")
     case.setdefault("divider", "fitted")
     case.setdefault("name", Path(path).stem)
@@ -80,29 +70,29 @@ def load_case(path):
 
 
 def run_ngspice(deck_text, name, workdir, outputs, deck=None):
-    log = workdir / f"{name}.log"
+    """Run a deck through spice_run and return (seconds, log); deck_text, when given, is written first."""
     if deck is None:
         deck = workdir / f"{name}.sp"
         deck.write_text(deck_text)
-    for output in outputs:
-        (workdir / output).unlink(missing_ok=True)
-    start = time.time()
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=workdir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    seconds = time.time() - start
-    text = log.read_text(errors="replace") if log.exists() else ""
-    text += result.stdout
-    problems = [line for line in text.splitlines()
-                if re.search(r"(?i)\berror\b|aborted|timestep too small", line)
-                and "measure" not in line.lower()]
-    if result.returncode != 0 or problems:
-        tail = "\n".join((problems or text.splitlines())[-15:])
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode})\n{tail}")
-    for output in outputs:
-        if not (workdir / output).exists():
-            raise BenchError(f"{name}: ngspice wrote no {output}")
+    try:
+        seconds, log, _ = spice_run.run(deck, workdir, name, outputs, cost=False)
+    except spice_run.SimulationError as problem:
+        raise BenchError(str(problem)) from None
     print(f"# {name}: {seconds:.0f} s", file=sys.stderr)
-    return seconds, text
+    return seconds, log
+
+
+def run_deck(deck, name, workdir, outputs, cost):
+    """Run a plain deck of benches/ and add its rusage figures to cost."""
+    _, log = run_ngspice(None, name, workdir, outputs, deck=BENCHES / deck)
+    add_cost(cost, spice_run.run_cost(log))
+    return log
+
+
+def add_cost(total, cost):
+    for key, value in cost.items():
+        total[key] = total.get(key, 0.0) + value
+    return total
 
 
 def header_lines(info, transistors):
@@ -113,24 +103,28 @@ def header_lines(info, transistors):
     return f".include {info['header']}\n.include {info['netlist']}\n"
 
 
+def write_setup(workdir, info, name, *includes, **params):
+    """A deck's setup include: kit header and cell netlists, further includes, then the parameters."""
+    try:
+        path = spice_run.write_setup(workdir, info, name)
+    except spice_run.SimulationError as problem:
+        raise BenchError(str(problem)) from None
+    lines = path.read_text().splitlines() + [f".include {include}" for include in includes]
+    lines += [f".param {key}={spice_run.format_value(value)}" for key, value in params.items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def retimer_start(vdd):
     return {"captured_n": vdd, "previous": 0.0, "firing": 0.0, "waited_n": vdd, "sampling": 0.0}
 
 
-def pfd_start(prefix, vdd):
-    levels = {"up_arm": 0, "up_n": vdd, "dn_arm": 0, "dn_n": vdd}
-    return [f"v({prefix}{node})={level}" for node, level in levels.items()]
-
-
-def register_start(prefix, code, vdd):
-    levels = []
-    for bit, level in zip(range(7, -1, -1), bits(code, 8)):
-        levels += [f"v({prefix}held{bit})={vdd if level else 0}", f"v({prefix}notheld{bit})={0 if level else vdd}"]
-    return levels
-
-
 def bits(value, width):
     return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def bit_params(prefix, value, width):
+    return {f"{prefix}{bit}": level for bit, level in zip(range(width - 1, -1, -1), bits(value, width))}
 
 
 def static_sources(prefix, value, width, vdd):
@@ -151,121 +145,69 @@ def plan_oscillator(vdd):
     gain = 1.03e9
     control = np.linspace(0.0, vdd, 8)
     return {"source": "plan", "band": None, "control": control,
-            "frequency": centre + gain * (control - 0.31)}
-
-
-def ring_deck(info, band, levels, period, waveform):
-    vdd = info["vdd"]
-    settle_time, measure_time, ramp = 3 * period, 5 * period, 0.2e-9
-    points, windows, time = [f"0 {levels[0]}"], [], 0.0
-    for index, level in enumerate(levels):
-        if index:
-            points += [f"{time:.4e} {levels[index - 1]}", f"{time + ramp:.4e} {level}"]
-        windows.append((level, time + settle_time, time + settle_time + measure_time))
-        time += settle_time + measure_time
-    step = min(max(period / 200, 2e-12), 5e-12)
-    band_bits = bits(band, 6)
-    lines = [f"ring fit, band {band}", header_lines(info, True), f".include {ROOT / 'spice' / 'ring.sp'}",
-             "vdd vdd 0 {vdd}", f"vcontrol vctrl 0 pwl({' '.join(points)})",
-             "iref_source vdd iref_ring 10u"]
-    for position, level in zip(range(5, -1, -1), band_bits):
-        lines += [f"vband{position} band_source{position} 0 {vdd if level else 0}",
-                  f"rband{position} band_source{position} band{position} 200",
-                  f"cband{position} band{position} 0 {{cwire}}"]
-    lines.append(f"xring vdd 0 vctrl iref_ring {bus('band', 6)} {' '.join(f'p{k}' for k in range(8))} ring")
-    for node in range(8):
-        lines += [f"xbuffer{node} vdd 0 p{node} b{node} ckbuf",
-                  f"xload{node} 0 vdd b{node} load{node} INVx1_ASAP7_75t_L",
-                  f"cload{node} load{node} 0 {{1f*cscale}}"]
-    start = [vdd, vdd, vdd / 2, 0, 0, 0, vdd / 2, vdd]
-    initial = [f"v(p{node})={level:.4f}" for node, level in enumerate(start)]
-    initial += [f"v(band{position})={vdd if level else 0:.4f}"
-                for position, level in zip(range(5, -1, -1), band_bits)]
-    # gear, because the band lines' 200 Ohm and 0.15 fF make them stiff and trap stopped on them at ff
-    lines += [".ic " + " ".join(initial), ".options method=gear maxord=2 chgtol=1e-17 klu",
-              f".tran {step / 2:.3e} {time:.4e} 0 {step:.3e} uic",
-              ".control", "set wr_singlescale", "run", f"wrdata {waveform} v(p0)-v(p4)", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", windows
-
-
-def ring_frequencies(info, workdir, band, levels, name):
-    period = 1.0 / (RATIO * REFERENCE_HZ)
-    text, windows = ring_deck(info, band, levels, period, f"{name}.txt")
-    run_ngspice(text, name, workdir, [f"{name}.txt"])
-    data = np.loadtxt(workdir / f"{name}.txt")
-    if data.ndim != 2 or data.shape[1] < 2:
-        raise BenchError(f"{name}.txt is garbled")
-    crossings = measure.analog_crossings(data[:, 0], data[:, 1], 0.0, rising=True)
-    frequencies = []
-    for level, start, stop in windows:
-        inside = crossings[(crossings >= start) & (crossings <= stop)]
-        if len(inside) < 3:
-            raise BenchError(f"{name}: ring gave {len(inside)} edges at vctrl {level} V")
-        frequencies.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return np.array(frequencies)
+            "frequency": centre + gain * (control - 0.31), "cost": {}}
 
 
 def fitted_oscillator(info, workdir):
+    """The band that the logic's search picks at the forced voltage, and its tuning curve from one
+    three-level run, as an eight-point table over the control range."""
+    # ring_search imports this module, so it is imported here
+    import ring_search
     target = RATIO * REFERENCE_HZ
-    middle = 0.5 * (CONTROL_LOW + CONTROL_HIGH)
-    low, high = 0, 63
-    found = {}
-    # frequency falls as the band code rises
-    while high - low > 1:
-        band = (low + high) // 2
-        found[band] = ring_frequencies(info, workdir, band, [middle], f"ring_band{band:02d}")[0]
-        if found[band] > target:
-            low = band
-        else:
-            high = band
-    for band in (low, high):
-        if band not in found:
-            found[band] = ring_frequencies(info, workdir, band, [middle], f"ring_band{band:02d}")[0]
-    band = min((low, high), key=lambda code: abs(found[code] - target))
-    control = np.round(np.arange(CONTROL_LOW - 0.02, CONTROL_HIGH + 0.041, 0.035), 4)
-    frequency = ring_frequencies(info, workdir, band, list(control), "ring_fit")
-    return {"source": "transistors", "band": band, "control": control, "frequency": frequency}
+    forced = info["vdd"] / 2
+    cost = {}
+    # band 63 runs near 0.3 GHz at ss, so it gets a longer level
+    middles = {0: ring_search.ring_run(info, workdir, 0, [forced], cost)[0],
+               63: ring_search.ring_run(info, workdir, 63, [forced], cost, ring_search.SLOW_LEVEL_TIME)[0]}
+    band = ring_search.nearest_band(info, workdir, target, middles, forced, cost)
+    levels = (ring_search.LOW, forced, ring_search.HIGH)
+    curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
+    control = np.linspace(CONTROL_LOW - 0.02, CONTROL_HIGH + 0.03, 8)
+    return {"source": "transistors", "band": band, "control": control,
+            "frequency": np.polyval(curve, control), "cost": cost}
 
 
 def plan_divider():
-    return {"source": "plan", "delay": 40e-12, "rise": 20e-12}
+    return {"source": "plan", "delay": 40e-12, "rise": 20e-12, "cost": {}}
 
 
-def fitted_divider(info, workdir):
+def fitted_divider(info, workdir, moduli=(N_INT, N_INT + 1)):
+    """Clock-to-output delay and 20-80% output rise of the transistor divider at the run's two
+    most frequent moduli, averaged."""
     vdd = info["vdd"]
     period = 1.0 / (RATIO * REFERENCE_HZ)
-    stop = 3.2 * N_INT * period
-    lines = [
-        "divider fit", header_lines(info, True), f".include {ROOT / 'spice' / 'divider.sp'}",
-        "vdd vdd 0 {vdd}",
-        f"vclock clock_source 0 pulse(0 {vdd} {period / 2:.4e} 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
-        "xdrive vdd 0 clock_source clock ckbuf",
-        static_sources("mod", N_INT, 5, "{vdd}"),
-        f"xdivider vdd 0 clock {bus('mod', 5)} div divider",
-        "xpfd_load vdd 0 div pfd_load ckbuf",
-        "xretimer_load vdd 0 div retimer_load ckbuf",
-        "* rshunt gives the divider's dynamic nodes a path, without which its operating point fails at ff",
-        ".options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10",
-        f".tran 1p {stop:.4e} 0 2p",
-        ".control", "set wr_singlescale", "run", "wrdata divider.txt v(clock) v(div)", "quit", ".endc", ".end",
-    ]
-    run_ngspice("\n".join(lines) + "\n", "divider_fit", workdir, ["divider.txt"])
-    data = np.loadtxt(workdir / "divider.txt")
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise BenchError("divider.txt is garbled")
-    time, clock, div = data[:, 0], data[:, 1], data[:, 2]
+    write_setup(workdir, info, "divider_fit_setup.sp", ROOT / "spice" / "divider.sp", period=period,
+                first=moduli[0], second=moduli[1], stop=3.2 * max(moduli) * period)
+    cost = {}
+    run_deck("divider_fit.sp", "divider_fit", workdir, ["divider_fit.txt"], cost)
+    data = np.loadtxt(workdir / "divider_fit.txt")
+    if data.ndim != 2 or data.shape[1] < 5:
+        raise BenchError("divider_fit.txt is garbled")
+    delays, rises = [], []
+    for column, modulus in zip((1, 3), moduli):
+        delay, rise = divider_edges(data[:, 0], data[:, column], data[:, column + 1], vdd, modulus)
+        delays.append(delay)
+        rises.append(rise)
+    return {"source": "transistors", "delay": float(np.mean(delays)), "rise": float(np.mean(rises)),
+            "cost": cost}
+
+
+def divider_edges(time, clock, div, vdd, modulus):
+    """Mean delay from the last clock edge to each output edge after the first, and the output's
+    20-80% rise stretched to the full swing."""
     clock_edges = measure.analog_crossings(time, clock, vdd / 2, rising=True)
     div_edges = measure.analog_crossings(time, div, vdd / 2, rising=True)
     if len(div_edges) < 2:
-        raise BenchError(f"divider gave {len(div_edges)} output edges")
+        raise BenchError(f"divider gave {len(div_edges)} output edges at modulus {modulus}")
     counts = np.diff(np.searchsorted(clock_edges, div_edges))
-    if np.any(counts != N_INT):
-        raise BenchError(f"divider counted {list(counts)} at modulus {N_INT}")
+    if np.any(counts != modulus):
+        raise BenchError(f"divider counted {list(counts)} at modulus {modulus}")
     delays = [edge - clock_edges[np.searchsorted(clock_edges, edge) - 1] for edge in div_edges[1:]]
     low = measure.analog_crossings(time, div, 0.2 * vdd, rising=True)
     high = measure.analog_crossings(time, div, 0.8 * vdd, rising=True)
-    rise = float(np.median(high[-len(low):] - low)) / 0.6 if len(low) == len(high) else 20e-12
-    return {"source": "transistors", "delay": float(np.mean(delays)), "rise": rise}
+    if len(low) != len(high):
+        raise BenchError(f"divider output crosses 20% {len(low)} and 80% {len(high)} times")
+    return float(np.mean(delays)), float(np.median(high - low)) / 0.6
 
 
 def lock_point(oscillator):
@@ -291,25 +233,30 @@ def pump_code(gain, rscale):
     return int(min(max(round(current / UNIT_CURRENT), 1), 255))
 
 
-# settle deck
-
-def cosim_library(name):
-    target = ROOT / "build" / "loop" / f"{name}.so"
-    result = subprocess.run(["make", "-s", "-C", str(ROOT), str(target.relative_to(ROOT))],
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    if result.returncode != 0 or not target.exists():
-        raise BenchError(f"cosimulation library {name} did not build\n{result.stdout[-2000:]}")
-    return target
-
-
 def choose_oscillator(case, info, workdir):
     if case["oscillator"] == "table":
         return {"source": "table", "band": case.get("band"), "control": np.array(case["control"]),
-                "frequency": np.array(case["frequency"])}
+                "frequency": np.array(case["frequency"]), "cost": {}}
     if case["oscillator"] == "plan":
         return plan_oscillator(info["vdd"])
     return fitted_oscillator(info, workdir)
 
+
+def modulator_library(workdir):
+    """Build the modulator's cosimulation library and link it into the run folder, where the deck
+    looks for it."""
+    target = ROOT / "build" / "cosim" / "ronspire_cosim.so"
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), str(target.relative_to(ROOT))],
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"the modulator's library did not build\n{result.stdout[-2000:]}")
+    link = workdir / target.name
+    link.unlink(missing_ok=True)
+    link.symlink_to(target)
+    return link
+
+
+# front end
 
 def front_end_offset(info, workdir, code):
     """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later."""
@@ -322,45 +269,13 @@ def front_end_offset(info, workdir, code):
     div_edges = [start + (index + 1) * cycle for index in range(len(gaps))]
     ref_edges = [edge - gap for edge, gap in zip(div_edges, gaps)]
     stop = div_edges[-1] + 6 * period
-
-    def pulses(edges, width):
-        points = ["0 0"]
-        for edge in edges:
-            points += [f"{edge - 10e-12:.5e} 0", f"{edge + 10e-12:.5e} {vdd}",
-                       f"{edge + width - 10e-12:.5e} {vdd}", f"{edge + width + 10e-12:.5e} 0"]
-        return " ".join(points)
-
-    enable = div_edges[0] + 5 * period
-    lines = [
-        "front end charge balance", header_lines(info, True), "vdd vdd 0 {vdd}",
-        f"vclock clock_source 0 pulse(0 {vdd} 0 20p 20p {period / 2 - 20e-12:.4e} {period:.4e})",
-        "xclock vdd 0 clock_source retimer_clock ckbuf",
-        f"vref ref_source 0 pwl({pulses(ref_edges, 2e-9)})",
-        "xref vdd 0 ref_source ref ckbuf",
-        f"vdiv div_source 0 pwl({pulses(div_edges, 2 * period)})",
-        "xdiv vdd 0 div_source div ckbuf",
-        f"venable enable 0 pwl(0 0 {enable:.4e} 0 {enable + 20e-12:.4e} {vdd})",
-        static_sources("icp", code, 8, "{vdd}"),
-        static_sources("code", 128, 8, "{vdd}"),
-        "xbias vdd 0 vdd iref_cp iref_ring bias",
-        "Nring_load iref_ring iref_ring 0 0 nmos_lvt l=20n nfin=1",
-        "xpfd vdd 0 ref div enable 0 0 up upb dn dnb pfd",
-        f"xcp vdd 0 iref_cp {bus('icp', 8)} up upb dn dnb pump_out dump vbn cp",
-        f"xdac vdd 0 vbn fire enable {bus('code', 8)} sample pump_out dump qnc_dac",
-        "xretimer vdd 0 retimer_clock div vdd fire sample retimer",
-        "vsense pump_out in 0",
-        "xfilter vdd 0 in vctrl sample 0 loop_filter",
-        ".ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(xfilter.integral)=0.31",
-        ".ic " + " ".join(register_start("xdac.", 128, vdd) + pfd_start("xpfd.", vdd)
-                          + [f"v(xretimer.{node})={level:.4f}" for node, level in retimer_start(vdd).items()]),
-        "* rshunt gives the stack nodes between two off devices the conductance that the OSDI devices",
-        "* leave out; without it the operating point failed at ff, and 1e10 Ohm loads a node by under 0.1 nA",
-        ".options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10",
-        f".tran 1p {stop:.4e} 0 5p",
-        ".control", "set wr_singlescale", "run", "wrdata front.txt i(vsense) v(div) v(ref) v(xcp.vbp)", "quit",
-        ".endc", ".end",
-    ]
-    run_ngspice("\n".join(lines) + "\n", "front_end", workdir, ["front.txt"])
+    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop}
+    params.update(bit_params("icp", code, 8))
+    params.update({f"reference{index}": edge for index, edge in enumerate(ref_edges)})
+    params.update({f"divider{index}": edge for index, edge in enumerate(div_edges)})
+    write_setup(workdir, info, "front_end_setup.sp", **params)
+    cost = {}
+    run_deck("front_end.sp", "front_end", workdir, ["front.txt"], cost)
     data = np.loadtxt(workdir / "front.txt")
     if data.ndim != 2 or data.shape[1] < 5:
         raise BenchError("front.txt is garbled")
@@ -382,4 +297,4 @@ def front_end_offset(info, workdir, code):
     gap = float(0.5 * (seen_gap[1] + seen_gap[3]) - balance / slope)
     return {"gap": gap, "current": slope, "offset_charge": balance, "pump_gate": float(data[0, 4]),
             "input_delay": float(np.mean(ref_seen - (np.array(ref_edges)))),
-            "div_delay": float(np.mean(div_seen - np.array(div_edges)))}
+            "div_delay": float(np.mean(div_seen - np.array(div_edges))), "cost": cost}
