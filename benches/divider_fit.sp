@@ -36,7 +36,7 @@ xsecond_retimer vdd 0 second_div second_retimer ckbuf
 
 * rshunt gives the divider's dynamic nodes a path, without which its operating point fails at ff
 .options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10
-.tran 1p {stop} 0 2p
+.tran 1p {stop} 0 5p
 
 .control
 set wr_singlescale

@@ -32,6 +32,7 @@ CONTROL_LOW = 0.2
 CONTROL_HIGH = 0.42
 BLOCKS = ("bias", "pfd", "cp", "qnc_dac", "loop_filter", "retimer")
 COST_NAMES = ("cpu_s", "time_points", "newton_iterations")
+SEED_BANDS = (12, 28)
 
 SETTLE_DEFAULT = {
     "name": "settle",
@@ -156,9 +157,9 @@ def fitted_oscillator(info, workdir):
     target = RATIO * REFERENCE_HZ
     forced = info["vdd"] / 2
     cost = {}
-    # band 63 runs near 0.3 GHz at ss, so it gets a longer level
-    middles = {0: ring_search.ring_run(info, workdir, 0, [forced], cost)[0],
-               63: ring_search.ring_run(info, workdir, 63, [forced], cost, ring_search.SLOW_LEVEL_TIME)[0]}
+    # seed the search near the run's band: from bands 0 and 63, as the logic's search starts, it
+    # walked one band a run from band 31 to 21 at tt
+    middles = {band: ring_search.ring_run(info, workdir, band, [forced], cost)[0] for band in SEED_BANDS}
     band = ring_search.nearest_band(info, workdir, target, middles, forced, cost)
     levels = (ring_search.LOW, forced, ring_search.HIGH)
     curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
@@ -172,12 +173,12 @@ def plan_divider():
 
 
 def fitted_divider(info, workdir, moduli=(N_INT, N_INT + 1)):
-    """Clock-to-output delay and 20-80% output rise of the transistor divider at the run's two
-    most frequent moduli, averaged."""
+    """Clock-to-output delay and 20-80% output rise of the transistor divider at the moduli either
+    side of the run's ratio, averaged."""
     vdd = info["vdd"]
     period = 1.0 / (RATIO * REFERENCE_HZ)
     write_setup(workdir, info, "divider_fit_setup.sp", ROOT / "spice" / "divider.sp", period=period,
-                first=moduli[0], second=moduli[1], stop=3.2 * max(moduli) * period)
+                first=moduli[0], second=moduli[1], stop=2.5 * max(moduli) * period)
     cost = {}
     run_deck("divider_fit.sp", "divider_fit", workdir, ["divider_fit.txt"], cost)
     data = np.loadtxt(workdir / "divider_fit.txt")

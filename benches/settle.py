@@ -146,7 +146,7 @@ def settle(case, info, workdir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--case", default=os.environ.get("LOOP_CASE"))
+    parser.add_argument("--case", default=os.environ.get("LOOP_CASE") or None)
     args = parser.parse_args(argv)
     info = corner()
     workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="settle_"))

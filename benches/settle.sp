@@ -76,10 +76,9 @@ xfilter vdd 0 in vctrl sample 0 loop_filter
 * xtrtol 7: with code models in the deck ngspice overrides trtol with xtrtol, default 1, which held
 * every front-end edge near 0.65 ps steps; 7 is trtol's default
 * rshunt as in the front-end run, for the stack nodes between two off devices
-* a 100 ps maximum step between the reference-rate edges; at 200 ps the run stopped at the first
-* enabled reference edge with "Timestep too small"
+* a 100 ps maximum step stopped the run at 21 ns at tt with "Timestep too small"
 .options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e10
-.tran 10p {stop} 0 100p
+.tran 10p {stop} 0 50p
 
 .control
 set wr_singlescale
