@@ -163,7 +163,8 @@ def fitted_oscillator(info, workdir):
     band = ring_search.nearest_band(info, workdir, target, middles, forced, cost)
     levels = (ring_search.LOW, forced, ring_search.HIGH)
     curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
-    control = np.linspace(CONTROL_LOW - 0.02, CONTROL_HIGH + 0.03, 8)
+    # the table spans only the three levels, since the quadratic may turn over beyond them
+    control = np.linspace(ring_search.LOW, ring_search.HIGH, 8)
     return {"source": "transistors", "band": band, "control": control,
             "frequency": np.polyval(curve, control), "cost": cost}
 
