@@ -13,4 +13,6 @@ What was tried, each on the same 60 ns at tt:
 | DAC code held (measurement only) | 621 | 13,240 | about 45 points a cycle belong to the code change and the register loading |
 | reference falls with the divider output (with 100 ps step) | 573 | 12,911 | runs at tt, ss and ff |
 
-The deck keeps the 50 ps maximum step and 20 ps bridge edges, and the reference now falls with the divider output in lock (about 35% duty), so that both falling edges share one stretch of short steps; the PFD uses only rising edges. The phase step still costs about as many Newton iterations a cycle as before; fewer points at the edges need fewer internal nodes switching in the front-end cells, not a looser tolerance.
+The deck keeps the 50 ps maximum step and 20 ps bridge edges, and the reference now falls with the divider output in lock (about 35% duty), so that both falling edges share one stretch of short steps; the PFD uses only rising edges.
+
+Not fixed. The whole phase step at tt (`signoff sim signoff/ronspire.toml settle --corner tt`) took 183,269 time points and 562,280 Newton iterations, about 860 points and 2,630 iterations a reference cycle, against 181,270 and 549,410 before; the run now locks at the band that the logic's search picks at half the supply (band 22 at 0.352 V, 591 MHz/V, pump code 81). Fewer points at the edges need fewer inner nodes switching in the front-end cells, not a looser tolerance.
