@@ -32,7 +32,6 @@ CONTROL_LOW = 0.2
 CONTROL_HIGH = 0.42
 BLOCKS = ("bias", "pfd", "cp", "qnc_dac", "loop_filter", "retimer")
 COST_NAMES = ("cpu_s", "time_points", "newton_iterations")
-SEED_BANDS = (12, 28)
 
 SETTLE_DEFAULT = {
     "name": "settle",
@@ -157,9 +156,11 @@ def fitted_oscillator(info, workdir):
     target = RATIO * REFERENCE_HZ
     forced = info["vdd"] / 2
     cost = {}
-    # seed the search near the run's band: from bands 0 and 63, as the logic's search starts, it
-    # walked one band a run from band 31 to 21 at tt
-    middles = {band: ring_search.ring_run(info, workdir, band, [forced], cost)[0] for band in SEED_BANDS}
+    # seed the search at both ends and the middle: from bands 0 and 63 alone it walked one band a run
+    # from band 31 to 21 at tt, and from 12 and 28 it ran out of steps at ff, whose band lies near 57
+    middles = {band: ring_search.ring_run(info, workdir, band, [forced], cost)[0] for band in (0, 32)}
+    # band 63 runs near 0.3 GHz at ss, so it gets a longer level
+    middles[63] = ring_search.ring_run(info, workdir, 63, [forced], cost, ring_search.SLOW_LEVEL_TIME)[0]
     band = ring_search.nearest_band(info, workdir, target, middles, forced, cost)
     levels = (ring_search.LOW, forced, ring_search.HIGH)
     curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
