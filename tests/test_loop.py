@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop_blocks  # noqa: E402
 import loop_measure as measure  # noqa: E402
+import settle  # noqa: E402
 
 REFERENCE = 10e-9
 RATIO = 11.25
@@ -330,3 +331,78 @@ def test_model_difference_needs_cycles_after_and_finite_values():
     garbled[3] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.model_difference(start, garbled, 0.0, start[2], model)
+
+
+# block characterisation
+
+def divider_waves(delay=45e-12, rise=18e-12, modulus=11, count=4):
+    vdd = 0.7
+    time = np.arange(0, (count + 1) * modulus * PERIOD, 0.5e-12)
+    clock = np.where((time % PERIOD) < PERIOD / 2, 0.0, vdd)
+    div = np.zeros_like(time)
+    for index in range(1, count + 1):
+        edge = index * modulus * PERIOD - PERIOD / 2 + delay
+        ramp = np.clip((time - edge) / rise + 0.5, 0.0, 1.0)
+        fall = np.clip((time - edge - 2 * PERIOD) / rise + 0.5, 0.0, 1.0)
+        div += vdd * (ramp - fall)
+    return time, clock, div, vdd
+
+
+def test_divider_edges_known_answer():
+    time, clock, div, vdd = divider_waves()
+    delay, rise = loop_blocks.divider_edges(time, clock, div, vdd, 11)
+    assert delay == pytest.approx(45e-12, abs=0.5e-12)
+    assert rise == pytest.approx(18e-12, rel=0.05)
+
+
+def test_divider_edges_wrong_count_fails():
+    time, clock, div, vdd = divider_waves(modulus=12)
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.divider_edges(time, clock, div, vdd, 11)
+
+
+def test_divider_edges_without_output_fail():
+    time, clock, div, vdd = divider_waves(count=1)
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.divider_edges(time, clock, div, vdd, 11)
+
+
+def test_bit_params_most_significant_first():
+    params = loop_blocks.bit_params("icp", 46, 8)
+    assert list(params) == [f"icp{bit}" for bit in range(7, -1, -1)]
+    assert list(params.values()) == [0, 0, 1, 0, 1, 1, 1, 0]
+
+
+def test_cost_adds_up():
+    total = loop_blocks.add_cost({"cpu_s": 1.0}, {"cpu_s": 2.0, "time_points": 5.0})
+    assert total == {"cpu_s": 3.0, "time_points": 5.0}
+
+
+def test_case_with_a_transistor_retimer_fails(tmp_path):
+    path = write(tmp_path, "case.toml", '[blocks]\nretimer = "transistor"\n')
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.load_case(path)
+
+
+# settle deck set-up
+
+def test_block_models_follow_the_case():
+    case = loop_blocks.load_case(None)
+    names = [path.name for path in settle.block_models(case)]
+    assert names == ["ring.sp", "divider.sp", "retimer.sp", "settle_start_pfd.sp", "settle_start_qnc_dac.sp"]
+    behavioural = {"blocks": {block: "behavioural" for block in loop_blocks.BLOCKS}}
+    names = [path.name for path in settle.block_models(behavioural)]
+    assert names == ["ring.sp", "divider.sp", "bias.sp", "pfd.sp", "cp.sp", "qnc_dac.sp", "loop_filter.sp",
+                     "retimer.sp", "ckbuf.sp"]
+    assert all(path.exists() for path in settle.block_models(case) + settle.block_models(behavioural))
+
+
+def test_reference_file_steps_early(tmp_path):
+    path = tmp_path / "reference.txt"
+    edges = settle.reference_file(path, 5e-9, 6, 3, 0.5e-9, 3e-9)
+    assert edges == pytest.approx([5e-9, 15e-9, 25e-9, 34.5e-9, 44.5e-9, 54.5e-9])
+    rows = [line.split() for line in path.read_text().splitlines()]
+    assert rows[0] == ["0", "0s"]
+    assert [row[1] for row in rows[1:]] == ["1s", "0s"] * 6
+    falls = [float(row[0]) for row in rows[2::2]]
+    assert np.array(falls) - np.array(edges) == pytest.approx(np.full(6, 3e-9))
