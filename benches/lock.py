@@ -1,140 +1,214 @@
-import argparse
-import os
+import math
+import resource
 import sys
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
+import ring_search  # noqa: E402
+import spice_run  # noqa: E402
 from loop_blocks import (  # noqa: E402
-    BenchError, CS, LOCK_CYCLES, LOCK_OFFSET, N_INT, RATIO, REFERENCE_HZ, ROOT, bits, bus, choose_oscillator,
-    corner, front_end_offset, header_lines, load_case, lock_point, pump_code, retimer_start, run_ngspice,
-    static_sources,
+    BenchError, CS, LOCK_CYCLES, LOCK_OFFSET, N_INT, RATIO, REFERENCE_HZ, ROOT, bits, front_end_offset,
+    pump_code,
 )
-from spice_run import run_cost  # noqa: E402
+
+BENCHES = ROOT / "benches"
+TARGET = RATIO * REFERENCE_HZ
+PERIOD = 1.0 / TARGET
+# the plan's band table at mid-supply, only to pick the first bands to count
+PLAN_BAND0 = 1.656e9
+PLAN_BAND_STEP = 0.981578
+# 3 ns to settle and 3 ns counted at each level, at least three edges down to 0.67 GHz
+LEVEL_TIME = 6e-9
+# divider edges before this are the uic start's, not the ring's
+START_SETTLE = 1e-9
+RING_SETTLE = 2e-9
+POWER_SETTLE = 1e-9
+POWER_CYCLES = 2
+COSTS = ("cpu_s", "time_points", "newton_iterations")
 
 
-def lock_setup(info, band, code, control, pump_gate, library, workdir, reference_edges, enable_time, reset_time,
-               stop):
-    reference = ["0 0s"]
-    for edge in reference_edges:
-        reference += [f"{edge:.15e} 1s", f"{edge + 0.5 / REFERENCE_HZ:.15e} 0s"]
-    (workdir / "lock_reference.txt").write_text("\n".join(reference) + "\n")
-    (workdir / "lock_reset.txt").write_text(f"0 0s\n{reset_time:.6e} 1s\n")
-    (workdir / "lock_enable.txt").write_text(f"0 0s\n{enable_time:.6e} 1s\n")
-    lines = [header_lines(info, True).rstrip("\n"),
-             f".include {ROOT / 'spice' / 'ronspire.sp'}",
-             f'.model logic d_cosim(simulation="{library}" delay=100p)']
-    levels = [f"band{bit}={level}" for bit, level in zip(range(5, -1, -1), bits(band, 6))]
-    levels += [f"icp{bit}={level}" for bit, level in zip(range(7, -1, -1), bits(code, 8))]
-    lines.append(".param " + " ".join(levels))
-    lines.append(f".param control={control:.6f} pump_gate={pump_gate:.6f} stop={stop:.6e}")
-    (workdir / "lock_setup.sp").write_text("\n".join(lines) + "\n")
+def add_cost(total, cost):
+    for key in COSTS:
+        total[key] = total.get(key, 0.0) + cost.get(key, 0.0)
 
 
-def ring_start(info, band, control, workdir):
-    """First divider edge and ring frequency from the lock run's own start, with the pump held off."""
-    vdd = info["vdd"]
-    stop = 24e-9
-    lines = ["ring and divider start-up", header_lines(info, True),
-             f".include {ROOT / 'spice' / 'ring.sp'}", f".include {ROOT / 'spice' / 'divider.sp'}",
-             "vdd vdd 0 {vdd}", f"vcontrol vctrl 0 {control:.6f}", "iref_source vdd iref_ring 10u",
-             static_sources("band", band, 6, "{vdd}").replace(" band", " band_source"),
-             static_sources("mod", N_INT, 5, "{vdd}").replace(" mod", " mod_source")]
-    for position in range(5, -1, -1):
-        lines.append(f"rband{position} band_source{position} band{position} 200")
-    for position in range(4, -1, -1):
-        lines.append(f"rmod{position} mod_source{position} mod{position} 1k")
-    lines.append(f"xring vdd 0 vctrl iref_ring {bus('band', 6)} {' '.join(f'p{k}' for k in range(8))} ring")
-    outputs = ["i", "divider_clock", "q", "dummy3", "ib", "retimer_clock", "qb", "dummy7"]
-    for node, output in enumerate(outputs):
-        lines.append(f"xbuffer{node} vdd 0 p{node} {output} ckbuf")
-    lines += [f"xdivider vdd 0 divider_clock {bus('mod', 5)} div divider",
-              "xretimer vdd 0 retimer_clock div vdd fire sample retimer",
-              "xdummy3 vdd 0 dummy3 dummy3_out ckbuf",
-              "xdummy7 vdd 0 dummy7 dummy7_out ckbuf",
-              "cdummy3 dummy3_out 0 {cwire}", "cdummy7 dummy7_out 0 {cwire}",
-              "xspine_i vdd 0 i ib spine_i spine_ib spine_repeater",
-              "xspine_q vdd 0 q qb spine_q spine_qb spine_repeater"]
-    for name in ("spine_i", "spine_ib", "spine_q", "spine_qb"):
-        lines.append(f"c{name} {name} 0 {{8f*cscale}}")
-    start = [vdd, vdd, vdd / 2, 0, 0, 0, vdd / 2, vdd]
-    initial = [f"v(p{node})={level:.4f}" for node, level in enumerate(start)]
-    initial += [f"v(band{position})={vdd if level else 0}" for position, level in zip(range(5, -1, -1), bits(band, 6))]
-    initial += [f"v(xretimer.{node})={level:.4f}" for node, level in retimer_start(vdd).items()]
-    lines.append(".ic " + " ".join(initial))
-    # start with uic, as the lock deck must, so the first divider edge falls alike in both
-    lines += [".options method=gear maxord=2 chgtol=1e-17 klu reltol=2e-3", f".tran 1p {stop:.4e} 0 5p uic",
-              ".control", "set wr_singlescale", "run", "wrdata startup.txt v(divider_clock) v(div)", "quit",
-              ".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", "ring_start", workdir, ["startup.txt"])
-    data = np.loadtxt(workdir / "startup.txt")
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def write_setup(workdir, info, band, control, stop, code=0, pump_gate=0.0, library=None):
+    params = {f"band{bit}": level for bit, level in zip(range(5, -1, -1), bits(band, 6))}
+    params.update({f"icp{bit}": level for bit, level in zip(range(7, -1, -1), bits(code, 8))})
+    params.update(control=float(control), pump_gate=float(pump_gate), stop=float(stop))
+    path = spice_run.write_setup(workdir, info, "lock_setup.sp", **params)
+    if library is not None:
+        with open(path, "a") as handle:
+            handle.write(f'.model logic d_cosim(simulation="{library}" delay=100p)\n')
+    return path
+
+
+def write_edges(path, edges, width):
+    lines = ["0 0s"]
+    for edge in edges:
+        lines += [f"{edge:.15e} 1s", f"{edge + width:.15e} 0s"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def oscillator(info, workdir, cost):
+    """Band that the logic's search picks at the forced voltage, and the lock point on its tuning curve.
+
+    The search starts from the plan's band table and its measured neighbour, where one starting at bands
+    0 and 63 took eight runs at tt."""
+    forced = info["vdd"] / 2
+
+    def count(band):
+        return ring_search.ring_run(info, workdir, band, [forced], cost, LEVEL_TIME)[0]
+
+    first = clamp_band(round(math.log(TARGET / PLAN_BAND0) / math.log(PLAN_BAND_STEP)))
+    middles = {first: count(first)}
+    second = seed_band(first, middles[first])
+    middles[second] = count(second)
+    band = ring_search.nearest_band(info, workdir, TARGET, middles, forced, cost)
+    levels = (ring_search.LOW, forced, ring_search.HIGH)
+    curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost, LEVEL_TIME))
+    control, gain = ring_search.lock_point(curve, TARGET)
+    trim_gain = float(np.polyval(np.polyder(curve), forced))
+    return {"band": band, "control": control, "gain": gain, "trim_gain": trim_gain}
+
+
+def clamp_band(band):
+    return int(min(max(band, 0), 63))
+
+
+def seed_band(band, frequency):
+    """Second band to count, one plan step of the ratio away for each step of frequency to the target."""
+    steps = round(math.log(TARGET / frequency) / math.log(PLAN_BAND_STEP))
+    if steps == 0:
+        # frequency falls as the code rises
+        steps = 1 if frequency > TARGET else -1
+    second = clamp_band(band + steps)
+    # at either end of the bank the search still needs a second band to interpolate from
+    return second if second != band else clamp_band(band - int(math.copysign(1, steps)))
+
+
+def ring_start(info, workdir, band, control, cost):
+    """First divider edge after the uic start and the ring's frequency, with the pump held off."""
+    stop = START_SETTLE + 1.2 * N_INT * PERIOD
+    write_setup(workdir, info, band, control, stop)
+    _, _, run = spice_run.run(BENCHES / "lock_start.sp", workdir, "lock_start", ["lock_start.txt"], stop)
+    add_cost(cost, run)
+    return start_edges(np.loadtxt(workdir / "lock_start.txt", ndmin=2), info["vdd"])
+
+
+def start_edges(data, vdd):
     if data.ndim != 2 or data.shape[1] < 3:
-        raise BenchError("startup.txt is garbled")
+        raise BenchError("lock_start.txt is garbled")
     clock = measure.analog_crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
     divs = measure.analog_crossings(data[:, 0], data[:, 2], vdd / 2, rising=True)
-    settled = clock[clock > 4e-9]
+    settled = clock[clock > RING_SETTLE]
     if len(settled) < 8:
-        raise BenchError("the ring gave too few edges in the start-up run")
+        raise BenchError("the ring gave too few edges in the start run")
     frequency = (len(settled) - 1) / (settled[-1] - settled[0])
-    candidates = divs[divs > 6e-9]
+    candidates = divs[divs > START_SETTLE]
     if len(candidates) == 0:
-        raise BenchError("the divider gave no edge in the start-up run")
+        raise BenchError("the divider gave no edge in the start run")
+    # start of the ring's first period, extrapolated back from its settled edges
     origin = settled[0] - np.searchsorted(clock, settled[0]) / frequency
-    return {"frequency": frequency, "first_edge": float(candidates[0]), "origin": float(origin)}
+    return {"frequency": float(frequency), "first_edge": float(candidates[0]), "origin": float(origin)}
 
 
-def lock(case, info, workdir):
-    period_target = 1.0 / (RATIO * REFERENCE_HZ)
-    oscillator = choose_oscillator(case, info, workdir)
-    control, gain = lock_point(oscillator)
-    code = case.get("pump_code") or pump_code(gain, info["rscale"])
-    if "gap" in case:
-        if "pump_gate" not in case:
-            raise BenchError("a case that sets the gap must also set pump_gate, the pump's UP gate voltage")
-        front = {"gap": float(case["gap"]), "input_delay": float(case["input_delay"]), "offset_charge": 0.0,
-                 "pump_gate": float(case["pump_gate"])}
-    else:
-        front = front_end_offset(info, workdir, code)
+def spine_power(info, workdir, band, control, cost):
+    stop = POWER_SETTLE + (POWER_CYCLES + 1.3) * PERIOD
+    write_setup(workdir, info, band, control, stop)
+    _, _, run = spice_run.run(BENCHES / "power.sp", workdir, "power", ["power.txt"], stop)
+    add_cost(cost, run)
+    return supply_power(np.loadtxt(workdir / "power.txt", ndmin=2), info["vdd"], POWER_SETTLE, POWER_CYCLES)
+
+
+def supply_power(data, vdd, settle, cycles):
+    """Mean power drawn from a supply over whole periods of a clock after settle."""
+    if data.ndim != 2 or data.shape[1] < 3:
+        raise BenchError("power.txt is garbled")
+    time, clock, current = data[:, 0], data[:, 1], data[:, 2]
+    edges = measure.analog_crossings(time, clock, vdd / 2, rising=True)
+    edges = edges[edges > settle]
+    if len(edges) < cycles + 1:
+        raise BenchError(f"{len(edges)} clock edges after {settle * 1e9:g} ns in the power run")
+    start, end = edges[0], edges[cycles]
+    return -mean_between(time, current, start, end) * vdd
+
+
+def mean_between(time, value, start, end):
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    values = np.interp(points, time, value)
+    return float(np.trapezoid(values, points) / (end - start))
+
+
+def reference_edges(startup, gain, control, front):
+    """Control voltage corrected for the start run's frequency, and the reference edges 200 ps early."""
+    frequency, first, origin = startup["frequency"], startup["first_edge"], startup["origin"]
+    corrected = control + (TARGET - frequency) / gain
+    # move the first divider edge for the corrected frequency, from the ring's extrapolated start
+    first = origin + (first - origin) * frequency / TARGET
+    # a bridged edge crosses mid-supply half its 20 ps ramp after the event
+    edges = [first - front["gap"] + cycle * RATIO * PERIOD - LOCK_OFFSET - front["input_delay"] - 10e-12
+             for cycle in range(1, LOCK_CYCLES + 2)]
+    return corrected, first, edges
+
+
+def lock(info, workdir):
     library = ROOT / "build" / "cosim" / "ronspire_cosim.so"
     if not library.exists():
         raise BenchError(f"{library} is missing (make cosim)")
+    characterisation, lock_cost, power_cost = {}, {}, {}
+    started = children_cpu()
+    ring = oscillator(info, workdir, characterisation)
+    code = pump_code(ring["trim_gain"], info["rscale"])
+    before = children_cpu()
+    front = front_end_offset(info, workdir, code)
+    front_cpu = children_cpu() - before
+    startup = ring_start(info, workdir, ring["band"], ring["control"], characterisation)
+    characterisation_cpu = children_cpu() - started
 
-    if "first_edge" in case:
-        startup = {"frequency": float(case["startup_frequency"]), "first_edge": float(case["first_edge"]),
-                   "origin": float(case["origin"])}
-    else:
-        startup = ring_start(info, oscillator["band"], control, workdir)
-    frequency, first = startup["frequency"], startup["first_edge"]
-    corrected = control + (RATIO * REFERENCE_HZ - frequency) / gain
-    # move the first divider edge for the corrected frequency, from the ring's extrapolated start
-    origin = startup["origin"]
-    first = origin + (first - origin) * frequency / (RATIO * REFERENCE_HZ)
+    corrected, first, references = reference_edges(startup, ring["gain"], ring["control"], front)
+    enable_time = first + 6 * PERIOD
+    # the last divider edge comes a lock gap, about two periods, after the last reference edge
+    stop = references[-1] + 4 * PERIOD
+    write_edges(workdir / "lock_reference.txt", references, 0.5 / REFERENCE_HZ)
+    (workdir / "lock_reset.txt").write_text(f"0 0s\n{first - 2e-9:.6e} 1s\n")
+    (workdir / "lock_enable.txt").write_text(f"0 0s\n{enable_time:.6e} 1s\n")
+    write_setup(workdir, info, ring["band"], corrected, stop, code, front["pump_gate"], library)
+    seconds, _, run = spice_run.run(BENCHES / "lock.sp", workdir, "lock", ["lock.txt", "lock.vcd"], stop)
+    add_cost(lock_cost, run)
+    figures = measure_lock(workdir, info, ring["gain"], enable_time, front["gap"])
 
-    lock_gap = front["gap"]
-    # a bridged edge crosses mid-supply half its 20 ps ramp after the event
-    references = [first - lock_gap + cycle * RATIO * period_target - LOCK_OFFSET - front["input_delay"] - 10e-12
-                  for cycle in range(1, LOCK_CYCLES + 2)]
-    enable_time = first + 6 * period_target
-    stop = references[-1] + 6 * period_target
-    lock_setup(info, oscillator["band"], code, corrected, front["pump_gate"], library, workdir, references,
-               enable_time, first - 2e-9, stop)
-    seconds, log = run_ngspice(None, "lock", workdir, ["lock.txt", "lock.vcd"], deck=ROOT / "benches" / "lock.sp")
-    figures = measure_lock(workdir, info, gain, enable_time, lock_gap)
-    figures.update(run_cost(log))
-    figures.update({"band": oscillator["band"], "pump_code": code, "lock_vctrl_v": corrected,
-                    "startup_frequency_error_ppm": (frequency / (RATIO * REFERENCE_HZ) - 1) * 1e6,
-                    "front_end_gap_ps": lock_gap * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
-                    "run_s": seconds})
+    spine_mw = spine_power(info, workdir, ring["band"], corrected, power_cost) * 1e3
+    figures["loop_power_mw"] = figures.pop("power_mw")
+    figures["spine_power_mw"] = spine_mw
+    figures["power_mw"] = figures["loop_power_mw"] + spine_mw
+    figures.update({"band": ring["band"], "pump_code": code, "lock_vctrl_v": corrected,
+                    "gain_mhz_per_v": ring["gain"] / 1e6, "trim_gain_mhz_per_v": ring["trim_gain"] / 1e6,
+                    "startup_frequency_error_ppm": (startup["frequency"] / TARGET - 1) * 1e6,
+                    "front_end_gap_ps": front["gap"] * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
+                    "front_end_cpu_s": front_cpu, "characterisation_all_cpu_s": characterisation_cpu,
+                    "lock_run_s": seconds})
+    for prefix, cost in (("characterisation", characterisation), ("lock", lock_cost), ("power", power_cost)):
+        figures.update({f"{prefix}_{key}": cost[key] for key in COSTS})
+    total = {}
+    for cost in (characterisation, lock_cost, power_cost):
+        add_cost(total, cost)
+    figures.update(total)
     return figures
 
 
 def measure_lock(workdir, info, gain, enable_time, lock_gap):
     vdd = info["vdd"]
-    period = 1.0 / (RATIO * REFERENCE_HZ)
-    data = np.loadtxt(workdir / "lock.txt")
+    data = np.loadtxt(workdir / "lock.txt", ndmin=2)
     if data.ndim != 2 or data.shape[1] < 9:
         raise BenchError("lock.txt is garbled")
     time = data[:, 0]
@@ -156,14 +230,12 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     if len(div_cycle) < LOCK_CYCLES + 1:
         raise BenchError(f"{len(div_cycle)} divider edges in the ten cycles")
     moduli = measure.bus_value_at(signals, [f"d_mod{bit}" for bit in range(4, -1, -1)], div_cycle[1:] - 0.1e-9)
-    errors, counts = measure.count_errors(clock, div_cycle, moduli)
+    errors, _ = measure.count_errors(clock, div_cycle, moduli)
 
     start_v = float(np.interp(cycles[0] - 0.2e-9, time, vctrl))
     end_v = float(np.interp(cycles[-1] - 0.2e-9, time, vctrl))
     sign = measure.correction_sign(start_v, end_v, np.sign(gain), 1e-6)
-
-    window = (time >= cycles[0]) & (time <= cycles[-1])
-    power = -float(np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])) * vdd
+    power = -mean_between(time, supply, cycles[0], cycles[-1]) * vdd
 
     figures = {"count_errors": errors, "correction_sign": sign, "power_mw": power * 1e3,
                "vctrl_change_uv": (end_v - start_v) * 1e6}
@@ -172,28 +244,22 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     for index, (reference, divider) in enumerate(zip(cycles[:-1], divs), start=1):
         figures[f"cycle{index}_dac_charge_fc"] = charges["dac"][index - 1] * 1e15
         figures[f"cycle{index}_net_charge_fc"] = charges["net"][index - 1] * 1e15
-        figures[f"cycle{index}_phase_error_periods"] = (divider - reference - lock_gap) / period
+        figures[f"cycle{index}_phase_error_periods"] = (divider - reference - lock_gap) / PERIOD
         figures[f"cycle{index}_applied_error_periods"] = codes[index - 1] / 64 - 2
     return figures
 
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--case", default=os.environ.get("LOOP_CASE"))
-    args = parser.parse_args(argv)
-    info = corner()
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="lock_"))
-    workdir.mkdir(parents=True, exist_ok=True)
+def main():
+    info = spice_run.corner()
+    workdir = spice_run.run_folder("lock")
     try:
-        case = load_case(args.case)
-        figures = lock(case, info, workdir)
-    except (BenchError, measure.MeasurementError, OSError, ValueError) as problem:
-        print(f"loop lock failed: {problem}", file=sys.stderr)
+        figures = lock(info, workdir)
+    except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, ValueError) as problem:
+        print(f"lock bench failed: {problem}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"loop lock: {name} is {value}", file=sys.stderr)
+            print(f"lock bench: {name} is {value}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,10 +1,11 @@
-ronspire whole IP, ten reference cycles from a preset lock
+ronspire loop, ten reference cycles from a preset lock
 
-* lock_setup.sp, written by benches/lock.py in the run folder, includes the kit header, the cell
-* netlists and spice/ronspire.sp, defines the d_cosim model `logic`, and sets
+* lock_setup.sp, written by benches/lock.py in the run folder, includes the kit header and the cell
+* netlists, defines the d_cosim model `logic`, and sets
 * vdd, band5..band0 and icp7..icp0 (0 or 1), control (the preset lock voltage), pump_gate (the pump's
 * UP source gate at the front-end run's operating point) and stop
 .include lock_setup.sp
+.include ../spice/pll_core.sp
 
 vdd_ip vdd_ip 0 {vdd}
 vdd vdd 0 {vdd}
@@ -86,61 +87,48 @@ ricp0 icp_source0 icp0 200
 ven en_source 0 {vdd}
 ren en_source en 200
 
-* lane input buffer: the kit BUFx4f_ASAP7_75t_L's devices (4-fin input, 12-fin output) as own transistors
-* Its extracted netlist's 192 transistors and parasitic nodes cost a fifth of every Newton iteration of
-* this run, and only their input load reaches the IP; the spine bench keeps the extracted cell.
-.subckt lane_buffer vdd vss in out
-Ninp middle in vdd vdd pmos_lvt l=20n nfin=4
-Ninn middle in vss vss nmos_lvt l=20n nfin=4
-Noutp out middle vdd vdd pmos_lvt l=20n nfin=12
-Noutn out middle vss vss nmos_lvt l=20n nfin=12
-cw_middle middle vss {cwire}
-cw_out out vss {cwire}
-cload out vss {20f*cscale}
-.ends lane_buffer
-
-.subckt lane vdd vss i ib q qb
-xi vdd vss i out_i lane_buffer
-xib vdd vss ib out_ib lane_buffer
-xq vdd vss q out_q lane_buffer
-xqb vdd vss qb out_qb lane_buffer
-.ends lane
-
-* IP and lane loads
-xdut vdd_ip 0 en pfd_en dac_en 0 0 0 ref band5 band4 band3 band2 band1 band0
+* loop, with the spine's first stage as the buffers' load
+* The spine and the lanes hang on the buffers, outside the feedback path, and would nearly double the
+* run; their power comes from the bench's power run. The first stage sits on its own supply so that
+* vdd_ip carries the loop alone.
+xcore vdd_ip 0 en pfd_en dac_en 0 0 0 ref band5 band4 band3 band2 band1 band0
 + icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 mod4 mod3 mod2 mod1 mod0
-+ code7 code6 code5 code4 code3 code2 code1 code0 div vctrl
-+ lane0_i lane0_ib lane0_q lane0_qb lane1_i lane1_ib lane1_q lane1_qb
-+ lane2_i lane2_ib lane2_q lane2_qb lane3_i lane3_ib lane3_q lane3_qb ronspire
-xlane0 vdd 0 lane0_i lane0_ib lane0_q lane0_qb lane
-xlane1 vdd 0 lane1_i lane1_ib lane1_q lane1_qb lane
-xlane2 vdd 0 lane2_i lane2_ib lane2_q lane2_qb lane
-xlane3 vdd 0 lane3_i lane3_ib lane3_q lane3_qb lane
++ code7 code6 code5 code4 code3 code2 code1 code0 div vctrl i q ib qb pll_core
+vdd_spine vdd_spine 0 {vdd}
+xdriver_i vdd_spine 0 i ib mid_i mid_ib spine_repeater
+xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
+xwire_i vdd_spine 0 mid_i mid_ib drive_i drive_ib spine_repeater_quad
+xwire_q vdd_spine 0 mid_q mid_qb drive_q drive_qb spine_repeater_quad
+* each wire cell drives the 30 fF of its segment's three pi sections, lumped
+cload_i drive_i 0 {30f*cscale}
+cload_ib drive_ib 0 {30f*cscale}
+cload_q drive_q 0 {30f*cscale}
+cload_qb drive_qb 0 {30f*cscale}
 
 * preset lock: ring pattern, static lines and filter at the lock voltage
 * Start with uic from these levels: the operating point of the whole IP fails in gmin and source
 * stepping, with singular-matrix warnings on the dynamic nodes of the flops and divider cells.
-.ic v(xdut.xcore.p0)={vdd} v(xdut.xcore.p1)={vdd} v(xdut.xcore.p2)={vdd/2} v(xdut.xcore.p3)=0
-+ v(xdut.xcore.p4)=0 v(xdut.xcore.p5)=0 v(xdut.xcore.p6)={vdd/2} v(xdut.xcore.p7)={vdd}
-+ v(vctrl)={control} v(xdut.xcore.in)={control} v(xdut.xcore.xfilter.filter)={control}
-+ v(xdut.xcore.xfilter.integral)={control}
+.ic v(xcore.p0)={vdd} v(xcore.p1)={vdd} v(xcore.p2)={vdd/2} v(xcore.p3)=0
++ v(xcore.p4)=0 v(xcore.p5)=0 v(xcore.p6)={vdd/2} v(xcore.p7)={vdd}
++ v(vctrl)={control} v(xcore.in)={control} v(xcore.xfilter.filter)={control}
++ v(xcore.xfilter.integral)={control}
 * preset the UP source's gate: left alone under uic it starts at the supply, and the replica amplifier
 * slews its 2 pF by about 2 mV a ns, which kept the UP source off for the whole run. The 2 pF hangs from
 * the supply, which uic takes at 0 V when it sets the initial charges, so the preset is pump_gate less vdd.
-.ic v(xdut.xcore.xcp.vbp)={pump_gate-vdd}
+.ic v(xcore.xcp.vbp)={pump_gate-vdd}
 .ic v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
 + v(band1)={band1*vdd} v(band0)={band0*vdd} v(icp7)={icp7*vdd} v(icp6)={icp6*vdd} v(icp5)={icp5*vdd}
 + v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}
 
 * flop states, so the operating point holds no latch between its states
-.ic v(xdut.xcore.xpfd.up_arm)=0 v(xdut.xcore.xpfd.up_n)={vdd} v(xdut.xcore.xpfd.dn_arm)=0 v(xdut.xcore.xpfd.dn_n)={vdd}
-.ic v(xdut.xcore.xretimer.captured_n)={vdd} v(xdut.xcore.xretimer.previous)=0 v(xdut.xcore.xretimer.firing)=0
-+ v(xdut.xcore.xretimer.waited_n)={vdd} v(xdut.xcore.xretimer.sampling)=0
-.ic v(xdut.xcore.xdac.held7)={vdd} v(xdut.xcore.xdac.notheld7)=0
-+ v(xdut.xcore.xdac.held6)=0 v(xdut.xcore.xdac.notheld6)={vdd} v(xdut.xcore.xdac.held5)=0 v(xdut.xcore.xdac.notheld5)={vdd}
-+ v(xdut.xcore.xdac.held4)=0 v(xdut.xcore.xdac.notheld4)={vdd} v(xdut.xcore.xdac.held3)=0 v(xdut.xcore.xdac.notheld3)={vdd}
-+ v(xdut.xcore.xdac.held2)=0 v(xdut.xcore.xdac.notheld2)={vdd} v(xdut.xcore.xdac.held1)=0 v(xdut.xcore.xdac.notheld1)={vdd}
-+ v(xdut.xcore.xdac.held0)=0 v(xdut.xcore.xdac.notheld0)={vdd}
+.ic v(xcore.xpfd.up_arm)=0 v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_arm)=0 v(xcore.xpfd.dn_n)={vdd}
+.ic v(xcore.xretimer.captured_n)={vdd} v(xcore.xretimer.previous)=0 v(xcore.xretimer.firing)=0
++ v(xcore.xretimer.waited_n)={vdd} v(xcore.xretimer.sampling)=0
+.ic v(xcore.xdac.held7)={vdd} v(xcore.xdac.notheld7)=0
++ v(xcore.xdac.held6)=0 v(xcore.xdac.notheld6)={vdd} v(xcore.xdac.held5)=0 v(xcore.xdac.notheld5)={vdd}
++ v(xcore.xdac.held4)=0 v(xcore.xdac.notheld4)={vdd} v(xcore.xdac.held3)=0 v(xcore.xdac.notheld3)={vdd}
++ v(xcore.xdac.held2)=0 v(xcore.xdac.notheld2)={vdd} v(xcore.xdac.held1)=0 v(xcore.xdac.notheld1)={vdd}
++ v(xcore.xdac.held0)=0 v(xcore.xdac.notheld0)={vdd}
 
 * reltol 2e-3 keeps edge counts and the correction sign at about a third less CPU; xtrtol 7, because
 * with code models in the deck ngspice overrides trtol with xtrtol, whose default is 1
@@ -149,10 +137,10 @@ xlane3 vdd 0 lane3_i lane3_ib lane3_q lane3_qb lane
 
 .control
 set wr_singlescale
-save v(xdut.xcore.divider_clock) v(div) v(vctrl) v(xdut.xcore.in) v(xdut.xcore.fire) v(xdut.xcore.sample) v(ref) i(vdd_ip)
+save v(xcore.divider_clock) v(div) v(vctrl) v(xcore.in) v(xcore.fire) v(xcore.sample) v(ref) i(vdd_ip)
 run
 rusage all
-wrdata lock.txt v(xdut.xcore.divider_clock) v(div) v(vctrl) v(xdut.xcore.in) v(xdut.xcore.fire) v(xdut.xcore.sample) v(ref) i(vdd_ip)
+wrdata lock.txt v(xcore.divider_clock) v(div) v(vctrl) v(xcore.in) v(xcore.fire) v(xcore.sample) v(ref) i(vdd_ip)
 eprvcd d_ref d_div d_reset d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 > lock.vcd
 quit
 .endc
