@@ -20,8 +20,6 @@ PERIOD = 1.0 / TARGET
 # the plan's band table at mid-supply, only to pick the first bands to count
 PLAN_BAND0 = 1.656e9
 PLAN_BAND_STEP = 0.981578
-# 3 ns to settle and 3 ns counted at each level, at least three edges down to 0.67 GHz
-LEVEL_TIME = 6e-9
 # divider edges before this are the uic start's, not the ring's
 START_SETTLE = 1e-9
 RING_SETTLE = 2e-9
@@ -66,7 +64,7 @@ def oscillator(info, workdir, cost):
     forced = info["vdd"] / 2
 
     def count(band):
-        return ring_search.ring_run(info, workdir, band, [forced], cost, LEVEL_TIME)[0]
+        return ring_search.ring_run(info, workdir, band, [forced], cost)[0]
 
     first = clamp_band(round(math.log(TARGET / PLAN_BAND0) / math.log(PLAN_BAND_STEP)))
     middles = {first: count(first)}
@@ -74,7 +72,7 @@ def oscillator(info, workdir, cost):
     middles[second] = count(second)
     band = ring_search.nearest_band(info, workdir, TARGET, middles, forced, cost)
     levels = (ring_search.LOW, forced, ring_search.HIGH)
-    curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost, LEVEL_TIME))
+    curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
     control, gain = ring_search.lock_point(curve, TARGET)
     trim_gain = float(np.polyval(np.polyder(curve), forced))
     return {"band": band, "control": control, "gain": gain, "trim_gain": trim_gain}
@@ -166,14 +164,14 @@ def lock(info, workdir):
     if not library.exists():
         raise BenchError(f"{library} is missing (make cosim)")
     characterisation, lock_cost, power_cost = {}, {}, {}
-    started = children_cpu()
     ring = oscillator(info, workdir, characterisation)
     code = pump_code(ring["trim_gain"], info["rscale"])
+    # the front-end deck prints no rusage, so its CPU is the process's and its points go uncounted
     before = children_cpu()
     front = front_end_offset(info, workdir, code)
     front_cpu = children_cpu() - before
+    add_cost(characterisation, {"cpu_s": front_cpu})
     startup = ring_start(info, workdir, ring["band"], ring["control"], characterisation)
-    characterisation_cpu = children_cpu() - started
 
     corrected, first, references = reference_edges(startup, ring["gain"], ring["control"], front)
     enable_time = first + 6 * PERIOD
@@ -195,8 +193,7 @@ def lock(info, workdir):
                     "gain_mhz_per_v": ring["gain"] / 1e6, "trim_gain_mhz_per_v": ring["trim_gain"] / 1e6,
                     "startup_frequency_error_ppm": (startup["frequency"] / TARGET - 1) * 1e6,
                     "front_end_gap_ps": front["gap"] * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
-                    "front_end_cpu_s": front_cpu, "characterisation_all_cpu_s": characterisation_cpu,
-                    "lock_run_s": seconds})
+                    "front_end_cpu_s": front_cpu, "lock_wall_s": seconds})
     for prefix, cost in (("characterisation", characterisation), ("lock", lock_cost), ("power", power_cost)):
         figures.update({f"{prefix}_{key}": cost[key] for key in COSTS})
     total = {}
