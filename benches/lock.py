@@ -66,16 +66,33 @@ def oscillator(info, workdir, cost):
     def count(band):
         return ring_search.ring_run(info, workdir, band, [forced], cost)[0]
 
+    def slow_count(band):
+        return ring_search.ring_run(info, workdir, band, [forced], cost, ring_search.SLOW_LEVEL_TIME)[0]
+
     first = clamp_band(round(math.log(TARGET / PLAN_BAND0) / math.log(PLAN_BAND_STEP)))
     middles = {first: count(first)}
     second = seed_band(first, middles[first])
     middles[second] = count(second)
+    # the plan's step ratio undershoots at the slow end of the bank, where the search then walks one band
+    # a run; counting the end band puts the target between counted bands
+    end = bracketing_end(middles)
+    if end is not None and end not in middles:
+        middles[end] = count(end) if end == 0 else slow_count(end)
     band = ring_search.nearest_band(info, workdir, TARGET, middles, forced, cost)
     levels = (ring_search.LOW, forced, ring_search.HIGH)
     curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
     control, gain = ring_search.lock_point(curve, TARGET)
     trim_gain = float(np.polyval(np.polyder(curve), forced))
     return {"band": band, "control": control, "gain": gain, "trim_gain": trim_gain}
+
+
+def bracketing_end(middles):
+    """End of the bank beyond the counted bands when the target lies outside their frequencies."""
+    frequencies = list(middles.values())
+    if min(frequencies) <= TARGET <= max(frequencies):
+        return None
+    # frequency falls as the code rises
+    return 63 if min(frequencies) > TARGET else 0
 
 
 def clamp_band(band):

@@ -154,3 +154,11 @@ def test_seed_band_steps_toward_the_target(frequency, expected):
 def test_seed_band_stays_in_range():
     assert lock.seed_band(63, 2.0e9) == 62
     assert lock.seed_band(0, 0.5e9) == 1
+
+
+@pytest.mark.parametrize("middles, expected", [
+    ({21: 1.15e9, 22: 1.12e9}, None), ({21: 1.12e9, 22: 1.15e9}, None),
+    ({21: 1.6e9, 48: 1.2e9}, 63), ({21: 0.8e9, 3: 1.0e9}, 0),
+])
+def test_bracketing_end(middles, expected):
+    assert lock.bracketing_end(middles) == expected
