@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -31,11 +30,6 @@ COSTS = ("cpu_s", "time_points", "newton_iterations")
 def add_cost(total, cost):
     for key in COSTS:
         total[key] = total.get(key, 0.0) + cost.get(key, 0.0)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def write_setup(workdir, info, band, control, stop, code=0, pump_gate=0.0, library=None):
@@ -183,11 +177,8 @@ def lock(info, workdir):
     characterisation, lock_cost, power_cost = {}, {}, {}
     ring = oscillator(info, workdir, characterisation)
     code = pump_code(ring["trim_gain"], info["rscale"])
-    # the front-end deck prints no rusage, so its CPU is the process's and its points go uncounted
-    before = children_cpu()
     front = front_end_offset(info, workdir, code)
-    front_cpu = children_cpu() - before
-    add_cost(characterisation, {"cpu_s": front_cpu})
+    add_cost(characterisation, front["cost"])
     startup = ring_start(info, workdir, ring["band"], ring["control"], characterisation)
 
     corrected, first, references = reference_edges(startup, ring["gain"], ring["control"], front)
@@ -210,7 +201,7 @@ def lock(info, workdir):
                     "gain_mhz_per_v": ring["gain"] / 1e6, "trim_gain_mhz_per_v": ring["trim_gain"] / 1e6,
                     "startup_frequency_error_ppm": (startup["frequency"] / TARGET - 1) * 1e6,
                     "front_end_gap_ps": front["gap"] * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
-                    "front_end_cpu_s": front_cpu, "lock_wall_s": seconds})
+                    "front_end_cpu_s": front["cost"]["cpu_s"], "lock_wall_s": seconds})
     for prefix, cost in (("characterisation", characterisation), ("lock", lock_cost), ("power", power_cost)):
         figures.update({f"{prefix}_{key}": cost[key] for key in COSTS})
     total = {}
