@@ -1,4 +1,4 @@
-divider modulus steps at the oscillator rate, loaded by the PFD and the retimer
+divider modulus steps at the oscillator rate, loaded by the PFD and the retimer's input stage
 
 * divider_setup.sp, written by benches/divider.py in the run folder, includes the kit header and the
 * cell netlists and sets period (oscillator period) and stop; divider_schedule.txt holds d_source
@@ -9,17 +9,12 @@ divider modulus steps at the oscillator rate, loaded by the PFD and the retimer
 vdd vdd 0 {vdd}
 vdivider vdd_divider 0 {vdd}
 
-* opposite oscillator phases p1 and p5, each through a buffer for the ring stage's edge and the oscillator's buffer
+* oscillator phase p1 through a buffer for the ring stage's edge and the oscillator's buffer
 vp1 p1_source 0 pulse(0 {vdd} {period/2} 20p 20p {period/2-20p} {period})
-vp5 p5_source 0 pulse({vdd} 0 {period/2} 20p 20p {period/2-20p} {period})
 xp1 vdd 0 p1_source p1 ckbuf
-xp5 vdd 0 p5_source p5 ckbuf
 xbuffer1 vdd 0 p1 divider_clock ckbuf
-xbuffer5 vdd 0 p5 retimer_clock ckbuf
 cw_p1 p1 0 {cwire}
-cw_p5 p5 0 {cwire}
 cw_divider_clock divider_clock 0 {cwire}
-cw_retimer_clock retimer_clock 0 {cwire}
 
 * modulus word and reference through own buffers
 .model schedule d_source(input_file="divider_schedule.txt")
@@ -43,9 +38,19 @@ cw_ref ref 0 {cwire}
 xdivider vdd_divider 0 divider_clock mod4 mod3 mod2 mod1 mod0 div divider
 cw_div div 0 {cwire}
 
-* PFD and retimer on div, as in pll_core, enabled and not forced
+* PFD on div, as in pll_core, enabled and not forced
 xpfd vdd 0 ref div vdd 0 0 up upb dn dnb pfd
-xretimer vdd 0 retimer_clock div vdd fire sample retimer
+
+* retimer's capture stage on div, in place of the whole retimer and its oscillator-rate clock buffer, which
+* took 30% of the CPU time. Its clock pin is tied low: the retimer clocks on the opposite phase, so its clock
+* is low whenever div moves and the stage is an inverter into the next stage's gate. Against the whole
+* retimer at tt (steps 8 to 16) the output edge moved by 0.21 ps and its 20-80% rise and fall by under 0.11 ps
+Ncapture1 capture_stack div vdd vdd pmos_lvt l=20n nfin=1
+Ncapture2 capture_first 0 capture_stack vdd pmos_lvt l=20n nfin=1
+Ncapture3 capture_first div 0 0 nmos_lvt l=20n nfin=1
+Ncapture5 0 capture_first 0 0 nmos_lvt l=20n nfin=2
+cw_capture_stack capture_stack 0 {cwire}
+cw_capture_first capture_first 0 {cwire}
 
 * pump steering-switch gates: two 32-fin PMOS on up and upb, two 32-fin NMOS on dn and dnb, 1 fF of wire each
 Nup_load1 vss_load up vss_load vdd pmos_lvt l=20n nfin=32
@@ -63,19 +68,8 @@ cdnb_wire dnb 0 1f
 vload_low vss_load 0 0.3
 vload_high vdd_load 0 0.3
 
-* DAC enable gate on fire; eight DAC register clock pins and the filter's switch driver on sample
-Nfire_ln 0 fire 0 0 nmos_lvt l=20n nfin=2
-Nfire_lp vdd fire vdd vdd pmos_lvt l=20n nfin=2
-Nsample_ln 0 sample 0 0 nmos_lvt l=20n nfin=16
-Nsample_lp vdd sample vdd vdd pmos_lvt l=20n nfin=16
-Nsample_fn 0 sample 0 0 nmos_lvt l=20n nfin=2
-Nsample_fp vdd sample vdd vdd pmos_lvt l=20n nfin=2
-cfire fire 0 1f
-csample sample 0 2f
-
-* retimer flop states as at div low, PFD flops armed with both outputs off
-.ic v(xretimer.captured_n)={vdd} v(xretimer.previous)=0 v(xretimer.firing)=0 v(xretimer.waited_n)={vdd}
-+ v(xretimer.sampling)=0 v(xpfd.up_arm)={vdd} v(xpfd.up_n)={vdd} v(xpfd.dn_arm)={vdd} v(xpfd.dn_n)={vdd}
+* PFD flops armed with both outputs off
+.ic v(xpfd.up_arm)={vdd} v(xpfd.up_n)={vdd} v(xpfd.dn_arm)={vdd} v(xpfd.dn_n)={vdd}
 
 * rshunt lets the operating point converge with the dynamic nodes of the 2/3 chain.
 * reltol=2e-3 and a 20 ps step put the output edge within 0.35 ps of a 5 ps, reltol=1e-3 run at tt, enough

@@ -1,4 +1,4 @@
-DIVIDER_SOURCES := $(addprefix build/cells/,tspc23.spice ckbuf.spice pfd.spice retimer.spice) spice/divider.sp \
+DIVIDER_SOURCES := $(addprefix build/cells/,tspc23.spice ckbuf.spice pfd.spice) spice/divider.sp \
   benches/divider.sp benches/divider.py benches/divider_measure.py
 DIVIDER_PARTS := 1 2 3 4 5 6 7 8
 

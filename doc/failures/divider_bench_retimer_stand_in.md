@@ -1,0 +1,14 @@
+# Divider bench cost with the whole retimer as load
+
+The divider bench loaded div with the whole retimer: five TSPC flops clocked at the oscillator rate through their own clock buffer on the opposite phase, and the DAC and filter gates on its outputs. The divider sees only the retimer's first stage, yet the retimer's flops and clock buffer switched every oscillator period and added 71 of the deck's 369 devices. The bench took 593, 485 and 612 CPU seconds at tt, ss and ff, over the 4 minutes a corner that the plan gives it.
+
+The bench now keeps the PFD whole, with the pump's switch gates on its outputs, and stands in for the retimer by its capture stage: the PMOS and NMOS that div drives, the PMOS between them with its clock pin tied low, and the gate of the next stage on the node they switch, each node with its wire load. The retimer's clock is low whenever div moves, so the stage is an inverter as the divider sees it. The p5 clock, its buffers and the DAC and filter gate loads go with the retimer (300 devices).
+
+Against the whole-retimer deck, both run by hand through `benches/divider.py 8,16` at tt (transistors):
+
+| deck | delay_ps | div 20-80% rise | div 80-20% fall | CPU s | time points | Newton iterations |
+|---|---|---|---|---|---|---|
+| whole retimer | 64.77, 64.85, 64.86 | 3.14 to 3.17 ps | 2.95 to 2.97 ps | 118.5 | 9,623 | 31,220 |
+| capture stage | 64.77, 64.66, 64.64 | 3.17 to 3.27 ps | 2.92 to 2.95 ps | 83.4 | 8,747 | 28,449 |
+
+The output edge moves by at most 0.22 ps and its slope by at most 0.11 ps. The cost falls by 30%, mostly from the cost of each iteration (2.9 ms against 3.8 ms).
