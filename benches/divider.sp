@@ -44,7 +44,7 @@ xpfd vdd 0 ref div vdd 0 0 up upb dn dnb pfd
 * retimer's capture stage on div, in place of the whole retimer and its oscillator-rate clock buffer, which
 * took 30% of the CPU time. Its clock pin is tied low: the retimer clocks on the opposite phase, so its clock
 * is low whenever div moves and the stage is an inverter into the next stage's gate. Against the whole
-* retimer at tt (steps 8 to 16) the output edge moved by 0.21 ps and its 20-80% rise and fall by under 0.11 ps
+* retimer at tt (steps 8 to 16) the output edge moved by at most 0.22 ps and its slope by at most 0.11 ps
 Ncapture1 capture_stack div vdd vdd pmos_lvt l=20n nfin=1
 Ncapture2 capture_first 0 capture_stack vdd pmos_lvt l=20n nfin=1
 Ncapture3 capture_first div 0 0 nmos_lvt l=20n nfin=1
