@@ -22,3 +22,16 @@ The full bench through `signoff sim signoff/ronspire.toml divider`, before with 
 | ss | whole retimer | 0 | 83.57 | 3.79 | 485 | 40,312 | 131,001 |
 | ss | capture stage | 0 | 83.52 | 3.79 | 389 | 37,603 | 122,210 |
 | ff | whole retimer | 0 | 53.25 | 5.30 | 612 | 51,689 | 168,664 |
+
+The stand-in cuts the bench by 20 to 37% and leaves it over its 4 minutes a corner. What is left serves the count:
+
+| cost | share | kept because |
+|---|---|---|
+| divider, 186 devices | 62% of devices | the device under test; the 2/3 cells' stack nodes set half the time points |
+| PFD, 70 devices | 23% of devices | the divider's real next stage |
+| pump switch gates, 8 devices | 3% of devices | they load the PFD's outputs as in the core |
+| clock, modulus and reference buffers, 32 devices | 11% of devices | no source drives a cell input directly |
+| 218 clock periods in the transitions run | 95% of points | the cycles of the 20 steps, with 1 ns after the last edge |
+| 11 clock periods in the start run | 5% of points | the phase of the first output edges |
+
+A 50 ps maximum step would save about 6% of the iterations (see the divider bench's own-loads note) and was not rerun against the edge.
