@@ -22,8 +22,9 @@ The full bench through `signoff sim signoff/ronspire.toml divider`, before with 
 | ss | whole retimer | 0 | 83.57 | 3.79 | 485 | 40,312 | 131,001 |
 | ss | capture stage | 0 | 83.52 | 3.79 | 389 | 37,603 | 122,210 |
 | ff | whole retimer | 0 | 53.25 | 5.30 | 612 | 51,689 | 168,664 |
+| ff | capture stage | 0 | 53.16 | 5.29 | 462 | 46,338 | 151,390 |
 
-The stand-in cuts the bench by 20 to 37% and leaves it over its 4 minutes a corner. What is left serves the count:
+The stand-in cuts the bench by 20 to 37% (389 s at ss to 462 s at ff, 7.8 minutes of wall time at ff) and leaves it over its 4 minutes a corner. What is left serves the count:
 
 | cost | share | kept because |
 |---|---|---|
@@ -34,4 +35,4 @@ The stand-in cuts the bench by 20 to 37% and leaves it over its 4 minutes a corn
 | 218 clock periods in the transitions run | 95% of points | the cycles of the 20 steps, with 1 ns after the last edge |
 | 11 clock periods in the start run | 5% of points | the phase of the first output edges |
 
-A 50 ps maximum step would save about 6% of the iterations (see the divider bench's own-loads note) and was not rerun against the edge.
+A 50 ps maximum step would save about 6% of the iterations (Divider bench on its own loads over its CPU share) and was not rerun against the edge.
