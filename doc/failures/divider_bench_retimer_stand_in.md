@@ -18,11 +18,11 @@ The full bench through `signoff sim signoff/ronspire.toml divider`, before with 
 | corner | deck | count_errors | delay_ps | power_uw | CPU s | time points | Newton iterations |
 |---|---|---|---|---|---|---|---|
 | tt | whole retimer | 0 | 64.74 | 4.29 | 593 | 45,742 | 149,000 |
-| tt | capture stage | 0 | 64.63 | 4.28 | 375 | 42,186 | 137,940 |
+| tt | capture stage | 0 | 64.63 | 4.28 | 375 | 42,186 | 138,000 |
 | ss | whole retimer | 0 | 83.57 | 3.79 | 485 | 40,312 | 131,001 |
-| ss | capture stage | 0 | 83.52 | 3.79 | 389 | 37,603 | 122,210 |
+| ss | capture stage | 0 | 83.52 | 3.79 | 389 | 37,603 | 122,000 |
 | ff | whole retimer | 0 | 53.25 | 5.30 | 612 | 51,689 | 168,664 |
-| ff | capture stage | 0 | 53.16 | 5.29 | 462 | 46,338 | 151,390 |
+| ff | capture stage | 0 | 53.16 | 5.29 | 462 | 46,338 | 151,000 |
 
 The stand-in cuts the bench by 20 to 37% (389 s at ss to 462 s at ff, 7.8 minutes of wall time at ff) and leaves it over its 4 minutes a corner. What is left serves the count:
 
