@@ -262,12 +262,7 @@ def main():
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, ValueError) as problem:
         print(f"lock bench failed: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"lock bench: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice_run.print_figures(figures.items(), "lock bench")
 
 
 if __name__ == "__main__":

@@ -147,12 +147,7 @@ def main():
               ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
               ("model_cpu_s", model_seconds)]
     lines += sorted(cost.items())
-    for name, value in lines:
-        if not math.isfinite(value):
-            print(f"model: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice_run.print_figures(lines, "model")
 
 
 if __name__ == "__main__":

@@ -157,12 +157,7 @@ def main(argv=None):
     except (BenchError, measure.MeasurementError, OSError, ValueError) as problem:
         print(f"loop settle failed: {problem}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            print(f"loop settle: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice_run.print_figures(figures.items(), "loop settle")
 
 
 if __name__ == "__main__":

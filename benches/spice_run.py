@@ -1,5 +1,6 @@
 import os
 import re
+import sys
 import subprocess
 import time
 from pathlib import Path
@@ -128,3 +129,14 @@ def run(deck, folder, name=None, outputs=(), stop=None, cost=True):
             raise SimulationError(f"{name}: the run ended at {reached:.4e} s, before {stop:.4e} s")
     figures = run_cost(log) if cost else {}
     return seconds, log, figures
+
+
+def print_figures(figures, bench):
+    """Print each figure as 'name = value'; a figure that is not a finite number fails the bench."""
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"{bench}: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0

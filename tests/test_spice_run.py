@@ -110,3 +110,13 @@ def test_deck_cost_fails_without_a_log_or_a_cost(tmp_path, monkeypatch):
     assert deck_cost.main() == 1
     (tmp_path / "run.log").write_text("no cost\n")
     assert deck_cost.main() == 1
+
+
+def test_print_figures_prints_finite_figures(capsys):
+    assert spice_run.print_figures([("count_errors", 0), ("power_mw", 1.404)], "bench") == 0
+    assert capsys.readouterr().out == "count_errors = 0\npower_mw = 1.404\n"
+
+
+def test_print_figures_fails_on_a_missing_value(capsys):
+    assert spice_run.print_figures([("settled_us", 1.03), ("model_error_pct", float("nan"))], "bench") == 1
+    assert capsys.readouterr().out == ""
