@@ -10,7 +10,7 @@ from divider_measure import (MeasurementError, applied_moduli, average_power, ch
                              load_waveforms, reference_edges, rising_edges, source_events,
                              sweep_part)
 
-DECK = spice_run.BENCHES / "divider.sp"
+DECK = spice_run.BENCHES / "divider_steps.sp"
 WAVEFORMS = "divider.txt"
 SCHEDULE = "divider_schedule.txt"
 NAMES = ["ck", "out", "mod4", "mod3", "mod2", "mod1", "mod0", "supply"]

@@ -109,7 +109,7 @@ def main():
         start = ring_start(folder, info, cost)
         stop = stop_time(SETTLE_CYCLES, MEASURE_CYCLES)
         spice_run.write_setup(folder, info, "spine_setup.sp", stop=stop, **start)
-        _, _, run_cost = spice_run.run(BENCHES / "spine.sp", folder, "spine", ["spine.txt"], stop)
+        _, _, run_cost = spice_run.run(BENCHES / "spine_phases.sp", folder, "spine", ["spine.txt"], stop)
         add_cost(cost, run_cost)
         result = figures(read_table(folder / "spine.txt", SPINE_VECTORS), info["vdd"])
     except (MeasurementError, SimulationError, ValueError) as error:

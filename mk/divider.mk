@@ -1,5 +1,5 @@
 DIVIDER_SOURCES := $(addprefix build/cells/,tspc23.spice ckbuf.spice pfd.spice) spice/divider.sp \
-  benches/divider.sp benches/divider.py benches/divider_measure.py
+  benches/divider_steps.sp benches/divider.py benches/divider_measure.py
 DIVIDER_PARTS := 1 2 3 4 5 6 7 8
 
 .PHONY: divider-sweep
