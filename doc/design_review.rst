@@ -147,7 +147,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - The bench table summed to 320 CPU minutes, and a 3 us settle run at a 5 ps step is at least 34 CPU minutes.
      - serious
      - The settle run's front end takes large steps between edges, the run lasts 2 us after the step, and the table is rebudgeted to 270 CPU minutes.
-     - Not met. In CI the settle bench takes 17 to 20 minutes a corner, its phase step 13 to 15 CPU minutes, after a lighter PFD, the DAC register as latches and ``xtrtol=7`` (ngspice had held trtol at 1 with code models present); the lock bench takes 31 to 49 minutes against 35, and the CI run 61 minutes against 45.
+     - Not met. In the CI run of ed9a322 the settle bench took 29.5 to 36.0 CPU minutes a corner, its phase step 24 to 30, and the lock bench 25.7 to 38.2; the whole run took 281.9 CPU minutes against the 200 that the plan now allows (see DR25).
    * - DR18
      - A count-based lock detector shows lock about 75% of the time on a loop slipping 0.05%.
      - serious
@@ -173,3 +173,28 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - minor
      - Force the fraction's least significant bit to 1 inside the modulator.
      - Modulator bench: at N = 11.25, 12.5 and 10.0 no pattern of moduli repeats with a period up to 64. The closed-form check at N = 11.25 needs the noise budget (pending).
+
+Fourth review
+-------------
+
+The fourth review read the netlists, decks and logs of a clean CI run of the loop on transistors, and the revised parts of the plan went to one independent reviewer who had only the specification and the plan. The rows below are those that the benches of this revision answer; the others of that review (the trim at the lock point, the forcing level and the ring's control path) are still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR25
+     - A clean CI run took 374 CPU minutes and 84 minutes on eight cores and timed out the settle bench at ff; on two cores it would take over three hours against CI's 120 minutes.
+     - serious
+     - The whole run under 200 CPU minutes, printed by ``.ci/run``; the lock run without the spine, whose power comes from a short run in the same bench; each block bench loads its block with its real next stage; each bench's characterisation the smallest that gives its figure; every deck plain.
+     - Not met. ``.ci/run`` prints the whole run's CPU minutes before the verdict: the CI run of ed9a322 took 281.9 CPU minutes and 53 minutes on eight cores (SIGNOFF OPEN, every row met before still met), against 374 and 84. The lock bench's ten-cycle run without the spine took 235,400 Newton iterations at tt against 396,844; the settle and lock benches still take 26 to 38 CPU minutes a corner against 18 each (datasheet, run cost; failure note on the CI's CPU budget).
+   * - DR26
+     - The divider bench loads the divider with kit flops and the oscillator bench each buffer with a kit inverter, where the IP drives its own PFD, retimer and spine; they were the two costliest block benches after the loop.
+     - serious
+     - Each block bench loads its block with its real next stage, as ``pll_core`` does.
+     - Oscillator bench: each buffer drives its real next stage (the spine's first stage, the clocked devices of the divider's first cell and of the retimer, the dummy inverters), 4.3 to 7.2 CPU minutes a corner against 13 to 15; coverage and overlap met at tt, ss and ff. Divider bench: the own PFD with the pump's switch gates and the retimer's input stage load ``div``, 0 miscounts at tt, ss and ff in 6.0 to 7.3 CPU minutes against 10 to 14 (CI run of ed9a322). Both are over the plan's 4 minutes.

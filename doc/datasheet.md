@@ -6,19 +6,20 @@ Every figure below names the bench that made it and is from transistors on the s
 
 ## Oscillator
 
-Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes.
+Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters.
 
 | Figure (bench `osc`, 64 bands at 0.2 and 0.42 V) | tt | ss | ff |
 |---|---|---|---|
 | lowest frequency of the contiguous coverage | 0.525 GHz | 0.308 GHz | 0.924 GHz |
-| highest frequency of the contiguous coverage | 2.036 GHz | 1.460 GHz | 2.729 GHz |
-| smallest overlap of adjacent bands | 10.98% | 6.72% | 13.67% |
-| largest band step | 3.54% | 4.95% | 2.56% |
-| band nearest 1.125 GHz at 0.31 V | 19 (1.163 GHz) | 5 (1.133 GHz) | 54 (1.159 GHz) |
-| gain in that band | 1.03 GHz/V | 0.61 GHz/V | 1.71 GHz/V |
+| highest frequency of the contiguous coverage | 2.036 GHz | 1.460 GHz | 2.731 GHz |
+| smallest overlap of adjacent bands | 11.06% | 6.91% | 13.63% |
+| largest band step | 3.65% | 4.97% | 2.58% |
+| band nearest 1.125 GHz at 0.31 V | 19 (1.164 GHz) | 5 (1.134 GHz) | 54 (1.159 GHz) |
+| gain in that band | 1.02 GHz/V | 0.59 GHz/V | 1.71 GHz/V |
+| buffer supply current, eight buffers into their loads | 21.3 uA | 19.5 uA | 25.5 uA |
 | ring supply current | 96 uA | 62 uA | 156 uA |
 
-The table is the `osc` bench of the CI run of `signoff run`, which finished all 64 bands at each corner. The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet.
+The table is the `osc` bench of the CI run of ed9a322: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet.
 
 ## Charge pump and cancellation DAC
 
@@ -58,14 +59,14 @@ The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, 
 
 Four TSPC 2/3 cells with range extension. An idle cell is held in the state it has just after an output edge, so it ends the chain below it and rejoins exactly as if it had kept running. The output is taken from the second cell's modulus output through two inverters, which gives the logic until two clock periods less 0.15 ns after the output edge to change the modulus.
 
-| Figure (bench `divider`, 31 modulus steps at 1.25 GHz) | tt | ss | ff |
+| Figure (bench `divider`, 20 modulus steps at 1.25 GHz, loaded by the PFD and the retimer's input stage) | tt | ss | ff |
 |---|---|---|---|
 | cycles whose count differs from the applied modulus | 0 | 0 | 0 |
-| clock edge to output rising edge | 66.9 ps | 86.5 ps | 55.0 ps |
-| spread of that delay over the run | 0.13 ps | 0.12 ps | 0.18 ps |
-| divider power | 4.26 uW | 3.78 uW | 5.27 uW |
+| clock edge to output rising edge | 64.6 ps | 83.5 ps | 53.2 ps |
+| spread of that delay over the run | 0.15 ps | 0.19 ps | 0.30 ps |
+| divider power | 4.28 uW | 3.79 uW | 5.29 uW |
 
-The sequence crosses the 7/8 and 15/16 boundaries both ways from the ends of each range and steps to and from the calibration modulus 4, with the modulus changing 0.36 to 0.96 ns after each output edge. The full sweep of every ordered pair of moduli 6 to 16 (`make divider-sweep`) has not been run.
+The sequence crosses the 7/8 and 15/16 boundaries both ways from the ends of each range and to and from the calibration modulus 4 and the top modulus 31, with the modulus changing 0.36 to 0.94 ns after each output edge. The divider drives the PFD's div input, with the reference two oscillator periods ahead of each divider edge as in lock and the pump's switch gates on the PFD's outputs, and the retimer's input stage, whose clock is low whenever div moves; against the whole retimer the output edge moves by at most 0.22 ps at tt (run by hand). Clock, modulus word and reference reach the cells through `ckbuf`s. The steps within a range (both directions of 8-15, 4-6 and 16-31, and 6-7, 7-6, 8-12, 12-9, 9-8) run in the full sweep of every ordered pair of moduli 6 to 16 (`make divider-sweep`, eight parts), of which one part has been run, at tt, with the whole retimer as the load. The table is the CI run of ed9a322.
 
 ## Spine
 
@@ -73,12 +74,12 @@ Each lane segment is a driver stage and a wire stage, then 150 um of wire as thr
 
 | Figure (bench `spine`, real ring and buffers at about 1.1 GHz, `signoff sim` runs) | tt | ss | ff |
 |---|---|---|---|
-| duty cycle at lane 3, worst phase | 49.97% | 49.88% | 49.99% |
-| quadrature spacing error at lane 3 | 0.07 ps | 0.22 ps | 0.01 ps |
+| duty cycle at lane 3, worst phase | 49.96% | 49.85% | 49.99% |
+| quadrature spacing error at lane 3 | 0.15 ps | 0.61 ps | 0.01 ps |
 | lane 1 / 2 / 3 delay against lane 0 | 31 / 63 / 93 ps | 43 / 87 / 127 ps | 22 / 46 / 67 ps |
-| spine power | 0.75 mW | 0.74 mW | 0.87 mW |
+| spine power | 0.75 mW | 0.74 mW | 0.86 mW |
 
-Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt, `signoff sim` with the spine as single cells) the worst spacing error at lane 3 is 6.92 ps against the 4 ps limit, with 2.4 to 3.2 ps sigma per spacing; with the earlier parallel units it was 6.48 ps. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
+Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt in the CI run of ed9a322) the worst spacing error at lane 3 is 6.69 ps against the 4 ps limit, with 2.4 to 3.2 ps sigma per spacing; with the earlier parallel units it was 6.48 ps. Both spine benches run the ring and buffers alone for ten cycles, then start the plain deck from an operating point with the ring held midway between the rising edges of p0 and p2; the mismatch bench runs its 30 seeds in one ngspice process at a 3 ps step. The table is the CI run of ed9a322. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
 
 ## Loop
 
@@ -96,44 +97,61 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench fits its behavioural oscillator and divider to the ring and divider benches at its own corner, finds the front end's lock gap from a transistor charge-balance run, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. Each corner below is the bench's run in CI (`signoff run`); `signoff sim` runs made while the change was prepared gave the same settling figures:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring at the band the logic's search picks at half the supply and at three levels of that band, fits its behavioural oscillator and divider to the ring and to the divider run at the corner, finds the front end's lock gap from a transistor charge-balance run, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of ed9a322:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
-| settled to 10 ps (2% of the step) | 1.42 us | 1.49 us | 1.10 us |
-| overshoot | 11.6% | 18.1% | 12.1% |
-| phase offset at the end against the baseline | 6.7 ps | 8.4 ps | 4.2 ps |
-| reference-rate ripple of `vctrl` | 0.34 mV | 0.77 mV | 0.51 mV |
-| band, lock voltage, fitted gain | 21, 0.319 V, 903 MHz/V | 5, 0.297 V, 671 MHz/V | 57, 0.312 V, 1,615 MHz/V |
-| pump code | 53 | 59 | 37 |
-| sampled-loop model on the same step: largest difference from the run, share of the step | 11.1% | 3.0% | 7.1% |
-| phase-step run: CPU seconds, time points, Newton iterations | 1,164 s, 181,369, 549,867 | 1,045 s, 168,260, 506,600 | 1,234 s, 194,629, 594,123 |
-| whole bench, wall time | 24 min | 22 min | 27 min |
+| settled to 10 ps (2% of the step) | 1.09 us | 1.19 us | 1.03 us |
+| overshoot | 13.0% | 16.8% | 9.3% |
+| phase offset at the end against the baseline | 4.8 ps | 7.3 ps | 2.8 ps |
+| reference-rate ripple of `vctrl` | 0.46 mV | 0.77 mV | 0.68 mV |
+| band, lock voltage, fitted gain | 22, 0.351 V, 597 MHz/V | 5, 0.298 V, 671 MHz/V | 63, 0.372 V, 609 MHz/V |
+| pump code | 80 | 59 | 98 |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 2.5% | 4.7% | 2.6% |
+| phase step: CPU seconds, time points, Newton iterations | 1,648 s, 183,275, 562,246 | 1,461 s, 168,296, 509,385 | 1,781 s, 194,762, 605,169 |
+| characterisation: CPU seconds | 383 s | 307 s | 378 s |
 
-The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured (59.6 uA at tt for code 53, 72.3 uA at ss for code 59, 42.8 uA at ff for code 37) and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. The table is the CI run of this revision; `signoff sim` runs made while it was prepared gave the same settling and model figures. With every block behavioural (`make loop-step1`) the same comparison gives 4.5%.
+The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. In steady state a reference cycle costs about 2,650 Newton iterations, as before the deck became plain; nearly all of its time points fall within 300 ps after the eight edges of each cycle (see the failure note on the phase step's time points). The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
-In steady state a reference cycle costs about 2,440 Newton iterations over 304 devices, 1.5 ms an iteration in an earlier CI run and 2.1 ms in the last, which ran more benches beside it. With its characterisation the bench is over the plan's 15 CPU minutes a corner and inside its 30-minute limit (27 minutes at ff in the last CI run); the failure note on the settle run's CPU time gives the steps that brought it down from about 40 CPU minutes and what did not work. The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
-
-With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end:
+With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end. The first two rows were run on the earlier deck, which Python wrote, and have not been rerun on the plain deck, on which `make loop-step1` settles in 0.99 us:
 
 | Case (tt, N = 11.25, 500 ps reference step) | Transistors | Settled to 10 ps |
 |---|---|---|
 | every block behavioural, gain 1.03 GHz/V, pump code 46 (`make loop-step1`) | none | 1.15 us |
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
-| the bench's own setting (table above) | front end | 1.42 us |
+| the bench's own setting (table above) | front end | 1.09 us |
 
-The lock run places the whole IP (loop, spine and lane loads, the modulator through `d_cosim`) in a plain deck, `benches/lock.sp`, which the bench fills with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. The lane loads in this run are the devices of the kit's BUFx4f as own transistors, because the extracted cell's parasitic networks cost a fifth of every Newton iteration and only the input load reaches the IP. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the whole IP's operating point fails in gmin and source stepping, with `rshunt` too. The UP source's gate `vbp`, held by 2 pF, is preset from the front-end run's operating point; left to the `uic` start it began at the supply and kept the pump off for the whole run (see the failure note on the lock run). Figures from the CI run of this revision:
+The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells into their `spine_repeater_quad` loads) as the buffers' load on its own supply. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring through the ring search at half the supply and at three levels of the chosen band, makes one front-end charge-balance run and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of ed9a322:
 
-| Lock run (whole IP, ten cycles, reference 200 ps early) | tt | ss | ff |
+| Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
 | count errors | 0 | 0 | 0 |
-| correction sign (`vctrl` change) | +1 (+1.88 mV) | +1 (+2.13 mV) | +1 (+0.78 mV) |
-| power, loop and spine | 1.24 mW | 1.24 mW | 1.28 mW |
-| net charge on Cs in the first cycle, DAC charge | +11.8 fC, 92.8 fC | +13.9 fC, 113.4 fC | +8.4 fC, 66.5 fC |
-| CPU seconds, time points, Newton iterations | 2,526 s, 126,665, 396,844 | 1,950 s, 101,198, 321,232 | 2,830 s, 158,243, 491,374 |
-| whole bench, wall time | 47 min | 38 min | 55 min |
+| correction sign (`vctrl` change) | +1 (+2.95 mV) | +1 (+2.01 mV) | +1 (+2.15 mV) |
+| power, loop and spine (loop, spine) | 1.40 mW (0.65, 0.76) | 1.34 mW (0.62, 0.72) | 1.67 mW (0.84, 0.83) |
+| band, pump code, lock voltage | 22, 79, 0.351 V | 5, 77, 0.297 V | 63, 94, 0.370 V |
+| net charge on Cs in the first and tenth cycle, first DAC charge | +17.2, +3.1 fC, 136.8 fC | +18.2, -3.0 fC, 145.3 fC | +20.3, +3.0 fC, 163.7 fC |
+| ten-cycle run: CPU seconds, time points, Newton iterations | 1,563 s, 73,342, 235,400 | 1,253 s, 58,706, 189,291 | 1,833 s, 82,837, 268,787 |
+| characterisation and power run: CPU seconds | 256 s, 36 s | 253 s, 35 s | 418 s, 43 s |
 
-The net charge on Cs starts near the 10.6 fC that 200 ps of pump current gives at tt and falls each cycle as the loop pulls the divider edge in. The run is over the plan's 35 CPU minutes a corner, and at ff the bench ends 5 minutes inside its 60-minute limit.
+The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine and lane loads the ten cycles take 41% fewer Newton iterations at tt than the whole IP did (396,844). Power is higher than the 1.24 mW of the whole-IP run because the band search now works at half the supply, so tt locks on band 22 at 0.35 V with pump code 79, where the earlier run locked on band 21 at 0.32 V with code 53.
+
+## Run cost
+
+CPU minutes a corner of each bench in the CI run of ed9a322 (`.ci/run` on a fresh clone, 8 cores, nothing else running), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 281.9 CPU minutes, which `.ci/run` prints, against 200 (see the failure note on the CI's CPU budget).
+
+| Bench | tt | ss | ff | Plan's share |
+|---|---|---|---|---|
+| lock | 30.9 | 25.7 | 38.2 | 18 |
+| settle | 33.8 | 29.5 | 36.0 | 18 |
+| osc | 4.3 | 7.2 | 4.8 | 4 |
+| divider | 6.0 | 6.1 | 7.3 | 4 |
+| model, transistor runs | 2.1 | 1.7 | 1.8 | 5 |
+| spine | 1.6 | 1.4 | 1.9 | 2 |
+| spine_mc, 30 seeds | 12.7 | | | 10 |
+| logic (wall, with its Verilator build) | 2.5 | | | |
+| planted faults (wall, three patched copies) | 7.6 | | | 8 in all |
+
+The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`).
 
 ## Logic
 
@@ -221,7 +239,7 @@ The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of th
 
 The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`) at the forced voltage vdd/2 for bands 0 and 63 and for the bands around each target, picks for N = 9.95, 11.25 and 12.5 the band nearest the target at that voltage, as the logic's search does, and runs that band at 0.2 V, vdd/2 and 0.42 V. The gain at vdd/2 is what the trim measures, so it sets the trimmed pump code; the lock voltage and its local gain at N and at the spread's bottom (0.995 N) come from the quadratic through the three levels. The sampled model then gives bandwidth and peaking at each ratio and spread extreme, with the gain at the trim point and 10% either side of it, and at the lock point's own local gain. Last, the real-number models with the real `ronspire_ctrl` run in Verilator with the ring table fitted to the counted bands, the corner's R and C scales and supply: cold start at each ratio, and spread on at N = 11.25 for the spread's depth and rate. The pump, DAC and PFD keep their nominal parameters in this run, because the trim absorbs the pump's current error.
 
-Figures from the model bench in the CI run of this revision (ring and DAC runs on transistors, the sampled loop and the real-number models in Python and Verilator); `signoff sim` runs made while it was prepared gave the same figures:
+Figures from the model bench in the CI run of cd4870f, before the ring was counted with its buffers' real loads and over whole periods. The CI run of ed9a322 gave 3.37 to 4.38 MHz (tt), 3.36 to 4.98 MHz (ss) and 3.54 to 8.48 MHz (ff) over every bandwidth case, peaking of at most 0.46, 1.35 and 1.50 dB, cold start of 85.9 to 86.0 us wherever calibration succeeds (N = 9.95 still fails it at ff), the same spread and DAC figures within 0.01, and 128, 100 and 110 CPU seconds of transistor runs:
 
 | Model bench | tt | ss | ff |
 |---|---|---|---|
@@ -241,7 +259,7 @@ The ring's gain falls as `vctrl` rises, and the bands are coarse at ss (steps up
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The last CI run caught all three (11 minutes).
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI run of ed9a322 caught all three (7.6 minutes).
 
 | Fault | Slip | Row that catches it | Seen on a patched copy |
 |---|---|---|---|
