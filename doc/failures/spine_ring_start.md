@@ -12,3 +12,5 @@ The bench now runs the ring with its eight buffers alone for ten cycles, takes e
 and its buffers at a rising edge of p2, and starts the full deck from that state with `uic`. The spine nodes
 settle within one cycle. The mismatch bench starts every sample from the nominal ring's state, so each sample
 settles to its own state in the cycles before the measured one.
+
+Both spine benches have since moved to an operating-point start with the ring held midway between the rising edges of p0 and p2 (see the failure note on the spine's operating point at mid-supply).
