@@ -68,11 +68,8 @@ def load_case(path):
     return case
 
 
-def run_ngspice(deck_text, name, workdir, outputs, deck=None):
-    """Run a deck through spice_run and return (seconds, log); deck_text, when given, is written first."""
-    if deck is None:
-        deck = workdir / f"{name}.sp"
-        deck.write_text(deck_text)
+def run_ngspice(deck, name, workdir, outputs):
+    """Run a plain deck through spice_run and return (seconds, log)."""
     try:
         seconds, log, _ = spice_run.run(deck, workdir, name, outputs, cost=False)
     except spice_run.SimulationError as problem:
@@ -83,7 +80,7 @@ def run_ngspice(deck_text, name, workdir, outputs, deck=None):
 
 def run_deck(deck, name, workdir, outputs, cost):
     """Run a plain deck of benches/ and add its rusage figures to cost."""
-    _, log = run_ngspice(None, name, workdir, outputs, deck=BENCHES / deck)
+    _, log = run_ngspice(BENCHES / deck, name, workdir, outputs)
     add_cost(cost, spice_run.run_cost(log))
     return log
 

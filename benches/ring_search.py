@@ -69,7 +69,7 @@ def ring_run(info, workdir, band, levels, cost, level_time=LEVEL_TIME, settle=SE
 def counted(info, workdir, band, levels, cost, level_time, settle):
     name = f"ring_band{band:02d}_" + "_".join(f"{round(1000 * level)}" for level in levels)
     ring_setup(info, band, levels, level_time, workdir)
-    _, log = run_ngspice(None, name, workdir, ["ring_fit.txt"], deck=ROOT / "benches" / "ring_fit.sp")
+    _, log = run_ngspice(ROOT / "benches" / "ring_fit.sp", name, workdir, ["ring_fit.txt"])
     for key, value in run_cost(log).items():
         cost[key] = cost.get(key, 0.0) + value
     data = np.loadtxt(workdir / "ring_fit.txt")

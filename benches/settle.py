@@ -129,7 +129,7 @@ def settle(case, info, workdir):
         add_cost(characterisation, front["cost"])
     modulator_library(workdir)
     step_edge = write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap)
-    seconds, log = run_ngspice(None, "settle", workdir, ["digital.vcd", "control.txt"], deck=BENCHES / "settle.sp")
+    seconds, log = run_ngspice(BENCHES / "settle.sp", "settle", workdir, ["digital.vcd", "control.txt"])
     step = spice_run.run_cost(log)
     figures, measured = measure_settle(workdir, step_edge)
     lead = (gap if gap is not None else 2.0 / (RATIO * REFERENCE_HZ)) * RATIO * REFERENCE_HZ
