@@ -30,10 +30,10 @@ The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-f
 | Icp at code 77, out 0.15 to 0.5 V | 78.7 to 87.8 uA | 84.7 to 96.6 uA | 79.6 to 89.1 uA |
 | Icp at code 215, out 0.15 to 0.5 V | 199 to 229 uA | 194 to 242 uA | 207 to 234 uA |
 | worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.14% | -1.13% | 0.13% |
-| UP settling to 2% | 15 ps | 16 ps | 13 ps |
+| UP settling to 2% | 14 ps | 16 ps | 12 ps |
 | DAC gain error against the pump, out 0.2 / 0.42 V | +0.92 / -0.84% | -0.47 / -1.77% | +1.73 / -0.53% |
 
-The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. The DAC rows come from `signoff sim` runs of the `dac` bench at each corner, with the register as latches; they match the runs with the earlier master-slave register within 0.01 percentage points. The pump rows come from the same command on the `pump` bench before the DAC's register was redrawn; the pump itself did not change.
+The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. The DAC rows come from `signoff sim` runs of the `dac` bench at each corner, with the register as latches; they match the runs with the earlier master-slave register within 0.01 percentage points. The model bench's own DAC run on the plain deck, in the CI run of ed9a322, gave the same gain errors within 0.01 percentage points at every corner. The UP settling row comes from `signoff sim` runs of the `pump` bench on its plain decks, whose every input now comes through a `ckbuf`; the other pump rows come from the same command on the earlier deck, before the DAC's register was redrawn, and the plain deck gave the same DC figures at tt (ss and ff not compared). The pump itself did not change. CI runs neither bench, because no row reads them.
 
 ## Front end
 
