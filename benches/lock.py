@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -16,9 +15,6 @@ from loop_blocks import (  # noqa: E402
 BENCHES = ROOT / "benches"
 TARGET = RATIO * REFERENCE_HZ
 PERIOD = 1.0 / TARGET
-# the plan's band table at mid-supply, only to pick the first bands to count
-PLAN_BAND0 = 1.656e9
-PLAN_BAND_STEP = 0.981578
 # divider edges before this are the uic start's, not the ring's
 START_SETTLE = 1e-9
 RING_SETTLE = 2e-9
@@ -51,57 +47,12 @@ def write_edges(path, edges, width):
 
 
 def oscillator(info, workdir, cost):
-    """Band that the logic's search picks at the forced voltage, and the lock point on its tuning curve.
-
-    The search starts from the plan's band table and its measured neighbour, where one starting at bands
-    0 and 63 took eight runs at tt."""
-    forced = info["vdd"] / 2
-
-    def count(band):
-        return ring_search.ring_run(info, workdir, band, [forced], cost)[0]
-
-    def slow_count(band):
-        return ring_search.ring_run(info, workdir, band, [forced], cost, ring_search.SLOW_LEVEL_TIME)[0]
-
-    first = clamp_band(round(math.log(TARGET / PLAN_BAND0) / math.log(PLAN_BAND_STEP)))
-    middles = {first: count(first)}
-    second = seed_band(first, middles[first])
-    middles[second] = count(second)
-    # the plan's step ratio undershoots at the slow end of the bank, where the search then walks one band
-    # a run; counting the end band puts the target between counted bands
-    end = bracketing_end(middles)
-    if end is not None and end not in middles:
-        middles[end] = count(end) if end == 0 else slow_count(end)
-    band = ring_search.nearest_band(info, workdir, TARGET, middles, forced, cost)
-    levels = (ring_search.LOW, forced, ring_search.HIGH)
-    curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
-    control, gain = ring_search.lock_point(curve, TARGET)
-    trim_gain = float(np.polyval(np.polyder(curve), forced))
-    return {"band": band, "control": control, "gain": gain, "trim_gain": trim_gain}
-
-
-def bracketing_end(middles):
-    """End of the bank beyond the counted bands when the target lies outside their frequencies."""
-    frequencies = list(middles.values())
-    if min(frequencies) <= TARGET <= max(frequencies):
-        return None
-    # frequency falls as the code rises
-    return 63 if min(frequencies) > TARGET else 0
-
-
-def clamp_band(band):
-    return int(min(max(band, 0), 63))
-
-
-def seed_band(band, frequency):
-    """Second band to count, one plan step of the ratio away for each step of frequency to the target."""
-    steps = round(math.log(TARGET / frequency) / math.log(PLAN_BAND_STEP))
-    if steps == 0:
-        # frequency falls as the code rises
-        steps = 1 if frequency > TARGET else -1
-    second = clamp_band(band + steps)
-    # at either end of the bank the search still needs a second band to interpolate from
-    return second if second != band else clamp_band(band - int(math.copysign(1, steps)))
+    """Band that the logic's search picks at the forced voltage, and the lock point on its tuning curve,
+    counted as the model bench counts them."""
+    bands, _ = ring_search.fit_ring(info, workdir, cost, (RATIO,))
+    entry = bands[RATIO]
+    return {"band": entry["band"], "control": entry["voltage"], "gain": entry["gain"],
+            "trim_gain": entry["trim_gain"]}
 
 
 def ring_start(info, workdir, band, control, cost):

@@ -145,25 +145,17 @@ def plan_oscillator(vdd):
 
 
 def fitted_oscillator(info, workdir):
-    """The band that the logic's search picks at the forced voltage, and its tuning curve from one
-    three-level run, as an eight-point table over the control range."""
+    """The band that the logic's search picks at the forced voltage and its tuning curve, counted as the
+    model bench counts them, as an eight-point table over the control range."""
     # ring_search imports this module, so it is imported here
     import ring_search
-    target = RATIO * REFERENCE_HZ
-    forced = info["vdd"] / 2
     cost = {}
-    # seed the search at both ends and the middle: from bands 0 and 63 alone it walked one band a run
-    # from band 31 to 21 at tt, and from 12 and 28 it ran out of steps at ff, whose band lies near 57
-    middles = {band: ring_search.ring_run(info, workdir, band, [forced], cost)[0] for band in (0, 32)}
-    # band 63 runs near 0.3 GHz at ss, so it gets a longer level
-    middles[63] = ring_search.ring_run(info, workdir, 63, [forced], cost, ring_search.SLOW_LEVEL_TIME)[0]
-    band = ring_search.nearest_band(info, workdir, target, middles, forced, cost)
-    levels = (ring_search.LOW, forced, ring_search.HIGH)
-    curve = ring_search.tuning_curve(levels, ring_search.ring_run(info, workdir, band, levels, cost))
-    # the table spans only the three levels, since the quadratic may turn over beyond them
+    bands, _ = ring_search.fit_ring(info, workdir, cost, (RATIO,))
+    entry = bands[RATIO]
+    # the table spans only the three counted levels, since the quadratic may turn over beyond them
     control = np.linspace(ring_search.LOW, ring_search.HIGH, 8)
-    return {"source": "transistors", "band": band, "control": control,
-            "frequency": np.polyval(curve, control), "cost": cost}
+    return {"source": "transistors", "band": entry["band"], "control": control,
+            "frequency": np.polyval(entry["curve"], control), "cost": cost}
 
 
 def plan_divider():

@@ -145,7 +145,7 @@ def fit_count(info, workdir, band, level, cost, expected):
     return ring_run(info, workdir, band, [level], cost, fit_level_time(expected), FIT_SETTLE_TIME)[0]
 
 
-def fit_ring(info, workdir, cost):
+def fit_ring(info, workdir, cost, ratios=RATIOS):
     """For each ratio, the band that the logic's search picks, its gain at the forced voltage, which the
     trim measures, and its lock points at N and at the spread's bottom.
 
@@ -153,11 +153,11 @@ def fit_ring(info, workdir, cost):
     level is run again. The search's count at the forced voltage is the middle point of the chosen band's
     curve, whose ends are counted in runs of their own."""
     forced = info["vdd"] / 2
-    fastest = REFERENCE_HZ * max(RATIOS)
+    fastest = REFERENCE_HZ * max(ratios)
     middles = {0: fit_count(info, workdir, 0, forced, cost, fastest)}
     middles[63] = fit_count(info, workdir, 63, forced, cost, SLOWEST_SHARE * middles[0])
     bands, ends = {}, {}
-    for target_ratio in RATIOS:
+    for target_ratio in ratios:
         target = target_ratio * REFERENCE_HZ
         search_time = fit_level_time(SEARCH_SHARE * target)
         guess = ladder_band(target, middles)
@@ -173,7 +173,7 @@ def fit_ring(info, workdir, cost):
                           fit_count(info, workdir, band, HIGH, cost, middles[band]))
         low, high = ends[band]
         curve = tuning_curve((LOW, forced, HIGH), (low, middles[band], high))
-        entry = {"band": band, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
+        entry = {"band": band, "curve": curve, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
         entry["voltage"], entry["gain"] = lock_point(curve, target)
         entry["bottom_voltage"], entry["bottom_gain"] = lock_point(curve, target * (1 - SPREAD))
         bands[target_ratio] = entry

@@ -144,21 +144,16 @@ def test_setup_without_the_kit_header_fails(tmp_path):
         lock.write_setup(tmp_path, {"header": None, "netlist": None}, 21, 0.3, 1e-7)
 
 
-# band seeds
+# ring characterisation
 
-@pytest.mark.parametrize("frequency, expected", [(1.3e9, 29), (0.9e9, 9), (1.13e9, 22), (1.12e9, 20)])
-def test_seed_band_steps_toward_the_target(frequency, expected):
-    assert lock.seed_band(21, frequency) == expected
+def test_oscillator_takes_the_model_benchs_search_at_the_runs_ratio(monkeypatch):
+    calls = []
 
+    def fit_ring(info, workdir, cost, ratios):
+        calls.append(ratios)
+        return {11.25: {"band": 22, "voltage": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8, "curve": None}}, {}
 
-def test_seed_band_stays_in_range():
-    assert lock.seed_band(63, 2.0e9) == 62
-    assert lock.seed_band(0, 0.5e9) == 1
-
-
-@pytest.mark.parametrize("middles, expected", [
-    ({21: 1.15e9, 22: 1.12e9}, None), ({21: 1.12e9, 22: 1.15e9}, None),
-    ({21: 1.6e9, 48: 1.2e9}, 63), ({21: 0.8e9, 3: 1.0e9}, 0),
-])
-def test_bracketing_end(middles, expected):
-    assert lock.bracketing_end(middles) == expected
+    monkeypatch.setattr(lock.ring_search, "fit_ring", fit_ring)
+    ring = lock.oscillator({"vdd": 0.7}, None, {})
+    assert calls == [(11.25,)]
+    assert ring == {"band": 22, "control": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8}

@@ -236,6 +236,22 @@ def test_lock_point_with_falling_gain_fails():
         loop_blocks.lock_point({"control": np.array([0.2, 0.4]), "frequency": np.array([1.2e9, 1.0e9])})
 
 
+def test_fitted_oscillator_tabulates_the_searched_bands_curve(monkeypatch):
+    import ring_search
+    curve = np.array([-1.0e9, 1.5e9, 0.7e9])
+
+    def fit_ring(info, workdir, cost, ratios):
+        assert ratios == (loop_blocks.RATIO,)
+        return {loop_blocks.RATIO: {"band": 22, "curve": curve}}, {}
+
+    monkeypatch.setattr(ring_search, "fit_ring", fit_ring)
+    oscillator = loop_blocks.fitted_oscillator({"vdd": 0.7}, None)
+    assert oscillator["band"] == 22
+    assert oscillator["control"][0] == pytest.approx(ring_search.LOW)
+    assert oscillator["control"][-1] == pytest.approx(ring_search.HIGH)
+    assert oscillator["frequency"][-1] == pytest.approx(np.polyval(curve, ring_search.HIGH))
+
+
 def test_pump_code_holds_the_trim_product():
     assert loop_blocks.pump_code(1.03e9, 1.0) == 46
     assert loop_blocks.pump_code(2.06e9, 1.0) == 23
