@@ -1,38 +1,27 @@
-divider fit: clock-to-output delay and output rise at two moduli
+divider fit: clock-to-output delay and output rise at the run's integer modulus
 
 * divider_fit_setup.sp includes the kit header, the cell netlists and spice/divider.sp, and sets vdd,
-* period (clock period, s), first and second (the two moduli) and stop (s)
+* period (clock period, s), modulus and stop (s)
 .include divider_fit_setup.sp
 
 vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} {period/2} 20p 20p {period/2-20e-12} {period})
 
-* modulus bits from the two moduli
-.param first4={floor(first/16)} first3={floor(first/8)-2*floor(first/16)} first2={floor(first/4)-2*floor(first/8)}
-+ first1={floor(first/2)-2*floor(first/4)} first0={first-2*floor(first/2)}
-.param second4={floor(second/16)} second3={floor(second/8)-2*floor(second/16)}
-+ second2={floor(second/4)-2*floor(second/8)} second1={floor(second/2)-2*floor(second/4)}
-+ second0={second-2*floor(second/2)}
-vfirst4 first4 0 {first4*vdd}
-vfirst3 first3 0 {first3*vdd}
-vfirst2 first2 0 {first2*vdd}
-vfirst1 first1 0 {first1*vdd}
-vfirst0 first0 0 {first0*vdd}
-vsecond4 second4 0 {second4*vdd}
-vsecond3 second3 0 {second3*vdd}
-vsecond2 second2 0 {second2*vdd}
-vsecond1 second1 0 {second1*vdd}
-vsecond0 second0 0 {second0*vdd}
+* modulus bits
+.param modulus4={floor(modulus/16)} modulus3={floor(modulus/8)-2*floor(modulus/16)}
++ modulus2={floor(modulus/4)-2*floor(modulus/8)} modulus1={floor(modulus/2)-2*floor(modulus/4)}
++ modulus0={modulus-2*floor(modulus/2)}
+vmodulus4 modulus4 0 {modulus4*vdd}
+vmodulus3 modulus3 0 {modulus3*vdd}
+vmodulus2 modulus2 0 {modulus2*vdd}
+vmodulus1 modulus1 0 {modulus1*vdd}
+vmodulus0 modulus0 0 {modulus0*vdd}
 
-* each divider from its own clock buffer, loaded by the PFD's and the retimer's inputs
-xfirst_drive vdd 0 clock_source first_clock ckbuf
-xfirst vdd 0 first_clock first4 first3 first2 first1 first0 first_div divider
-xfirst_pfd vdd 0 first_div first_pfd ckbuf
-xfirst_retimer vdd 0 first_div first_retimer ckbuf
-xsecond_drive vdd 0 clock_source second_clock ckbuf
-xsecond vdd 0 second_clock second4 second3 second2 second1 second0 second_div divider
-xsecond_pfd vdd 0 second_div second_pfd ckbuf
-xsecond_retimer vdd 0 second_div second_retimer ckbuf
+* divider from its own clock buffer, loaded by the PFD's and the retimer's inputs
+xdrive vdd 0 clock_source clock ckbuf
+xdivider vdd 0 clock modulus4 modulus3 modulus2 modulus1 modulus0 div divider
+xpfd_input vdd 0 div pfd_input ckbuf
+xretimer_input vdd 0 div retimer_input ckbuf
 
 * rshunt gives the divider's dynamic nodes a path, without which its operating point fails at ff
 .options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10
@@ -41,7 +30,7 @@ xsecond_retimer vdd 0 second_div second_retimer ckbuf
 .control
 set wr_singlescale
 run
-wrdata divider_fit.txt v(first_clock) v(first_div) v(second_clock) v(second_div)
+wrdata divider_fit.txt v(clock) v(div)
 rusage all
 quit
 .endc

@@ -97,13 +97,8 @@ xcore vdd_ip 0 en pfd_en dac_en 0 0 0 ref band5 band4 band3 band2 band1 band0
 vdd_spine vdd_spine 0 {vdd}
 xdriver_i vdd_spine 0 i ib mid_i mid_ib spine_repeater
 xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
-xwire_i vdd_spine 0 mid_i mid_ib drive_i drive_ib spine_repeater_quad
-xwire_q vdd_spine 0 mid_q mid_qb drive_q drive_qb spine_repeater_quad
-* each wire cell drives the 30 fF of its segment's three pi sections, lumped
-cload_i drive_i 0 {30f*cscale}
-cload_ib drive_ib 0 {30f*cscale}
-cload_q drive_q 0 {30f*cscale}
-cload_qb drive_qb 0 {30f*cscale}
+* Leave the quad repeaters that the first stage drives out, as the oscillator bench does: they shape
+* only that stage's output edge and cost 16 devices in every Newton iteration.
 
 * preset lock: ring pattern, static lines and filter at the lock voltage
 * Start with uic from these levels: the operating point of the whole IP fails in gmin and source

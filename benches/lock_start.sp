@@ -52,12 +52,6 @@ cw_dummy7_out dummy7_out 0 {cwire}
 * the spine's first stage as the buffers' load, as in the ten-cycle run
 xdriver_i vdd 0 i ib mid_i mid_ib spine_repeater
 xdriver_q vdd 0 q qb mid_q mid_qb spine_repeater
-xwire_i vdd 0 mid_i mid_ib drive_i drive_ib spine_repeater_quad
-xwire_q vdd 0 mid_q mid_qb drive_q drive_qb spine_repeater_quad
-cload_i drive_i 0 {30f*cscale}
-cload_ib drive_ib 0 {30f*cscale}
-cload_q drive_q 0 {30f*cscale}
-cload_qb drive_qb 0 {30f*cscale}
 
 * start with uic from the ten-cycle run's presets, so that the first divider edge falls alike in both
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
