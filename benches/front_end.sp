@@ -1,8 +1,13 @@
 front end charge balance: bias, PFD, pump, DAC, retimer and filter over four reference cycles
 
+* front_end_blocks.sp includes the retimer: front_end_retimer_cell.sp for the transistor cell, or
+* spice/behavioural/retimer.sp and then front_end_retimer_behavioural.sp for the settle run's model. It
+* comes first, since ngspice keeps the first definition of a subcircuit.
 * front_end_setup.sp includes the kit header and the cell netlists, and sets vdd, period (retimer
 * clock period, s), icp7..icp0 (pump code bits, 0 or 1), reference0..reference3 and divider0..divider3
-* (edge times, s), enable (s) and stop (s)
+* (edge times, s), enable (s), stop (s) and maximum_step (s: 5 ps with the transistor retimer, which
+* switches at the clock rate)
+.include front_end_blocks.sp
 .include front_end_setup.sp
 
 vdd vdd 0 {vdd}
@@ -47,15 +52,12 @@ Nring_load iref_ring iref_ring 0 0 nmos_lvt l=20n nfin=1
 xpfd vdd 0 ref div enable 0 0 up upb dn dnb pfd
 xcp vdd 0 iref_cp icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 up upb dn dnb pump_out dump vbn cp
 xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sample pump_out dump qnc_dac
-xretimer vdd 0 retimer_clock div vdd fire sample retimer
 vsense pump_out in 0
 xfilter vdd 0 in vctrl sample 0 loop_filter
 
-* filter near the lock voltage, PFD and retimer reset, DAC register at code 128
+* filter near the lock voltage, PFD reset, DAC register at code 128
 .ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(xfilter.integral)=0.31
 .ic v(xpfd.up_arm)=0 v(xpfd.up_n)={vdd} v(xpfd.dn_arm)=0 v(xpfd.dn_n)={vdd}
-.ic v(xretimer.captured_n)={vdd} v(xretimer.previous)=0 v(xretimer.firing)=0 v(xretimer.waited_n)={vdd}
-+ v(xretimer.sampling)=0
 .ic v(xdac.held7)={vdd} v(xdac.notheld7)=0 v(xdac.held6)=0 v(xdac.notheld6)={vdd}
 + v(xdac.held5)=0 v(xdac.notheld5)={vdd} v(xdac.held4)=0 v(xdac.notheld4)={vdd}
 + v(xdac.held3)=0 v(xdac.notheld3)={vdd} v(xdac.held2)=0 v(xdac.notheld2)={vdd}
@@ -63,8 +65,8 @@ xfilter vdd 0 in vctrl sample 0 loop_filter
 
 * rshunt gives the stack nodes between two off devices the conductance that the OSDI devices leave
 * out; without it the operating point failed at ff, and 1e10 Ohm loads a node by under 0.1 nA
-.options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10
-.tran 1p {stop} 0 5p
+.options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e10
+.tran 1p {stop} 0 {maximum_step}
 
 .control
 set wr_singlescale
