@@ -1,13 +1,13 @@
-front end charge balance: bias, PFD, pump, DAC, retimer and filter over four reference cycles
+front end charge balance: bias, PFD, pump, DAC and filter over four reference cycles
 
-* front_end_blocks.sp includes the retimer: front_end_retimer_cell.sp for the transistor cell, or
-* spice/behavioural/retimer.sp and then front_end_retimer_behavioural.sp for the settle run's model. It
-* comes first, since ngspice keeps the first definition of a subcircuit.
+* Run the retimer as the settle run's model: its fire and sample pulses set when the charges land on
+* Cs, not how much. Against the transistor cell the balance gap moved by under 0.4 ps at tt, at half
+* the cost, since the cell switches at the clock rate and needs a 5 ps step. The model comes first,
+* because ngspice keeps the first definition of a subcircuit.
+.include ../spice/behavioural/retimer.sp
 * front_end_setup.sp includes the kit header and the cell netlists, and sets vdd, period (retimer
 * clock period, s), icp7..icp0 (pump code bits, 0 or 1), reference0..reference3 and divider0..divider3
-* (edge times, s), enable (s), stop (s) and maximum_step (s: 5 ps with the transistor retimer, which
-* switches at the clock rate)
-.include front_end_blocks.sp
+* (edge times, s), enable (s) and stop (s)
 .include front_end_setup.sp
 
 vdd vdd 0 {vdd}
@@ -55,6 +55,11 @@ xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sampl
 vsense pump_out in 0
 xfilter vdd 0 in vctrl sample 0 loop_filter
 
+* retimer model on the buffered clock and divider output, sensed at mid-supply
+.model retimer_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+aretimer_sense [retimer_clock div] [d_retimer_clock d_div] retimer_sense
+xretimer vdd 0 d_retimer_clock d_div vdd fire sample retimer
+
 * filter near the lock voltage, PFD reset, DAC register at code 128
 .ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(xfilter.integral)=0.31
 .ic v(xpfd.up_arm)=0 v(xpfd.up_n)={vdd} v(xpfd.dn_arm)=0 v(xpfd.dn_n)={vdd}
@@ -63,10 +68,11 @@ xfilter vdd 0 in vctrl sample 0 loop_filter
 + v(xdac.held3)=0 v(xdac.notheld3)={vdd} v(xdac.held2)=0 v(xdac.notheld2)={vdd}
 + v(xdac.held1)=0 v(xdac.notheld1)={vdd} v(xdac.held0)=0 v(xdac.notheld0)={vdd}
 
+* xtrtol 7 for the bridges' code models, which otherwise set trtol to 1
 * rshunt gives the stack nodes between two off devices the conductance that the OSDI devices leave
 * out; without it the operating point failed at ff, and 1e10 Ohm loads a node by under 0.1 nA
 .options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e10
-.tran 1p {stop} 0 {maximum_step}
+.tran 1p {stop} 0 50p
 
 .control
 set wr_singlescale

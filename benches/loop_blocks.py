@@ -244,17 +244,8 @@ def modulator_library(workdir):
 
 # front end
 
-FRONT_END_RETIMERS = {"transistor": [BENCHES / "front_end_retimer_cell.sp"],
-                      "behavioural": [ROOT / "spice" / "behavioural" / "retimer.sp",
-                                      BENCHES / "front_end_retimer_behavioural.sp"]}
-# the transistor retimer switches at the clock rate and needs the recipe's 5 ps step; with the model
-# the front end switches only at the reference rate, as in the settle run
-FRONT_END_STEPS = {"transistor": 5e-12, "behavioural": 50e-12}
-
-
-def front_end_offset(info, workdir, code, retimer="transistor"):
-    """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later, with
-    the transistor retimer or the settle run's model of it."""
+def front_end_offset(info, workdir, code):
+    """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later."""
     vdd = info["vdd"]
     period = 1.0 / (RATIO * REFERENCE_HZ)
     gaps = [2 * period, 2 * period, 2 * period + 100e-12, 2 * period]
@@ -264,13 +255,10 @@ def front_end_offset(info, workdir, code, retimer="transistor"):
     div_edges = [start + (index + 1) * cycle for index in range(len(gaps))]
     ref_edges = [edge - gap for edge, gap in zip(div_edges, gaps)]
     stop = div_edges[-1] + 6 * period
-    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop,
-              "maximum_step": FRONT_END_STEPS[retimer]}
+    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop}
     params.update(bit_params("icp", code, 8))
     params.update({f"reference{index}": edge for index, edge in enumerate(ref_edges)})
     params.update({f"divider{index}": edge for index, edge in enumerate(div_edges)})
-    includes = "".join(f".include {path}\n" for path in FRONT_END_RETIMERS[retimer])
-    (workdir / "front_end_blocks.sp").write_text(includes)
     write_setup(workdir, info, "front_end_setup.sp", **params)
     cost = {}
     run_deck("front_end.sp", "front_end", workdir, ["front.txt"], cost)

@@ -124,7 +124,7 @@ def settle(case, info, workdir):
     if case.get("gap"):
         gap = float(case["gap"])
     elif all(case["blocks"][block] == "transistor" for block in FRONT_END):
-        front = front_end_offset(info, workdir, code, case["blocks"]["retimer"])
+        front = front_end_offset(info, workdir, code)
         gap, current = front["gap"], front["current"]
         add_cost(characterisation, front["cost"])
     modulator_library(workdir)
