@@ -147,7 +147,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - The bench table summed to 320 CPU minutes, and a 3 us settle run at a 5 ps step is at least 34 CPU minutes.
      - serious
      - The settle run's front end takes large steps between edges, the run lasts 2 us after the step, and the table is rebudgeted to 270 CPU minutes.
-     - Not met. In the CI run of ed9a322 the settle bench took 29.5 to 36.0 CPU minutes a corner, its phase step 24 to 30, and the lock bench 25.7 to 38.2; the whole run took 281.9 CPU minutes against the 200 that the plan now allows (see DR25).
+     - Not met. In the CI run of 2067365 the settle bench took 35.0 to 41.2 CPU minutes a corner, its phase step 32 to 38, and the lock bench 28.8 to 37.9; the whole run took 330.0 CPU minutes against the 200 that the plan now allows (see DR25).
    * - DR18
      - A count-based lock detector shows lock about 75% of the time on a loop slipping 0.05%.
      - serious
@@ -192,7 +192,7 @@ The fourth review read the netlists, decks and logs of a clean CI run of the loo
      - A clean CI run took 374 CPU minutes and 84 minutes on eight cores and timed out the settle bench at ff; on two cores it would take over three hours against CI's 120 minutes.
      - serious
      - The whole run under 200 CPU minutes, printed by ``.ci/run``; the lock run without the spine, whose power comes from a short run in the same bench; each block bench loads its block with its real next stage; each bench's characterisation the smallest that gives its figure; every deck plain.
-     - Not met. ``.ci/run`` prints the whole run's CPU minutes before the verdict: the CI run of ed9a322 took 281.9 CPU minutes and 53 minutes on eight cores (SIGNOFF OPEN, every row met before still met), against 374 and 84. The lock bench's ten-cycle run without the spine took 235,400 Newton iterations at tt against 396,844; the settle and lock benches still take 26 to 38 CPU minutes a corner against 18 each (datasheet, run cost; failure note on the CI's CPU budget).
+     - Not met after three attempts. ``.ci/run`` prints the whole run's CPU minutes before the verdict: the CI run of ed9a322 took 281.9 CPU minutes and 53 minutes on eight cores, against 374 and 84, and the CI run of 2067365 330.0 and 56 (SIGNOFF OPEN in both, every row met before still met), on a machine that ran the unchanged oscillator and divider decks 1.33 to 1.81 times slower. In Newton iterations the later run's settle and lock characterisation fell by 47 to 69% and the ten-cycle run by 12% (206,475 at tt against 235,400, and 396,844 with the spine); at the earlier run's cost per iteration that is about 31 CPU minutes less. The settle run's phase step and the ten cycles alone take about 150 CPU minutes over the three corners, and looser tolerances stop them (datasheet, run cost; failure note on the CI's CPU budget).
    * - DR26
      - The divider bench loads the divider with kit flops and the oscillator bench each buffer with a kit inverter, where the IP drives its own PFD, retimer and spine; they were the two costliest block benches after the loop.
      - serious

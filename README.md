@@ -27,7 +27,7 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | quadrature_mismatch | at most 4 ps over 30 seeds | 6.69 | – | – | spine_mc | transistors, unmet |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | 1.09 us | 1.19 us | 1.03 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
+| lock_typical, lock_corners | settled within 2 us | 1.03 us | 1.27 us | 1.01 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
 | count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | loop as transistors with the spine's first stage as its load, ten reference cycles from a preset lock |
 | correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | loop as transistors |
 | power | at most 50 mW | 1.40 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
@@ -37,12 +37,12 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | spread_rate | 31 to 33 kHz | 32.01 | 32.01 | 32.01 | model | real-number models with the real logic |
 | cold_start | at most 200 us | 85.9 | 86.0 | N = 9.95 fails calibration | model | real-number models with the real logic, unmet at ff |
 | cancellation_match | at most 5% | 0.92 | 1.77 | 1.73 | model | DAC bench inside the model bench, transistors |
-| model_agreement | model within 20% of the step | 2.5% | 4.7% | 2.6% | settle | sampled-loop model against the transistor front end |
+| model_agreement | model within 20% of the step | 2.6% | 3.4% | 2.7% | settle | sampled-loop model against the transistor front end |
 | jitter, quantisation formula | as specified | not built | | | model | |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.09 us at tt, 1.19 us at ss and 1.03 us at ff. The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.40 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself in the real-number model of the loop: from reset it searches the band, trims the pump current and declares lock in 86 us at tt and ss. The sampled-loop model puts the bandwidth after trim at 3.4 to 4.4 MHz at tt and 3.4 to 5.0 MHz at ss, but at ff the band search finds no band for N = 9.95 and the loop closes untrimmed (see the failure note on the trimmed gain). The figures above are from the CI run of ed9a322 (`.ci/run` on a fresh clone, SIGNOFF OPEN). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.03 us at tt, 1.27 us at ss and 1.01 us at ff. The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.40 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself in the real-number model of the loop: from reset it searches the band, trims the pump current and declares lock in 86 us at tt and ss. The sampled-loop model puts the bandwidth after trim at 3.4 to 4.4 MHz at tt and 3.4 to 5.0 MHz at ss, but at ff the band search finds no band for N = 9.95 and the loop closes untrimmed (see the failure note on the trimmed gain). The figures above are from the CI run of 2067365 (`.ci/run` on a fresh clone, SIGNOFF OPEN). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -50,12 +50,12 @@ From a fresh machine with the tools below, in a clone of this repository:
 
 | What | Command |
 |---|---|
-| the closed loop at the typical corner (about 35 minutes) | `make bench-settle CORNER=tt` |
+| the closed loop at the typical corner (about 40 minutes) | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt counts the ring at the band the logic's search picks, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider benches, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 34 CPU minutes at tt in the last CI run, of which the phase step took 27. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 31 CPU minutes at tt in the last CI run. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about three minutes).
+The settle run at tt counts the ring at the band the logic's search picks, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 38 CPU minutes at tt in the last CI run, of which the phase step took 35. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 34 CPU minutes at tt in the last CI run. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about three minutes).
 
-The last CI run took 53 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN) and 281.9 CPU minutes, which `.ci/run` prints before the verdict. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 26 to 38 CPU minutes a corner (datasheet, run cost). `make` netlists every schematic with xschem and builds the logic's cosimulation library and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The last CI run took 56 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN) and 330.0 CPU minutes, which `.ci/run` prints before the verdict. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 29 to 41 CPU minutes a corner (datasheet, run cost). The run before took 281.9 on the same machine with more Newton iterations: the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation library and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

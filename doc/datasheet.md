@@ -97,19 +97,19 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring at the band the logic's search picks at half the supply and at three levels of that band, fits its behavioural oscillator and divider to the ring and to the divider run at the corner, finds the front end's lock gap from a transistor charge-balance run, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of ed9a322:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band the logic's search picks at half the supply, then both ends of that band's control range, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 2067365:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
-| settled to 10 ps (2% of the step) | 1.09 us | 1.19 us | 1.03 us |
-| overshoot | 13.0% | 16.8% | 9.3% |
-| phase offset at the end against the baseline | 4.8 ps | 7.3 ps | 2.8 ps |
+| settled to 10 ps (2% of the step) | 1.03 us | 1.27 us | 1.01 us |
+| overshoot | 13.0% | 17.3% | 9.1% |
+| phase offset at the end against the baseline | 4.7 ps | 7.6 ps | 2.2 ps |
 | reference-rate ripple of `vctrl` | 0.46 mV | 0.77 mV | 0.68 mV |
-| band, lock voltage, fitted gain | 22, 0.351 V, 597 MHz/V | 5, 0.298 V, 671 MHz/V | 63, 0.372 V, 609 MHz/V |
-| pump code | 80 | 59 | 98 |
-| sampled-loop model on the same step: largest difference from the run, share of the step | 2.5% | 4.7% | 2.6% |
-| phase step: CPU seconds, time points, Newton iterations | 1,648 s, 183,275, 562,246 | 1,461 s, 168,296, 509,385 | 1,781 s, 194,762, 605,169 |
-| characterisation: CPU seconds | 383 s | 307 s | 378 s |
+| band, lock voltage, fitted gain | 22, 0.351 V, 599 MHz/V | 5, 0.300 V, 660 MHz/V | 63, 0.372 V, 609 MHz/V |
+| pump code | 80 | 60 | 98 |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 2.6% | 3.4% | 2.7% |
+| phase step: CPU seconds, time points, Newton iterations | 2,086 s, 183,307, 562,427 | 1,937 s, 169,060, 511,320 | 2,275 s, 194,823, 605,217 |
+| characterisation: CPU seconds, Newton iterations | 180 s, 78,983 | 164 s, 67,967 | 198 s, 86,653 |
 
 The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. In steady state a reference cycle costs about 2,650 Newton iterations, as before the deck became plain; nearly all of its time points fall within 300 ps after the eight edges of each cycle (see the failure note on the phase step's time points). The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
@@ -119,37 +119,37 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 |---|---|---|
 | every block behavioural, gain 1.03 GHz/V, pump code 46 (`make loop-step1`) | none | 1.15 us |
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
-| the bench's own setting (table above) | front end | 1.09 us |
+| the bench's own setting (table above) | front end | 1.03 us |
 
-The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells into their `spine_repeater_quad` loads) as the buffers' load on its own supply. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring through the ring search at half the supply and at three levels of the chosen band, makes one front-end charge-balance run and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of ed9a322:
+The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model: against the transistor retimer the balance gap moved by under 0.4 ps at tt, at half the cost) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of 2067365:
 
 | Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
 | count errors | 0 | 0 | 0 |
-| correction sign (`vctrl` change) | +1 (+2.95 mV) | +1 (+2.01 mV) | +1 (+2.15 mV) |
+| correction sign (`vctrl` change) | +1 (+2.94 mV) | +1 (+2.03 mV) | +1 (+2.14 mV) |
 | power, loop and spine (loop, spine) | 1.40 mW (0.65, 0.76) | 1.34 mW (0.62, 0.72) | 1.67 mW (0.84, 0.83) |
 | band, pump code, lock voltage | 22, 79, 0.351 V | 5, 77, 0.297 V | 63, 94, 0.370 V |
-| net charge on Cs in the first and tenth cycle, first DAC charge | +17.2, +3.1 fC, 136.8 fC | +18.2, -3.0 fC, 145.3 fC | +20.3, +3.0 fC, 163.7 fC |
-| ten-cycle run: CPU seconds, time points, Newton iterations | 1,563 s, 73,342, 235,400 | 1,253 s, 58,706, 189,291 | 1,833 s, 82,837, 268,787 |
-| characterisation and power run: CPU seconds | 256 s, 36 s | 253 s, 35 s | 418 s, 43 s |
+| net charge on Cs in the first and tenth cycle, first DAC charge | +17.2, +3.1 fC, 136.7 fC | +18.2, -2.9 fC, 145.3 fC | +20.2, +2.9 fC, 163.7 fC |
+| ten-cycle run: CPU seconds, time points, Newton iterations | 1,787 s, 62,139, 206,475 | 1,464 s, 49,739, 166,833 | 1,940 s, 70,384, 233,383 |
+| characterisation and power run: CPU seconds | 211 s, 45 s | 224 s, 38 s | 280 s, 53 s |
 
-The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine and lane loads the ten cycles take 41% fewer Newton iterations at tt than the whole IP did (396,844). Power is higher than the 1.24 mW of the whole-IP run because the band search now works at half the supply, so tt locks on band 22 at 0.35 V with pump code 79, where the earlier run locked on band 21 at 0.32 V with code 53.
+The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). Power is higher than the 1.24 mW of the whole-IP run because the band search now works at half the supply, so tt locks on band 22 at 0.35 V with pump code 79, where the earlier run locked on band 21 at 0.32 V with code 53.
 
 ## Run cost
 
-CPU minutes a corner of each bench in the CI run of ed9a322 (`.ci/run` on a fresh clone, 8 cores, nothing else running), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 281.9 CPU minutes, which `.ci/run` prints, against 200 (see the failure note on the CI's CPU budget).
+CPU minutes a corner of each bench in the CI run of 2067365 (`.ci/run` on a fresh clone, 8 cores, nothing else running), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 330.0 CPU minutes, which `.ci/run` prints, against 200. The machine ran slower than in the CI run of ed9a322 (281.9 CPU minutes): the oscillator and divider benches, whose decks did not change, took the same Newton iterations and 1.33 to 1.81 times the CPU seconds at each corner. Scaled to that run's cost per iteration, this run's changes to the settle and lock benches take about 31 CPU minutes off (see the failure note on the CI's CPU budget).
 
 | Bench | tt | ss | ff | Plan's share |
 |---|---|---|---|---|
-| lock | 30.9 | 25.7 | 38.2 | 18 |
-| settle | 33.8 | 29.5 | 36.0 | 18 |
-| osc | 4.3 | 7.2 | 4.8 | 4 |
-| divider | 6.0 | 6.1 | 7.3 | 4 |
-| model, transistor runs | 2.1 | 1.7 | 1.8 | 5 |
-| spine | 1.6 | 1.4 | 1.9 | 2 |
-| spine_mc, 30 seeds | 12.7 | | | 10 |
-| logic (wall, with its Verilator build) | 2.5 | | | |
-| planted faults (wall, three patched copies) | 7.6 | | | 8 in all |
+| lock | 34.1 | 28.8 | 37.9 | 18 |
+| settle | 37.8 | 35.0 | 41.2 | 18 |
+| osc | 7.5 | 10.2 | 8.6 | 4 |
+| divider | 8.9 | 8.0 | 10.0 | 4 |
+| model, transistor runs | 3.4 | 2.8 | 3.0 | 5 |
+| spine | 2.0 | 2.0 | 2.3 | 2 |
+| spine_mc, 30 seeds | 18.5 | | | 10 |
+| logic (wall, with its Verilator build) | 3.4 | | | |
+| planted faults (wall, three patched copies) | 7.9 | | | 8 in all |
 
 The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`).
 
@@ -259,7 +259,7 @@ The ring's gain falls as `vctrl` rises, and the bands are coarse at ss (steps up
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI run of ed9a322 caught all three (7.6 minutes).
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI runs of ed9a322 and 2067365 caught all three (7.6 and 7.9 minutes).
 
 | Fault | Slip | Row that catches it | Seen on a patched copy |
 |---|---|---|---|
