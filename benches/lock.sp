@@ -98,7 +98,8 @@ vdd_spine vdd_spine 0 {vdd}
 xdriver_i vdd_spine 0 i ib mid_i mid_ib spine_repeater
 xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
 * Leave the quad repeaters that the first stage drives out, as the oscillator bench does: they shape
-* only that stage's output edge and cost 16 devices in every Newton iteration.
+* only that stage's output edge, and their own edges held the step small (12% more Newton iterations
+* in the ten cycles at tt).
 
 * preset lock: ring pattern, static lines and filter at the lock voltage
 * Start with uic from these levels: the operating point of the whole IP fails in gmin and source

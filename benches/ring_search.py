@@ -14,8 +14,6 @@ REFERENCE_HZ = 100e6
 RATIOS = (9.95, 11.25, 12.5)
 SPREAD = 0.005
 LOW, HIGH = 0.2, 0.42
-LEVEL_TIME = 8e-9
-SLOW_LEVEL_TIME = 20e-9
 SETTLE_TIME = 3e-9
 # the ring starts in its running pattern, its first period within 0.12% of the settled one (ss, forced
 # voltage), so the fit counts from half a nanosecond; 1.7 expected periods hold the three crossings of
@@ -41,7 +39,7 @@ def ring_setup(info, band, levels, level_time, workdir):
     (workdir / "ring_fit_setup.sp").write_text("\n".join(lines) + "\n")
 
 
-def window_frequencies(time, wave, count, level_time=LEVEL_TIME, settle=SETTLE_TIME):
+def window_frequencies(time, wave, count, level_time, settle):
     """Mean frequency over the whole periods between the first and the last zero crossing of the same
     direction in the measured part of each level."""
     crossings = np.sort(np.concatenate([measure.analog_crossings(time, wave, 0.0, rising=True),
@@ -58,7 +56,7 @@ def window_frequencies(time, wave, count, level_time=LEVEL_TIME, settle=SETTLE_T
     return np.array(frequencies)
 
 
-def ring_run(info, workdir, band, levels, cost, level_time=LEVEL_TIME, settle=SETTLE_TIME):
+def ring_run(info, workdir, band, levels, cost, level_time, settle):
     """Frequency at each level; a level too short for three edges is run once more at twice the time."""
     try:
         return counted(info, workdir, band, levels, cost, level_time, settle)
@@ -117,7 +115,7 @@ def lock_point(curve, target, low=LOW, high=HIGH):
     return voltage, float(np.polyval(np.polyder(curve), voltage))
 
 
-def nearest_band(info, workdir, target, middles, forced, cost, level_time=LEVEL_TIME, settle=SETTLE_TIME):
+def nearest_band(info, workdir, target, middles, forced, cost, level_time, settle):
     """Band whose frequency at the forced voltage is nearest the target, as the logic's search picks it,
     from single-level runs of the predicted band and its neighbour on the target's side."""
     band = predicted_band(target, middles)

@@ -10,31 +10,35 @@ import ring_search  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
 
 
+LEVEL = 8e-9
+SETTLE = 3e-9
+
+
 def ring_wave(frequencies):
-    time = np.arange(0, ring_search.LEVEL_TIME * len(frequencies), 1e-12)
+    time = np.arange(0, LEVEL * len(frequencies), 1e-12)
     phase = np.zeros_like(time)
     for index, frequency in enumerate(frequencies):
-        inside = time >= index * ring_search.LEVEL_TIME
-        phase[inside] = 2 * np.pi * frequency * (time[inside] - index * ring_search.LEVEL_TIME) + 10.0 * index
+        inside = time >= index * LEVEL
+        phase[inside] = 2 * np.pi * frequency * (time[inside] - index * LEVEL) + 10.0 * index
     return time, np.sin(phase)
 
 
 def test_window_frequencies_known_answer():
     time, wave = ring_wave([1.0e9, 1.2e9, 1.4e9])
-    found = ring_search.window_frequencies(time, wave, 3)
+    found = ring_search.window_frequencies(time, wave, 3, LEVEL, SETTLE)
     assert found == pytest.approx([1.0e9, 1.2e9, 1.4e9], rel=2e-3)
 
 
 def test_window_frequencies_long_level():
-    time = np.arange(0, ring_search.SLOW_LEVEL_TIME, 1e-12)
-    found = ring_search.window_frequencies(time, np.sin(2 * np.pi * 0.3e9 * time), 1, ring_search.SLOW_LEVEL_TIME)
+    time = np.arange(0, 20e-9, 1e-12)
+    found = ring_search.window_frequencies(time, np.sin(2 * np.pi * 0.3e9 * time), 1, 20e-9, SETTLE)
     assert found == pytest.approx([0.3e9], rel=2e-3)
 
 
 def test_window_frequencies_needs_edges():
-    time = np.arange(0, ring_search.LEVEL_TIME, 1e-12)
+    time = np.arange(0, LEVEL, 1e-12)
     with pytest.raises(BenchError):
-        ring_search.window_frequencies(time, np.sin(2 * np.pi * 1e8 * time), 1)
+        ring_search.window_frequencies(time, np.sin(2 * np.pi * 1e8 * time), 1, LEVEL, SETTLE)
 
 
 def test_predicted_band_falls_with_code():
@@ -118,11 +122,11 @@ def test_nearest_band_on_uneven_table(monkeypatch):
     monkeypatch.setattr(ring_search, "ring_run", fake_run)
     for target in (table[10] * 0.999, table[37] * 1.004, table[52] * 0.996):
         middles = {0: table[0], 63: table[63]}
-        band = ring_search.nearest_band({}, None, target, middles, 0.35, {})
+        band = ring_search.nearest_band({}, None, target, middles, 0.35, {}, LEVEL, SETTLE)
         assert band == min(range(64), key=lambda code: abs(table[code] - target))
     assert len(runs) < 20
     middles = {0: table[0], 63: table[63]}
-    assert ring_search.nearest_band({}, None, 3.0e9, middles, 0.35, {}) == 0
+    assert ring_search.nearest_band({}, None, 3.0e9, middles, 0.35, {}, LEVEL, SETTLE) == 0
 
 
 def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
@@ -185,7 +189,7 @@ def test_window_frequencies_short_settle():
     found = ring_search.window_frequencies(time, wave, 1, 3.5e-9, ring_search.FIT_SETTLE_TIME)
     assert found == pytest.approx([0.9e9], rel=1e-3)
     with pytest.raises(BenchError):
-        ring_search.window_frequencies(time, wave, 1, 3.5e-9)
+        ring_search.window_frequencies(time, wave, 1, 3.5e-9, SETTLE)
 
 
 def test_window_frequencies_whole_periods_of_a_skewed_wave():
