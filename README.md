@@ -53,9 +53,9 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner (about 40 minutes) | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt counts the ring at the band the logic's search picks, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 38 CPU minutes at tt in the last CI run, of which the phase step took 35. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 34 CPU minutes at tt in the last CI run. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about three minutes).
+The settle run at tt counts the ring at the band the logic's search picks, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 38 CPU minutes at tt in the CI run of 2067365, of which the phase step took 35. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 34 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about three minutes).
 
-The last CI run took 56 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN) and 330.0 CPU minutes, which `.ci/run` prints before the verdict. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 29 to 41 CPU minutes a corner (datasheet, run cost). The run before took 281.9 on the same machine with more Newton iterations: the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation library and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The CI run of 2067365 took 56 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN) and 330.0 CPU minutes, which `.ci/run` prints before the verdict; a second clean run, of c4e7366, took 58 minutes and 333.9 CPU minutes with the same figures. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 29 to 41 CPU minutes a corner (datasheet, run cost). The run before took 281.9 on the same machine with more Newton iterations: the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation library and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

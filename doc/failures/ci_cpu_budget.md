@@ -1,6 +1,6 @@
 # CI over its CPU budget
 
-The whole CI run must stay under 200 CPU minutes, so that it ends within CI's 120 minutes on a two-core machine. Not met after three attempts. The clean CI run of 2067365 (`.ci/run` on a fresh clone, 8 cores, nothing else running) ended SIGNOFF OPEN with exit 0 after 56 minutes and printed 330.0 CPU minutes; the CI run of ed9a322 printed 281.9, and the one before it 374. Every row met before was met at every corner in both runs.
+The whole CI run must stay under 200 CPU minutes, so that it ends within CI's 120 minutes on a two-core machine. Not met after three attempts. The clean CI run of 2067365 (`.ci/run` on a fresh clone, 8 cores, nothing else running) ended SIGNOFF OPEN with exit 0 after 56 minutes and printed 330.0 CPU minutes; the CI run of ed9a322 printed 281.9, and the one before it 374. Every row met before was met at every corner in both runs. A second clean run, of c4e7366 (the same benches, with these documents and the time limits raised to 1.5 times the first run's wall time), took 58 minutes and printed 333.9, with the same figures.
 
 The two totals cannot be compared as they stand, because the machine ran slower in the later run: decks that did not change took the same Newton iterations to the count and 1.33 to 1.81 times the CPU seconds (oscillator bench at tt 278,514 iterations, 256 s then 450 s; divider bench at tt 137,945, 361 s then 533 s). Run alone, the first 40 ns of the settle deck took 42.7 CPU seconds at one hour of the same day and 30.9 s two hours later, with identical iterations; eight copies side by side cost 16% more each than one alone. Newton iterations repeat exactly, so each attempt below is judged by them.
 
