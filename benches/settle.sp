@@ -9,7 +9,7 @@ ronspire loop settle: 500 ps reference step at N = 11.25
 * rscale, cscale, cwire, control0..control7 and frequency0..frequency7 (tuning table, V and Hz),
 * divider_delay and divider_rise (s), icp7..icp0 (pump code bits, 0 or 1), pump_code, control (lock
 * voltage) and stop (s). The run folder holds reference.txt, reset.txt and enable.txt for d_source and
-* ronspire_cosim.so, the modulator's library.
+* settle_cosim.so, the library of the modulator and the divider's count.
 .include settle_blocks.sp
 .include settle_setup.sp
 
@@ -33,17 +33,18 @@ xref_drive vdd 0 ref_source ref ckbuf
 
 * oscillator, divider and retimer
 xring vdd 0 vctrl iref_ring 0 0 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 ring
-xdivider vdd 0 p1 d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_div divider
+xdivider d_count d_div divider
 .model divider_edge dac_bridge(out_low=0 out_high={vdd} t_rise={divider_rise} t_fall={divider_rise})
 abridge_div [d_div] [div_source] divider_edge
 xdiv_drive vdd 0 div_source div ckbuf
 xretimer vdd 0 p5 d_div vdd fire sample retimer
 
-* modulator at integer 11, fraction 0x400000, cancellation on
-amodulator [low high low low low low low low low low low low low low low low low low low low low low low low
-+ low high low high high high d_reset d_div]
-+ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_mod4 d_mod3 d_mod2 d_mod1 d_mod0] modulator
-.model modulator d_cosim(simulation="./ronspire_cosim.so" delay=1p)
+* divider count on p1, and modulator at integer 11, fraction 0x400000 less its least bit, cancellation on
+adigital [low high low low low low low low low low low low low low low low low low low low low low low
++ low high low high high high d_reset d_div p1]
++ [d_count d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_mod4 d_mod3 d_mod2 d_mod1 d_mod0]
++ digital
+.model digital d_cosim(simulation="./settle_cosim.so" delay=1p)
 
 * front end
 xbias vdd 0 vdd iref_cp iref_ring bias

@@ -1,4 +1,7 @@
-module ronspire_divider_model (
+module ronspire_divider_model #(
+  parameter real   DELAY   = 40.0e-12,
+  parameter string PLUSARG = ""
+) (
   input  logic       ck,
   input  logic [4:0] mod,
   output logic       div
@@ -6,27 +9,20 @@ module ronspire_divider_model (
   timeunit 1ps;
   timeprecision 1fs;
 
-  logic [4:0] edges;
-  logic [4:0] length;
+  localparam real Picosecond = 1.0e-12;
 
-  initial begin
-    edges = 5'd1;
-    length = 5'd31;
-    div = 1'b0;
-  end
+  real  delay = ronspire_model_settings::setting(PLUSARG, "delay", DELAY);
+  logic count;
 
-  // take the modulus on the second edge after the output edge, as the transistor divider does
-  always @(posedge ck) begin
-    if (edges + 5'd1 == length) begin
-      div <= 1'b1;
-      edges <= 5'd0;
-    end else begin
-      edges <= edges + 5'd1;
-      if (edges == 5'd1) begin
-        length <= mod;
-        div <= 1'b0;
-      end
-    end
-  end
+  ronspire_divider_count count_logic (
+    .ck  (ck),
+    .mod (mod),
+    .out (count)
+  );
+
+  // the fitted clock-to-output delay, one delayed assignment for each edge
+  initial div = 1'b0;
+  always @(posedge count) div <= #(delay / Picosecond) 1'b1;
+  always @(negedge count) div <= #(delay / Picosecond) 1'b0;
 
 endmodule
