@@ -1,5 +1,8 @@
 bias reference currents, start-up and supply sensitivity
 
+* block_setup.sp holds the kit header, the cell netlists and the corner when a script runs the deck
+.include block_setup.sp
+
 * loads: the pump's diode (10 fins, 40 nm) on iref_cp, the ring's (1 fin) on iref_ring
 
 * fast supply ramp, supply range, then en off and on again

@@ -1,5 +1,8 @@
 pfd pulse widths against phase offset, reset width, forcing
 
+* block_setup.sp holds the kit header, the cell netlists and the corner when a script runs the deck
+.include block_setup.sp
+
 * ref and div at 100 MHz through ckbufs, one offset per reference cycle, the first cycle is a warm-up
 vref_in ref_in 0 pwl(0n 0 2n 0 2.02n {vdd} 7n {vdd} 7.02n 0 12n 0 12.02n {vdd} 17n {vdd} 17.02n 0 22n 0 22.02n {vdd} 27n {vdd} 27.02n 0 32n 0 32.02n {vdd} 37n {vdd} 37.02n 0 42n 0 42.02n {vdd} 47n {vdd} 47.02n 0 52n 0 52.02n {vdd} 57n {vdd} 57.02n 0 62n 0 62.02n {vdd} 67n {vdd} 67.02n 0 72n 0 72.02n {vdd} 77n {vdd} 77.02n 0 82n 0 82.02n {vdd} 87n {vdd} 87.02n 0 92n 0 92.02n {vdd} 97n {vdd} 97.02n 0)
 vdiv_in div_in 0 pwl(0n 0 2n 0 2.02n {vdd} 7n {vdd} 7.02n 0 11.5n 0 11.52n {vdd} 16.5n {vdd} 16.52n 0 21.9n 0 21.92n {vdd} 26.9n {vdd} 26.92n 0 31.98n 0 32n {vdd} 36.98n {vdd} 37n 0 41.995n 0 42.015n {vdd} 46.995n {vdd} 47.015n 0 52n 0 52.02n {vdd} 57n {vdd} 57.02n 0 62.005n 0 62.025n {vdd} 67.005n {vdd} 67.025n 0 72.02n 0 72.04n {vdd} 77.02n {vdd} 77.04n 0 82.1n 0 82.12n {vdd} 87.1n {vdd} 87.12n 0 92.5n 0 92.52n {vdd} 97.5n {vdd} 97.52n 0)

@@ -1,5 +1,8 @@
 retimer fire and sample timing at 1.0 and 1.25 GHz
 
+* block_setup.sp holds the kit header, the cell netlists and the corner when a script runs the deck
+.include block_setup.sp
+
 * clock from PWL through two of the oscillator's ckbuf, div through a two-inverter driver
 * div rises on a falling clock edge and stays high for five periods
 vck_in ck_in 0 pwl(0n 0 1n 0 1.02n {vdd} 1.5n {vdd} 1.52n 0 2n 0 2.02n {vdd} 2.5n {vdd} 2.52n 0 3n 0 3.02n {vdd} 3.5n {vdd} 3.52n 0 4n 0 4.02n {vdd} 4.5n {vdd} 4.52n 0 5n 0 5.02n {vdd} 5.5n {vdd} 5.52n 0 6n 0 6.02n {vdd} 6.5n {vdd} 6.52n 0 7n 0 7.02n {vdd} 7.5n {vdd} 7.52n 0 8n 0 8.02n {vdd} 8.5n {vdd} 8.52n 0 9n 0 9.02n {vdd} 9.4n {vdd} 9.42n 0 9.8n 0 9.82n {vdd} 10.2n {vdd} 10.22n 0 10.6n 0 10.62n {vdd} 11n {vdd} 11.02n 0 11.4n 0 11.42n {vdd} 11.8n {vdd} 11.82n 0 12.2n 0 12.22n {vdd} 12.6n {vdd} 12.62n 0 13n 0 13.02n {vdd} 13.4n {vdd} 13.42n 0 13.8n 0 13.82n {vdd} 14.2n {vdd} 14.22n 0 14.6n 0 14.62n {vdd} 15n {vdd} 15.02n 0 15.4n 0 15.42n {vdd} 15.8n {vdd} 15.82n 0 16.2n 0 16.22n {vdd} 16.6n {vdd} 16.62n 0 17n 0 17.02n {vdd} 17.4n {vdd} 17.42n 0 17.8n 0 17.82n {vdd} 18.2n {vdd} 18.22n 0 18.6n 0 18.62n {vdd} 19n {vdd} 19.02n 0 19.4n 0 19.42n {vdd} 19.8n {vdd} 19.82n 0 20.2n 0 20.22n {vdd} 20.6n {vdd} 20.62n 0 21n 0 21.02n {vdd} 21.4n {vdd} 21.42n 0)

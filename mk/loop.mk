@@ -16,3 +16,14 @@ build/settle_cosim/settle_cosim.so: $(SETTLE_COSIM_SOURCES) rtl/ronspire.f
 
 loop-step1: build/settle_cosim/settle_cosim.so
 	python3 benches/settle.py --case tests/cases/loop_step1_behavioural.toml
+
+.PHONY: divider-model
+TEST_TARGETS += divider-model
+
+# the bench's edge count is blocking and initialised in its declaration, as in the model bench's builds
+build/divider_model/Vdivider_bench: model/ronspire_divider_count.sv model/ronspire_divider_model.sv model/ronspire_model_settings.sv tests/logic/divider_bench.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wall -Wno-BLKSEQ -Wno-PROCASSINIT --top-module divider_bench --Mdir $(@D) $^ > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+
+divider-model: build/divider_model/Vdivider_bench
+	$<

@@ -22,7 +22,9 @@ module ronspire_divider_model #(
 
   // the fitted clock-to-output delay, one delayed assignment for each edge
   initial div = 1'b0;
+  /* verilator lint_off ZERODLY */
   always @(posedge count) div <= #(delay / Picosecond) 1'b1;
   always @(negedge count) div <= #(delay / Picosecond) 1'b0;
+  /* verilator lint_on ZERODLY */
 
 endmodule

@@ -2,6 +2,7 @@ module ronspire_loop_model #(
   parameter string PLUSARG_PREFIX     = "ronspire_",
   parameter real   BIAS_IREF          = 10.0e-6,
   parameter real   BIAS_SETTLE_TIME   = 3.4e-9,
+  parameter real   PFD_WIDTH          = 80.0e-12,
   parameter real   PFD_RESET_DELAY    = 80.0e-12,
   parameter real   PUMP_SCALE         = 1.0,
   parameter real   PUMP_MISMATCH      = 0.0,
@@ -21,7 +22,10 @@ module ronspire_loop_model #(
   parameter real   RING_FREQUENCY     = 1.6558e9,
   parameter real   RING_RATIO         = 0.981578,
   parameter real   RING_KAPPA         = 0.8856,
-  parameter real   RING_V_MID         = 0.31
+  parameter real   RING_V_MID         = 0.31,
+  parameter real   DIVIDER_DELAY      = 40.0e-12,
+  parameter real   RETIMER_FIRE_DELAY = 34.0e-12,
+  parameter real   RETIMER_SAMPLE_DELAY = 38.0e-12
 ) (
   input  logic       ref_clk,
   input  logic [4:0] mod,
@@ -62,6 +66,7 @@ module ronspire_loop_model #(
   );
 
   ronspire_pfd_model #(
+    .WIDTH       (PFD_WIDTH),
     .RESET_DELAY (PFD_RESET_DELAY),
     .PLUSARG     ({PLUSARG_PREFIX, "pfd_"})
   ) pfd (
@@ -137,13 +142,20 @@ module ronspire_loop_model #(
     .ck    (ck)
   );
 
-  ronspire_divider_model divider (
+  ronspire_divider_model #(
+    .DELAY   (DIVIDER_DELAY),
+    .PLUSARG ({PLUSARG_PREFIX, "divider_"})
+  ) divider (
     .ck  (ck),
     .mod (mod),
     .div (div_clk)
   );
 
-  ronspire_retimer_model retimer (
+  ronspire_retimer_model #(
+    .FIRE_DELAY   (RETIMER_FIRE_DELAY),
+    .SAMPLE_DELAY (RETIMER_SAMPLE_DELAY),
+    .PLUSARG      ({PLUSARG_PREFIX, "retimer_"})
+  ) retimer (
     .ck     (ck),
     .div    (div_clk),
     .en     (bias_en),

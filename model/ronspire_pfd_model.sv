@@ -1,4 +1,5 @@
 module ronspire_pfd_model #(
+  parameter real   WIDTH       = 80.0e-12,
   parameter real   RESET_DELAY = 80.0e-12,
   parameter string PLUSARG     = ""
 ) (
@@ -15,6 +16,7 @@ module ronspire_pfd_model #(
 
   localparam real Picosecond = 1.0e-12;
 
+  real width = ronspire_model_settings::setting(PLUSARG, "width", WIDTH);
   real reset_delay = ronspire_model_settings::setting(PLUSARG, "reset_delay", RESET_DELAY);
 
   logic up_state;
@@ -25,13 +27,14 @@ module ronspire_pfd_model #(
   always_ff @(posedge ref_clk or posedge hold) up_state <= !hold;
   always_ff @(posedge div or posedge hold) dn_state <= !hold;
 
-  // reset both flops a delay after both are set, and keep them reset for as long again
+  // both outputs fall a pulse width after the later edge, and the reset holds the flops for the
+  // reset path's delay after that
   /* verilator lint_off ZERODLY */
   initial begin
     clear = 1'b0;
     forever begin
       wait (up_state && dn_state);
-      #(reset_delay / Picosecond);
+      #(width / Picosecond);
       clear = 1'b1;
       #(reset_delay / Picosecond);
       clear = 1'b0;
