@@ -1,4 +1,4 @@
-SETTLE_COSIM_SOURCES := $(shell cat rtl/ronspire.f) model/ronspire_divider_count.sv benches/settle_cosim.sv
+SETTLE_COSIM_SOURCES := $(shell cat rtl/ronspire.f) rtl/ronspire_cosim.sv model/ronspire_divider_count.sv benches/settle_cosim.sv
 
 .PHONY: loop-step1 settle-cosim
 TEST_TARGETS += loop-step1

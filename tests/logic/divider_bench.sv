@@ -25,13 +25,9 @@ module divider_bench;
   );
 
   task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("pass: %s", what);
-    end else begin
-      failed++;
-      $display("miss: %s", what);
-    end
+    $display("%s: %s", ok ? "pass" : "miss", what);
+    if (ok) passed++;
+    else failed++;
   endtask
 
   /* verilator lint_off ZERODLY */
