@@ -8,6 +8,9 @@ import spice_run  # noqa: E402
 from loop_blocks import BENCHES, BenchError, add_cost, fitted_divider, write_setup  # noqa: E402
 
 SETUP = "block_setup.sp"
+# the fit's PFD run takes 20 ps steps, which moved its widths by at most 0.16 ps from the bench's 2 ps at
+# tt, and its bias run stops after the start-up
+FIT_RUNS = {"pfd_max_step": 20e-12, "bias_all_runs": 0}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 # the retimer deck's div rises half a period before a clock edge; fire starts on the next edge and
@@ -42,9 +45,9 @@ def log_figures(log, names):
 
 
 def block_run(info, workdir, deck, names, cost):
-    """Run a block bench's deck with the kit, the cells and the corner in the run folder's
-    block_setup.sp, and return its named figures."""
-    write_setup(workdir, info, SETUP)
+    """Run a block bench's deck with the kit, the cells, the corner and the fit's run lengths in the run
+    folder's block_setup.sp, and return its named figures."""
+    write_setup(workdir, info, SETUP, **FIT_RUNS)
     try:
         _, log, run_cost = spice_run.run(BENCHES / deck, workdir, Path(deck).stem)
     except (spice_run.SimulationError, ValueError) as problem:
