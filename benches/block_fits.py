@@ -9,7 +9,7 @@ from loop_blocks import BENCHES, BenchError, add_cost, fitted_divider, write_set
 
 SETUP = "block_setup.sp"
 # the fit's PFD run takes 20 ps steps, which moved its widths by at most 0.16 ps from the bench's 2 ps at
-# tt, and its bias run stops after the start-up
+# tt, ss and ff, and its bias run stops after the start-up
 FIT_RUNS = {"pfd_max_step": 20e-12, "bias_all_runs": 0}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 

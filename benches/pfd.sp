@@ -42,7 +42,7 @@ vload_high vdd_load 0 0.3
 * en is low at the operating point, so both flops start disarmed
 .ic v(xdut.up_arm)=0 v(xdut.up_n)={vdd} v(xdut.dn_arm)=0 v(xdut.dn_n)={vdd}
 * hold the step at 2 ps (pfd_max_step): at 5 ps a leading edge in an otherwise quiet cell reaches up 2.6 ps early, as much as
-* the gain error measured; the pulse widths and the reset delay move by at most 0.16 ps at 20 ps
+* the gain error measured; the pulse widths and the reset delay move by at most 0.16 ps at 20 ps, at tt, ss and ff
 .tran 1p 113n 0 {pfd_max_step}
 
 .meas tran up_m500 trig v(up) val={vdd/2} rise=2 targ v(up) val={vdd/2} fall=2
