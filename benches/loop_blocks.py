@@ -228,10 +228,9 @@ def choose_oscillator(case, info, workdir):
     return fitted_oscillator(info, workdir)
 
 
-def modulator_library(workdir):
-    """Build the modulator's cosimulation library and link it into the run folder, where the deck
-    looks for it."""
-    target = ROOT / "build" / "cosim" / "ronspire_cosim.so"
+def modulator_library(workdir, target=ROOT / "build" / "cosim" / "ronspire_cosim.so"):
+    """Build a cosimulation library that holds the modulator and link it into the run folder, where
+    the deck looks for it."""
     result = subprocess.run(["make", "-s", "-C", str(ROOT), str(target.relative_to(ROOT))],
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0 or not target.exists():

@@ -127,7 +127,7 @@ def settle(case, info, workdir):
         front = front_end_offset(info, workdir, code)
         gap, current = front["gap"], front["current"]
         add_cost(characterisation, front["cost"])
-    modulator_library(workdir)
+    modulator_library(workdir, ROOT / "build" / "settle_cosim" / "settle_cosim.so")
     step_edge = write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap)
     seconds, log = run_ngspice(BENCHES / "settle.sp", "settle", workdir, ["digital.vcd", "control.txt"])
     step = spice_run.run_cost(log)
