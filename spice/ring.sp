@@ -8,7 +8,7 @@ x3 vdd vss vsp vsn p3 p7 p0 p4 band5 band4 band3 band2 band1 band0 ring_stage
 
 * starved rails
 * Every control-path device is 40 nm, twice minimum length, for lower flicker; a 40 nm device carries
-* 0.55 to 0.65 of a 20 nm one's current per fin at these gate voltages, so the fins grow to keep the
+* 0.5 to 0.7 of a 20 nm one's current per fin at these gate voltages, so the fins grow to keep the
 * tuning curve.
 * fixed footer and header keep the ring running with vctrl at 0 at every corner; 10 fins keep band 63
 * at 0.2 V within 1.3% of the 20 nm pair's frequency at ff, where the low end of the coverage is closest
