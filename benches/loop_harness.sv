@@ -6,6 +6,8 @@ module loop_harness #(
   parameter int  BandPreset    = 32,
   parameter real RingFrequency = 1.6558e9,
   parameter real RingKappa     = 0.8856,
+  parameter real RingCurvature = 0.0,
+  parameter real RingVMid      = 0.31,
   parameter real FilterRscale  = 1.0,
   parameter real PumpScale     = 1.0,
   parameter real SpreadDepth   = 328.0 / 65536.0
@@ -25,7 +27,7 @@ module loop_harness #(
   logic [15:0] reg_rdata;
   logic [4:0]  mod;
   logic [7:0]  dac_code;
-  logic [5:0]  band;
+  logic [5:0]  band, level;
   logic [7:0]  icp;
   logic        pfd_en, force_up, force_dn, cal_force, qnc_en, lock, cal_fail;
   logic        div_clk, ck, up, dn, fire, sample;
@@ -48,6 +50,7 @@ module loop_harness #(
     .force_up  (force_up),
     .force_dn  (force_dn),
     .cal_force (cal_force),
+    .level     (level),
     .qnc_en    (qnc_en),
     .lock      (lock),
     .cal_fail  (cal_fail)
@@ -56,6 +59,8 @@ module loop_harness #(
   ronspire_loop_model #(
     .RING_FREQUENCY (RingFrequency),
     .RING_KAPPA     (RingKappa),
+    .RING_CURVATURE (RingCurvature),
+    .RING_V_MID     (RingVMid),
     .FILTER_RSCALE  (FilterRscale),
     .PUMP_SCALE     (PumpScale)
   ) model (
@@ -68,6 +73,7 @@ module loop_harness #(
     .force_up  (force_up),
     .force_dn  (force_dn),
     .cal_force (cal_force),
+    .level     (level),
     .qnc_en    (qnc_en),
     .bias_en   (1'b1),
     .div_clk   (div_clk),

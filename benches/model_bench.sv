@@ -1,5 +1,5 @@
-// SpreadRun builds the spread harness alone, which runs the whole length; the three ratios end their
-// run once all of them have locked, since nothing after lock is measured there
+// SpreadRun builds the spread harness alone, which runs the whole length; the ratio run ends once all of its
+// harnesses have locked, since nothing after lock is measured there
 module model_bench #(
   parameter bit SpreadRun = 1'b0
 );
@@ -7,7 +7,7 @@ module model_bench #(
   timeprecision 1fs;
 
   localparam real Picosecond = 1.0e-12;
-  localparam real RunLength = 220.0e-6;
+  localparam real RunLength = 300.0e-6;
   localparam real ResetRelease = 20.0e-9;
   localparam real Poll = 1.0e-6;
 
@@ -36,21 +36,37 @@ module model_bench #(
       $finish;
     end
   end else begin : ratio_run
-    loop_harness #(.RatioInteger(9), .RatioFraction('hf33333)) ratio_low (.ref_clk(ref_clk), .rst_n(rst_n));
-    loop_harness ratio_typical (.ref_clk(ref_clk), .rst_n(rst_n));
-    loop_harness #(.RatioInteger(12), .RatioFraction('h800000)) ratio_high (.ref_clk(ref_clk), .rst_n(rst_n));
+    loop_harness #(.RatioInteger(9), .RatioFraction('hf33333)) low (.ref_clk(ref_clk), .rst_n(rst_n));
+    loop_harness typical (.ref_clk(ref_clk), .rst_n(rst_n));
+    loop_harness #(.RatioInteger(12), .RatioFraction('h800000)) high (.ref_clk(ref_clk), .rst_n(rst_n));
+    loop_harness #(.RatioInteger(9), .RatioFraction('hf33333), .Spread(1'b1)) low_spread (.ref_clk(ref_clk), .rst_n(rst_n));
+    loop_harness #(.Spread(1'b1)) typical_spread (.ref_clk(ref_clk), .rst_n(rst_n));
+    loop_harness #(.RatioInteger(12), .RatioFraction('h800000), .Spread(1'b1)) high_spread (.ref_clk(ref_clk), .rst_n(rst_n));
+
+    task automatic report(input string ratio, input string suffix, input real lock_time, input logic cal_fail,
+                          input logic [5:0] band, input logic [5:0] level, input logic [7:0] code);
+      $display("model lock_us%s %s = %.4f", suffix, ratio, since_reset(lock_time));
+      $display("model cal_fail%s %s = %0d", suffix, ratio, cal_fail);
+      $display("model band%s %s = %0d", suffix, ratio, band);
+      $display("model level%s %s = %0d", suffix, ratio, level);
+      $display("model code%s %s = %0d", suffix, ratio, code);
+    endtask
 
     initial begin
       #(ResetRelease / Picosecond) rst_n = 1'b1;
-      while ((ratio_low.lock_time < 0.0 || ratio_typical.lock_time < 0.0 || ratio_high.lock_time < 0.0)
+      while ((low.lock_time < 0.0 || typical.lock_time < 0.0 || high.lock_time < 0.0 || low_spread.lock_time < 0.0
+              || typical_spread.lock_time < 0.0 || high_spread.lock_time < 0.0)
              && $realtime + Poll / Picosecond <= RunLength / Picosecond)
         #(Poll / Picosecond);
-      $display("model lock_us 9.95 = %.4f", since_reset(ratio_low.lock_time));
-      $display("model lock_us 11.25 = %.4f", since_reset(ratio_typical.lock_time));
-      $display("model lock_us 12.5 = %.4f", since_reset(ratio_high.lock_time));
-      $display("model cal_fail 9.95 = %0d", ratio_low.cal_fail);
-      $display("model cal_fail 11.25 = %0d", ratio_typical.cal_fail);
-      $display("model cal_fail 12.5 = %0d", ratio_high.cal_fail);
+      report("9.95", "", low.lock_time, low.cal_fail, low.band, low.level, low.icp);
+      report("11.25", "", typical.lock_time, typical.cal_fail, typical.band, typical.level, typical.icp);
+      report("12.5", "", high.lock_time, high.cal_fail, high.band, high.level, high.icp);
+      report("9.95", "_spread", low_spread.lock_time, low_spread.cal_fail, low_spread.band, low_spread.level,
+             low_spread.icp);
+      report("11.25", "_spread", typical_spread.lock_time, typical_spread.cal_fail, typical_spread.band,
+             typical_spread.level, typical_spread.icp);
+      report("12.5", "_spread", high_spread.lock_time, high_spread.cal_fail, high_spread.band, high_spread.level,
+             high_spread.icp);
       $finish;
     end
   end

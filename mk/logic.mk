@@ -1,5 +1,6 @@
 LOGIC_SOURCES := $(shell cat rtl/ronspire.f)
-COSIM_SOURCES := $(LOGIC_SOURCES) rtl/ronspire_cosim.sv
+# the cosimulation wrapper holds the modulator alone
+COSIM_SOURCES := rtl/ronspire_mash.sv rtl/ronspire_requantiser.sv rtl/ronspire_modulator.sv rtl/ronspire_cosim.sv
 
 .PHONY: cosim logic-lint logic-modulator logic-reset logic-cosim logic-bench
 all: build/cosim/ronspire_cosim.so
@@ -11,7 +12,7 @@ logic-lint:
 	verilator --lint-only -Wall --top-module ronspire_cosim $(COSIM_SOURCES)
 
 # vlnggen names its output after a .v source, so a build from .sv files comes out as .so and is renamed
-build/cosim/ronspire_cosim.so: $(COSIM_SOURCES) rtl/ronspire.f
+build/cosim/ronspire_cosim.so: $(COSIM_SOURCES)
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && ngspice -b -- vlnggen -Wall --top-module ronspire_cosim $(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }

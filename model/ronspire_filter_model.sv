@@ -6,7 +6,6 @@ module ronspire_filter_model #(
   parameter real   R3          = 1.0e3,
   parameter real   C3          = 0.5e-12,
   parameter real   FORCE_RATIO = 0.125,
-  parameter real   V_FORCE     = 0.35,
   parameter real   VDD         = 0.7,
   parameter real   RSCALE      = 1.0,
   parameter real   CSCALE      = 1.0,
@@ -14,11 +13,12 @@ module ronspire_filter_model #(
   parameter real   STEP        = 20.0e-12,
   parameter string PLUSARG     = ""
 ) (
-  input  real  i_in,
-  input  logic sample,
-  input  logic cal_force,
-  output real  vctrl,
-  output real  v_cs
+  input  real        i_in,
+  input  logic       sample,
+  input  logic       cal_force,
+  input  logic [5:0] level,
+  output real        vctrl,
+  output real        v_cs
 );
   timeunit 1ps;
   timeprecision 1fs;
@@ -34,7 +34,6 @@ module ronspire_filter_model #(
   real r3 = ronspire_model_settings::setting(PLUSARG, "r3", R3) * rscale;
   real c3 = ronspire_model_settings::setting(PLUSARG, "c3", C3) * cscale;
   real r_force = ronspire_model_settings::setting(PLUSARG, "force_ratio", FORCE_RATIO) * r1;
-  real v_force = ronspire_model_settings::setting(PLUSARG, "v_force", V_FORCE);
   real vdd = ronspire_model_settings::setting(PLUSARG, "vdd", VDD);
   real v_start = ronspire_model_settings::setting(PLUSARG, "v_start", V_START);
   real step = ronspire_model_settings::setting(PLUSARG, "step", STEP);
@@ -44,6 +43,7 @@ module ronspire_filter_model #(
   real  v_c1;
   real  v_c3;
   real  i_held;
+  real  v_force;
   real  t_state;
   real  now;
   logic joined;
@@ -93,10 +93,11 @@ module ronspire_filter_model #(
     t_state = 0.0;
     joined = 1'b0;
     forced = 1'b0;
+    v_force = vdd * $itor(level) / 64.0;
     forever begin
       vctrl = v_c3 < 0.0 ? 0.0 : v_c3 > vdd ? vdd : v_c3;
       v_cs = v_sample;
-      @(i_in or sample or cal_force or tick);
+      @(i_in or sample or cal_force or level or tick);
       // read $realtime alone: Verilator truncates it to whole picoseconds inside a product
       now = $realtime;
       advance(now * Picosecond);
@@ -107,6 +108,7 @@ module ronspire_filter_model #(
       end
       joined = sample || cal_force;
       forced = cal_force;
+      v_force = vdd * $itor(level) / 64.0;
       i_held = i_in;
     end
   end

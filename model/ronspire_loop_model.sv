@@ -21,6 +21,7 @@ module ronspire_loop_model #(
   parameter real   RING_FREQUENCY     = 1.6558e9,
   parameter real   RING_RATIO         = 0.981578,
   parameter real   RING_KAPPA         = 0.8856,
+  parameter real   RING_CURVATURE     = 0.0,
   parameter real   RING_V_MID         = 0.31
 ) (
   input  logic       ref_clk,
@@ -32,6 +33,7 @@ module ronspire_loop_model #(
   input  logic       force_up,
   input  logic       force_dn,
   input  logic       cal_force,
+  input  logic [5:0] level,
   input  logic       qnc_en,
   input  logic       bias_en,
   output logic       div_clk,
@@ -110,7 +112,6 @@ module ronspire_loop_model #(
     .R3          (FILTER_R3),
     .C3          (FILTER_C3),
     .FORCE_RATIO (FILTER_FORCE_RATIO),
-    .V_FORCE     (VDD / 2.0),
     .VDD         (VDD),
     .RSCALE      (FILTER_RSCALE),
     .CSCALE      (FILTER_CSCALE),
@@ -121,6 +122,7 @@ module ronspire_loop_model #(
     .i_in      (i_cs),
     .sample    (sample),
     .cal_force (cal_force),
+    .level     (level),
     .vctrl     (vctrl),
     .v_cs      (v_cs)
   );
@@ -129,6 +131,7 @@ module ronspire_loop_model #(
     .FREQUENCY (RING_FREQUENCY),
     .RATIO     (RING_RATIO),
     .KAPPA     (RING_KAPPA),
+    .CURVATURE (RING_CURVATURE),
     .V_MID     (RING_V_MID),
     .PLUSARG   ({PLUSARG_PREFIX, "ring_"})
   ) ring (

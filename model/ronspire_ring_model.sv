@@ -2,6 +2,7 @@ module ronspire_ring_model #(
   parameter real   FREQUENCY = 1.6558e9,
   parameter real   RATIO     = 0.981578,
   parameter real   KAPPA     = 0.8856,
+  parameter real   CURVATURE = 0.0,
   parameter real   V_MID     = 0.31,
   parameter real   FLOOR     = 10.0e6,
   parameter string PLUSARG   = ""
@@ -14,18 +15,56 @@ module ronspire_ring_model #(
   timeprecision 1fs;
 
   localparam real Picosecond = 1.0e-12;
+  localparam int  Bands = 64;
 
   real frequency = ronspire_model_settings::setting(PLUSARG, "frequency", FREQUENCY);
   real ratio = ronspire_model_settings::setting(PLUSARG, "ratio", RATIO);
   real kappa = ronspire_model_settings::setting(PLUSARG, "kappa", KAPPA);
+  real curvature = ronspire_model_settings::setting(PLUSARG, "curvature", CURVATURE);
   real v_mid = ronspire_model_settings::setting(PLUSARG, "v_mid", V_MID);
+
+  // fitted curves, c0 + c1 v + c2 v^2 in Hz for each band, when a curve file is given
+  bit  curves_given = 1'b0;
+  real curve [Bands][3];
 
   // band 0 runs at frequency at v_mid, each band step multiplies it by ratio
   // defaults: band 19 gives 1.163 GHz and 1.03 GHz/V at 0.31 V, as the transistor ring at tt; the ratio spreads
   // the ring's span of 0.52 to 2.04 GHz over 63 steps, so both ends sit 11% low because its steps are not geometric
   function automatic real band_frequency(input int code, input real v);
-    return frequency * $pow(ratio, code) * (1.0 + kappa * (v - v_mid));
+    real offset;
+    if (curves_given) return curve[code][0] + curve[code][1] * v + curve[code][2] * v * v;
+    offset = v - v_mid;
+    return frequency * $pow(ratio, code) * (1.0 + kappa * offset + curvature * offset * offset);
   endfunction
+
+  // a file of 64 lines "band c0 c1 c2", each band once; anything else stops the run
+  task automatic read_curves(input string path);
+    int    file, fields, code, lines;
+    string line;
+    real   c0, c1, c2;
+    // a fifth field catches trailing text, which makes a line garbled
+    /* verilator lint_off UNUSEDSIGNAL */
+    string extra;
+    /* verilator lint_on UNUSEDSIGNAL */
+    bit    seen [Bands];
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "ring curves: cannot open %s", path);
+    lines = 0;
+    while ($fgets(line, file) != 0) begin
+      fields = $sscanf(line, "%d %f %f %f %s", code, c0, c1, c2, extra);
+      if (fields == -1 || (fields == 0 && line.len() <= 1)) continue;
+      if (fields != 4) $fatal(1, "ring curves: garbled line in %s: %s", path, line);
+      if (code < 0 || code >= Bands || seen[code]) $fatal(1, "ring curves: band %0d out of range or repeated in %s", code, path);
+      seen[code] = 1'b1;
+      curve[code][0] = c0;
+      curve[code][1] = c1;
+      curve[code][2] = c2;
+      lines++;
+    end
+    $fclose(file);
+    if (lines != Bands) $fatal(1, "ring curves: %0d bands in %s, %0d wanted", lines, path, Bands);
+    curves_given = 1'b1;
+  endtask
 
   // hold a floor so that a fitted gain cannot stop the clock
   function automatic real half_period();
@@ -38,7 +77,9 @@ module ronspire_ring_model #(
   // delays come from parameters or plusargs at run time and are never zero
   /* verilator lint_off ZERODLY */
   initial begin
+    string path;
     ck = 1'b0;
+    if (PLUSARG != "" && $value$plusargs({PLUSARG, "curves=%s"}, path)) read_curves(path);
     forever begin
       #(half_period() / Picosecond);
       ck = !ck;

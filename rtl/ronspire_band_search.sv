@@ -2,31 +2,28 @@ module ronspire_band_search (
   input  logic        clock,
   input  logic        reset_n,
   input  logic        start,
-  input  logic [28:0] ratio,
+  input  logic [15:0] target,
   input  logic [15:0] divider_count,
   output logic [5:0]  band,
-  output logic        done,
-  output logic        fail
+  output logic        done
 );
 
-  localparam logic [9:0]  SettleCycles = 10'd16;
-  localparam logic [11:0] WindowCycles = 12'd256;
-
-  logic        searching, measure, fastest;
+  logic        searching, measure, fastest, settled;
   logic [5:0]  kept, trial, best_band;
   logic [2:0]  bit_index;
-  logic [15:0] target, count, error, best_error;
+  logic [15:0] count, error, best_error;
   logic        counted;
+  logic [9:0]  wait_cycles;
 
-  // at modulus 4 a 256-cycle window counts 64 N divider edges
-  assign target = 16'((ratio + 29'd131072) >> 18);
+  // the first window waits for C1 to follow the band search's level; later ones move only the band
+  assign wait_cycles = settled ? ronspire_calibration::BandSettleCycles : ronspire_calibration::ForcedSettleCycles;
 
   ronspire_window_counter window (
     .clock         (clock),
     .reset_n       (reset_n),
     .start         (measure),
-    .wait_cycles   (SettleCycles),
-    .window_cycles (WindowCycles),
+    .wait_cycles   (wait_cycles),
+    .window_cycles (ronspire_calibration::SearchWindowCycles),
     .divider_count (divider_count),
     .done          (counted),
     .count         (count)
@@ -41,13 +38,13 @@ module ronspire_band_search (
       searching  <= 1'b0;
       measure    <= 1'b0;
       fastest    <= 1'b0;
+      settled    <= 1'b0;
       kept       <= '0;
       trial      <= '0;
       bit_index  <= '0;
       best_band  <= '0;
       best_error <= '1;
       done       <= 1'b0;
-      fail       <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
@@ -55,12 +52,13 @@ module ronspire_band_search (
         searching  <= 1'b1;
         measure    <= 1'b1;
         fastest    <= 1'b0;
+        settled    <= 1'b0;
         kept       <= '0;
         trial      <= 6'b100000;
         bit_index  <= 3'd5;
         best_error <= '1;
-        fail       <= 1'b0;
       end else if (searching && counted) begin
+        settled <= 1'b1;
         if (error < best_error) begin
           best_error <= error;
           best_band  <= trial;
@@ -72,7 +70,6 @@ module ronspire_band_search (
         end else if (bit_index == 3'd0) begin
           searching <= 1'b0;
           done      <= 1'b1;
-          fail      <= (error < best_error ? error : best_error) > (target >> 5);
         end else begin
           kept      <= count >= target ? trial : kept;
           trial     <= (count >= target ? trial : kept) | (6'd1 << (bit_index - 1'b1));

@@ -14,6 +14,7 @@ module ronspire_ctrl (
   output logic        force_up,
   output logic        force_dn,
   output logic        cal_force,
+  output logic [5:0]  level,
   output logic        qnc_en,
   output logic        lock,
   output logic        cal_fail
@@ -24,14 +25,18 @@ module ronspire_ctrl (
   logic        start, qnc_enable, spread_enable, manual, restart, configuration_written;
   logic [28:0] ratio;
   logic [15:0] spread_depth, spread_half_period, trim_gain, trim_difference;
-  logic [5:0]  band_preset, search_band;
+  logic [5:0]  band_preset, search_band, search_level;
   logic [7:0]  pump_preset, trim_code;
   logic [3:0]  state_code;
-  logic        search_start, search_done, search_fail;
+  logic        search_start, search_done;
+  logic        level_start, level_done, level_fail;
   logic        trim_start, trim_done, trim_fail;
   logic        loop_closed, lock_lost;
-  logic        setup_send, setup_busy;
+  logic        setup_ready, setup_send, setup_busy;
   logic [85:0] setup_word;
+  logic [28:0] centre_ratio;
+  logic [20:0] trim_target;
+  logic [15:0] count_target;
 
   logic [15:0] divider_count;
   logic [7:0]  window_misses;
@@ -82,7 +87,8 @@ module ronspire_ctrl (
     .state                 (state_code),
     .band_result           (band),
     .pump_result           (icp),
-    .trim_difference       (trim_difference)
+    .trim_difference       (trim_difference),
+    .level_result          (level)
   );
 
   ronspire_sequencer sequencer (
@@ -91,41 +97,58 @@ module ronspire_ctrl (
     .start        (start),
     .restart      (restart),
     .manual       (manual),
+    .setup_ready  (setup_ready),
     .band_preset  (band_preset),
     .pump_preset  (pump_preset),
     .search_start (search_start),
     .search_done  (search_done),
-    .search_fail  (search_fail),
     .search_band  (search_band),
+    .level_start  (level_start),
+    .level_done   (level_done),
+    .level_fail   (level_fail),
+    .search_level (search_level),
     .trim_start   (trim_start),
     .trim_done    (trim_done),
     .trim_fail    (trim_fail),
     .trim_code    (trim_code),
     .state_code   (state_code),
     .band         (band),
+    .level        (level),
     .icp          (icp),
     .cal_force    (cal_force),
     .loop_closed  (loop_closed),
     .cal_fail     (cal_fail)
   );
 
+  // both searches and the trim aim at the spread's centre, or at N with spread off
+  assign count_target = ronspire_calibration::count_target(centre_ratio);
+
   ronspire_band_search band_search (
     .clock         (ref_clk),
     .reset_n       (ref_reset_n),
     .start         (search_start),
-    .ratio         (ratio),
+    .target        (count_target),
     .divider_count (divider_count),
     .band          (search_band),
-    .done          (search_done),
-    .fail          (search_fail)
+    .done          (search_done)
+  );
+
+  ronspire_level_search level_search (
+    .clock         (ref_clk),
+    .reset_n       (ref_reset_n),
+    .start         (level_start),
+    .target        (count_target),
+    .divider_count (divider_count),
+    .level         (search_level),
+    .done          (level_done),
+    .fail          (level_fail)
   );
 
   ronspire_trim trim (
     .clock         (ref_clk),
     .reset_n       (ref_reset_n),
     .start         (trim_start),
-    .ratio         (ratio),
-    .trim_gain     (trim_gain),
+    .target        (trim_target),
     .pump_preset   (pump_preset),
     .divider_count (divider_count),
     .force_up      (force_up),
@@ -146,7 +169,7 @@ module ronspire_ctrl (
     .lost          (lock_lost)
   );
 
-  ronspire_spread_setup spread_setup (
+  ronspire_setup setup (
     .clock              (ref_clk),
     .reset_n            (ref_reset_n),
     .written            (configuration_written),
@@ -155,7 +178,11 @@ module ronspire_ctrl (
     .ratio              (ratio),
     .spread_depth       (spread_depth),
     .spread_half_period (spread_half_period),
+    .trim_gain          (trim_gain),
     .handshake_busy     (setup_busy),
+    .ready              (setup_ready),
+    .centre             (centre_ratio),
+    .trim_target        (trim_target),
     .send               (setup_send),
     .word               (setup_word)
   );

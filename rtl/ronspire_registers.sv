@@ -25,7 +25,8 @@ module ronspire_registers (
   input  logic [3:0]  state,
   input  logic [5:0]  band_result,
   input  logic [7:0]  pump_result,
-  input  logic [15:0] trim_difference
+  input  logic [15:0] trim_difference,
+  input  logic [5:0]  level_result
 );
 
   localparam logic [4:0] Control          = 5'd0;
@@ -41,6 +42,7 @@ module ronspire_registers (
   localparam logic [4:0] BandResult       = 5'd10;
   localparam logic [4:0] PumpResult       = 5'd11;
   localparam logic [4:0] TrimDifference   = 5'd12;
+  localparam logic [4:0] LevelResult      = 5'd13;
 
   logic [3:0]  control;
   logic [4:0]  ratio_integer;
@@ -103,7 +105,7 @@ module ronspire_registers (
             if (write_data[2]) lock_lost_flag <= lock_lost;
             if (write_data[3]) write_clamped_flag <= 1'b0;
           end
-          default: if (address > TrimDifference) write_clamped_flag <= 1'b1;
+          default: if (address > LevelResult) write_clamped_flag <= 1'b1;
         endcase
       end
     end
@@ -118,7 +120,8 @@ module ronspire_registers (
   assign restart = write_enable && address == Control && write_data[0];
   assign configuration_written = write_enable
     && (address == Control || address == RatioInteger || address == RatioFractionHigh
-        || address == RatioFractionLow || address == SpreadDepth || address == SpreadHalfPeriod);
+        || address == RatioFractionLow || address == SpreadDepth || address == SpreadHalfPeriod
+        || address == TrimGain);
 
   always_comb begin
     unique case (address)
@@ -135,6 +138,7 @@ module ronspire_registers (
       BandResult:        read_data = {10'd0, band_result};
       PumpResult:        read_data = {8'd0, pump_result};
       TrimDifference:    read_data = trim_difference;
+      LevelResult:       read_data = {10'd0, level_result};
       default:           read_data = '0;
     endcase
   end

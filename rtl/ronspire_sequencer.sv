@@ -4,13 +4,17 @@ module ronspire_sequencer (
   input  logic       start,
   input  logic       restart,
   input  logic       manual,
+  input  logic       setup_ready,
   input  logic [5:0] band_preset,
   input  logic [7:0] pump_preset,
 
   output logic       search_start,
   input  logic       search_done,
-  input  logic       search_fail,
   input  logic [5:0] search_band,
+  output logic       level_start,
+  input  logic       level_done,
+  input  logic       level_fail,
+  input  logic [5:0] search_level,
   output logic       trim_start,
   input  logic       trim_done,
   input  logic       trim_fail,
@@ -18,6 +22,7 @@ module ronspire_sequencer (
 
   output logic [3:0] state_code,
   output logic [5:0] band,
+  output logic [5:0] level,
   output logic [7:0] icp,
   output logic       cal_force,
   output logic       loop_closed,
@@ -27,39 +32,45 @@ module ronspire_sequencer (
   localparam logic [8:0] BiasCycles = 9'd256;
 
   typedef enum logic [3:0] {
-    Idle       = 4'd0,
-    BiasSettle = 4'd1,
-    BandSearch = 4'd2,
-    Trim       = 4'd3,
-    Closed     = 4'd4,
-    Failed     = 4'd5
+    Idle        = 4'd0,
+    BiasSettle  = 4'd1,
+    BandSearch  = 4'd2,
+    LevelSearch = 4'd3,
+    Trim        = 4'd4,
+    Closed      = 4'd5,
+    Failed      = 4'd6
   } state_t;
 
   state_t     state;
   logic [8:0] bias_left;
-  logic [5:0] band_chosen;
+  logic [5:0] band_chosen, level_chosen;
   logic [7:0] code_chosen;
 
+  // bias settle also waits for the setup's centre ratio and trim target after a register write
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state        <= Idle;
       bias_left    <= '0;
       band_chosen  <= '0;
+      level_chosen <= ronspire_calibration::IdleLevel;
       code_chosen  <= '0;
       cal_fail     <= 1'b0;
       search_start <= 1'b0;
+      level_start  <= 1'b0;
       trim_start   <= 1'b0;
     end else begin
       search_start <= 1'b0;
+      level_start  <= 1'b0;
       trim_start   <= 1'b0;
       if (!start) begin
         state <= Idle;
       end else if (restart || state == Idle) begin
-        state       <= BiasSettle;
-        bias_left   <= BiasCycles - 1'b1;
-        band_chosen <= band_preset;
-        code_chosen <= pump_preset;
-        cal_fail    <= 1'b0;
+        state        <= BiasSettle;
+        bias_left    <= BiasCycles - 1'b1;
+        band_chosen  <= band_preset;
+        level_chosen <= ronspire_calibration::IdleLevel;
+        code_chosen  <= pump_preset;
+        cal_fail     <= 1'b0;
       end else begin
         unique case (state)
           BiasSettle:
@@ -67,14 +78,20 @@ module ronspire_sequencer (
               bias_left <= bias_left - 1'b1;
             end else if (manual) begin
               state <= Closed;
-            end else begin
+            end else if (setup_ready) begin
               state        <= BandSearch;
               search_start <= 1'b1;
             end
           BandSearch:
             if (search_done) begin
               band_chosen <= search_band;
-              if (search_fail) begin
+              state       <= LevelSearch;
+              level_start <= 1'b1;
+            end
+          LevelSearch:
+            if (level_done) begin
+              level_chosen <= search_level;
+              if (level_fail) begin
                 state    <= Failed;
                 cal_fail <= 1'b1;
               end else begin
@@ -97,8 +114,18 @@ module ronspire_sequencer (
     end
   end
 
-  // the trial band shows while the search runs
-  assign band        = state == BandSearch ? search_band : band_chosen;
+  // the trial band and level show while the searches run
+  always_comb begin
+    band  = band_chosen;
+    level = level_chosen;
+    if (state == BandSearch) begin
+      band  = search_band;
+      level = ronspire_calibration::BandSearchLevel;
+    end else if (state == LevelSearch) begin
+      level = search_level;
+    end
+  end
+
   assign icp         = code_chosen;
   assign cal_force   = !(state == Closed || state == Failed);
   assign loop_closed = state == Closed || state == Failed;

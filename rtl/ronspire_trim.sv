@@ -2,8 +2,7 @@ module ronspire_trim (
   input  logic        clock,
   input  logic        reset_n,
   input  logic        start,
-  input  logic [28:0] ratio,
-  input  logic [15:0] trim_gain,
+  input  logic [20:0] target,
   input  logic [7:0]  pump_preset,
   input  logic [15:0] divider_count,
   output logic        force_up,
@@ -14,16 +13,11 @@ module ronspire_trim (
   output logic        fail
 );
 
-  // C1 settles through R1 and the forcing network for five (R1 + R1/8) C1 before each window
-  localparam logic [9:0]  SettleCycles = 10'd750;
-  localparam logic [11:0] WindowCycles = 12'd2048;
-
   typedef enum logic [2:0] {Idle, Up, Down, Divide} phase_t;
 
   phase_t      phase;
   logic        measure, counted;
   logic [15:0] count, up_count;
-  logic [20:0] target;
   logic [29:0] dividend;
   logic [23:0] divisor;
   logic        divide, divided;
@@ -39,17 +33,14 @@ module ronspire_trim (
     .clock         (clock),
     .reset_n       (reset_n),
     .start         (measure),
-    .wait_cycles   (SettleCycles),
-    .window_cycles (WindowCycles),
+    .wait_cycles   (ronspire_calibration::ForcedSettleCycles),
+    .window_cycles (ronspire_calibration::TrimWindowCycles),
     .divider_count (divider_count),
     .done          (counted),
     .count         (count)
   );
 
-  // target difference in counts with 8 fractional bits, trim_gain per unit of N
-  assign target = 21'((45'(ratio) * 45'(trim_gain)) >> 24);
-
-  // new code = preset x target / difference, rounded
+  // new code = preset x target / difference, rounded, with the target difference in 1/256 counts
   assign dividend = 30'(pump_preset) * 30'(target) + {6'd0, difference, 7'd0};
   assign divisor  = {difference, 8'd0};
 

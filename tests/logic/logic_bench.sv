@@ -105,7 +105,7 @@ module logic_bench;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [4:0]  bare_mod;
   logic [7:0]  bare_code, bare_icp;
-  logic [5:0]  bare_band;
+  logic [5:0]  bare_band, bare_level;
   logic        bare_pfd_en, bare_force_up, bare_force_dn, bare_cal_force, bare_qnc_en, bare_lock, bare_cal_fail;
   /* verilator lint_on UNUSEDSIGNAL */
 
@@ -127,6 +127,7 @@ module logic_bench;
     .force_up  (bare_force_up),
     .force_dn  (bare_force_dn),
     .cal_force (bare_cal_force),
+    .level     (bare_level),
     .qnc_en    (bare_qnc_en),
     .lock      (bare_lock),
     .cal_fail  (bare_cal_fail)

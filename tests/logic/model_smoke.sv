@@ -7,6 +7,7 @@ module model_smoke;
   localparam real Target = 1.1e9;
   localparam real Icp = 47.0e-6;
   localparam real R1 = 4.0e3;
+  localparam logic [5:0] ForceLevel = 6'd32;
   localparam real VForce = 0.35;
   localparam real Cs = 3.0e-12;
 
@@ -55,6 +56,7 @@ module model_smoke;
     .force_up  (force_up),
     .force_dn  (force_dn),
     .cal_force (cal_force),
+    .level     (ForceLevel),
     .qnc_en    (qnc_en),
     .bias_en   (bias_en),
     .div_clk   (div_clk),
@@ -80,6 +82,7 @@ module model_smoke;
     .i_in      (unit_current),
     .sample    (1'b0),
     .cal_force (1'b0),
+    .level     (ForceLevel),
     .vctrl     (unit_vctrl),
     .v_cs      (unit_v_cs)
   );

@@ -9,14 +9,15 @@ module reset_bench;
   logic [15:0] reg_rdata;
   logic [4:0]  mod;
   logic [7:0]  dac_code;
-  logic [5:0]  band;
+  logic [5:0]  band, level;
   logic [7:0]  icp;
   logic        pfd_en, force_up, force_dn, cal_force, qnc_en, lock, cal_fail;
 
-  logic [49:0] unknown_in_reset = '0;
-  logic [49:0] unknown_after = '0;
-  logic [49:0] unknown_any;
+  logic [55:0] unknown_in_reset = '0;
+  logic [55:0] unknown_after = '0;
+  logic [55:0] unknown_any;
   logic [63:0] bands_seen = '0;
+  logic [63:0] levels_seen = '0;
   int          value_misses = 0;
   int          passed = 0;
   int          failed = 0;
@@ -37,6 +38,7 @@ module reset_bench;
     .force_up  (force_up),
     .force_dn  (force_dn),
     .cal_force (cal_force),
+    .level     (level),
     .qnc_en    (qnc_en),
     .lock      (lock),
     .cal_fail  (cal_fail)
@@ -52,11 +54,11 @@ module reset_bench;
     end
   endtask
 
-  function automatic logic [49:0] unknown_bits();
-    logic [49:0] outputs;
-    logic [49:0] bits;
-    outputs = {reg_rdata, mod, dac_code, band, icp, pfd_en, force_up, force_dn, cal_force, qnc_en, lock, cal_fail};
-    for (int i = 0; i < 50; i++) bits[i] = $isunknown(outputs[i]);
+  function automatic logic [55:0] unknown_bits();
+    logic [55:0] outputs;
+    logic [55:0] bits;
+    outputs = {reg_rdata, mod, dac_code, band, icp, pfd_en, force_up, force_dn, cal_force, level, qnc_en, lock, cal_fail};
+    for (int i = 0; i < 56; i++) bits[i] = $isunknown(outputs[i]);
     return bits;
   endfunction
 
@@ -76,10 +78,11 @@ module reset_bench;
     end
 
     #300 rst_n = 1'b1;
-    repeat (8000) begin
+    repeat (16000) begin
       #1000;
       unknown_after |= unknown_bits();
       if (!$isunknown(band)) bands_seen[band] = 1'b1;
+      if (!$isunknown(level)) levels_seen[level] = 1'b1;
     end
 
     // Icarus miscounts $countones of a wide expression, so the union is formed first
@@ -88,7 +91,8 @@ module reset_bench;
     check(unknown_in_reset == '0, $sformatf("no unknown output bit while reset is held (%b)", unknown_in_reset));
     check(unknown_after == '0, $sformatf("no unknown output bit after release (%b)", unknown_after));
     check(value_misses == 0, $sformatf("loop open, modulus 4 and code 128 while reset is held (%0d misses)", value_misses));
-    check($countones(bands_seen) >= 2, $sformatf("band search starts after release (%0d bands seen)", $countones(bands_seen)));
+    check($countones(bands_seen) >= 3, $sformatf("band search starts after release (%0d bands seen)", $countones(bands_seen)));
+    check(levels_seen[26], "band search forces level 26");
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "reset test failed");
     $finish;
