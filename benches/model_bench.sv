@@ -14,6 +14,9 @@ module model_bench #(
   logic ref_clk = 1'b0;
   logic rst_n = 1'b0;
 
+  // a reference edge at time zero resets the controller, whose reset synchronisers start low in this
+  // two-state simulator and so never fall; until then its level of 0 would pull the filter down
+  initial ref_clk = 1'b1;
   always #5000 ref_clk = !ref_clk;
 
   function automatic real since_reset(input real lock_time);

@@ -1,7 +1,7 @@
 MODEL_SOURCES := $(wildcard model/*.sv)
 
-.PHONY: model-smoke
-TEST_TARGETS += model-smoke
+.PHONY: model-smoke model-curves
+TEST_TARGETS += model-smoke model-curves
 
 build/model/Vmodel_smoke: $(MODEL_SOURCES) tests/logic/model_smoke.sv
 	@mkdir -p $(@D)
@@ -9,6 +9,13 @@ build/model/Vmodel_smoke: $(MODEL_SOURCES) tests/logic/model_smoke.sv
 
 model-smoke: build/model/Vmodel_smoke
 	$<
+
+build/model/curves/Vring_curves: model/ronspire_ring_model.sv model/ronspire_model_settings.sv tests/logic/ring_curves.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wall -Wno-BLKSEQ -j 2 --top-module ring_curves --Mdir $(@D) model/ronspire_model_settings.sv model/ronspire_ring_model.sv tests/logic/ring_curves.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+
+model-curves: build/model/curves/Vring_curves
+	sh tests/logic/ring_curves.sh $< build/model/curves/files
 
 # the model bench runs these binaries at each corner; a fault's copy keeps them, since no fault touches the logic
 MODEL_BENCH_SOURCES := $(MODEL_SOURCES) $(shell cat rtl/ronspire.f) rtl/ronspire.f benches/loop_harness.sv benches/model_bench.sv benches/verilate_loop.sh

@@ -37,24 +37,39 @@ module ronspire_ring_model #(
     return frequency * $pow(ratio, code) * (1.0 + kappa * offset + curvature * offset * offset);
   endfunction
 
+  function automatic int words(input string line);
+    int  found;
+    bit  in_word;
+    byte character;
+    found = 0;
+    in_word = 1'b0;
+    for (int i = 0; i < line.len(); i++) begin
+      character = line[i];
+      if (character == " " || character == "\t" || character == "\n" || character == "\r") begin
+        in_word = 1'b0;
+      end else if (!in_word) begin
+        in_word = 1'b1;
+        found++;
+      end
+    end
+    return found;
+  endfunction
+
   // a file of 64 lines "band c0 c1 c2", each band once; anything else stops the run
   task automatic read_curves(input string path);
-    int    file, fields, code, lines;
+    int    file, code, lines;
     string line;
     real   c0, c1, c2;
-    // a fifth field catches trailing text, which makes a line garbled
-    /* verilator lint_off UNUSEDSIGNAL */
-    string extra;
-    /* verilator lint_on UNUSEDSIGNAL */
     bit    seen [Bands];
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "ring curves: cannot open %s", path);
     lines = 0;
     while ($fgets(line, file) != 0) begin
-      fields = $sscanf(line, "%d %f %f %f %s", code, c0, c1, c2, extra);
-      if (fields == -1 || (fields == 0 && line.len() <= 1)) continue;
-      if (fields != 4) $fatal(1, "ring curves: garbled line in %s: %s", path, line);
-      if (code < 0 || code >= Bands || seen[code]) $fatal(1, "ring curves: band %0d out of range or repeated in %s", code, path);
+      if (words(line) == 0) continue;
+      if (words(line) != 4 || $sscanf(line, "%d %f %f %f", code, c0, c1, c2) != 4)
+        $fatal(1, "ring curves: garbled line in %s: %s", path, line);
+      if (code < 0 || code >= Bands || seen[code])
+        $fatal(1, "ring curves: band %0d out of range or repeated in %s", code, path);
       seen[code] = 1'b1;
       curve[code][0] = c0;
       curve[code][1] = c1;

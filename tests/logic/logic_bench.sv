@@ -6,16 +6,34 @@ module logic_bench;
   localparam real TwoPi = 6.283185307179586;
   localparam real BandRatio = 0.981578;
   localparam real Kappa = 0.8856;
+  localparam real VMid = 0.31;
   localparam real R1 = 4.0e3;
+  localparam real Vdd = 0.7;
+  localparam real Depth = 328.0 / 65536.0;
+  localparam int  BandSearchLevel = 26;
+  localparam int  PumpPreset = 47;
 
   // ring of the slip case: band 19 at 0.35 V runs 0.05% above 11.25 times the reference
   localparam real SlipFrequency = 1.1255625e9 / (0.7024556 * (1.0 + Kappa * 0.04));
+
+  // rings whose every band misses N = 11.25 at level 26: band 63 meets it at level 21.7, 0.3 of a step below
+  // the control range, and band 0 at level 41.6
+  localparam real FastRing = 3.8795e9;
+  localparam real SlowRing = 0.99698e9;
+
+  // gain falling with vctrl as the ring's does at ss: 31% higher 35 mV below 0.28 V, 0.7 times the typical there
+  localparam real CurvedVMid = 0.28;
+  localparam real CurvedKappa = Kappa * 0.7;
+  localparam real CurvedCurvature = -0.31 * CurvedKappa / (2.0 * 0.035);
 
   logic ref_clk = 1'b0;
   logic rst_n = 1'b0;
 
   int failures = 0;
 
+  // a reference edge at time zero resets the controller, whose reset synchronisers start low in this
+  // two-state simulator and so never fall; until then its level of 0 would pull the filter down
+  initial ref_clk = 1'b1;
   always #5000 ref_clk = !ref_clk;
 
   loop_harness typical (.ref_clk(ref_clk), .rst_n(rst_n));
@@ -25,6 +43,12 @@ module logic_bench;
 
   loop_harness #(.RatioInteger(12), .RatioFraction('h800000), .RingKappa(Kappa * 0.59), .FilterRscale(0.8))
     high_ratio_low_gain (.ref_clk(ref_clk), .rst_n(rst_n));
+
+  loop_harness #(.RingFrequency(FastRing)) low_end (.ref_clk(ref_clk), .rst_n(rst_n));
+  loop_harness #(.RingFrequency(SlowRing)) high_end (.ref_clk(ref_clk), .rst_n(rst_n));
+
+  loop_harness #(.RingKappa(CurvedKappa), .RingCurvature(CurvedCurvature), .RingVMid(CurvedVMid))
+    curved (.ref_clk(ref_clk), .rst_n(rst_n));
 
   loop_harness #(.RingFrequency(0.6e9)) no_band (.ref_clk(ref_clk), .rst_n(rst_n));
 
@@ -46,42 +70,95 @@ module logic_bench;
     end
   endtask
 
-  function automatic real band_frequency(input real top, input int code, input real kappa, input real volts);
-    return top * $pow(BandRatio, code) * (1.0 + kappa * (volts - 0.31));
-  endfunction
-
-  // pump code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz in the chosen band
-  function automatic real ideal_code(input real target, input int code, input real kappa, input real rscale);
-    return target / 100.0e6 * TwoPi * 2.7e6 / (R1 * rscale * band_frequency(1.6558e9, code, kappa, 0.31) * kappa) / 1.0e-6;
-  endfunction
-
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
   endfunction
 
-  task automatic check_calibrated(input string name, input real target, input real lock_time, input int falls,
-                                  input bit failed_calibration, input int band, input int code,
-                                  input real kappa, input real rscale);
-    real found, nearest_error, ideal;
-    int  nearest;
-    found = band_frequency(1.6558e9, band, kappa, 0.35);
+  function automatic real level_volts(input real level);
+    return Vdd * level / 64.0;
+  endfunction
+
+  // the ring model's band table
+  typedef struct {
+    real top;
+    real kappa;
+    real curvature;
+    real v_mid;
+  } ring_t;
+
+  function automatic ring_t ring(input real top, input real kappa, input real curvature, input real v_mid);
+    ring_t made;
+    made.top = top;
+    made.kappa = kappa;
+    made.curvature = curvature;
+    made.v_mid = v_mid;
+    return made;
+  endfunction
+
+  function automatic real band_frequency(input ring_t r, input int code, input real volts);
+    real offset;
+    offset = volts - r.v_mid;
+    return r.top * $pow(BandRatio, code) * (1.0 + r.kappa * offset + r.curvature * offset * offset);
+  endfunction
+
+  function automatic real band_gain(input ring_t r, input int code, input real volts);
+    return r.top * $pow(BandRatio, code) * (r.kappa + 2.0 * r.curvature * (volts - r.v_mid));
+  endfunction
+
+  // control voltage at which the band meets the target, by bisection below the curve's peak
+  function automatic real lock_volts(input ring_t r, input int code, input real target);
+    real low, high, middle;
+    low = -0.2;
+    high = r.curvature < 0.0 ? r.v_mid - 0.5 * r.kappa / r.curvature : 1.0;
+    for (int step = 0; step < 60; step++) begin
+      middle = 0.5 * (low + high);
+      if (band_frequency(r, code, middle) < target) low = middle;
+      else high = middle;
+    end
+    return 0.5 * (low + high);
+  endfunction
+
+  // pump code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz, aimed at the ratio n_aim
+  function automatic real ideal_code(input real n_aim, input real gain, input real rscale);
+    return n_aim * TwoPi * 2.7e6 / (R1 * rscale * gain) / 1.0e-6;
+  endfunction
+
+  function automatic int nearest_band(input ring_t r, input real target);
+    int nearest;
     nearest = 0;
-    nearest_error = 1.0e12;
-    for (int trial = 0; trial < 64; trial++)
-      if (magnitude(band_frequency(1.6558e9, trial, kappa, 0.35) - target) < nearest_error) begin
-        nearest_error = magnitude(band_frequency(1.6558e9, trial, kappa, 0.35) - target);
+    for (int trial = 1; trial < 64; trial++)
+      if (magnitude(band_frequency(r, trial, level_volts(BandSearchLevel)) - target)
+          < magnitude(band_frequency(r, nearest, level_volts(BandSearchLevel)) - target))
         nearest = trial;
-      end
-    ideal = ideal_code(target, band, kappa, rscale);
-    $display("%s: lock at %.1f us, %0d drops, band %0d (nearest %0d, %.2f%% off), code %0d (ideal %.1f)",
-             name, lock_time * 1.0e6, falls, band, nearest, 100.0 * (found / target - 1.0), code, ideal);
+    return nearest;
+  endfunction
+
+  // searches, trim and lock of a calibrated loop; an end band is the expected band where every band
+  // misses the target at the band search's level, or -1 where the nearest band is
+  task automatic check_calibrated(input string name, input ring_t r, input real n_aim, input real rscale,
+                                  input int end_band, input real lock_time, input int falls,
+                                  input bit failed_calibration, input int band, input int level, input int code);
+    real at_level, at_lock, ideal_level, level_code;
+    int  nearest;
+    nearest = nearest_band(r, n_aim * 100.0e6);
+    at_level = band_frequency(r, band, level_volts(BandSearchLevel));
+    at_lock = lock_volts(r, band, n_aim * 100.0e6);
+    ideal_level = at_lock * 64.0 / Vdd;
+    level_code = ideal_code(n_aim, band_gain(r, band, level_volts(level)), rscale);
+    $display("%s: lock at %.1f us, %0d drops, band %0d (nearest %0d, %.2f%% off at level 26), level %0d (ideal %.2f), code %0d (%.1f at the level, %.1f at lock)",
+             name, lock_time * 1.0e6, falls, band, nearest, 100.0 * (at_level / (n_aim * 100.0e6) - 1.0), level,
+             ideal_level, code, level_code, ideal_code(n_aim, band_gain(r, band, at_lock), rscale));
     check(!failed_calibration, $sformatf("%s calibration succeeds", name));
     check(lock_time > 0.0 && lock_time < 200.0e-6, $sformatf("%s locks from reset within 200 us", name));
     check(falls == 0, $sformatf("%s holds lock once declared", name));
-    check(band >= nearest - 1 && band <= nearest + 1 && magnitude(found / target - 1.0) < 0.031,
-          $sformatf("%s band within one of the nearest", name));
-    check(magnitude(real'(code) - ideal) <= 0.05 * ideal + 1.0,
-          $sformatf("%s pump code within 5%% and one step of the trim target", name));
+    if (end_band < 0)
+      check(band >= nearest - 1 && band <= nearest + 1 && magnitude(at_level / (n_aim * 100.0e6) - 1.0) < 0.031,
+            $sformatf("%s band within one of the nearest", name));
+    else
+      check(band == end_band, $sformatf("%s band search ends on band %0d", name, end_band));
+    check(magnitude(real'(level) - ideal_level) <= 1.0, $sformatf("%s level within one level step of the ideal", name));
+    check(magnitude(real'(code) - level_code) <= 0.05 * level_code + 1.0,
+          $sformatf("%s pump code within 5%% and one step of the trim target at the level found", name));
   endtask
 
   task automatic check_spread(input string name, input real target, input real lock_time, input int falls,
@@ -94,6 +171,19 @@ module logic_bench;
     check(depth > 0.45 && depth < 0.52 && highest < target * 1.0005,
           $sformatf("%s frequency spreads down by 0.45 to 0.52%%", name));
     check(largest_step < 0.001 * target, $sformatf("%s frequency never steps by 0.1%% between windows", name));
+  endtask
+
+  // with spread on the searches count toward 64 N (1 - depth / 2) and the trim's target is that ratio times
+  // trim_gain, not N's
+  task automatic check_centre(input string name, input real ratio, input logic [15:0] count_target,
+                              input logic [20:0] trim_target);
+    real centre;
+    centre = ratio * (1.0 - 0.5 * Depth);
+    $display("%s: search target %0d (%0d at the centre, %0d at N), trim target %.2f counts (%.2f at the centre)",
+             name, count_target, int'($floor(64.0 * centre + 0.5)), int'($floor(64.0 * ratio + 0.5)),
+             real'(trim_target) / 256.0, centre * 5559.0 / 256.0);
+    check(int'(count_target) == int'($floor(64.0 * centre + 0.5)), $sformatf("%s searches aim at the spread's centre", name));
+    check(magnitude(real'(trim_target) - centre * 5559.0) <= 1.0, $sformatf("%s trim aims at the spread's centre", name));
   endtask
 
   // registers on a bare controller
@@ -170,6 +260,12 @@ module logic_bench;
     bare_write(5'd7, 16'd0);
     bare_read(5'd7, value);
     check(value == 16'd1, $sformatf("pump code 0 is clamped to 1 (%0d)", value));
+    bare_read(5'd13, value);
+    check(value == 16'd32, $sformatf("level register reads mid-supply before the searches (%0d)", value));
+    bare_write(5'd9, 16'h0008);
+    bare_write(5'd14, 16'd1);
+    bare_read(5'd9, status);
+    check(status[3], "a write above address 13 is flagged");
     bare_write(5'd0, 16'd0);
     repeat (4) @(posedge ref_clk);
     bare_read(5'd9, status);
@@ -183,29 +279,56 @@ module logic_bench;
     run_registers();
 
     // an 8% jump of the ring after lock must drop lock and lock again
-    #(150.0e-6 / Picosecond - $realtime);
+    #(180.0e-6 / Picosecond - $realtime);
     disturbed.model.ring.frequency = disturbed.model.ring.frequency * 1.08;
 
-    #(200.0e-6 / Picosecond - $realtime);
+    #(250.0e-6 / Picosecond - $realtime);
 
-    check_calibrated("N 11.25", typical.target(), typical.lock_time, typical.lock_falls, typical.cal_fail,
-                     int'(typical.band), int'(typical.icp), Kappa, 1.0);
+    check_calibrated("N 11.25", ring(1.6558e9, Kappa, 0.0, VMid), typical.target() / 100.0e6, 1.0, -1,
+                     typical.lock_time, typical.lock_falls, typical.cal_fail, int'(typical.band), int'(typical.level),
+                     int'(typical.icp));
     $display("N 11.25: %0d DAC pulses in lock, %0d off the pump's pulse by more than 1.5 codes, worst %.2f",
              typical.code_cycles, typical.code_misses, typical.code_worst);
     check(typical.code_cycles > 1000 && typical.code_misses * 100 < typical.code_cycles,
           "DAC code matches the pump pulse of the edge it follows in 99% of cycles");
 
-    check_calibrated("N 9.95, gain 1.66 times, R 1.2 times", low_ratio_high_gain.target(), low_ratio_high_gain.lock_time,
+    check_calibrated("N 9.95, gain 1.66 times, R 1.2 times", ring(1.6558e9, Kappa * 1.66, 0.0, VMid),
+                     low_ratio_high_gain.target() / 100.0e6, 1.2, -1, low_ratio_high_gain.lock_time,
                      low_ratio_high_gain.lock_falls, low_ratio_high_gain.cal_fail, int'(low_ratio_high_gain.band),
-                     int'(low_ratio_high_gain.icp), Kappa * 1.66, 1.2);
-    check_calibrated("N 12.5, gain 0.59 times, R 0.8 times", high_ratio_low_gain.target(), high_ratio_low_gain.lock_time,
+                     int'(low_ratio_high_gain.level), int'(low_ratio_high_gain.icp));
+    check_calibrated("N 12.5, gain 0.59 times, R 0.8 times", ring(1.6558e9, Kappa * 0.59, 0.0, VMid),
+                     high_ratio_low_gain.target() / 100.0e6, 0.8, -1, high_ratio_low_gain.lock_time,
                      high_ratio_low_gain.lock_falls, high_ratio_low_gain.cal_fail, int'(high_ratio_low_gain.band),
-                     int'(high_ratio_low_gain.icp), Kappa * 0.59, 0.8);
+                     int'(high_ratio_low_gain.level), int'(high_ratio_low_gain.icp));
 
-    $display("no band reaches the target: cal_fail %0d, state %0d, band %0d, lock at %.1f us",
-             no_band.cal_fail, no_band.ctrl.state_code, no_band.band, no_band.lock_time * 1.0e6);
-    check(no_band.cal_fail && no_band.ctrl.state_code == 4'd5 && no_band.band == 6'd0,
-          "a ring too slow in every band sets cal_fail and closes on band 0");
+    check_calibrated("low end of the control range", ring(FastRing, Kappa, 0.0, VMid), low_end.target() / 100.0e6, 1.0,
+                     63, low_end.lock_time, low_end.lock_falls, low_end.cal_fail, int'(low_end.band),
+                     int'(low_end.level), int'(low_end.icp));
+    check_calibrated("high end of the control range", ring(SlowRing, Kappa, 0.0, VMid), high_end.target() / 100.0e6,
+                     1.0, 0, high_end.lock_time, high_end.lock_falls, high_end.cal_fail, int'(high_end.band),
+                     int'(high_end.level), int'(high_end.icp));
+
+    begin
+      ring_t r;
+      real at_lock;
+      r = ring(1.6558e9, CurvedKappa, CurvedCurvature, CurvedVMid);
+      check_calibrated("gain falling with vctrl", r, curved.target() / 100.0e6, 1.0, -1, curved.lock_time,
+                       curved.lock_falls, curved.cal_fail, int'(curved.band), int'(curved.level), int'(curved.icp));
+      at_lock = ideal_code(curved.target() / 100.0e6, band_gain(r, int'(curved.band),
+                           lock_volts(r, int'(curved.band), curved.target())), 1.0);
+      $display("gain falling with vctrl: trimmed at %.4f V, locked at %.4f V (vctrl %.4f V), code %0d against %.2f for the gain at lock",
+               level_volts(real'(curved.level)), lock_volts(r, int'(curved.band), curved.target()), curved.vctrl,
+               curved.icp, at_lock);
+      check(magnitude(real'(curved.icp) - at_lock) <= 1.0,
+            "gain falling with vctrl: pump code within one step of the code for the gain at lock");
+    end
+
+    $display("no band reaches the target: cal_fail %0d, state %0d, band %0d, level %0d, code %0d, lock at %.1f us",
+             no_band.cal_fail, no_band.ctrl.state_code, no_band.band, no_band.level, no_band.icp,
+             no_band.lock_time * 1.0e6);
+    check(no_band.cal_fail && no_band.ctrl.state_code == 4'd6 && no_band.band == 6'd0 && no_band.level == 6'd42
+          && no_band.icp == 8'(PumpPreset),
+          "a ring too slow in every band and level sets cal_fail and closes on band 0, level 42 and the preset code");
     check(no_band.lock_time < 0.0, "a ring too slow in every band never shows lock");
 
     $display("0.05%% slip: lock at %.1f us, window misses %0d", slip.lock_time * 1.0e6, slip.ctrl.window_misses);
@@ -217,8 +340,12 @@ module logic_bench;
                  spread_11.lowest, spread_11.highest, spread_11.largest_step);
     check_spread("spread at N 12.000", spread_12.target(), spread_12.lock_time, spread_12.lock_falls,
                  spread_12.lowest, spread_12.highest, spread_12.largest_step);
+    check_centre("spread at N 11.000", 11.0, spread_11.ctrl.count_target, spread_11.ctrl.trim_target);
+    check_calibrated("spread at N 11.000", ring(1.6558e9, Kappa, 0.0, VMid), 11.0 * (1.0 - 0.5 * Depth), 1.0, -1,
+                     spread_11.lock_time, spread_11.lock_falls, spread_11.cal_fail, int'(spread_11.band),
+                     int'(spread_11.level), int'(spread_11.icp));
 
-    $display("8%% ring jump at 150 us: %0d drops, lock at the end %0d, lost flag %0d",
+    $display("8%% ring jump at 180 us: %0d drops, lock at the end %0d, lost flag %0d",
              disturbed.lock_falls, disturbed.lock, disturbed.ctrl.registers.lock_lost_flag);
     check(disturbed.lock_falls >= 1 && disturbed.ctrl.registers.lock_lost_flag,
           "an 8% ring jump drops lock and sets the lost flag");
