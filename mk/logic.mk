@@ -1,6 +1,7 @@
 LOGIC_SOURCES := $(shell cat rtl/ronspire.f)
-# the cosimulation wrapper holds the modulator alone
-COSIM_SOURCES := rtl/ronspire_mash.sv rtl/ronspire_requantiser.sv rtl/ronspire_modulator.sv rtl/ronspire_cosim.sv
+# the modulator bench and the cosimulation wrapper hold the modulator alone
+MODULATOR_SOURCES := rtl/ronspire_mash.sv rtl/ronspire_requantiser.sv rtl/ronspire_modulator.sv
+COSIM_SOURCES := $(MODULATOR_SOURCES) rtl/ronspire_cosim.sv
 
 .PHONY: cosim logic-lint logic-modulator logic-reset logic-cosim logic-bench
 all: build/cosim/ronspire_cosim.so
@@ -18,9 +19,9 @@ build/cosim/ronspire_cosim.so: $(COSIM_SOURCES)
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }
 	mv $(@D)/.so $@
 
-build/logic/modulator/Vmodulator_bench: $(LOGIC_SOURCES) tests/logic/modulator_bench.sv rtl/ronspire.f
+build/logic/modulator/Vmodulator_bench: $(MODULATOR_SOURCES) tests/logic/modulator_bench.sv
 	@mkdir -p $(@D)
-	verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module modulator_bench --Mdir $(@D) $(LOGIC_SOURCES) tests/logic/modulator_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module modulator_bench --Mdir $(@D) $(MODULATOR_SOURCES) tests/logic/modulator_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 logic-modulator: build/logic/modulator/Vmodulator_bench
 	$<
