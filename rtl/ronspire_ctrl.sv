@@ -29,14 +29,14 @@ module ronspire_ctrl (
   logic [7:0]  pump_preset, trim_code;
   logic [3:0]  state_code;
   logic        search_start, search_done;
-  logic        level_start, level_done, level_fail;
+  logic        level_start, level_done, level_fail, level_settled;
   logic        trim_start, trim_done, trim_fail;
   logic        loop_closed, lock_lost;
   logic        setup_ready, setup_send, setup_busy;
   logic [85:0] setup_word;
   logic [28:0] centre_ratio;
   logic [20:0] trim_target;
-  logic [15:0] count_target;
+  logic [15:0] count_target, trim_count_target;
 
   logic [15:0] divider_count;
   logic [7:0]  window_misses;
@@ -121,7 +121,8 @@ module ronspire_ctrl (
   );
 
   // both searches and the trim aim at the spread's centre, or at N with spread off
-  assign count_target = ronspire_calibration::count_target(centre_ratio);
+  assign count_target      = ronspire_calibration::count_target(centre_ratio);
+  assign trim_count_target = ronspire_calibration::trim_count_target(centre_ratio);
 
   ronspire_band_search band_search (
     .clock         (ref_clk),
@@ -141,13 +142,16 @@ module ronspire_ctrl (
     .divider_count (divider_count),
     .level         (search_level),
     .done          (level_done),
-    .fail          (level_fail)
+    .fail          (level_fail),
+    .settled       (level_settled)
   );
 
   ronspire_trim trim (
     .clock         (ref_clk),
     .reset_n       (ref_reset_n),
     .start         (trim_start),
+    .level_settled (level_settled),
+    .count_target  (trim_count_target),
     .target        (trim_target),
     .pump_preset   (pump_preset),
     .divider_count (divider_count),

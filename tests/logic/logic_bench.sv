@@ -319,6 +319,9 @@ module logic_bench;
       $display("gain falling with vctrl: trimmed at %.4f V, locked at %.4f V (vctrl %.4f V), code %0d against %.2f for the gain at lock",
                level_volts(real'(curved.level)), lock_volts(r, int'(curved.band), curved.target()), curved.vctrl,
                curved.icp, at_lock);
+      $display("gain falling with vctrl: trim c0 %0d in 1,024 cycles, D %0d, S %0d, T - c0 %0d, D' %.2f",
+               curved.ctrl.trim.unforced_count, curved.ctrl.trim.difference, $signed(curved.ctrl.trim.curvature),
+               $signed(curved.ctrl.trim.offset), real'(curved.ctrl.trim.corrected_difference) / 256.0);
       check(magnitude(real'(curved.icp) - at_lock) <= 1.0,
             "gain falling with vctrl: pump code within one step of the code for the gain at lock");
     end
