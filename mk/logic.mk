@@ -3,10 +3,10 @@ LOGIC_SOURCES := $(shell cat rtl/ronspire.f)
 MODULATOR_SOURCES := rtl/ronspire_mash.sv rtl/ronspire_requantiser.sv rtl/ronspire_modulator.sv
 COSIM_SOURCES := $(MODULATOR_SOURCES) rtl/ronspire_cosim.sv
 
-.PHONY: cosim logic-lint logic-modulator logic-reset logic-cosim logic-bench
+.PHONY: cosim logic-lint logic-modulator logic-trim logic-reset logic-cosim logic-bench
 all: build/cosim/ronspire_cosim.so
 cosim: build/cosim/ronspire_cosim.so
-TEST_TARGETS += logic-lint logic-modulator logic-reset logic-cosim
+TEST_TARGETS += logic-lint logic-modulator logic-trim logic-reset logic-cosim
 
 logic-lint:
 	verilator --lint-only -Wall --top-module ronspire_ctrl $(LOGIC_SOURCES)
@@ -24,6 +24,17 @@ build/logic/modulator/Vmodulator_bench: $(MODULATOR_SOURCES) tests/logic/modulat
 	verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module modulator_bench --Mdir $(@D) $(MODULATOR_SOURCES) tests/logic/modulator_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 logic-modulator: build/logic/modulator/Vmodulator_bench
+	$<
+
+TRIM_SOURCES := rtl/ronspire_calibration.sv rtl/ronspire_window_counter.sv rtl/ronspire_serial_multiplier.sv \
+  rtl/ronspire_long_division.sv rtl/ronspire_trim.sv
+
+# the trim bench holds the trim alone, so the calibration package's other constants go unused there
+build/logic/trim/Vtrim_bench: $(TRIM_SOURCES) tests/logic/trim_bench.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDPARAM --timescale 1ps/1ps --top-module trim_bench --Mdir $(@D) $(TRIM_SOURCES) tests/logic/trim_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+
+logic-trim: build/logic/trim/Vtrim_bench
 	$<
 
 logic-reset:
