@@ -24,9 +24,11 @@ module ronspire_trim (
   logic [15:0] count, unforced_count, up_count;
   logic [19:0] curvature, offset, curvature_size, offset_size;
   logic        multiply, multiplied, correction_negative, correction_fits;
-  logic [31:0] product, corrected;
+  logic [31:0] product;
+  logic [24:0] corrected;
   logic [23:0] corrected_difference;
-  logic [29:0] dividend;
+  logic [29:0] dividend, addend;
+  logic [22:0] rounding;
   logic [23:0] divisor;
   logic        divide, divided;
   logic [29:0] quotient;
@@ -77,14 +79,15 @@ module ronspire_trim (
   // a product beyond 19 bits is a curvature that no quadratic near the level explains
   assign correction_fits = curvature_size[19:16] == '0 && offset_size[19:16] == '0 && product[31:19] == '0;
 
-  // D' = D +- 4 |S (T - c0)| / D, rounded, with 8 fractional bits
-  assign corrected = correction_negative ? {8'd0, difference, 8'd0} - {2'd0, quotient}
-                                         : {8'd0, difference, 8'd0} + {2'd0, quotient};
+  // D' = D +- 4 |S (T - c0)| / D, rounded, with 8 fractional bits; a correction of 2^24 or more fails anyway
+  assign corrected = correction_negative ? {1'b0, difference, 8'd0} - {1'b0, quotient[23:0]}
+                                         : {1'b0, difference, 8'd0} + {1'b0, quotient[23:0]};
 
   // first pass: the correction, |S (T - c0)| x 1024 / D rounded; second pass: new code = preset x target / D',
-  // rounded, with the target difference in 1/256 counts
-  assign dividend = phase == Correct ? {1'b0, product[18:0], 10'd0} + 30'(difference[15:1])
-                                     : 30'(pump_preset) * 30'(target) + 30'(corrected_difference[23:1]);
+  // rounded, with the target difference in 1/256 counts; one adder serves both
+  assign addend   = phase == Correct ? {1'b0, product[18:0], 10'd0} : 30'(pump_preset) * 30'(target);
+  assign rounding = phase == Correct ? {8'd0, difference[15:1]} : corrected_difference[23:1];
+  assign dividend = addend + 30'(rounding);
   assign divisor  = phase == Correct ? {8'd0, difference} : corrected_difference;
 
   ronspire_long_division #(.DividendWidth(30), .DivisorWidth(24)) division (
@@ -162,7 +165,7 @@ module ronspire_trim (
           Correct:
             if (divided) begin
               corrected_difference <= corrected[23:0];
-              if (corrected[31] || corrected[30:24] != '0 || corrected[23:0] == '0) begin
+              if (quotient[29:24] != '0 || corrected[24] || corrected[23:0] == '0) begin
                 phase <= Idle;
                 done  <= 1'b1;
                 fail  <= 1'b1;
