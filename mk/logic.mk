@@ -19,9 +19,9 @@ build/cosim/ronspire_cosim.so: $(COSIM_SOURCES)
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }
 	mv $(@D)/.so $@
 
-build/logic/modulator/Vmodulator_bench: $(MODULATOR_SOURCES) tests/logic/modulator_bench.sv
+build/logic/modulator/Vmodulator_bench: $(MODULATOR_SOURCES) tests/logic/bench_checks.sv tests/logic/modulator_bench.sv
 	@mkdir -p $(@D)
-	verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module modulator_bench --Mdir $(@D) $(MODULATOR_SOURCES) tests/logic/modulator_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module modulator_bench --Mdir $(@D) $(MODULATOR_SOURCES) tests/logic/bench_checks.sv tests/logic/modulator_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 logic-modulator: build/logic/modulator/Vmodulator_bench
 	$<
@@ -30,9 +30,9 @@ TRIM_SOURCES := rtl/ronspire_calibration.sv rtl/ronspire_window_counter.sv rtl/r
   rtl/ronspire_long_division.sv rtl/ronspire_trim.sv
 
 # the trim bench holds the trim alone, so the calibration package's other constants go unused there
-build/logic/trim/Vtrim_bench: $(TRIM_SOURCES) tests/logic/trim_bench.sv
+build/logic/trim/Vtrim_bench: $(TRIM_SOURCES) tests/logic/bench_checks.sv tests/logic/trim_bench.sv
 	@mkdir -p $(@D)
-	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDPARAM --timescale 1ps/1ps --top-module trim_bench --Mdir $(@D) $(TRIM_SOURCES) tests/logic/trim_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	verilator --binary --timing -Wall -Wno-DECLFILENAME -Wno-UNUSEDPARAM --timescale 1ps/1ps --top-module trim_bench --Mdir $(@D) $(TRIM_SOURCES) tests/logic/bench_checks.sv tests/logic/trim_bench.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 logic-trim: build/logic/trim/Vtrim_bench
 	$<

@@ -3,9 +3,9 @@ MODEL_SOURCES := $(wildcard model/*.sv)
 .PHONY: model-smoke model-curves
 TEST_TARGETS += model-smoke model-curves
 
-build/model/Vmodel_smoke: $(MODEL_SOURCES) tests/logic/model_smoke.sv
+build/model/Vmodel_smoke: $(MODEL_SOURCES) tests/logic/bench_checks.sv tests/logic/model_smoke.sv
 	@mkdir -p $(@D)
-	verilator --binary --timing -Wall -j 2 --top-module model_smoke --Mdir $(@D) $(MODEL_SOURCES) tests/logic/model_smoke.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+	verilator --binary --timing -Wall -j 2 --timescale 1ps/1fs --top-module model_smoke --Mdir $(@D) $(MODEL_SOURCES) tests/logic/bench_checks.sv tests/logic/model_smoke.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
 
 model-smoke: build/model/Vmodel_smoke
 	$<

@@ -1,4 +1,5 @@
 module model_smoke;
+  import bench_checks::*;
   timeunit 1ps;
   timeprecision 1fs;
 
@@ -43,8 +44,6 @@ module model_smoke;
 
   // the bench's waits are computed delays
   /* verilator lint_off ZERODLY */
-  int passed = 0;
-  int failed = 0;
 
   ronspire_loop_model loop (
     .ref_clk   (ref_clk),
@@ -86,16 +85,6 @@ module model_smoke;
     .vctrl     (unit_vctrl),
     .v_cs      (unit_v_cs)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("pass: %s", what);
-    end else begin
-      failed++;
-      $display("miss: %s", what);
-    end
-  endtask
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;

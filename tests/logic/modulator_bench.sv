@@ -1,4 +1,5 @@
 module modulator_bench;
+  import bench_checks::*;
 
   localparam real Scale = 16777216.0;
   localparam int Cycles = 65536;
@@ -18,8 +19,6 @@ module modulator_bench;
   logic signed [26:0] unit_phase = '0;
   logic [7:0]         unit_code;
 
-  int passed = 0;
-  int failed = 0;
   int lowest_offset = 0;
   int highest_offset = 0;
 
@@ -42,16 +41,6 @@ module modulator_bench;
     .phase   (unit_phase),
     .code    (unit_code)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("pass: %s", what);
-    end else begin
-      failed++;
-      $display("miss: %s", what);
-    end
-  endtask
 
   // reference requantiser in real arithmetic, exact for 18 fractional bits
   class Requantiser;

@@ -1,4 +1,5 @@
 module reset_bench;
+  import bench_checks::*;
 
   logic        ref_clk = 1'b0;
   logic        div_clk = 1'b0;
@@ -19,8 +20,6 @@ module reset_bench;
   logic [63:0] bands_seen = '0;
   logic [63:0] levels_seen = '0;
   int          value_misses = 0;
-  int          passed = 0;
-  int          failed = 0;
 
   ronspire_ctrl dut (
     .ref_clk   (ref_clk),
@@ -43,16 +42,6 @@ module reset_bench;
     .lock      (lock),
     .cal_fail  (cal_fail)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("pass: %s", what);
-    end else begin
-      failed++;
-      $display("miss: %s", what);
-    end
-  endtask
 
   function automatic logic [55:0] unknown_bits();
     logic [55:0] outputs;

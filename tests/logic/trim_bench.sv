@@ -1,4 +1,5 @@
 module trim_bench;
+  import bench_checks::*;
   timeunit 1ps;
   timeprecision 1ps;
 
@@ -17,8 +18,6 @@ module trim_bench;
 
   // divider edges per 2,048 reference cycles unforced, forced up and forced down
   longint unforced_rate, up_rate, down_rate, rate, edges;
-  int     passed = 0;
-  int     failed = 0;
 
   initial begin
     clock = 1'b0;
@@ -54,16 +53,6 @@ module trim_bench;
     .done          (done),
     .fail          (fail)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("pass: %s", what);
-    end else begin
-      failed++;
-      $display("miss: %s", what);
-    end
-  endtask
 
   // one trim with counts c0, c+ and c- in 2,048-cycle windows and the target count; returns cycles to done
   task automatic run_trim(input longint c0, input longint c_up, input longint c_down, input logic [15:0] t,
