@@ -56,7 +56,7 @@ module ronspire_trim (
   );
 
   // On a quadratic curve the forced counts are c0 +- D/2 + S/2 about the unforced count c0, and the gain
-  // where the loop locks, (T - c0) / D forced steps from the level, gives D' = D + 4 S (T - c0) / D.
+  // where the loop locks, 2 (T - c0) / D forced steps from the level, gives D' = D + 4 S (T - c0) / D.
   // All counts are in 2,048-cycle windows: the unforced window is 1,024 cycles and counts double.
   assign curvature = {3'd0, up_count, 1'b0} - {4'd0, difference} - {2'd0, unforced_count, 2'd0};
   assign offset    = {4'd0, count_target} - {3'd0, unforced_count, 1'b0};
