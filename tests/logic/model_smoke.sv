@@ -1,4 +1,5 @@
 module model_smoke;
+  import bench_checks::*;
   timeunit 1ps;
   timeprecision 1fs;
 
@@ -7,6 +8,7 @@ module model_smoke;
   localparam real Target = 1.1e9;
   localparam real Icp = 47.0e-6;
   localparam real R1 = 4.0e3;
+  localparam logic [5:0] ForceLevel = 6'd32;
   localparam real VForce = 0.35;
   localparam real Cs = 3.0e-12;
 
@@ -42,8 +44,6 @@ module model_smoke;
 
   // the bench's waits are computed delays
   /* verilator lint_off ZERODLY */
-  int passed = 0;
-  int failed = 0;
 
   ronspire_loop_model loop (
     .ref_clk   (ref_clk),
@@ -55,6 +55,7 @@ module model_smoke;
     .force_up  (force_up),
     .force_dn  (force_dn),
     .cal_force (cal_force),
+    .level     (ForceLevel),
     .qnc_en    (qnc_en),
     .bias_en   (bias_en),
     .div_clk   (div_clk),
@@ -80,19 +81,10 @@ module model_smoke;
     .i_in      (unit_current),
     .sample    (1'b0),
     .cal_force (1'b0),
+    .level     (ForceLevel),
     .vctrl     (unit_vctrl),
     .v_cs      (unit_v_cs)
   );
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      passed++;
-      $display("pass: %s", what);
-    end else begin
-      failed++;
-      $display("miss: %s", what);
-    end
-  endtask
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
