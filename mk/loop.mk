@@ -1,4 +1,4 @@
-SETTLE_COSIM_SOURCES := $(shell cat rtl/ronspire.f) rtl/ronspire_cosim.sv model/ronspire_divider_count.sv benches/settle_cosim.sv
+SETTLE_COSIM_SOURCES := $(COSIM_SOURCES) model/ronspire_divider_count.sv benches/settle_cosim.sv
 
 .PHONY: loop-step1 settle-cosim
 TEST_TARGETS += loop-step1
@@ -8,7 +8,7 @@ settle-cosim: build/settle_cosim/settle_cosim.so
 # the settle deck's one cosimulation library: modulator and divider count together, since ngspice
 # crashes with two d_cosim libraries or instances in one deck; its own folder, because the
 # modulator library's rule empties build/cosim
-build/settle_cosim/settle_cosim.so: $(SETTLE_COSIM_SOURCES) rtl/ronspire.f
+build/settle_cosim/settle_cosim.so: $(SETTLE_COSIM_SOURCES)
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && ngspice -b -- vlnggen -Wall --timescale 1ps/1fs --top-module settle_cosim $(abspath $(SETTLE_COSIM_SOURCES)) > vlnggen.log 2>&1
 	@test -s $(@D)/.so || { cat $(@D)/vlnggen.log; echo "$@: vlnggen made no library"; exit 1; }
