@@ -31,6 +31,27 @@ def trimmed_code(kvco, ratio, rscale=1.0, target=TRIM_TARGET, r1=4e3):
     return int(min(max(code, CODES[0]), CODES[1]))
 
 
+# the logic's trim: preset code, and the target count difference per unit of N with 8 fractional bits,
+# 2 pi 2.7 MHz / 4 over a 2,048-cycle window at modulus 4 (the forced steps are Icp R1/8 each way)
+PUMP_PRESET = 47
+TRIM_GAIN_WORD = 5559
+
+
+def counted_code(difference, word, preset=PUMP_PRESET, gain_word=TRIM_GAIN_WORD):
+    """Pump code from the trim's count difference as the logic computes it: the preset times the target
+    difference over the counted one, rounded half up; returns the code and whether the trim fails (a
+    difference of zero or less, a quotient of zero or above 255)."""
+    if difference <= 0:
+        return preset, True
+    target = (word * gain_word) >> 24
+    quotient = (preset * target + difference * 128) // (difference * 256)
+    if quotient > CODES[1]:
+        return CODES[1], True
+    if quotient == 0:
+        return CODES[0], True
+    return quotient, False
+
+
 @dataclass(frozen=True)
 class Loop:
     kvco: float = TYPICAL_GAIN

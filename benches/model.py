@@ -11,36 +11,53 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import loop_model  # noqa: E402
+import ring_search  # noqa: E402
 import spice_run  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
 from pump import add_cost  # noqa: E402
-from ring_search import fit_ring  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARIES = {name: ROOT / "build" / "model_bench" / name / "Vmodel_bench" for name in ("ratios", "spread")}
 REFERENCE_HZ = 100e6
-RATIOS = (9.95, 11.25, 12.5)
-SPREAD = 0.005
-GAIN_FACTORS = (0.9, 1.0, 1.1)
+RATIOS = ring_search.RATIOS
+SPREAD_DEPTH = ring_search.SPREAD_DEPTH_WORD / 65536
+CASES = tuple((ratio, spread) for ratio in RATIOS for spread in (False, True))
+LOGIC_NAMES = ("lock_us", "cal_fail", "band", "level", "code")
 RUN_LENGTH = 220e-6
-RESET_RELEASE = 20e-9
-SPREAD_DEPTH = 328 / 65536
 
 
-def loop_rows(bands, rscale, cscale):
-    """Bandwidth and peaking after trim at each ratio and spread extreme, with the gain 10% either
-    side of the trim point's and at the lock point's own local gain."""
+def suffix(spread):
+    return "_spread" if spread else ""
+
+
+def calibrations(info, workdir, cost, unit_current):
+    """Band, level and code at each ratio with the spread off and on, as the logic finds them on the ring
+    counted at the corner."""
+    counts = ring_search.RingCounts(info, workdir, cost)
+    step = ring_search.forced_step(unit_current, info["rscale"])
+    return counts, ring_search.calibrate_all(counts, CASES, info["vdd"], step)
+
+
+def operating_points(result):
+    """The ratios a calibration serves: N with the spread off, both ends of the triangle with it on."""
+    ratio = result["ratio"]
+    if not result["spread"]:
+        return [(f"N {ratio:g}", ratio)]
+    return [(f"N {ratio:g} spread top", ratio), (f"N {ratio:g} spread bottom", ratio * (1 - SPREAD_DEPTH))]
+
+
+def loop_rows(results, codes, unit_current, rscale, cscale):
+    """Bandwidth and peaking at each operating point of every calibration that reached its code, at the
+    lock point's own local gain on the quadratic through the trim's counted points and its level."""
     rows = []
-    for ratio, entry in bands.items():
-        code = loop_model.trimmed_code(entry["trim_gain"], ratio, rscale)
-        icp = code * loop_model.UNIT_CURRENT
-        for name, at, local in ((f"N {ratio:g}", ratio, entry["gain"]),
-                                (f"N {ratio:g} spread bottom", ratio * (1 - SPREAD), entry["bottom_gain"])):
-            gains = [(f"trim point x{factor:g}", entry["trim_gain"] * factor) for factor in GAIN_FACTORS]
-            gains.append(("local", local))
-            for label, gain in gains:
-                loop = loop_model.Loop(kvco=gain, ratio=at, icp=icp, rscale=rscale, cscale=cscale)
-                rows.append((f"{name}, {label}", *loop_model.bandwidth_and_peaking(loop)))
+    for result, code in zip(results, codes):
+        if result["cal_fail"]:
+            continue
+        start, stop = result["span"]
+        for name, ratio in operating_points(result):
+            voltage, gain = ring_search.lock_point(result["local"], ratio * REFERENCE_HZ, start, stop)
+            loop = loop_model.Loop(kvco=gain, ratio=ratio, icp=code * unit_current, rscale=rscale, cscale=cscale)
+            rows.append((name, voltage, gain, code, *loop_model.bandwidth_and_peaking(loop)))
     return rows
 
 
@@ -55,17 +72,16 @@ def dac_run(info, workdir, cost):
     return {"errors": errors, "unit_current": float(np.mean(currents)) * 1e-6 / dac.PUMP_CODE}
 
 
-def model_run(info, table, gains, workdir):
-    """Cold start at each ratio and the spread profile, from the real-number models with the real logic;
-    the three ratios and the spread run as two binaries, so that the ratios stop at lock."""
+def model_run(info, curves, gains, workdir):
+    """Cold start and calibration at each ratio with the spread off and on, and the spread profile, from
+    the real-number models with the real logic, the ring read from the curves file; the ratios and the
+    spread run as two binaries, so that the ratios stop at lock."""
     missing = [str(path.relative_to(ROOT)) for path in BINARIES.values() if not path.is_file()]
     if missing:
         raise BenchError(f"{', '.join(missing)} missing: make all builds the model bench")
-    vdd = info["vdd"]
-    arguments = [f"+ronspire_ring_frequency={table['top']:.6e}", f"+ronspire_ring_ratio={table['ratio']:.8f}",
-                 f"+ronspire_ring_kappa={table['kappa']:.6f}", f"+ronspire_ring_v_mid={table['v_mid']:.5f}",
+    arguments = [f"+ronspire_ring_curves={curves}",
                  f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
-                 f"+ronspire_filter_vdd={vdd}", f"+ronspire_filter_v_force={vdd / 2:.5f}",
+                 f"+ronspire_filter_vdd={info['vdd']}",
                  f"+ronspire_pump_scale={gains['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
                  f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}"]
     text = ""
@@ -83,7 +99,7 @@ def model_run(info, table, gains, workdir):
 
 
 def parse_model_run(text):
-    """Figures from the model run's 'name ratio = value' lines; every one must be there and finite."""
+    """Figures from the model run's 'model name ratio = value' lines; every one must be there and finite."""
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"model (\w+) ([0-9.]+) = (\S+)", line.strip())
@@ -95,57 +111,90 @@ def parse_model_run(text):
             if not math.isfinite(value):
                 raise BenchError(f"model line is not finite: {line.strip()}")
             found[(match.group(1), float(match.group(2)))] = value
-    wanted = [("lock_us", ratio) for ratio in RATIOS] + [("cal_fail", ratio) for ratio in RATIOS]
+    wanted = [(name + suffix(spread), ratio) for ratio, spread in CASES for name in LOGIC_NAMES]
     wanted += [("spread_depth_pct", 11.25), ("spread_rate_khz", 11.25)]
-    missing = [key for key in wanted if key not in found]
+    missing = [f"{name} {ratio:g}" for name, ratio in wanted if (name, ratio) not in found]
     if missing:
-        raise BenchError(f"model run gave no {missing}")
+        raise BenchError(f"model run gave no {', '.join(missing)}")
     return found
+
+
+def logic_choice(figures, ratio, spread):
+    return {name: figures[(name + suffix(spread), ratio)] for name in LOGIC_NAMES}
+
+
+def compare(results, figures):
+    """The logic's band, level and code against the mirror's; a mismatch is a different outcome or band,
+    or a level or code more than one apart. Returns the mismatches and the code to run each case at, the
+    logic's where it calibrated."""
+    mismatches, codes = [], []
+    for result in results:
+        logic = logic_choice(figures, result["ratio"], result["spread"])
+        failed = bool(logic["cal_fail"])
+        if failed != result["cal_fail"] or logic["band"] != result["band"]:
+            mismatches.append(result)
+        elif not failed and (abs(logic["level"] - result["level"]) > 1 or abs(logic["code"] - result["code"]) > 1):
+            mismatches.append(result)
+        codes.append(result["code"] if failed else int(logic["code"]))
+    return mismatches, codes
+
+
+def cold_start(figures):
+    """Worst lock time over the runs whose calibration succeeded, a run that never locked counting as the
+    run's length, and the count of failed calibrations."""
+    locks, failures = [], 0
+    for ratio, spread in CASES:
+        logic = logic_choice(figures, ratio, spread)
+        if logic["cal_fail"]:
+            failures += 1
+        else:
+            locks.append(logic["lock_us"] if logic["lock_us"] >= 0 else RUN_LENGTH * 1e6)
+    return (max(locks) if locks else None), failures
 
 
 def main():
     info = spice_run.corner()
     workdir = spice_run.run_folder("model")
     cost = {}
-    lines = []
     try:
-        bands, table = fit_ring(info, workdir, cost)
-        rows = loop_rows(bands, info["rscale"], info["cscale"])
         gains = dac_run(info, workdir, cost)
-        figures, model_seconds = model_run(info, table, gains, workdir)
+        counts, results = calibrations(info, workdir, cost, gains["unit_current"])
+        curves = workdir / "ring_curves.txt"
+        ring_search.write_curves(curves, ring_search.curves_table(counts, results, info["vdd"]))
+        figures, model_seconds = model_run(info, curves, gains, workdir)
+        mismatches, codes = compare(results, figures)
+        rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,
             ValueError) as problem:
         print(f"model failed: {problem}", file=sys.stderr)
         return 1
 
-    for ratio, entry in bands.items():
-        print(f"# N {ratio:g}: band {entry['band']}, {entry['trim_gain'] / 1e6:.0f} MHz/V at the forced "
-              f"{table['v_mid']:.3f} V, trimmed code {loop_model.trimmed_code(entry['trim_gain'], ratio, info['rscale'])}; "
-              f"lock at {entry['voltage']:.4f} V, {entry['gain'] / 1e6:.0f} MHz/V; spread bottom at "
-              f"{entry['bottom_voltage']:.4f} V, {entry['bottom_gain'] / 1e6:.0f} MHz/V", file=sys.stderr)
-    print(f"# ring table: band 0 at {table['top'] / 1e9:.4f} GHz, {table['ratio']:.5f} per band, "
-          f"gain {table['kappa']:.4f} of the frequency per volt at {table['v_mid']:.3f} V", file=sys.stderr)
-    for name, bandwidth, peaking in rows:
-        print(f"# {name}: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB", file=sys.stderr)
+    for result in results:
+        logic = logic_choice(figures, result["ratio"], result["spread"])
+        mirror = ring_search.describe(result)
+        if result["cal_fail"]:
+            mirror = "fails, " + mirror
+        print(f"# N {result['ratio']:g}, spread {'on' if result['spread'] else 'off'}: bands "
+              f"{result['band_trials']}, levels {result.get('level_trials')}; {mirror}; logic: "
+              + ("fails, " if logic["cal_fail"] else "")
+              + f"band {logic['band']:.0f}, level {logic['level']:.0f}, code {logic['code']:.0f}, "
+              f"lock {logic['lock_us']:.1f} us" + (" (mismatch)" if result in mismatches else ""), file=sys.stderr)
+    lines = []
+    for name, voltage, gain, code, bandwidth, peaking in rows:
+        print(f"# {name}: lock at {voltage:.4f} V, {gain / 1e6:.0f} MHz/V, code {code}: {bandwidth / 1e6:.3f} MHz, "
+              f"{peaking:.3f} dB", file=sys.stderr)
         lines += [("bandwidth_mhz", bandwidth / 1e6), ("peaking_db", peaking)]
-    # a lock without calibration is no cold start, so it counts as none within the run
-    for ratio in RATIOS:
-        lock = figures[("lock_us", ratio)]
-        if figures[("cal_fail", ratio)]:
-            print(f"# N {ratio:g}: calibration failed (cal_fail), lock at {lock:.1f} us on the nearest band "
-                  "and preset code", file=sys.stderr)
-            lock = RUN_LENGTH * 1e6
-        elif lock < 0:
-            print(f"# N {ratio:g}: no lock within the {RUN_LENGTH * 1e6:.0f} us run", file=sys.stderr)
-            lock = RUN_LENGTH * 1e6
-        lines.append(("cold_lock_us", lock))
+    worst, failures = cold_start(figures)
+    if worst is not None:
+        lines.append(("cold_lock_us", worst))
+    lines += [("calibration_failures", failures), ("calibration_mismatches", len(mismatches))]
     print(f"# DAC gain error against the pump {gains['errors'][0]:+.3f}% at {dac.OUTS['low']} V, "
           f"{gains['errors'][1]:+.3f}% at {dac.OUTS['high']} V; pump {gains['unit_current'] * 1e6:.4f} uA a code",
           file=sys.stderr)
     lines.append(("dac_gain_error_pct", max(abs(error) for error in gains["errors"])))
     lines += [("spread_depth_pct", figures[("spread_depth_pct", 11.25)]),
               ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
-              ("model_cpu_s", model_seconds)]
+              ("model_cpu_s", model_seconds), ("ring_runs", len(counts.measured))]
     lines += sorted(cost.items())
     return spice_run.print_figures(lines, "model")
 

@@ -6,26 +6,45 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
+import loop_model  # noqa: E402
 from loop_blocks import BenchError, bits, header_lines, run_ngspice  # noqa: E402
 from spice_run import run_cost  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
 RATIOS = (9.95, 11.25, 12.5)
-SPREAD = 0.005
 LOW, HIGH = 0.2, 0.42
-SETTLE_TIME = 3e-9
 # the ring starts in its running pattern, its first period within 0.12% of the settled one (ss, forced
-# voltage), so the fit counts from half a nanosecond; 1.7 expected periods hold the three crossings of
+# voltage), so a count starts half a nanosecond in; 1.7 expected periods hold the three crossings of
 # one whole period with 13% to spare
 FIT_SETTLE_TIME = 0.5e-9
 FIT_CYCLES = 1.7
-SEARCH_SHARE = 0.9
-SLOWEST_SHARE = 0.2
-LOW_END_SHARE = 0.7
+FIRST_SHARE = 0.75
+
+# the logic's calibration
+FRACTION_BITS = 24
+SPREAD_DEPTH_WORD = 328
+BAND_LEVEL = 26
+LEVEL_CODES = (22, 42)
+LEVELS = 64
+PUMP_PRESET = 47
+R1 = 4e3
+SEARCH_WINDOW = 256 / REFERENCE_HZ / 4
+TRIM_WINDOW = 2048 / REFERENCE_HZ / 4
+
+# a band trial is judged from the counted bands on either side when their period ladder puts it this far
+# from the target; every count checks the ladder, and a miss beyond the tolerance reruns every search counted
+BAND_MARGIN = 0.03
+LADDER_TOLERANCE = 0.01
+# the written curves rise over the level window and two levels beyond, at least this share of the gain
+RISE_SHARE = 0.2
 
 
 class FewEdges(BenchError):
+    pass
+
+
+class LadderMiss(BenchError):
     pass
 
 
@@ -34,7 +53,7 @@ def ring_setup(info, band, levels, level_time, workdir):
     levels = list(levels) + [levels[-1]] * (3 - len(levels))
     lines = [header_lines(info, True).rstrip("\n"), f".include {ROOT / 'spice' / 'ring.sp'}"]
     lines.append(".param " + " ".join(f"band{bit}={level}" for bit, level in zip(range(5, -1, -1), bits(band, 6))))
-    lines.append(".param " + " ".join(f"level{index}={level:.4f}" for index, level in enumerate(levels)))
+    lines.append(".param " + " ".join(f"level{index}={level:.5f}" for index, level in enumerate(levels)))
     lines.append(f".param level_time={level_time:.3e} stop={stop:.3e}")
     (workdir / "ring_fit_setup.sp").write_text("\n".join(lines) + "\n")
 
@@ -65,7 +84,7 @@ def ring_run(info, workdir, band, levels, cost, level_time, settle):
 
 
 def counted(info, workdir, band, levels, cost, level_time, settle):
-    name = f"ring_band{band:02d}_" + "_".join(f"{round(1000 * level)}" for level in levels)
+    name = f"ring_band{band:02d}_" + "_".join(f"{round(1e4 * level)}" for level in levels)
     ring_setup(info, band, levels, level_time, workdir)
     _, log = run_ngspice(ROOT / "benches" / "ring_fit.sp", name, workdir, ["ring_fit.txt"])
     for key, value in run_cost(log).items():
@@ -77,31 +96,18 @@ def counted(info, workdir, band, levels, cost, level_time, settle):
     return window_frequencies(data[:, 0], data[:, 1], len(levels), level_time, settle)
 
 
-def predicted_band(target, middles):
-    """Band for the target, interpolated in log frequency between the bands measured so far."""
-    codes = sorted(middles)
-    logs = np.log([middles[code] for code in codes])
-    if len(codes) < 2 or np.any(np.diff(logs) >= 0):
-        raise BenchError(f"measured bands do not fall in frequency as the code rises: {middles}")
-    return int(round(float(np.interp(-math.log(target), -logs, codes))))
-
-
-def ladder_band(target, middles):
-    """Band for the target, interpolated in period between the bands measured so far: each band adds
-    about the same delay, so the period is near linear in the code where the frequency is not."""
-    codes = sorted(middles)
-    periods = 1 / np.array([middles[code] for code in codes])
-    if len(codes) < 2 or np.any(np.diff(periods) <= 0):
-        raise BenchError(f"measured bands do not fall in frequency as the code rises: {middles}")
-    return int(round(float(np.interp(1 / target, periods, codes))))
+def fit_level_time(frequency):
+    return FIT_SETTLE_TIME + FIT_CYCLES / frequency
 
 
 def tuning_curve(levels, frequencies):
-    """Quadratic through the three levels; the frequency must rise with vctrl."""
+    """Quadratic through the counted levels; the frequency must rise with vctrl."""
     levels = np.asarray(levels, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if len(levels) != 3 or np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise BenchError("ring frequency does not rise with vctrl over the three levels")
+    order = np.argsort(levels)
+    levels, frequencies = levels[order], frequencies[order]
+    if len(levels) < 3 or np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise BenchError("ring frequency does not rise with vctrl over the counted levels")
     return np.polyfit(levels, frequencies, 2)
 
 
@@ -115,68 +121,353 @@ def lock_point(curve, target, low=LOW, high=HIGH):
     return voltage, float(np.polyval(np.polyder(curve), voltage))
 
 
-def nearest_band(info, workdir, target, middles, forced, cost, level_time, settle):
-    """Band whose frequency at the forced voltage is nearest the target, as the logic's search picks it,
-    from single-level runs of the predicted band and its neighbour on the target's side."""
-    band = predicted_band(target, middles)
-    for _ in range(8):
-        if band not in middles:
-            middles[band] = ring_run(info, workdir, band, [forced], cost, level_time, settle)[0]
-        # frequency falls as the code rises, so a band too slow has its nearer neighbour below it
-        neighbour = band - 1 if middles[band] < target else band + 1
-        if not 0 <= neighbour <= 63:
-            return band
-        if neighbour not in middles:
-            middles[neighbour] = ring_run(info, workdir, neighbour, [forced], cost, level_time, settle)[0]
-        if abs(middles[neighbour] - target) >= abs(middles[band] - target):
-            return band
-        guess = predicted_band(target, middles)
-        band = neighbour if guess == band else guess
-    raise BenchError(f"no band settled nearest {target / 1e9:.4f} GHz")
+def ratio_word(ratio, spread=False):
+    """The ratio as the logic holds it, 24 fractional bits, lowered by half the spread's depth when the
+    spread is on, where the calibration aims."""
+    word = int(ratio * 2**FRACTION_BITS)
+    if spread:
+        word -= (word * SPREAD_DEPTH_WORD) >> 17
+    return word
 
 
-def fit_level_time(frequency):
-    return FIT_SETTLE_TIME + FIT_CYCLES / frequency
+def search_target(word):
+    """Divider edges that a 256-cycle window counts at the ratio, at modulus 4."""
+    return (word + (1 << 17)) >> 18
 
 
-def fit_count(info, workdir, band, level, cost, expected):
-    return ring_run(info, workdir, band, [level], cost, fit_level_time(expected), FIT_SETTLE_TIME)[0]
+def level_voltage(level, vdd):
+    return level * vdd / LEVELS
 
 
-def fit_ring(info, workdir, cost, ratios=RATIOS):
-    """For each ratio, the band that the logic's search picks, its gain at the forced voltage, which the
-    trim measures, and its lock points at N and at the spread's bottom.
+def forced_step(unit_current, rscale):
+    """vctrl's offset from the level while the pump is forced, Icp R1/8 at the preset code."""
+    return PUMP_PRESET * unit_current * R1 * rscale / 8
 
-    Each run counts one band at one level over a few periods of the frequency it expects; a shorter
-    level is run again. The search's count at the forced voltage is the middle point of the chosen band's
-    curve, whose ends are counted in runs of their own."""
-    forced = info["vdd"] / 2
-    fastest = REFERENCE_HZ * max(ratios)
-    middles = {0: fit_count(info, workdir, 0, forced, cost, fastest)}
-    middles[63] = fit_count(info, workdir, 63, forced, cost, SLOWEST_SHARE * middles[0])
-    bands, ends = {}, {}
-    for target_ratio in ratios:
-        target = target_ratio * REFERENCE_HZ
-        search_time = fit_level_time(SEARCH_SHARE * target)
-        guess = ladder_band(target, middles)
-        if guess not in middles:
-            middles[guess] = ring_run(info, workdir, guess, [forced], cost, search_time, FIT_SETTLE_TIME)[0]
-        band = nearest_band(info, workdir, target, middles, forced, cost, search_time, FIT_SETTLE_TIME)
-        # at ff the two lower ratios can share the slowest band
-        if band not in ends:
-            # wait the full settling time at the low end, where the starved rails charge slowly: the first
-            # period after the start runs 0.1% long, and the first after a step from the high end 0.1% short
-            low_time = SETTLE_TIME + FIT_CYCLES / (LOW_END_SHARE * middles[band])
-            ends[band] = (ring_run(info, workdir, band, [LOW], cost, low_time, SETTLE_TIME)[0],
-                          fit_count(info, workdir, band, HIGH, cost, middles[band]))
-        low, high = ends[band]
-        curve = tuning_curve((LOW, forced, HIGH), (low, middles[band], high))
-        entry = {"band": band, "curve": curve, "trim_gain": float(np.polyval(np.polyder(curve), forced))}
-        entry["voltage"], entry["gain"] = lock_point(curve, target)
-        entry["bottom_voltage"], entry["bottom_gain"] = lock_point(curve, target * (1 - SPREAD))
-        bands[target_ratio] = entry
-    codes = np.array(sorted(middles))
-    slope, intercept = np.polyfit(codes, np.log([middles[code] for code in codes]), 1)
-    kappa = float(np.mean([entry["trim_gain"] / middles[entry["band"]] for entry in bands.values()]))
-    table = {"top": float(np.exp(intercept)), "ratio": float(np.exp(slope)), "kappa": kappa, "v_mid": forced}
-    return bands, table
+
+class RingCounts:
+    """Ring frequencies counted on transistors, one band at one control voltage a run, each counted once;
+    a search asks for the count that a window of the logic gives, or only for its side of the target."""
+
+    def __init__(self, info, workdir, cost, ladder=True):
+        self.info, self.workdir, self.cost = info, workdir, cost
+        self.measured = {}
+        self.ladder = ladder
+
+    @staticmethod
+    def key(band, voltage):
+        return band, round(voltage * 1e5)
+
+    def known(self, band, voltage):
+        return self.key(band, voltage) in self.measured
+
+    def frequency(self, band, voltage):
+        key = self.key(band, voltage)
+        if key not in self.measured:
+            expected = self.expected(band, voltage)
+            ladder = self.ladder_frequency(band, voltage)
+            found = float(ring_run(self.info, self.workdir, band, [voltage], self.cost,
+                                   fit_level_time(expected), FIT_SETTLE_TIME)[0])
+            self.measured[key] = found
+            if self.ladder and ladder is not None and abs(ladder / found - 1) > LADDER_TOLERANCE:
+                raise LadderMiss(f"band {band} at {voltage:.4f} V counts {found / 1e9:.5f} GHz, its ladder "
+                                 f"{ladder / 1e9:.5f} GHz")
+        return self.measured[key]
+
+    def count(self, band, voltage, window=SEARCH_WINDOW):
+        return math.floor(self.frequency(band, voltage) * window)
+
+    def points(self, band):
+        return sorted((key / 1e5, frequency) for (code, key), frequency in self.measured.items() if code == band)
+
+    def at_voltage(self, voltage):
+        here = round(voltage * 1e5)
+        return {code: frequency for (code, key), frequency in self.measured.items() if key == here}
+
+    def ladder_frequency(self, band, voltage):
+        """Frequency between the nearest counted bands on either side, linear in period along the code."""
+        bands = self.at_voltage(voltage)
+        below = [code for code in bands if code < band]
+        above = [code for code in bands if code > band]
+        if not below or not above:
+            return None
+        low, high = max(below), min(above)
+        return float(1 / np.interp(band, [low, high], [1 / bands[low], 1 / bands[high]]))
+
+    def expected(self, band, voltage):
+        """A frequency for the run's length: the ladder, the band's nearest counted point, the nearest
+        counted band moved by its delay, or the first guess."""
+        ladder = self.ladder_frequency(band, voltage)
+        if ladder is not None:
+            return ladder
+        points = self.points(band)
+        if points:
+            return min(points, key=lambda point: abs(point[0] - voltage))[1]
+        bands = self.at_voltage(voltage)
+        if bands:
+            # each band adds about 1/30 of band 0's period
+            nearest = min(bands, key=lambda code: abs(code - band))
+            return bands[nearest] * (30 + nearest) / (30 + band)
+        return FIRST_SHARE * REFERENCE_HZ * min(RATIOS)
+
+    def bounds(self, band, voltage, share):
+        """Least and greatest count the window can give, from the counted points beside it, frequency
+        falling as the code rises and rising with vctrl, and from the ladder widened by share."""
+        if self.known(band, voltage):
+            count = self.count(band, voltage)
+            return count, count
+        low, high = 0, math.inf
+        here = round(voltage * 1e5)
+        for (code, key), frequency in self.measured.items():
+            count = math.floor(frequency * SEARCH_WINDOW)
+            if key == here and code > band or code == band and key < here:
+                low = max(low, count)
+            if key == here and code < band or code == band and key > here:
+                high = min(high, count)
+        ladder = self.ladder_frequency(band, voltage) if self.ladder else None
+        if ladder is not None:
+            low = max(low, ladder * SEARCH_WINDOW * (1 - share))
+            high = min(high, ladder * SEARCH_WINDOW * (1 + share))
+        return low, high
+
+    def reaches(self, band, voltage, target):
+        """Whether the window's count reaches the target, counted only where its bounds leave it open."""
+        low, high = self.bounds(band, voltage, BAND_MARGIN)
+        if low >= target:
+            return True
+        if high < target:
+            return False
+        return self.count(band, voltage) >= target
+
+    def error_floor(self, band, voltage, target):
+        """Least error in counts that the window can have, from what is known of it."""
+        low, high = self.bounds(band, voltage, LADDER_TOLERANCE)
+        return max(low - target, target - high, 0)
+
+
+def binary_search(keep, clamp=None):
+    """Six trials from 32 down, bit by bit; keep(code) says whether the trial's bit stays set.
+    Returns the trials in order, the code kept before the last trial and the last trial's verdict."""
+    kept, trial, order, last = 0, 32, [], False
+    for bit in range(5, -1, -1):
+        code = clamp(trial) if clamp else trial
+        last = keep(code)
+        order.append(code)
+        if bit:
+            kept = trial if last else kept
+            trial = kept | 1 << (bit - 1)
+    return order, kept, last
+
+
+def nearest(counts, band_of, voltage_of, order, target, lower_ties=False):
+    """The trial whose count is nearest the target, every trial that could be nearest counted: the first
+    of equals in order, or the lowest code with lower_ties."""
+    while True:
+        exact = [code for code in order if counts.known(band_of(code), voltage_of(code))]
+        errors = {code: abs(counts.count(band_of(code), voltage_of(code)) - target) for code in exact}
+        best = min(errors.values()) if errors else math.inf
+        # a trial judged from a counted neighbour can at most tie with it, where their counts are equal,
+        # which a level or band step of several counts rules out
+        open_codes = [code for code in order if code not in errors
+                      and counts.error_floor(band_of(code), voltage_of(code), target) < best]
+        if not open_codes:
+            break
+        counts.count(band_of(open_codes[0]), voltage_of(open_codes[0]))
+    tie = (lambda code: code) if lower_ties else order.index
+    best = min(errors, key=lambda code: (errors[code], tie(code)))
+    return best, errors[best]
+
+
+def band_search(counts, word, vdd):
+    """The logic's band search at level 26: frequency falls as the code rises, a trial whose count reaches
+    the target keeps its bit, band 0 is counted last only when every trial was too slow, and the search
+    fails when the nearest band is more than 1/32 of the target away."""
+    target = search_target(word)
+    voltage = level_voltage(BAND_LEVEL, vdd)
+    order, kept, last = binary_search(lambda band: counts.reaches(band, voltage, target))
+    if kept == 0 and not last:
+        order.append(0)
+    band, error = nearest(counts, lambda code: code, lambda code: voltage, order, target)
+    return {"band": band, "band_trials": order, "band_error": error, "band_fail": error > target >> 5}
+
+
+def level_search(counts, band, word, vdd):
+    """The logic's level search in the chosen band: frequency rises with the level, a trial too slow keeps
+    its bit, every trial is clamped into the level window, and the nearest level is kept, ties to the
+    lower. At an end of the window with the target beyond it, one more window one step inside; the search
+    fails when the end's error exceeds that step's count difference."""
+    target = search_target(word)
+    low, high = LEVEL_CODES
+
+    def voltage(level):
+        return level_voltage(level, vdd)
+
+    order, _, _ = binary_search(lambda level: not counts.reaches(band, voltage(level), target),
+                                lambda trial: min(max(trial, low), high))
+    level, error = nearest(counts, lambda code: band, voltage, order, target, lower_ties=True)
+    fail = False
+    for end, inside, beyond in ((low, low + 1, lambda count: count > target),
+                                (high, high - 1, lambda count: count < target)):
+        if level == end and beyond(counts.count(band, voltage(end))):
+            step = abs(counts.count(band, voltage(end)) - counts.count(band, voltage(inside)))
+            fail = error > step
+    return {"level": level, "level_trials": order, "level_error": error, "level_fail": fail}
+
+
+def trim(counts, band, level, word, vdd, step):
+    """The trim at the level: two 2,048-cycle windows with the pump forced up and down, and the code that
+    holds the loop's gain product, rounded as the logic rounds it."""
+    centre = level_voltage(level, vdd)
+    up = counts.count(band, centre + step, TRIM_WINDOW)
+    down = counts.count(band, centre - step, TRIM_WINDOW)
+    code, fail = loop_model.counted_code(up - down, word)
+    return {"difference": up - down, "code": code, "trim_fail": fail,
+            "trim_gain": (up - down) / TRIM_WINDOW / (2 * step)}
+
+
+def calibrate(counts, ratio, spread, vdd, step):
+    """Band, level and code as the logic finds them for the ratio, aimed at the spread's centre when it is on;
+    a failed step ends the calibration there, as the logic does."""
+    word = ratio_word(ratio, spread)
+    result = {"ratio": ratio, "spread": spread, "word": word, "level": None, "code": PUMP_PRESET,
+              "cal_fail": True}
+    result.update(band_search(counts, word, vdd))
+    if result["band_fail"]:
+        return result
+    result.update(level_search(counts, result["band"], word, vdd))
+    if result["level_fail"]:
+        return result
+    result.update(trim(counts, result["band"], result["level"], word, vdd, step))
+    result["cal_fail"] = result["trim_fail"]
+    centre = level_voltage(result["level"], vdd)
+    result["span"] = (centre - step, centre + step)
+    result["local"] = tuning_curve([centre - step, centre, centre + step],
+                                   [counts.frequency(result["band"], voltage) for voltage in
+                                    (centre - step, centre, centre + step)])
+    return result
+
+
+def calibrate_all(counts, cases, vdd, step):
+    """Every case's calibration; a ladder miss reruns them all with every trial counted."""
+    try:
+        return [calibrate(counts, ratio, spread, vdd, step) for ratio, spread in cases]
+    except LadderMiss as miss:
+        print(f"# {miss}: every band trial counted", file=sys.stderr)
+        counts.ladder = False
+        return [calibrate(counts, ratio, spread, vdd, step) for ratio, spread in cases]
+
+
+def rising_curve(curve, centre, low, high):
+    """The quadratic with the same value and gain at the centre and its curvature held so that it rises
+    from low to high at RISE_SHARE of that gain or more; the values at the counted points move by at most
+    the curvature's change times the square of their distance."""
+    c2, c1, c0 = curve
+    gain = c1 + 2 * c2 * centre
+    if gain <= 0:
+        raise BenchError(f"ring gain at {centre:.4f} V is {gain:.3g} Hz/V")
+    bound = (1 - RISE_SHARE) * gain / 2
+    c2 = min(max(c2, -bound / (high - centre)), bound / (centre - low))
+    value = np.polyval(curve, centre)
+    return np.array([c2, gain - 2 * c2 * centre, value - gain * centre + c2 * centre**2])
+
+
+def band_curve(counts, results, vdd, low=None, high=None):
+    """The band's quadratic from every counted point within its calibrations' trim spans, with its value
+    and gain at the middle of their levels kept and its curvature held so that it rises from low to high:
+    by default over the levels the searches visited and one level beyond."""
+    band = results[0]["band"]
+    spans = [result["span"] for result in results]
+    points = [point for point in counts.points(band)
+              if any(start - 1e-6 <= point[0] <= stop + 1e-6 for start, stop in spans)]
+    curve = np.polyfit(*zip(*points), 2)
+    centre = float(np.mean([level_voltage(result["level"], vdd) for result in results]))
+    visited = [voltage for span in spans for voltage in span]
+    visited += [level_voltage(level, vdd) for result in results for level in result["level_trials"]]
+    low = min(visited) - vdd / LEVELS if low is None else low
+    high = max(visited) + vdd / LEVELS if high is None else high
+    return rising_curve(curve, centre, low, high)
+
+
+def fitted_entry(counts, result, vdd, ratio):
+    entry = dict(result)
+    start, stop = result["span"]
+    # the settle bench tabulates the curve from LOW to HIGH
+    entry["curve"] = band_curve(counts, [result], vdd, min(LOW, start), max(HIGH, stop))
+    entry["voltage"], entry["gain"] = lock_point(result["local"], ratio * REFERENCE_HZ, start, stop)
+    return entry
+
+
+def fit_ring(info, workdir, cost, ratios=RATIOS, unit_current=loop_model.UNIT_CURRENT):
+    """For each ratio with the spread off, the band, level and pump code that the logic's calibration finds,
+    the band's curve, and the lock point at the ratio with its local gain; trim_gain is the gain the
+    trim measures at the level, from its counts.
+
+    Each run counts one band at one level over a few periods of the frequency it expects."""
+    counts = RingCounts(info, workdir, cost)
+    step = forced_step(unit_current, info.get("rscale", 1.0))
+    results = calibrate_all(counts, [(ratio, False) for ratio in ratios], info["vdd"], step)
+    bands = {}
+    for ratio, result in zip(ratios, results):
+        if result["cal_fail"]:
+            raise BenchError(f"calibration fails at N {ratio:g}: {describe(result)}")
+        bands[ratio] = fitted_entry(counts, result, info["vdd"], ratio)
+    return bands, counts
+
+
+def describe(result):
+    if result["band_fail"]:
+        return f"nearest band {result['band']} is {result['band_error']} counts off"
+    if result.get("level_fail"):
+        return f"level {result['level']} at the window's end is {result['level_error']} counts off"
+    if result.get("trim_fail"):
+        return f"trim difference {result['difference']} counts gives code {result['code']}"
+    return f"band {result['band']}, level {result['level']}, code {result['code']}"
+
+
+def curves_table(counts, results, vdd):
+    """Every band's quadratic, frequency = c0 + c1 v + c2 v^2: the calibrated bands their own, the rest
+    the nearest calibrated band's shape scaled to their frequency at level 26, counted or interpolated in
+    period between the counted bands."""
+    groups = {}
+    for result in results:
+        if result.get("local") is not None:
+            groups.setdefault(result["band"], []).append(result)
+    if not groups:
+        raise BenchError("no calibration reached the trim, so no band has a curve")
+    shapes = {band: band_curve(counts, group, vdd) for band, group in groups.items()}
+    voltage = level_voltage(BAND_LEVEL, vdd)
+    at_level = counts.at_voltage(voltage)
+    if len(at_level) < 2:
+        raise BenchError(f"{len(at_level)} bands counted at level {BAND_LEVEL}")
+    codes = np.array(sorted(at_level))
+    periods = np.array([1 / at_level[code] for code in codes])
+    table = []
+    for band in range(LEVELS):
+        if band in shapes:
+            table.append(shapes[band])
+            continue
+        # linear in period, carried on beyond the end bands along their segment
+        index = min(max(int(np.searchsorted(codes, band)), 1), len(codes) - 1)
+        slope = (periods[index] - periods[index - 1]) / (codes[index] - codes[index - 1])
+        period = periods[index - 1] + slope * (band - codes[index - 1])
+        if period <= 0:
+            raise BenchError(f"band {band}'s period interpolates to {period:.3g} s")
+        shape = shapes[min(shapes, key=lambda code: (abs(code - band), code))]
+        table.append(shape / period / np.polyval(shape, voltage))
+    return table
+
+
+def write_curves(path, table):
+    lines = [f"{band} {c0:.9e} {c1:.9e} {c2:.9e}" for band, (c2, c1, c0) in enumerate(table)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_curves(path):
+    table = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"garbled curves line: {line!r}")
+        table[int(fields[0])] = np.array([float(fields[3]), float(fields[2]), float(fields[1])])
+    if sorted(table) != list(range(LEVELS)):
+        raise BenchError(f"curves file holds bands {sorted(table)}")
+    return [table[band] for band in range(LEVELS)]

@@ -31,6 +31,30 @@ def test_trimmed_code_rounds_and_clamps():
     assert model.trimmed_code(1e13, 11.25) == 1
 
 
+def test_trim_gain_word_is_the_target_difference():
+    counts_per_ratio = model.TRIM_TARGET / 4 * 2048 / model.REFERENCE_HZ / 4
+    assert model.TRIM_GAIN_WORD == round(counts_per_ratio * 256)
+
+
+def test_counted_code_known_answer():
+    # 47 x 62,538 / (256 x 218) = 52.67 rounds to 53; half the difference doubles the code
+    word = 11 * 2**24 + 2**22
+    assert model.counted_code(218, word) == (53, False)
+    assert model.counted_code(109, word) == (105, False)
+    assert model.counted_code(436, word) == (26, False)
+    # rounds half up: 47 x 62,538 / 256 = 11,481.9 over 1,531 is 7.499, over 1,530 is 7.504
+    assert model.counted_code(1531, word) == (7, False)
+    assert model.counted_code(1530, word) == (8, False)
+
+
+def test_counted_code_failures():
+    word = 11 * 2**24 + 2**22
+    assert model.counted_code(0, word) == (47, True)
+    assert model.counted_code(-12, word) == (47, True)
+    assert model.counted_code(20, word) == (255, True)
+    assert model.counted_code(30000, word) == (1, True)
+
+
 # sampled loop against the continuous one
 
 def test_ideal_sampling_matches_continuous_slow_loop():

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop_model  # noqa: E402
 import model  # noqa: E402
 import ring_search  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
@@ -41,16 +42,6 @@ def test_window_frequencies_needs_edges():
         ring_search.window_frequencies(time, np.sin(2 * np.pi * 1e8 * time), 1, LEVEL, SETTLE)
 
 
-def test_predicted_band_falls_with_code():
-    table = {code: 2.0e9 * 0.98 ** code for code in (0, 20, 63)}
-    assert ring_search.predicted_band(2.0e9 * 0.98 ** 28, table) == 28
-    assert ring_search.predicted_band(2.0e9 * 0.98 ** 11, table) == 11
-    assert ring_search.predicted_band(3.0e9, table) == 0
-    assert ring_search.predicted_band(0.1e9, table) == 63
-    with pytest.raises(BenchError):
-        ring_search.predicted_band(1.125e9, {0: 0.5e9, 63: 1.0e9})
-
-
 def test_lock_point_known_answer():
     levels = [0.2, 0.31, 0.42]
     frequencies = [1.0e9 + 1.0e9 * (level - 0.2) + 0.5e9 * (level - 0.2) ** 2 for level in levels]
@@ -67,102 +58,6 @@ def test_lock_point_rejects_falling_and_outside():
     curve = ring_search.tuning_curve([0.2, 0.31, 0.42], [1.0e9, 1.1e9, 1.2e9])
     with pytest.raises(BenchError):
         ring_search.lock_point(curve, 1.5e9)
-
-
-def test_loop_rows_gain_moves_bandwidth():
-    entry = {"band": 20, "trim_gain": 1.0e9, "voltage": 0.35, "gain": 1.0e9, "bottom_voltage": 0.34,
-             "bottom_gain": 1.05e9}
-    rows = {name: bandwidth for name, bandwidth, _ in model.loop_rows({11.25: entry}, 1.0, 1.0)}
-    assert len(rows) == 8
-    assert 3.5e6 < rows["N 11.25, trim point x1"] < 4.5e6
-    assert rows["N 11.25, trim point x0.9"] < rows["N 11.25, trim point x1"] < rows["N 11.25, trim point x1.1"]
-    assert rows["N 11.25 spread bottom, local"] > rows["N 11.25, local"]
-
-
-GOOD = """noise
-model lock_us 9.95 = 86.1
-model lock_us 11.25 = 85.9
-model lock_us 12.5 = -1
-model cal_fail 9.95 = 0
-model cal_fail 11.25 = 0
-model cal_fail 12.5 = 1
-model spread_depth_pct 11.25 = 0.494
-model spread_rate_khz 11.25 = 32.01
-"""
-
-
-def test_parse_model_run():
-    found = model.parse_model_run(GOOD)
-    assert found[("lock_us", 9.95)] == 86.1
-    assert found[("lock_us", 12.5)] == -1
-    assert found[("spread_rate_khz", 11.25)] == 32.01
-    assert found[("cal_fail", 12.5)] == 1 and found[("cal_fail", 9.95)] == 0
-
-
-def test_parse_model_run_missing_or_garbled():
-    with pytest.raises(BenchError):
-        model.parse_model_run(GOOD.replace("model spread_rate_khz 11.25 = 32.01\n", ""))
-    with pytest.raises(BenchError):
-        model.parse_model_run(GOOD.replace("= 85.9", "= 8x5"))
-    with pytest.raises(BenchError):
-        model.parse_model_run(GOOD.replace("= 85.9", "= nan"))
-
-
-def test_nearest_band_on_uneven_table(monkeypatch):
-    # steps of 1% and 3% alternate, so a geometric guess from the ends is off
-    table = [2.0e9]
-    for code in range(1, 64):
-        table.append(table[-1] * (0.99 if code % 2 else 0.97))
-    runs = []
-
-    def fake_run(info, workdir, band, levels, cost, *timing):
-        runs.append(band)
-        return np.array([table[band]])
-
-    monkeypatch.setattr(ring_search, "ring_run", fake_run)
-    for target in (table[10] * 0.999, table[37] * 1.004, table[52] * 0.996):
-        middles = {0: table[0], 63: table[63]}
-        band = ring_search.nearest_band({}, None, target, middles, 0.35, {}, LEVEL, SETTLE)
-        assert band == min(range(64), key=lambda code: abs(table[code] - target))
-    assert len(runs) < 20
-    middles = {0: table[0], 63: table[63]}
-    assert ring_search.nearest_band({}, None, 3.0e9, middles, 0.35, {}, LEVEL, SETTLE) == 0
-
-
-def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
-    monkeypatch.setattr(model, "BINARIES", {"ratios": model.BINARIES["ratios"],
-                                            "spread": model.ROOT / "build" / "absent" / "Vmodel_bench"})
-    info = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0}
-    table = {"top": 2e9, "ratio": 0.98, "kappa": 0.8, "v_mid": 0.35}
-    with pytest.raises(BenchError, match="make all"):
-        model.model_run(info, table, {"unit_current": 1e-6, "errors": [0.9, -0.8]}, tmp_path)
-
-
-def ladder_ring(table, slope, runs):
-    # frequency of each band at the forced 0.35 V, rising by slope a volt along a straight line
-    def fake_run(info, workdir, band, levels, cost, level_time=None, settle=None):
-        runs.append((band, tuple(levels), level_time))
-        return np.array([table[band] * (1 + slope * (level - 0.35)) for level in levels])
-    return fake_run
-
-
-def test_fit_ring_reuses_the_forced_level(monkeypatch):
-    table = [1 / (0.5e-9 + 17.7e-12 * code) for code in range(64)]
-    runs = []
-    monkeypatch.setattr(ring_search, "ring_run", ladder_ring(table, 0.8, runs))
-    bands, fitted = ring_search.fit_ring({"vdd": 0.7}, None, {})
-    for ratio, entry in bands.items():
-        target = ratio * ring_search.REFERENCE_HZ
-        assert entry["band"] == min(range(64), key=lambda code: abs(table[code] - target))
-        assert entry["trim_gain"] == pytest.approx(0.8 * table[entry["band"]], rel=1e-9)
-        assert table[entry["band"]] * (1 + 0.8 * (entry["voltage"] - 0.35)) == pytest.approx(target, rel=1e-9)
-    ends = [run[1][0] for run in runs if run[1][0] != 0.35]
-    assert ends == [ring_search.LOW, ring_search.HIGH] * 3
-    assert all(len(run[1]) == 1 for run in runs)
-    assert len(runs) <= 2 + 3 * 4
-    steps = [table[code + 1] / table[code] for code in range(63)]
-    assert min(steps) < fitted["ratio"] < max(steps)
-    assert fitted["kappa"] == pytest.approx(0.8, rel=1e-9)
 
 
 def test_ring_run_retries_a_short_level(monkeypatch):
@@ -203,23 +98,293 @@ def test_window_frequencies_whole_periods_of_a_skewed_wave():
         assert found == pytest.approx([1.0e9], rel=2e-3)
 
 
-def test_ladder_band_on_an_even_delay_ladder():
-    periods = {code: 0.5e-9 + code * 17.7e-12 for code in range(64)}
-    middles = {code: 1 / periods[code] for code in (0, 63)}
-    for code in (5, 22, 29, 40):
-        assert ring_search.ladder_band(1 / periods[code], middles) == code
-    assert ring_search.ladder_band(3e9, middles) == 0
-    assert ring_search.ladder_band(0.1e9, middles) == 63
-    with pytest.raises(BenchError):
-        ring_search.ladder_band(1e9, {0: 0.5e9, 63: 1.0e9})
+# the logic's calibration on synthetic rings
+
+VDD = 0.7
+STEP = ring_search.forced_step(1e-6, 1.0)
+LEVEL_26 = ring_search.level_voltage(26, VDD)
 
 
-def test_fit_ring_counts_a_shared_band_once(monkeypatch):
-    # a fast corner: every band above 1.14 GHz, so the two lower ratios both take band 63
-    table = [1 / (0.35e-9 + 8.25e-12 * code) for code in range(64)]
+def ladder(share_at_22, kappa=0.8, curvature=0.0):
+    """Bands 0.5 ns plus 17.7 ps a code in period, band 22 at share_at_22 of 1.125 GHz at level 26,
+    rising with vctrl by kappa a volt and bending by curvature a volt squared."""
+    scale = 1.125e9 * share_at_22 * (0.5e-9 + 17.7e-12 * 22)
+
+    def ring(band, voltage):
+        offset = voltage - LEVEL_26
+        return scale / (0.5e-9 + 17.7e-12 * band) * (1 + kappa * offset + curvature * offset**2)
+    return ring
+
+
+def counts_on(monkeypatch, ring, ladder_on=True):
     runs = []
-    monkeypatch.setattr(ring_search, "ring_run", ladder_ring(table, 1.5, runs))
-    bands, _ = ring_search.fit_ring({"vdd": 0.7}, None, {})
-    assert bands[9.95]["band"] == bands[11.25]["band"] == 63
-    ends = [run[:2] for run in runs if run[1][0] != 0.35]
-    assert len(ends) == len(set(ends)) == 4
+
+    def fake_run(info, workdir, band, levels, cost, level_time=None, settle=None):
+        runs.append((band, round(levels[0], 5)))
+        return np.array([ring(band, level) for level in levels])
+
+    monkeypatch.setattr(ring_search, "ring_run", fake_run)
+    return ring_search.RingCounts({"vdd": VDD}, None, {}, ladder=ladder_on), runs
+
+
+def test_calibration_known_ring(monkeypatch):
+    # band 22 is 0.6% fast at level 26, 0.875% a level: level 25 is 0.28% slow, nearer than 26;
+    # the trim counts 42.6 MHz of difference, 218 counts, and 47 x 62,538 / (256 x 218) rounds to 53
+    counts, _ = counts_on(monkeypatch, ladder(1.006))
+    result = ring_search.calibrate(counts, 11.25, False, VDD, STEP)
+    assert (result["band"], result["level"], result["code"], result["cal_fail"]) == (22, 25, 53, False)
+    # 32 and 24 too slow, 16, 20 and 22 fast enough, so the last trial is 23
+    assert result["band_trials"] == [32, 16, 24, 20, 22, 23]
+    assert result["difference"] in (217, 218)
+    assert loop_model.trimmed_code(result["trim_gain"], 11.25) == 53
+
+
+def test_calibration_aims_at_the_spread_centre(monkeypatch):
+    # 0.25% lower aim: level 25 moves from 0.28% slow to 0.03% fast of the aim, and the code scales with N
+    counts, _ = counts_on(monkeypatch, ladder(1.006))
+    off = ring_search.calibrate(counts, 11.25, False, VDD, STEP)
+    on = ring_search.calibrate(counts, 11.25, True, VDD, STEP)
+    word = ring_search.ratio_word(11.25)
+    assert ring_search.ratio_word(11.25, True) == word - (word * 328 >> 17)
+    assert on["level"] == off["level"] == 25
+    assert on["code"] == off["code"] or on["code"] == off["code"] - 1
+    ratio = on["word"] / 2**24
+    assert ratio == pytest.approx(11.25 * (1 - 164 / 65536), rel=1e-7)
+
+
+def test_calibration_with_the_ladder_counts_as_every_trial_counted(monkeypatch):
+    for share, kappa, curvature in ((1.006, 0.8, 0.0), (0.995, 1.4, -4.0), (1.011, 0.5, -1.0), (0.99, 2.0, -6.0)):
+        cases = [(ratio, spread) for ratio in ring_search.RATIOS for spread in (False, True)]
+        counts, runs = counts_on(monkeypatch, ladder(share, kappa, curvature))
+        judged = ring_search.calibrate_all(counts, cases, VDD, STEP)
+        every, all_runs = counts_on(monkeypatch, ladder(share, kappa, curvature), ladder_on=False)
+        counted = ring_search.calibrate_all(every, cases, VDD, STEP)
+        for one, other in zip(judged, counted):
+            assert [one.get(key) for key in ("band", "level", "code", "cal_fail")] == \
+                [other.get(key) for key in ("band", "level", "code", "cal_fail")]
+        assert len(set(runs)) < len(set(all_runs))
+
+
+def test_ladder_miss_counts_every_trial(monkeypatch):
+    # band 22 runs 2% fast, off the ladder between bands 16 and 32 that the search counted first
+    straight = ladder(1.006)
+
+    def ring(band, voltage):
+        return straight(band, voltage) * (1.02 if band == 22 else 1.0)
+
+    counts, _ = counts_on(monkeypatch, ring)
+    results = ring_search.calibrate_all(counts, [(11.25, False), (9.95, False)], VDD, STEP)
+    assert counts.ladder is False
+    every, _ = counts_on(monkeypatch, ring, ladder_on=False)
+    expected = [ring_search.calibrate(every, ratio, False, VDD, STEP) for ratio in (11.25, 9.95)]
+    assert [(result["band"], result["code"]) for result in results] == \
+        [(result["band"], result["code"]) for result in expected]
+    assert results[0]["band_trials"] == expected[0]["band_trials"]
+
+
+def test_band_search_seventh_window_and_miss(monkeypatch):
+    # every band slower than the target: band 0 is counted last, and kept when within 1/32 of it
+    for over, fails in ((1.01, False), (1.05, True)):
+        counts, runs = counts_on(monkeypatch, ladder(0.4))
+        word = ring_search.ratio_word(ladder(0.4)(0, LEVEL_26) * over / 100e6)
+        result = ring_search.band_search(counts, word, VDD)
+        assert result["band_trials"] == [32, 16, 8, 4, 2, 1, 0]
+        assert result["band"] == 0
+        assert result["band_fail"] is fails
+        assert (0, round(LEVEL_26, 5)) in runs
+
+
+def linear_band(frequency_at_22, kappa):
+    low = ring_search.level_voltage(22, VDD)
+    return lambda band, voltage: frequency_at_22 * (1 + kappa * (voltage - low))
+
+
+@pytest.mark.parametrize("end, inside", [(22, 23), (42, 41)])
+def test_level_search_ends_of_the_window(monkeypatch, end, inside):
+    # a level is 10.9 mV, 0.55% at 0.5 a volt: the target half a level beyond an end keeps the end,
+    # a level and a half beyond it fails
+    word = ring_search.ratio_word(11.25)
+    target_hz = ring_search.search_target(word) / ring_search.SEARCH_WINDOW
+    per_level = 0.5 * VDD / 64
+    sign = 1 if end == 22 else -1
+    for beyond, fails in ((0.5, False), (1.5, True)):
+        at_end = target_hz * (1 + sign * beyond * per_level)
+        ring = linear_band(at_end / (1 + 0.5 * (ring_search.level_voltage(end, VDD)
+                                                  - ring_search.level_voltage(22, VDD))), 0.5)
+        counts, runs = counts_on(monkeypatch, ring)
+        result = ring_search.level_search(counts, 22, word, VDD)
+        assert result["level"] == end
+        assert result["level_fail"] is fails
+        assert (22, round(ring_search.level_voltage(inside, VDD), 5)) in runs
+        assert all(22 <= level <= 42 for level in result["level_trials"])
+
+
+def test_level_search_ties_go_to_the_lower_level(monkeypatch):
+    word = ring_search.ratio_word(11.25)
+    target = ring_search.search_target(word)
+    # levels 26 and 27 count target - 1 and target + 1
+    low, high = (ring_search.level_voltage(level, VDD) for level in (26, 27))
+    slope = 2 / ring_search.SEARCH_WINDOW / (high - low)
+
+    def ring(band, voltage):
+        return (target - 0.5) / ring_search.SEARCH_WINDOW + slope * (voltage - low)
+
+    counts, _ = counts_on(monkeypatch, ring)
+    result = ring_search.level_search(counts, 22, word, VDD)
+    assert result["level"] == 26 and result["level_error"] == 1
+
+
+def test_trim_fails_on_a_falling_ring(monkeypatch):
+    counts, _ = counts_on(monkeypatch, lambda band, voltage: 1.125e9 * (1 - 0.5 * (voltage - 0.28)))
+    result = ring_search.trim(counts, 22, 26, ring_search.ratio_word(11.25), VDD, STEP)
+    assert result["trim_fail"] and result["difference"] < 0
+
+
+def test_fit_ring_single_ratio_keys_and_runs(monkeypatch):
+    counts, runs = counts_on(monkeypatch, ladder(1.006, 1.2, -3.0))
+    monkeypatch.setattr(ring_search, "RingCounts", lambda info, workdir, cost: counts)
+    bands, _ = ring_search.fit_ring({"vdd": VDD, "rscale": 1.0}, None, {}, (11.25,))
+    entry = bands[11.25]
+    # 1.31% a level at level 26, 0.6% fast there: level 25 is 0.76% slow
+    assert (entry["band"], entry["level"]) == (22, 26)
+    assert np.polyval(entry["curve"], entry["voltage"]) == pytest.approx(1.125e9, rel=2e-4)
+    assert entry["gain"] == pytest.approx(np.polyval(np.polyder(entry["local"]), entry["voltage"]), rel=1e-9)
+    assert entry["trim_gain"] == pytest.approx(entry["gain"], rel=0.05)
+    assert all(np.polyval(np.polyder(entry["curve"]), v) > 0 for v in np.linspace(0.2, 0.42, 12))
+    assert len(set(runs)) <= 10
+
+
+def test_fit_ring_fails_where_the_calibration_fails(monkeypatch):
+    counts, _ = counts_on(monkeypatch, ladder(0.3))
+    monkeypatch.setattr(ring_search, "RingCounts", lambda info, workdir, cost: counts)
+    with pytest.raises(BenchError, match="calibration fails"):
+        ring_search.fit_ring({"vdd": VDD, "rscale": 1.0}, None, {}, (12.5,))
+
+
+# the curves file
+
+def test_rising_curve_keeps_value_and_gain():
+    curve = np.array([-8.0e9, 5.3e9, 0.3e9])
+    held = ring_search.rising_curve(curve, 0.3, 0.2, 0.48)
+    for fitted in (curve, held):
+        assert np.polyval(fitted, 0.3) == pytest.approx(np.polyval(curve, 0.3), rel=1e-12)
+        assert np.polyval(np.polyder(fitted), 0.3) == pytest.approx(np.polyval(np.polyder(curve), 0.3), rel=1e-12)
+    gain = np.polyval(np.polyder(curve), 0.3)
+    assert np.polyval(np.polyder(held), 0.48) == pytest.approx(ring_search.RISE_SHARE * gain, rel=1e-9)
+    gentle = np.array([-1.0e9, 1.6e9, 0.7e9])
+    assert ring_search.rising_curve(gentle, 0.3, 0.2, 0.48) == pytest.approx(gentle, rel=1e-12)
+
+
+def test_curves_file_round_trip(tmp_path):
+    table = [np.array([-1.0e9 - band, 2.0e9 + 3 * band, 0.5e9 + 7 * band]) for band in range(64)]
+    path = tmp_path / "curves.txt"
+    ring_search.write_curves(path, table)
+    lines = path.read_text().splitlines()
+    assert len(lines) == 64 and lines[5].split()[0] == "5"
+    assert float(lines[5].split()[1]) == pytest.approx(0.5e9 + 35)
+    assert float(lines[5].split()[3]) == pytest.approx(-1.0e9 - 5)
+    assert ring_search.read_curves(path) == [pytest.approx(row, rel=1e-9) for row in table]
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(BenchError):
+        ring_search.read_curves(path)
+    path.write_text("\n".join(lines[:-1] + ["63 1.0 2.0"]) + "\n")
+    with pytest.raises(BenchError):
+        ring_search.read_curves(path)
+
+
+def test_curves_table_counted_and_interpolated_bands(monkeypatch):
+    ring = ladder(1.006, 1.2, -3.0)
+    counts, _ = counts_on(monkeypatch, ring)
+    results = ring_search.calibrate_all(counts, [(11.25, False), (9.95, False)], VDD, STEP)
+    table = ring_search.curves_table(counts, results, VDD)
+    assert len(table) == 64
+    for result in results:
+        band, centre = result["band"], ring_search.level_voltage(result["level"], VDD)
+        for voltage in (centre - STEP, centre, centre + STEP):
+            assert np.polyval(table[band], voltage) == pytest.approx(ring(band, voltage), rel=2e-4)
+    # the ladder is linear in period, so every band lands on it at level 26, counted or not
+    for band in (0, 5, 40, 63):
+        assert np.polyval(table[band], LEVEL_26) == pytest.approx(ring(band, LEVEL_26), rel=1e-9)
+
+
+# the model run's lines
+
+GOOD = "noise\n" + "".join(
+    f"model {name}{suffix} {ratio} = {value}\n"
+    for ratio in ("9.95", "11.25", "12.5") for suffix in ("", "_spread")
+    for name, value in (("lock_us", 150.2), ("cal_fail", 0), ("band", 22), ("level", 26), ("code", 53))) + \
+    "model spread_depth_pct 11.25 = 0.494\nmodel spread_rate_khz 11.25 = 32.01\n"
+
+
+def test_parse_model_run():
+    found = model.parse_model_run(GOOD)
+    assert found[("lock_us", 9.95)] == 150.2
+    assert found[("code_spread", 12.5)] == 53
+    assert found[("spread_rate_khz", 11.25)] == 32.01
+
+
+@pytest.mark.parametrize("broken", [
+    lambda text: text.replace("model level_spread 12.5 = 26\n", ""),
+    lambda text: text.replace("model band 11.25 = 22", "model band 11.25 = 2x2"),
+    lambda text: text.replace("model code 9.95 = 53", "model code 9.95 = nan"),
+    lambda text: text.replace("model spread_depth_pct 11.25 = 0.494", "model spread_depth_pct 11.25 ="),
+])
+def test_parse_model_run_missing_or_garbled(broken):
+    with pytest.raises(BenchError):
+        model.parse_model_run(broken(GOOD))
+
+
+def logic_figures(changes):
+    found = model.parse_model_run(GOOD)
+    found.update(changes)
+    return found
+
+
+def mirror(ratio, spread, band=22, level=26, code=53, failed=False):
+    return {"ratio": ratio, "spread": spread, "band": band, "level": level, "code": code, "cal_fail": failed}
+
+
+def test_compare_counts_mismatches_and_takes_the_logics_code():
+    results = [mirror(ratio, spread) for ratio, spread in model.CASES]
+    mismatches, codes = model.compare(results, logic_figures({("level", 11.25): 27, ("code_spread", 9.95): 54}))
+    assert mismatches == [] and codes[1] == 54
+    figures = logic_figures({("level", 11.25): 28, ("code", 12.5): 51, ("cal_fail_spread", 9.95): 1,
+                             ("band", 9.95): 23})
+    mismatches, codes = model.compare(results, figures)
+    assert [(result["ratio"], result["spread"]) for result in mismatches] == \
+        [(9.95, False), (9.95, True), (11.25, False), (12.5, False)]
+    assert codes[4] == 51 and codes[1] == 53
+
+
+def test_cold_start_worst_over_calibrated_runs():
+    for first, second in ((120.0, 170.0), (170.0, 120.0)):
+        figures = logic_figures({("lock_us", 9.95): first, ("lock_us_spread", 12.5): second,
+                                 ("lock_us", 11.25): 210.0, ("cal_fail", 11.25): 1})
+        assert model.cold_start(figures) == (170.0, 1)
+    assert model.cold_start(logic_figures({("lock_us_spread", 11.25): -1}))[0] == 220.0
+    failed = {(f"cal_fail{model.suffix(spread)}", ratio): 1 for ratio, spread in model.CASES}
+    assert model.cold_start(logic_figures(failed)) == (None, 6)
+
+
+def test_loop_rows_cases_and_codes(monkeypatch):
+    counts, _ = counts_on(monkeypatch, ladder(1.006, 1.2, -3.0))
+    results = ring_search.calibrate_all(counts, model.CASES, VDD, STEP)
+    codes = [result["code"] for result in results]
+    rows = model.loop_rows(results, codes, 1e-6, 1.0, 1.0)
+    assert [row[0] for row in rows][:3] == ["N 9.95", "N 9.95 spread top", "N 9.95 spread bottom"]
+    assert len(rows) == 9
+    assert all(3e6 < row[4] < 5e6 for row in rows)
+    bottom = {row[0]: row for row in rows}
+    assert bottom["N 11.25 spread bottom"][1] < bottom["N 11.25 spread top"][1]
+    halved = model.loop_rows(results, [code // 2 for code in codes], 1e-6, 1.0, 1.0)
+    assert all(half[4] < 0.7 * row[4] for half, row in zip(halved, rows))
+    results[0] = dict(results[0], cal_fail=True)
+    assert len(model.loop_rows(results, codes, 1e-6, 1.0, 1.0)) == 8
+
+
+def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "BINARIES", {"ratios": model.BINARIES["ratios"],
+                                            "spread": model.ROOT / "build" / "absent" / "Vmodel_bench"})
+    info = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0}
+    with pytest.raises(BenchError, match="make all"):
+        model.model_run(info, tmp_path / "curves.txt", {"unit_current": 1e-6, "errors": [0.9, -0.8]}, tmp_path)
