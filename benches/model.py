@@ -159,6 +159,10 @@ def main():
     try:
         gains = dac_run(info, workdir, cost)
         counts, results = calibrations(info, workdir, cost, gains["unit_current"])
+        for result in results:
+            print(f"# N {result['ratio']:g}, spread {'on' if result['spread'] else 'off'}: band trials "
+                  f"{result['band_trials']}, level trials {result.get('level_trials')}; "
+                  + ("fails, " if result["cal_fail"] else "") + ring_search.describe(result), file=sys.stderr)
         curves = workdir / "ring_curves.txt"
         ring_search.write_curves(curves, ring_search.curves_table(counts, results, info["vdd"]))
         figures, model_seconds = model_run(info, curves, gains, workdir)
@@ -171,11 +175,7 @@ def main():
 
     for result in results:
         logic = logic_choice(figures, result["ratio"], result["spread"])
-        mirror = ring_search.describe(result)
-        if result["cal_fail"]:
-            mirror = "fails, " + mirror
-        print(f"# N {result['ratio']:g}, spread {'on' if result['spread'] else 'off'}: bands "
-              f"{result['band_trials']}, levels {result.get('level_trials')}; {mirror}; logic: "
+        print(f"# N {result['ratio']:g}, spread {'on' if result['spread'] else 'off'}, logic: "
               + ("fails, " if logic["cal_fail"] else "")
               + f"band {logic['band']:.0f}, level {logic['level']:.0f}, code {logic['code']:.0f}, "
               f"lock {logic['lock_us']:.1f} us" + (" (mismatch)" if result in mismatches else ""), file=sys.stderr)

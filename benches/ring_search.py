@@ -305,11 +305,10 @@ def level_search(counts, band, word, vdd):
                                 lambda trial: min(max(trial, low), high))
     level, error = nearest(counts, lambda code: band, voltage, order, target, lower_ties=True)
     fail = False
-    for end, inside, beyond in ((low, low + 1, lambda count: count > target),
-                                (high, high - 1, lambda count: count < target)):
-        if level == end and beyond(counts.count(band, voltage(end))):
-            step = abs(counts.count(band, voltage(end)) - counts.count(band, voltage(inside)))
-            fail = error > step
+    for end, inside, sign in ((low, low + 1, 1), (high, high - 1, -1)):
+        count = counts.count(band, voltage(end))
+        if level == end and sign * (count - target) > 0:
+            fail = error > sign * (counts.count(band, voltage(inside)) - count)
     return {"level": level, "level_trials": order, "level_error": error, "level_fail": fail}
 
 
