@@ -306,9 +306,8 @@ def level_search(counts, band, word, vdd):
     level, error = nearest(counts, lambda code: band, voltage, order, target, lower_ties=True)
     fail = False
     for end, inside, sign in ((low, low + 1, 1), (high, high - 1, -1)):
-        count = counts.count(band, voltage(end))
-        if level == end and sign * (count - target) > 0:
-            fail = error > sign * (counts.count(band, voltage(inside)) - count)
+        if level == end and sign * (counts.count(band, voltage(end)) - target) > 0:
+            fail = error > sign * (counts.count(band, voltage(inside)) - counts.count(band, voltage(end)))
     return {"level": level, "level_trials": order, "level_error": error, "level_fail": fail}
 
 

@@ -388,3 +388,12 @@ def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
     info = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0}
     with pytest.raises(BenchError, match="make all"):
         model.model_run(info, tmp_path / "curves.txt", {"unit_current": 1e-6, "errors": [0.9, -0.8]}, tmp_path)
+
+
+def test_level_search_counts_no_end_it_does_not_keep(monkeypatch):
+    counts, runs = counts_on(monkeypatch, ladder(1.006))
+    ring_search.calibrate(counts, 11.25, False, VDD, STEP)
+    counted = {voltage for band, voltage in runs if band == 22}
+    # the trials are 32, 22, 24, 28, 26 and 25, with 28 and 32 judged from level 26
+    assert round(ring_search.level_voltage(42, VDD), 5) not in counted
+    assert round(ring_search.level_voltage(28, VDD), 5) not in counted
