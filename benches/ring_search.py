@@ -34,10 +34,10 @@ TRIM_WINDOW = 2048 / REFERENCE_HZ / 4
 
 # a band trial is judged from the counted bands on either side when their period ladder puts it this far
 # from the target; every count checks the ladder, and a miss beyond the tolerance reruns every search counted
-BAND_MARGIN = 0.03
-LADDER_TOLERANCE = 0.01
+BAND_MARGIN = 0.02
+LADDER_TOLERANCE = 0.008
 # the written curves rise over the level window and two levels beyond, at least this share of the gain
-RISE_SHARE = 0.2
+RISE_SHARE = 0.1
 
 
 class FewEdges(BenchError):
@@ -368,29 +368,25 @@ def rising_curve(curve, centre, low, high):
     return np.array([c2, gain - 2 * c2 * centre, value - gain * centre + c2 * centre**2])
 
 
-def band_curve(counts, results, vdd, low=None, high=None):
-    """The band's quadratic from every counted point within its calibrations' trim spans, with its value
-    and gain at the middle of their levels kept and its curvature held so that it rises from low to high:
-    by default over the levels the searches visited and one level beyond."""
+def band_curve(counts, results, vdd):
+    """The band's quadratic through its calibrations' levels and trim points, least squares where there
+    are two, with its value and gain at the middle of their levels kept and its curvature held so that it
+    rises over the level window and two levels beyond, and over LOW to HIGH, where the settle bench
+    tabulates it."""
     band = results[0]["band"]
-    spans = [result["span"] for result in results]
-    points = [point for point in counts.points(band)
-              if any(start - 1e-6 <= point[0] <= stop + 1e-6 for start, stop in spans)]
-    curve = np.polyfit(*zip(*points), 2)
+    voltages = sorted({voltage for result in results for voltage in
+                       (result["span"][0], level_voltage(result["level"], vdd), result["span"][1])})
+    curve = np.polyfit(voltages, [counts.frequency(band, voltage) for voltage in voltages], 2)
     centre = float(np.mean([level_voltage(result["level"], vdd) for result in results]))
-    visited = [voltage for span in spans for voltage in span]
-    visited += [level_voltage(level, vdd) for result in results for level in result["level_trials"]]
-    low = min(visited) - vdd / LEVELS if low is None else low
-    high = max(visited) + vdd / LEVELS if high is None else high
+    low = min(LOW, level_voltage(LEVEL_CODES[0] - 2, vdd))
+    high = max(HIGH, level_voltage(LEVEL_CODES[1] + 2, vdd))
     return rising_curve(curve, centre, low, high)
 
 
 def fitted_entry(counts, result, vdd, ratio):
     entry = dict(result)
-    start, stop = result["span"]
-    # the settle bench tabulates the curve from LOW to HIGH
-    entry["curve"] = band_curve(counts, [result], vdd, min(LOW, start), max(HIGH, stop))
-    entry["voltage"], entry["gain"] = lock_point(result["local"], ratio * REFERENCE_HZ, start, stop)
+    entry["curve"] = band_curve(counts, [result], vdd)
+    entry["voltage"], entry["gain"] = lock_point(result["local"], ratio * REFERENCE_HZ, *result["span"])
     return entry
 
 
