@@ -23,7 +23,7 @@ RATIOS = ring_search.RATIOS
 SPREAD_DEPTH = ring_search.SPREAD_DEPTH_WORD / 65536
 CASES = tuple((ratio, spread) for ratio in RATIOS for spread in (False, True))
 LOGIC_NAMES = ("lock_us", "cal_fail", "band", "level", "code")
-RUN_LENGTH = 220e-6
+RUN_LENGTH = 300e-6
 
 
 def suffix(spread):

@@ -279,15 +279,15 @@ def nearest(counts, band_of, voltage_of, order, target, lower_ties=False):
 
 def band_search(counts, word, vdd):
     """The logic's band search at level 26: frequency falls as the code rises, a trial whose count reaches
-    the target keeps its bit, band 0 is counted last only when every trial was too slow, and the search
-    fails when the nearest band is more than 1/32 of the target away."""
+    the target keeps its bit, band 0 is counted last only when every trial was too slow, and the nearest
+    band counted is kept; the level search judges whether the band reaches the target."""
     target = search_target(word)
     voltage = level_voltage(BAND_LEVEL, vdd)
     order, kept, last = binary_search(lambda band: counts.reaches(band, voltage, target))
     if kept == 0 and not last:
         order.append(0)
     band, error = nearest(counts, lambda code: code, lambda code: voltage, order, target)
-    return {"band": band, "band_trials": order, "band_error": error, "band_fail": error > target >> 5}
+    return {"band": band, "band_trials": order, "band_error": error}
 
 
 def level_search(counts, band, word, vdd):
@@ -329,8 +329,6 @@ def calibrate(counts, ratio, spread, vdd, step):
     result = {"ratio": ratio, "spread": spread, "word": word, "level": None, "code": PUMP_PRESET,
               "cal_fail": True}
     result.update(band_search(counts, word, vdd))
-    if result["band_fail"]:
-        return result
     result.update(level_search(counts, result["band"], word, vdd))
     if result["level_fail"]:
         return result
@@ -408,10 +406,9 @@ def fit_ring(info, workdir, cost, ratios=RATIOS, unit_current=loop_model.UNIT_CU
 
 
 def describe(result):
-    if result["band_fail"]:
-        return f"nearest band {result['band']} is {result['band_error']} counts off"
-    if result.get("level_fail"):
-        return f"level {result['level']} at the window's end is {result['level_error']} counts off"
+    if result["level_fail"]:
+        return (f"band {result['band']}, {result['band_error']} counts off at level {BAND_LEVEL}; level "
+                f"{result['level']} at the window's end is {result['level_error']} counts off")
     if result.get("trim_fail"):
         return f"trim difference {result['difference']} counts gives code {result['code']}"
     return f"band {result['band']}, level {result['level']}, code {result['code']}"

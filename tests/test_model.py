@@ -183,15 +183,18 @@ def test_ladder_miss_counts_every_trial(monkeypatch):
 
 
 def test_band_search_seventh_window_and_miss(monkeypatch):
-    # every band slower than the target: band 0 is counted last, and kept when within 1/32 of it
-    for over, fails in ((1.01, False), (1.05, True)):
+    # every band slower than the target: band 0 is counted last and kept; at 1% the level search reaches
+    # the target, at 20% it ends at level 42, 14% up, more than a level short and the calibration fails
+    for over, fails in ((1.01, False), (1.20, True)):
         counts, runs = counts_on(monkeypatch, ladder(0.4))
-        word = ring_search.ratio_word(ladder(0.4)(0, LEVEL_26) * over / 100e6)
-        result = ring_search.band_search(counts, word, VDD)
+        ratio = ladder(0.4)(0, LEVEL_26) * over / 100e6
+        result = ring_search.band_search(counts, ring_search.ratio_word(ratio), VDD)
         assert result["band_trials"] == [32, 16, 8, 4, 2, 1, 0]
         assert result["band"] == 0
-        assert result["band_fail"] is fails
         assert (0, round(LEVEL_26, 5)) in runs
+        calibrated = ring_search.calibrate(counts, ratio, False, VDD, STEP)
+        assert calibrated["cal_fail"] is fails
+        assert (calibrated["level"] == 42) is fails
 
 
 def linear_band(frequency_at_22, kappa):
@@ -361,7 +364,7 @@ def test_cold_start_worst_over_calibrated_runs():
         figures = logic_figures({("lock_us", 9.95): first, ("lock_us_spread", 12.5): second,
                                  ("lock_us", 11.25): 210.0, ("cal_fail", 11.25): 1})
         assert model.cold_start(figures) == (170.0, 1)
-    assert model.cold_start(logic_figures({("lock_us_spread", 11.25): -1}))[0] == 220.0
+    assert model.cold_start(logic_figures({("lock_us_spread", 11.25): -1}))[0] == 300.0
     failed = {(f"cal_fail{model.suffix(spread)}", ratio): 1 for ratio, spread in model.CASES}
     assert model.cold_start(logic_figures(failed)) == (None, 6)
 
