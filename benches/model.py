@@ -124,17 +124,22 @@ def logic_choice(figures, ratio, spread):
 
 
 def compare(results, figures):
-    """The logic's band, level and code against the mirror's; a mismatch is a different outcome or band,
-    or a level or code more than one apart. Returns the mismatches and the code to run each case at, the
-    logic's where it calibrated."""
+    """The logic's band, level and code against the mirror's. The logic's windows count one edge more or
+    fewer than the mirror's with the divider's phase, so a level one away is no mismatch; its code is then
+    judged against the mirror's trim at the logic's level. A mismatch is a different outcome or band, a
+    level more than one away or a code more than one away. Returns the mismatches and the code to run each
+    case at, the logic's where it calibrated."""
     mismatches, codes = [], []
     for result in results:
         logic = logic_choice(figures, result["ratio"], result["spread"])
         failed = bool(logic["cal_fail"])
         if failed != result["cal_fail"] or logic["band"] != result["band"]:
             mismatches.append(result)
-        elif not failed and (abs(logic["level"] - result["level"]) > 1 or abs(logic["code"] - result["code"]) > 1):
-            mismatches.append(result)
+        elif not failed:
+            level = int(logic["level"])
+            expected = result["code"] if level == result["level"] else ring_search.code_at_level(result, level)
+            if abs(level - result["level"]) > 1 or abs(logic["code"] - expected) > 1:
+                mismatches.append(result)
         codes.append(result["code"] if failed else int(logic["code"]))
     return mismatches, codes
 

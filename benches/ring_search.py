@@ -336,10 +336,20 @@ def calibrate(counts, ratio, spread, vdd, step):
     result["cal_fail"] = result["trim_fail"]
     centre = level_voltage(result["level"], vdd)
     result["span"] = (centre - step, centre + step)
+    result["vdd"], result["step"] = vdd, step
     result["local"] = tuning_curve([centre - step, centre, centre + step],
                                    [counts.frequency(result["band"], voltage) for voltage in
                                     (centre - step, centre, centre + step)])
     return result
+
+
+def code_at_level(result, level):
+    """The code the trim would give at another level of the calibrated band, from the quadratic through
+    the trim's counted points and its level."""
+    centre = level_voltage(level, result["vdd"])
+    up, down = (math.floor(np.polyval(result["local"], centre + sign * result["step"]) * TRIM_WINDOW)
+                for sign in (1, -1))
+    return loop_model.counted_code(up - down, result["word"])[0]
 
 
 def calibrate_all(counts, cases, vdd, step):

@@ -343,20 +343,37 @@ def logic_figures(changes):
     return found
 
 
-def mirror(ratio, spread, band=22, level=26, code=53, failed=False):
-    return {"ratio": ratio, "spread": spread, "band": band, "level": level, "code": code, "cal_fail": failed}
+def logic_as(results, changes):
+    found = model.parse_model_run(GOOD)
+    for result in results:
+        tail = model.suffix(result["spread"])
+        for name in ("band", "level", "code"):
+            found[(name + tail, result["ratio"])] = result[name]
+    found.update(changes)
+    return found
 
 
-def test_compare_counts_mismatches_and_takes_the_logics_code():
-    results = [mirror(ratio, spread) for ratio, spread in model.CASES]
-    mismatches, codes = model.compare(results, logic_figures({("level", 11.25): 27, ("code_spread", 9.95): 54}))
-    assert mismatches == [] and codes[1] == 54
-    figures = logic_figures({("level", 11.25): 28, ("code", 12.5): 51, ("cal_fail_spread", 9.95): 1,
-                             ("band", 9.95): 23})
-    mismatches, codes = model.compare(results, figures)
+def test_compare_counts_mismatches_and_takes_the_logics_code(monkeypatch):
+    counts, _ = counts_on(monkeypatch, ladder(1.006, 1.2, -3.0))
+    results = ring_search.calibrate_all(counts, model.CASES, VDD, STEP)
+    assert model.compare(results, logic_as(results, {})) == ([], [result["code"] for result in results])
+    first = results[0]
+    neighbour = first["level"] + 1
+    moved = ring_search.code_at_level(first, neighbour)
+    # the trim one level up sees a lower gain, so a higher code
+    assert moved > first["code"]
+    for code, mismatched in ((moved, False), (moved + 1, False), (moved + 2, True)):
+        mismatches, codes = model.compare(results, logic_as(results, {("level", 9.95): neighbour,
+                                                                      ("code", 9.95): code}))
+        assert (first in mismatches) is mismatched
+        assert codes[0] == code
+    changes = {("level", 11.25): results[2]["level"] + 2, ("code", 12.5): results[4]["code"] - 2,
+               ("cal_fail_spread", 9.95): 1, ("band_spread", 11.25): results[3]["band"] + 1,
+               ("code_spread", 12.5): results[5]["code"] + 1}
+    mismatches, codes = model.compare(results, logic_as(results, changes))
     assert [(result["ratio"], result["spread"]) for result in mismatches] == \
-        [(9.95, False), (9.95, True), (11.25, False), (12.5, False)]
-    assert codes[4] == 51 and codes[1] == 53
+        [(9.95, True), (11.25, False), (11.25, True), (12.5, False)]
+    assert codes[1] == results[1]["code"] and codes[5] == results[5]["code"] + 1
 
 
 def test_cold_start_worst_over_calibrated_runs():
