@@ -144,6 +144,13 @@ def forced_step(unit_current, rscale):
     return PUMP_PRESET * unit_current * R1 * rscale / 8
 
 
+def window_count(frequency, window):
+    """Divider edges in a window: the logic counts one more or one fewer with the divider's phase, and the
+    nearest whole number chose the same level as the logic in all six calibrations of the model at tt,
+    where the whole number below chose one level higher in three."""
+    return math.floor(frequency * window + 0.5)
+
+
 class RingCounts:
     """Ring frequencies counted on transistors, one band at one control voltage a run, each counted once;
     a search asks for the count that a window of the logic gives, or only for its side of the target."""
@@ -174,7 +181,7 @@ class RingCounts:
         return self.measured[key]
 
     def count(self, band, voltage, window=SEARCH_WINDOW):
-        return math.floor(self.frequency(band, voltage) * window)
+        return window_count(self.frequency(band, voltage), window)
 
     def points(self, band):
         return sorted((key / 1e5, frequency) for (code, key), frequency in self.measured.items() if code == band)
@@ -218,7 +225,7 @@ class RingCounts:
         low, high = 0, math.inf
         here = round(voltage * 1e5)
         for (code, key), frequency in self.measured.items():
-            count = math.floor(frequency * SEARCH_WINDOW)
+            count = window_count(frequency, SEARCH_WINDOW)
             if key == here and code > band or code == band and key < here:
                 low = max(low, count)
             if key == here and code < band or code == band and key > here:
@@ -347,7 +354,7 @@ def code_at_level(result, level):
     """The code the trim would give at another level of the calibrated band, from the quadratic through
     the trim's counted points and its level."""
     centre = level_voltage(level, result["vdd"])
-    up, down = (math.floor(np.polyval(result["local"], centre + sign * result["step"]) * TRIM_WINDOW)
+    up, down = (window_count(np.polyval(result["local"], centre + sign * result["step"]), TRIM_WINDOW)
                 for sign in (1, -1))
     return loop_model.counted_code(up - down, result["word"])[0]
 

@@ -230,7 +230,7 @@ def test_level_search_ties_go_to_the_lower_level(monkeypatch):
     slope = 2 / ring_search.SEARCH_WINDOW / (high - low)
 
     def ring(band, voltage):
-        return (target - 0.5) / ring_search.SEARCH_WINDOW + slope * (voltage - low)
+        return (target - 1) / ring_search.SEARCH_WINDOW + slope * (voltage - low)
 
     counts, _ = counts_on(monkeypatch, ring)
     result = ring_search.level_search(counts, 22, word, VDD)
@@ -417,3 +417,9 @@ def test_level_search_counts_no_end_it_does_not_keep(monkeypatch):
     # the trials are 32, 22, 24, 28, 26 and 25, with 28 and 32 judged from level 26
     assert round(ring_search.level_voltage(42, VDD), 5) not in counted
     assert round(ring_search.level_voltage(28, VDD), 5) not in counted
+
+
+def test_window_count_nearest_whole_number():
+    assert ring_search.window_count(1.1171e9, ring_search.SEARCH_WINDOW) == 715
+    assert ring_search.window_count(1.1326e9, ring_search.SEARCH_WINDOW) == 725
+    assert ring_search.window_count(0.5 / ring_search.TRIM_WINDOW, ring_search.TRIM_WINDOW) == 1
