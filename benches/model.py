@@ -123,12 +123,12 @@ def logic_choice(figures, ratio, spread):
     return {name: figures[(name + suffix(spread), ratio)] for name in LOGIC_NAMES}
 
 
-def compare(results, figures):
+def compare(results, figures, table):
     """The logic's band, level and code against the mirror's. The logic's windows count one edge more or
     fewer than the mirror's with the divider's phase, so a level one away is no mismatch; its code is then
-    judged against the mirror's trim at the logic's level. A mismatch is a different outcome or band, a
-    level more than one away or a code more than one away. Returns the mismatches and the code to run each
-    case at, the logic's where it calibrated."""
+    judged against the trim at the logic's level on the curve the logic ran on. A mismatch is a different
+    outcome or band, a level more than one away or a code more than one away. Returns the mismatches and
+    the code to run each case at, the logic's where it calibrated."""
     mismatches, codes = [], []
     for result in results:
         logic = logic_choice(figures, result["ratio"], result["spread"])
@@ -137,7 +137,8 @@ def compare(results, figures):
             mismatches.append(result)
         elif not failed:
             level = int(logic["level"])
-            expected = result["code"] if level == result["level"] else ring_search.code_at_level(result, level)
+            expected = result["code"] if level == result["level"] else \
+                ring_search.code_at_level(result, level, table[result["band"]])
             if abs(level - result["level"]) > 1 or abs(logic["code"] - expected) > 1:
                 mismatches.append(result)
         codes.append(result["code"] if failed else int(logic["code"]))
@@ -169,9 +170,10 @@ def main():
                   f"{result['band_trials']}, level trials {result.get('level_trials')}; "
                   + ("fails, " if result["cal_fail"] else "") + ring_search.describe(result), file=sys.stderr)
         curves = workdir / "ring_curves.txt"
-        ring_search.write_curves(curves, ring_search.curves_table(counts, results, info["vdd"]))
+        table = ring_search.curves_table(counts, results, info["vdd"])
+        ring_search.write_curves(curves, table)
         figures, model_seconds = model_run(info, curves, gains, workdir)
-        mismatches, codes = compare(results, figures)
+        mismatches, codes = compare(results, figures, table)
         rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,
             ValueError) as problem:

@@ -350,12 +350,10 @@ def calibrate(counts, ratio, spread, vdd, step):
     return result
 
 
-def code_at_level(result, level):
-    """The code the trim would give at another level of the calibrated band, from the quadratic through
-    the trim's counted points and its level."""
+def code_at_level(result, level, curve):
+    """The code the trim gives at a level of the calibrated band on a tuning curve."""
     centre = level_voltage(level, result["vdd"])
-    up, down = (window_count(np.polyval(result["local"], centre + sign * result["step"]), TRIM_WINDOW)
-                for sign in (1, -1))
+    up, down = (window_count(np.polyval(curve, centre + sign * result["step"]), TRIM_WINDOW) for sign in (1, -1))
     return loop_model.counted_code(up - down, result["word"])[0]
 
 

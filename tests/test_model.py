@@ -356,21 +356,23 @@ def logic_as(results, changes):
 def test_compare_counts_mismatches_and_takes_the_logics_code(monkeypatch):
     counts, _ = counts_on(monkeypatch, ladder(1.006, 1.2, -3.0))
     results = ring_search.calibrate_all(counts, model.CASES, VDD, STEP)
-    assert model.compare(results, logic_as(results, {})) == ([], [result["code"] for result in results])
+    table = ring_search.curves_table(counts, results, VDD)
+    assert model.compare(results, logic_as(results, {}), table) == ([], [result["code"] for result in results])
     first = results[0]
     neighbour = first["level"] + 1
-    moved = ring_search.code_at_level(first, neighbour)
+    moved = ring_search.code_at_level(first, neighbour, table[first["band"]])
+    assert ring_search.code_at_level(first, first["level"], table[first["band"]]) == first["code"]
     # the trim one level up sees a lower gain, so a higher code
     assert moved > first["code"]
     for code, mismatched in ((moved, False), (moved + 1, False), (moved + 2, True)):
         mismatches, codes = model.compare(results, logic_as(results, {("level", 9.95): neighbour,
-                                                                      ("code", 9.95): code}))
+                                                                      ("code", 9.95): code}), table)
         assert (first in mismatches) is mismatched
         assert codes[0] == code
     changes = {("level", 11.25): results[2]["level"] + 2, ("code", 12.5): results[4]["code"] - 2,
                ("cal_fail_spread", 9.95): 1, ("band_spread", 11.25): results[3]["band"] + 1,
                ("code_spread", 12.5): results[5]["code"] + 1}
-    mismatches, codes = model.compare(results, logic_as(results, changes))
+    mismatches, codes = model.compare(results, logic_as(results, changes), table)
     assert [(result["ratio"], result["spread"]) for result in mismatches] == \
         [(9.95, True), (11.25, False), (11.25, True), (12.5, False)]
     assert codes[1] == results[1]["code"] and codes[5] == results[5]["code"] + 1
