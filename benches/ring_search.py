@@ -36,6 +36,8 @@ TRIM_WINDOW = 2048 / REFERENCE_HZ / 4
 # from the target; every count checks the ladder, and a miss beyond the tolerance reruns every search counted
 BAND_MARGIN = 0.02
 LADDER_TOLERANCE = 0.008
+# levels counted beside the band search's level before the level search, where the lock usually lies
+NEIGHBOUR_LEVELS = 2
 # the written curves rise over the level window and two levels beyond, at least this share of the gain
 RISE_SHARE = 0.1
 
@@ -308,6 +310,14 @@ def level_search(counts, band, word, vdd):
     def voltage(level):
         return level_voltage(level, vdd)
 
+    # count the levels beside the band search's towards the target first: once two neighbours straddle it,
+    # every other trial's side follows from the frequency rising with the level
+    fast = counts.count(band, voltage(BAND_LEVEL)) >= target
+    level = BAND_LEVEL
+    for _ in range(NEIGHBOUR_LEVELS):
+        level += -1 if fast else 1
+        if not low <= level <= high or (counts.count(band, voltage(level)) >= target) != fast:
+            break
     order, _, _ = binary_search(lambda level: not counts.reaches(band, voltage(level), target),
                                 lambda trial: min(max(trial, low), high))
     level, error = nearest(counts, lambda code: band, voltage, order, target, lower_ties=True)
