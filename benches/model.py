@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_fits  # noqa: E402
 import dac  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import loop_model  # noqa: E402
@@ -72,7 +73,7 @@ def dac_run(info, workdir, cost):
     return {"errors": errors, "unit_current": float(np.mean(currents)) * 1e-6 / dac.PUMP_CODE}
 
 
-def model_run(info, curves, gains, workdir):
+def model_run(info, curves, gains, blocks, workdir):
     """Cold start and calibration at each ratio with the spread off and on, and the spread profile, from
     the real-number models with the real logic, the ring read from the curves file; the ratios and the
     spread run as two binaries, so that the ratios stop at lock."""
@@ -83,7 +84,7 @@ def model_run(info, curves, gains, workdir):
                  f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
                  f"+ronspire_filter_vdd={info['vdd']}",
                  f"+ronspire_pump_scale={gains['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
-                 f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}"]
+                 f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}", *blocks]
     text = ""
     before = os.times()
     for name, binary in BINARIES.items():
@@ -172,7 +173,8 @@ def main():
         curves = workdir / "ring_curves.txt"
         table = ring_search.curves_table(counts, results, info["vdd"])
         ring_search.write_curves(curves, table)
-        figures, model_seconds = model_run(info, curves, gains, workdir)
+        blocks, block_figures = block_fits.model_arguments(info, workdir, cost)
+        figures, model_seconds = model_run(info, curves, gains, blocks, workdir)
         mismatches, codes = compare(results, figures, table)
         rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,
@@ -202,6 +204,7 @@ def main():
     lines += [("spread_depth_pct", figures[("spread_depth_pct", 11.25)]),
               ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
               ("model_cpu_s", model_seconds), ("ring_runs", len(counts.measured))]
+    lines += sorted(block_figures.items())
     lines += sorted(cost.items())
     return spice_run.print_figures(lines, "model")
 
