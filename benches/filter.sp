@@ -13,18 +13,23 @@ brscale rscale 0 v={rscale}
 rrscale rscale 0 1k
 
 * sample switch on resistance: 1 uA through the closed switch into vctrl held at the level
-xron_low vdd 0 in_ron_low level_low tie_high tie_low loop_filter
+xron_low vdd 0 in_ron_low level_low tie_high
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 iron_low 0 in_ron_low 1u
-xron_high vdd 0 in_ron_high level_high tie_high tie_low loop_filter
+xron_high vdd 0 in_ron_high level_high tie_high
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 iron_high 0 in_ron_high 1u
 
 * leakage of the idle forcing network into the filter node, with in and vctrl held at 0.3 V
-xleak vdd 0 level_mid vctrl_leak tie_low tie_low loop_filter
+xleak vdd 0 level_mid vctrl_leak tie_low
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 vleak vctrl_leak level_mid 0
 
-* forcing network: level and Thevenin resistance at the filter node, 100 uA of trim current into in
-xforce vdd 0 in_force vctrl_force tie_low tie_high loop_filter
-xforce_load vdd 0 in_force_load vctrl_force_load tie_low tie_high loop_filter
+* forcing network at code 32: level and Thevenin resistance at the filter node, 100 uA of trim current into in
+xforce vdd 0 in_force vctrl_force tie_low
++ tie_high tie_high tie_low tie_low tie_low tie_low tie_low loop_filter
+xforce_load vdd 0 in_force_load vctrl_force_load tie_low
++ tie_high tie_high tie_low tie_low tie_low tie_low tie_low loop_filter
 iforce_load 0 in_force_load 100u
 
 * sample pulses of 1 ns every 10 ns from 10 ns, through a two-inverter driver
@@ -40,15 +45,18 @@ csample sample 0 2f
 * charge injection with no signal: vctrl bled to the level through 100 kOhm (33 us on C1), in bled to vctrl
 * through 1 MOhm (3 us), so in starts at the filter level whatever the leakage of the forcing switches
 * the switch opens about 30 ps after sample_src falls at 11 ns
-xinject_low vdd 0 in_inject_low vctrl_inject_low sample tie_low loop_filter
+xinject_low vdd 0 in_inject_low vctrl_inject_low sample
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 rbleed_in_low in_inject_low vctrl_inject_low 1meg
 rbleed_out_low vctrl_inject_low level_low 100k
-xinject_high vdd 0 in_inject_high vctrl_inject_high sample tie_low loop_filter
+xinject_high vdd 0 in_inject_high vctrl_inject_high sample
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 rbleed_in_high in_inject_high vctrl_inject_high 1meg
 rbleed_out_high vctrl_inject_high level_high 100k
 
 * charge packet: 100 uA from 2 to 7 ns into in, 500 fC or 167 mV on the sampling capacitor
-xpacket vdd 0 in_packet vctrl_packet sample tie_low loop_filter
+xpacket vdd 0 in_packet vctrl_packet sample
++ tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 rbleed_in_packet in_packet vctrl_packet 1meg
 rbleed_out_packet vctrl_packet level_mid 100k
 ipacket 0 in_packet pwl(0 0 2n 0 2.01n 100u 7n 100u 7.01n 0)

@@ -53,7 +53,7 @@ xpfd vdd 0 ref div enable 0 0 up upb dn dnb pfd
 xcp vdd 0 iref_cp icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 up upb dn dnb pump_out dump vbn cp
 xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sample pump_out dump qnc_dac
 vsense pump_out in 0
-xfilter vdd 0 in vctrl sample 0 loop_filter
+xfilter vdd 0 in vctrl sample 0 0 0 0 0 0 0 loop_filter
 
 * retimer model on the buffered clock and divider output, sensed at mid-supply
 .model retimer_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)

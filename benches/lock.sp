@@ -91,7 +91,7 @@ ren en_source en 200
 * Leave the rest of the spine and the lanes out: they hang on the buffers, outside the feedback path,
 * and nearly doubled the run's Newton iterations. Their power comes from the bench's power run, and the
 * first stage sits on its own supply so that vdd_ip carries the loop alone.
-xcore vdd_ip 0 en pfd_en dac_en 0 0 0 ref band5 band4 band3 band2 band1 band0
+xcore vdd_ip 0 en pfd_en dac_en 0 0 0 ref 0 0 0 0 0 0 band5 band4 band3 band2 band1 band0
 + icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 mod4 mod3 mod2 mod1 mod0
 + code7 code6 code5 code4 code3 code2 code1 code0 div vctrl i q ib qb pll_core
 vdd_spine vdd_spine 0 {vdd}

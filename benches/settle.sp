@@ -68,7 +68,7 @@ rcode2 code_source2 code2 1k
 rcode1 code_source1 code1 1k
 rcode0 code_source0 code0 1k
 xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sample in dump qnc_dac
-xfilter vdd 0 in vctrl sample 0 loop_filter
+xfilter vdd 0 in vctrl sample 0 0 0 0 0 0 0 loop_filter
 
 * filter at the lock voltage
 .ic v(in)={control} v(vctrl)={control} v(xfilter.filter)={control} v(xfilter.integral)={control}

@@ -2,6 +2,7 @@
 .include divider.sp
 
 .subckt pll_core vdd vss en pfd_en dac_en cal_force force_up force_dn ref
++ level5 level4 level3 level2 level1 level0
 + band5 band4 band3 band2 band1 band0
 + icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0
 + mod4 mod3 mod2 mod1 mod0
@@ -11,7 +12,7 @@ xbias vdd vss en iref_cp iref_ring bias
 xpfd vdd vss ref div pfd_en force_up force_dn up upb dn dnb pfd
 xcp vdd vss iref_cp icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 up upb dn dnb in dump vbn cp
 xdac vdd vss vbn fire dac_en code7 code6 code5 code4 code3 code2 code1 code0 sample in dump qnc_dac
-xfilter vdd vss in vctrl sample cal_force loop_filter
+xfilter vdd vss in vctrl sample cal_force level5 level4 level3 level2 level1 level0 loop_filter
 
 xring vdd vss vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xbuffer0 vdd vss p0 i ckbuf

@@ -1,6 +1,7 @@
-.subckt loop_filter vdd vss in vctrl sample cal_force
+.subckt loop_filter vdd vss in vctrl sample cal_force level5 level4 level3 level2 level1 level0
 
-* sampling capacitor shared onto the filter while sample is high; cal_force is not modelled
+* sampling capacitor shared onto the filter while sample is high; cal_force and the forcing level are
+* not modelled
 cs in vss {3p*cscale}
 ssample in filter sample vss sample_switch
 .model sample_switch sw(vt={vdd/2} vh=0 ron=300 roff=1e12)
