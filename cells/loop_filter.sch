@@ -96,13 +96,13 @@ T {fixed unit switch, 1% of its 32k like bit 0; rvt for the reason at the bit dr
 C {res.sym} 1100 600 0 0 {name=Runit value="\{32k*rscale\}" m=1}
 C {lab_pin.sym} 1100 570 0 0 {name=l69 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 1100 630 0 1 {name=l70 sig_type=std_logic lab=unit}
-T {fixed unit, so 64 units in all: level vdd code / 64, Thevenin 500 Ohm at every code} 1080 645 0 0 0.15 0.15 {}
+T {fixed unit, so 64 units in all: level vdd code / 64 behind R1/8 at every code} 1080 645 0 0 0.15 0.15 {}
 C {pfet.sym} 0 800 0 0 {name=Nnand5p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 770 0 1 {name=l71 sig_type=std_logic lab=pull_up_b5}
 C {lab_pin.sym} -20 800 0 0 {name=l72 sig_type=std_logic lab=cal_force}
 C {lab_pin.sym} 20 830 0 1 {name=l73 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 800 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {gate logic, 2 fins turn the driver gates over in under 1 ns} -20 845 0 0 0.15 0.15 {}
+T {gate logic at 2 fins: a level holds for the 7.5 us wait, so the slow driver gates cost nothing} -20 845 0 0 0.15 0.15 {}
 C {pfet.sym} 220 800 0 0 {name=Nnand5p2 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 240 770 0 1 {name=l75 sig_type=std_logic lab=pull_up_b5}
 C {lab_pin.sym} 200 800 0 0 {name=l76 sig_type=std_logic lab=level5}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1780 770 0 1 {name=l103 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1740 800 0 0 {name=l104 sig_type=std_logic lab=pull_up_b5}
 C {lab_pin.sym} 1780 830 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {bit drivers 1% of the bit resistor at tt (1.4% at ss); sram PMOS and rvt NMOS: with cal_force low both are off, and lvt at this width would leak about 6 uA into the filter at ss, 125 C} 1740 845 0 0 0.15 0.15 {}
+T {bit drivers 1% of the bit resistor at tt, 0.9 to 1.4% over corners; off while cal_force is low. sram PMOS, the lowest-leakage flavour, and rvt NMOS, whose leakage offsets part of it: lvt at these widths would leak about 5 uA into the filter at ss, 125 C} 1740 845 0 0 0.15 0.15 {}
 C {nfet.sym} 1980 800 0 0 {name=Npulldown5 model=nmos_rvt l=20n nfin=576}
 C {lab_pin.sym} 2000 770 0 1 {name=l107 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1960 800 0 0 {name=l108 sig_type=std_logic lab=pull_down5}
