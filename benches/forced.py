@@ -10,6 +10,7 @@ from pump import worst  # noqa: E402
 LEVEL_CODES = (0, 16, 26, 48, 63)
 SEARCH_CODES = (22, 42)
 CODES = (0, 16, 22, 26, 42, 48, 63)
+STATES = ("idle", "up", "down")
 PUMP_CODE = 47
 TEST_CURRENT = 50e-6
 R1 = 4e3
@@ -61,13 +62,13 @@ def forced_steps(idle, up, down, node):
     return ((up[node] - idle[node], up_current), (idle[node] - down[node], down_current))
 
 
-def level_figures(points, vdd, rscale):
+def level_figures(forcing, vdd, rscale):
     nominal = R1 / 8 * rscale
     figures = []
     resistance_errors = []
     level_errors = []
     for code in LEVEL_CODES:
-        point = points[code]["idle"]
+        point = forcing[code]
         level = 0.5 * (point["v(vctrl_source)"] + point["v(vctrl_sink)"])
         resistance = thevenin(point["v(vctrl_source)"], point["v(vctrl_sink)"], TEST_CURRENT)
         resistance_errors.append(error_pct(resistance, nominal))
@@ -81,24 +82,24 @@ def level_figures(points, vdd, rscale):
     return figures
 
 
-def idle_figures(points):
+def idle_figures(forcing):
     supply = []
     leak = []
     for code in CODES:
-        point = points[code]["idle"]
+        point = forcing[code]
         for end in ("low", "high"):
             supply.append(-point[f"i(vdd_idle_{end})"])
-            # the holding sources take what leaks into the filter node
+            # the holding sources take what leaks into the filter node, positive inward
             leak.append(point[f"i(vhold_in_{end})"] + point[f"i(vhold_vctrl_{end})"])
     return [("off_supply_na", 1e9 * worst(supply)), ("off_leak_na", 1e9 * worst(leak))]
 
 
-def step_figures(points, rscale):
+def step_figures(pump, rscale):
     nominal_r = R1 / 8 * rscale
     figures = []
     errors = []
     for code in SEARCH_CODES:
-        states = points[code]
+        states = pump[code]
         for node, label in (("v(xforced.filter)", "filter"), ("v(vctrl_pump)", "vctrl")):
             steps = forced_steps(states["idle"], states["up"], states["down"], node)
             for (step, current), direction in zip(steps, ("up", "down")):
@@ -113,35 +114,40 @@ def step_figures(points, rscale):
     return figures
 
 
-def op_iterations(log):
-    """Newton iterations of the run's operating points; rusage counts them under its total, not the
-    transient's."""
-    lines = [line for line in log.splitlines() if line.strip().startswith("Total iterations =")]
-    if not lines:
-        raise RuntimeError("no 'Total iterations' in the log")
-    try:
-        return float(lines[-1].split("=")[1])
-    except ValueError:
-        raise RuntimeError(f"garbled '{lines[-1].strip()}' in the log") from None
+def op_cost(log):
+    """CPU seconds and Newton iterations of a run's operating points, summed over the circuits that
+    its resets begin: rusage counts iterations under its total, not the transient's."""
+    totals = []
+    for mark in ("Total analysis time (seconds) =", "Total iterations ="):
+        lines = [line for line in log.splitlines() if line.strip().startswith(mark)]
+        if not lines:
+            raise RuntimeError(f"no '{mark}' in the log")
+        try:
+            totals.append(sum(float(line.split("=")[1]) for line in lines))
+        except ValueError:
+            raise RuntimeError(f"garbled '{mark}' line in the log") from None
+    return tuple(totals)
 
 
 def main():
     info = spice_run.corner()
     folder = spice_run.run_folder("forced")
-    spice_run.write_setup(folder, info, "forced_setup.sp", pump_code=PUMP_CODE, test_current=TEST_CURRENT)
-    outputs = [f"idle_{code}.txt" for code in CODES]
-    outputs += [f"{state}_{code}.txt" for code in SEARCH_CODES for state in ("up", "down")]
-    _, log, cost = spice_run.run(spice_run.BENCHES / "forced.sp", folder, "forced", tuple(outputs))
-    points = {code: {"idle": read_point(folder / f"idle_{code}.txt")} for code in CODES}
-    for code in SEARCH_CODES:
-        for state in ("up", "down"):
-            points[code][state] = read_point(folder / f"{state}_{code}.txt")
+    spice_run.write_setup(folder, info, "forcing_setup.sp", test_current=TEST_CURRENT, level=CODES[0])
+    spice_run.write_setup(folder, info, "forced_setup.sp", pump_code=PUMP_CODE, level=SEARCH_CODES[0])
+    outputs = tuple(f"forcing_{code}.txt" for code in CODES)
+    _, forcing_log, _ = spice_run.run(spice_run.BENCHES / "forcing.sp", folder, "forcing", outputs)
+    outputs = tuple(f"{state}_{code}.txt" for code in SEARCH_CODES for state in STATES)
+    _, pump_log, _ = spice_run.run(spice_run.BENCHES / "forced.sp", folder, "forced", outputs)
+    forcing = {code: read_point(folder / f"forcing_{code}.txt") for code in CODES}
+    pump = {code: {state: read_point(folder / f"{state}_{code}.txt") for state in STATES} for code in SEARCH_CODES}
     figures = [("pump_code", PUMP_CODE)]
-    figures += level_figures(points, info["vdd"], info["rscale"])
-    figures += idle_figures(points)
-    figures += step_figures(points, info["rscale"])
-    figures += [("cpu_s", cost["cpu_s"]), ("time_points", cost["time_points"]),
-                ("newton_iterations", op_iterations(log))]
+    figures += level_figures(forcing, info["vdd"], info["rscale"])
+    figures += idle_figures(forcing)
+    figures += step_figures(pump, info["rscale"])
+    forcing_cpu, forcing_iterations = op_cost(forcing_log)
+    pump_cpu, pump_iterations = op_cost(pump_log)
+    figures += [("cpu_s", forcing_cpu + pump_cpu), ("time_points", 0),
+                ("newton_iterations", forcing_iterations + pump_iterations)]
     return spice_run.print_figures(figures, "forced")
 
 

@@ -92,8 +92,8 @@ C {lab_pin.sym} 900 570 0 1 {name=l65 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 860 600 0 0 {name=l66 sig_type=std_logic lab=cal_force}
 C {lab_pin.sym} 900 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 600 0 1 {name=l68 sig_type=std_logic lab=vss}
-T {fixed unit switch, 1% of its 32k like bit 0; rvt for the reason at the bit drivers} 860 645 0 0 0.15 0.15 {}
-C {res.sym} 1100 600 0 0 {name=Runit value="\{32k*rscale\}" m=1}
+T {fixed unit switch, 1% of its leg like bit 0; rvt for the reason at the bit drivers} 860 645 0 0 0.15 0.15 {}
+C {res.sym} 1100 600 0 0 {name=Runit value="\{31.68k*rscale\}" m=1}
 C {lab_pin.sym} 1100 570 0 0 {name=l69 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 1100 630 0 1 {name=l70 sig_type=std_logic lab=unit}
 T {fixed unit, so 64 units in all: level vdd code / 64 behind R1/8 at every code} 1080 645 0 0 0.15 0.15 {}
@@ -149,10 +149,10 @@ C {lab_pin.sym} 2000 770 0 1 {name=l107 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1960 800 0 0 {name=l108 sig_type=std_logic lab=pull_down5}
 C {lab_pin.sym} 2000 830 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 800 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {res.sym} 2200 800 0 0 {name=Rlevel5 value="\{1k*rscale\}" m=1}
+C {res.sym} 2200 800 0 0 {name=Rlevel5 value="\{0.99k*rscale\}" m=1}
 C {lab_pin.sym} 2200 770 0 0 {name=l111 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 2200 830 0 1 {name=l112 sig_type=std_logic lab=filter}
-T {32k / 2^bit} 2180 845 0 0 0.15 0.15 {}
+T {32k / 2^bit less the driver's 1%, so each leg is 32k / 2^bit at tt} 2180 845 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1000 0 0 {name=Nnand4p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 970 0 1 {name=l113 sig_type=std_logic lab=pull_up_b4}
 C {lab_pin.sym} -20 1000 0 0 {name=l114 sig_type=std_logic lab=cal_force}
@@ -203,7 +203,7 @@ C {lab_pin.sym} 2000 970 0 1 {name=l149 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 1960 1000 0 0 {name=l150 sig_type=std_logic lab=pull_down4}
 C {lab_pin.sym} 2000 1030 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1000 0 1 {name=l152 sig_type=std_logic lab=vss}
-C {res.sym} 2200 1000 0 0 {name=Rlevel4 value="\{2k*rscale\}" m=1}
+C {res.sym} 2200 1000 0 0 {name=Rlevel4 value="\{1.98k*rscale\}" m=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l153 sig_type=std_logic lab=tap4}
 C {lab_pin.sym} 2200 1030 0 1 {name=l154 sig_type=std_logic lab=filter}
 C {pfet.sym} 0 1200 0 0 {name=Nnand3p1 model=pmos_lvt l=20n nfin=2}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 2000 1170 0 1 {name=l191 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 1960 1200 0 0 {name=l192 sig_type=std_logic lab=pull_down3}
 C {lab_pin.sym} 2000 1230 0 1 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1200 0 1 {name=l194 sig_type=std_logic lab=vss}
-C {res.sym} 2200 1200 0 0 {name=Rlevel3 value="\{4k*rscale\}" m=1}
+C {res.sym} 2200 1200 0 0 {name=Rlevel3 value="\{3.96k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1170 0 0 {name=l195 sig_type=std_logic lab=tap3}
 C {lab_pin.sym} 2200 1230 0 1 {name=l196 sig_type=std_logic lab=filter}
 C {pfet.sym} 0 1400 0 0 {name=Nnand2p1 model=pmos_lvt l=20n nfin=2}
@@ -309,7 +309,7 @@ C {lab_pin.sym} 2000 1370 0 1 {name=l233 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 1960 1400 0 0 {name=l234 sig_type=std_logic lab=pull_down2}
 C {lab_pin.sym} 2000 1430 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1400 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {res.sym} 2200 1400 0 0 {name=Rlevel2 value="\{8k*rscale\}" m=1}
+C {res.sym} 2200 1400 0 0 {name=Rlevel2 value="\{7.92k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1370 0 0 {name=l237 sig_type=std_logic lab=tap2}
 C {lab_pin.sym} 2200 1430 0 1 {name=l238 sig_type=std_logic lab=filter}
 C {pfet.sym} 0 1600 0 0 {name=Nnand1p1 model=pmos_lvt l=20n nfin=2}
@@ -362,7 +362,7 @@ C {lab_pin.sym} 2000 1570 0 1 {name=l275 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 1960 1600 0 0 {name=l276 sig_type=std_logic lab=pull_down1}
 C {lab_pin.sym} 2000 1630 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1600 0 1 {name=l278 sig_type=std_logic lab=vss}
-C {res.sym} 2200 1600 0 0 {name=Rlevel1 value="\{16k*rscale\}" m=1}
+C {res.sym} 2200 1600 0 0 {name=Rlevel1 value="\{15.84k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1570 0 0 {name=l279 sig_type=std_logic lab=tap1}
 C {lab_pin.sym} 2200 1630 0 1 {name=l280 sig_type=std_logic lab=filter}
 C {pfet.sym} 0 1800 0 0 {name=Nnand0p1 model=pmos_lvt l=20n nfin=2}
@@ -415,7 +415,7 @@ C {lab_pin.sym} 2000 1770 0 1 {name=l317 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 1960 1800 0 0 {name=l318 sig_type=std_logic lab=pull_down0}
 C {lab_pin.sym} 2000 1830 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1800 0 1 {name=l320 sig_type=std_logic lab=vss}
-C {res.sym} 2200 1800 0 0 {name=Rlevel0 value="\{32k*rscale\}" m=1}
+C {res.sym} 2200 1800 0 0 {name=Rlevel0 value="\{31.68k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l321 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 2200 1830 0 1 {name=l322 sig_type=std_logic lab=filter}
 C {code_shown.sym} -300 520 0 0 {name=wire_load only_toplevel=false value="cw_filter filter vss \{cwire\}

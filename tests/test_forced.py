@@ -10,28 +10,33 @@ import forced  # noqa: E402
 VDD = 0.7
 
 
-def ideal_points(resistance=500.0, rscale=1.0, current=50e-6, step_scale=None, leak=None):
-    """Operating points of an ideal forcing network of the given resistance and a pump of the given
-    current, in the shape that forced.py reads."""
-    step_scale = step_scale or {}
-    points = {}
+def ideal_forcing(resistance=500.0, leak=None):
+    """Operating points of an ideal forcing network alone, in the shape that forced.py reads."""
+    forcing = {}
     for code in forced.CODES:
         level = VDD * code / 64
-        idle = {"v(vctrl_source)": level + resistance * forced.TEST_CURRENT,
-                "v(vctrl_sink)": level - resistance * forced.TEST_CURRENT,
-                "v(xforced.filter)": level, "v(vctrl_pump)": level, "i(vsense)": 0.0}
+        point = {"v(vctrl_source)": level + resistance * forced.TEST_CURRENT,
+                 "v(vctrl_sink)": level - resistance * forced.TEST_CURRENT}
         for end in ("low", "high"):
-            idle[f"i(vdd_idle_{end})"] = -10e-9
-            idle[f"i(vhold_in_{end})"] = 0.0
-            idle[f"i(vhold_vctrl_{end})"] = (leak or {}).get((code, end), 1e-9)
-        points[code] = {"idle": idle}
-        scale = step_scale.get(code, 1.0)
-        step = current * resistance * rscale * scale
-        points[code]["up"] = {"v(xforced.filter)": level + step, "v(vctrl_pump)": level + step,
-                              "i(vsense)": current}
-        points[code]["down"] = {"v(xforced.filter)": level - step, "v(vctrl_pump)": level - step,
-                                "i(vsense)": -current}
-    return points
+            point[f"i(vdd_idle_{end})"] = -10e-9
+            point[f"i(vhold_in_{end})"] = 0.0
+            point[f"i(vhold_vctrl_{end})"] = (leak or {}).get((code, end), 1e-9)
+        forcing[code] = point
+    return forcing
+
+
+def ideal_pump(resistance=500.0, rscale=1.0, current=50e-6, step_scale=None):
+    """The pump forced into an ideal network at the search codes, each step scaled as given."""
+    pump = {}
+    for code in forced.SEARCH_CODES:
+        level = VDD * code / 64
+        step = current * resistance * rscale * (step_scale or {}).get(code, 1.0)
+        pump[code] = {"idle": {"v(xforced.filter)": level, "v(vctrl_pump)": level, "i(vsense)": 0.0},
+                      "up": {"v(xforced.filter)": level + step, "v(vctrl_pump)": level + step,
+                             "i(vsense)": current},
+                      "down": {"v(xforced.filter)": level - step, "v(vctrl_pump)": level - step,
+                               "i(vsense)": -current}}
+    return pump
 
 
 def figure(figures, name):
@@ -62,13 +67,14 @@ def test_read_point_missing_fails(tmp_path):
         forced.read_point(tmp_path / "up_42.txt")
 
 
-def test_op_iterations():
-    log = "Total iterations = 8901\nTransient iterations = 0\n"
-    assert forced.op_iterations(log) == 8901
+def test_op_cost_sums_every_circuit():
+    log = ("Total iterations = 800\nTotal analysis time (seconds) = 2.5\n"
+           "Total iterations = 900\nTotal analysis time (seconds) = 3.0\n")
+    assert forced.op_cost(log) == pytest.approx((5.5, 1700))
     with pytest.raises(RuntimeError):
-        forced.op_iterations("Transient iterations = 0\n")
+        forced.op_cost("Total iterations = 800\n")
     with pytest.raises(RuntimeError):
-        forced.op_iterations("Total iterations = many\n")
+        forced.op_cost("Total iterations = many\nTotal analysis time (seconds) = 2.5\n")
 
 
 # arithmetic
@@ -89,7 +95,7 @@ def test_error_pct_sign():
 
 
 def test_forced_steps_swapped_states_fail():
-    points = ideal_points()[22]
+    points = ideal_pump()[22]
     steps = forced.forced_steps(points["idle"], points["up"], points["down"], "v(xforced.filter)")
     assert steps[0] == pytest.approx((25e-3, 50e-6))
     assert steps[1] == pytest.approx((25e-3, 50e-6))
@@ -100,7 +106,7 @@ def test_forced_steps_swapped_states_fail():
 # figures
 
 def test_level_figures_of_an_ideal_network():
-    figures = forced.level_figures(ideal_points(resistance=505.0), VDD, 1.0)
+    figures = forced.level_figures(ideal_forcing(resistance=505.0), VDD, 1.0)
     assert figure(figures, "force_resistance_error_pct") == pytest.approx(1.0)
     assert figure(figures, "force_level_error_mv") == pytest.approx(0.0, abs=1e-9)
     assert figure(figures, "force_level_v_48") == pytest.approx(0.525)
@@ -109,31 +115,31 @@ def test_level_figures_of_an_ideal_network():
 
 def test_level_figures_follow_the_resistor_scale():
     # 600 Ohm is R1/8 at rscale 1.2, so no error there, and 20% at rscale 1
-    assert figure(forced.level_figures(ideal_points(resistance=600.0), VDD, 1.2),
+    assert figure(forced.level_figures(ideal_forcing(resistance=600.0), VDD, 1.2),
                   "force_resistance_error_pct") == pytest.approx(0.0, abs=1e-9)
-    assert figure(forced.level_figures(ideal_points(resistance=600.0), VDD, 1.0),
+    assert figure(forced.level_figures(ideal_forcing(resistance=600.0), VDD, 1.0),
                   "force_resistance_error_pct") == pytest.approx(20.0)
 
 
 @pytest.mark.parametrize("first, second", [(16, 48), (48, 16)])
 def test_level_figures_keep_the_worst_sign_in_both_orders(first, second):
-    points = ideal_points()
+    forcing = ideal_forcing()
     for code, resistance in ((first, 492.5), (second, 505.0)):
         level = VDD * code / 64
-        points[code]["idle"]["v(vctrl_source)"] = level + resistance * forced.TEST_CURRENT
-        points[code]["idle"]["v(vctrl_sink)"] = level - resistance * forced.TEST_CURRENT
-    assert figure(forced.level_figures(points, VDD, 1.0), "force_resistance_error_pct") == pytest.approx(-1.5)
+        forcing[code]["v(vctrl_source)"] = level + resistance * forced.TEST_CURRENT
+        forcing[code]["v(vctrl_sink)"] = level - resistance * forced.TEST_CURRENT
+    assert figure(forced.level_figures(forcing, VDD, 1.0), "force_resistance_error_pct") == pytest.approx(-1.5)
 
 
 def test_level_error_in_millivolts():
-    points = ideal_points()
+    forcing = ideal_forcing()
     for name in ("v(vctrl_source)", "v(vctrl_sink)"):
-        points[26]["idle"][name] += 2e-3
-    assert figure(forced.level_figures(points, VDD, 1.0), "force_level_error_mv") == pytest.approx(2.0)
+        forcing[26][name] += 2e-3
+    assert figure(forced.level_figures(forcing, VDD, 1.0), "force_level_error_mv") == pytest.approx(2.0)
 
 
 def test_step_figures_known_answer():
-    figures = forced.step_figures(ideal_points(resistance=505.0), 1.0)
+    figures = forced.step_figures(ideal_pump(resistance=505.0), 1.0)
     assert figure(figures, "forced_step_error_pct") == pytest.approx(1.0)
     assert figure(figures, "forced_step_up_mv_vctrl_42") == pytest.approx(25.25)
     assert figure(figures, "forced_icp_down_ua_22") == pytest.approx(50.0)
@@ -141,25 +147,29 @@ def test_step_figures_known_answer():
 
 @pytest.mark.parametrize("first, second", [(22, 42), (42, 22)])
 def test_step_figures_keep_the_worst_sign_in_both_orders(first, second):
-    points = ideal_points(step_scale={first: 0.97, second: 1.02})
-    assert figure(forced.step_figures(points, 1.0), "forced_step_error_pct") == pytest.approx(-3.0)
+    pump = ideal_pump(step_scale={first: 0.97, second: 1.02})
+    assert figure(forced.step_figures(pump, 1.0), "forced_step_error_pct") == pytest.approx(-3.0)
 
 
 def test_step_figures_catch_a_halved_step():
-    points = ideal_points(step_scale={42: 0.5})
-    assert figure(forced.step_figures(points, 1.0), "forced_step_error_pct") == pytest.approx(-50.0)
+    pump = ideal_pump(step_scale={42: 0.5})
+    assert figure(forced.step_figures(pump, 1.0), "forced_step_error_pct") == pytest.approx(-50.0)
 
 
 @pytest.mark.parametrize("first, second", [("low", "high"), ("high", "low")])
 def test_idle_figures_keep_the_worst_sign(first, second):
     leak = {(22, first): -30e-9, (42, second): 20e-9}
-    figures = forced.idle_figures(ideal_points(leak=leak))
+    figures = forced.idle_figures(ideal_forcing(leak=leak))
     assert figure(figures, "off_leak_na") == pytest.approx(-30.0)
     assert figure(figures, "off_supply_na") == pytest.approx(10.0)
 
 
 def test_missing_point_fails():
-    points = ideal_points()
-    del points[42]["down"]
+    pump = ideal_pump()
+    del pump[42]["down"]
     with pytest.raises(KeyError):
-        forced.step_figures(points, 1.0)
+        forced.step_figures(pump, 1.0)
+    forcing = ideal_forcing()
+    del forcing[48]
+    with pytest.raises(KeyError):
+        forced.level_figures(forcing, VDD, 1.0)
