@@ -143,7 +143,7 @@ C {lab_pin.sym} 1780 770 0 1 {name=l103 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1740 800 0 0 {name=l104 sig_type=std_logic lab=pull_up_b5}
 C {lab_pin.sym} 1780 830 0 1 {name=l105 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1780 800 0 1 {name=l106 sig_type=std_logic lab=vdd}
-T {bit drivers 1% of the bit resistor at tt, 0.9 to 1.4% over corners; off while cal_force is low. sram PMOS, the lowest-leakage flavour, and rvt NMOS, whose leakage offsets part of it: lvt at these widths would leak about 5 uA into the filter at ss, 125 C} 1740 845 0 0 0.15 0.15 {}
+T {bit drivers 1% of the bit leg at tt, 0.8 to 1.4% over corners; both off while cal_force is low. sram PMOS, the lowest-leakage flavour, and rvt NMOS, whose leakage offsets part of it: 215 nA net into the filter at ss, 125 C, where lvt at these widths would leak about 5 uA (from one-fin devices)} 1740 845 0 0 0.15 0.15 {}
 C {nfet.sym} 1980 800 0 0 {name=Npulldown5 model=nmos_rvt l=20n nfin=576}
 C {lab_pin.sym} 2000 770 0 1 {name=l107 sig_type=std_logic lab=tap5}
 C {lab_pin.sym} 1960 800 0 0 {name=l108 sig_type=std_logic lab=pull_down5}
