@@ -25,7 +25,8 @@ xleak vdd 0 level_mid vctrl_leak tie_low
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 vleak vctrl_leak level_mid 0
 
-* forcing network at code 32: level and Thevenin resistance at the filter node, 100 uA of trim current into in
+* forcing network at code 32: level and Thevenin resistance at the filter node, 100 uA of trim current into in;
+* the forced bench measures five codes at operating points, since this deck costs minutes a corner
 xforce vdd 0 in_force vctrl_force tie_low
 + tie_high tie_high tie_low tie_low tie_low tie_low tie_low loop_filter
 xforce_load vdd 0 in_force_load vctrl_force_load tie_low
