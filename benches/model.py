@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARIES = {name: ROOT / "build" / "model_bench" / name / "Vmodel_bench" for name in ("ratios", "spread")}
 REFERENCE_HZ = 100e6
 RATIOS = ring_search.RATIOS
+IREF_NOMINAL = 10e-6
 SPREAD_DEPTH = ring_search.SPREAD_DEPTH_WORD / 65536
 CASES = tuple((ratio, spread) for ratio in RATIOS for spread in (False, True))
 LOGIC_NAMES = ("lock_us", "cal_fail", "band", "level", "code")
@@ -73,17 +74,19 @@ def dac_run(info, workdir, cost):
     return {"errors": errors, "unit_current": float(np.mean(currents)) * 1e-6 / dac.PUMP_CODE}
 
 
-def model_run(info, curves, gains, blocks, workdir):
+def model_run(info, curves, gains, blocks, iref, workdir):
     """Cold start and calibration at each ratio with the spread off and on, and the spread profile, from
     the real-number models with the real logic, the ring read from the curves file; the ratios and the
     spread run as two binaries, so that the ratios stop at lock."""
     missing = [str(path.relative_to(ROOT)) for path in BINARIES.values() if not path.is_file()]
     if missing:
         raise BenchError(f"{', '.join(missing)} missing: make all builds the model bench")
+    # the pump model multiplies by the bias model's reference, which the measured unit current already holds
+    pump_scale = gains["unit_current"] / loop_model.UNIT_CURRENT / (iref / IREF_NOMINAL)
     arguments = [f"+ronspire_ring_curves={curves}",
                  f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
                  f"+ronspire_filter_vdd={info['vdd']}",
-                 f"+ronspire_pump_scale={gains['unit_current'] / loop_model.UNIT_CURRENT:.5f}",
+                 f"+ronspire_pump_scale={pump_scale:.5f}",
                  f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}", *blocks]
     text = ""
     before = os.times()
@@ -174,7 +177,7 @@ def main():
         table = ring_search.curves_table(counts, results, info["vdd"])
         ring_search.write_curves(curves, table)
         blocks, block_figures = block_fits.model_arguments(info, workdir, cost)
-        figures, model_seconds = model_run(info, curves, gains, blocks, workdir)
+        figures, model_seconds = model_run(info, curves, gains, blocks, block_figures["bias_iref_ua"] * 1e-6, workdir)
         mismatches, codes = compare(results, figures, table)
         rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,

@@ -409,7 +409,7 @@ def test_model_run_needs_the_built_binary(tmp_path, monkeypatch):
                                             "spread": model.ROOT / "build" / "absent" / "Vmodel_bench"})
     info = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0}
     with pytest.raises(BenchError, match="make all"):
-        model.model_run(info, tmp_path / "curves.txt", {"unit_current": 1e-6, "errors": [0.9, -0.8]}, [],
+        model.model_run(info, tmp_path / "curves.txt", {"unit_current": 1e-6, "errors": [0.9, -0.8]}, [], 10e-6,
                         tmp_path)
 
 
