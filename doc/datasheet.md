@@ -155,7 +155,7 @@ The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not
 
 ## Logic
 
-`ronspire_ctrl` (in `rtl/`) runs on two clocks. The register block, sequencer, band search, trim and lock detection run on `ref_clk`. The spread triangle, the MASH 1-1-1 modulator, the phase-error accumulator and the requantiser run on `div_clk`, the divider output. After reset the controller loads N = 11.25 with cancellation on and spread off, and starts calibration at once.
+`ronspire_ctrl` (in `rtl/`) runs on two clocks. The register block, sequencer, band search, level search, trim and lock detection run on `ref_clk`. The spread triangle, the MASH 1-1-1 modulator, the phase-error accumulator and the requantiser run on `div_clk`, the divider output. After reset the controller loads N = 11.25 with cancellation on and spread off, and starts calibration at once.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -167,6 +167,7 @@ The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not
 | band, icp | out | 6, 8 | oscillator band and pump current code |
 | pfd_en, qnc_en | out | 1 each | PFD and cancellation DAC enable, high while the loop is closed |
 | cal_force, force_up, force_dn | out | 1 each | forcing network on, pump forced up or down |
+| level | out | 6 | forcing level, vdd code / 64: 32 in idle and bias settle, 26 in band search, the trial level in level search, the level found in trim and after |
 | lock, cal_fail | out | 1 each | status |
 
 | Address | Register | Reset | Range and meaning |
@@ -179,28 +180,31 @@ The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not
 | 5 | spread half-period | 1562 | divider cycles from top to bottom of the triangle (1562 gives 32.0 kHz), at least 64 |
 | 6 | band | 32 | band in manual mode, 0 to 63 |
 | 7 | pump code | 47 | pump code in manual mode and during the trim's count, 1 to 255 |
-| 8 | trim gain | 5559 | target count difference per unit of N in 1/256 counts (21.7 counts for 2 pi times 2.7 MHz), at least 1 |
+| 8 | trim gain | 5559 | target count difference per unit of N in 1/256 counts (21.7 counts for 2 pi times 2.7 MHz), at least 1; a write starts the setup's products again |
 | 9 | status | | bit 0 lock, bit 1 cal_fail, bit 2 lock lost, bit 3 write clamped, bits 7 to 4 sequencer state; writing 1 to bit 2 or 3 clears it |
-| 10, 11, 12 | band, pump code, trim difference | | read only: the band and code in use and the last count difference |
+| 10, 11, 12, 13 | band, pump code, trim difference, level | | read only: the band, code and forcing level in use and the last forced count difference |
 
-A write outside a register's range is clamped to the nearest end and sets the clamp flag; so does a write to an address above 12.
+A write outside a register's range is clamped to the nearest end and sets the clamp flag; so does a write to an address above 13.
 
 | State | Code | Loop | Leaves when |
 |---|---|---|---|
-| idle | 0 | open, forced at mid-supply, modulus 4 | start is set |
-| bias settle | 1 | as idle | 256 reference cycles have passed |
-| band search | 2 | as idle, trial bands | six windows (seven if every trial was too slow) |
-| trim | 3 | as idle, pump forced up, then down | two windows of 2,048 cycles, each after 750 |
-| closed | 4 | PFD, DAC and modulator running | restart or start cleared |
-| failed | 5 | closed on the nearest band and code, `cal_fail` high | restart or start cleared |
+| idle | 0 | open, forced at level 32, modulus 4 | start is set |
+| bias settle | 1 | as idle | 256 reference cycles have passed and the centre ratio and trim target are computed |
+| band search | 2 | as idle at level 26, trial bands | six windows (seven if every trial was too slow); the first after 750 cycles, the others after 16 |
+| level search | 3 | as idle in the chosen band, trial levels 22 to 42 | six windows of 256 cycles, each after 750; a seventh at 23 or 41 when the nearest level is an end of the range and the target lies beyond it |
+| trim | 4 | at the level found: unforced, then pump forced up, then down | a window of 1,024 cycles (after 750 only if the level moved), then two of 2,048, each after 750 |
+| closed | 5 | PFD, DAC and modulator running | restart or start cleared |
+| failed | 6 | closed on the chosen band and level with the preset code (level search) or the trimmed code, `cal_fail` high | restart or start cleared |
 
-Band search is a binary search over the six band bits. Each trial counts divider edges at modulus 4 over 256 reference cycles after 16 cycles of settling, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The band chosen is the trial whose count was nearest the target. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The search fails when the nearest count is more than 1/32 off the target.
+Band search is a binary search over the six band bits with the filter forced at level 26 (about 0.28 V), the middle of the window that the pump's compliance leaves where slow transistors meet low passives. Each trial counts divider edges at modulus 4 over 256 reference cycles, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The first window waits 750 reference cycles for C1 to follow the new level; the later ones wait 16, since only the band moves. The band chosen is the trial whose count was nearest the target. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The band search has no verdict of its own; the level search judges a miss.
 
-The trim forces the pump up and then down into the forcing network, waits 750 reference cycles each time for C1 to settle (five times (R1 + R1/8) C1), and counts divider edges over 2,048 cycles. The new code is the preset code times the target difference over the measured difference, rounded, with a serial divider. A difference of zero or less, or a code outside 1 to 255, sets `cal_fail`.
+Level search is a binary search over the six level bits in the chosen band (frequency rises with the level), each trial clamped into levels 22 to 42: from 0.2 V plus the preset code's forced step, up to the UP source's compliance less the Cs swing, at every corner. Each window of 256 cycles starts after the trim's 750-cycle wait, because C1 follows a new level through R1 + R1/8 with a 1.5 us (tt) to 2.1 us (ss) time constant; without the wait the search ends a level or more from the target. The level kept is the trial whose count was nearest the target, the lower on a tie. If that is level 22 or 42 and the target lies beyond it, one more window counts the level one step inside; when the end's error exceeds that one-step difference, no level comes within one level step of the target, so `cal_fail` is set and the loop closes on that band and level with the preset code, without a trim. With spread enabled both searches and the trim aim at the triangle's centre, N (1 - depth / 2), so the lock point moves only half the depth either side of the trim point.
+
+The trim works at the level found. It first counts divider edges unforced over 1,024 cycles (after 750 only if the level search ended away from its last window's level), then forces the pump up and then down into the forcing network, waits 750 reference cycles each time for C1 to settle (five times (R1 + R1/8) C1), and counts over 2,048 cycles each. The lock point lies up to half a level (5.5 mV) from the level, where the ring's gain can differ by 5% at ss, so the trim carries the difference to the lock point: with c0 the unforced count scaled to 2,048 cycles, D = c+ - c- and the curvature S = c+ + c- - 2 c0, a quadratic tuning curve gives the gain at the target count T in proportion to D' = D + 4 S (T - c0) / D. The new code is the preset code times the target difference over D', rounded, from one serial multiplier and two passes of a serial divider. A difference or corrected difference of zero or less, a correction out of range, or a code outside 1 to 255 sets `cal_fail`.
 
 Lock detection has two tests, and lock is declared after 1,024 reference cycles that pass both. The count test carries the difference between reference and divider edge counts from the start of qualification and fails when it has moved by two. The window test samples `ref_clk` at every divider edge through a two-stage synchroniser: in lock every divider edge falls 0 to 4 oscillator periods after the reference edge, inside the reference's high half (5 ns). An edge whose phase error p is below -1.5 may fall within half a period of the reference edge, where the sample would be marginal, so such edges are not judged. A loop that slips 5 ps a cycle leaves the window within about 300 cycles. The window is the reference's high half, so the reference's duty cycle must stay within about 40 to 60%.
 
-The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bits) down by N times the depth register and back. The reference domain computes the amplitude and divides it by the half-period with a serial divider; the divider domain adds the quotient each cycle and carries the remainder, so each half-period ends exactly at the amplitude. The integer and fractional parts are split after the triangle, and the fraction's least significant bit is forced to 1, so a rational fraction such as 0.25 gives a sequence of period 2^24 instead of a short pattern of tones.
+The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bits) down by N times the depth register and back. In the reference domain one serial shift-and-add multiplier computes N times the depth, the centre ratio N less half of it, and the trim's target; a serial divider divides the amplitude by the half-period; the divider domain adds the quotient each cycle and carries the remainder, so each half-period ends exactly at the amplitude. The integer and fractional parts are split after the triangle, and the fraction's least significant bit is forced to 1, so a rational fraction such as 0.25 gives a sequence of period 2^24 instead of a short pattern of tones.
 
 | Crossing | From, to | Scheme |
 |---|---|---|
@@ -211,25 +215,29 @@ The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bi
 | reference level at the divider edge | `ref_clk` to `div_clk` | `reference_level_sync`, two stages; its first stage is the window test's sampler |
 | reset release | `rst_n` to each clock | `ref_reset_sync`, `div_reset_sync` |
 
-The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang` (11,370 generic cells from `yosys -p "read_slang ...; synth -flatten -top ronspire_ctrl; stat"` run by hand, most of them in the two multipliers of the spread setup and the trim).
+The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang` (8,810 generic cells from `yosys -p "read_slang ...; synth -flatten -top ronspire_ctrl; stat"` run by hand, against 11,363 with the two combinational 29 x 16 multipliers that the shared serial multiplier replaced; 1,369 of them flops).
 
 ### Logic bench
 
-The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with ten instances side by side for 200 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. From bench `logic` in the CI run of this revision; `make logic-bench` run by hand printed the same lines:
+The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with fourteen instances side by side for 250 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain there and at the lock point. From `signoff sim signoff/ronspire.toml logic` at the commit that merged the level search (69 checks passed, none missed):
 
 | Case | Result |
 |---|---|
-| N = 11.25, typical | locks 86.0 us after reset; band 23, the nearest, 0.63% below the target at mid-supply; pump code 50 against 49.9 |
-| N = 11.25, DAC code against the pump pulse of the edge it follows | 11,397 pulses in lock, none more than 1.5 codes off, worst 1.01 |
-| N = 9.95, gain 1.66 times, R 1.2 times | locks at 86.2 us; band 30, the nearest; code 25 against 25.2 |
-| N = 12.5, gain 0.59 times, R 0.8 times | locks at 86.0 us; band 16, the nearest; code 104 against 103.1 |
-| every band too slow for the target | `cal_fail` set, state failed, closed on band 0, never locks |
-| loop 0.05% off, pump dead | never locks in 200 us (207 window misses) |
-| spread on at N = 10.000, 11.000, 12.000 | locks at 86 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
-| 8% jump of the ring's frequency at 150 us | lock drops once, the lost flag is set, and the loop locks again |
-| registers on a bare controller | reset values, clamps of ratio, band and pump code, clamp flag clear, start 0 holds the loop open |
+| N = 11.25, typical | locks 164.6 us after reset; band 20, the nearest; level 27 against an ideal 26.84; pump code 47 against 47.2 |
+| N = 11.25, DAC code against the pump pulse of the edge it follows | 8,538 pulses in lock, none more than 1.5 codes off, worst 1.01 |
+| N = 9.95, gain 1.66 times, R 1.2 times | locks at 172.1 us; band 25, the nearest; level 26 (25.64); code 23 (23.0) |
+| N = 12.5, gain 0.59 times, R 0.8 times | locks at 164.6 us; band 14, the nearest; level 25 (24.74); code 100 (99.4) |
+| ring fast enough that the target needs the lowest level | locks at 182.2 us; band 63; level 22 (21.70), kept by the end check; code 45 (44.8) |
+| ring slow enough that the target needs the highest level | locks at 174.9 us; band 0; level 42 (41.60); code 54 (54.0) |
+| gain falling with `vctrl`, 31% higher 35 mV below 0.28 V | trimmed at level 26 (0.2844 V), locks at 0.2866 V; code 73 against 72.96 for the gain at lock (71.5 for the gain at the level); c0 2,876 in 1,024 cycles, D 160, S -16, T - c0 8, D' 156.8 |
+| no band and level reach the target | `cal_fail` set, state failed, closed on band 0 at level 42 with the preset code 47, never locks |
+| loop 0.05% off, pump dead | never locks in 250 us (151 window misses) |
+| spread on at N = 10.000, 11.000, 12.000 (cold start with spread) | locks at 172.1 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
+| spread on at N = 11.000, aim | search target 702 counts (702 at the centre, 704 at N); trim target 238.26 counts (238.27 at the centre); level 26 against 26.20 |
+| 8% jump of the ring's frequency at 180 us | lock drops once, the lost flag is set, and the loop locks again |
+| registers on a bare controller | reset values, clamps of ratio, band and pump code, the level register, clamp flag clear, start 0 holds the loop open |
 
-In that CI run the simulation took 85 CPU seconds (94 in a by-hand run), after about a minute of Verilator build.
+The simulation took 286 CPU seconds, after about a minute of Verilator build. `make logic-trim` checks the trim's arithmetic alone against known codes (straight curve, gain falling or rising with the lock above or below the level, the ends of its ranges, a non-positive corrected difference, and the wait after a level move).
 
 ## Model
 
