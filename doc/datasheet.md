@@ -6,20 +6,26 @@ Every figure below names the bench that made it and is from transistors on the s
 
 ## Oscillator
 
-Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters.
+Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node. The rails are starved through 40 nm devices, so that their flicker noise is lower than at minimum length: a 64-fin footer on `vctrl`, a 64-fin header mirrored 4 to 1 from a 16-fin diode fed by a 12-fin device on `vctrl`, and fixed 10-fin footer and header that keep the ring running with `vctrl` at 0. The diode branch carries a quarter of the header current, counted in the ring's current below. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters.
 
 | Figure (bench `osc`, 64 bands at 0.2 and 0.42 V) | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency of the contiguous coverage | 0.525 GHz | 0.308 GHz | 0.924 GHz |
-| highest frequency of the contiguous coverage | 2.036 GHz | 1.460 GHz | 2.731 GHz |
-| smallest overlap of adjacent bands | 11.06% | 6.91% | 13.63% |
-| largest band step | 3.65% | 4.97% | 2.58% |
-| band nearest 1.125 GHz at 0.31 V | 19 (1.164 GHz) | 5 (1.134 GHz) | 54 (1.159 GHz) |
-| gain in that band | 1.02 GHz/V | 0.59 GHz/V | 1.71 GHz/V |
-| buffer supply current, eight buffers into their loads | 21.3 uA | 19.5 uA | 25.5 uA |
-| ring supply current | 96 uA | 62 uA | 156 uA |
+| lowest frequency of the contiguous coverage | 0.519 GHz | 0.299 GHz | 0.936 GHz |
+| highest frequency of the contiguous coverage | 2.041 GHz | 1.460 GHz | 2.748 GHz |
+| smallest overlap of adjacent bands | 12.19% | 9.26% | 13.32% |
+| largest band step | 3.67% | 5.02% | 2.57% |
+| band nearest 1.125 GHz at 0.31 V | 19 (1.155 GHz) | 4 (1.170 GHz) | 55 (1.146 GHz) |
+| gain in that band at 0.31 V | 1.22 GHz/V | 0.76 GHz/V | 1.85 GHz/V |
+| buffer supply current, eight buffers into their loads | 21.2 uA | 19.9 uA | 25.3 uA |
+| ring supply current | 115 uA | 82 uA | 177 uA |
 
-The table is the `osc` bench of the CI run of ed9a322: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet.
+The table is from `signoff sim signoff/ronspire.toml osc` at each corner with the 40 nm control path: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The 20 nm control path gave 96, 62 and 156 uA and 1.02, 0.59 and 1.71 GHz/V. The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet. Near the loop's operating point the new control path raises the gain, and its curvature is the same kind as before (by-hand runs of the ring-count deck, ±10 mV steps):
+
+| Corner, band | frequency at 0.27 / 0.28 / 0.29 V | gain at 0.28 V (20 nm path) | gain at mid-supply (20 nm path) |
+|---|---|---|---|
+| tt, 19 | 1.097 / 1.113 / 1.128 GHz | 1.55 GHz/V (1.39) | 0.75 GHz/V at 0.35 V (0.62) |
+| ss, 4 | 1.133 / 1.144 / 1.153 GHz | 1.00 GHz/V (0.81) | 0.61 GHz/V at 0.333 V (0.49) |
+| ff, 55 | 1.067 / 1.086 / 1.106 GHz | 1.95 GHz/V (2.07) | 0.81 GHz/V at 0.368 V (0.69) |
 
 ## Charge pump and cancellation DAC
 
@@ -37,7 +43,7 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 
 ## Front end
 
-| Figure (benches `bias`, `pfd`, `retimer`, `filter`) | tt | ss | ff |
+| Figure (benches `bias`, `pfd`, `retimer`, `filter`, `forced`) | tt | ss | ff |
 |---|---|---|---|
 | bias outputs iref_cp / iref_ring | 10.15 / 9.87 uA | 11.04 / 10.24 uA | 10.08 / 9.94 uA |
 | bias start-up after a 10 ns supply ramp, to 90% | 7.8 ns | 8.5 ns | 7.3 ns |
@@ -51,9 +57,13 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | sample start after the divider edge | 3.54 periods | 3.55 periods | 3.53 periods |
 | sample switch resistance at 0.2 / 0.42 V | 52 / 73 Ohm | 73 / 109 Ohm | 37 / 45 Ohm |
 | charge injected at switch opening, 0.2 / 0.42 V | -0.44 / +0.35 fC | -0.21 / +0.43 fC | -0.68 / +0.32 fC |
-| forcing resistance / R1 (plan 0.125) | 0.1241 | 0.1309 | 0.1214 |
+| forcing level error against vdd code / 64, codes 0, 16, 26, 48, 63 | +0.02 mV | -0.25 mV | +0.20 mV |
+| forcing resistance error against R1/8, same codes | +0.01% | +0.37% | -0.19% |
+| forced step error against Icp R1/8, levels 22 and 42, pump code 47 | +0.01% | +0.33% | -0.15% |
+| pump current forced up / down at level 22, code 47 | 52.6 / 51.4 uA | 58.5 / 56.2 uA | 53.0 / 52.1 uA |
+| forcing network with `cal_force` low: supply current / leakage into the filter | 15.9 / -9.2 nA | 667 / +215 nA | 5.2 / -5.1 nA |
 
-The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The forcing node is a 6-bit conductance DAC: bit resistors of 32 kOhm / 2^i less 1%, each driven by a PMOS of the kit's sram threshold and an RVT NMOS of 1% of its leg, both off while `cal_force` is low, and a fixed 32 kOhm unit to vss, so the level is vdd code / 64 (10.9 mV steps at 0.7 V) behind R1/8 at every code. The forced bench (`forced`, rows `forcing_resistance` and `forced_step`) holds pump and filter as transistors at operating points: the forcing node at five codes from 50 uA in and out, and the pump at code 47 forced up and down into the forcing network at levels 22 and 42, the step read at the filter node and at `vctrl` against the pump's own measured current times R1/8. That step is the trim's premise. It takes 9 to 13 CPU seconds a corner. The forcing rows above come from `signoff sim signoff/ronspire.toml forced` at each corner; at the crossing of ss devices with R 0.8 the resistance error is +1.06% and the step error +1.00% (run by hand, outside CI). The filter bench keeps its figures with the forcing network at code 32; its transient now carries the DAC's off drivers on every filter instance and costs 97 to 101 CPU seconds a corner (22 before), and the off drivers' capacitance moves its charge-packet response at tt slightly (vctrl step at 20 ns 23.2 to 23.75 mV). The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
 
 ## Divider
 
@@ -280,7 +290,8 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | Plan | As built | Reason |
 |---|---|---|
 | ring devices at twice minimum length | 150 nm main devices | with 40 nm devices the slow and fast corners differed by 3.2 times; 150 nm and the next stage's gate as the band-0 load bring that to about 1.8 |
-| ring 2 mW, scaled by the noise budget | ring 67 uW at tt, the first cut | the noise budget that sets the scale is not built yet |
+| ring 2 mW, scaled by the noise budget | ring 81 uW at tt, the first cut with its 40 nm control path | the noise budget that sets the scale is not built yet |
+| forcing DAC of resistors 32 kOhm / 2^i driven by inverters of 1% | resistors 1% below 32 kOhm / 2^i, drivers gated by `cal_force`, sram-threshold PMOS and RVT NMOS | with exact resistors the drivers put the Thevenin resistance 1.0 to 1.4% high at every corner and 2.06% high at the ss crossing with R 0.8; low-threshold drivers of these widths would leak about 5 uA into the filter at ss |
 | `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
 | DAC idle current to `dump` | a mirror feeds 2 Icp into `dump` | without it the DAC's idle current of up to 4 Icp starved the dump buffer |
 | forcing network at `vctrl` | forcing network at the R1/C2 node, sample switch closed while `cal_force` is high | the trim current would otherwise cross R3 and drive the pump out of compliance |
