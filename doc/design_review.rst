@@ -19,7 +19,7 @@ First review
      - Filter sized as a second-order loop (C1 60 pF, C2 2.5 pF, R3 6 kOhm, C3 1 pF) gives 5.15 MHz at tt and 2.5 dB peaking at ss with sampling delay.
      - serious
      - C1 120 pF, C2 2 pF, R3 2 kOhm, C3 0.5 pF, trim target Icp R1 Kvco / N of 2 pi times 2.6 MHz.
-     - Model bench, rows ``bandwidth`` and ``peaking``: with the gain 10% either side of the trim point, 3.52 to 4.41 MHz and at most 1.50 dB at every corner; at the lock point's own gain the bandwidth reaches 5.04 MHz at ss and 8.48 MHz at ff (pending, see DR21).
+     - Model bench, rows ``bandwidth`` and ``peaking``: at each lock point's own local gain and the code the logic chose, 3.79 to 3.98 MHz at tt, 3.80 to 3.99 MHz at ss and 3.85 to 4.06 MHz at ff, peaking at most 0.66 dB, over every ratio and spread extreme (see DR24).
    * - DR2
      - The DAC fires with the next edge's code, because the logic updates the code before the pulse of the current edge.
      - serious
@@ -97,12 +97,12 @@ Second review
      - With the forcing network at ``vctrl``, the trim current drops across R3 + R1/8 and drives the pump out of compliance, so trim reads the gain low.
      - serious
      - The forcing resistance joins at the R1/C2 node, ahead of R3, and ``sample`` is held closed while ``cal_force`` is high.
-     - Filter bench, forced ``vctrl`` at mid-supply and forcing resistance 0.12 to 0.13 times R1 at the three corners. At the passive crossings the switch resistance moves that ratio by 6 to 11%. A transistor bench of pump and filter in both forced states is pending.
+     - Forced bench, pump and filter as transistors at operating points: forcing resistance within 0.37% of R1/8 at codes 0 to 63 and forced step within 0.33% of Icp R1/8 at levels 22 and 42, at tt, ss and ff (rows ``forcing_resistance`` and ``forced_step``); at the crossing of ss devices with R 0.8, 1.06% and 1.00%.
    * - R2.3
      - The sampling capacitor keeps about two thirds of its charge at each sample, a discrete pole near 3.3 MHz at tt and 2.4 MHz at ss, which puts peaking near 2.4 dB at ss.
      - serious
      - Rebudget the loop with the retained charge included.
-     - Model bench, rows ``bandwidth`` and ``peaking``: with the gain 10% either side of the trim point, 3.52 to 4.41 MHz and at most 1.50 dB at every corner; at the lock point's own gain the bandwidth reaches 5.04 MHz at ss and 8.48 MHz at ff (pending, see DR21).
+     - Model bench, rows ``bandwidth`` and ``peaking``: at each lock point's own local gain and the code the logic chose, 3.79 to 3.98 MHz at tt, 3.80 to 3.99 MHz at ss and 3.85 to 4.06 MHz at ff, peaking at most 0.66 dB, over every ratio and spread extreme (see DR24).
    * - R2.4
      - Lock is declared, and held, while the loop slips cycles slowly, because each window restarts its count.
      - serious
@@ -167,7 +167,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - Trim accuracy was stated as 3%; a code step is 4.9% at the smallest current and C1 biases the count.
      - minor
      - Wait 7.5 us before each count window, state the trim error as 5%.
-     - Logic bench, trim cases at N = 9.95 with gain 1.66 times and R 1.2 times, and N = 12.5 with gain 0.59 times and R 0.8 times: codes within one step of the target (model with the plan's parameters). The forced bench on transistors is pending. The model bench shows a further error the plan did not budget: the trim measures the ring's gain at the forced voltage, and at ss and ff the lock point's own gain differs from it by 31% and 128% (pending, failure note on the trimmed gain).
+     - Logic bench, trim cases at N = 9.95 with gain 1.66 times and R 1.2 times, and N = 12.5 with gain 0.59 times and R 0.8 times: codes within one step of the target (model with the plan's parameters). Forced bench: the forced step follows Icp R1/8 within 0.33% at levels 22 and 42 at tt, ss and ff, which is the trim's premise. The model bench showed a further error the plan did not budget, the trim measuring the gain away from the lock point (DR24).
    * - DR22
      - Rational fractions such as 0.25 give an 8-cycle pattern of tones instead of shaped noise.
      - minor
@@ -177,7 +177,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
 Fourth review
 -------------
 
-The fourth review read the netlists, decks and logs of a clean CI run of the loop on transistors, and the revised parts of the plan went to one independent reviewer who had only the specification and the plan. The rows below are those that the benches of this revision answer; the others of that review (the trim at the lock point, the forcing level and the ring's control path) are still open.
+The fourth review read the netlists, decks and logs of a clean CI run of the loop on transistors, and the revised parts of the plan went to one independent reviewer who had only the specification and the plan. The rows below are those that the benches answer.
 
 .. list-table::
    :header-rows: 1
@@ -188,6 +188,16 @@ The fourth review read the netlists, decks and logs of a clean CI run of the loo
      - Severity
      - Fix
      - Cover
+   * - DR23
+     - The ring is starved through a 40-fin footer and a 40-fin header mirrored from a 1-fin diode, all at 20 nm: the diode's flicker reaches the ring multiplied 40 times, and minimum length has the most flicker.
+     - serious
+     - The control path at twice minimum length or more with a mirror ratio of at most 4.
+     - Ring: footer and header 64 fins, diode 16 fins, its feed 12 fins, fixed devices 10 fins, all at 40 nm. Oscillator bench at tt, ss and ff: coverage 0.519 to 2.041, 0.299 to 1.460 and 0.936 to 2.748 GHz, overlap at least 12.19%, 9.26% and 13.32% (rows ``band_*`` met). The spine's Monte Carlo at tt gives 6.97 ps against 6.69 ps with the 20 nm mirror, so the mirror was not among its main contributors (``quadrature_mismatch`` still pending). The noise budget by device is not built yet.
+   * - DR24
+     - The trim measures the gain at mid-supply while the loop locks up to 35 mV away: 5.04 MHz at ss, and at ff no band reaches N = 9.95 at mid-supply, so the loop closes untrimmed at 8.48 MHz.
+     - serious
+     - A 6-bit conductance DAC forces the filter at a level; a level search in the chosen band finds the level that meets the target, and the trim works there, aimed at the spread's centre when spread is on.
+     - Forced bench: level within 0.25 mV of vdd code / 64 and resistance within 0.37% of R1/8 at codes 0, 16, 26, 48 and 63 at every corner. Logic bench: level search at both ends of the control range, a target out of reach (``cal_fail``), spread aimed at the centre. Model bench, the logic's own band, level and code on the ring counted at each corner: 3.79 to 3.98 MHz at tt, 3.80 to 3.99 MHz at ss and 3.85 to 4.06 MHz at ff, peaking at most 0.66 dB,, cold start at most 172.4 us, no calibration failure (rows ``bandwidth``, ``peaking``, ``cold_start`` and ``calibration_failures`` met). The lock point can still lie half a level from the trim point, 5% of gain at ss; the trim corrects its difference to the lock point from an unforced count and the curvature (logic bench, gain falling with ``vctrl``: code 73 against 72.96).
    * - DR25
      - A clean CI run took 374 CPU minutes and 84 minutes on eight cores and timed out the settle bench at ff; on two cores it would take over three hours against CI's 120 minutes.
      - serious
@@ -198,3 +208,23 @@ The fourth review read the netlists, decks and logs of a clean CI run of the loo
      - serious
      - Each block bench loads its block with its real next stage, as ``pll_core`` does.
      - Oscillator bench: each buffer drives its real next stage (the spine's first stage, the clocked devices of the divider's first cell and of the retimer, the dummy inverters), 4.3 to 7.2 CPU minutes a corner against 13 to 15; coverage and overlap met at tt, ss and ff. Divider bench: the own PFD with the pump's switch gates and the retimer's input stage load ``div``, 0 miscounts at tt, ss and ff in 6.0 to 7.3 CPU minutes against 10 to 14 (CI run of ed9a322). Both are over the plan's 4 minutes.
+   * - DR27
+     - Back-to-back level windows count a level that is still moving, and the search ends up to 1.3 levels from the target at ss.
+     - serious
+     - Each level window starts after the trim's 7.5 us wait; cold start grows.
+     - Logic bench with the model's filter: every case lands within one level of the ideal level. Cold start at most 172.4 us in the model bench, against 200 us.
+   * - DR28
+     - A band searched at mid-supply and half a band step locks up to 0.375 V, where slow transistors and low passives compress the pump's charge.
+     - serious
+     - The band search at level 26 (about 0.28 V); the level search confined to levels 22 to 42.
+     - Logic bench, the band search forces level 26 (reset bench) and every level trial stays in 22 to 42. The crossing runs of the pump and DAC benches are not run yet (pending ``crossings``).
+   * - DR29
+     - At the lowest gain and R 20% low a trim count difference is about 90 counts, so one count is 2%.
+     - minor
+     - Stated; the trim's 5% holds.
+     - Logic bench, trim cases at both ends of gain: codes within one step of the ideal code.
+   * - DR30
+     - A mirror of ratio 4 costs ring current.
+     - minor
+     - Counted in the ring's row of the power budget.
+     - Oscillator bench: ring 115 uA at tt against 96 uA with the 20 nm control path; lock bench ``power_mw`` 1.11 mW at tt.
