@@ -19,7 +19,7 @@ First review
      - Filter sized as a second-order loop (C1 60 pF, C2 2.5 pF, R3 6 kOhm, C3 1 pF) gives 5.15 MHz at tt and 2.5 dB peaking at ss with sampling delay.
      - serious
      - C1 120 pF, C2 2 pF, R3 2 kOhm, C3 0.5 pF, trim target Icp R1 Kvco / N of 2 pi times 2.6 MHz.
-     - Model bench, rows ``bandwidth`` and ``peaking``: at each lock point's own local gain and the code the logic chose, 3.79 to 3.98 MHz at tt, 3.80 to 3.99 MHz at ss and 3.85 to 4.06 MHz at ff, peaking at most 0.66 dB, over every ratio and spread extreme (see DR24).
+     - Model bench, rows ``bandwidth`` and ``peaking``: at each lock point's own local gain and the code the logic chose, 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff, peaking at most 0.66 dB (CI run of 1549e56), over every ratio and spread extreme (see DR24).
    * - DR2
      - The DAC fires with the next edge's code, because the logic updates the code before the pulse of the current edge.
      - serious
@@ -102,7 +102,7 @@ Second review
      - The sampling capacitor keeps about two thirds of its charge at each sample, a discrete pole near 3.3 MHz at tt and 2.4 MHz at ss, which puts peaking near 2.4 dB at ss.
      - serious
      - Rebudget the loop with the retained charge included.
-     - Model bench, rows ``bandwidth`` and ``peaking``: at each lock point's own local gain and the code the logic chose, 3.79 to 3.98 MHz at tt, 3.80 to 3.99 MHz at ss and 3.85 to 4.06 MHz at ff, peaking at most 0.66 dB, over every ratio and spread extreme (see DR24).
+     - Model bench, rows ``bandwidth`` and ``peaking``: at each lock point's own local gain and the code the logic chose, 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff, peaking at most 0.66 dB (CI run of 1549e56), over every ratio and spread extreme (see DR24).
    * - R2.4
      - Lock is declared, and held, while the loop slips cycles slowly, because each window restarts its count.
      - serious
@@ -147,7 +147,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - The bench table summed to 320 CPU minutes, and a 3 us settle run at a 5 ps step is at least 34 CPU minutes.
      - serious
      - The settle run's front end takes large steps between edges, the run lasts 2 us after the step, and the table is rebudgeted to 270 CPU minutes.
-     - Not met. In the CI run of 2067365 the settle bench took 35.0 to 41.2 CPU minutes a corner, its phase step 32 to 38, and the lock bench 28.8 to 37.9; the whole run took 330.0 CPU minutes against the 200 that the plan now allows (see DR25).
+     - Not met. In the CI run of 1549e56 the settle bench took 28.7 to 33.6 CPU minutes a corner, its phase step 26 to 30, and the lock bench 23.9 to 31.4; the whole run took 293.2 CPU minutes against the 200 that the plan now allows (see DR25).
    * - DR18
      - A count-based lock detector shows lock about 75% of the time on a loop slipping 0.05%.
      - serious
@@ -197,12 +197,12 @@ The fourth review read the netlists, decks and logs of a clean CI run of the loo
      - The trim measures the gain at mid-supply while the loop locks up to 35 mV away: 5.04 MHz at ss, and at ff no band reaches N = 9.95 at mid-supply, so the loop closes untrimmed at 8.48 MHz.
      - serious
      - A 6-bit conductance DAC forces the filter at a level; a level search in the chosen band finds the level that meets the target, and the trim works there, aimed at the spread's centre when spread is on.
-     - Forced bench: level within 0.25 mV of vdd code / 64 and resistance within 0.37% of R1/8 at codes 0, 16, 26, 48 and 63 at every corner. Logic bench: level search at both ends of the control range, a target out of reach (``cal_fail``), spread aimed at the centre. Model bench, the logic's own band, level and code on the ring counted at each corner: 3.79 to 3.98 MHz at tt, 3.80 to 3.99 MHz at ss and 3.85 to 4.06 MHz at ff, peaking at most 0.66 dB,, cold start at most 172.4 us, no calibration failure (rows ``bandwidth``, ``peaking``, ``cold_start`` and ``calibration_failures`` met). The lock point can still lie half a level from the trim point, 5% of gain at ss; the trim corrects its difference to the lock point from an unforced count and the curvature (logic bench, gain falling with ``vctrl``: code 73 against 72.96).
+     - Forced bench: level within 0.25 mV of vdd code / 64 and resistance within 0.37% of R1/8 at codes 0, 16, 26, 48 and 63 at every corner. Logic bench: level search at both ends of the control range, a target out of reach (``cal_fail``), spread aimed at the centre. Model bench, the logic's own band, level and code on the ring counted at each corner: 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff, peaking at most 0.66 dB (CI run of 1549e56),, cold start at most 172.2 us, no calibration failure (rows ``bandwidth``, ``peaking``, ``cold_start`` and ``calibration_failures`` met). The lock point can still lie half a level from the trim point, 5% of gain at ss; the trim corrects its difference to the lock point from an unforced count and the curvature (logic bench, gain falling with ``vctrl``: code 73 against 72.96).
    * - DR25
      - A clean CI run took 374 CPU minutes and 84 minutes on eight cores and timed out the settle bench at ff; on two cores it would take over three hours against CI's 120 minutes.
      - serious
      - The whole run under 200 CPU minutes, printed by ``.ci/run``; the lock run without the spine, whose power comes from a short run in the same bench; each block bench loads its block with its real next stage; each bench's characterisation the smallest that gives its figure; every deck plain.
-     - Not met after three attempts. ``.ci/run`` prints the whole run's CPU minutes before the verdict: the CI run of ed9a322 took 281.9 CPU minutes and 53 minutes on eight cores, against 374 and 84, and the CI run of 2067365 330.0 and 56 (SIGNOFF OPEN in both, every row met before still met), on a machine that ran the unchanged oscillator and divider decks 1.33 to 1.81 times slower. In Newton iterations the later run's settle and lock characterisation fell by 47 to 69% and the ten-cycle run by 12% (206,475 at tt against 235,400, and 396,844 with the spine); at the earlier run's cost per iteration that is about 31 CPU minutes less. The settle run's phase step and the ten cycles alone take about 150 CPU minutes over the three corners, and looser tolerances stop them (datasheet, run cost; failure note on the CI's CPU budget).
+     - Not met after three attempts. ``.ci/run`` prints the whole run's CPU minutes before the verdict: the CI run of ed9a322 took 281.9 CPU minutes and 53 minutes on eight cores, against 374 and 84, and the CI run of 2067365 330.0 and 56 (SIGNOFF OPEN in both, every row met before still met), on a machine that ran the unchanged oscillator and divider decks 1.33 to 1.81 times slower. In Newton iterations the later run's settle and lock characterisation fell by 47 to 69% and the ten-cycle run by 12% (206,475 at tt against 235,400, and 396,844 with the spine); at the earlier run's cost per iteration that is about 31 CPU minutes less. The settle run's phase step and the ten cycles alone take about 150 CPU minutes over the three corners at that run's cost, and looser tolerances stop them (datasheet, run cost; failure note on the CI's CPU budget). The CI run of 1549e56, with the forced bench, the level search and the model's block fits added, took 293.2 CPU minutes and 54 minutes, the two long runs' iterations within 2.5% of the run of 2067365.
    * - DR26
      - The divider bench loads the divider with kit flops and the oscillator bench each buffer with a kit inverter, where the IP drives its own PFD, retimer and spine; they were the two costliest block benches after the loop.
      - serious
@@ -212,7 +212,7 @@ The fourth review read the netlists, decks and logs of a clean CI run of the loo
      - Back-to-back level windows count a level that is still moving, and the search ends up to 1.3 levels from the target at ss.
      - serious
      - Each level window starts after the trim's 7.5 us wait; cold start grows.
-     - Logic bench with the model's filter: every case lands within one level of the ideal level. Cold start at most 172.4 us in the model bench, against 200 us.
+     - Logic bench with the model's filter: every case lands within one level of the ideal level. Cold start at most 172.2 us in the model bench, against 200 us.
    * - DR28
      - A band searched at mid-supply and half a band step locks up to 0.375 V, where slow transistors and low passives compress the pump's charge.
      - serious

@@ -19,30 +19,33 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 
 | Row | Limit | tt | ss | ff | Bench | From |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 0.995 GHz | 0.525 | 0.308 | 0.924 | osc | transistors |
-| band_cover_high | at least 1.25 GHz | 2.036 | 1.460 | 2.731 | osc | transistors |
-| band_overlap | at least 5% | 11.06 | 6.91 | 13.63 | osc | transistors |
+| band_cover_low | at most 0.995 GHz | 0.519 | 0.299 | 0.936 | osc | transistors |
+| band_cover_high | at least 1.25 GHz | 2.041 | 1.460 | 2.748 | osc | transistors |
+| band_overlap | at least 5% | 12.19 | 9.26 | 13.32 | osc | transistors |
 | duty_cycle | 47 to 53% | 49.96 | 49.85 | 49.99 | spine | transistors |
-| quadrature_corners | at most 4 ps | 0.15 | 0.61 | 0.01 | spine | transistors |
-| quadrature_mismatch | at most 4 ps over 30 seeds | 6.69 | – | – | spine_mc | transistors, unmet |
+| quadrature_corners | at most 4 ps | 0.14 | 0.62 | 0.01 | spine | transistors |
+| quadrature_mismatch | at most 4 ps over 30 seeds | 6.97 | – | – | spine_mc | transistors, unmet |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
+| forcing_resistance (the project's own) | within 2% of R1/8 | +0.01% | +0.37% | -0.19% | forced | transistors at operating points, codes 0, 16, 26, 48, 63 |
+| forced_step (the project's own) | within 2% of Icp R1/8 | +0.01% | +0.33% | -0.15% | forced | pump and filter as transistors at operating points, levels 22 and 42 |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | 1.03 us | 1.27 us | 1.01 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
+| lock_typical, lock_corners | settled within 2 us | 0.76 us | 1.55 us | 1.17 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
 | count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | loop as transistors with the spine's first stage as its load, ten reference cycles from a preset lock |
 | correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | loop as transistors |
-| power | at most 50 mW | 1.40 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
-| bandwidth | 3 to 5 MHz after trim | 3.37 to 4.38 | 3.36 to 4.98 | 3.54 to 8.48 | model | sampled-loop model on the ring counted at the corner, unmet at ff |
-| peaking | at most 2 dB | 0.46 | 1.35 | 1.50 | model | sampled-loop model |
+| power | at most 50 mW | 1.11 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
+| bandwidth | 3 to 5 MHz after trim | 3.86 to 4.07 | 3.80 to 3.99 | 3.91 to 4.07 | model | sampled-loop model at each lock point's local gain on the ring counted at the corner, at the code the logic chose |
+| peaking | at most 2 dB | 0.41 | 0.66 | 0.55 | model | sampled-loop model |
 | spread_depth | 0.45 to 0.52% | 0.494 | 0.494 | 0.494 | model | real-number models with the real logic |
 | spread_rate | 31 to 33 kHz | 32.01 | 32.01 | 32.01 | model | real-number models with the real logic |
-| cold_start | at most 200 us | 85.9 | 86.0 | N = 9.95 fails calibration | model | real-number models with the real logic, unmet at ff |
+| cold_start | at most 200 us | 172.2 | 172.2 | 172.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
+| calibration_failures (the project's own) | 0 | 0 | 0 | 0 | model | real logic on the real-number models |
 | cancellation_match | at most 5% | 0.92 | 1.77 | 1.73 | model | DAC bench inside the model bench, transistors |
-| model_agreement | model within 20% of the step | 2.6% | 3.4% | 2.7% | settle | sampled-loop model against the transistor front end |
+| model_agreement | model within 20% of the step | 2.5% | 3.2% | 2.8% | settle | sampled-loop model against the transistor front end |
 | jitter, quantisation formula | as specified | not built | | | model | |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.03 us at tt, 1.27 us at ss and 1.01 us at ff. The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.40 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself in the real-number model of the loop: from reset it searches the band, trims the pump current and declares lock in 86 us at tt and ss. The sampled-loop model puts the bandwidth after trim at 3.4 to 4.4 MHz at tt and 3.4 to 5.0 MHz at ss, but at ff the band search finds no band for N = 9.95 and the loop closes untrimmed (see the failure note on the trimmed gain). The figures above are from the CI run of 2067365 (`.ci/run` on a fresh clone, SIGNOFF OPEN). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 0.76 us at tt, 1.55 us at ss and 1.17 us at ff. The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.11 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The figures above are from the CI run of 1549e56 (`.ci/run` on a fresh clone, SIGNOFF OPEN). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -50,12 +53,12 @@ From a fresh machine with the tools below, in a clone of this repository:
 
 | What | Command |
 |---|---|
-| the closed loop at the typical corner (about 40 minutes) | `make bench-settle CORNER=tt` |
+| the closed loop at the typical corner (about 35 minutes) | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt counts the ring at the band the logic's search picks, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 38 CPU minutes at tt in the CI run of 2067365, of which the phase step took 35. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 34 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about three minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about three minutes).
+The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 30 CPU minutes at tt in the CI run of 1549e56, of which the phase step took 28. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 28 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about eight minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about five minutes).
 
-The CI run of 2067365 took 56 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN) and 330.0 CPU minutes, which `.ci/run` prints before the verdict; a second clean run, of c4e7366, took 58 minutes and 333.9 CPU minutes with the same figures. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 29 to 41 CPU minutes a corner (datasheet, run cost). The run before took 281.9 on the same machine with more Newton iterations: the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation library and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The CI run of 1549e56 took 54 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN, exit 0) and 293.2 CPU minutes, which `.ci/run` prints before the verdict. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 24 to 34 CPU minutes a corner (datasheet, run cost). The runs of 2067365 and ed9a322 took 330.0 and 281.9 on the same machine at other speeds, so the failure note on the CI's CPU budget compares runs by their Newton iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

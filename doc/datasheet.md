@@ -85,11 +85,11 @@ Each lane segment is a driver stage and a wire stage, then 150 um of wire as thr
 | Figure (bench `spine`, real ring and buffers at about 1.1 GHz, `signoff sim` runs) | tt | ss | ff |
 |---|---|---|---|
 | duty cycle at lane 3, worst phase | 49.96% | 49.85% | 49.99% |
-| quadrature spacing error at lane 3 | 0.15 ps | 0.61 ps | 0.01 ps |
+| quadrature spacing error at lane 3 | 0.14 ps | 0.62 ps | 0.01 ps |
 | lane 1 / 2 / 3 delay against lane 0 | 31 / 63 / 93 ps | 43 / 87 / 127 ps | 22 / 46 / 67 ps |
-| spine power | 0.75 mW | 0.74 mW | 0.86 mW |
+| spine power | 0.75 mW | 0.73 mW | 0.86 mW |
 
-Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt in the CI run of ed9a322) the worst spacing error at lane 3 is 6.69 ps against the 4 ps limit, with 2.4 to 3.2 ps sigma per spacing; with the earlier parallel units it was 6.48 ps. Both spine benches run the ring and buffers alone for ten cycles, then start the plain deck from an operating point with the ring held midway between the rising edges of p0 and p2; the mismatch bench runs its 30 seeds in one ngspice process at a 3 ps step. The table is the CI run of ed9a322. Most of it comes from the small clock buffers and the ring's control mirror, not from the spine.
+Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt in the CI run of 1549e56) the worst spacing error at lane 3 is 6.97 ps against the 4 ps limit, with 2.4 to 3.2 ps sigma per spacing; with the ring's 20 nm control mirror it was 6.69 ps (CI run of ed9a322), and with the earlier parallel units 6.48 ps. Both spine benches run the ring and buffers alone for ten cycles, then start the plain deck from an operating point with the ring held midway between the rising edges of p0 and p2; the mismatch bench runs its 30 seeds in one ngspice process at a 3 ps step. The table is the CI run of 1549e56, with the ring's 40 nm control path. Most of the mismatch comes from the small clock buffers and the ring stages, not from the spine: the control path at 40 nm with a mirror of ratio 4 cut its own mismatch several times over and left the figure where it was.
 
 ## Loop
 
@@ -99,6 +99,7 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 |---|---|
 | en, pfd_en, dac_en | bias enable, PFD enable, cancellation DAC enable |
 | cal_force, force_up, force_dn | calibration: forcing network on, pump forced up or down |
+| level5 .. level0 | forcing level, vdd code / 64, while `cal_force` is high |
 | ref | reference clock |
 | band5 .. band0 | oscillator band, frequency falls as the code rises |
 | icp7 .. icp0 | pump current, code x 1 uA |
@@ -107,19 +108,21 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band the logic's search picks at half the supply, then both ends of that band's control range, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 2067365:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 1549e56:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
-| settled to 10 ps (2% of the step) | 1.03 us | 1.27 us | 1.01 us |
-| overshoot | 13.0% | 17.3% | 9.1% |
-| phase offset at the end against the baseline | 4.7 ps | 7.6 ps | 2.2 ps |
-| reference-rate ripple of `vctrl` | 0.46 mV | 0.77 mV | 0.68 mV |
-| band, lock voltage, fitted gain | 22, 0.351 V, 599 MHz/V | 5, 0.300 V, 660 MHz/V | 63, 0.372 V, 609 MHz/V |
-| pump code | 80 | 60 | 98 |
-| sampled-loop model on the same step: largest difference from the run, share of the step | 2.6% | 3.4% | 2.7% |
-| phase step: CPU seconds, time points, Newton iterations | 2,086 s, 183,307, 562,427 | 1,937 s, 169,060, 511,320 | 2,275 s, 194,823, 605,217 |
-| characterisation: CPU seconds, Newton iterations | 180 s, 78,983 | 164 s, 67,967 | 198 s, 86,653 |
+| settled to 10 ps (2% of the step) | 0.76 us | 1.55 us | 1.17 us |
+| overshoot | 12.8% | 18.0% | 9.7% |
+| phase offset at the end against the baseline | 3.1 ps | 8.5 ps | 4.2 ps |
+| reference-rate ripple of `vctrl` | 0.14 mV | 0.98 mV | 0.41 mV |
+| band, lock voltage, fitted gain | 19, 0.289 V, 1,469 MHz/V | 4, 0.266 V, 1,121 MHz/V | 55, 0.300 V, 1,958 MHz/V |
+| pump code | 32 | 35 | 30 |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 2.5% | 3.2% | 2.8% |
+| phase step: CPU seconds, time points, Newton iterations | 1,669 s, 183,677, 559,278 | 1,585 s, 167,770, 504,703 | 1,801 s, 196,879, 604,922 |
+| characterisation: CPU seconds, Newton iterations | 134 s, 72,357 | 135 s, 62,774 | 218 s, 89,216 |
+
+At ss the forcing network's off drivers leak about 215 nA into the filter node at 125 °C (forced bench), which the loop holds as a static phase offset: a run of the same bench at ss before the forcing network became a DAC, with the same band, voltage and code, settled in 0.91 us with a 6.2 ps offset, against 1.55 us and 8.5 ps here (see the failure note on the forcing network's leakage).
 
 The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. In steady state a reference cycle costs about 2,650 Newton iterations, as before the deck became plain; nearly all of its time points fall within 300 ps after the eight edges of each cycle (see the failure note on the phase step's time points). The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
@@ -131,37 +134,38 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 1.03 us |
 
-The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model: against the transistor retimer the balance gap moved by under 0.4 ps at tt, at half the cost) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of 2067365:
+The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model: against the transistor retimer the balance gap moved by under 0.4 ps at tt, at half the cost) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of 1549e56:
 
 | Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
 | count errors | 0 | 0 | 0 |
-| correction sign (`vctrl` change) | +1 (+2.94 mV) | +1 (+2.03 mV) | +1 (+2.14 mV) |
-| power, loop and spine (loop, spine) | 1.40 mW (0.65, 0.76) | 1.34 mW (0.62, 0.72) | 1.67 mW (0.84, 0.83) |
-| band, pump code, lock voltage | 22, 79, 0.351 V | 5, 77, 0.297 V | 63, 94, 0.370 V |
-| net charge on Cs in the first and tenth cycle, first DAC charge | +17.2, +3.1 fC, 136.7 fC | +18.2, -2.9 fC, 145.3 fC | +20.2, +2.9 fC, 163.7 fC |
-| ten-cycle run: CPU seconds, time points, Newton iterations | 1,787 s, 62,139, 206,475 | 1,464 s, 49,739, 166,833 | 1,940 s, 70,384, 233,383 |
-| characterisation and power run: CPU seconds | 211 s, 45 s | 224 s, 38 s | 280 s, 53 s |
+| correction sign (`vctrl` change) | +1 (+0.70 mV) | +1 (+0.57 mV) | +1 (+0.32 mV) |
+| power, loop and spine (loop, spine) | 1.11 mW (0.35, 0.76) | 1.08 mW (0.35, 0.73) | 1.25 mW (0.40, 0.84) |
+| band, pump code, lock voltage | 19, 32, 0.288 V | 4, 35, 0.263 V | 55, 30, 0.299 V |
+| net charge on Cs in the first cycle, first DAC charge | +7.0 fC, 57.2 fC | +8.2 fC, 69.2 fC | +6.4 fC, 54.4 fC |
+| ten-cycle run: CPU seconds, time points, Newton iterations | 1,464 s, 61,792, 206,836 | 1,225 s, 48,899, 164,514 | 1,659 s, 71,608, 239,183 |
+| characterisation and power run: CPU seconds | 182 s, 31 s | 179 s, 28 s | 193 s, 29 s |
 
-The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). Power is higher than the 1.24 mW of the whole-IP run because the band search now works at half the supply, so tt locks on band 22 at 0.35 V with pump code 79, where the earlier run locked on band 21 at 0.32 V with code 53.
+The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop now locks near level 26 (0.28 V) with the trim's code for the gain there, code 30 to 35, where the band search at half the supply had locked near 0.35 V with codes 77 to 94; the pump's charge and so the `vctrl` correction in ten cycles are smaller, and the loop draws about half the power it did.
 
 ## Run cost
 
-CPU minutes a corner of each bench in the CI run of 2067365 (`.ci/run` on a fresh clone, 8 cores, nothing else running), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 330.0 CPU minutes, which `.ci/run` prints, against 200. The machine ran slower than in the CI run of ed9a322 (281.9 CPU minutes): the oscillator and divider benches, whose decks did not change, took the same Newton iterations and 1.33 to 1.81 times the CPU seconds at each corner. Scaled to that run's cost per iteration, this run's changes to the settle and lock benches take about 31 CPU minutes off (see the failure note on the CI's CPU budget).
+CPU minutes a corner of each bench in the CI run of 1549e56 (`.ci/run` on a fresh clone, 8 cores, nothing else running, 54 minutes), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 293.2 CPU minutes, which `.ci/run` prints, against 200 (330.0 in the CI run of 2067365 and 281.9 in that of ed9a322; the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their Newton iterations). The settle run's phase step and the lock bench's ten cycles took the same Newton iterations as in the run of 2067365 within 2.5%.
 
 | Bench | tt | ss | ff | Plan's share |
 |---|---|---|---|---|
-| lock | 34.1 | 28.8 | 37.9 | 18 |
-| settle | 37.8 | 35.0 | 41.2 | 18 |
-| osc | 7.5 | 10.2 | 8.6 | 4 |
-| divider | 8.9 | 8.0 | 10.0 | 4 |
-| model, transistor runs | 3.4 | 2.8 | 3.0 | 5 |
-| spine | 2.0 | 2.0 | 2.3 | 2 |
-| spine_mc, 30 seeds | 18.5 | | | 10 |
-| logic (wall, with its Verilator build) | 3.4 | | | |
-| planted faults (wall, three patched copies) | 7.9 | | | 8 in all |
+| lock | 27.9 | 23.9 | 31.4 | 18 |
+| settle | 30.1 | 28.7 | 33.6 | 18 |
+| osc | 5.5 | 7.9 | 6.5 | 4 |
+| divider | 6.0 | 6.3 | 7.0 | 4 |
+| model, transistor runs and block fits; its Verilator runs | 3.4; 1.4 | 3.9; 2.0 | 4.3; 2.0 | 5 |
+| spine | 2.1 | 1.6 | 2.3 | 2 |
+| spine_mc, 30 seeds | 15.5 | | | 10 |
+| forced | 0.3 | 0.3 | 0.4 | |
+| logic (Verilator run, without its build) | 6.7 | | | |
+| planted faults (wall, three patched copies) | 10.0 | | | 8 in all |
 
-The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`).
+The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
 
 ## Logic
 
@@ -251,33 +255,37 @@ The simulation took 286 CPU seconds, after about a minute of Verilator build. `m
 
 ## Model
 
-The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency is f_b (1 + kappa (v - v_mid)) on a geometric band table, and the divider and retimer count oscillator edges as the transistor blocks do. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_frequency=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers.
+The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay and a pulse width, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network at vdd `level` / 64 behind R1/8 while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency follows each band's own tuning curve c0 + c1 v + c2 v^2 from a file that the model bench writes (without it, f_b (1 + kappa (v - v_mid) + curvature (v - v_mid)^2) on a geometric band table), the divider counts oscillator edges with `ronspire_divider_count` and adds its fitted delay, and the retimer counts the oscillator's falling edges with its fitted fire and sample delays. The divider's count is written once: the settle run's behavioural divider is the same module, run through `d_cosim` in one library with the modulator. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_curves=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers, and `make divider-model` checks the divider's count at twelve moduli.
 
 The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of the plan: the pump's net charge lands on Cs at the reference edge, Cs and C2 share charge three periods after the divider edge and stay joined for one period, and the continuous filter and the oscillator run between samples. Each sub-interval is discretised exactly with a matrix exponential. It gives the closed-loop phase transfer and the transfers from a charge on Cs and from the oscillator's own phase to the output. On the plan's typical values (gain 1.03 GHz/V, code 46) it gives 3.94 MHz and 0.40 dB; the continuous third-order approximation of the same filter gives 3.15 MHz. For the first filter of the plan (R1 6 kOhm, C1 120 pF, C2 2 pF, Cs 4 pF) the sampled model gives 1.53 dB of peaking where the continuous one gives 0.60 dB. The join is treated as an instant charge share. The filter bench's switch of 37 to 109 Ohm with Cs in series with C2 gives a join time constant below 0.1 ns; run with the switch as a resistance, the typical case peaks 0.03 dB higher at 100 Ohm and 0.14 dB higher at 300 Ohm.
 
-The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`) at the forced voltage vdd/2 for bands 0 and 63 and for the bands around each target, picks for N = 9.95, 11.25 and 12.5 the band nearest the target at that voltage, as the logic's search does, and runs that band at 0.2 V, vdd/2 and 0.42 V. The gain at vdd/2 is what the trim measures, so it sets the trimmed pump code; the lock voltage and its local gain at N and at the spread's bottom (0.995 N) come from the quadratic through the three levels. The sampled model then gives bandwidth and peaking at each ratio and spread extreme, with the gain at the trim point and 10% either side of it, and at the lock point's own local gain. Last, the real-number models with the real `ronspire_ctrl` run in Verilator with the ring table fitted to the counted bands, the corner's R and C scales and supply: cold start at each ratio, and spread on at N = 11.25 for the spread's depth and rate. The pump, DAC and PFD keep their nominal parameters in this run, because the trim absorbs the pump's current error.
+The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`, one band at one level a run) and runs the logic's band search at level 26, its level search (levels 22 to 42) and its trim (unforced window, forced steps of Icp R1/8, correction to the lock point) for N = 9.95, 11.25 and 12.5 with the spread off and on, the counts quantised as the logic's windows quantise them. Band trials at least 2% from the target on the counted period ladder, and level trials bounded by counted neighbours, are decided without a run of their own. It writes the counted curves for the real-number model, and runs the real `ronspire_ctrl` around the real-number models in Verilator with those curves, the corner's R and C scales and supply, the pump's and DAC's measured gains, and the PFD, bias, divider and retimer parameters from short runs of their own benches at the corner (PFD reset delay and pulse width, bias current and start-up, divider delay, retimer fire and sample delays): cold start at each ratio with the spread off and on, the logic's band, level and code, and the spread's depth and rate at N = 11.25. It compares the logic's choice with its own and counts a band, a level more than one away or a code more than one away as a mismatch. The sampled model then gives bandwidth and peaking at each lock point's own local gain, from the quadratic through the trim's two counted points and its level, at the code the logic chose: each ratio with the spread off, and at the top and the bottom of the spread with the spread on. A failed calibration is its own figure, `calibration_failures`, with a row that holds it at 0.
 
-Figures from the model bench in the CI run of cd4870f, before the ring was counted with its buffers' real loads and over whole periods. The CI run of ed9a322 gave 3.37 to 4.38 MHz (tt), 3.36 to 4.98 MHz (ss) and 3.54 to 8.48 MHz (ff) over every bandwidth case, peaking of at most 0.46, 1.35 and 1.50 dB, cold start of 85.9 to 86.0 us wherever calibration succeeds (N = 9.95 still fails it at ff), the same spread and DAC figures within 0.01, and 128, 100 and 110 CPU seconds of transistor runs:
+Figures from the model bench in the CI run of 1549e56 (`.ci/run` on a fresh clone). Bandwidth and peaking come from the sampled-loop model on the ring counted as transistors at the corner, cold start and the logic's choices from the real-number models with the real logic:
 
 | Model bench | tt | ss | ff |
 |---|---|---|---|
-| band at the forced voltage for N = 9.95 / 11.25 / 12.5 | 29 / 22 / 17 | 9 / 5 / 3 | 63 / 63 / 52 |
-| gain at the forced voltage (vdd/2), which the trim measures | 544 / 603 / 653 MHz/V | 460 / 513 / 544 MHz/V | 636 / 636 / 691 MHz/V |
-| lock voltage | 0.365 / 0.350 / 0.353 V | 0.349 / 0.298 / 0.343 V | 0.244 / 0.370 / 0.371 V |
-| local gain at lock | 464 / 601 / 631 MHz/V | 394 / 671 / 495 MHz/V | 1,448 / 618 / 664 MHz/V |
-| bandwidth, gain 10% either side of the trim point, N and spread bottom | 3.56 to 4.41 MHz | 3.52 to 4.24 MHz | 3.54 to 4.41 MHz |
-| bandwidth at the lock point's local gain, N and spread bottom | 3.41 to 4.30 MHz | 3.38 to 5.04 MHz | 3.80 to 8.48 MHz |
-| largest peaking | 0.45 dB | 1.39 dB | 1.50 dB |
-| DAC gain error against the pump at 0.2 / 0.42 V (DAC bench inside the model bench) | +0.92 / -0.84% | -0.46 / -1.77% | +1.73 / -0.53% |
-| cold start, reset to lock (real-number models, real logic) | 85.9 us at every N | 85.9 to 88.7 us | N = 9.95: `cal_fail`; 85.9 us at the others |
+| band, level, code at N = 9.95 / 11.25 / 12.5, spread off (logic) | 25, 26, 29 / 19, 26, 30 / 14, 26, 29 | 7, 25, 29 / 4, 26, 30 / 2, 28, 34 | 63, 24, 28 / 55, 26, 28 / 45, 26, 28 |
+| the same with the spread on (logic) | 25, 26, 29 / 19, 26, 29 / 14, 26, 29 | 7, 25, 28 / 4, 25, 30 / 2, 27, 34 | 63, 24, 29 / 55, 26, 28 / 45, 26, 28 |
+| lock voltage at N | 0.281 to 0.289 V | 0.261 to 0.286 V | 0.275 to 0.299 V |
+| local gain at lock, N and spread bottom | 1,329 to 1,683 MHz/V | 1,029 to 1,132 MHz/V | 1,624 to 2,155 MHz/V |
+| bandwidth, each ratio spread off and both spread extremes | 3.86 to 4.07 MHz | 3.80 to 3.99 MHz | 3.91 to 4.07 MHz |
+| largest peaking | 0.41 dB | 0.66 dB | 0.55 dB |
+| cold start, worst of six; calibration failures; mismatches with the bench's own search | 172.2 us; 0; 0 | 172.2 us; 0; 0 | 172.1 us; 0; 0 |
+| DAC gain error against the pump, worst of 0.2 and 0.42 V | 0.92% | 1.77% | 1.73% |
 | spread depth and rate at N = 11.25, 0.50% and 32 kHz set | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz |
-| CPU seconds of the transistor runs (ring and DAC), the Verilator run | 317 s, 27 s | 237 s, 25 s | 314 s, 26 s |
+| PFD pulse width / reset delay | 60.3 / 27.0 ps | 79.8 / 36.8 ps | 48.1 / 20.7 ps |
+| bias current / start-up time constant | 10.15 uA / 3.40 ns | 11.04 uA / 3.70 ns | 10.08 uA / 3.16 ns |
+| divider delay; retimer fire / sample delay after the oscillator edge | 64.1 ps; 34.5 / 37.7 ps | 82.5 ps; 46.9 / 50.7 ps | 53.0 ps; 26.4 / 29.2 ps |
+| ring counts; CPU seconds of the transistor runs, Newton iterations; Verilator CPU seconds | 18; 204 s, 182,528; 85 s | 20; 234 s, 165,532; 120 s | 24; 259 s, 235,605; 119 s |
 
-The ring's gain falls as `vctrl` rises, and the bands are coarse at ss (steps up to 4.95%), so the lock point can lie far enough from the forced voltage that its local gain differs from the trimmed gain by more than the plan's 10%: 31% at ss (N = 11.25, band 5, 5.04 MHz at the spread's bottom) and 128% at ff (N = 9.95). At ff no band is within 1/32 of 0.995 GHz at the forced 0.367 V (band 63, the slowest, runs at about 1.12 GHz there, although it reaches 0.92 GHz at 0.2 V), so the band search fails at N = 9.95, `cal_fail` is set, and the loop closes on band 63 with the preset code; the bandwidth figures for that case assume the trimmed code and stand only as a bound. Both stand in the open list (see the failure note on the trimmed gain).
+The pump model's scale is the measured current a code over the fitted bias current, since the pump model multiplies by the bias model's reference; taken once more, it put the logic's codes 8 to 11% low at ss in a `signoff sim` run of the model bench.
+
+Before the level search the trim measured the ring's gain at mid-supply, and the lock point's own gain differed from it by 31% at ss and 128% at ff, where N = 9.95 failed calibration (see the failure note on the trimmed gain).
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI runs of ed9a322 and 2067365 caught all three (7.6 and 7.9 minutes).
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI runs of ed9a322, 2067365 and 1549e56 caught all three (7.6, 7.9 and 10.0 minutes).
 
 | Fault | Slip | Row that catches it | Seen on a patched copy |
 |---|---|---|---|
