@@ -19,7 +19,7 @@ Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, st
 | buffer supply current, eight buffers into their loads | 21.2 uA | 19.9 uA | 25.3 uA |
 | ring supply current | 115 uA | 82 uA | 177 uA |
 
-The table is from `signoff sim signoff/ronspire.toml osc` at each corner with the 40 nm control path: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The 20 nm control path gave 96, 62 and 156 uA and 1.02, 0.59 and 1.71 GHz/V. The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet. Near the loop's operating point the new control path raises the gain, and its curvature is the same kind as before (by-hand runs of the ring-count deck, ±10 mV steps):
+The table is the `osc` bench of the CI run of 1549e56, with the 40 nm control path: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The 20 nm control path gave 96, 62 and 156 uA and 1.02, 0.59 and 1.71 GHz/V. The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet. Near the loop's operating point the new control path raises the gain, and its curvature is the same kind as before (by-hand runs of the ring-count deck, ±10 mV steps):
 
 | Corner, band | frequency at 0.27 / 0.28 / 0.29 V | gain at 0.28 V (20 nm path) | gain at mid-supply (20 nm path) |
 |---|---|---|---|
