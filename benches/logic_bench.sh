@@ -1,5 +1,5 @@
 #!/bin/sh
 set -e
 work="${SIGNOFF_DIR:-build/logic/bench}"
-sh benches/verilate_loop.sh logic_bench tests/logic/logic_bench.sv "$work/obj"
+sh benches/verilate_loop.sh logic_bench tests/logic/logic_bench.sv "$work/obj" tests/logic/bench_checks.sv
 "$work/obj/Vlogic_bench"

@@ -1,4 +1,5 @@
 module logic_bench;
+  import bench_checks::check;
   timeunit 1ps;
   timeprecision 1fs;
 
@@ -29,8 +30,6 @@ module logic_bench;
   logic ref_clk = 1'b0;
   logic rst_n = 1'b0;
 
-  int failures = 0;
-
   // a reference edge at time zero resets the controller, whose reset synchronisers start low in this
   // two-state simulator and so never fall; until then its level of 0 would pull the filter down
   initial ref_clk = 1'b1;
@@ -60,15 +59,6 @@ module logic_bench;
   loop_harness #(.RatioInteger(12), .RatioFraction(0), .Spread(1'b1)) spread_12 (.ref_clk(ref_clk), .rst_n(rst_n));
 
   loop_harness disturbed (.ref_clk(ref_clk), .rst_n(rst_n));
-
-  task automatic check(input bit ok, input string what);
-    if (ok) begin
-      $display("pass: %s", what);
-    end else begin
-      failures++;
-      $display("miss: %s", what);
-    end
-  endtask
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
@@ -354,7 +344,7 @@ module logic_bench;
           "an 8% ring jump drops lock and sets the lost flag");
     check(disturbed.lock, "the loop locks again after the jump");
 
-    $display("failures = %0d", failures);
+    $display("failures = %0d", bench_checks::failed);
     $finish;
   end
 
