@@ -83,15 +83,22 @@ def level_figures(forcing, vdd, rscale):
 
 
 def idle_figures(forcing):
+    """Supply current and leakage with cal_force low, worst over the codes and both held levels; the
+    leakage is split into what reaches Cs (through in) and what reaches the R1/C2 node (through R3 and
+    vctrl), since only the second ramps C2 between samples."""
     supply = []
-    leak = []
+    into_cs = []
+    into_filter = []
     for code in CODES:
         point = forcing[code]
         for end in ("low", "high"):
             supply.append(-point[f"i(vdd_idle_{end})"])
-            # the holding sources take what leaks into the filter node, positive inward
-            leak.append(point[f"i(vhold_in_{end})"] + point[f"i(vhold_vctrl_{end})"])
-    return [("off_supply_na", 1e9 * worst(supply)), ("off_leak_na", 1e9 * worst(leak))]
+            # the holding sources take what leaks in, positive inward
+            into_cs.append(point[f"i(vhold_in_{end})"])
+            into_filter.append(point[f"i(vhold_vctrl_{end})"])
+    total = [cs + node for cs, node in zip(into_cs, into_filter)]
+    return [("off_supply_na", 1e9 * worst(supply)), ("off_leak_na", 1e9 * worst(total)),
+            ("off_leak_cs_na", 1e9 * worst(into_cs)), ("off_leak_filter_na", 1e9 * worst(into_filter))]
 
 
 def step_figures(pump, rscale):

@@ -94,7 +94,7 @@ C {lab_pin.sym} 900 630 0 1 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 900 600 0 1 {name=l68 sig_type=std_logic lab=vss}
 T {fixed unit switch, 1% of its leg like bit 0; rvt for the reason at the bit drivers} 860 645 0 0 0.15 0.15 {}
 C {res.sym} 1100 600 0 0 {name=Runit value="\{31.68k*rscale\}" m=1}
-C {lab_pin.sym} 1100 570 0 0 {name=l69 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 1100 570 0 0 {name=l69 sig_type=std_logic lab=in}
 C {lab_pin.sym} 1100 630 0 1 {name=l70 sig_type=std_logic lab=unit}
 T {fixed unit, so 64 units in all: level vdd code / 64 behind R1/8 at every code} 1080 645 0 0 0.15 0.15 {}
 C {pfet.sym} 0 800 0 0 {name=Nnand5p1 model=pmos_lvt l=20n nfin=2}
@@ -151,8 +151,9 @@ C {lab_pin.sym} 2000 830 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 800 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {res.sym} 2200 800 0 0 {name=Rlevel5 value="\{0.99k*rscale\}" m=1}
 C {lab_pin.sym} 2200 770 0 0 {name=l111 sig_type=std_logic lab=tap5}
-C {lab_pin.sym} 2200 830 0 1 {name=l112 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 2200 830 0 1 {name=l112 sig_type=std_logic lab=in}
 T {32k / 2^bit less the driver's 1%, so each leg is 32k / 2^bit at tt} 2180 845 0 0 0.15 0.15 {}
+T {legs end on Cs, not on the R1/C2 node: sample is held closed while cal_force is high, and in lock what the off drivers leak is sampled with the pump charge instead of ramping C2 between samples} 2180 865 0 0 0.15 0.15 {}
 C {pfet.sym} 0 1000 0 0 {name=Nnand4p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 970 0 1 {name=l113 sig_type=std_logic lab=pull_up_b4}
 C {lab_pin.sym} -20 1000 0 0 {name=l114 sig_type=std_logic lab=cal_force}
@@ -205,7 +206,7 @@ C {lab_pin.sym} 2000 1030 0 1 {name=l151 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1000 0 1 {name=l152 sig_type=std_logic lab=vss}
 C {res.sym} 2200 1000 0 0 {name=Rlevel4 value="\{1.98k*rscale\}" m=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l153 sig_type=std_logic lab=tap4}
-C {lab_pin.sym} 2200 1030 0 1 {name=l154 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 2200 1030 0 1 {name=l154 sig_type=std_logic lab=in}
 C {pfet.sym} 0 1200 0 0 {name=Nnand3p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1170 0 1 {name=l155 sig_type=std_logic lab=pull_up_b3}
 C {lab_pin.sym} -20 1200 0 0 {name=l156 sig_type=std_logic lab=cal_force}
@@ -258,7 +259,7 @@ C {lab_pin.sym} 2000 1230 0 1 {name=l193 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1200 0 1 {name=l194 sig_type=std_logic lab=vss}
 C {res.sym} 2200 1200 0 0 {name=Rlevel3 value="\{3.96k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1170 0 0 {name=l195 sig_type=std_logic lab=tap3}
-C {lab_pin.sym} 2200 1230 0 1 {name=l196 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 2200 1230 0 1 {name=l196 sig_type=std_logic lab=in}
 C {pfet.sym} 0 1400 0 0 {name=Nnand2p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1370 0 1 {name=l197 sig_type=std_logic lab=pull_up_b2}
 C {lab_pin.sym} -20 1400 0 0 {name=l198 sig_type=std_logic lab=cal_force}
@@ -311,7 +312,7 @@ C {lab_pin.sym} 2000 1430 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1400 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {res.sym} 2200 1400 0 0 {name=Rlevel2 value="\{7.92k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1370 0 0 {name=l237 sig_type=std_logic lab=tap2}
-C {lab_pin.sym} 2200 1430 0 1 {name=l238 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 2200 1430 0 1 {name=l238 sig_type=std_logic lab=in}
 C {pfet.sym} 0 1600 0 0 {name=Nnand1p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1570 0 1 {name=l239 sig_type=std_logic lab=pull_up_b1}
 C {lab_pin.sym} -20 1600 0 0 {name=l240 sig_type=std_logic lab=cal_force}
@@ -364,7 +365,7 @@ C {lab_pin.sym} 2000 1630 0 1 {name=l277 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1600 0 1 {name=l278 sig_type=std_logic lab=vss}
 C {res.sym} 2200 1600 0 0 {name=Rlevel1 value="\{15.84k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1570 0 0 {name=l279 sig_type=std_logic lab=tap1}
-C {lab_pin.sym} 2200 1630 0 1 {name=l280 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 2200 1630 0 1 {name=l280 sig_type=std_logic lab=in}
 C {pfet.sym} 0 1800 0 0 {name=Nnand0p1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 1770 0 1 {name=l281 sig_type=std_logic lab=pull_up_b0}
 C {lab_pin.sym} -20 1800 0 0 {name=l282 sig_type=std_logic lab=cal_force}
@@ -417,7 +418,7 @@ C {lab_pin.sym} 2000 1830 0 1 {name=l319 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2000 1800 0 1 {name=l320 sig_type=std_logic lab=vss}
 C {res.sym} 2200 1800 0 0 {name=Rlevel0 value="\{31.68k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l321 sig_type=std_logic lab=tap0}
-C {lab_pin.sym} 2200 1830 0 1 {name=l322 sig_type=std_logic lab=filter}
+C {lab_pin.sym} 2200 1830 0 1 {name=l322 sig_type=std_logic lab=in}
 C {code_shown.sym} -300 520 0 0 {name=wire_load only_toplevel=false value="cw_filter filter vss \{cwire\}
 cw_integral integral vss \{cwire\}
 cw_vctrl vctrl vss \{cwire\}

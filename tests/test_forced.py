@@ -10,7 +10,7 @@ import forced  # noqa: E402
 VDD = 0.7
 
 
-def ideal_forcing(resistance=500.0, leak=None):
+def ideal_forcing(resistance=500.0, leak=None, cs_leak=None):
     """Operating points of an ideal forcing network alone, in the shape that forced.py reads."""
     forcing = {}
     for code in forced.CODES:
@@ -19,7 +19,7 @@ def ideal_forcing(resistance=500.0, leak=None):
                  "v(vctrl_sink)": level - resistance * forced.TEST_CURRENT}
         for end in ("low", "high"):
             point[f"i(vdd_idle_{end})"] = -10e-9
-            point[f"i(vhold_in_{end})"] = 0.0
+            point[f"i(vhold_in_{end})"] = (cs_leak or {}).get((code, end), 0.0)
             point[f"i(vhold_vctrl_{end})"] = (leak or {}).get((code, end), 1e-9)
         forcing[code] = point
     return forcing
@@ -161,7 +161,18 @@ def test_idle_figures_keep_the_worst_sign(first, second):
     leak = {(22, first): -30e-9, (42, second): 20e-9}
     figures = forced.idle_figures(ideal_forcing(leak=leak))
     assert figure(figures, "off_leak_na") == pytest.approx(-30.0)
+    assert figure(figures, "off_leak_filter_na") == pytest.approx(-30.0)
     assert figure(figures, "off_supply_na") == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("first, second", [("low", "high"), ("high", "low")])
+def test_idle_figures_split_cs_from_the_filter_node(first, second):
+    cs_leak = {(26, first): 200e-9, (48, second): -50e-9}
+    leak = {(26, first): -2e-9, (63, second): 3e-9}
+    figures = forced.idle_figures(ideal_forcing(leak=leak, cs_leak=cs_leak))
+    assert figure(figures, "off_leak_cs_na") == pytest.approx(200.0)
+    assert figure(figures, "off_leak_filter_na") == pytest.approx(3.0)
+    assert figure(figures, "off_leak_na") == pytest.approx(198.0)
 
 
 def test_missing_point_fails():
