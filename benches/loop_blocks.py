@@ -8,8 +8,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
+import ring_search  # noqa: E402
 import spice_run  # noqa: E402
-from spice_run import corner  # noqa: E402,F401
+from spice_run import BenchError, bits, corner, header_lines, run_ngspice  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -41,10 +42,6 @@ SETTLE_DEFAULT = {
 }
 
 
-class BenchError(Exception):
-    pass
-
-
 def load_case(path):
     if path is None:
         return dict(SETTLE_DEFAULT)
@@ -68,16 +65,6 @@ def load_case(path):
     return case
 
 
-def run_ngspice(deck, name, workdir, outputs):
-    """Run a plain deck through spice_run and return (seconds, log)."""
-    try:
-        seconds, log, _ = spice_run.run(deck, workdir, name, outputs, cost=False)
-    except spice_run.SimulationError as problem:
-        raise BenchError(str(problem)) from None
-    print(f"# {name}: {seconds:.0f} s", file=sys.stderr)
-    return seconds, log
-
-
 def run_deck(deck, name, workdir, outputs, cost):
     """Run a plain deck of benches/ and add its rusage figures to cost."""
     _, log = run_ngspice(BENCHES / deck, name, workdir, outputs)
@@ -89,14 +76,6 @@ def add_cost(total, cost):
     for key, value in cost.items():
         total[key] = total.get(key, 0.0) + value
     return total
-
-
-def header_lines(info, transistors):
-    if not transistors:
-        return ""
-    if not info["header"] or not info["netlist"]:
-        raise BenchError("transistor blocks need SIGNOFF_HEADER and SIGNOFF_NETLIST (run through signoff)")
-    return f".include {info['header']}\n.include {info['netlist']}\n"
 
 
 def write_setup(workdir, info, name, *includes, **params):
@@ -113,10 +92,6 @@ def write_setup(workdir, info, name, *includes, **params):
 
 def retimer_start(vdd):
     return {"captured_n": vdd, "previous": 0.0, "firing": 0.0, "waited_n": vdd, "sampling": 0.0}
-
-
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
 def bit_params(prefix, value, width):
@@ -147,8 +122,6 @@ def plan_oscillator(vdd):
 def fitted_oscillator(info, workdir):
     """The band that the logic's search picks at the forced voltage and its tuning curve, counted as the
     model bench counts them, as an eight-point table over the control range."""
-    # ring_search imports this module, so it is imported here
-    import ring_search
     cost = {}
     bands, _ = ring_search.fit_ring(info, workdir, cost, (RATIO,))
     entry = bands[RATIO]

@@ -7,8 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_measure as measure  # noqa: E402
 import loop_model  # noqa: E402
-from loop_blocks import BenchError, bits, header_lines, run_ngspice  # noqa: E402
-from spice_run import run_cost  # noqa: E402
+from spice_run import BenchError, bits, header_lines, run_cost, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6

@@ -20,6 +20,10 @@ class SimulationError(Exception):
     pass
 
 
+class BenchError(Exception):
+    pass
+
+
 def corner():
     env = os.environ
     return {
@@ -129,6 +133,28 @@ def run(deck, folder, name=None, outputs=(), stop=None, cost=True):
             raise SimulationError(f"{name}: the run ended at {reached:.4e} s, before {stop:.4e} s")
     figures = run_cost(log) if cost else {}
     return seconds, log, figures
+
+
+def run_ngspice(deck, name, workdir, outputs):
+    """Run a plain deck through spice_run and return (seconds, log)."""
+    try:
+        seconds, log, _ = run(deck, workdir, name, outputs, cost=False)
+    except SimulationError as problem:
+        raise BenchError(str(problem)) from None
+    print(f"# {name}: {seconds:.0f} s", file=sys.stderr)
+    return seconds, log
+
+
+def header_lines(info, transistors):
+    if not transistors:
+        return ""
+    if not info["header"] or not info["netlist"]:
+        raise BenchError("transistor blocks need SIGNOFF_HEADER and SIGNOFF_NETLIST (run through signoff)")
+    return f".include {info['header']}\n.include {info['netlist']}\n"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
 
 
 def print_figures(figures, bench):
