@@ -179,6 +179,61 @@ def cycle_ripple(time, voltage, ref_edges, first, last):
     return max(ripples)
 
 
+def read_columns(path, columns):
+    """A wrdata file of time and signal columns, each finite, time strictly rising."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as problem:
+        raise MeasurementError(f"{path}: {problem}") from None
+    if data.shape[0] < 2 or data.shape[1] < columns:
+        raise MeasurementError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected {columns}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: values not finite or time not rising")
+    return data
+
+
+def harmonic_amplitude(time, voltage, start, end, cycles, harmonic):
+    """Peak amplitude of the component at harmonic / (cycle length) of a piecewise-linear signal over
+    whole cycles from start to end, with its least-squares line taken out so that a slow drift does
+    not leak into it."""
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, voltage)], voltage[inside], [np.interp(end, time, voltage)]))
+    span = end - start
+    weight = np.zeros_like(t)
+    weight[1:] += 0.5 * np.diff(t)
+    weight[:-1] += 0.5 * np.diff(t)
+    basis = np.vstack((np.ones_like(t), t - start)).T * np.sqrt(weight)[:, None]
+    line, *_ = np.linalg.lstsq(basis, v * np.sqrt(weight), rcond=None)
+    residue = v - line[0] - line[1] * (t - start)
+    phase = np.exp(-2j * np.pi * harmonic * cycles * (t - start) / span)
+    return float(np.abs(2.0 / span * np.sum(weight * residue * phase)))
+
+
+def reference_spur(time, voltage, ref_edges, gain, reference_hz, cycles=50, harmonics=(1, 2)):
+    """Sidebands of a control-voltage ripple at multiples of the reference, as narrowband FM through
+    the oscillator gain: 20 log10(gain |V_k| / (2 k f_ref)) in dBc, with V_k the peak amplitude of
+    the component at k f_ref over the last whole reference cycles that the record holds."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if not gain > 0 or not reference_hz > 0:
+        raise MeasurementError("the gain and the reference frequency must be positive")
+    if len(time) != len(voltage) or not np.all(np.isfinite(voltage)) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("control record garbled")
+    edges = ref_edges[(ref_edges >= time[0]) & (ref_edges <= time[-1])]
+    if len(edges) < cycles + 1:
+        raise MeasurementError(f"the record holds {max(len(edges) - 1, 0)} whole reference cycles, {cycles} needed")
+    start, end = edges[-cycles - 1], edges[-1]
+    spurs = {}
+    for harmonic in harmonics:
+        amplitude = harmonic_amplitude(time, voltage, start, end, cycles, harmonic)
+        if amplitude <= 0:
+            raise MeasurementError(f"no component at harmonic {harmonic}")
+        spurs[harmonic] = (amplitude, 20 * np.log10(gain * amplitude / (2 * harmonic * reference_hz)))
+    return spurs
+
+
 def count_errors(osc_edges, div_edges, moduli):
     osc_edges = np.asarray(osc_edges, dtype=float)
     div_edges = np.asarray(div_edges, dtype=float)

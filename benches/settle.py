@@ -74,7 +74,7 @@ def write_settle_setup(case, info, oscillator, divider, code, control, workdir, 
     return edges[PRESTEP_CYCLES]
 
 
-def measure_settle(workdir, step_edge):
+def measure_settle(workdir, step_edge, gain):
     signals = measure.read_vcd(workdir / "digital.vcd")
     for name in ("p1", "d_ref"):
         if name not in signals:
@@ -83,10 +83,9 @@ def measure_settle(workdir, step_edge):
     ref = measure.digital_rising(signals["d_ref"])
     start, end, error = measure.phase_error_per_cycle(osc, ref, RATIO, 1.0 / REFERENCE_HZ)
     settled, baseline = measure.settling_time(start, end, error, step_edge, TOLERANCE)
-    data = np.loadtxt(workdir / "control.txt")
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise BenchError("control.txt is garbled")
+    data = measure.read_columns(workdir / "control.txt", 3)
     ripple = measure.cycle_ripple(data[:, 0], data[:, 1], ref, ref[-1] - 0.5e-6, ref[-1])
+    spurs = measure.reference_spur(data[:, 0], data[:, 1], ref, gain, REFERENCE_HZ)
     final = float(np.mean(error[-16:]))
     if not np.isfinite(settled):
         late = error[-1] - baseline
@@ -94,7 +93,9 @@ def measure_settle(workdir, step_edge):
     after = end >= step_edge
     figures = {"settled_us": settled * 1e6, "vctrl_ripple_mv": ripple * 1e3,
                "final_offset_ps": (final - baseline) * 1e12,
-               "overshoot_pct": float(np.max(error[after] - baseline)) / STEP * 100}
+               "overshoot_pct": float(np.max(error[after] - baseline)) / STEP * 100,
+               "reference_spur_dbc": spurs[1][1], "reference_spur_2_dbc": spurs[2][1],
+               "vctrl_reference_uv": spurs[1][0] * 1e6, "vctrl_reference_2_uv": spurs[2][0] * 1e6}
     return figures, (start, error, baseline)
 
 
@@ -131,7 +132,7 @@ def settle(case, info, workdir):
     step_edge = write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap)
     seconds, log = run_ngspice(BENCHES / "settle.sp", "settle", workdir, ["digital.vcd", "control.txt"])
     step = spice_run.run_cost(log)
-    figures, measured = measure_settle(workdir, step_edge)
+    figures, measured = measure_settle(workdir, step_edge, gain)
     lead = (gap if gap is not None else 2.0 / (RATIO * REFERENCE_HZ)) * RATIO * REFERENCE_HZ
     figures.update(model_agreement(measured, step_edge, gain, current, lead, info))
     figures.update(add_cost(dict(step), characterisation))

@@ -422,3 +422,75 @@ def test_reference_file_steps_early(tmp_path):
     assert [row[1] for row in rows[1:]] == ["1s", "0s"] * 6
     falls = [float(row[0]) for row in rows[2::2]]
     assert np.array(falls) - np.array(edges) == pytest.approx(np.full(6, 3e-9))
+
+
+# reference spur
+
+REFERENCE_HZ = 100e6
+
+
+def spur_record(amplitude, second=0.0, drift=0.0, cycles=60, points=400, phase=0.3):
+    period = 1 / REFERENCE_HZ
+    time = np.linspace(0.0, cycles * period, cycles * points + 1)
+    voltage = (0.3 + drift * time + amplitude * np.sin(2 * np.pi * REFERENCE_HZ * time + phase)
+               + second * np.cos(4 * np.pi * REFERENCE_HZ * time))
+    edges = np.arange(cycles + 1) * period
+    return time, voltage, edges
+
+
+
+def test_reference_spur_known_answer():
+    gain = 1.2e9
+    time, voltage, edges = spur_record(0.1e-3, second=0.05e-3)
+    spurs = measure.reference_spur(time, voltage, edges, gain, REFERENCE_HZ)
+    assert spurs[1][0] == pytest.approx(0.1e-3, rel=1e-3)
+    assert spurs[1][1] == pytest.approx(20 * np.log10(1.2e9 * 0.1e-3 / 200e6), abs=0.1)
+    assert spurs[2][1] == pytest.approx(20 * np.log10(1.2e9 * 0.05e-3 / 400e6), abs=0.1)
+
+
+def test_reference_spur_twice_the_amplitude_or_gain_is_six_db_more():
+    time, voltage, edges = spur_record(0.1e-3)
+    base = measure.reference_spur(time, voltage, edges, 1e9, REFERENCE_HZ)[1][1]
+    time, doubled, edges = spur_record(0.2e-3)
+    assert measure.reference_spur(time, doubled, edges, 1e9, REFERENCE_HZ)[1][1] - base == pytest.approx(6.02, abs=0.05)
+    assert measure.reference_spur(time, voltage, edges, 2e9, REFERENCE_HZ)[1][1] - base == pytest.approx(6.02, abs=0.05)
+
+
+def test_reference_spur_ignores_a_slow_drift():
+    time, voltage, edges = spur_record(0.05e-3, drift=2e3)
+    assert measure.reference_spur(time, voltage, edges, 1e9, REFERENCE_HZ)[1][0] == pytest.approx(0.05e-3, rel=0.01)
+
+
+def test_reference_spur_on_an_uneven_grid():
+    time, voltage, edges = spur_record(0.1e-3, points=2000)
+    keep = np.sort(np.random.default_rng(7).choice(len(time), size=len(time) // 4, replace=False))
+    keep = np.union1d(keep, [0, len(time) - 1])
+    spur = measure.reference_spur(time[keep], voltage[keep], edges, 1e9, REFERENCE_HZ)[1][0]
+    assert spur == pytest.approx(0.1e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("gain", [-1e9, 0.0])
+def test_reference_spur_rejects_a_gain_that_is_not_positive(gain):
+    time, voltage, edges = spur_record(0.1e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.reference_spur(time, voltage, edges, gain, REFERENCE_HZ)
+
+
+def test_reference_spur_needs_fifty_cycles():
+    time, voltage, edges = spur_record(0.1e-3, cycles=40)
+    with pytest.raises(measure.MeasurementError):
+        measure.reference_spur(time, voltage, edges, 1e9, REFERENCE_HZ)
+
+
+@pytest.mark.parametrize("text", ["", "0 0.3\n", "0 0.3 0.3\n1e-9 x 0.3\n", "0 0.3 0.3\n0 0.3 0.3\n",
+                                  "0 0.3 0.3\n1e-9 nan 0.3\n", "0 0.3\n1e-9 0.3\n"])
+def test_control_record_garbled_or_short_fails(tmp_path, text):
+    path = tmp_path / "control.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(path, 3)
+
+
+def test_control_record_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "control.txt", 3)
