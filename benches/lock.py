@@ -128,7 +128,7 @@ def lock(info, workdir):
     characterisation, lock_cost, power_cost = {}, {}, {}
     ring = oscillator(info, workdir, characterisation)
     code = pump_code(ring["trim_gain"], info["rscale"])
-    front = front_end_offset(info, workdir, code)
+    front = front_end_offset(info, workdir, code, ring["control"])
     add_cost(characterisation, front["cost"])
     startup = ring_start(info, workdir, ring["band"], ring["control"], characterisation)
 
@@ -152,6 +152,7 @@ def lock(info, workdir):
                     "gain_mhz_per_v": ring["gain"] / 1e6, "trim_gain_mhz_per_v": ring["trim_gain"] / 1e6,
                     "startup_frequency_error_ppm": (startup["frequency"] / TARGET - 1) * 1e6,
                     "front_end_gap_ps": front["gap"] * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
+                    "filter_leak_na": front["leak"] * 1e9,
                     "front_end_cpu_s": front["cost"]["cpu_s"], "lock_wall_s": seconds})
     for prefix, cost in (("characterisation", characterisation), ("lock", lock_cost), ("power", power_cost)):
         figures.update({f"{prefix}_{key}": cost[key] for key in COSTS})

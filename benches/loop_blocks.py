@@ -216,8 +216,9 @@ def modulator_library(workdir, target=ROOT / "build" / "cosim" / "ronspire_cosim
 
 # front end
 
-def front_end_offset(info, workdir, code):
-    """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later."""
+def front_end_offset(info, workdir, code, control):
+    """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later, and
+    the gap at which it balances what the filter itself leaks into Cs and C2 at the lock voltage."""
     vdd = info["vdd"]
     period = 1.0 / (RATIO * REFERENCE_HZ)
     gaps = [2 * period, 2 * period, 2 * period + 100e-12, 2 * period]
@@ -227,7 +228,7 @@ def front_end_offset(info, workdir, code):
     div_edges = [start + (index + 1) * cycle for index in range(len(gaps))]
     ref_edges = [edge - gap for edge, gap in zip(div_edges, gaps)]
     stop = div_edges[-1] + 6 * period
-    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop}
+    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop, "control": control}
     params.update(bit_params("icp", code, 8))
     params.update({f"reference{index}": edge for index, edge in enumerate(ref_edges)})
     params.update({f"divider{index}": edge for index, edge in enumerate(div_edges)})
@@ -235,7 +236,7 @@ def front_end_offset(info, workdir, code):
     cost = {}
     run_deck("front_end.sp", "front_end", workdir, ["front.txt"], cost)
     data = np.loadtxt(workdir / "front.txt")
-    if data.ndim != 2 or data.shape[1] < 5:
+    if data.ndim != 2 or data.shape[1] < 7:
         raise BenchError("front.txt is garbled")
     time, current = data[:, 0], data[:, 1]
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
@@ -252,7 +253,9 @@ def front_end_offset(info, workdir, code):
     balance = 0.5 * (charges[1] + charges[3])
     if slope <= 0:
         raise BenchError(f"pump charge falls as the divider edge moves later ({slope:.3e} C/s)")
-    gap = float(0.5 * (seen_gap[1] + seen_gap[3]) - balance / slope)
-    return {"gap": gap, "current": slope, "offset_charge": balance, "pump_gate": float(data[0, 4]),
+    # the holding sources take what leaks in, positive inward
+    leak = float(data[-1, 5] + data[-1, 6])
+    gap = float(0.5 * (seen_gap[1] + seen_gap[3]) - (balance + leak / REFERENCE_HZ) / slope)
+    return {"gap": gap, "current": slope, "offset_charge": balance, "leak": leak, "pump_gate": float(data[0, 4]),
             "input_delay": float(np.mean(ref_seen - (np.array(ref_edges)))),
             "div_delay": float(np.mean(div_seen - np.array(div_edges))), "cost": cost}

@@ -121,12 +121,14 @@ def settle(case, info, workdir):
     code = case.get("pump_code") or pump_code(gain, info["rscale"])
     characterisation = add_cost(dict(oscillator["cost"]), divider["cost"])
     gap = None
+    front_figures = {}
     current = code * UNIT_CURRENT
     if case.get("gap"):
         gap = float(case["gap"])
     elif all(case["blocks"][block] == "transistor" for block in FRONT_END):
-        front = front_end_offset(info, workdir, code)
+        front = front_end_offset(info, workdir, code, control)
         gap, current = front["gap"], front["current"]
+        front_figures = {"front_end_gap_ps": gap * 1e12, "filter_leak_na": front["leak"] * 1e9}
         add_cost(characterisation, front["cost"])
     modulator_library(workdir, ROOT / "build" / "settle_cosim" / "settle_cosim.so")
     step_edge = write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap)
@@ -136,6 +138,7 @@ def settle(case, info, workdir):
     lead = (gap if gap is not None else 2.0 / (RATIO * REFERENCE_HZ)) * RATIO * REFERENCE_HZ
     figures.update(model_agreement(measured, step_edge, gain, current, lead, info))
     figures.update(add_cost(dict(step), characterisation))
+    figures.update(front_figures)
     figures.update(prefixed("step", step))
     figures.update(prefixed("characterisation", characterisation))
     figures.update({"lock_vctrl_v": control, "kvco_mhz_per_v": gain / 1e6, "pump_code": code,

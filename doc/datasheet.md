@@ -61,9 +61,10 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | forcing resistance error against R1/8, same codes | +0.01% | +0.37% | -0.19% |
 | forced step error against Icp R1/8, levels 22 and 42, pump code 47 | +0.01% | +0.33% | -0.15% |
 | pump current forced up / down at level 22, code 47 | 52.6 / 51.4 uA | 58.5 / 56.2 uA | 53.0 / 52.1 uA |
-| forcing network with `cal_force` low: supply current / leakage into the filter | 15.9 / -9.2 nA | 667 / +215 nA | 5.2 / -5.1 nA |
+| forcing network with `cal_force` low: supply current | 15.8 nA | 667 nA | 5.2 nA |
+| forcing network with `cal_force` low: leakage into Cs / into the R1/C2 node | -8.8 / -0.40 nA | +215 / -0.34 nA | -4.6 / -0.52 nA |
 
-The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The forcing node is a 6-bit conductance DAC: bit resistors of 32 kOhm / 2^i less 1%, each driven by a PMOS of the kit's sram threshold and an RVT NMOS of 1% of its leg, both off while `cal_force` is low, and a fixed 32 kOhm unit to vss, so the level is vdd code / 64 (10.9 mV steps at 0.7 V) behind R1/8 at every code. The forced bench (`forced`, rows `forcing_resistance` and `forced_step`) holds pump and filter as transistors at operating points: the forcing node at five codes from 50 uA in and out, and the pump at code 47 forced up and down into the forcing network at levels 22 and 42, the step read at the filter node and at `vctrl` against the pump's own measured current times R1/8. That step is the trim's premise. It takes 9 to 13 CPU seconds a corner. The forcing rows above come from `signoff sim signoff/ronspire.toml forced` at each corner; at the crossing of ss devices with R 0.8 the resistance error is +1.06% and the step error +1.00% (run by hand, outside CI). The filter bench keeps its figures with the forcing network at code 32; its transient now carries the DAC's off drivers on every filter instance and costs 97 to 101 CPU seconds a corner (22 before), and the off drivers' capacitance moves its charge-packet response at tt slightly (vctrl step at 20 ns 23.2 to 23.75 mV). The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The forcing node is a 6-bit conductance DAC: bit resistors of 32 kOhm / 2^i less 1%, each driven by a PMOS of the kit's sram threshold and an RVT NMOS of 1% of its leg, both off while `cal_force` is low, and a fixed 32 kOhm unit to vss, so the level is vdd code / 64 (10.9 mV steps at 0.7 V) behind R1/8 at every code. The forced bench (`forced`, rows `forcing_resistance` and `forced_step`) holds pump and filter as transistors at operating points: the forcing node at five codes from 50 uA in and out, and the pump at code 47 forced up and down into the forcing network at levels 22 and 42, the step read at the filter node and at `vctrl` against the pump's own measured current times R1/8. That step is the trim's premise. It takes 9 to 13 CPU seconds a corner. The forcing rows above come from `signoff sim signoff/ronspire.toml forced` at each corner; at the crossing of ss devices with R 0.8 the resistance error is +1.06% and the step error +1.00% (run by hand, outside CI). The filter bench keeps its figures with the forcing network at code 32; its transient now carries the DAC's off drivers on every filter instance and costs 97 to 101 CPU seconds a corner (22 before), and the off drivers' capacitance moves its charge-packet response at tt slightly (vctrl step at 20 ns 23.2 to 23.75 mV). The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network ends on Cs, where the pump meets it: the trim current crosses neither the sample switch nor R3, and in lock what the off drivers leak (215 nA at ss, 150 nA at the crossing of ff devices with 0.665 V and 125 °C) is sampled with the pump's charge once a cycle instead of ramping C2 between samples. The leakage figures above come from `signoff sim signoff/ronspire.toml forced` at each corner on 627b643, and the crossings from `make forced-crossings` on the same tree (outside CI): at ss and -40 °C 2.2 nA leaks into Cs, and at both crossings under 0.5 nA reaches the R1/C2 node, with the forcing resistance and the forced step within 0.26% (see the failure note on the forcing network's leakage).
 
 ## Divider
 
@@ -302,7 +303,7 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | forcing DAC of resistors 32 kOhm / 2^i driven by inverters of 1% | resistors 1% below 32 kOhm / 2^i, drivers gated by `cal_force`, sram-threshold PMOS and RVT NMOS | with exact resistors the drivers put the Thevenin resistance 1.0 to 1.4% high at every corner and 2.06% high at the ss crossing with R 0.8; low-threshold drivers of these widths would leak about 5 uA into the filter at ss |
 | `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
 | DAC idle current to `dump` | a mirror feeds 2 Icp into `dump` | without it the DAC's idle current of up to 4 Icp starved the dump buffer |
-| forcing network at `vctrl` | forcing network at the R1/C2 node, sample switch closed while `cal_force` is high | the trim current would otherwise cross R3 and drive the pump out of compliance |
+| forcing network at the R1/C2 node | forcing network on Cs, sample switch closed while `cal_force` is high | at the R1/C2 node the off drivers' leakage ramps C2 between samples (a -55.4 dBc reference spur at ss); on Cs it is sampled with the pump's charge, and the trim current crosses neither the switch nor R3 |
 | TSPC 2/3 cells | semi-static cells with 60 nm keepers and a `hold` input; output from the second cell | the evaluate node of the first cut drooped; a held idle cell rejoins as if it had kept running; the later tap gives the logic time to change the modulus |
 | lanes loaded by the kit's BUFx4f in every bench | the lock run's lanes loaded by the BUFx4f's devices as own transistors; the spine bench keeps the kit cell | the extracted cell costs a fifth of each Newton iteration of the lock run, and only its input load reaches the IP |
 | PFD: reset through a delay of about 80 ps | reset is the NOR of the two active-low flop outputs through one 150 nm inverter and a NAND with `en`, 27 ps from both set to reset; UP and DN stay 59 and 62 ps wide at zero offset at tt | the six-inverter delay and the static flops held the settle run's steps near 0.65 ps for about 200 ps every cycle |
