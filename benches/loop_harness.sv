@@ -10,6 +10,8 @@ module loop_harness #(
   parameter real RingVMid      = 0.31,
   parameter real FilterRscale  = 1.0,
   parameter real PumpScale     = 1.0,
+  parameter real DacGainError  = 0.0,
+  parameter real FilterLeakage = 0.0,
   parameter real SpreadDepth   = 328.0 / 65536.0
 ) (
   input logic ref_clk,
@@ -62,7 +64,9 @@ module loop_harness #(
     .RING_CURVATURE (RingCurvature),
     .RING_V_MID     (RingVMid),
     .FILTER_RSCALE  (FilterRscale),
-    .PUMP_SCALE     (PumpScale)
+    .FILTER_LEAKAGE (FilterLeakage),
+    .PUMP_SCALE     (PumpScale),
+    .DAC_GAIN_ERROR (DacGainError)
   ) model (
     .ref_clk   (ref_clk),
     .mod       (mod),

@@ -11,6 +11,7 @@ module ronspire_filter_model #(
   parameter real   CSCALE      = 1.0,
   parameter real   V_START     = 0.35,
   parameter real   STEP        = 20.0e-12,
+  parameter real   LEAKAGE     = 0.0,
   parameter string PLUSARG     = ""
 ) (
   input  real        i_in,
@@ -37,6 +38,7 @@ module ronspire_filter_model #(
   real vdd = ronspire_model_settings::setting(PLUSARG, "vdd", VDD);
   real v_start = ronspire_model_settings::setting(PLUSARG, "v_start", V_START);
   real step = ronspire_model_settings::setting(PLUSARG, "step", STEP);
+  real leakage = ronspire_model_settings::setting(PLUSARG, "leakage", LEAKAGE);
 
   real  v_sample;
   real  v_c2;
@@ -50,12 +52,13 @@ module ronspire_filter_model #(
   logic forced;
   logic tick;
 
-  // advance every node from t_state to t_next: Cs charge exactly, the rest by one trapezoidal step
+  // advance every node from t_state to t_next: Cs charge exactly, the rest by one trapezoidal step;
+  // leakage is a constant current into Cs, as the forcing network's off drivers leak
   task automatic advance(input real t_next);
     real h, charge, c_node, a1, a3, af, d1, d3, r1_rhs, r3_rhs, rhs, diagonal;
     h = t_next - t_state;
     if (h <= 0.0) return;
-    charge = i_held * h;
+    charge = (i_held + leakage) * h;
     if (!joined) v_sample = v_sample + charge / cs;
 
     c_node = joined ? c2 + cs : c2;

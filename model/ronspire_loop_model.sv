@@ -18,6 +18,7 @@ module ronspire_loop_model #(
   parameter real   FILTER_FORCE_RATIO = 0.125,
   parameter real   FILTER_V_START     = 0.35,
   parameter real   FILTER_STEP        = 20.0e-12,
+  parameter real   FILTER_LEAKAGE     = 0.0,
   parameter real   VDD                = 0.7,
   parameter real   RING_FREQUENCY     = 1.6558e9,
   parameter real   RING_RATIO         = 0.981578,
@@ -122,6 +123,7 @@ module ronspire_loop_model #(
     .CSCALE      (FILTER_CSCALE),
     .V_START     (FILTER_V_START),
     .STEP        (FILTER_STEP),
+    .LEAKAGE     (FILTER_LEAKAGE),
     .PLUSARG     ({PLUSARG_PREFIX, "filter_"})
   ) filter (
     .i_in      (i_cs),

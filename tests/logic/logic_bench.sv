@@ -13,6 +13,7 @@ module logic_bench;
   localparam real Depth = 328.0 / 65536.0;
   localparam int  BandSearchLevel = 26;
   localparam int  PumpPreset = 47;
+  localparam real ReferencePeriod = 10.0e-9;
 
   // ring of the slip case: band 19 at 0.35 V runs 0.05% above 11.25 times the reference
   localparam real SlipFrequency = 1.1255625e9 / (0.7024556 * (1.0 + Kappa * 0.04));
@@ -59,6 +60,52 @@ module logic_bench;
   loop_harness #(.RatioInteger(12), .RatioFraction(0), .Spread(1'b1)) spread_12 (.ref_clk(ref_clk), .rst_n(rst_n));
 
   loop_harness disturbed (.ref_clk(ref_clk), .rst_n(rst_n));
+
+  // DAC 3% low and 300 nA into Cs, above the 215 nA that the forcing network's off drivers leak at ss and
+  // 125 C. In lock the leak moves every divider edge 300 nA x 10 ns / 47 uA = 64 ps earlier at code 47, and
+  // the DAC's error twice 3% of a period, 53 ps at 1.128 GHz, so an edge with p below -1.87 falls before its
+  // reference edge. Run at N = 11.28: there the modulator puts p near -1.9 on a few edges of the lock span,
+  // where at 11.25 it stays above -1.76
+  localparam real EdgeGainError = -0.03;
+  localparam real EdgeLeakage = 300.0e-9;
+
+  loop_harness #(.RatioFraction('h47ae14), .DacGainError(EdgeGainError), .FilterLeakage(EdgeLeakage))
+    window_edge (.ref_clk(ref_clk), .rst_n(rst_n));
+
+  // divider edges of the window edge case against their reference edge while in lock; p of an edge is the
+  // modulator's phase_next at the edge before it, as its early flag takes it
+  real edge_reference = 0.0, edge_coming_phase = 0.0;
+  real edge_phase_sum = 0.0, edge_residue_sum = 0.0, edge_residue_squares = 0.0;
+  real edge_earliest = 1.0, edge_early_highest_phase = -3.0, edge_lowest_phase = 3.0;
+  int  edge_count = 0, edge_early = 0, edge_early_judged = 0, edge_lock_cycles = 0;
+
+  always @(posedge ref_clk) begin
+    edge_reference = $realtime;
+    if (window_edge.lock) edge_lock_cycles++;
+  end
+
+  always @(posedge window_edge.div_clk) begin
+    real now, offset, phase, residue;
+    now = $realtime;
+    phase = edge_coming_phase;
+    edge_coming_phase = real'(window_edge.ctrl.modulator.phase_next) / 16777216.0;
+    if (window_edge.lock) begin
+      offset = (now - edge_reference) * Picosecond;
+      if (offset > 0.5 * ReferencePeriod) offset = offset - ReferencePeriod;
+      residue = offset - (2.0 + phase) / window_edge.target();
+      edge_count++;
+      edge_phase_sum += phase;
+      edge_residue_sum += residue;
+      edge_residue_squares += residue * residue;
+      if (phase < edge_lowest_phase) edge_lowest_phase = phase;
+      if (offset < edge_earliest) edge_earliest = offset;
+      if (offset < 0.0) begin
+        edge_early++;
+        if (phase >= -1.5) edge_early_judged++;
+        if (phase > edge_early_highest_phase) edge_early_highest_phase = phase;
+      end
+    end
+  end
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
@@ -343,6 +390,34 @@ module logic_bench;
     check(disturbed.lock_falls >= 1 && disturbed.ctrl.registers.lock_lost_flag,
           "an 8% ring jump drops lock and sets the lost flag");
     check(disturbed.lock, "the loop locks again after the jump");
+
+    begin
+      real period, mean_phase, mean_residue, spread, expected;
+      period = 1.0 / window_edge.target();
+      mean_phase = edge_count > 0 ? edge_phase_sum / real'(edge_count) : 0.0;
+      mean_residue = edge_count > 0 ? edge_residue_sum / real'(edge_count) : 0.0;
+      spread = edge_count > 0 ? $sqrt(edge_residue_squares / real'(edge_count) - mean_residue * mean_residue) : 0.0;
+      // charge balance: Icp (offset + p T) = (1 + g) (2 + p) T Icp - leakage x reference period, on average
+      expected = EdgeGainError * (2.0 + mean_phase) * period
+               - EdgeLeakage * ReferencePeriod / (real'(window_edge.icp) * 1.0e-6);
+      $display("N 11.28, DAC 3%% low, 300 nA into Cs: lock at %.1f us, %0d drops, %0d reference cycles in lock; band %0d, level %0d, code %0d",
+               window_edge.lock_time * 1.0e6, window_edge.lock_falls, edge_lock_cycles, window_edge.band,
+               window_edge.level, window_edge.icp);
+      $display("N 11.28, DAC 3%% low, 300 nA into Cs: %0d of %0d divider edges in lock before their reference edge, highest p among them %.3f, %0d at p of -1.5 or above; lowest p %.3f, earliest edge %.1f ps after its reference edge",
+               edge_early, edge_count, edge_early_highest_phase, edge_early_judged, edge_lowest_phase,
+               edge_earliest / Picosecond);
+      $display("N 11.28, DAC 3%% low, 300 nA into Cs: edge offset from (2 + p) periods %.1f ps against %.1f ps expected (mean p %.4f), %.1f ps rms about it",
+               mean_residue / Picosecond, expected / Picosecond, mean_phase, spread / Picosecond);
+      check(window_edge.lock_time > 0.0 && window_edge.lock_time < 200.0e-6,
+            "N 11.28, DAC 3% low, 300 nA into Cs: locks from reset within 200 us");
+      check(window_edge.lock_falls == 0 && window_edge.lock,
+            "N 11.28, DAC 3% low, 300 nA into Cs: holds lock to the end once declared");
+      check(edge_lock_cycles >= 5000, "N 11.28, DAC 3% low, 300 nA into Cs: at least 5,000 reference cycles in lock");
+      check(magnitude(mean_residue / expected - 1.0) < 0.1 && spread < 0.1 * period,
+            "N 11.28, DAC 3% low, 300 nA into Cs: edge offset within 10% of the charge balance's, spread under a tenth of a period");
+      check(edge_early > 0, "N 11.28, DAC 3% low, 300 nA into Cs: divider edges fall before their reference edge");
+      check(edge_early_judged == 0, "N 11.28, DAC 3% low, 300 nA into Cs: every edge before its reference edge has p below -1.5");
+    end
 
     $display("failures = %0d", bench_checks::failed);
     $finish;

@@ -11,6 +11,7 @@ module model_smoke;
   localparam logic [5:0] ForceLevel = 6'd32;
   localparam real VForce = 0.35;
   localparam real Cs = 3.0e-12;
+  localparam real Leakage = 300.0e-9;
 
   logic       ref_clk;
   logic [4:0] mod = 5'd11;
@@ -38,6 +39,9 @@ module model_smoke;
   real  unit_iref = 10.0e-6;
   real  unit_master;
   real  unit_current;
+  real  no_current = 0.0;
+  real  leaky_vctrl;
+  real  leaky_v_cs;
   real  unit_vctrl;
   real  unit_v_cs;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -84,6 +88,15 @@ module model_smoke;
     .level     (ForceLevel),
     .vctrl     (unit_vctrl),
     .v_cs      (unit_v_cs)
+  );
+
+  ronspire_filter_model #(.LEAKAGE(Leakage)) leaky_filter (
+    .i_in      (no_current),
+    .sample    (1'b0),
+    .cal_force (1'b0),
+    .level     (ForceLevel),
+    .vctrl     (leaky_vctrl),
+    .v_cs      (leaky_v_cs)
   );
 
   function automatic real magnitude(input real value);
@@ -204,6 +217,17 @@ module model_smoke;
                     (start - unit_v_cs) * 1.0e3, -expected * 1.0e3));
   endtask
 
+  // leakage into an isolated Cs with no other current
+  task automatic check_leakage();
+    real start, expected;
+    start = leaky_v_cs;
+    #(10.0e-9 / Picosecond);
+    expected = Leakage * 10.0e-9 / Cs;
+    check(magnitude((leaky_v_cs - start) / expected - 1.0) < 0.01,
+          $sformatf("Cs rises %.4f mV in 10 ns of 300 nA leakage, %.4f mV expected",
+                    (leaky_v_cs - start) * 1.0e3, expected * 1.0e3));
+  endtask
+
   initial begin
     band = 6'(nearest_band(Target));
     pfd_en = 1'b1;
@@ -216,6 +240,7 @@ module model_smoke;
              loop.ring.v_mid);
 
     check_pulses();
+    check_leakage();
 
     #(20.0e-6 / Picosecond - $realtime);
     fork
