@@ -233,7 +233,7 @@ The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and
 
 ### Logic bench
 
-The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with fourteen instances side by side for 250 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain there and at the lock point. From `signoff sim signoff/ronspire.toml logic` at the commit that merged the level search (69 checks passed, none missed):
+The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with fifteen instances side by side for 250 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain there and at the lock point. From `signoff sim signoff/ronspire.toml logic` at the commit that merged the level search (69 checks passed, none missed):
 
 | Case | Result |
 |---|---|
@@ -249,13 +249,14 @@ The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `r
 | spread on at N = 10.000, 11.000, 12.000 (cold start with spread) | locks at 172.1 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
 | spread on at N = 11.000, aim | search target 702 counts (702 at the centre, 704 at N); trim target 238.26 counts (238.27 at the centre); level 26 against 26.20 |
 | 8% jump of the ring's frequency at 180 us | lock drops once, the lost flag is set, and the loop locks again |
+| N = 11.28, DAC 3% low and 300 nA leaking into Cs (lock at the edge of the phase window) | locks at 164.6 us and holds lock for the 8,537 reference cycles to the end; band 19, level 25, code 46; the divider edge falls 118.4 ps earlier than (2 + p) periods on average, as the charge balance gives (53.2 ps from the DAC, 65.2 ps from the leak at code 46), 0.5 ps rms about that; 5 of 8,538 edges in lock fall before their reference edge, the earliest by 48.5 ps, all with p of -1.88 or below, which the window test leaves out |
 | registers on a bare controller | reset values, clamps of ratio, band and pump code, the level register, clamp flag clear, start 0 holds the loop open |
 
-The simulation took 286 CPU seconds, after about a minute of Verilator build. `make logic-trim` checks the trim's arithmetic alone against known codes (straight curve, gain falling or rising with the lock above or below the level, the ends of its ranges, a non-positive corrected difference, and the wait after a level move).
+The simulation took 286 CPU seconds, after about a minute of Verilator build. The row for lock at the edge of the phase window comes from `signoff sim signoff/ronspire.toml logic --corner tt` on commit 8e183c0 (75 checks passed, none missed), on the same model with the plan's typical figures, not on transistors. Its leak is above the 215 nA that the forcing network's off drivers leak at ss and 125 °C (forced bench). It runs at N = 11.28 because at 11.25 the modulator keeps p above -1.76 over the run's lock span, and no edge would fall before its reference edge. On one machine the case took the simulation from 185 to 212 CPU seconds (the bench of 7bf83bc against that of 8e183c0), about 4 minutes of wall time with the build (`make logic-bench`). `make logic-trim` checks the trim's arithmetic alone against known codes (straight curve, gain falling or rising with the lock above or below the level, the ends of its ranges, a non-positive corrected difference, and the wait after a level move).
 
 ## Model
 
-The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay and a pulse width, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network at vdd `level` / 64 behind R1/8 while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency follows each band's own tuning curve c0 + c1 v + c2 v^2 from a file that the model bench writes (without it, f_b (1 + kappa (v - v_mid) + curvature (v - v_mid)^2) on a geometric band table), the divider counts oscillator edges with `ronspire_divider_count` and adds its fitted delay, and the retimer counts the oscillator's falling edges with its fitted fire and sample delays. The divider's count is written once: the settle run's behavioural divider is the same module, run through `d_cosim` in one library with the modulator. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_curves=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers, and `make divider-model` checks the divider's count at twelve moduli.
+The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay and a pulse width, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs, with a constant leakage into it that is 0 unless set, exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network at vdd `level` / 64 behind R1/8 while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency follows each band's own tuning curve c0 + c1 v + c2 v^2 from a file that the model bench writes (without it, f_b (1 + kappa (v - v_mid) + curvature (v - v_mid)^2) on a geometric band table), the divider counts oscillator edges with `ronspire_divider_count` and adds its fitted delay, and the retimer counts the oscillator's falling edges with its fitted fire and sample delays. The divider's count is written once: the settle run's behavioural divider is the same module, run through `d_cosim` in one library with the modulator. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_curves=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers, and `make divider-model` checks the divider's count at twelve moduli.
 
 The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of the plan: the pump's net charge lands on Cs at the reference edge, Cs and C2 share charge three periods after the divider edge and stay joined for one period, and the continuous filter and the oscillator run between samples. Each sub-interval is discretised exactly with a matrix exponential. It gives the closed-loop phase transfer and the transfers from a charge on Cs and from the oscillator's own phase to the output. On the plan's typical values (gain 1.03 GHz/V, code 46) it gives 3.94 MHz and 0.40 dB; the continuous third-order approximation of the same filter gives 3.15 MHz. For the first filter of the plan (R1 6 kOhm, C1 120 pF, C2 2 pF, Cs 4 pF) the sampled model gives 1.53 dB of peaking where the continuous one gives 0.60 dB. The join is treated as an instant charge share. The filter bench's switch of 37 to 109 Ohm with Cs in series with C2 gives a join time constant below 0.1 ns; run with the switch as a resistance, the typical case peaks 0.03 dB higher at 100 Ohm and 0.14 dB higher at 300 Ohm.
 
