@@ -76,7 +76,21 @@ Four TSPC 2/3 cells with range extension. An idle cell is held in the state it h
 | spread of that delay over the run | 0.15 ps | 0.19 ps | 0.30 ps |
 | divider power | 4.28 uW | 3.79 uW | 5.29 uW |
 
-The sequence crosses the 7/8 and 15/16 boundaries both ways from the ends of each range and to and from the calibration modulus 4 and the top modulus 31, with the modulus changing 0.36 to 0.94 ns after each output edge. The divider drives the PFD's div input, with the reference two oscillator periods ahead of each divider edge as in lock and the pump's switch gates on the PFD's outputs, and the retimer's input stage, whose clock is low whenever div moves; against the whole retimer the output edge moves by at most 0.22 ps at tt (run by hand). Clock, modulus word and reference reach the cells through `ckbuf`s. The steps within a range (both directions of 8-15, 4-6 and 16-31, and 6-7, 7-6, 8-12, 12-9, 9-8) run in the full sweep of every ordered pair of moduli 6 to 16 (`make divider-sweep`, eight parts), of which one part has been run, at tt, with the whole retimer as the load. The table is the CI run of ed9a322.
+The sequence crosses the 7/8 and 15/16 boundaries both ways from the ends of each range and to and from the calibration modulus 4 and the top modulus 31, with the modulus changing 0.36 to 0.94 ns after each output edge. The divider drives the PFD's div input, with the reference two oscillator periods ahead of each divider edge as in lock and the pump's switch gates on the PFD's outputs, and the retimer's input stage, whose clock is low whenever div moves; against the whole retimer the output edge moves by at most 0.22 ps at tt (run by hand). Clock, modulus word and reference reach the cells through `ckbuf`s. The table is the CI run of ed9a322.
+
+The steps within a range (both directions of 8-15, 4-6 and 16-31, and 6-7, 7-6, 8-12, 12-9, 9-8) run in the full sweep, `make divider-sweep`, outside CI: every ordered pair of moduli 6 to 16 with the self pairs (121), each of 6 to 16 into and out of the calibration modulus 4 (22), and 31 to and from 4 and 16 (4), 147 steps in all. It is the same bench in eight parts of 13 to 24 steps (187 to 205 clock periods), consecutive parts sharing their boundary modulus. A part prints no count error only if it counted one cycle for each of its steps and each cycle's count equals the modulus word applied during it, so every ordered pair counted right at every corner. The table is make divider-sweep parts 1 to 8 at tt, ss and ff on commit 7bf83bc, outside CI (transistors), each part started with the make target's command and run folder, three at a time.
+
+| Figure (full sweep, eight parts a corner) | tt | ss | ff |
+|---|---|---|---|
+| ordered pairs of moduli run | 147 | 147 | 147 |
+| pairs with a count error | none | none | none |
+| parts that failed or timed out | none | none | none |
+| clock edge to output rising edge, mean of each part | 64.59 to 64.64 ps | 83.46 to 83.52 ps | 53.11 to 53.19 ps |
+| largest spread of that delay in a part | 0.28 ps | 0.20 ps | 0.33 ps |
+| CPU minutes of the eight parts; longest part | 28.8; 4.3 | 20.6; 2.7 | 25.6; 3.5 |
+| Newton iterations of the eight parts | 1,096,520 | 974,730 | 1,206,360 |
+
+The 24 parts took 75.0 CPU minutes. Each part stays well inside the bench's 16-minute limit.
 
 ## Spine
 
