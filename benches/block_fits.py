@@ -91,6 +91,12 @@ def retimer_timing(figures):
     return timing
 
 
+def fitted_retimer(info, workdir, cost):
+    """Fire and sample delays from a run of the retimer bench at the corner, and the run's cost."""
+    figures, run_cost = block_run(info, Path(workdir), "retimer.sp", RETIMER_NAMES, cost)
+    return retimer_timing(figures), run_cost
+
+
 PFD_NAMES = ("width_zero_up_ps", "width_zero_dn_ps", "reset_delay_ps")
 BIAS_NAMES = ("iref_cp_ua", "start_fast_ns")
 RETIMER_NAMES = tuple(f"{output}_start_periods_{rate}" for output in ("fire", "sample") for rate in RETIMER_RATES)
@@ -111,8 +117,7 @@ def model_arguments(info, workdir, cost):
     bias_figures, run_cost = block_run(info, workdir, "bias.sp", BIAS_NAMES, cost)
     bias = bias_timing(bias_figures)
     record("bias", run_cost)
-    retimer_figures, run_cost = block_run(info, workdir, "retimer.sp", RETIMER_NAMES, cost)
-    retimer = retimer_timing(retimer_figures)
+    retimer, run_cost = fitted_retimer(info, workdir, cost)
     record("retimer", run_cost)
     divider = fitted_divider(info, workdir)
     add_cost(cost, divider["cost"])

@@ -6,8 +6,8 @@ front end charge balance: bias, PFD, pump, DAC and filter over four reference cy
 * because ngspice keeps the first definition of a subcircuit.
 .include ../spice/behavioural/retimer.sp
 * front_end_setup.sp includes the kit header and the cell netlists, and sets vdd, period (retimer
-* clock period, s), icp7..icp0 (pump code bits, 0 or 1), reference0..reference3 and divider0..divider3
-* (edge times, s), enable (s) and stop (s)
+* clock period, s), retimer_fire_delay and retimer_sample_delay (s), icp7..icp0 (pump code bits, 0 or
+* 1), reference0..reference3 and divider0..divider3 (edge times, s), enable (s) and stop (s)
 .include front_end_setup.sp
 
 vdd vdd 0 {vdd}

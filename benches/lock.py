@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_fits  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import ring_search  # noqa: E402
 import spice_run  # noqa: E402
@@ -128,7 +129,9 @@ def lock(info, workdir):
     characterisation, lock_cost, power_cost = {}, {}, {}
     ring = oscillator(info, workdir, characterisation)
     code = pump_code(ring["trim_gain"], info["rscale"])
-    front = front_end_offset(info, workdir, code)
+    retimer, retimer_cost = block_fits.fitted_retimer(info, workdir, {})
+    add_cost(characterisation, retimer_cost)
+    front = front_end_offset(info, workdir, code, retimer)
     add_cost(characterisation, front["cost"])
     startup = ring_start(info, workdir, ring["band"], ring["control"], characterisation)
 

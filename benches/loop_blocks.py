@@ -243,8 +243,9 @@ def modulator_library(workdir, target=ROOT / "build" / "cosim" / "ronspire_cosim
 
 # front end
 
-def front_end_offset(info, workdir, code):
-    """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later."""
+def front_end_offset(info, workdir, code, retimer):
+    """Net charge per cycle of PFD, pump and DAC at code 128, at the plan's gap and 100 ps later, with
+    the retimer's model at the fire and sample delays of retimer."""
     vdd = info["vdd"]
     period = 1.0 / (RATIO * REFERENCE_HZ)
     gaps = [2 * period, 2 * period, 2 * period + 100e-12, 2 * period]
@@ -254,7 +255,8 @@ def front_end_offset(info, workdir, code):
     div_edges = [start + (index + 1) * cycle for index in range(len(gaps))]
     ref_edges = [edge - gap for edge, gap in zip(div_edges, gaps)]
     stop = div_edges[-1] + 6 * period
-    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop}
+    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop,
+              "retimer_fire_delay": retimer["fire_delay"], "retimer_sample_delay": retimer["sample_delay"]}
     params.update(bit_params("icp", code, 8))
     params.update({f"reference{index}": edge for index, edge in enumerate(ref_edges)})
     params.update({f"divider{index}": edge for index, edge in enumerate(div_edges)})

@@ -7,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import block_fits  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import loop_model  # noqa: E402
+import retimer_measure  # noqa: E402
 import spice_run  # noqa: E402
 from loop_blocks import (  # noqa: E402
     BENCHES, BenchError, COST_NAMES, PRESTEP_CYCLES, RATIO, REFERENCE_HZ, ROOT, SETTLE_RUN, STEP, TOLERANCE,
@@ -18,6 +20,8 @@ from loop_blocks import (  # noqa: E402
 
 BEHAVIOURAL = ROOT / "spice" / "behavioural"
 FRONT_END = ("pfd", "cp", "qnc_dac", "loop_filter")
+# the real-number model's default delays, for a case that runs no transistor bench
+MODEL_RETIMER = {"fire_delay": 34e-12, "sample_delay": 38e-12}
 
 
 def reference_file(path, first_edge, cycles, step_cycle, step, width):
@@ -44,7 +48,7 @@ def block_models(case):
     return [BEHAVIOURAL / f"{name}.sp" for name in names] + starts
 
 
-def write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap):
+def write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap, retimer):
     period = 1.0 / (RATIO * REFERENCE_HZ)
     first_divider = 10.5 * period + divider["delay"]
     # the bridged divider edge and its buffer stand level with the reference's ramp and buffer
@@ -65,6 +69,7 @@ def write_settle_setup(case, info, oscillator, divider, code, control, workdir, 
     params.update(bit_params("icp", code, 8))
     params.update({"divider_delay": divider["delay"], "divider_rise": divider["rise"], "pump_code": code,
                    "control": control, "stop": stop})
+    params.update(retimer_fire_delay=retimer["fire_delay"], retimer_sample_delay=retimer["sample_delay"])
     (workdir / "settle_blocks.sp").write_text("".join(f".include {path}\n" for path in block_models(case)))
     if "transistor" in case["blocks"].values():
         write_setup(workdir, info, "settle_setup.sp", **params)
@@ -98,6 +103,29 @@ def measure_settle(workdir, step_edge):
     return figures, (start, error, baseline)
 
 
+def choose_retimer(case, info, workdir):
+    timing = case.get("retimer_timing", "fitted")
+    if timing == "model":
+        return dict(MODEL_RETIMER), {}
+    if timing != "fitted":
+        raise BenchError(f"retimer timing {timing!r} is neither fitted nor model")
+    return block_fits.fitted_retimer(info, workdir, {})
+
+
+def measure_retimer(workdir, info, retimer):
+    signals = measure.read_vcd(workdir / "digital.vcd")
+    for name in ("p1", "d_div"):
+        if name not in signals:
+            raise BenchError(f"digital.vcd holds no {name}")
+    data = np.loadtxt(workdir / "retimer.txt", ndmin=2)
+    if data.shape[1] < 3:
+        raise BenchError("retimer.txt is garbled")
+    # the retimer runs on p5, the ring's opposite phase
+    clock = retimer_measure.digital_falling(signals["p1"])
+    div = measure.digital_rising(signals["d_div"])
+    return retimer_measure.retimer_figures(div, clock, data[:, 0], data[:, 1], data[:, 2], info["vdd"], retimer)
+
+
 def model_agreement(measured, step_edge, gain, current, lead, info):
     """The sampled-loop model on the same step, with the run's fitted gain, measured pump current
     and divider lag, against the transistor run's phase error."""
@@ -119,21 +147,25 @@ def settle(case, info, workdir):
     control, gain = lock_point(oscillator)
     code = case.get("pump_code") or pump_code(gain, info["rscale"])
     characterisation = add_cost(dict(oscillator["cost"]), divider["cost"])
+    retimer, retimer_cost = choose_retimer(case, info, workdir)
+    add_cost(characterisation, retimer_cost)
     gap = None
     current = code * UNIT_CURRENT
     if case.get("gap"):
         gap = float(case["gap"])
     elif all(case["blocks"][block] == "transistor" for block in FRONT_END):
-        front = front_end_offset(info, workdir, code)
+        front = front_end_offset(info, workdir, code, retimer)
         gap, current = front["gap"], front["current"]
         add_cost(characterisation, front["cost"])
     modulator_library(workdir, ROOT / "build" / "settle_cosim" / "settle_cosim.so")
-    step_edge = write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap)
-    seconds, log = run_ngspice(BENCHES / "settle.sp", "settle", workdir, ["digital.vcd", "control.txt"])
+    step_edge = write_settle_setup(case, info, oscillator, divider, code, control, workdir, gap, retimer)
+    seconds, log = run_ngspice(BENCHES / "settle.sp", "settle", workdir,
+                               ["digital.vcd", "control.txt", "retimer.txt"])
     step = spice_run.run_cost(log)
     figures, measured = measure_settle(workdir, step_edge)
     lead = (gap if gap is not None else 2.0 / (RATIO * REFERENCE_HZ)) * RATIO * REFERENCE_HZ
     figures.update(model_agreement(measured, step_edge, gain, current, lead, info))
+    figures.update(measure_retimer(workdir, info, retimer))
     figures.update(add_cost(dict(step), characterisation))
     figures.update(prefixed("step", step))
     figures.update(prefixed("characterisation", characterisation))

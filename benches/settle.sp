@@ -7,9 +7,10 @@ ronspire loop settle: 500 ps reference step at N = 11.25
 * ignores a later cell of the same name ("redefinition of .subckt ..., ignored").
 * settle_setup.sp includes the kit header and cell netlists when a block is transistors, and sets vdd,
 * rscale, cscale, cwire, control0..control7 and frequency0..frequency7 (tuning table, V and Hz),
-* divider_delay and divider_rise (s), icp7..icp0 (pump code bits, 0 or 1), pump_code, control (lock
-* voltage) and stop (s). The run folder holds reference.txt, reset.txt and enable.txt for d_source and
-* settle_cosim.so, the library of the modulator and the divider's count.
+* divider_delay and divider_rise (s), retimer_fire_delay and retimer_sample_delay (s), icp7..icp0 (pump
+* code bits, 0 or 1), pump_code, control (lock voltage) and stop (s). The run folder holds reference.txt,
+* reset.txt and enable.txt for d_source and settle_cosim.so, the library of the modulator and the
+* divider's count.
 .include settle_blocks.sp
 .include settle_setup.sp
 
@@ -85,6 +86,7 @@ xfilter vdd 0 in vctrl sample 0 0 0 0 0 0 0 loop_filter
 set wr_singlescale
 run
 wrdata control.txt v(vctrl) v(in)
+wrdata retimer.txt v(fire) v(sample)
 eprvcd p1 d_ref d_div d_reset d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 > digital.vcd
 rusage all
 quit

@@ -1,7 +1,9 @@
-# every block behavioural, oscillator and divider from the plan's figures
+# every block behavioural, oscillator and divider from the plan's figures, retimer at the real-number
+# model's default delays
 name = "loop_step1_behavioural"
 oscillator = "plan"
 divider = "plan"
+retimer_timing = "model"
 
 [blocks]
 bias = "behavioural"
