@@ -1,8 +1,8 @@
 front end charge balance: bias, PFD, pump, DAC and filter over four reference cycles
 
 * Run the retimer as the settle run's model: its fire and sample pulses set when the charges land on
-* Cs, not how much. Against the transistor cell the balance gap moved by under 0.4 ps at tt, at half
-* the cost, since the cell switches at the clock rate and needs a 5 ps step. The model comes first,
+* Cs, not how much. Against the transistor cell the balance gap moved by 1.3 ps at tt, at 41% of the
+* cost, since the cell switches at the clock rate and needs a 5 ps step. The model comes first,
 * because ngspice keeps the first definition of a subcircuit.
 .include ../spice/behavioural/retimer.sp
 * front_end_setup.sp includes the kit header and the cell netlists, and sets vdd, period (retimer

@@ -65,6 +65,15 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 
 The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The forcing node is a 6-bit conductance DAC: bit resistors of 32 kOhm / 2^i less 1%, each driven by a PMOS of the kit's sram threshold and an RVT NMOS of 1% of its leg, both off while `cal_force` is low, and a fixed 32 kOhm unit to vss, so the level is vdd code / 64 (10.9 mV steps at 0.7 V) behind R1/8 at every code. The forced bench (`forced`, rows `forcing_resistance` and `forced_step`) holds pump and filter as transistors at operating points: the forcing node at five codes from 50 uA in and out, and the pump at code 47 forced up and down into the forcing network at levels 22 and 42, the step read at the filter node and at `vctrl` against the pump's own measured current times R1/8. That step is the trim's premise. It takes 9 to 13 CPU seconds a corner. The forcing rows above come from `signoff sim signoff/ronspire.toml forced` at each corner; at the crossing of ss devices with R 0.8 the resistance error is +1.06% and the step error +1.00% (run by hand, outside CI). The filter bench keeps its figures with the forcing network at code 32; its transient now carries the DAC's off drivers on every filter instance and costs 97 to 101 CPU seconds a corner (22 before), and the off drivers' capacitance moves its charge-packet response at tt slightly (vctrl step at 20 ns 23.2 to 23.75 mV). The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network joins the filter at the R1/C2 node, ahead of R3, so the trim current does not cross R3.
 
+The settle run and the front-end charge-balance run stand the retimer's behavioural model (`spice/behavioural/retimer.sp`) in for the cell: XSPICE flops on the opposite ring phase with the cell's edge structure, as the real-number model has it. It captures div on the first clock edge after it, fires from the second edge for one period and samples from the fourth. Each output gate carries the fire or sample delay from the bench's own run of the retimer bench at its corner, less 13 ps (1 ps of clock path through the ring model's inverter or the sensing bridge, 2 ps of flop and half the output bridge's 20 ps ramp), so that fire and sample cross mid-supply at the fitted time after the clock edge. The settle bench reads both starts in its run, counted as the retimer bench counts them, from half a period before the clock edge that captures div, and prints them beside the retimer bench's at the run's period. In the loop the divider's delay puts its edge 0.43 periods ahead of that clock edge at tt, so fire starts 1.47 and sample 3.47 periods after the divider's own edge. The model it replaces fired a period early (see the failure note on the behavioural retimer). From `signoff sim signoff/ronspire.toml settle --corner tt` on commit d97a0ba (model in the run; transistors in the retimer bench); ss and ff have not been run with this model:
+
+| Figure (bench `settle`, tt) | Model in the run | Retimer bench at the run's period |
+|---|---|---|
+| fire start after the divider edge, as the retimer bench counts | 1.5389 periods | 1.5389 periods |
+| sample start after the divider edge, as the retimer bench counts | 3.5425 periods | 3.5424 periods |
+| divider edge ahead of the capturing clock edge | 0.428 periods | |
+| fitted fire / sample delay after the clock edge | | 34.53 / 37.66 ps |
+
 ## Divider
 
 Four TSPC 2/3 cells with range extension. An idle cell is held in the state it has just after an output edge, so it ends the chain below it and rejoins exactly as if it had kept running. The output is taken from the second cell's modulus output through two inverters, which gives the logic until two clock periods less 0.15 ns after the output edge to change the modulus.
@@ -108,7 +117,7 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model, presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 1549e56:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model at the delays of its own run of the retimer bench (see Front end), presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 1549e56:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
@@ -124,9 +133,24 @@ The closed loop settles after a 500 ps reference step with the front end as tran
 
 At ss the forcing network's off drivers leak about 215 nA into the filter node at 125 °C (forced bench), which the loop holds as a static phase offset: a run of the same bench at ss before the forcing network became a DAC, with the same band, voltage and code, settled in 0.91 us with a 6.2 ps offset, against 1.55 us and 8.5 ps here (see the failure note on the forcing network's leakage).
 
+The table above ran with the retimer model that fired a period early. The bench's run at tt with the model at the retimer bench's timing, `signoff sim signoff/ronspire.toml settle --corner tt` on commit d97a0ba, against the CI run of 1549e56 (ss and ff not run):
+
+| Figure (bench `settle`, tt, front end as transistors) | d97a0ba | CI run of 1549e56 |
+|---|---|---|
+| settled to 10 ps (2% of the step) | 0.88 us | 0.76 us |
+| overshoot | 13.5% | 12.8% |
+| phase offset at the end against the baseline | 4.2 ps | 3.1 ps |
+| reference-rate ripple of `vctrl` | 0.16 mV | 0.14 mV |
+| band, lock voltage, fitted gain, pump code | 19, 0.289 V, 1,469 MHz/V, 32 | 19, 0.289 V, 1,469 MHz/V, 32 |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 3.3% | 2.5% |
+| phase step: CPU seconds, time points, Newton iterations | 861 s, 184,090, 561,420 | 1,669 s, 183,677, 559,278 |
+| characterisation: CPU seconds, Newton iterations | 80 s, 90,870 | 134 s, 72,357 |
+
+The characterisation now includes the retimer bench's run (6 CPU seconds, 18,714 Newton iterations at tt). CPU seconds vary with the machine's load; the Newton iterations of the phase step differ by 0.4%. The sampled-loop model still waits the plan's three periods from the divider edge to the sample, where the run now samples 3.47 periods after it; with 3.47 the largest difference from the same run would be 3.1% (by hand, from the run's phase error).
+
 The bench then runs the sampled-loop model (see Model) on the same 500 ps step, with the run's fitted gain, the pump current that the charge-balance run measured and the measured divider lag, and compares the model's phase error at each reference cycle with the run's. In steady state a reference cycle costs about 2,650 Newton iterations, as before the deck became plain; nearly all of its time points fall within 300 ps after the eight edges of each cycle (see the failure note on the phase step's time points). The deck runs at `xtrtol=7` (ngspice otherwise overrides trtol with 1 when code models are present) and the default reltol.
 
-With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end. The first two rows were run on the earlier deck, which Python wrote, and have not been rerun on the plain deck, on which `make loop-step1` settles in 0.99 us:
+With behavioural blocks the same bench closes in seconds; its cases in `tests/cases/` are the steps from the behavioural loop to the transistor front end. The first two rows were run on the earlier deck, which Python wrote, and have not been rerun on the plain deck, on which `make loop-step1` settles in 1.27 us on commit d97a0ba, with the retimer model at the real-number model's default delays of 34 and 38 ps (1.07 us on 7bf83bc, whose model fired a period early; both by hand):
 
 | Case (tt, N = 11.25, 500 ps reference step) | Transistors | Settled to 10 ps |
 |---|---|---|
@@ -134,7 +158,7 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 1.03 us |
 
-The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model: against the transistor retimer the balance gap moved by under 0.4 ps at tt, at half the cost) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of 1549e56:
+The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model at the delays of its own run of the retimer bench: at tt and pump code 32 the balance gap was 1,779.5 ps in the settle run on commit d97a0ba, and 1,780.8 ps with the transistor retimer in the same deck by hand, at 78 CPU seconds and a 5 ps maximum step against 32 at 50 ps) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. Figures from the CI run of 1549e56, whose retimer model fired a period early; the lock bench has not been run since:
 
 | Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
@@ -165,7 +189,7 @@ CPU minutes a corner of each bench in the CI run of 1549e56 (`.ci/run` on a fres
 | logic (Verilator run, without its build) | 6.7 | | | |
 | planted faults (wall, three patched copies) | 10.0 | | | 8 in all |
 
-The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
+The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
 
 ## Logic
 
