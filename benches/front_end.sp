@@ -1,13 +1,14 @@
 front end charge balance: bias, PFD, pump, DAC and filter over four reference cycles
 
 * Run the retimer as the settle run's model: its fire and sample pulses set when the charges land on
-* Cs, not how much. Against the transistor cell the balance gap moved by under 0.4 ps at tt, at half
-* the cost, since the cell switches at the clock rate and needs a 5 ps step. The model comes first,
+* Cs, not how much. Against the transistor cell the balance gap moved by 1.3 ps at tt, at 41% of the
+* cost, since the cell switches at the clock rate and needs a 5 ps step. The model comes first,
 * because ngspice keeps the first definition of a subcircuit.
 .include ../spice/behavioural/retimer.sp
 * front_end_setup.sp includes the kit header and the cell netlists, and sets vdd, period (retimer
-* clock period, s), icp7..icp0 (pump code bits, 0 or 1), reference0..reference3 and divider0..divider3
-* (edge times, s), enable (s), stop (s) and control (lock voltage, V)
+* clock period, s), retimer_fire_delay and retimer_sample_delay (s), icp7..icp0 (pump code bits, 0 or
+* 1), reference0..reference3 and divider0..divider3 (edge times, s), enable (s), stop (s) and control
+* (lock voltage, V)
 .include front_end_setup.sp
 
 vdd vdd 0 {vdd}
