@@ -121,21 +121,6 @@ def step_figures(pump, rscale):
     return figures
 
 
-def op_cost(log):
-    """CPU seconds and Newton iterations of a run's operating points, summed over the circuits that
-    its resets begin: rusage counts iterations under its total, not the transient's."""
-    totals = []
-    for mark in ("Total analysis time (seconds) =", "Total iterations ="):
-        lines = [line for line in log.splitlines() if line.strip().startswith(mark)]
-        if not lines:
-            raise RuntimeError(f"no '{mark}' in the log")
-        try:
-            totals.append(sum(float(line.split("=")[1]) for line in lines))
-        except ValueError:
-            raise RuntimeError(f"garbled '{mark}' line in the log") from None
-    return tuple(totals)
-
-
 def main():
     info = spice_run.corner()
     folder = spice_run.run_folder("forced")
@@ -151,8 +136,8 @@ def main():
     figures += level_figures(forcing, info["vdd"], info["rscale"])
     figures += idle_figures(forcing)
     figures += step_figures(pump, info["rscale"])
-    forcing_cpu, forcing_iterations = op_cost(forcing_log)
-    pump_cpu, pump_iterations = op_cost(pump_log)
+    forcing_cpu, forcing_iterations = spice_run.op_cost(forcing_log)
+    pump_cpu, pump_iterations = spice_run.op_cost(pump_log)
     figures += [("cpu_s", forcing_cpu + pump_cpu), ("time_points", 0),
                 ("newton_iterations", forcing_iterations + pump_iterations)]
     return spice_run.print_figures(figures, "forced")

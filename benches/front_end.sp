@@ -7,8 +7,7 @@ front end charge balance: bias, PFD, pump, DAC and filter over four reference cy
 .include ../spice/behavioural/retimer.sp
 * front_end_setup.sp includes the kit header and the cell netlists, and sets vdd, period (retimer
 * clock period, s), retimer_fire_delay and retimer_sample_delay (s), icp7..icp0 (pump code bits, 0 or
-* 1), reference0..reference3 and divider0..divider3 (edge times, s), enable (s), stop (s) and control
-* (lock voltage, V)
+* 1), reference0..reference3 and divider0..divider3 (edge times, s), enable (s) and stop (s)
 .include front_end_setup.sp
 
 vdd vdd 0 {vdd}
@@ -56,12 +55,6 @@ xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sampl
 vsense pump_out in 0
 xfilter vdd 0 in vctrl sample 0 0 0 0 0 0 0 loop_filter
 
-* the filter's own leakage into Cs at the lock voltage, with cal_force and sample low: in lock the pump's
-* net charge must balance it, so the gap includes it
-xidle vdd 0 idle_in idle_vctrl 0 0 0 0 0 0 0 0 loop_filter
-vidle_in idle_in 0 {control}
-vidle_vctrl idle_vctrl 0 {control}
-
 * retimer model on the buffered clock and divider output, sensed at mid-supply
 .model retimer_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 aretimer_sense [retimer_clock div] [d_retimer_clock d_div] retimer_sense
@@ -84,7 +77,7 @@ xretimer vdd 0 d_retimer_clock d_div vdd fire sample retimer
 .control
 set wr_singlescale
 run
-wrdata front.txt i(vsense) v(div) v(ref) v(xcp.vbp) i(vidle_in) i(vidle_vctrl)
+wrdata front.txt i(vsense) v(div) v(ref) v(xcp.vbp)
 rusage all
 quit
 .endc

@@ -229,7 +229,7 @@ def front_end_offset(info, workdir, code, retimer, control):
     div_edges = [start + (index + 1) * cycle for index in range(len(gaps))]
     ref_edges = [edge - gap for edge, gap in zip(div_edges, gaps)]
     stop = div_edges[-1] + 6 * period
-    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop, "control": control,
+    params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop,
               "retimer_fire_delay": retimer["fire_delay"], "retimer_sample_delay": retimer["sample_delay"]}
     params.update(bit_params("icp", code, 8))
     params.update({f"reference{index}": edge for index, edge in enumerate(ref_edges)})
@@ -238,7 +238,7 @@ def front_end_offset(info, workdir, code, retimer, control):
     cost = {}
     run_deck("front_end.sp", "front_end", workdir, ["front.txt"], cost)
     data = np.loadtxt(workdir / "front.txt")
-    if data.ndim != 2 or data.shape[1] < 7:
+    if data.ndim != 2 or data.shape[1] < 5:
         raise BenchError("front.txt is garbled")
     time, current = data[:, 0], data[:, 1]
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
@@ -255,9 +255,28 @@ def front_end_offset(info, workdir, code, retimer, control):
     balance = 0.5 * (charges[1] + charges[3])
     if slope <= 0:
         raise BenchError(f"pump charge falls as the divider edge moves later ({slope:.3e} C/s)")
-    # the holding sources take what leaks in, positive inward
-    leak = float(data[-1, 5] + data[-1, 6])
+    leak = filter_leak(info, workdir, control, cost)
     gap = float(0.5 * (seen_gap[1] + seen_gap[3]) - (balance + leak / REFERENCE_HZ) / slope)
     return {"gap": gap, "current": slope, "offset_charge": balance, "leak": leak, "pump_gate": float(data[0, 4]),
             "input_delay": float(np.mean(ref_seen - (np.array(ref_edges)))),
             "div_delay": float(np.mean(div_seen - np.array(div_edges))), "cost": cost}
+
+
+def filter_leak(info, workdir, control, cost):
+    """What the loop filter itself leaks into Cs and the R1/C2 node at the lock voltage with cal_force
+    and sample low (an operating point of its own deck, which the transient would only slow down)."""
+    write_setup(workdir, info, "filter_leak_setup.sp", control=control)
+    _, log = run_ngspice(BENCHES / "filter_leak.sp", "filter_leak", workdir, ["filter_leak.txt"])
+    try:
+        seconds, iterations = spice_run.op_cost(log)
+    except ValueError as problem:
+        raise BenchError(str(problem)) from None
+    add_cost(cost, {"cpu_s": seconds, "newton_iterations": iterations})
+    try:
+        values = np.loadtxt(workdir / "filter_leak.txt", skiprows=1, ndmin=2)
+    except ValueError as problem:
+        raise BenchError(f"filter_leak.txt: {problem}") from None
+    if values.shape != (1, 3) or not np.all(np.isfinite(values)):
+        raise BenchError(f"filter_leak.txt holds {values.shape[0]} rows of {values.shape[1]}, expected one of 3")
+    # the holding sources take what leaks in, positive inward
+    return float(values[0, 1] + values[0, 2])

@@ -89,6 +89,21 @@ def run_cost(log):
     return cost
 
 
+def op_cost(log):
+    """CPU seconds and Newton iterations of a run's operating points, summed over the circuits that
+    its resets begin: rusage counts iterations under its total, not the transient's."""
+    totals = []
+    for mark in ("Total analysis time (seconds) =", "Total iterations ="):
+        lines = [line for line in log.splitlines() if line.strip().startswith(mark)]
+        if not lines:
+            raise ValueError(f"no '{mark}' in the log")
+        try:
+            totals.append(sum(float(line.split("=")[1]) for line in lines))
+        except ValueError:
+            raise ValueError(f"garbled '{mark}' line in the log") from None
+    return tuple(totals)
+
+
 def failures(log):
     return [line for line in log.splitlines() if FAILURE.search(line) and "measure" not in line.lower()]
 

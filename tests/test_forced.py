@@ -67,16 +67,6 @@ def test_read_point_missing_fails(tmp_path):
         forced.read_point(tmp_path / "up_42.txt")
 
 
-def test_op_cost_sums_every_circuit():
-    log = ("Total iterations = 800\nTotal analysis time (seconds) = 2.5\n"
-           "Total iterations = 900\nTotal analysis time (seconds) = 3.0\n")
-    assert forced.op_cost(log) == pytest.approx((5.5, 1700))
-    with pytest.raises(RuntimeError):
-        forced.op_cost("Total iterations = 800\n")
-    with pytest.raises(RuntimeError):
-        forced.op_cost("Total iterations = many\nTotal analysis time (seconds) = 2.5\n")
-
-
 # arithmetic
 
 def test_thevenin_known_answer_and_direction():

@@ -494,3 +494,41 @@ def test_control_record_garbled_or_short_fails(tmp_path, text):
 def test_control_record_missing_fails(tmp_path):
     with pytest.raises(measure.MeasurementError):
         measure.read_columns(tmp_path / "control.txt", 3)
+
+
+# filter leakage
+
+LEAK_LOG = "Total iterations = 12\nTotal analysis time (seconds) = 0.05\n"
+LEAK_INFO = {"vdd": 0.7, "rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15, "header": "header.sp",
+             "netlist": "cells.sp"}
+
+
+def fake_leak_run(text, log=LEAK_LOG):
+    def run(deck, name, workdir, outputs):
+        (Path(workdir) / "filter_leak.txt").write_text(text)
+        return 0.1, log
+    return run
+
+
+def test_filter_leak_sums_both_nodes(monkeypatch, tmp_path):
+    text = " i(vhold_in)  i(vhold_in)  i(vhold_vctrl)\n 0.0  1.9e-07  -4.0e-10\n"
+    monkeypatch.setattr(loop_blocks, "run_ngspice", fake_leak_run(text))
+    cost = {}
+    assert loop_blocks.filter_leak(LEAK_INFO, tmp_path, 0.27, cost) == pytest.approx(189.6e-9)
+    assert cost == {"cpu_s": pytest.approx(0.05), "newton_iterations": 12}
+    assert ".param control=2.700000000e-01" in (tmp_path / "filter_leak_setup.sp").read_text()
+
+
+@pytest.mark.parametrize("text", ["", " a  b  c\n", " a  b  c\n 0.0  x  1e-9\n", " a  b  c\n 0.0  1e-9\n",
+                                  " a  b  c\n 0.0  nan  1e-9\n", " a  b  c\n 0 1e-9 1e-9\n 0 1e-9 1e-9\n"])
+def test_filter_leak_garbled_fails(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(loop_blocks, "run_ngspice", fake_leak_run(text))
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.filter_leak(LEAK_INFO, tmp_path, 0.27, {})
+
+
+def test_filter_leak_without_cost_fails(monkeypatch, tmp_path):
+    text = " a  b  c\n 0.0  1e-9  1e-9\n"
+    monkeypatch.setattr(loop_blocks, "run_ngspice", fake_leak_run(text, log="no cost\n"))
+    with pytest.raises(loop_blocks.BenchError):
+        loop_blocks.filter_leak(LEAK_INFO, tmp_path, 0.27, {})

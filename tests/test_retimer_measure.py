@@ -246,4 +246,3 @@ def test_front_end_setup_holds_the_retimer_delays(monkeypatch, tmp_path):
     text = (tmp_path / "front_end_setup.sp").read_text()
     assert ".param retimer_fire_delay=2.640000000e-11" in text
     assert ".param retimer_sample_delay=2.920000000e-11" in text
-    assert ".param control=2.700000000e-01" in text

@@ -120,3 +120,13 @@ def test_print_figures_prints_finite_figures(capsys):
 def test_print_figures_fails_on_a_missing_value(capsys):
     assert spice_run.print_figures([("settled_us", 1.03), ("model_error_pct", float("nan"))], "bench") == 1
     assert capsys.readouterr().out == ""
+
+
+def test_op_cost_sums_every_circuit():
+    log = ("Total iterations = 800\nTotal analysis time (seconds) = 2.5\n"
+           "Total iterations = 900\nTotal analysis time (seconds) = 3.0\n")
+    assert spice_run.op_cost(log) == pytest.approx((5.5, 1700))
+    with pytest.raises(ValueError):
+        spice_run.op_cost("Total iterations = 800\n")
+    with pytest.raises(ValueError):
+        spice_run.op_cost("Total iterations = many\nTotal analysis time (seconds) = 2.5\n")
