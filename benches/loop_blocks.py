@@ -228,7 +228,9 @@ def front_end_offset(info, workdir, code, retimer, control):
     start = 3.5 * period
     div_edges = [start + (index + 1) * cycle for index in range(len(gaps))]
     ref_edges = [edge - gap for edge, gap in zip(div_edges, gaps)]
-    stop = div_edges[-1] + 6 * period
+    # end a quarter period from any clock edge: with the stop on the clock's falling edge the run at tt
+    # ended in "Timestep too small" at its last point
+    stop = div_edges[-1] + 6.25 * period
     params = {"period": period, "enable": div_edges[0] + 5 * period, "stop": stop,
               "retimer_fire_delay": retimer["fire_delay"], "retimer_sample_delay": retimer["sample_delay"]}
     params.update(bit_params("icp", code, 8))
