@@ -60,14 +60,22 @@ def _timescale(words):
     raise MeasurementError(f"bad timescale {text!r}")
 
 
-def digital_rising(changes):
+def digital_edges(changes, rising=True):
     changes = np.asarray(changes, dtype=float)
     if changes.ndim != 2 or len(changes) == 0:
         raise MeasurementError("no transitions")
     values = changes[:, 1]
     previous = np.concatenate(([values[0]], values[:-1]))
-    rising = (values == 1) & (previous == 0)
-    return changes[rising, 0]
+    after, before = (1, 0) if rising else (0, 1)
+    return changes[(values == after) & (previous == before), 0]
+
+
+def digital_rising(changes):
+    return digital_edges(changes, rising=True)
+
+
+def digital_falling(changes):
+    return digital_edges(changes, rising=False)
 
 
 def digital_value_at(changes, times):

@@ -9,15 +9,6 @@ BENCH_LEAD = 0.5
 SPREAD = 0.1
 
 
-def digital_falling(changes):
-    changes = np.asarray(changes, dtype=float)
-    if changes.ndim != 2 or len(changes) == 0:
-        raise MeasurementError("no transitions")
-    values = changes[:, 1]
-    previous = np.concatenate(([values[0]], values[:-1]))
-    return changes[(values == 0) & (previous == 1), 0]
-
-
 def ordered(edges, what):
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1 or not np.all(np.isfinite(edges)):

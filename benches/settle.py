@@ -122,7 +122,7 @@ def measure_retimer(workdir, info, retimer):
     if data.shape[1] < 3:
         raise BenchError("retimer.txt is garbled")
     # the retimer runs on p5, the ring's opposite phase
-    clock = retimer_measure.digital_falling(signals["p1"])
+    clock = measure.digital_falling(signals["p1"])
     div = measure.digital_rising(signals["d_div"])
     return retimer_measure.retimer_figures(div, clock, data[:, 0], data[:, 1], data[:, 2], info["vdd"], retimer)
 

@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop_blocks  # noqa: E402
+import loop_measure as measure  # noqa: E402
 import retimer_measure  # noqa: E402
 import settle  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
@@ -145,12 +146,12 @@ def test_no_clock_edge_after_the_start_fails():
 
 def test_digital_falling_known_answer():
     changes = [(0.0, 0), (1e-12, 1), (2e-12, 0), (3e-12, 1), (4e-12, 0)]
-    assert retimer_measure.digital_falling(changes) == pytest.approx([2e-12, 4e-12])
+    assert measure.digital_falling(changes) == pytest.approx([2e-12, 4e-12])
 
 
 def test_digital_falling_without_transitions_fails():
     with pytest.raises(MeasurementError):
-        retimer_measure.digital_falling([])
+        measure.digital_falling([])
 
 
 # the settle run's files
