@@ -29,7 +29,8 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | forcing_resistance (the project's own) | within 2% of R1/8 | +0.01% | +0.37% | -0.19% | forced | transistors at operating points, codes 0, 16, 26, 48, 63 |
 | forced_step (the project's own) | within 2% of Icp R1/8 | +0.01% | +0.33% | -0.15% | forced | pump and filter as transistors at operating points, levels 22 and 42 |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | 0.76 us | 1.55 us | 1.17 us | settle | transistor front end, behavioural oscillator and divider fitted at the corner |
+| lock_typical, lock_corners | settled within 2 us | 0.95 us | 0.26 us | 1.26 us | settle | transistor front end, behavioural oscillator, divider and retimer fitted at the corner |
+| reference_spur (the project's own) | at most -65 dBc | -72.2 | -74.9 | -68.8 | settle | coherent 100 MHz part of `vctrl` in the same run, through the fitted gain |
 | count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | loop as transistors with the spine's first stage as its load, ten reference cycles from a preset lock |
 | correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | loop as transistors |
 | power | at most 50 mW | 1.11 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
@@ -40,12 +41,14 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | cold_start | at most 200 us | 172.2 | 172.2 | 172.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
 | calibration_failures (the project's own) | 0 | 0 | 0 | 0 | model | real logic on the real-number models |
 | cancellation_match | at most 5% | 0.92 | 1.77 | 1.73 | model | DAC bench inside the model bench, transistors |
-| model_agreement | model within 20% of the step | 2.5% | 3.2% | 2.8% | settle | sampled-loop model against the transistor front end |
+| model_agreement | model within 20% of the step | 3.4% | 7.6% | 3.8% | settle | sampled-loop model against the transistor front end |
 | jitter, quantisation formula | as specified | not built | | | model | |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator and divider fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 0.76 us at tt, 1.55 us at ss and 1.17 us at ff. The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.11 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The figures above are from the CI run of 1549e56 (`.ci/run` on a fresh clone, SIGNOFF OPEN). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 0.95 us at tt, 0.26 us at ss and 1.26 us at ff, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -72.2, -74.9 and -68.8 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.11 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI).
+
+The settle, lock and forced figures above come from `signoff sim` runs of each bench at each corner on this revision's tree (datasheet, Loop and Front end, which name the commits); the model, oscillator, spine and logic figures from the CI run of 1549e56 (the model bench at tt on this tree, by `signoff sim`, gave the same bandwidth, peaking, cold start and spread). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
