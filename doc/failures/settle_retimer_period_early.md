@@ -4,7 +4,7 @@ The settle run's behavioural retimer fired 0.48 periods and sampled 2.48 periods
 
 The model now has the cell's five flops (captured, previous, firing, waited, sampling) and ANDs `firing` and `sampling` with `en`. Each output gate delays by the fire or sample delay from the retimer bench less 13 ps: the clock reaches the model 1 ps late (the ring model's opposite-phase inverter, or the front-end run's sensing bridge), the flop adds 2 ps and the output bridge crosses mid-supply halfway through its 20 ps ramp. The settle and lock benches run the retimer bench at their corner for those delays (34.53 and 37.66 ps at tt), and the settle bench prints its run's starts beside the bench's.
 
-The retimer bench places div half a period ahead of the clock edge that captures it. In the loop the divider's 64.1 ps delay puts it 0.43 periods ahead, so the bench prints the starts from half a period before the capturing edge, as the retimer bench counts them, and the lead as its own figure.
+The retimer bench places div half a period ahead of the clock edge that captures it. In the loop the divider's 64.1 ps delay puts it 0.43 periods ahead, so the bench prints the starts from half a period before the capturing edge, as the retimer bench counts them, and the divider's lead as its own figure.
 
 | Figure | Before | After | Retimer bench at the run's period |
 |---|---|---|---|
