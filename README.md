@@ -22,7 +22,7 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | band_cover_low | at most 0.995 GHz | 0.519 | 0.299 | 0.936 | osc | transistors |
 | band_cover_high | at least 1.25 GHz | 2.041 | 1.460 | 2.748 | osc | transistors |
 | band_overlap | at least 5% | 12.19 | 9.26 | 13.32 | osc | transistors |
-| duty_cycle | 47 to 53% | 49.96 | 49.85 | 49.99 | spine | transistors |
+| duty_cycle | 47 to 53% | 49.96 | 49.84 | 49.99 | spine | transistors |
 | quadrature_corners | at most 4 ps | 0.14 | 0.62 | 0.01 | spine | transistors |
 | quadrature_mismatch | at most 4 ps over 30 seeds | 6.97 | – | – | spine_mc | transistors, unmet |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
@@ -41,14 +41,14 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | cold_start | at most 200 us | 172.2 | 172.2 | 172.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
 | calibration_failures (the project's own) | 0 | 0 | 0 | 0 | model | real logic on the real-number models |
 | cancellation_match | at most 5% | 0.92 | 1.77 | 1.73 | model | DAC bench inside the model bench, transistors |
-| model_agreement | model within 20% of the step | 3.4% | 7.6% | 3.8% | settle | sampled-loop model against the transistor front end |
+| model_agreement | model within 20% of the step | 3.4% | 7.6% | 3.7% | settle | sampled-loop model against the transistor front end |
 | jitter, quantisation formula | as specified | not built | | | model | |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
 The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 0.95 us at tt, 0.26 us at ss and 1.26 us at ff, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -72.2, -74.9 and -68.8 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.11 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.86 to 4.07 MHz at tt, 3.80 to 3.99 MHz at ss and 3.91 to 4.07 MHz at ff. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI).
 
-The settle, lock and forced figures above come from `signoff sim` runs of each bench at each corner on this revision's tree (datasheet, Loop and Front end, which name the commits); the model, oscillator, spine and logic figures from the CI run of 1549e56 (the model bench at tt on this tree, by `signoff sim`, gave the same bandwidth, peaking, cold start and spread). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The figures above are from the CI run of 60425a4 (`.ci/run` on a fresh clone, SIGNOFF OPEN). The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -56,12 +56,12 @@ From a fresh machine with the tools below, in a clone of this repository:
 
 | What | Command |
 |---|---|
-| the closed loop at the typical corner (about 35 minutes) | `make bench-settle CORNER=tt` |
+| the closed loop at the typical corner (about 18 minutes) | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 30 CPU minutes at tt in the CI run of 1549e56, of which the phase step took 28. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 28 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about eight minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about five minutes).
+The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 17.8 CPU minutes at tt in the CI run of 60425a4, of which the phase step took 16.3. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 15.6 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about five minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about five minutes).
 
-The CI run of 1549e56 took 54 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN, exit 0) and 293.2 CPU minutes, which `.ci/run` prints before the verdict. That is over the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine; the settle and lock benches take 24 to 34 CPU minutes a corner (datasheet, run cost). The runs of 2067365 and ed9a322 took 330.0 and 281.9 on the same machine at other speeds, so the failure note on the CI's CPU budget compares runs by their Newton iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The CI run of 60425a4 took 31 minutes on 8 cores with nothing else on the machine (SIGNOFF OPEN, exit 0, 26 of 33 spec items and 3 of 3 faults passed) and 169.2 CPU minutes, which `.ci/run` prints before the verdict: under the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine, with the settle and lock benches at 13 to 20 CPU minutes a corner (datasheet, run cost). The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). The runs of 7bf83bc, 1549e56, 2067365 and ed9a322 took 156.7, 293.2, 330.0 and 281.9 CPU minutes on machines of other speeds, so the failure note on the CI's CPU budget compares runs by their Newton iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

@@ -63,3 +63,5 @@ The time goes into the device models: a profile of the lock deck puts 81% of it 
 Even at the ed9a322 run's per-iteration cost, the settle run's phase step and the lock bench's ten cycles take about 150 CPU minutes over the three corners, and the other benches, the faults and the build about 100. Under 200 needs about a third fewer device-iterations in those two runs. Their tolerances cannot move (second attempt), and their length is the plan's (2 us after the step, ten reference cycles). What can move is the number of devices that every Newton iteration evaluates: the DAC register and the PFD in both runs (132 and 70 of the settle run's 303 devices), and the divider (186) and retimer (59), which switch at the ring's rate in the lock run. The row stays open in `signoff/pending` as `ci_cpu_budget`.
 
 The CI run of 1549e56, which added the forced bench, the level search with the trim's unforced window, and the model bench's fits of the PFD, bias, divider and retimer, took 293.2 CPU minutes in 54 minutes on 8 cores. The settle run's phase step and the lock bench's ten cycles took their earlier Newton iterations within 2.5% and 157 CPU minutes between them at that run's cost; the additions cost at least 9 CPU minutes (logic bench 5.2 more, block fits 2.9, forced bench 1.0, and the DAC fault's model rerun).
+
+The CI run of 7bf83bc took 156.7 CPU minutes in 28.6 minutes on 8 cores, on a machine that ran the same decks 1.9 times faster per Newton iteration than the one that gave 293.2 for 1549e56; the CI run of 60425a4, with the settle and lock benches each running the retimer bench and the filter's leakage point, took 169.2 CPU minutes in 31 minutes, the phase step and the ten cycles within 0.7% of their iterations in the run of 1549e56. Both are under 200. The flow bench (about 40 CPU minutes in a trial of the stock flow) and its layout fault's rerun are not in CI yet, and the plan puts the whole run at 200 to 245 CPU minutes with them, so the two-core case stays open as `ci_cpu_budget`.

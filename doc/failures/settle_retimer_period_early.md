@@ -16,6 +16,6 @@ The retimer bench places div half a period ahead of the clock edge that captures
 | settled, settle bench at tt | 0.76 us | 0.88 us | |
 | model's largest difference, settle bench at tt | 2.5% | 3.3% | |
 
-Before is commit 7bf83bc, with the settle bench's tt figures from the CI run of 1549e56; after is commit d97a0ba, the settle bench's row from `signoff sim signoff/ronspire.toml settle --corner tt`. The front-end runs took the settle run's setup at tt; the transistor retimer ran at a 5 ps maximum step (78 CPU seconds), the model at 50 ps (32 CPU seconds), and at 5 ps the model gave 1,779.2 ps. ss and ff have not been run with the new model, nor has the lock bench.
+Before is commit 7bf83bc, with the settle bench's tt figures from the CI run of 1549e56; after is commit d97a0ba, the settle bench's row from `signoff sim signoff/ronspire.toml settle --corner tt`. The front-end runs took the settle run's setup at tt; the transistor retimer ran at a 5 ps maximum step (78 CPU seconds), the model at 50 ps (32 CPU seconds), and at 5 ps the model gave 1,779.2 ps. With the forcing network on Cs and the leakage in the lock gap, the settle bench at tt on bb4299c and at ss and ff on d82574e gave starts of 1.5389 / 3.5425, 1.5528 / 3.5570 and 1.5297 / 3.5332 periods against the retimer bench's 1.5389 / 3.5424, 1.5528 / 3.5570 and 1.5297 / 3.5328, and the lock bench on d82574e met its rows at every corner (datasheet, Loop).
 
 The sampled-loop model that the settle bench compares still waits the plan's three periods from the divider edge to the sample; the run now samples 3.47 periods after it. With 3.47 periods the model's largest difference from the same tt run would be 3.1% (by hand, from the run's phase error).
