@@ -12,7 +12,8 @@ rcscale cscale 0 1k
 brscale rscale 0 v={rscale}
 rrscale rscale 0 1k
 
-* sample switch on resistance: 1 uA through the closed switch into vctrl held at the level
+* sample switch on resistance: 1 uA through the closed switch into vctrl held at the level, less the
+* drop with no test current, since the forcing network's off drivers leak up to about 0.2 uA into in at ss
 xron_low vdd 0 in_ron_low level_low tie_high
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 iron_low 0 in_ron_low 1u
@@ -65,9 +66,18 @@ ipacket 0 in_packet pwl(0 0 2n 0 2.01n 100u 7n 100u 7.01n 0)
 .options method=trap
 
 .control
+alter iron_low dc = 0
+alter iron_high dc = 0
 op
-let ron_low_ohm = (v(in_ron_low)-v(xron_low.filter))/1u
-let ron_high_ohm = (v(in_ron_high)-v(xron_high.filter))/1u
+let leak_drop_low = v(in_ron_low)-v(xron_low.filter)
+let leak_drop_high = v(in_ron_high)-v(xron_high.filter)
+set leak_drop_low = "$&leak_drop_low"
+set leak_drop_high = "$&leak_drop_high"
+alter iron_low dc = 1u
+alter iron_high dc = 1u
+op
+let ron_low_ohm = (v(in_ron_low)-v(xron_low.filter)-$leak_drop_low)/1u
+let ron_high_ohm = (v(in_ron_high)-v(xron_high.filter)-$leak_drop_high)/1u
 let force_level_v = v(vctrl_force)
 let force_level_frac = v(vctrl_force)/v(vdd)
 let force_r_ohm = (v(xforce_load.filter)-v(xforce.filter))/100u

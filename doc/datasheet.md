@@ -56,7 +56,7 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | DAC pulse start after the divider edge | 1.53 periods | 1.55 periods | 1.53 periods |
 | sample start after the divider edge | 3.54 periods | 3.55 periods | 3.53 periods |
 | sample switch resistance at 0.2 / 0.42 V | 52 / 73 Ohm | 73 / 109 Ohm | 37 / 45 Ohm |
-| charge injected at switch opening, 0.2 / 0.42 V | -0.44 / +0.35 fC | -0.21 / +0.43 fC | -0.68 / +0.32 fC |
+| charge injected at switch opening, 0.2 / 0.42 V | -0.41 / +0.38 fC | -1.88 / -0.38 fC | -0.67 / +0.32 fC |
 | forcing level error against vdd code / 64, codes 0, 16, 26, 48, 63 | +0.02 mV | -0.25 mV | +0.20 mV |
 | forcing resistance error against R1/8, same codes | +0.01% | +0.37% | -0.19% |
 | forced step error against Icp R1/8, levels 22 and 42, pump code 47 | +0.01% | +0.33% | -0.15% |
@@ -64,7 +64,7 @@ The DAC gain error is 64 times the DAC charge per code over the pump's UP charge
 | forcing network with `cal_force` low: supply current | 15.8 nA | 667 nA | 5.2 nA |
 | forcing network with `cal_force` low: leakage into Cs / into the R1/C2 node | -8.8 / -0.40 nA | +215 / -0.34 nA | -4.6 / -0.52 nA |
 
-The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The forcing node is a 6-bit conductance DAC: bit resistors of 32 kOhm / 2^i less 1%, each driven by a PMOS of the kit's sram threshold and an RVT NMOS of 1% of its leg, both off while `cal_force` is low, and a fixed 32 kOhm unit to vss, so the level is vdd code / 64 (10.9 mV steps at 0.7 V) behind R1/8 at every code. The forced bench (`forced`, rows `forcing_resistance` and `forced_step`) holds pump and filter as transistors at operating points: the forcing node at five codes from 50 uA in and out, and the pump at code 47 forced up and down into the forcing network at levels 22 and 42, the step read at the filter node and at `vctrl` against the pump's own measured current times R1/8. That step is the trim's premise. It takes 9 to 13 CPU seconds a corner. The forcing rows above come from `signoff sim signoff/ronspire.toml forced` at each corner; at the crossing of ss devices with R 0.8 the resistance error is +1.06% and the step error +1.00% (run by hand, outside CI). The filter bench keeps its figures with the forcing network at code 32; its transient now carries the DAC's off drivers on every filter instance and costs 97 to 101 CPU seconds a corner (22 before), and the off drivers' capacitance moves its charge-packet response at tt slightly (vctrl step at 20 ns 23.2 to 23.75 mV). The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network ends on Cs, where the pump meets it: the trim current crosses neither the sample switch nor R3, and in lock what the off drivers leak (215 nA at ss, 150 nA at the crossing of ff devices with 0.665 V and 125 °C) is sampled with the pump's charge once a cycle instead of ramping C2 between samples. The leakage figures above come from `signoff sim signoff/ronspire.toml forced` at each corner on 627b643, and the crossings from `make forced-crossings` on the same tree (outside CI): at ss and -40 °C 2.2 nA leaks into Cs, and at both crossings under 0.5 nA reaches the R1/C2 node, with the forcing resistance and the forced step within 0.26% (see the failure note on the forcing network's leakage).
+The loop filter holds the plan's values for the sampled loop: Cs 3 pF, C2 1 pF, R1 4 kOhm, C1 330 pF, R3 1 kOhm and C3 0.5 pF, with the forcing network at R1/8. The forcing node is a 6-bit conductance DAC: bit resistors of 32 kOhm / 2^i less 1%, each driven by a PMOS of the kit's sram threshold and an RVT NMOS of 1% of its leg, both off while `cal_force` is low, and a fixed 32 kOhm unit to vss, so the level is vdd code / 64 (10.9 mV steps at 0.7 V) behind R1/8 at every code. The forced bench (`forced`, rows `forcing_resistance` and `forced_step`) holds pump and filter as transistors at operating points: the forcing node at five codes from 50 uA in and out, and the pump at code 47 forced up and down into the forcing network at levels 22 and 42, the step read at the filter node and at `vctrl` against the pump's own measured current times R1/8. That step is the trim's premise. It takes 9 to 13 CPU seconds a corner. The forcing rows above come from `signoff sim signoff/ronspire.toml forced` at each corner; at the crossing of ss devices with R 0.8 the resistance error is +1.06% and the step error +1.00% (run by hand, outside CI). The filter bench keeps its figures with the forcing network at code 32; its transient carries the DAC's off drivers on every filter instance and costs 97 to 101 CPU seconds a corner. Its switch and injection rows come from `signoff sim signoff/ronspire.toml filter` at each corner with the forcing network on Cs (this revision, outside CI). The switch resistance takes out the drop that the network's leakage makes with no test current, about 0.2 uA at ss, which would otherwise bias the 1 uA test 20% high. The injection at ss moved from -0.21 / +0.43 fC to -1.88 / -0.38 fC when the network moved onto Cs, while tt and ff moved by under 0.03 fC; the leakage alone moves Cs by under 0.03 mV in the 0.4 ns that the figure spans, so the cause is not isolated yet. In lock it is a static charge a cycle, which the loop holds as a pulse offset like the leakage. The PFD, retimer and filter rows come from `signoff sim signoff/ronspire.toml BENCH --corner CORNER` runs of this cut, the bias rows from the same command on the first cut, whose bias cell has not changed. The PFD and the retimer are built from the project's own flops and gates. Each PFD flop is a true-single-phase flop with its data tied high: its arming node precharges while its clock is low and the rising edge pulls the active-low output down, and 40 nm keepers hold both dynamic nodes through the half period. The reset is the NOR of the two outputs through one 150 nm inverter and a NAND with `en`, so `en` low holds both flops reset. The retimer is five true-single-phase flops. The PFD rows come from the present cell (70 devices); the cell it replaced, two static master-slave flops with a six-inverter reset delay (94 devices), gave the same widths at tt; over 40 ns of the settle deck at tt, run by hand, the present cell takes 12% fewer Newton iterations, each over 24 fewer devices. The sample switch closes while `cal_force` is high, and the forcing network ends on Cs, where the pump meets it: the trim current crosses neither the sample switch nor R3, and in lock what the off drivers leak (215 nA at ss, 150 nA at the crossing of ff devices with 0.665 V and 125 °C) is sampled with the pump's charge once a cycle instead of ramping C2 between samples. The leakage figures above come from `signoff sim signoff/ronspire.toml forced` at each corner on 627b643, and the crossings from `make forced-crossings` on the same tree (outside CI): at ss and -40 °C 2.2 nA leaks into Cs, and at both crossings under 0.5 nA reaches the R1/C2 node, with the forcing resistance and the forced step within 0.26% (see the failure note on the forcing network's leakage).
 
 The settle run and the front-end charge-balance run stand the retimer's behavioural model (`spice/behavioural/retimer.sp`) in for the cell: XSPICE flops on the opposite ring phase with the cell's edge structure, as the real-number model has it. It captures div on the first clock edge after it, fires from the second edge for one period and samples from the fourth. Each output gate carries the fire or sample delay from the bench's own run of the retimer bench at its corner, less 13 ps (1 ps of clock path through the ring model's inverter or the sensing bridge, 2 ps of flop and half the output bridge's 20 ps ramp), so that fire and sample cross mid-supply at the fitted time after the clock edge. The settle bench reads both starts in its run, counted as the retimer bench counts them, from half a period before the clock edge that captures div, and prints them beside the retimer bench's at the run's period. In the loop the divider's delay puts its edge 0.43 periods ahead of that clock edge at tt, so fire starts 1.47 and sample 3.47 periods after the divider's own edge. The model it replaces fired a period early (see the failure note on the behavioural retimer). From `signoff sim signoff/ronspire.toml settle --corner tt` on commit d97a0ba (model in the run; transistors in the retimer bench); ss and ff have not been run with this model:
 
