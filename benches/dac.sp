@@ -71,10 +71,10 @@ xpump vdd 0 iref icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 up upb dn dnb out dump 
 xdac vdd 0 vbn fire en code7 code6 code5 code4 code3 code2 code1 code0 load out dump qnc_dac
 
 * transient recipe for flops on ASAP7: gear, operating point with the flop states set, 5 ps step;
-* xtrtol 7 because the file source would otherwise hold trtol at 1; rshunt 1e12 because with the file
-* source and KLU the operating point at ff met a singular matrix at the DAC's disable node, and 0.7 pA
-* a node moves no charge that the bench can see
-.options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e12
+* xtrtol 7 because the file source would otherwise hold trtol at 1; rshunt 1e10 as in the front-end
+* run, because at ff the operating point met a singular matrix at the DAC's latch and park nodes with
+* 1e12 and failed; 70 pA a node moves under 0.1 aC in a pulse
+.options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e10
 * the pulse flop holds arm high, so fire starts low; the register holds code 0
 .ic v(xpulse.master)={vdd} v(xpulse.notheld)=0
 + v(xdac.notheld0)={vdd} v(xdac.held0)=0 v(xdac.notheld1)={vdd} v(xdac.held1)=0

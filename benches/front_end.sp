@@ -77,7 +77,7 @@ xretimer vdd 0 d_retimer_clock d_div vdd fire sample retimer
 .control
 set wr_singlescale
 run
-wrdata front.txt i(vsense) v(div) v(ref) v(xcp.vbp)
+wrdata front.txt i(vsense) v(div) v(ref) v(xcp.vbp) v(xcp.vbpup) v(vbn)
 rusage all
 quit
 .endc

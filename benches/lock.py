@@ -29,10 +29,12 @@ def add_cost(total, cost):
         total[key] = total.get(key, 0.0) + cost.get(key, 0.0)
 
 
-def write_setup(workdir, info, band, control, stop, code=0, pump_gate=0.0, library=None):
+def write_setup(workdir, info, band, control, stop, code=0, gates=None, library=None):
     params = {f"band{bit}": level for bit, level in zip(range(5, -1, -1), bits(band, 6))}
     params.update({f"icp{bit}": level for bit, level in zip(range(7, -1, -1), bits(code, 8))})
-    params.update(control=float(control), pump_gate=float(pump_gate), stop=float(stop))
+    gates = gates or {}
+    params.update(control=float(control), stop=float(stop),
+                  **{name: float(gates.get(name, 0.0)) for name in ("pump_gate", "up_gate", "bias_gate")})
     path = spice_run.write_setup(workdir, info, "lock_setup.sp", **params)
     if library is not None:
         with open(path, "a") as handle:
@@ -142,7 +144,7 @@ def lock(info, workdir):
     write_edges(workdir / "lock_reference.txt", references, 0.5 / REFERENCE_HZ)
     (workdir / "lock_reset.txt").write_text(f"0 0s\n{first - 2e-9:.6e} 1s\n")
     (workdir / "lock_enable.txt").write_text(f"0 0s\n{enable_time:.6e} 1s\n")
-    write_setup(workdir, info, ring["band"], corrected, stop, code, front["pump_gate"], library)
+    write_setup(workdir, info, ring["band"], corrected, stop, code, front, library)
     seconds, _, run = spice_run.run(BENCHES / "lock.sp", workdir, "lock", ["lock.txt", "lock.vcd"], stop)
     add_cost(lock_cost, run)
     figures = measure_lock(workdir, info, ring["gain"], enable_time, front["gap"])

@@ -2,8 +2,9 @@ ronspire loop, ten reference cycles from a preset lock
 
 * lock_setup.sp, written by benches/lock.py in the run folder, includes the kit header and the cell
 * netlists, defines the d_cosim model `logic`, and sets
-* vdd, band5..band0 and icp7..icp0 (0 or 1), control (the preset lock voltage), pump_gate (the pump's
-* UP source gate at the front-end run's operating point) and stop
+* vdd, band5..band0 and icp7..icp0 (0 or 1), control (the preset lock voltage), pump_gate, up_gate and
+* bias_gate (the replica amplifier's output, the UP source's filtered gate and vbn at the front-end run's
+* operating point) and stop
 .include lock_setup.sp
 .include ../spice/pll_core.sp
 
@@ -112,6 +113,10 @@ xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
 * slews its 2 pF by about 2 mV a ns, which kept the UP source off for the whole run. The 2 pF hangs from
 * the supply, which uic takes at 0 V when it sets the initial charges, so the preset is pump_gate less vdd.
 .ic v(xcore.xcp.vbp)={pump_gate-vdd}
+* preset the filtered gates and dump too: they settle through 10 us poles and 20 pF, far longer than the
+* run, and would hold the pump and DAC off. Cvbp hangs from the supply as the 2 pF does.
+.ic v(xcore.xcp.vbpup)={up_gate-vdd} v(xcore.vbn)={bias_gate} v(xcore.xcp.master)={bias_gate}
++ v(xcore.dump)={control}
 .ic v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
 + v(band1)={band1*vdd} v(band0)={band0*vdd} v(icp7)={icp7*vdd} v(icp6)={icp6*vdd} v(icp5)={icp5*vdd}
 + v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}

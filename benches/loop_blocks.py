@@ -240,7 +240,7 @@ def front_end_offset(info, workdir, code, retimer, control):
     cost = {}
     run_deck("front_end.sp", "front_end", workdir, ["front.txt"], cost)
     data = np.loadtxt(workdir / "front.txt")
-    if data.ndim != 2 or data.shape[1] < 5:
+    if data.ndim != 2 or data.shape[1] < 7:
         raise BenchError("front.txt is garbled")
     time, current = data[:, 0], data[:, 1]
     charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))))
@@ -260,6 +260,7 @@ def front_end_offset(info, workdir, code, retimer, control):
     leak = filter_leak(info, workdir, control, cost)
     gap = float(0.5 * (seen_gap[1] + seen_gap[3]) - (balance + leak / REFERENCE_HZ) / slope)
     return {"gap": gap, "current": slope, "offset_charge": balance, "leak": leak, "pump_gate": float(data[0, 4]),
+            "up_gate": float(data[0, 5]), "bias_gate": float(data[0, 6]),
             "input_delay": float(np.mean(ref_seen - (np.array(ref_edges)))),
             "div_delay": float(np.mean(div_seen - np.array(div_edges))), "cost": cost}
 

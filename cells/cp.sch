@@ -131,23 +131,31 @@ C {lab_pin.sym} 1220 30 0 0 {name=l124 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l125 lab=vdd}
 T {PMOS master, Icp/128 per fin} 1260 -10 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 140 0 0 {name=Npcopy model=pmos_lvt l=40n nfin=128}
-C {lab_pin.sym} 1220 110 0 0 {name=l128 lab=vbn}
+C {lab_pin.sym} 1220 110 0 0 {name=l128 lab=master}
 C {lab_pin.sym} 1180 140 0 1 {name=l129 lab=pgate}
 C {lab_pin.sym} 1220 170 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1220 140 0 0 {name=l131 lab=vdd}
 T {copies Icp into the NMOS master} 1260 130 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 280 0 0 {name=Nmaster model=nmos_lvt l=40n nfin=128}
-C {lab_pin.sym} 1220 250 0 0 {name=l134 lab=vbn}
-C {lab_pin.sym} 1180 280 0 1 {name=l135 lab=vbn}
+C {nfet.sym} 1200 280 0 0 {name=Nmaster model=nmos_lvt l=1200n nfin=384}
+C {lab_pin.sym} 1220 250 0 0 {name=l134 lab=master}
+C {lab_pin.sym} 1180 280 0 1 {name=l135 lab=master}
 C {lab_pin.sym} 1220 310 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 1220 280 0 0 {name=l137 lab=vss}
-T {NMOS master on vbn, DAC unit is 2 fins} 1260 270 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 420 0 0 {name=Ndown model=nmos_lvt l=40n nfin=128}
+T {NMOS master, 64 DAC units of 6 fins at 1.2 um: long units leave weak inversion, about 2% current sigma a unit at tt} 1260 270 0 0 0.2 0.2 {}
+C {res.sym} 1000 280 0 0 {name=Rvbn value="\{100k*rscale\}" m=1}
+C {lab_pin.sym} 1000 250 0 0 {name=l408 lab=master}
+C {lab_pin.sym} 1000 310 0 0 {name=l409 lab=vbn}
+T {with Cvbn a 10 us pole: keeps the master's and bias chain's noise off DN and the DAC above 100 kHz} 700 240 0 0 0.2 0.2 {}
+C {capa.sym} 1000 420 0 0 {name=Cvbn m=1 value="\{100p*cscale\}"}
+C {lab_pin.sym} 1000 390 0 0 {name=l410 lab=vbn}
+C {lab_pin.sym} 1000 450 0 0 {name=l411 lab=vss}
+T {large C and small R: the resistor's own noise falls as 1 over sqrt(R) C above the pole} 700 400 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 420 0 0 {name=Ndown model=nmos_lvt l=1200n nfin=384}
 C {lab_pin.sym} 1220 390 0 0 {name=l140 lab=downsource}
 C {lab_pin.sym} 1180 420 0 1 {name=l141 lab=vbn}
 C {lab_pin.sym} 1220 450 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 1220 420 0 0 {name=l143 lab=vss}
-T {DN source, 1:1 with master} 1260 410 0 0 0.2 0.2 {}
+T {DN source, 1:1 with master, so DN matches the DAC's units} 1260 410 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 560 0 0 {name=Ndownout model=nmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1220 530 0 0 {name=l146 lab=out}
 C {lab_pin.sym} 1180 560 0 1 {name=l147 lab=dn}
@@ -162,10 +170,18 @@ C {lab_pin.sym} 1220 700 0 0 {name=l155 lab=vss}
 T {same as DN switch} 1260 690 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 0 0 0 {name=Npup model=pmos_lvt l=40n nfin=128}
 C {lab_pin.sym} 1820 -30 0 0 {name=l158 lab=upsource}
-C {lab_pin.sym} 1780 0 0 1 {name=l159 lab=vbp}
+C {lab_pin.sym} 1780 0 0 1 {name=l159 lab=vbpup}
 C {lab_pin.sym} 1820 30 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l161 lab=vdd}
-T {UP source, gate set by the replica loop} 1860 -10 0 0 0.2 0.2 {}
+T {UP source, gate set by the replica loop through Rvbp} 1860 -10 0 0 0.2 0.2 {}
+C {res.sym} 1600 0 0 0 {name=Rvbp value="\{100k*rscale\}" m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l412 lab=vbp}
+C {lab_pin.sym} 1600 30 0 0 {name=l413 lab=vbpup}
+T {outside the replica loop, which holds only the DC match: with Cvbp a 10 us pole on the amplifier's and bias chain's noise} 1300 -60 0 0 0.2 0.2 {}
+C {capa.sym} 1600 140 0 0 {name=Cvbp m=1 value="\{100p*cscale\}"}
+C {lab_pin.sym} 1600 110 0 0 {name=l414 lab=vdd}
+C {lab_pin.sym} 1600 170 0 0 {name=l415 lab=vbpup}
+T {to vdd, so the UP gate follows the supply as its source does} 1300 100 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 140 0 0 {name=Npupout model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 1820 110 0 0 {name=l164 lab=out}
 C {lab_pin.sym} 1780 140 0 1 {name=l165 lab=upb}
@@ -196,7 +212,7 @@ C {lab_pin.sym} 1780 700 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1820 730 0 0 {name=l190 lab=replicadown}
 C {lab_pin.sym} 1820 700 0 0 {name=l191 lab=vss}
 T {replica of the DN switch, always on} 1860 690 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 840 0 0 {name=Nreplica model=nmos_lvt l=40n nfin=32}
+C {nfet.sym} 1800 840 0 0 {name=Nreplica model=nmos_lvt l=1200n nfin=96}
 C {lab_pin.sym} 1820 810 0 0 {name=l194 lab=replicadown}
 C {lab_pin.sym} 1780 840 0 1 {name=l195 lab=vbn}
 C {lab_pin.sym} 1820 870 0 0 {name=l196 lab=vss}
@@ -206,12 +222,12 @@ C {capa.sym} 1800 980 0 0 {name=Creplica m=1 value="\{2p*cscale\}"}
 C {lab_pin.sym} 1800 950 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 1800 1010 0 0 {name=l201 lab=vbp}
 T {dominant pole of the replica loop} 1840 970 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 0 0 0 {name=Nreplicatailn model=nmos_lvt l=40n nfin=2}
+C {nfet.sym} 2400 0 0 0 {name=Nreplicatailn model=nmos_lvt l=1200n nfin=6}
 C {lab_pin.sym} 2420 -30 0 0 {name=l204 lab=replicatailn}
 C {lab_pin.sym} 2380 0 0 1 {name=l205 lab=vbn}
 C {lab_pin.sym} 2420 30 0 0 {name=l206 lab=vss}
 C {lab_pin.sym} 2420 0 0 0 {name=l207 lab=vss}
-T {replica amplifier tail, Icp times 2/128} 2460 -10 0 0 0.2 0.2 {}
+T {replica amplifier tail, one DAC unit, Icp/64} 2460 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 2400 140 0 0 {name=Nreplicaminusn model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 2420 110 0 0 {name=l210 lab=replicaloadp1}
 C {lab_pin.sym} 2380 140 0 1 {name=l211 lab=out}
@@ -306,12 +322,12 @@ C {lab_pin.sym} 2980 1120 0 1 {name=l299 lab=replicafoldp}
 C {lab_pin.sym} 3020 1150 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 3020 1120 0 0 {name=l301 lab=vdd}
 T {sources 2 times the minus current} 3060 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 0 0 0 {name=Nbuffertailn model=nmos_lvt l=40n nfin=32}
+C {nfet.sym} 3600 0 0 0 {name=Nbuffertailn model=nmos_lvt l=1200n nfin=96}
 C {lab_pin.sym} 3620 -30 0 0 {name=l304 lab=buffertailn}
 C {lab_pin.sym} 3580 0 0 1 {name=l305 lab=vbn}
 C {lab_pin.sym} 3620 30 0 0 {name=l306 lab=vss}
 C {lab_pin.sym} 3620 0 0 0 {name=l307 lab=vss}
-T {dump buffer tail, Icp times 32/128} 3660 -10 0 0 0.2 0.2 {}
+T {dump buffer tail, 16 DAC units, Icp/4} 3660 -10 0 0 0.2 0.2 {}
 C {nfet.sym} 3600 140 0 0 {name=Nbufferminusn model=nmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 3620 110 0 0 {name=l310 lab=bufferloadp1}
 C {lab_pin.sym} 3580 140 0 1 {name=l311 lab=dump}
@@ -406,10 +422,10 @@ C {lab_pin.sym} 4180 1120 0 1 {name=l399 lab=bufferfoldp}
 C {lab_pin.sym} 4220 1150 0 0 {name=l400 lab=vdd}
 C {lab_pin.sym} 4220 1120 0 0 {name=l401 lab=vdd}
 T {sources 12 times the minus current} 4260 1110 0 0 0.2 0.2 {}
-C {capa.sym} 4200 1260 0 0 {name=Cdump m=1 value="\{2p*cscale\}"}
+C {capa.sym} 4200 1260 0 0 {name=Cdump m=1 value="\{20p*cscale\}"}
 C {lab_pin.sym} 4200 1230 0 0 {name=l404 lab=dump}
 C {lab_pin.sym} 4200 1290 0 0 {name=l405 lab=vss}
-T {holds dump through DAC and pump steps} 4240 1250 0 0 0.2 0.2 {}
+T {holds dump within about 15 mV while a pulse of up to 4 Icp leaves it for a period, so parked units keep their drain voltage} 4240 1250 0 0 0.2 0.2 {}
 C {code_shown.sym} -400 820 0 0 {name=wire_loads only_toplevel=false value="cw_bufferfoldn bufferfoldn vss \{cwire\}
 cw_bufferfoldp bufferfoldp vss \{cwire\}
 cw_bufferloadn1 bufferloadn1 vss \{cwire\}
@@ -439,5 +455,7 @@ cw_replicaloadp2 replicaloadp2 vss \{cwire\}
 cw_replicatailn replicatailn vss \{cwire\}
 cw_replicatailp replicatailp vss \{cwire\}
 cw_replicaup replicaup vss \{cwire\}
+cw_master master vss \{cwire\}
 cw_upsource upsource vss \{cwire\}
+cw_vbpup vbpup vss \{cwire\}
 cw_vbp vbp vss \{cwire\}"}

@@ -130,8 +130,12 @@ def test_a_fast_start_lowers_the_control_and_delays_the_first_edge():
 
 def test_setup_holds_the_codes_most_significant_first(tmp_path):
     info = {"header": "header.sp", "netlist": "cells.sp"}
-    path = lock.write_setup(tmp_path, info, 21, 0.3, 1e-7, code=0b10010001, pump_gate=0.35)
+    gates = {"pump_gate": 0.35, "up_gate": 0.36, "bias_gate": 0.31, "gap": 1.8e-9}
+    path = lock.write_setup(tmp_path, info, 21, 0.3, 1e-7, code=0b10010001, gates=gates)
     text = path.read_text()
+    for name, value in (("pump_gate", "3.5"), ("up_gate", "3.6"), ("bias_gate", "3.1")):
+        assert f".param {name}={value}00000000e-01\n" in text
+    assert "gap" not in text
     for name, level in (("band5", 0), ("band4", 1), ("band3", 0), ("band2", 1), ("band1", 0), ("band0", 1),
                         ("icp7", 1), ("icp6", 0), ("icp4", 1), ("icp0", 1), ("icp1", 0)):
         assert f".param {name}={level}\n" in text

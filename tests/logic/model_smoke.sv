@@ -38,6 +38,8 @@ module model_smoke;
   logic unit_dn;
   real  unit_iref = 10.0e-6;
   real  unit_master;
+  real  lagged_master;
+  real  lagged_current;
   real  unit_current;
   real  no_current = 0.0;
   real  leaky_vctrl;
@@ -79,6 +81,15 @@ module model_smoke;
     .iref     (unit_iref),
     .i_master (unit_master),
     .i_out    (unit_current)
+  );
+
+  ronspire_pump_model #(.TIME_CONSTANT(10.0e-6)) lagged_pump (
+    .up       (1'b0),
+    .dn       (1'b0),
+    .icp      (8'd47),
+    .iref     (unit_iref),
+    .i_master (lagged_master),
+    .i_out    (lagged_current)
   );
 
   ronspire_filter_model unit_filter (
@@ -228,6 +239,20 @@ module model_smoke;
                     (leaky_v_cs - start) * 1.0e3, expected * 1.0e3));
   endtask
 
+  // the filtered master reaches 1 - 1/e of its code's current one time constant after it starts
+  task automatic check_lag();
+    #(10.0e-6 / Picosecond + 1.0);
+    check(magnitude(lagged_master / (Icp * (1.0 - $exp(-1.0))) - 1.0) < 1.0e-3,
+          $sformatf("filtered master %.4f uA after one time constant, %.4f uA expected",
+                    lagged_master * 1.0e6, Icp * (1.0 - $exp(-1.0)) * 1.0e6));
+    #(40.0e-6 / Picosecond);
+    check(magnitude(lagged_master / (Icp * (1.0 - $exp(-5.0))) - 1.0) < 1.0e-3,
+          $sformatf("filtered master %.4f uA after five time constants, %.4f uA expected",
+                    lagged_master * 1.0e6, Icp * (1.0 - $exp(-5.0)) * 1.0e6));
+  endtask
+
+  initial check_lag();
+
   initial begin
     band = 6'(nearest_band(Target));
     pfd_en = 1'b1;
@@ -242,7 +267,8 @@ module model_smoke;
     check_pulses();
     check_leakage();
 
-    #(20.0e-6 / Picosecond - $realtime);
+    // the pump's current reaches its code through a 10.2 us pole from the start; six of them leave 0.25%
+    #(62.0e-6 / Picosecond - $realtime);
     fork
       check_phase(100);
       check_frequency(1.0e-6);
