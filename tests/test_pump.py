@@ -106,6 +106,139 @@ def test_read_table_missing_or_garbled_fails(tmp_path):
         pump.read_table(infinite, 3)
 
 
+# pump noise
+
+def write_spectrum(path, frequency, density):
+    rows = "\n".join(f" {f:.10e}  {d:.10e} " for f, d in zip(frequency, density))
+    path.write_text(" frequency         onoise_spectrum  \n" + rows + "\n")
+    return path
+
+
+def write_raw(path, vectors, points=1):
+    names = "".join(f"\t{index}\t{name}\tvoltage-density\n" for index, (name, _) in enumerate(vectors))
+    values = "".join(f" 0\t{value:.15e}\n" if index == 0 else f"\t{value:.15e}\n"
+                     for index, (_, value) in enumerate(vectors))
+    path.write_text("Title: pump noise\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
+                    f"No. Variables: {len(vectors)}\nNo. Points: {points}\nVariables:\n{names}Values:\n{values}")
+    return path
+
+
+SUMMARY = [("frequency", 1e6), ("inoise_spectrum", 1e-6),
+           ("onoise_n.xbias.n4", 3e-12), ("onoise_n.xbias.n4_id", 2.9e-12), ("onoise_n.xbias.n4_id", 0.1e-12),
+           ("onoise_n.xbias.n4_1overf", 0.7e-12), ("onoise_n.xup_driver.ninn", 4e-12),
+           ("onoise_n.xup_driver.ninn_rd", 4e-12), ("onoise_r.xbias.r1", 0.0), ("onoise_r.xbias.r1_thermal", 0.0),
+           ("onoise_spectrum", 5e-12)]
+
+
+def test_floor_known_answer():
+    # 10 log10((2 pi 1.125 GHz)^2 (9 pA)^2 2 / 1.125 GHz / (2 (34.6 uA)^2 100 MHz)) = -105.22
+    assert pump.floor_dbc(9.0e-12, 34.6e-6) == pytest.approx(-105.22, abs=0.1)
+
+
+def test_floor_follows_density_and_current():
+    base = pump.floor_dbc(9.0e-12, 34.6e-6)
+    assert pump.floor_dbc(18.0e-12, 34.6e-6) - base == pytest.approx(6.02, abs=0.01)
+    assert pump.floor_dbc(9.0e-12, 69.2e-6) - base == pytest.approx(-6.02, abs=0.01)
+    with pytest.raises(ValueError):
+        pump.floor_dbc(9.0e-12, 0.0)
+    with pytest.raises(ValueError):
+        pump.floor_dbc(-9.0e-12, 34.6e-6)
+
+
+def test_spectrum_interpolates_log_log(tmp_path):
+    frequency = np.logspace(3, 8, 6)
+    path = write_spectrum(tmp_path / "noise.txt", frequency, 1e-9 / np.sqrt(frequency))
+    found, density = pump.read_spectrum(path)
+    assert pump.density_at(found, density, 3e6) == pytest.approx(1e-9 / np.sqrt(3e6), rel=1e-6)
+    flat = write_spectrum(tmp_path / "flat.txt", frequency, np.full(6, 9.0e-12))
+    assert pump.density_at(*pump.read_spectrum(flat), 1e6) == pytest.approx(9.0e-12, rel=1e-9)
+    assert pump.density_at(*pump.read_spectrum(flat), 1e8) == pytest.approx(9.0e-12, rel=1e-9)
+
+
+def test_spectrum_fails_outside_its_frequencies(tmp_path):
+    frequency = np.logspace(4, 7, 4)
+    found, density = pump.read_spectrum(write_spectrum(tmp_path / "noise.txt", frequency, np.full(4, 9e-12)))
+    with pytest.raises(ValueError):
+        pump.density_at(found, density, 1e8)
+    with pytest.raises(ValueError):
+        pump.density_at(found, density, 1e3)
+
+
+def test_spectrum_missing_empty_or_garbled_fails(tmp_path):
+    with pytest.raises(RuntimeError):
+        pump.read_spectrum(tmp_path / "absent.txt")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("")
+    with pytest.raises(RuntimeError):
+        pump.read_spectrum(empty)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency onoise_spectrum\n1e3 1.0e-11\n1e4 1.0e-1l\n")
+    with pytest.raises(RuntimeError):
+        pump.read_spectrum(garbled)
+    falling = write_spectrum(tmp_path / "falling.txt", [1e6, 1e5, 1e7], [1e-11] * 3)
+    with pytest.raises(RuntimeError):
+        pump.read_spectrum(falling)
+    zero = write_spectrum(tmp_path / "zero.txt", [1e5, 1e6, 1e7], [1e-11, 0.0, 1e-11])
+    with pytest.raises(RuntimeError):
+        pump.read_spectrum(zero)
+
+
+def test_contributions_rank_devices_by_power(tmp_path):
+    at, total, densities = pump.read_contributions(write_raw(tmp_path / "contributions.raw", SUMMARY))
+    assert at == 1e6
+    assert total == pytest.approx(5e-12)
+    assert set(densities) == {"n.xbias.n4", "n.xup_driver.ninn", "r.xbias.r1"}
+    shares = pump.largest_shares(total, densities, 2)
+    assert [name for name, _ in shares] == ["xup_driver.ninn", "xbias.n4"]
+    assert [share for _, share in shares] == pytest.approx([64.0, 36.0])
+
+
+def test_contributions_missing_garbled_or_inconsistent_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(tmp_path / "absent.raw")
+    empty = tmp_path / "empty.raw"
+    empty.write_text("")
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(empty)
+    garbled = write_raw(tmp_path / "garbled.raw", SUMMARY)
+    garbled.write_text(garbled.read_text().replace("4.000000000000000e-12", "4.0000oo", 1))
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(garbled)
+    short = write_raw(tmp_path / "short.raw", SUMMARY)
+    short.write_text(short.read_text().rsplit("\t", 1)[0])
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(short)
+    without_total = write_raw(tmp_path / "without_total.raw", SUMMARY[:-1])
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(without_total)
+    low_total = write_raw(tmp_path / "low_total.raw", SUMMARY[:-1] + [("onoise_spectrum", 2.5e-12)])
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(low_total)
+    sweep = write_raw(tmp_path / "sweep.raw", SUMMARY, points=2)
+    with pytest.raises(RuntimeError):
+        pump.read_contributions(sweep)
+
+
+def test_logged_value():
+    log = "No. of Data Rows : 1\nup_current = 3.6761495269e-05\nDoing analysis\n"
+    assert pump.logged_value(log, "up_current") == pytest.approx(36.761495269e-6)
+    with pytest.raises(RuntimeError):
+        pump.logged_value("Doing analysis\n", "up_current")
+    with pytest.raises(RuntimeError):
+        pump.logged_value("up_current = 3.67e-05x\n", "up_current")
+    with pytest.raises(RuntimeError):
+        pump.logged_value("up_current = 3.6e-05\nup_current = 3.7e-05\n", "up_current")
+
+
+def test_noise_deck_steers_up_into_out():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "pump_noise.sp").read_text()
+    for line in ("vup_in up_in 0 {vdd}", "vupb_in upb_in 0 0", "vdn_in dn_in 0 0", "vdnb_in dnb_in 0 {vdd}",
+                 "vout held 0 dc {lock_voltage} ac 1", "vsense out held 0", "hsense sensed 0 vsense 1"):
+        assert line in deck.splitlines()
+    assert not any(line.startswith(".option") and "klu" in line for line in deck.splitlines())
+    assert pump.LOCK_POINTS["tt"] == (32, 0.289)
+
+
 # dac bench
 
 def square_pulses(plan, amplitude, period=dac.PERIOD, step=1e-12):
