@@ -425,7 +425,7 @@ T {sources 12 times the minus current} 4260 1110 0 0 0.2 0.2 {}
 C {capa.sym} 4200 1260 0 0 {name=Cdump m=1 value="\{20p*cscale\}"}
 C {lab_pin.sym} 4200 1230 0 0 {name=l404 lab=dump}
 C {lab_pin.sym} 4200 1290 0 0 {name=l405 lab=vss}
-T {holds dump within about 15 mV while a pulse of up to 4 Icp leaves it for a period, so parked units keep their drain voltage} 4240 1250 0 0 0.2 0.2 {}
+T {a pulse of up to 4 Icp leaves dump for a period: 20 pF holds it within about 6 mV at the tt lock current, so parked units keep their drain voltage} 4240 1250 0 0 0.2 0.2 {}
 C {code_shown.sym} -400 820 0 0 {name=wire_loads only_toplevel=false value="cw_bufferfoldn bufferfoldn vss \{cwire\}
 cw_bufferfoldp bufferfoldp vss \{cwire\}
 cw_bufferloadn1 bufferloadn1 vss \{cwire\}
