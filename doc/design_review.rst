@@ -258,6 +258,21 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - minor
      - Run the whole sweep once at tt, ss and ff outside CI and record it.
      - ``make divider-sweep``, eight parts at each of tt, ss and ff on 7bf83bc: 147 ordered pairs a corner, no count error, no part failed, 75.0 CPU minutes in all (datasheet, Divider).
+   * - DR34
+     - The plan's rule for the ring's share of jitter took 5.5e5 L1 rad squared outside a 4 MHz loop; the trimmed sampled loop's noise transfer to the ring, 1 - H, is 0.40 at 1 MHz, 0.82 at 2 MHz and 1.32 near 4 MHz, so a ring sized by that rule for 1.5 ps gives about 2.6 ps.
+     - serious
+     - The rule corrected in the plan: 1.5 ps needs L1 near -101.5 dBc/Hz, 0.9 to 1.8 mW of ring.
+     - Open: the noise budget, which shapes the ring's noise with the sampled loop's 1 - H and gives the ring's share by source, is not built yet (``noise_budget`` in ``signoff/pending``).
+   * - DR35
+     - The plan gave the flow a few CPU minutes; a trial of the stock flow took 42, and a layout fault reruns it.
+     - minor
+     - The flow's row in the plan at 40 CPU minutes; the layout fault chosen so that the flow bench reports it before detailed routing.
+     - Open: the CPU total that ``.ci/run`` prints once the flow is in CI; the flow is not built yet (``flow`` and ``fault_layout`` in ``signoff/pending``).
+   * - DR36
+     - The DAC's unit, 2 fins of 40 nm at about 0.5 uA, sits in weak inversion with a current sigma near 33%; the modulator's own sequence through such a DAC puts the quantisation noise back in band.
+     - serious
+     - Units sized to a current sigma of at most about 3%, with the master matched to them; the DAC's mismatch residue in the noise budget.
+     - DAC_MC_COVER
    * - DR37
      - With the DAC 3% low and a leakage offset, divider edges with p near -2 fall before their reference edge, outside a window that opens at that edge.
      - minor
@@ -268,3 +283,28 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - serious
      - Join the forcing network to Cs, which ``sample`` joins to C2 during calibration; keep the off drivers stacked.
      - Forced bench: forcing resistance within 0.37% of R1/8 and forced step within 0.33% of Icp R1/8 at tt, ss and ff, within 0.26% at the fast-hot crossing (rows ``forcing_resistance`` and ``forced_step``); ``reference_spur`` as in DR31.
+   * - DR39
+     - The plan's CPU shares with the flow add to about 217 CPU minutes, and the faults' reruns to about 245, above what two cores give in 120 minutes.
+     - serious
+     - CI planned for eight cores; the two-core case open in ``ci_cpu_budget``; costs compared by Newton iterations times devices; the DAC's mismatch run on operating points.
+     - Open: the CPU total with the flow in CI (``ci_cpu_budget`` in ``signoff/pending``). The DAC's mismatch bench runs operating points only (DAC_MC_COST).
+   * - DR40
+     - The filter resistors' line was budgeted from the first plan's values; 4kT (R1 + R3) at the measured lock gain of 1.47 GHz/V gives 1.7 ps against the plan's 0.6.
+     - serious
+     - The line restated at 1.2 ps, by halving the loop's impedance or lowering Kvco where the band overlap allows.
+     - Open: the noise budget by source. This revision keeps the loop's impedance as it was: the DAC's unit left weak inversion by its length, not by a larger Icp.
+   * - DR41
+     - The largest trimmed pump current is about 160 uA, not 130; the ring's power line is 2.5 mW with the diode's quarter; the local gain at lock stays within about 12% of the trim's.
+     - minor
+     - Restated in the plan.
+     - Lock bench: ``power_mw`` 1.16 mW at tt (``signoff sim`` on 0a6c99e). Model bench: bandwidth at each lock point's own gain 3.90 to 4.05 MHz at tt (``signoff sim`` on 0a6c99e; 3.80 to 4.07 MHz over corners in the CI run of 7bf83bc). Open: the crossing runs of the pump bench (``crossings`` in ``signoff/pending``).
+   * - DR42
+     - The replica loop puts the noise of ``vbn`` and of its own devices on the UP source's gate: 17.0 pA/sqrt(Hz) at 1 MHz at the tt lock code with the bias cell, an in-band floor near -100 dBc/Hz.
+     - serious
+     - Filter ``vbp``, and ``vbn`` with it, until the amplifier's and the bias chain's noise lie below the UP source's own from 100 kHz up.
+     - Pump bench, row ``pump_noise_floor``: 3.03 pA/sqrt(Hz) at 1 MHz and -114.8 dBc/Hz at tt, -115.9 at ss and -114.2 at ff, 95.7% of the power at tt from the UP source itself (``signoff sim`` on 31fd7d7; failure note on pump noise through the UP gate). At 100 kHz the amplifier's and bias chain's part is 1.2 pA/sqrt(Hz) against the UP source's 3.3, and the new 100 kOhm resistor's own noise brings the total to 7.0 (by hand at tt). Open: the noise budget's pump and DAC line.
+   * - DR43
+     - The sampler's kT/C, about 0.056 fC rms a cycle, white at the reference rate, was missing from the budget; ``.noise`` at an operating point cannot see it.
+     - minor
+     - A line of its own in the budget, from the formula with the corner's capacitors.
+     - Open: the noise budget by source.

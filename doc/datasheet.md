@@ -29,17 +29,23 @@ The table is the `osc` bench of the CI run of 1549e56, with the 40 nm control pa
 
 ## Charge pump and cancellation DAC
 
-The pump steers code x 1 uA (from a 10 uA reference into binary legs) from 128-fin sources of 40 nm length. A quarter-size replica and a two-pair amplifier hold UP equal to DN, and two amplifiers hold `dump` at `out`. The DAC unit is a 2-fin device on the pump's master gate `vbn`, so one unit carries Icp/64 at the same drain voltage as the pump's sources. The DAC register is eight latches of the project's own, transparent while `load` is high; the code from the logic changes only at the next divider edge, at least six periods after `load` ends. In the four-period cycles of band search and trim `load` ends at the next divider edge, which is harmless because the logic holds the code at 128 while cancellation is off.
+The pump steers code x 1 uA (from a 10 uA reference into binary legs) into a PMOS master, whose copy feeds the NMOS master diode. The NMOS master, the DN source and the DAC's units share one unit device, 6 fins at 1.2 um, so the DAC mirrors the master by geometry: master and DN 64 units, the DN replica and the dump buffer's tail 16, the replica amplifier's tail 1. A quarter-size replica and a two-pair amplifier hold UP (128 fins of 40 nm) equal to DN, and two amplifiers hold `dump` at `out`. The replica only holds a DC match: the UP source's gate hangs from the amplifier's output through 100 kOhm with 100 pF to the supply, and DN and the DAC take `vbn` from the master diode through 100 kOhm with 100 pF, poles near 16 kHz that keep the bias chain's and the replica's noise off UP and the DAC (failure note on pump noise through the UP gate). The pump's current follows a new code through that pole, about 10.2 us at tt.
+
+The DAC sinks `code` units of Icp/64 while `fire` is high. A unit's current sigma under the specification's mismatch is about 2.0% at tt (moderate inversion, gm/Id 19 at 0.54 uA; the 2-fin 40 nm unit of the first cut was in weak inversion at 33%, failure note on DAC units in weak inversion). A selected bit flows through its code switch to the tail, which 384-fin switches steer to `out` during the pulse and to `dump` outside it; a deselected bit is parked on `dump` through a switch of its own, so every unit's drain stays within a few millivolts of the tail and no gate charge moves `vbn` with the code (failure note on the DAC's tail step). All 255 units thus sink from `dump` outside a pulse; a feed of 4 units mirrored 64 times returns that current, and 20 pF holds `dump` within about 6 mV at the tt lock current while a pulse leaves it. The DAC register is eight latches of the project's own, transparent while `load` is high; the code from the logic changes only at the next divider edge, at least six periods after `load` ends. In the four-period cycles of band search and trim `load` ends at the next divider edge, which is harmless because the logic holds the code at 128 while cancellation is off.
 
 | Figure (benches `pump` and `dac`) | tt | ss | ff |
 |---|---|---|---|
-| Icp at code 77, out 0.15 to 0.5 V | 78.7 to 87.8 uA | 84.7 to 96.6 uA | 79.6 to 89.1 uA |
-| Icp at code 215, out 0.15 to 0.5 V | 199 to 229 uA | 194 to 242 uA | 207 to 234 uA |
-| worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.14% | -1.13% | 0.13% |
+| Icp at code 77, out 0.15 to 0.5 V | 75.8 to 82.8 uA | 75.1 to 89.6 uA | 78.3 to 84.4 uA |
+| Icp at code 215, out 0.15 to 0.5 V | 166 to 214 uA | 136 to 208 uA | 192 to 221 uA |
+| worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.13% | 0.45% | 0.11% |
 | UP settling to 2% | 14 ps | 16 ps | 12 ps |
-| DAC gain error against the pump, out 0.2 / 0.42 V | +0.92 / -0.84% | -0.47 / -1.77% | +1.73 / -0.53% |
+| output noise with UP into `out` at the lock voltage and code, 1 / 10 MHz | 3.03 / 2.94 pA/sqrt(Hz) | 3.21 / 3.14 pA/sqrt(Hz) | 3.09 / 2.92 pA/sqrt(Hz) |
+| in-band floor that the pump sets (row `pump_noise_floor` at tt) | -114.8 dBc/Hz | -115.9 dBc/Hz | -114.2 dBc/Hz |
+| DAC gain error against the pump, out 0.2 / 0.42 V | -1.41 / -0.94% | -0.87 / -1.12% | -1.50 / -0.88% |
+| DAC nonlinearity over codes 0, 128 and 255, out 0.2 / 0.42 V | 0.31 / 0.23 LSB | 0.48 / 0.23 LSB | 0.40 / 0.21 LSB |
+| DAC charge of a pulse at code 0 (switch charge) | 2.3 fC | 1.5 fC | 2.7 fC |
 
-The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. The DAC rows come from `signoff sim` runs of the `dac` bench at each corner, with the register as latches; they match the runs with the earlier master-slave register within 0.01 percentage points. The model bench's own DAC run on the plain deck, in the CI run of ed9a322, gave the same gain errors within 0.01 percentage points at every corner. The UP settling row comes from `signoff sim` runs of the `pump` bench on its plain decks, whose every input now comes through a `ckbuf`; the other pump rows come from the same command on the earlier deck, before the DAC's register was redrawn, and the plain deck gave the same DC figures at tt (ss and ff not compared). The pump itself did not change. CI runs neither bench, because no row reads them.
+The rows come from `signoff sim` runs of the `pump` and `dac` benches on 31fd7d7, transistors on the schematic. The pump's noise is `.noise` of the bias cell and the pump at an operating point (plain deck `benches/pump_noise.sp`), at the corner's trimmed code and lock voltage of the CI run of 60425a4 (32 and 0.289 V at tt, 35 and 0.266 V at ss, 30 and 0.300 V at ff), with UP steered into `out`; the floor is 10 log10((2 pi f_out)^2 S_i 2 T_osc / (2 Icp^2 f_ref)) at 1 MHz with f_out 11.25 f_ref, the UP current for two periods a cycle. At tt 95.7% of the noise power at 1 MHz comes from the UP source itself and 4.1% from the UP gate's resistor. Before the gates were filtered it was 17.0 pA/sqrt(Hz) at 1 MHz and -100.2 dBc/Hz (the same bench on f39798b). Flicker noise is the kit model's own. The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255, and the nonlinearity the largest departure from that line. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. With 384-fin out and dump switches the code-0 pulse carries 1.5 to 2.7 fC of switch charge, a constant that the loop holds as a pulse offset. The DAC bench's register is loaded one period before each pulse, where the loop loads it about seven periods before. CI runs the pump bench at tt, for its noise row; it does not run the DAC bench, whose gain error the model bench measures for itself.
 
 ## Front end
 
