@@ -3,10 +3,10 @@ LOGIC_SOURCES := $(shell cat rtl/ronspire.f)
 MODULATOR_SOURCES := rtl/ronspire_mash.sv rtl/ronspire_requantiser.sv rtl/ronspire_modulator.sv
 COSIM_SOURCES := $(MODULATOR_SOURCES) rtl/ronspire_cosim.sv
 
-.PHONY: cosim logic-lint logic-modulator logic-trim logic-reset logic-cosim logic-bench
+.PHONY: cosim logic-lint logic-modulator logic-modulator-codes logic-trim logic-reset logic-cosim logic-bench
 all: build/cosim/ronspire_cosim.so
 cosim: build/cosim/ronspire_cosim.so
-TEST_TARGETS += logic-lint logic-modulator logic-trim logic-reset logic-cosim
+TEST_TARGETS += logic-lint logic-modulator logic-modulator-codes logic-trim logic-reset logic-cosim
 
 logic-lint:
 	verilator --lint-only -Wall --top-module ronspire_ctrl $(LOGIC_SOURCES)
@@ -25,6 +25,16 @@ build/logic/modulator/Vmodulator_bench: $(MODULATOR_SOURCES) tests/logic/bench_c
 
 logic-modulator: build/logic/modulator/Vmodulator_bench
 	$<
+
+build/logic/modulator_codes/Vmodulator_codes: $(MODULATOR_SOURCES) tests/logic/modulator_codes.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -Wall -Wno-DECLFILENAME --top-module modulator_codes --Mdir $(@D) $(MODULATOR_SOURCES) tests/logic/modulator_codes.sv > $(@D).log 2>&1 || { cat $(@D).log; exit 1; }
+
+# the RTL's moduli and codes against the Python model that the DAC mismatch bench runs
+logic-modulator-codes: build/logic/modulator_codes/Vmodulator_codes
+	rm -f build/logic/modulator_codes.txt
+	$< +verilator+quiet +printout=build/logic/modulator_codes.txt
+	python3 tests/logic/modulator_codes.py build/logic/modulator_codes.txt
 
 TRIM_SOURCES := rtl/ronspire_calibration.sv rtl/ronspire_window_counter.sv rtl/ronspire_serial_multiplier.sv \
   rtl/ronspire_long_division.sv rtl/ronspire_trim.sv
