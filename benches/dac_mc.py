@@ -6,7 +6,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice_run  # noqa: E402
 from dac_measure import (BAND, CASES, DIRECT_CODES, MeasurementError, bit_currents,  # noqa: E402
-                         compression_shape, dac_mismatch_jitter_ps, fit_compression, gain_error_pct, linearity,
+                         compression_shape, dac_mismatch_jitter_ps, fit_compression, gain_error_pct, line_fit,
+                         linearity,
                          per_code, read_currents, residue_units, seed_currents, superposition_units,
                          worst_and_median)
 from loop_model import REFERENCE_HZ, Loop, closed_loop  # noqa: E402
@@ -44,6 +45,7 @@ def seed_figures(currents, codes, transfer):
     residue = residue_units(values, pump)
     return {"pump_ua": 1e6 * pump,
             "unit_ua": 1e6 * bit_currents(dac)[0],
+            "unit_ratio": bit_currents(dac)[0] / line_fit(values)[0],
             "dnl_lsb": worst(dnl),
             "inl_lsb": worst(inl),
             "gain_error_pct": gain_error_pct(values, pump),
@@ -54,15 +56,18 @@ def seed_figures(currents, codes, transfer):
 
 
 def summary(seeds):
-    """Worst and median jitter, worst DNL, INL and gain error, and bit 0's current sigma over the seeds."""
+    """Worst and median jitter, worst DNL, INL and gain error, bit 0's current sigma against its own DAC's
+    fitted unit, and the spread of bit 0's current, which also holds the pump's code legs and mirrors."""
     jitter, median = worst_and_median([seed["jitter_ps"] for seed in seeds])
     units = np.array([seed["unit_ua"] for seed in seeds])
+    ratios = np.array([seed["unit_ratio"] for seed in seeds])
     return {"dac_mismatch_jitter_ps": jitter,
             "dac_mismatch_jitter_median_ps": median,
             "dnl_lsb": worst([seed["dnl_lsb"] for seed in seeds]),
             "inl_lsb": worst([seed["inl_lsb"] for seed in seeds]),
             "gain_error_pct": worst([seed["gain_error_pct"] for seed in seeds]),
-            "unit_sigma_pct": 100 * units.std(ddof=1) / units.mean(),
+            "unit_sigma_pct": 100 * ratios.std(ddof=1) / ratios.mean(),
+            "unit_current_spread_pct": 100 * units.std(ddof=1) / units.mean(),
             "superposition_units": worst([seed["superposition_units"] for seed in seeds]),
             "fit_miss_units": worst([seed["fit_miss_units"] for seed in seeds])}
 

@@ -196,11 +196,11 @@ def test_worst_and_median_refuse_nothing():
 
 
 def test_summary_picks_worst_seed_either_order():
-    seeds = [{"jitter_ps": 2.0, "dnl_lsb": -3.0, "inl_lsb": 1.0, "gain_error_pct": 4.0, "unit_ua": 0.5,
+    seeds = [{"jitter_ps": 2.0, "dnl_lsb": -3.0, "inl_lsb": 1.0, "gain_error_pct": 4.0, "unit_ua": 0.5, "unit_ratio": 1.02,
               "superposition_units": 0.1, "fit_miss_units": 0.01},
-             {"jitter_ps": 9.0, "dnl_lsb": 1.0, "inl_lsb": -2.0, "gain_error_pct": -6.0, "unit_ua": 0.7,
+             {"jitter_ps": 9.0, "dnl_lsb": 1.0, "inl_lsb": -2.0, "gain_error_pct": -6.0, "unit_ua": 0.7, "unit_ratio": 0.98,
               "superposition_units": -0.3, "fit_miss_units": -0.02},
-             {"jitter_ps": 4.0, "dnl_lsb": 2.0, "inl_lsb": 0.5, "gain_error_pct": 1.0, "unit_ua": 0.6,
+             {"jitter_ps": 4.0, "dnl_lsb": 2.0, "inl_lsb": 0.5, "gain_error_pct": 1.0, "unit_ua": 0.6, "unit_ratio": 1.0,
               "superposition_units": 0.2, "fit_miss_units": 0.0}]
     for order in (seeds, seeds[::-1]):
         result = summary(order)
@@ -209,7 +209,8 @@ def test_summary_picks_worst_seed_either_order():
         assert result["dnl_lsb"] == -3.0
         assert result["inl_lsb"] == -2.0
         assert result["gain_error_pct"] == -6.0
-        assert result["unit_sigma_pct"] == pytest.approx(100 * 0.1 / 0.6)
+        assert result["unit_sigma_pct"] == pytest.approx(2.0)
+        assert result["unit_current_spread_pct"] == pytest.approx(100 * 0.1 / 0.6)
 
 
 def test_jitter_refuses_short_or_wrong_input(codes):
