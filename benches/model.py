@@ -22,9 +22,9 @@ BINARIES = {name: ROOT / "build" / "model_bench" / name / "Vmodel_bench" for nam
 REFERENCE_HZ = 100e6
 RATIOS = ring_search.RATIOS
 IREF_NOMINAL = 10e-6
-# Rvbn with Cvbn and the 2.1 pF of gates on vbn (an ac point of pump and DAC at tt): the pole through which
+# Rvbn with Cvbn and the 8.3 pF of gates on vbn (an ac point of pump and DAC at tt): the pole through which
 # the pump's and DAC's current follow a new code
-PUMP_TIME_CONSTANT = 100e3 * 102.1e-12
+PUMP_TIME_CONSTANT = 100e3 * 108.3e-12
 SPREAD_DEPTH = ring_search.SPREAD_DEPTH_WORD / 65536
 CASES = tuple((ratio, spread) for ratio in RATIOS for spread in (False, True))
 LOGIC_NAMES = ("lock_us", "cal_fail", "band", "level", "code")

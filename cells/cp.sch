@@ -136,12 +136,12 @@ C {lab_pin.sym} 1180 140 0 1 {name=l129 lab=pgate}
 C {lab_pin.sym} 1220 170 0 0 {name=l130 lab=vdd}
 C {lab_pin.sym} 1220 140 0 0 {name=l131 lab=vdd}
 T {copies Icp into the NMOS master} 1260 130 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 280 0 0 {name=Nmaster model=nmos_lvt l=1200n nfin=384}
+C {nfet.sym} 1200 280 0 0 {name=Nmaster model=nmos_lvt l=2400n nfin=768}
 C {lab_pin.sym} 1220 250 0 0 {name=l134 lab=master}
 C {lab_pin.sym} 1180 280 0 1 {name=l135 lab=master}
 C {lab_pin.sym} 1220 310 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 1220 280 0 0 {name=l137 lab=vss}
-T {NMOS master, 64 DAC units of 6 fins at 1.2 um: long units leave weak inversion, about 2% current sigma a unit at tt} 1260 270 0 0 0.2 0.2 {}
+T {NMOS master, 64 DAC units of 12 fins at 2.4 um: long units leave weak inversion, about 1% current sigma a unit at tt, and keep 0.51 V of gate at 2.5 uA a unit at ss} 1260 270 0 0 0.2 0.2 {}
 C {res.sym} 1000 280 0 0 {name=Rvbn value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 1000 250 0 0 {name=l408 lab=master}
 C {lab_pin.sym} 1000 310 0 0 {name=l409 lab=vbn}
@@ -150,7 +150,7 @@ C {capa.sym} 1000 420 0 0 {name=Cvbn m=1 value="\{100p*cscale\}"}
 C {lab_pin.sym} 1000 390 0 0 {name=l410 lab=vbn}
 C {lab_pin.sym} 1000 450 0 0 {name=l411 lab=vss}
 T {large C and small R: the resistor's own noise falls as 1 over sqrt(R) C above the pole} 700 400 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 420 0 0 {name=Ndown model=nmos_lvt l=1200n nfin=384}
+C {nfet.sym} 1200 420 0 0 {name=Ndown model=nmos_lvt l=2400n nfin=768}
 C {lab_pin.sym} 1220 390 0 0 {name=l140 lab=downsource}
 C {lab_pin.sym} 1180 420 0 1 {name=l141 lab=vbn}
 C {lab_pin.sym} 1220 450 0 0 {name=l142 lab=vss}
@@ -168,12 +168,12 @@ C {lab_pin.sym} 1180 700 0 1 {name=l153 lab=dnb}
 C {lab_pin.sym} 1220 730 0 0 {name=l154 lab=downsource}
 C {lab_pin.sym} 1220 700 0 0 {name=l155 lab=vss}
 T {same as DN switch} 1260 690 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 0 0 0 {name=Npup model=pmos_lvt l=40n nfin=128}
+C {pfet.sym} 1800 0 0 0 {name=Npup model=pmos_lvt l=160n nfin=256}
 C {lab_pin.sym} 1820 -30 0 0 {name=l158 lab=upsource}
 C {lab_pin.sym} 1780 0 0 1 {name=l159 lab=vbpup}
 C {lab_pin.sym} 1820 30 0 0 {name=l160 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l161 lab=vdd}
-T {UP source, gate set by the replica loop through Rvbp} 1860 -10 0 0 0.2 0.2 {}
+T {UP source, gate set by the replica loop through Rvbp; 160 nm so that it matches its replica to about 2% under mismatch, where 40 nm gave 7%, and 256 fins to keep its compliance at 0.5 V at ss} 1860 -10 0 0 0.2 0.2 {}
 C {res.sym} 1600 0 0 0 {name=Rvbp value="\{100k*rscale\}" m=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l412 lab=vbp}
 C {lab_pin.sym} 1600 30 0 0 {name=l413 lab=vbpup}
@@ -194,12 +194,12 @@ C {lab_pin.sym} 1780 280 0 1 {name=l171 lab=up}
 C {lab_pin.sym} 1820 310 0 0 {name=l172 lab=upsource}
 C {lab_pin.sym} 1820 280 0 0 {name=l173 lab=vdd}
 T {same as UP switch} 1860 270 0 0 0.2 0.2 {}
-C {pfet.sym} 1800 420 0 0 {name=Npreplica model=pmos_lvt l=40n nfin=32}
+C {pfet.sym} 1800 420 0 0 {name=Npreplica model=pmos_lvt l=160n nfin=64}
 C {lab_pin.sym} 1820 390 0 0 {name=l176 lab=replicaup}
 C {lab_pin.sym} 1780 420 0 1 {name=l177 lab=vbp}
 C {lab_pin.sym} 1820 450 0 0 {name=l178 lab=vdd}
 C {lab_pin.sym} 1820 420 0 0 {name=l179 lab=vdd}
-T {replica of UP at one quarter} 1860 410 0 0 0.2 0.2 {}
+T {replica of UP at one quarter, sized with it} 1860 410 0 0 0.2 0.2 {}
 C {pfet.sym} 1800 560 0 0 {name=Npreplicaswitch model=pmos_lvt l=20n nfin=8}
 C {lab_pin.sym} 1820 530 0 0 {name=l182 lab=replica}
 C {lab_pin.sym} 1780 560 0 1 {name=l183 lab=vss}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1780 700 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1820 730 0 0 {name=l190 lab=replicadown}
 C {lab_pin.sym} 1820 700 0 0 {name=l191 lab=vss}
 T {replica of the DN switch, always on} 1860 690 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 840 0 0 {name=Nreplica model=nmos_lvt l=1200n nfin=96}
+C {nfet.sym} 1800 840 0 0 {name=Nreplica model=nmos_lvt l=2400n nfin=192}
 C {lab_pin.sym} 1820 810 0 0 {name=l194 lab=replicadown}
 C {lab_pin.sym} 1780 840 0 1 {name=l195 lab=vbn}
 C {lab_pin.sym} 1820 870 0 0 {name=l196 lab=vss}
@@ -222,7 +222,7 @@ C {capa.sym} 1800 980 0 0 {name=Creplica m=1 value="\{2p*cscale\}"}
 C {lab_pin.sym} 1800 950 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 1800 1010 0 0 {name=l201 lab=vbp}
 T {dominant pole of the replica loop} 1840 970 0 0 0.2 0.2 {}
-C {nfet.sym} 2400 0 0 0 {name=Nreplicatailn model=nmos_lvt l=1200n nfin=6}
+C {nfet.sym} 2400 0 0 0 {name=Nreplicatailn model=nmos_lvt l=2400n nfin=12}
 C {lab_pin.sym} 2420 -30 0 0 {name=l204 lab=replicatailn}
 C {lab_pin.sym} 2380 0 0 1 {name=l205 lab=vbn}
 C {lab_pin.sym} 2420 30 0 0 {name=l206 lab=vss}
@@ -322,7 +322,7 @@ C {lab_pin.sym} 2980 1120 0 1 {name=l299 lab=replicafoldp}
 C {lab_pin.sym} 3020 1150 0 0 {name=l300 lab=vdd}
 C {lab_pin.sym} 3020 1120 0 0 {name=l301 lab=vdd}
 T {sources 2 times the minus current} 3060 1110 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 0 0 0 {name=Nbuffertailn model=nmos_lvt l=1200n nfin=96}
+C {nfet.sym} 3600 0 0 0 {name=Nbuffertailn model=nmos_lvt l=2400n nfin=192}
 C {lab_pin.sym} 3620 -30 0 0 {name=l304 lab=buffertailn}
 C {lab_pin.sym} 3580 0 0 1 {name=l305 lab=vbn}
 C {lab_pin.sym} 3620 30 0 0 {name=l306 lab=vss}

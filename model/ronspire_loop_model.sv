@@ -6,7 +6,7 @@ module ronspire_loop_model #(
   parameter real   PFD_RESET_DELAY    = 80.0e-12,
   parameter real   PUMP_SCALE         = 1.0,
   parameter real   PUMP_MISMATCH      = 0.0,
-  parameter real   PUMP_TIME_CONSTANT = 10.2e-6,
+  parameter real   PUMP_TIME_CONSTANT = 10.8e-6,
   parameter real   DAC_GAIN_ERROR     = 0.0,
   parameter real   FILTER_CS          = 3.0e-12,
   parameter real   FILTER_C2          = 1.0e-12,

@@ -267,8 +267,8 @@ module model_smoke;
     check_pulses();
     check_leakage();
 
-    // the pump's current reaches its code through a 10.2 us pole from the start; six of them leave 0.25%
-    #(62.0e-6 / Picosecond - $realtime);
+    // the pump's current reaches its code through a 10.8 us pole from the start; six of them leave 0.25%
+    #(65.0e-6 / Picosecond - $realtime);
     fork
       check_phase(100);
       check_frequency(1.0e-6);
