@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice_run  # noqa: E402
-from pump import add_cost, print_cost, read_table, worst  # noqa: E402
+from pump import add_cost, print_cost, read_table, settle_time, worst  # noqa: E402
 
 FREQUENCY = 1.1e9
 PERIOD = 1 / FREQUENCY
@@ -138,7 +138,7 @@ def gain_error_pct(charge_per_code, pump_current, period=PERIOD):
     return 100.0 * (64 * charge_per_code / (pump_current * period) - 1)
 
 
-def pulse_widths(time, fire, vdd):
+def fire_crossings(time, fire, vdd):
     time = np.asarray(time, dtype=float)
     fire = np.asarray(fire, dtype=float)
     above = fire > vdd / 2
@@ -147,6 +147,25 @@ def pulse_widths(time, fire, vdd):
     for index in edges:
         fraction = (vdd / 2 - fire[index]) / (fire[index + 1] - fire[index])
         crossings.append((time[index] + fraction * (time[index + 1] - time[index]), bool(above[index + 1])))
+    return crossings
+
+
+def pulse_settle(time, current, starts, period=PERIOD):
+    """Time from each pulse's rising fire edge until the sunk current stays within 2% of its mean over the
+    pulse's second half, up to 0.95 periods after the edge."""
+    time = np.asarray(time, dtype=float)
+    sunk = -np.asarray(current, dtype=float)
+    settles = []
+    for start in starts:
+        window = (time >= start + 0.5 * period) & (time <= start + 0.95 * period)
+        if np.count_nonzero(window) < 5:
+            raise ValueError("too few points in the second half of a pulse")
+        settles.append(settle_time(time, sunk, start, start + 0.95 * period, float(np.mean(sunk[window]))))
+    return np.array(settles)
+
+
+def pulse_widths(time, fire, vdd):
+    crossings = fire_crossings(time, fire, vdd)
     widths = [crossings[i + 1][0] - crossings[i][0] for i in range(len(crossings) - 1)
               if crossings[i][1] and not crossings[i + 1][1]]
     return np.array(widths)
@@ -172,6 +191,8 @@ def measure(info, folder, out, tail=True):
     if widths.size != expected:
         raise RuntimeError(f"{widths.size} fire pulses at {out} V, expected {expected}")
     charges = pulse_charges(time, current, plan)
+    rises = [when for when, rising in fire_crossings(time, fire, vdd) if rising]
+    coded = [rise for rise, item in zip(rises, plan) if item["code"] > 0]
     slope, offset, nonlinearity = charge_fit([item["code"] for item in plan], charges)
     up_current = pump_current(time, current, segments)
     figures = {"pump_up_ua": 1e6 * up_current,
@@ -180,6 +201,7 @@ def measure(info, folder, out, tail=True):
                "dac_offset_fc": 1e15 * offset,
                "dac_nonlinearity_lsb": nonlinearity,
                "fire_width_error_ps": 1e12 * worst(widths - PERIOD),
+               "dac_settle_ps": 1e12 * float(np.max(pulse_settle(time, current, coded))),
                "dump_offset_mv": 1e3 * worst(wave[:, 3] - out)}
     if tail:
         figures["disabled_charge_fc"] = 1e15 * pulse_charges(time, current, [{"fire": segments["off_fire"]}])[0]

@@ -272,7 +272,7 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - The DAC's unit, 2 fins of 40 nm at about 0.5 uA, sits in weak inversion with a current sigma near 33%; the modulator's own sequence through such a DAC puts the quantisation noise back in band.
      - serious
      - Units sized to a current sigma of at most about 3%, with the master matched to them; the DAC's mismatch residue in the noise budget.
-     - DAC_MC_COVER
+     - Mismatch bench ``dac_mc`` at tt, row ``dac_mismatch_jitter``: 0.50 ps worst and 0.19 ps median over 30 seeds with units of 12 fins at 2.4 um (a unit's current sigma 0.92% against its own DAC), against 13.40 and 5.47 ps with the 2-fin 40 nm units (``signoff sim`` on 578eb1d and 285e5a8; failure note on DAC units in weak inversion). Over the same seeds the gain error against the pump has a sigma of 2.2% (-4.98% at worst) since the UP source and its replica went to 160 nm (6.8% before; failure note on the UP source's mismatch). Open: the noise budget's DAC mismatch line, which takes the median seed.
    * - DR37
      - With the DAC 3% low and a leakage offset, divider edges with p near -2 fall before their reference edge, outside a window that opens at that edge.
      - minor
@@ -287,7 +287,7 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - The plan's CPU shares with the flow add to about 217 CPU minutes, and the faults' reruns to about 245, above what two cores give in 120 minutes.
      - serious
      - CI planned for eight cores; the two-core case open in ``ci_cpu_budget``; costs compared by Newton iterations times devices; the DAC's mismatch run on operating points.
-     - Open: the CPU total with the flow in CI (``ci_cpu_budget`` in ``signoff/pending``). The DAC's mismatch bench runs operating points only (DAC_MC_COST).
+     - Open: the CPU total with the flow in CI (``ci_cpu_budget`` in ``signoff/pending``). The DAC's mismatch bench runs operating points only (434 operating points, 117 CPU seconds at tt on 578eb1d).
    * - DR40
      - The filter resistors' line was budgeted from the first plan's values; 4kT (R1 + R3) at the measured lock gain of 1.47 GHz/V gives 1.7 ps against the plan's 0.6.
      - serious

@@ -395,3 +395,43 @@ def test_deck_columns_and_initial_states_match():
     for bit in range(8):
         assert f"v(xdac.notheld{bit})={{vdd}}" in deck and f"v(xdac.held{bit})=0" in deck
         assert f"lab=notheld{bit}}}" in schematic and f"lab=held{bit}}}" in schematic
+
+
+# dac pulse settling
+
+def test_dac_settle_of_an_exponential_pulse():
+    period = dac.PERIOD
+    time = np.linspace(0.0, 3 * period, 30001)
+    start = period
+    tau = 20e-12
+    sunk = np.where(time >= start, 100e-6 * (1 - np.exp(-(time - start) / tau)), 0.0)
+    sunk = np.where(time > start + period, 0.0, sunk)
+    settle = dac.pulse_settle(time, -sunk, [start])
+    assert settle[0] == pytest.approx(tau * np.log(50), rel=0.01)
+
+
+def test_dac_settle_picks_the_slowest_pulse_either_order():
+    period = dac.PERIOD
+    time = np.linspace(0.0, 5 * period, 50001)
+    sunk = np.zeros_like(time)
+    for start, tau in ((period, 10e-12), (3 * period, 30e-12)):
+        inside = (time >= start) & (time <= start + period)
+        sunk[inside] = 50e-6 * (1 - np.exp(-(time[inside] - start) / tau))
+    for starts in ([3 * period, period], [period, 3 * period]):
+        settles = dac.pulse_settle(time, -sunk, starts)
+        assert max(settles) == pytest.approx(30e-12 * np.log(50), rel=0.01)
+        assert min(settles) == pytest.approx(10e-12 * np.log(50), rel=0.01)
+
+
+def test_dac_settle_fails_when_the_pulse_never_settles():
+    period = dac.PERIOD
+    time = np.linspace(0.0, 3 * period, 30001)
+    sunk = np.where((time >= period) & (time <= 2 * period), 100e-6 * (time - period) / period, 0.0)
+    with pytest.raises(ValueError):
+        dac.pulse_settle(time, -sunk, [period])
+
+
+def test_dac_settle_fails_outside_the_record():
+    time = np.linspace(0.0, dac.PERIOD, 1001)
+    with pytest.raises(ValueError):
+        dac.pulse_settle(time, np.zeros_like(time), [2 * dac.PERIOD])

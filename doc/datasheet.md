@@ -29,23 +29,40 @@ The table is the `osc` bench of the CI run of 1549e56, with the 40 nm control pa
 
 ## Charge pump and cancellation DAC
 
-The pump steers code x 1 uA (from a 10 uA reference into binary legs) into a PMOS master, whose copy feeds the NMOS master diode. The NMOS master, the DN source and the DAC's units share one unit device, 6 fins at 1.2 um, so the DAC mirrors the master by geometry: master and DN 64 units, the DN replica and the dump buffer's tail 16, the replica amplifier's tail 1. A quarter-size replica and a two-pair amplifier hold UP (128 fins of 40 nm) equal to DN, and two amplifiers hold `dump` at `out`. The replica only holds a DC match: the UP source's gate hangs from the amplifier's output through 100 kOhm with 100 pF to the supply, and DN and the DAC take `vbn` from the master diode through 100 kOhm with 100 pF, poles near 16 kHz that keep the bias chain's and the replica's noise off UP and the DAC (failure note on pump noise through the UP gate). The pump's current follows a new code through that pole, about 10.2 us at tt.
+The pump steers code x 1 uA (from a 10 uA reference into binary legs) into a PMOS master, whose copy feeds the NMOS master diode. The NMOS master, the DN source and the DAC's units share one unit device, 12 fins at 2.4 um, so the DAC mirrors the master by geometry: master and DN 64 units, the DN replica and the dump buffer's tail 16, the replica amplifier's tail 1. A quarter-size replica and a two-pair amplifier hold UP (256 fins of 160 nm, its replica 64) equal to DN, and two amplifiers hold `dump` at `out`. The replica only holds a DC match: the UP source's gate hangs from the amplifier's output through 100 kOhm with 100 pF to the supply, and DN and the DAC take `vbn` from the master diode through 100 kOhm with 100 pF, poles near 15 kHz that keep the bias chain's and the replica's noise off UP and the DAC (failure note on pump noise through the UP gate). The pump's current follows a new code through that pole, 10.8 us at tt with the 8.3 pF of gates on `vbn`, which the real-number model carries.
 
-The DAC sinks `code` units of Icp/64 while `fire` is high. A unit's current sigma under the specification's mismatch is about 2.0% at tt (moderate inversion, gm/Id 19 at 0.54 uA; the 2-fin 40 nm unit of the first cut was in weak inversion at 33%, failure note on DAC units in weak inversion). A selected bit flows through its code switch to the tail, which 384-fin switches steer to `out` during the pulse and to `dump` outside it; a deselected bit is parked on `dump` through a switch of its own, so every unit's drain stays within a few millivolts of the tail and no gate charge moves `vbn` with the code (failure note on the DAC's tail step). All 255 units thus sink from `dump` outside a pulse; a feed of 4 units mirrored 64 times returns that current, and 20 pF holds `dump` within about 6 mV at the tt lock current while a pulse leaves it. The DAC register is eight latches of the project's own, transparent while `load` is high; the code from the logic changes only at the next divider edge, at least six periods after `load` ends. In the four-period cycles of band search and trim `load` ends at the next divider edge, which is harmless because the logic holds the code at 128 while cancellation is off.
+The DAC sinks `code` units of Icp/64 while `fire` is high. A unit's current sigma under the specification's mismatch is about 1% at tt (gm/Id 19 per volt at 0.54 uA, 1,440 minimum devices of area; the 2-fin 40 nm unit of the first cut was in weak inversion at 33%, failure note on DAC units in weak inversion), and its gate stays at 0.51 V at ss at the largest trimmed current. A selected bit flows through its code switch to the tail, which 384-fin switches steer to `out` during the pulse and to `dump` outside it; a deselected bit is parked on `dump` through a switch of its own, so every unit's drain stays within a few millivolts of the tail and no gate charge moves `vbn` with the code (failure note on the DAC's tail step). All 255 units thus sink from `dump` outside a pulse; a feed of 4 units mirrored 64 times returns that current, and 20 pF holds `dump` within about 6 mV at the tt lock current while a pulse leaves it. The DAC register is eight latches of the project's own, transparent while `load` is high; the code from the logic changes only at the next divider edge, at least six periods after `load` ends. In the four-period cycles of band search and trim `load` ends at the next divider edge, which is harmless because the logic holds the code at 128 while cancellation is off.
 
 | Figure (benches `pump` and `dac`) | tt | ss | ff |
 |---|---|---|---|
-| Icp at code 77, out 0.15 to 0.5 V | 75.8 to 82.8 uA | 75.1 to 89.6 uA | 78.3 to 84.4 uA |
-| Icp at code 215, out 0.15 to 0.5 V | 166 to 214 uA | 136 to 208 uA | 192 to 221 uA |
-| worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | 0.13% | 0.45% | 0.11% |
-| UP settling to 2% | 14 ps | 16 ps | 12 ps |
-| output noise with UP into `out` at the lock voltage and code, 1 / 10 MHz | 3.03 / 2.94 pA/sqrt(Hz) | 3.21 / 3.14 pA/sqrt(Hz) | 3.09 / 2.92 pA/sqrt(Hz) |
-| in-band floor that the pump sets (row `pump_noise_floor` at tt) | -114.8 dBc/Hz | -115.9 dBc/Hz | -114.2 dBc/Hz |
-| DAC gain error against the pump, out 0.2 / 0.42 V | -1.41 / -0.94% | -0.87 / -1.12% | -1.50 / -0.88% |
-| DAC nonlinearity over codes 0, 128 and 255, out 0.2 / 0.42 V | 0.31 / 0.23 LSB | 0.48 / 0.23 LSB | 0.40 / 0.21 LSB |
-| DAC charge of a pulse at code 0 (switch charge) | 2.3 fC | 1.5 fC | 2.7 fC |
+| Icp at code 77, out 0.15 to 0.5 V | 76.2 to 82.6 uA | 74.8 to 89.1 uA | 79.0 to 84.1 uA |
+| Icp at code 215, out 0.15 to 0.5 V | 166 to 214 uA | 134 to 206 uA | 193 to 221 uA |
+| worst UP to DN mismatch, codes 28, 77, 215, 0.15 to 0.5 V | -0.41% | -1.52% | -0.23% |
+| UP settling to 2% | 17 ps | 20 ps | 15 ps |
+| output noise with UP into `out` at the lock voltage and code, 1 / 10 MHz | 2.91 / 2.86 pA/sqrt(Hz) | 3.08 / 3.05 pA/sqrt(Hz) | 2.96 / 2.83 pA/sqrt(Hz) |
+| in-band floor that the pump sets (row `pump_noise_floor` at tt) | -115.1 dBc/Hz | -116.2 dBc/Hz | -114.6 dBc/Hz |
+| DAC gain error against the pump, out 0.2 / 0.42 V | -1.88 / -1.08% | -2.16 / -1.18% | -1.84 / -1.01% |
+| DAC nonlinearity over codes 0, 128 and 255, out 0.2 / 0.42 V | 0.35 / 0.21 LSB | 0.70 / 0.21 LSB | 0.42 / 0.20 LSB |
+| DAC charge of a pulse at code 0 (switch charge) | 2.4 fC | 1.5 fC | 2.8 fC |
+| DAC current settled to 2% after the fire edge, worst code, out 0.2 / 0.42 V | 93 / 71 ps | 117 / 98 ps | 86 / 56 ps |
 
-The rows come from `signoff sim` runs of the `pump` and `dac` benches on 31fd7d7, transistors on the schematic. The pump's noise is `.noise` of the bias cell and the pump at an operating point (plain deck `benches/pump_noise.sp`), at the corner's trimmed code and lock voltage of the CI run of 60425a4 (32 and 0.289 V at tt, 35 and 0.266 V at ss, 30 and 0.300 V at ff), with UP steered into `out`; the floor is 10 log10((2 pi f_out)^2 S_i 2 T_osc / (2 Icp^2 f_ref)) at 1 MHz with f_out 11.25 f_ref, the UP current for two periods a cycle. At tt 95.7% of the noise power at 1 MHz comes from the UP source itself and 4.1% from the UP gate's resistor. Before the gates were filtered it was 17.0 pA/sqrt(Hz) at 1 MHz and -100.2 dBc/Hz (the same bench on f39798b). Flicker noise is the kit model's own. The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255, and the nonlinearity the largest departure from that line. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. With 384-fin out and dump switches the code-0 pulse carries 1.5 to 2.7 fC of switch charge, a constant that the loop holds as a pulse offset. The DAC bench's register is loaded one period before each pulse, where the loop loads it about seven periods before. CI runs the pump bench at tt, for its noise row; it does not run the DAC bench, whose gain error the model bench measures for itself.
+The rows come from `signoff sim` runs of the `pump` and `dac` benches on the cells of 578eb1d, transistors on the schematic. The pump's noise is `.noise` of the bias cell and the pump at an operating point (plain deck `benches/pump_noise.sp`), at the corner's trimmed code and lock voltage of the CI run of 60425a4 (32 and 0.289 V at tt, 35 and 0.266 V at ss, 30 and 0.300 V at ff), with UP steered into `out`; the floor is 10 log10((2 pi f_out)^2 S_i 2 T_osc / (2 Icp^2 f_ref)) at 1 MHz with f_out 11.25 f_ref, the UP current for two periods a cycle. Nearly all of it is the UP source's own: 96.3% of the power at 1 MHz at tt, and 3.5% the UP gate's resistor. Before the gates were filtered it was 17.0 pA/sqrt(Hz) at 1 MHz and -100.2 dBc/Hz (the same bench on f39798b). Flicker noise is the kit model's own. The UP mismatch row at ss is at code 215 and 0.5 V, where the UP source nears the end of its compliance; at codes 28 and 77 it is within 0.2%. The DAC gain error is 64 times the DAC charge per code over the pump's UP charge in one period, less one, with the charge per code the slope over codes 0, 128 and 255, and the nonlinearity the largest departure from that line. Every input of the DAC bench comes through a `ckbuf`, and its pulse comes from a static master-slave flop of the bench's own with an output inverter. The code-0 pulse carries 1.5 to 2.8 fC of switch charge, a constant that the loop holds as a pulse offset. The DAC bench's register is loaded one period before each pulse, where the loop loads it about seven periods before. CI runs the pump bench at tt for its noise row; it does not run the DAC bench, whose gain error the model bench measures for itself.
+
+### Cancellation DAC mismatch
+
+The mismatch bench `dac_mc` runs the bias cell, the pump at code 32 and the DAC at tt, with `out` held at the lock voltage of 0.289 V and `dump` held by the pump's buffer, at operating points only. Each of 30 fixed seeds of `delvtrand` gives every device a threshold offset of 20 mV sigma over the square root of its area in one-fin 20 nm units. For each seed the bench measures the pump's UP current, the DAC current at code 0, at each single bit and directly at codes 63, 127, 128, 191 and 255; the current at an operating point stands in for the charge, which is that current for the one oscillator period that the retimer gates the pulse to. The charge per code is built from the bits, less a compression term that grows as the square of the total current (the tail drops as the code rises) fitted to the direct points. Its departure from the seed's best-fit line is taken along the bit-true modulator's code sequence at N = 11.25 (65,536 cycles after 1,024; a Python model that `make test` holds to the RTL over 4,096 cycles at two fractions) as a timing error at the reference, shaped by the trimmed sampled-loop model and integrated from 1 to 100 MHz. The gain error is a separate line of the noise budget, which takes the median seed's residue as its DAC mismatch source.
+
+| Figure (bench `dac_mc` at tt, 30 seeds) | 12-fin 2.4 um units | 2-fin 40 nm units |
+|---|---|---|
+| residue jitter, worst (row `dac_mismatch_jitter`, at most 1 ps) / median | 0.50 / 0.19 ps | 13.40 / 5.47 ps |
+| a unit's current sigma against its own DAC's fitted unit | 0.92% | |
+| bit 0's current spread with the pump's legs and mirrors | 15.8% | 28.1% |
+| worst DNL / INL | 0.49 / 0.30 LSB | -15.4 / 8.5 LSB |
+| gain error against the pump, worst / sigma | -4.98 / 2.2% | -19.7 / 9.5% |
+| without mismatch: unit current, gain error, residue jitter | 0.547 uA, +0.07%, 0.024 ps | 0.575 uA, -0.22%, 0.16 ps |
+| cost | 434 operating points, 117 CPU s | 434 operating points, 88 CPU s |
+
+The first column is `signoff sim` of the bench on the cells of 578eb1d, the second on 285e5a8, transistors on the schematic. With the UP source and its replica at 40 nm the gain error had a sigma of 6.8% over the seeds with the long DAC units, because UP copies DN through the replica's 32-fin PMOS; at 160 nm, 256 and 64 fins it is 2.2% (failure note on the UP source's mismatch). The residue moves by about 5% with the window of the modulator's sequence (other windows of the same length, with the 40 nm units).
 
 ## Front end
 
