@@ -179,7 +179,9 @@ def measure(info, folder, out, tail=True):
     folder.mkdir(parents=True, exist_ok=True)
     table, plan, segments, stop = stimulus(vdd)
     if not tail:
-        stop = segments["up_stop"] + 0.1 * PERIOD
+        # end a quarter period from the clock's edges: at 0.1 period after UP the stop fell on a falling
+        # clock edge, and the run at tt ended in "Timestep too small" at its last point
+        stop = segments["up_stop"] + 0.35 * PERIOD
     np.savetxt(folder / "dac_stimulus.txt", table, fmt="%.6e", header=" ".join(("time", *STIMULUS)))
     spice_run.write_setup(folder, info, "dac_setup.sp", pump_code=PUMP_CODE, out=out, period=PERIOD, stop=stop)
     _, _, cost = spice_run.run(spice_run.BENCHES / "dac.sp", folder, "dac", ("pulses.txt",), stop=stop)
