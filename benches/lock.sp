@@ -121,6 +121,16 @@ xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
 + v(band1)={band1*vdd} v(band0)={band0*vdd} v(icp7)={icp7*vdd} v(icp6)={icp6*vdd} v(icp5)={icp5*vdd}
 + v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}
 
+* hold vbn and the UP gate at their operating points for the first nanosecond: under uic the drains of
+* the devices on vbn start at 0 V, and as they rose their gate charge lifted vbn 3.3 mV in 0.2 ns at tt
+* (6% of the DAC's current), which its 10.8 us pole then kept for the whole run
+vhold_vbn hold_vbn 0 {bias_gate}
+vhold_up hold_up 0 {up_gate}
+vrelease release 0 pwl(0 1 1n 1 1.05n 0)
+shold_vbn xcore.vbn hold_vbn release 0 preset_hold
+shold_up xcore.xcp.vbpup hold_up release 0 preset_hold
+.model preset_hold sw(vt=0.5 vh=0 ron=1 roff=1e15)
+
 * flop states, so the operating point holds no latch between its states
 .ic v(xcore.xpfd.up_arm)=0 v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_arm)=0 v(xcore.xpfd.dn_n)={vdd}
 .ic v(xcore.xretimer.captured_n)={vdd} v(xcore.xretimer.previous)=0 v(xcore.xretimer.firing)=0
