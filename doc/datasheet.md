@@ -356,7 +356,8 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | ring 2 mW, scaled by the noise budget | ring 81 uW at tt, the first cut with its 40 nm control path | the noise budget that sets the scale is not built yet |
 | forcing DAC of resistors 32 kOhm / 2^i driven by inverters of 1% | resistors 1% below 32 kOhm / 2^i, drivers gated by `cal_force`, sram-threshold PMOS and RVT NMOS | with exact resistors the drivers put the Thevenin resistance 1.0 to 1.4% high at every corner and 2.06% high at the ss crossing with R 0.8; low-threshold drivers of these widths would leak about 5 uA into the filter at ss |
 | `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
-| DAC idle current to `dump` | a mirror feeds 2 Icp into `dump` | without it the DAC's idle current of up to 4 Icp starved the dump buffer |
+| DAC idle current to `dump` | deselected units parked on `dump`, and a mirror feeds all 255 units' current (4 Icp) into `dump`, which carries 20 pF | without a feed the idle current of up to 4 Icp starved the dump buffer; with a feed of 2 Icp and cut-off deselected units, `dump` sagged with the code and the long units' drains stepped at each pulse (failure note on the DAC's tail step) |
+| loop impedance halved with Icp doubled (DR40) | Icp, R1 and the capacitors as before | the DAC's unit left weak inversion by its length (12 fins at 2.4 um), not by a larger current; the filter resistors' share waits for the noise budget |
 | forcing network at the R1/C2 node | forcing network on Cs, sample switch closed while `cal_force` is high | at the R1/C2 node the off drivers' leakage ramps C2 between samples (a -55.4 dBc reference spur at ss); on Cs it is sampled with the pump's charge, and the trim current crosses neither the switch nor R3 |
 | TSPC 2/3 cells | semi-static cells with 60 nm keepers and a `hold` input; output from the second cell | the evaluate node of the first cut drooped; a held idle cell rejoins as if it had kept running; the later tap gives the logic time to change the modulus |
 | lanes loaded by the kit's BUFx4f in every bench | the lock run's lanes loaded by the BUFx4f's devices as own transistors; the spine bench keeps the kit cell | the extracted cell costs a fifth of each Newton iteration of the lock run, and only its input load reaches the IP |
