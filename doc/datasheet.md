@@ -155,23 +155,23 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model at the delays of its own run of the retimer bench (see Front end), presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 60425a4 (`.ci/run` on a fresh clone, 8 cores, nothing else running); `signoff sim` runs of the bench at tt on bb4299c and at ss and ff on d82574e gave the same settling, spurs and retimer starts, and 3.8% in place of 3.7% for the model at ff:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model at the delays of its own run of the retimer bench (see Front end), presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of e72cbb5 (`.ci/run` on a fresh clone, 8 cores, nothing else running), with the pump and DAC of this revision (see Charge pump and cancellation DAC); the CI run of 60425a4, with the first cut's pump and DAC, gave 0.95, 0.26 and 1.26 us, -72.2, -74.9 and -68.8 dBc and 3.4, 7.6 and 3.7%:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
-| settled to 10 ps (2% of the step) | 0.95 us | 0.26 us | 1.26 us |
-| overshoot | 13.8% | 15.9% | 10.5% |
-| phase offset at the end against the baseline | 4.6 ps | -4.8 ps | 5.3 ps |
-| reference spur (second harmonic) | -72.2 dBc (-88.4) | -74.9 dBc (-92.7) | -68.8 dBc (-82.2) |
-| coherent 100 MHz part of `vctrl`, peak | 33.2 uV | 32.1 uV | 37.2 uV |
-| reference-rate ripple of `vctrl`, peak to peak | 0.15 mV | 0.17 mV | 0.46 mV |
+| settled to 10 ps (2% of the step) | 1.12 us | 0.30 us | 1.42 us |
+| overshoot | 12.6% | 14.3% | 9.8% |
+| phase offset at the end against the baseline | 5.4 ps | -0.8 ps | 6.5 ps |
+| reference spur (second harmonic) | -72.0 dBc (-87.6) | -74.6 dBc (-92.5) | -67.7 dBc (-79.9) |
+| coherent 100 MHz part of `vctrl`, peak | 34.1 uV | 33.1 uV | 41.9 uV |
+| reference-rate ripple of `vctrl`, peak to peak | 0.15 mV | 0.16 mV | 0.41 mV |
 | filter's own leakage at the lock voltage, into Cs and the R1/C2 node | -4.9 nA | +194.3 nA | -1.6 nA |
 | band, lock voltage, fitted gain | 19, 0.289 V, 1,469 MHz/V | 4, 0.266 V, 1,121 MHz/V | 55, 0.300 V, 1,958 MHz/V |
-| pump code, lock gap | 32, 1,780.9 ps | 35, 1,740.5 ps | 30, 1,777.7 ps |
+| pump code, lock gap | 32, 1,840.4 ps | 35, 1,774.0 ps | 30, 1,858.0 ps |
 | behavioural retimer's fire and sample starts (retimer bench), periods | 1.5389, 3.5425 (1.5389, 3.5424) | 1.5528, 3.5570 (1.5528, 3.5570) | 1.5297, 3.5332 (1.5297, 3.5328) |
-| sampled-loop model on the same step: largest difference from the run, share of the step | 3.4% | 7.6% | 3.7% |
-| phase step: CPU seconds, time points, Newton iterations | 981 s, 184,196, 561,400 | 879 s, 166,837, 501,381 | 1,066 s, 198,221, 608,055 |
-| characterisation: CPU seconds, Newton iterations | 86 s, 91,134 | 80 s, 79,713 | 113 s, 110,609 |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 2.4% | 8.5% | 4.9% |
+| phase step: CPU seconds, time points, Newton iterations | 1,129 s, 188,617, 563,577 | 1,043 s, 169,450, 500,734 | 1,225 s, 206,507, 620,801 |
+| characterisation: CPU seconds, Newton iterations | 96 s, 91,197 | 82 s, 79,674 | 117 s, 110,772 |
 
 The reference spur is the coherent part of `vctrl` at the reference frequency over the run's last 50 reference cycles, with its least-squares line removed, taken as a narrowband FM sideband through the run's fitted gain: 20 log10(Kvco V1 / (2 f_ref)) with V1 its peak amplitude, and the same at twice the reference frequency. Before the forcing network moved onto Cs its off drivers' leakage ramped C2 between samples and gave -55.4 dBc at ss (-74.1 dBc at tt, -69.1 dBc at ff, CI run of 7bf83bc). The lock gap balances the pump's net charge against the filter's own leakage at the lock voltage, an operating point of the idle filter (`benches/filter_leak.sp`); at ss the loop holds the 194 nA with a pulse about 49 ps shorter, and without it in the preset the run started away from lock and did not settle (see the failure note on the settle run's preset). The behavioural retimer fires on the second clock edge after the divider edge and samples on the fourth, as the transistor retimer does, with the clock-to-output delays of the retimer bench at the corner, which the settle and lock benches each run for themselves (6 CPU seconds at tt); the table's starts are counted as the retimer bench counts them, from half a period before the clock edge that captures div. The CI run of 1549e56, whose retimer model fired a period early and whose preset left out the leakage, gave 0.76, 1.55 and 1.17 us and 2.5, 3.2 and 2.8% at tt, ss and ff.
 
@@ -187,39 +187,41 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 0.95 us |
 
-The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model at the delays of its own run of the retimer bench: at tt and pump code 32 the balance gap was 1,779.5 ps in the settle run on commit d97a0ba, and 1,780.8 ps with the transistor retimer in the same deck by hand, at 78 CPU seconds and a 5 ps maximum step against 32 at 50 ps) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. The lock gap of the front-end run balances the filter's own leakage at the lock voltage, as in the settle bench. Figures from the CI run of 60425a4; `signoff sim` runs of the bench on d82574e, whose front-end run took the leakage from an idle filter inside its transient, gave the same counts, signs, power and gaps within 0.2 ps:
+The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model at the delays of its own run of the retimer bench: at tt and pump code 32 the balance gap was 1,779.5 ps in the settle run on commit d97a0ba, and 1,780.8 ps with the transistor retimer in the same deck by hand, at 78 CPU seconds and a 5 ps maximum step against 32 at 50 ps) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. The lock gap of the front-end run balances the filter's own leakage at the lock voltage, as in the settle bench. Figures from the CI run of e72cbb5. The deck starts with `uic`, so it presets the pump's filtered gates and `dump` from the front-end run's operating point and holds `vbn` and the UP gate there for its first nanosecond: without the hold, the drains of the devices on `vbn` lifted it 3.3 mV in 0.2 ns at tt as they rose from 0 V, 6% of the DAC's current, which the gate's 10.8 us pole kept for the whole run, and the correction at tt fell to +0.11 mV (`signoff sim` at tt on 578eb1d):
 
 | Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
 | count errors | 0 | 0 | 0 |
-| correction sign (`vctrl` change) | +1 (+0.66 mV) | +1 (+0.61 mV) | +1 (+0.27 mV) |
-| power, loop and spine (loop, spine) | 1.11 mW (0.35, 0.76) | 1.08 mW (0.35, 0.73) | 1.25 mW (0.40, 0.84) |
+| correction sign (`vctrl` change) | +1 (+0.84 mV) | +1 (+1.03 mV) | +1 (+0.38 mV) |
+| power, loop and spine (loop, spine) | 1.16 mW (0.39, 0.76) | 1.13 mW (0.40, 0.73) | 1.30 mW (0.45, 0.84) |
 | band, pump code, lock voltage | 19, 32, 0.288 V | 4, 35, 0.263 V | 55, 30, 0.299 V |
-| lock gap, filter's own leakage | 1,780.9 ps, -4.9 nA | 1,740.5 ps, +194.5 nA | 1,777.7 ps, -1.6 nA |
-| net charge on Cs in the first cycle, first DAC charge | +6.8 fC, 56.6 fC | +7.0 fC, 68.5 fC | +6.2 fC, 53.7 fC |
-| ten-cycle run: CPU seconds, time points, Newton iterations | 811 s, 61,835, 207,143 | 656 s, 48,856, 164,411 | 980 s, 71,772, 239,639 |
-| characterisation and power run: CPU seconds | 104 s, 23 s | 91 s, 16 s | 123 s, 24 s |
+| lock gap, filter's own leakage | 1,840.4 ps, -4.9 nA | 1,774.0 ps, +194.5 nA | 1,858.0 ps, -1.6 nA |
+| net charge on Cs in the first cycle, first DAC charge | +6.4 fC, 55.2 fC | +7.0 fC, 63.6 fC | +5.8 fC, 53.7 fC |
+| ten-cycle run: CPU seconds, time points, Newton iterations | 944 s, 61,830, 206,856 | 756 s, 48,746, 163,835 | 1,038 s, 71,743, 239,285 |
+| characterisation and power run: CPU seconds | 110 s, 17 s | 100 s, 16 s | 151 s, 19 s |
 
 The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop now locks near level 26 (0.28 V) with the trim's code for the gain there, code 30 to 35, where the band search at half the supply had locked near 0.35 V with codes 77 to 94; the pump's charge and so the `vctrl` correction in ten cycles are smaller, and the loop draws about half the power it did.
 
 ## Run cost
 
-CPU minutes a corner of each bench in the CI run of 60425a4 (`.ci/run` on a fresh clone, 8 cores, nothing else running, 31 minutes), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 169.2 CPU minutes, which `.ci/run` prints, against 200 (156.7 in the CI run of 7bf83bc, 293.2 in that of 1549e56, 330.0 in that of 2067365 and 281.9 in that of ed9a322; the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their Newton iterations). The settle run's phase step and the lock bench's ten cycles took the same Newton iterations as in the run of 1549e56 within 0.7%.
+CPU minutes a corner of each bench in the CI run of e72cbb5 (`.ci/run` on a fresh clone, 8 cores, nothing else running, 32 minutes), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 181.0 CPU minutes, which `.ci/run` prints, against 200 (169.2 in the CI run of 60425a4, 156.7 in that of 7bf83bc, 293.2 in that of 1549e56, 330.0 in that of 2067365 and 281.9 in that of ed9a322; the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their Newton iterations). The settle run's phase step and the lock bench's ten cycles took the same Newton iterations as in the run of 1549e56 within 0.7%.
 
 | Bench | tt | ss | ff | Plan's share |
 |---|---|---|---|---|
-| lock | 15.6 | 12.7 | 18.8 | 18 |
-| settle | 17.8 | 16.0 | 19.6 | 18 |
-| osc | 3.2 | 4.7 | 3.7 | 4 |
-| divider | 3.0 | 2.6 | 3.8 | 4 |
-| model, transistor runs and block fits (its Verilator runs are not printed separately) | 2.1 | 1.9 | 2.7 | 5 |
-| spine | 0.9 | 0.9 | 1.1 | 2 |
-| spine_mc, 30 seeds | 8.1 | | | 10 |
+| lock | 17.8 | 14.5 | 20.1 | 18 |
+| settle | 20.4 | 18.7 | 22.4 | 18 |
+| osc | 3.6 | 4.9 | 4.3 | 4 |
+| divider | 3.9 | 3.6 | 4.1 | 4 |
+| model, transistor runs and block fits (its Verilator runs are not printed separately) | 2.6 | 2.1 | 3.1 | 5 |
+| spine | 1.1 | 1.2 | 1.2 | 2 |
+| spine_mc, 30 seeds | 8.8 | | | 10 |
+| dac_mc, 30 seeds at operating points | 2.1 | | | |
+| pump, with its noise run | 0.3 | | | 0.5 |
 | forced | 0.1 | 0.1 | 0.2 | |
-| logic (Verilator run, without its build) | 3.8 | | | |
-| planted faults (wall, three patched copies) | 7.0 | | | 8 in all |
+| logic (Verilator run, without its build) | 4.3 | | | |
+| planted faults (wall; two patched copies ran, the DAC fault's patch did not apply) | 4.6 | | | 8 in all |
 
-The pump, DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
+The DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The pump bench runs at tt only, for its noise row, and `dac_mc` at tt. The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
 
 ## Logic
 
@@ -316,18 +318,18 @@ The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of th
 
 The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`, one band at one level a run) and runs the logic's band search at level 26, its level search (levels 22 to 42) and its trim (unforced window, forced steps of Icp R1/8, correction to the lock point) for N = 9.95, 11.25 and 12.5 with the spread off and on, the counts quantised as the logic's windows quantise them. Band trials at least 2% from the target on the counted period ladder, and level trials bounded by counted neighbours, are decided without a run of their own. It writes the counted curves for the real-number model, and runs the real `ronspire_ctrl` around the real-number models in Verilator with those curves, the corner's R and C scales and supply, the pump's and DAC's measured gains, and the PFD, bias, divider and retimer parameters from short runs of their own benches at the corner (PFD reset delay and pulse width, bias current and start-up, divider delay, retimer fire and sample delays): cold start at each ratio with the spread off and on, the logic's band, level and code, and the spread's depth and rate at N = 11.25. It compares the logic's choice with its own and counts a band, a level more than one away or a code more than one away as a mismatch. The sampled model then gives bandwidth and peaking at each lock point's own local gain, from the quadratic through the trim's two counted points and its level, at the code the logic chose: each ratio with the spread off, and at the top and the bottom of the spread with the spread on. A failed calibration is its own figure, `calibration_failures`, with a row that holds it at 0.
 
-Figures from the model bench in the CI run of 1549e56 (`.ci/run` on a fresh clone). Bandwidth and peaking come from the sampled-loop model on the ring counted as transistors at the corner, cold start and the logic's choices from the real-number models with the real logic:
+Figures from the model bench in the CI run of 1549e56 (`.ci/run` on a fresh clone), except the logic's choices, bandwidth, peaking, cold start and the DAC gain error, which are from the CI run of e72cbb5, with this revision's pump and DAC; its pump model follows a new code through the cell's 10.8 us pole (`PUMP_TIME_CONSTANT`, scaled with the corner's passives), which left the cold start within 0.1 us of the earlier runs'. Bandwidth and peaking come from the sampled-loop model on the ring counted as transistors at the corner, cold start and the logic's choices from the real-number models with the real logic:
 
 | Model bench | tt | ss | ff |
 |---|---|---|---|
-| band, level, code at N = 9.95 / 11.25 / 12.5, spread off (logic) | 25, 26, 29 / 19, 26, 30 / 14, 26, 29 | 7, 25, 29 / 4, 26, 30 / 2, 28, 34 | 63, 24, 28 / 55, 26, 28 / 45, 26, 28 |
-| the same with the spread on (logic) | 25, 26, 29 / 19, 26, 29 / 14, 26, 29 | 7, 25, 28 / 4, 25, 30 / 2, 27, 34 | 63, 24, 29 / 55, 26, 28 / 45, 26, 28 |
+| band, level, code at N = 9.95 / 11.25 / 12.5, spread off (logic) | 25, 26, 30 / 19, 26, 31 / 14, 26, 31 | 7, 25, 31 / 4, 26, 32 / 2, 27, 37 | 63, 24, 29 / 55, 26, 29 / 45, 26, 29 |
+| the same with the spread on (logic) | 25, 26, 30 / 19, 26, 31 / 14, 26, 30 | 7, 25, 31 / 4, 25, 32 / 2, 27, 37 | 63, 24, 30 / 55, 26, 28 / 45, 26, 29 |
 | lock voltage at N | 0.281 to 0.289 V | 0.261 to 0.286 V | 0.275 to 0.299 V |
 | local gain at lock, N and spread bottom | 1,329 to 1,683 MHz/V | 1,029 to 1,132 MHz/V | 1,624 to 2,155 MHz/V |
-| bandwidth, each ratio spread off and both spread extremes | 3.86 to 4.07 MHz | 3.80 to 3.99 MHz | 3.91 to 4.07 MHz |
-| largest peaking | 0.41 dB | 0.66 dB | 0.55 dB |
-| cold start, worst of six; calibration failures; mismatches with the bench's own search | 172.2 us; 0; 0 | 172.2 us; 0; 0 | 172.1 us; 0; 0 |
-| DAC gain error against the pump, worst of 0.2 and 0.42 V | 0.92% | 1.77% | 1.73% |
+| bandwidth, each ratio spread off and both spread extremes | 3.89 to 4.04 MHz | 3.80 to 4.00 MHz | 3.85 to 4.05 MHz |
+| largest peaking | 0.41 dB | 0.65 dB | 0.55 dB |
+| cold start, worst of six; calibration failures; mismatches with the bench's own search | 172.1 us; 0; 0 | 172.1 us; 0; 0 | 172.1 us; 0; 0 |
+| DAC gain error against the pump, worst of 0.2 and 0.42 V | 1.88% | 2.16% | 1.84% |
 | spread depth and rate at N = 11.25, 0.50% and 32 kHz set | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz |
 | PFD pulse width / reset delay | 60.3 / 27.0 ps | 79.8 / 36.8 ps | 48.1 / 20.7 ps |
 | bias current / start-up time constant | 10.15 uA / 3.40 ns | 11.04 uA / 3.70 ns | 10.08 uA / 3.16 ns |
