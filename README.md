@@ -50,7 +50,7 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 
 The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.12 us at tt, 0.30 us at ss and 1.42 us at ff, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -72.0, -74.6 and -67.7 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.16 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.1 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.89 to 4.04 MHz at tt, 3.80 to 4.00 MHz at ss and 3.85 to 4.05 MHz at ff. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
 
-The figures above are from the CI run of e72cbb5 (`.ci/run` on a fresh clone), whose every spec item passed or stood in `signoff/pending`; its fault check failed only because the planted DAC fault's patch still named the first cut's bit-7 source, which the patch now replaces with the resized one. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The figures above are from the CI run of e72cbb5 (`.ci/run` on a fresh clone), whose every spec item passed or stood in `signoff/pending`; its fault check failed only because the planted DAC fault's patch still named the first cut's bit-7 source, which the patch now replaces with the resized one. The CI run of 8da7b5b, with that patch and this text's figures, gave SIGNOFF OPEN, exit 0: the same 28 of 35 spec items, the same figures, and 3 of 3 faults. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
 
 ## Running it
 
@@ -63,7 +63,7 @@ From a fresh machine with the tools below, in a clone of this repository:
 
 The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 20.4 CPU minutes at tt in the CI run of e72cbb5, of which the phase step took 18.8. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 17.8 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about five minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about five minutes).
 
-The CI run of e72cbb5 took 32 minutes on 8 cores with nothing else on the machine (28 of 35 spec items passed, the rest on the open list) and 181.0 CPU minutes, which `.ci/run` prints before the verdict: under the 200 CPU minutes that let it end inside CI's 120 minutes on a two-core machine, with the settle and lock benches at 14 to 23 CPU minutes a corner (datasheet, run cost). The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). The runs of 60425a4, 7bf83bc, 1549e56, 2067365 and ed9a322 took 169.2, 156.7, 293.2, 330.0 and 281.9 CPU minutes on machines of other speeds, so the failure note on the CI's CPU budget compares runs by their Newton iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The CI run of e72cbb5 took 32 minutes on 8 cores with nothing else on the machine (28 of 35 spec items passed, the rest on the open list) and 181.0 CPU minutes, which `.ci/run` prints before the verdict, with the settle and lock benches at 14 to 23 CPU minutes a corner (datasheet, run cost). The CI run of 8da7b5b took 42 minutes and 224.4 CPU minutes: its decks took the same Newton iterations at about 23% more CPU each, and it reran all three faults, where the DAC fault's patch of e72cbb5 did not apply. Both are on 8 cores; 200 CPU minutes would let the run end inside CI's 120 minutes on two. The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). The runs of 60425a4, 7bf83bc, 1549e56, 2067365 and ed9a322 took 169.2, 156.7, 293.2, 330.0 and 281.9 CPU minutes on machines of other speeds, so the failure note on the CI's CPU budget compares runs by their Newton iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

@@ -221,7 +221,7 @@ CPU minutes a corner of each bench in the CI run of e72cbb5 (`.ci/run` on a fres
 | logic (Verilator run, without its build) | 4.3 | | | |
 | planted faults (wall; two patched copies ran, the DAC fault's patch did not apply) | 4.6 | | | 8 in all |
 
-The DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The pump bench runs at tt only, for its noise row, and `dac_mc` at tt. The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
+The CI run of 8da7b5b, which differs only in the planted DAC fault's patch and in documents, took the same Newton iterations at about 23% more CPU each (settle 25.2, 21.4 and 27.6 and lock 21.0, 16.0 and 24.9 CPU minutes at tt, ss and ff), 42 minutes and 224.4 CPU minutes in all, with the three faults in 7.7 minutes of wall. The DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The pump bench runs at tt only, for its noise row, and `dac_mc` at tt. The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
 
 ## Logic
 

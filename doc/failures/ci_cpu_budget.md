@@ -65,3 +65,5 @@ Even at the ed9a322 run's per-iteration cost, the settle run's phase step and th
 The CI run of 1549e56, which added the forced bench, the level search with the trim's unforced window, and the model bench's fits of the PFD, bias, divider and retimer, took 293.2 CPU minutes in 54 minutes on 8 cores. The settle run's phase step and the lock bench's ten cycles took their earlier Newton iterations within 2.5% and 157 CPU minutes between them at that run's cost; the additions cost at least 9 CPU minutes (logic bench 5.2 more, block fits 2.9, forced bench 1.0, and the DAC fault's model rerun).
 
 The CI run of 7bf83bc took 156.7 CPU minutes in 28.6 minutes on 8 cores, on a machine that ran the same decks 1.9 times faster per Newton iteration than the one that gave 293.2 for 1549e56; the CI run of 60425a4, with the settle and lock benches each running the retimer bench and the filter's leakage point, took 169.2 CPU minutes in 31 minutes, the phase step and the ten cycles within 0.7% of their iterations in the run of 1549e56. Both are under 200. The flow bench (about 40 CPU minutes in a trial of the stock flow) and its layout fault's rerun are not in CI yet, and the plan puts the whole run at 200 to 245 CPU minutes with them, so the two-core case stays open as `ci_cpu_budget`.
+
+The CI run of e72cbb5, whose DAC gained park switches and their drivers (23 more devices in each settle and lock deck, with the feed's enable gone) and which added the DAC's mismatch bench and the pump's noise run, took 181.0 CPU minutes in 32 minutes on 8 cores. The settle run's phase step and the lock bench's ten cycles took the Newton iterations of the run of 60425a4 within 0.4%, at 15 and 16% more CPU seconds at tt (1,129 against 981 and 944 against 811). The CI run of 8da7b5b, the same decks with the DAC fault's patch redrawn, took the same Newton iterations at about 23% more CPU each, and with the three faults rerun, 224.4 CPU minutes in 42 minutes.
