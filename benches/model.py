@@ -12,6 +12,8 @@ import block_fits  # noqa: E402
 import dac  # noqa: E402
 import loop_measure as measure  # noqa: E402
 import loop_model  # noqa: E402
+import noise_budget  # noqa: E402
+import noise_front  # noqa: E402
 import ring_search  # noqa: E402
 import spice_run  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
@@ -29,6 +31,7 @@ SPREAD_DEPTH = ring_search.SPREAD_DEPTH_WORD / 65536
 CASES = tuple((ratio, spread) for ratio in RATIOS for spread in (False, True))
 LOGIC_NAMES = ("lock_us", "cal_fail", "band", "level", "code")
 RUN_LENGTH = 300e-6
+NOISE_RATIO = 11.25
 
 
 def suffix(spread):
@@ -62,8 +65,22 @@ def loop_rows(results, codes, unit_current, rscale, cscale):
         for name, ratio in operating_points(result):
             voltage, gain = ring_search.lock_point(result["local"], ratio * REFERENCE_HZ, start, stop)
             loop = loop_model.Loop(kvco=gain, ratio=ratio, icp=code * unit_current, rscale=rscale, cscale=cscale)
-            rows.append((name, voltage, gain, code, *loop_model.bandwidth_and_peaking(loop)))
+            rows.append((name, voltage, gain, code, *loop_model.bandwidth_and_peaking(loop), loop))
     return rows
+
+
+def noise_run(info, workdir, cost, results, rows, gains, figures):
+    """The noise budget at N = 11.25: spread off at its lock point and band, spread on at both ends of
+    the triangle that its own calibration serves."""
+    by_name = {row[0]: row for row in rows}
+    off = by_name.get(f"N {NOISE_RATIO:g}")
+    ends = [by_name.get(f"N {NOISE_RATIO:g} spread {end}") for end in ("top", "bottom")]
+    if off is None or None in ends:
+        raise BenchError(f"no calibrated lock point at N {NOISE_RATIO:g} for the noise budget")
+    band = next(result["band"] for result in results if result["ratio"] == NOISE_RATIO and not result["spread"])
+    spread = (figures[("spread_depth_pct", NOISE_RATIO)] / 100, figures[("spread_rate_khz", NOISE_RATIO)] * 1e3)
+    return noise_budget.budget(info, workdir, cost, (off[-1], off[1]), [end[-1] for end in ends], band,
+                               noise_front.header_temperature(info), float(np.mean(gains["errors"])) / 100, spread)
 
 
 def dac_run(info, workdir, cost):
@@ -184,6 +201,8 @@ def main():
         figures, model_seconds = model_run(info, curves, gains, blocks, block_figures["bias_iref_ua"] * 1e-6, workdir)
         mismatches, codes = compare(results, figures, table)
         rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
+        noise_figures, noise_notes, frequencies, noise_lines = noise_run(info, workdir, cost, results, rows, gains, figures)
+        noise_budget.write_table(workdir / "phase_noise.csv", frequencies, noise_lines)
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,
             ValueError) as problem:
         print(f"model failed: {problem}", file=sys.stderr)
@@ -196,7 +215,7 @@ def main():
               + f"band {logic['band']:.0f}, level {logic['level']:.0f}, code {logic['code']:.0f}, "
               f"lock {logic['lock_us']:.1f} us" + (" (mismatch)" if result in mismatches else ""), file=sys.stderr)
     lines = []
-    for name, voltage, gain, code, bandwidth, peaking in rows:
+    for name, voltage, gain, code, bandwidth, peaking, _ in rows:
         print(f"# {name}: lock at {voltage:.4f} V, {gain / 1e6:.0f} MHz/V, code {code}: {bandwidth / 1e6:.3f} MHz, "
               f"{peaking:.3f} dB", file=sys.stderr)
         lines += [("bandwidth_mhz", bandwidth / 1e6), ("peaking_db", peaking)]
@@ -211,6 +230,9 @@ def main():
     lines += [("spread_depth_pct", figures[("spread_depth_pct", 11.25)]),
               ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
               ("model_cpu_s", model_seconds), ("ring_runs", len(counts.measured))]
+    for note in noise_notes:
+        print(f"# {note}", file=sys.stderr)
+    lines += noise_figures
     lines += sorted(block_figures.items())
     lines += sorted(cost.items())
     return spice_run.print_figures(lines, "model")

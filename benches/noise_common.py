@@ -6,8 +6,8 @@ import loop_model
 
 BAND = (1e6, 100e6)
 # a source sampled at the reference edges reaches the output through the sampled loop, whose response
-# is periodic in the reference rate; above half of it the filter and the oscillator's integration put
-# its images 25 dB and more below, so such a source is integrated to half the reference rate only
+# is periodic in the reference rate, so its lines are computed to half of it; images above it are added
+# by images()
 SAMPLED_TOP = loop_model.REFERENCE_HZ / 2
 BOLTZMANN = 1.380649e-23
 
@@ -65,4 +65,25 @@ def charge_ssb(loop, frequencies, charge_density):
     ssb = np.zeros_like(frequencies)
     low = frequencies <= loop.reference / 2
     ssb[low] = 0.5 * charge_density[low] * np.abs(loop_model.charge_transfer(loop, frequencies[low])) ** 2
+    return ssb
+
+
+def images(loop, frequencies, ssb):
+    """A sampled line with its images above half the reference rate: the line at f_ref - f, weighted
+    by the continuous loop's response at f against f_ref - f, since the filter and the oscillator's
+    integration act on the held charge as a continuous system does. Values above SAMPLED_TOP are
+    replaced; a mirror below the grid's first frequency is read there, where the weight is tiny."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    ssb = np.array(ssb, dtype=float)
+    high = frequencies > loop.reference / 2
+    if not np.any(high):
+        return ssb
+    low = (frequencies <= loop.reference / 2) & (ssb > 0)
+    if np.count_nonzero(low) < 2:
+        raise ValueError("the line has fewer than two points below half the reference rate")
+    mirror = np.maximum(loop.reference - frequencies[high], frequencies[low][0])
+    below = np.exp(np.interp(np.log(mirror), np.log(frequencies[low]), np.log(ssb[low])))
+    weight = np.abs(loop_model.continuous_closed_loop(loop, frequencies[high])
+                    / loop_model.continuous_closed_loop(loop, mirror)) ** 2
+    ssb[high] = below * weight
     return ssb

@@ -1,4 +1,5 @@
 import argparse
+import functools
 import math
 import numbers
 import sys
@@ -66,6 +67,9 @@ def check_frequencies(frequencies):
     return frequencies
 
 
+# keep the last few sequences, read-only: the budget reads the same ratio's sequence several times, and
+# the modulator's own sequence takes seconds
+@functools.lru_cache(maxsize=4)
 def phase_sequence(ratio, cycles, settle=SETTLE):
     """Phase error p in output periods that divider edge k + 1 carries, and the DAC code that cancels it,
     for k = settle + 1 to settle + cycles after reset. p is the running sum of the moduli that edges 1 to k
@@ -82,7 +86,10 @@ def phase_sequence(ratio, cycles, settle=SETTLE):
     # exact sum in fraction steps
     steps = (moduli - integer_part) * (1 << modulator.FRACTION_BITS) - (fraction | 1)
     phase = np.cumsum(steps) / (1 << modulator.FRACTION_BITS)
-    return phase[settle:], codes[settle:]
+    phase, codes = phase[settle:], codes[settle:]
+    phase.setflags(write=False)
+    codes.setflags(write=False)
+    return phase, codes
 
 
 def truncation(phase, codes):

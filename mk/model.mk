@@ -26,3 +26,16 @@ build/model_bench/ratios/Vmodel_bench: $(MODEL_BENCH_SOURCES)
 
 build/model_bench/spread/Vmodel_bench: $(MODEL_BENCH_SOURCES)
 	sh benches/verilate_loop.sh model_bench benches/model_bench.sv $(@D) -GSpreadRun=1
+
+# phase noise by source from the model bench's noise budget at tt
+PLOTS += doc/phase_noise.png
+MODEL_NOISE := build/signoff/model.tt/spec/model/tt/phase_noise.csv
+
+$(MODEL_NOISE): build/model_bench/ratios/Vmodel_bench build/model_bench/spread/Vmodel_bench cells \
+		benches/model.py benches/noise_budget.py benches/noise_ring.py benches/noise_front.py \
+		benches/noise_quantisation.py benches/ring_isf.sp benches/ring_noise.sp benches/front_noise.sp \
+		benches/filter_noise.sp
+	signoff sim --out build/signoff/model.tt $(CONFIG) model --corner tt
+
+doc/phase_noise.png: $(MODEL_NOISE) benches/noise_plot.py
+	python3 benches/noise_plot.py $@ $<
