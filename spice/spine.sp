@@ -5,7 +5,7 @@
 + lane3_i lane3_ib lane3_q lane3_qb
 
 * Each stage is one cell of one, two or four spine_repeater units' size. The first driver is a
-* single unit, which keeps the load on the 4-fin ckbuf near a fanout of six. Later drivers are
+* single unit, a fanout of 1.5 on the 16-fin ckbuf. Later drivers are
 * spine_repeater_double and every wire stage is spine_repeater_quad, sized for threshold mismatch
 * rather than speed. A cell of several units has one device per position with the units' total
 * fins: its mismatch, scaled by fins, is that of the units in parallel, and a simulation pays for
