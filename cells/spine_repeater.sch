@@ -50,7 +50,7 @@ C {lab_pin.sym} 620 -30 0 0 {name=l29 sig_type=std_logic lab=out}
 C {lab_pin.sym} 580 0 0 0 {name=l30 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 620 30 0 0 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {main inverters: one unit of a spine stage, the first driver; spine_repeater_double and spine_repeater_quad are two and four units in one device. 24 fins keep the first stage a fanout of six on the 4-fin ckbuf} 0 60 0 0 0.2 0.2 {}
+T {main inverters: one unit of a spine stage, the first driver; spine_repeater_double and spine_repeater_quad are two and four units in one device. 24 fins keep the first stage a fanout of 1.5 on the 16-fin ckbuf} 0 60 0 0 0.2 0.2 {}
 T {cross-coupled pair at half the main size: pulls out and outb to a common crossing, so duty cycle follows the rising edges without trim} 400 60 0 0 0.2 0.2 {}
 C {code_shown.sym} 0 150 0 0 {name=s1 only_toplevel=false value="cwout out vss \{cwire\}
 cwoutb outb vss \{cwire\}"}
