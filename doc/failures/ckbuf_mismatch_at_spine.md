@@ -19,3 +19,13 @@ The spine cross-couples true and complement at every stage, which removes part o
 PWL edges into the ckbufs, the difference between lane 3 and the spine inputs was about 0.8 ps rms per spacing.
 
 The fix lies in the ckbuf and ring sizing, and the row stays open until they are resized.
+
+Three later attempts, each bench `spine_mc` at tt over the same 30 seeds (`signoff sim`):
+
+| Attempt | worst at lane 3 | sigma per spacing at lane 3 |
+|---|---|---|
+| ring control mirror at 20 nm | 6.69 ps | |
+| ring scaled ten times for its phase noise share, buffers of the first cut | 6.30 ps | 2.3 to 2.9 ps |
+| ring ten times and `ckbuf` four times larger (8 and 16 fins) | 3.18 ps | 1.2 to 1.4 ps |
+
+The ring's own part was too small to separate once it was ten times larger; the buffers' part halved with four times the fins, as threshold mismatch predicts. The row is met with the last one, but the sigma per spacing is still above the plan's 1.0 ps, so a fresh set of 30 seeds would exceed 4 ps in about a quarter of sets (Gaussian, independent spacings), against under 1% at the budget.
