@@ -79,7 +79,7 @@ def noise_run(info, workdir, cost, results, rows, gains, figures):
         raise BenchError(f"no calibrated lock point at N {NOISE_RATIO:g} for the noise budget")
     band = next(result["band"] for result in results if result["ratio"] == NOISE_RATIO and not result["spread"])
     spread = (figures[("spread_depth_pct", NOISE_RATIO)] / 100, figures[("spread_rate_khz", NOISE_RATIO)] * 1e3)
-    return noise_budget.budget(info, workdir, cost, (off[-1], off[1]), [end[-1] for end in ends], band,
+    return noise_budget.budget(info, workdir, cost, (off[-1], off[1], off[3]), [end[-1] for end in ends], band,
                                noise_front.header_temperature(info), float(np.mean(gains["errors"])) / 100, spread)
 
 

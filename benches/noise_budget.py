@@ -5,7 +5,6 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import loop_model  # noqa: E402
 import noise_common  # noqa: E402
 import noise_front  # noqa: E402
 import noise_quantisation  # noqa: E402
@@ -81,13 +80,14 @@ def write_table(path, frequencies, lines):
 
 
 def budget(info, workdir, cost, off, ends, band, temperature_c, gain_error, spread):
-    """The noise budget at the spread-off lock point (off: its loop and lock voltage) and at both ends of
-    the spread (ends: their loops), with the ring at its band; spread is the model run's depth (share)
-    and rate (Hz). Returns the figures, the comment lines and the lines at the spread-off point."""
-    loop, voltage = off
+    """The noise budget at the spread-off lock point (off: its loop, lock voltage and pump code) and at
+    both ends of the spread (ends: their loops), with the ring at its band; spread is the model run's
+    depth (share) and rate (Hz). Returns the figures, the comment lines and the lines at the spread-off
+    point."""
+    loop, voltage, code = off
     frequencies = noise_common.grid()
     sources, ring_frequency, _ = noise_ring.run(info, workdir, cost, band, voltage, loop.ratio * loop.reference)
-    front = noise_front.run(info, workdir, cost, round(loop.icp / loop_model.UNIT_CURRENT), voltage, loop.ratio)
+    front = noise_front.run(info, workdir, cost, code, voltage, loop.ratio)
     lines = all_lines(loop, frequencies, sources, front, temperature_c, gain_error)
     jitters = jitter_by_line(loop, frequencies, lines)
     total = rss(jitters.values())
