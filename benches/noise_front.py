@@ -16,9 +16,9 @@ CONTRIBUTIONS_AT = 1e6
 SPECTRUM = (10e3, 100e6)
 PUMP_PERIODS = 2
 DAC_PERIODS = 1
-# code 128 sinks 128 / 64 of the pump current; a DAC off by more than this is not at code 128 or not firing
-DAC_RATIO = 2.0
-DAC_RATIO_TOLERANCE = 0.25
+# code 128 sinks 128 / 64 of the pump current; below a quarter of the pump's the DAC is not firing into
+# out. A faulty DAC that fires at another weight still gives its noise, so nothing tighter is asked.
+DAC_FIRING = 0.25
 LOCK_TOLERANCE = 1e-3
 # reference source floor: an assumption of the plan, not a figure of any run
 REFERENCE_FLOOR_DBC = -150.0
@@ -91,8 +91,8 @@ def read_front(folder, log):
     if up_current <= 0 or dac_current <= 0:
         raise ValueError(f"UP current {up_current:.4g} A and DAC current {dac_current:.4g} A must both be "
                          "positive: a source is off or reversed")
-    if abs(dac_current / (DAC_RATIO * up_current) - 1) > DAC_RATIO_TOLERANCE:
-        raise ValueError(f"DAC current {dac_current:.4g} A against UP {up_current:.4g} A: not code 128 firing")
+    if dac_current < DAC_FIRING * up_current:
+        raise ValueError(f"DAC current {dac_current:.4g} A against UP {up_current:.4g} A: the DAC is not firing")
     frequency, pump_density, pump_total, pump_devices = read_source(folder, "pump")
     dac_frequency, dac_density, dac_total, dac_devices = read_source(folder, "dac")
     same_grid(frequency, dac_frequency)

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "vsn", "vsp", "vbp")
 RING_NODES = NODES[:8]
 # the deck's kick schedule: node, first kick, count, charge; a kick every 4.075 periods
-KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 8, 10e-15), ("vsp", 28, 8, 10e-15), ("vbp", 36, 4, 5e-15))
+KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 4, 10e-15), ("vsp", 24, 4, 10e-15), ("vbp", 28, 2, 5e-15))
 SPACING = 4.075
 SETTLE_PERIODS = 6
 # the rails and the mirror gate see the eight edges of a cycle alike, so their sensitivity repeats

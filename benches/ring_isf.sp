@@ -23,10 +23,10 @@ xoutputs vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ring_outputs
 
 * kick schedule
 * One kick every 4.075 expected periods, so that successive kicks land 0.075 of a cycle later in the
-* ring's phase: 20 on p0 cover its cycle, 8 on each rail and 4 on the mirror gate cover the eighth of a
-* cycle that the rails repeat. A kick is a 2 ps triangle of current into the node.
+* ring's phase: 20 on p0 cover its cycle, 4 on each rail and 2 on the mirror gate sample the eighth of a
+* cycle that the rails repeat, over which eight kicks on a rail found its sensitivity within 20% (CI run
+* of 405f31e, every corner). A kick is a 2 ps triangle of current into the node.
 .param spacing={4.075*period}
-.param width=2e-12
 .param a_node={q_node/1e-12}
 .param a_rail={q_rail/1e-12}
 .param a_mirror={q_mirror/1e-12}
@@ -47,17 +47,12 @@ ikick_p0 0 p0 pwl(0 0
 * rails and mirror gate inside the ring, reached by their hierarchical names
 ikick_vsn 0 xring.vsn pwl(0 0
 + {kick(20)} 0 {kick(20)+1p} {a_rail} {kick(20)+2p} 0 {kick(21)} 0 {kick(21)+1p} {a_rail} {kick(21)+2p} 0
-+ {kick(22)} 0 {kick(22)+1p} {a_rail} {kick(22)+2p} 0 {kick(23)} 0 {kick(23)+1p} {a_rail} {kick(23)+2p} 0
++ {kick(22)} 0 {kick(22)+1p} {a_rail} {kick(22)+2p} 0 {kick(23)} 0 {kick(23)+1p} {a_rail} {kick(23)+2p} 0)
+ikick_vsp 0 xring.vsp pwl(0 0
 + {kick(24)} 0 {kick(24)+1p} {a_rail} {kick(24)+2p} 0 {kick(25)} 0 {kick(25)+1p} {a_rail} {kick(25)+2p} 0
 + {kick(26)} 0 {kick(26)+1p} {a_rail} {kick(26)+2p} 0 {kick(27)} 0 {kick(27)+1p} {a_rail} {kick(27)+2p} 0)
-ikick_vsp 0 xring.vsp pwl(0 0
-+ {kick(28)} 0 {kick(28)+1p} {a_rail} {kick(28)+2p} 0 {kick(29)} 0 {kick(29)+1p} {a_rail} {kick(29)+2p} 0
-+ {kick(30)} 0 {kick(30)+1p} {a_rail} {kick(30)+2p} 0 {kick(31)} 0 {kick(31)+1p} {a_rail} {kick(31)+2p} 0
-+ {kick(32)} 0 {kick(32)+1p} {a_rail} {kick(32)+2p} 0 {kick(33)} 0 {kick(33)+1p} {a_rail} {kick(33)+2p} 0
-+ {kick(34)} 0 {kick(34)+1p} {a_rail} {kick(34)+2p} 0 {kick(35)} 0 {kick(35)+1p} {a_rail} {kick(35)+2p} 0)
 ikick_vbp 0 xring.vbp pwl(0 0
-+ {kick(36)} 0 {kick(36)+1p} {a_mirror} {kick(36)+2p} 0 {kick(37)} 0 {kick(37)+1p} {a_mirror} {kick(37)+2p} 0
-+ {kick(38)} 0 {kick(38)+1p} {a_mirror} {kick(38)+2p} 0 {kick(39)} 0 {kick(39)+1p} {a_mirror} {kick(39)+2p} 0)
++ {kick(28)} 0 {kick(28)+1p} {a_mirror} {kick(28)+2p} 0 {kick(29)} 0 {kick(29)+1p} {a_mirror} {kick(29)+2p} 0)
 
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
 
@@ -65,7 +60,7 @@ ikick_vbp 0 xring.vbp pwl(0 0
 * switches and the wire load make stiff; the phase steps of 1 fC kicks, about a picosecond, stay well
 * above the integration error
 .options method=gear maxord=2 chgtol=1e-17 klu
-.tran 1p {settle+40*spacing+2*period} 0 {period/200} uic
+.tran 1p {settle+30*spacing+2*period} 0 {period/200} uic
 
 .control
 set wr_singlescale

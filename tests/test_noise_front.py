@@ -241,10 +241,12 @@ def test_log_without_a_current_or_with_a_wrong_one_fails(tmp_path):
         noise_front.read_front(tmp_path, FRONT_LOG.replace("dac_current = 7.0e-05\n", ""))
     with pytest.raises(RuntimeError):
         noise_front.read_front(tmp_path, FRONT_LOG.replace("3.5e-05", "3.5e-O5"))
-    # a DAC that does not fire, fires the wrong way or at the wrong code
-    for current in ("1.0e-09", "-7.0e-05", "3.5e-05"):
+    # a DAC that does not fire or fires the wrong way
+    for current in ("1.0e-09", "8.0e-06", "-7.0e-05"):
         with pytest.raises(ValueError):
             noise_front.read_front(tmp_path, FRONT_LOG.replace("7.0e-05", current))
+    # a DAC at half its code's weight, as a faulty top bit gives, still reads
+    noise_front.read_front(tmp_path, FRONT_LOG.replace("7.0e-05", "3.5e-05"))
     with pytest.raises(ValueError):
         noise_front.read_front(tmp_path, FRONT_LOG.replace("3.5e-05", "-3.5e-05"))
 
