@@ -29,7 +29,7 @@ First review
      - DAC charge lands 1.3 to 3 periods after the pump's variable charge, leaving 2.6 to 7 ps in band and 15 mV of reference-rate ripple.
      - serious
      - Pump and DAC charge a 4 pF sampling capacitor, and only the net charge moves into the filter, three to four periods after the divider edge.
-     - Settle bench (``vctrl_ripple_mv``), 0.03 to 0.06 mV in the behavioural cases at tt. The transistor settle run, the model and the noise budget are pending.
+     - Settle bench (``vctrl_ripple_mv``), 0.03 to 0.06 mV in the behavioural cases at tt. The transistor settle run gives 0.16, 0.14 and 0.41 mV at tt, ss and ff, and the noise budget's DAC truncation and quantisation residue lines 0.27 and 0.16 ps at tt (CI run of 405f31e).
    * - DR4
      - An UP pulse of four periods at 185 uA lifts the pump node past the supply, so pump charge compresses with p and cancellation breaks.
      - serious
@@ -49,7 +49,7 @@ First review
      - 1.5 ps sigma per quadrature spacing fails the 4 ps limit in half the seed sets.
      - serious
      - 1.0 ps sigma per spacing, with the ring and its buffers in the mismatch bench.
-     - ``spine_mc``, row ``quadrature_mismatch``. Unmet at 6.48 ps, with 1.9 to 3.5 ps sigma per spacing, most of it from the clock buffers (pending).
+     - ``spine_mc``, row ``quadrature_mismatch``: met at 3.18 ps with the ring ten times and the clock buffers four times the first cut, 1.2 to 1.4 ps sigma per spacing (CI run of 405f31e), after 6.48, 6.92, 6.69 and 6.30 ps in four earlier attempts (failure note on ring and buffer mismatch). The sigma is still above the 1.0 ps budget.
    * - DR8
      - A 7-bit code of 32 (p + 2) wraps to 0 about once in 400,000 cycles.
      - serious
@@ -137,7 +137,7 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - The first-cut ring (67 uW) alone integrates to about 4.7 ps against a 1.5 ps share.
      - serious
      - The noise budget sets the ring's scale, devices and capacitors scaled together.
-     - Noise budget not built yet (pending ``jitter_spread_off``, ``jitter_spread_on``).
+     - Noise budget in the model bench, rows ``jitter_spread_off`` and ``jitter_spread_on``: the first cut's ring alone gave 4.55 ps shaped by the loop at tt (-91.7 dBc/Hz free-running at 1 MHz, by hand on the model bench's decks); scaled ten times, devices and capacitors together, it gives -101.6 dBc/Hz and 1.47 ps thermal with 0.14 ps flicker, and the total is 2.49 ps spread off and 2.54 ps spread on at tt (an estimate from simulated sensitivities and device noise, CI run of 405f31e). The osc bench in the same run covers 0.525 to 2.317, 0.302 to 1.696 and 0.949 to 3.033 GHz with at least 9.44, 6.14 and 11.10% overlap at tt, ss and ff.
    * - DR16
      - A preset error of 1 to 5 mV on C1 stretches the settle run to 2.7 to 5.4 us.
      - serious
@@ -167,12 +167,12 @@ The third review read the netlists, decks and logs of a clean CI run after the f
      - Trim accuracy was stated as 3%; a code step is 4.9% at the smallest current and C1 biases the count.
      - minor
      - Wait 7.5 us before each count window, state the trim error as 5%.
-     - Logic bench, trim cases at N = 9.95 with gain 1.66 times and R 1.2 times, and N = 12.5 with gain 0.59 times and R 0.8 times: codes within one step of the target (model with the plan's parameters). Forced bench: the forced step follows Icp R1/8 within 0.33% at levels 22 and 42 at tt, ss and ff, which is the trim's premise. The model bench showed a further error the plan did not budget, the trim measuring the gain away from the lock point (DR24).
+     - Logic bench, trim cases at N = 9.95 with gain 1.66 times and R 1.2 times, and N = 12.5 with gain 0.59 times and R 0.8 times: codes within one step of the target (model with the plan's parameters). Forced bench (pump and filter as transistors in both forced states, rows ``forcing_resistance`` and ``forced_step``): the forced step follows Icp R1/8 within 0.33% at levels 22 and 42 at tt, ss and ff, which is the trim's premise, in the CI run of 405f31e as in earlier runs, and within 1.0% at the four crossings (``make forced-crossings`` on 6357a62). The model bench showed a further error the plan did not budget, the trim measuring the gain away from the lock point (DR24).
    * - DR22
      - Rational fractions such as 0.25 give an 8-cycle pattern of tones instead of shaped noise.
      - minor
      - Force the fraction's least significant bit to 1 inside the modulator.
-     - Modulator bench: at N = 11.25, 12.5 and 10.0 no pattern of moduli repeats with a period up to 64. The closed-form check at N = 11.25 needs the noise budget (pending).
+     - Modulator bench: at N = 11.25, 12.5 and 10.0 no pattern of moduli repeats with a period up to 64. The closed-form check at N = 11.25 (row ``quantisation_formula``) holds within 0.34 dB from 1 to 50 MHz, the bins that stand for 1 to 99 MHz (model bench, CI run of 405f31e).
 
 Fourth review
 -------------
@@ -192,7 +192,7 @@ The fourth review read the netlists, decks and logs of a clean CI run of the loo
      - The ring is starved through a 40-fin footer and a 40-fin header mirrored from a 1-fin diode, all at 20 nm: the diode's flicker reaches the ring multiplied 40 times, and minimum length has the most flicker.
      - serious
      - The control path at twice minimum length or more with a mirror ratio of at most 4.
-     - Ring: footer and header 64 fins, diode 16 fins, its feed 12 fins, fixed devices 10 fins, all at 40 nm. Oscillator bench at tt, ss and ff: coverage 0.519 to 2.041, 0.299 to 1.460 and 0.936 to 2.748 GHz, overlap at least 12.19%, 9.26% and 13.32% (rows ``band_*`` met). The spine's Monte Carlo at tt gives 6.97 ps against 6.69 ps with the 20 nm mirror, so the mirror was not among its main contributors (``quadrature_mismatch`` still pending). The noise budget by device is not built yet.
+     - Ring: footer and header 64 fins, diode 16 fins, its feed 12 fins, fixed devices 10 fins, all at 40 nm. Oscillator bench at tt, ss and ff: coverage 0.519 to 2.041, 0.299 to 1.460 and 0.936 to 2.748 GHz, overlap at least 12.19%, 9.26% and 13.32% (rows ``band_*`` met). The spine's Monte Carlo at tt gives 6.97 ps against 6.69 ps with the 20 nm mirror, so the mirror was not among its main contributors (``quadrature_mismatch`` still pending). The noise budget by device is not built yet. Scaled ten times for the noise budget (640, 160, 120 and 100 fins), the control path gives 12% of the ring's phase noise power at 1 MHz at tt, flicker included (model bench, CI run of 405f31e).
    * - DR24
      - The trim measures the gain at mid-supply while the loop locks up to 35 mV away: 5.04 MHz at ss, and at ff no band reaches N = 9.95 at mid-supply, so the loop closes untrimmed at 8.48 MHz.
      - serious
@@ -262,7 +262,7 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - The plan's rule for the ring's share of jitter took 5.5e5 L1 rad squared outside a 4 MHz loop; the trimmed sampled loop's noise transfer to the ring, 1 - H, is 0.40 at 1 MHz, 0.82 at 2 MHz and 1.32 near 4 MHz, so a ring sized by that rule for 1.5 ps gives about 2.6 ps.
      - serious
      - The rule corrected in the plan: 1.5 ps needs L1 near -101.5 dBc/Hz, 0.9 to 1.8 mW of ring.
-     - Open: the noise budget, which shapes the ring's noise with the sampled loop's 1 - H and gives the ring's share by source, is not built yet (``noise_budget`` in ``signoff/pending``).
+     - Noise budget in the model bench: the ring's free-running phase noise from its impulse sensitivity (charge kicks in one transient) and the device noise of frozen bias points, shaped by the sampled loop's 1 - H. The ring at ten times the first cut (0.81 mW at tt) gives -101.6 dBc/Hz at 1 MHz and 1.47 ps at tt, the rule's prediction for 1.5 ps (CI run of 405f31e).
    * - DR35
      - The plan gave the flow a few CPU minutes; a trial of the stock flow took 42, and a layout fault reruns it.
      - minor
@@ -272,7 +272,7 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - The DAC's unit, 2 fins of 40 nm at about 0.5 uA, sits in weak inversion with a current sigma near 33%; the modulator's own sequence through such a DAC puts the quantisation noise back in band.
      - serious
      - Units sized to a current sigma of at most about 3%, with the master matched to them; the DAC's mismatch residue in the noise budget.
-     - Mismatch bench ``dac_mc`` at tt, row ``dac_mismatch_jitter``: 0.50 ps worst and 0.19 ps median over 30 seeds with units of 12 fins at 2.4 um (a unit's current sigma 0.92% against its own DAC), against 13.40 and 5.47 ps with the 2-fin 40 nm units (``signoff sim`` on 578eb1d and 285e5a8; failure note on DAC units in weak inversion). Over the same seeds the gain error against the pump has a sigma of 2.2% (-4.98% at worst) since the UP source and its replica went to 160 nm (6.8% before; failure note on the UP source's mismatch). Open: the noise budget's DAC mismatch line, which takes the median seed.
+     - Mismatch bench ``dac_mc`` at tt, row ``dac_mismatch_jitter``: 0.50 ps worst and 0.19 ps median over 30 seeds with units of 12 fins at 2.4 um (a unit's current sigma 0.92% against its own DAC), against 13.40 and 5.47 ps with the 2-fin 40 nm units (``signoff sim`` on 578eb1d and 285e5a8; failure note on DAC units in weak inversion). Over the same seeds the gain error against the pump has a sigma of 2.2% (-4.98% at worst) since the UP source and its replica went to 160 nm (6.8% before; failure note on the UP source's mismatch). The noise budget leaves the mismatch residue to this bench, since benches share no result; the median seed would add under 0.01 ps in root-sum-square to its 2.49 ps at tt.
    * - DR37
      - With the DAC 3% low and a leakage offset, divider edges with p near -2 fall before their reference edge, outside a window that opens at that edge.
      - minor
@@ -292,7 +292,7 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - The filter resistors' line was budgeted from the first plan's values; 4kT (R1 + R3) at the measured lock gain of 1.47 GHz/V gives 1.7 ps against the plan's 0.6.
      - serious
      - The line restated at 1.2 ps, by halving the loop's impedance or lowering Kvco where the band overlap allows.
-     - Open: the noise budget by source. This revision keeps the loop's impedance as it was: the DAC's unit left weak inversion by its length, not by a larger Icp.
+     - Noise budget by source (model bench, CI run of 405f31e): the filter resistors give 1.65 ps at tt at the lock gain of 1.50 GHz/V, above the 1.2 ps line, and the total is 2.49 ps against 3.5 ps. The loop's impedance stays as it was: the DAC's unit left weak inversion by its length, not by a larger Icp, and the total holds without the halving.
    * - DR41
      - The largest trimmed pump current is about 160 uA, not 130; the ring's power line is 2.5 mW with the diode's quarter; the local gain at lock stays within about 12% of the trim's.
      - minor
@@ -302,9 +302,9 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - The replica loop puts the noise of ``vbn`` and of its own devices on the UP source's gate: 17.0 pA/sqrt(Hz) at 1 MHz at the tt lock code with the bias cell, an in-band floor near -100 dBc/Hz.
      - serious
      - Filter ``vbp``, and ``vbn`` with it, until the amplifier's and the bias chain's noise lie below the UP source's own from 100 kHz up.
-     - Pump bench, row ``pump_noise_floor``: 3.03 pA/sqrt(Hz) at 1 MHz and -114.8 dBc/Hz at tt, -115.9 at ss and -114.2 at ff, 95.7% of the power at tt from the UP source itself (``signoff sim`` on 31fd7d7; failure note on pump noise through the UP gate). At 100 kHz the amplifier's and bias chain's part is 1.2 pA/sqrt(Hz) against the UP source's 3.3, and the new 100 kOhm resistor's own noise brings the total to 7.0 (by hand at tt). Open: the noise budget's pump and DAC line.
+     - Pump bench, row ``pump_noise_floor``: 3.03 pA/sqrt(Hz) at 1 MHz and -114.8 dBc/Hz at tt, -115.9 at ss and -114.2 at ff, 95.7% of the power at tt from the UP source itself (``signoff sim`` on 31fd7d7; failure note on pump noise through the UP gate). At 100 kHz the amplifier's and bias chain's part is 1.2 pA/sqrt(Hz) against the UP source's 3.3, and the new 100 kOhm resistor's own noise brings the total to 7.0 (by hand at tt). The noise budget's pump and DAC lines, from ``.noise`` of the transistor cells at the lock point, give 0.71 and 0.67 ps at tt (CI run of 405f31e), 0.98 ps together against the plan's 0.6 ps, set by the UP source and the DAC's own units.
    * - DR43
      - The sampler's kT/C, about 0.056 fC rms a cycle, white at the reference rate, was missing from the budget; ``.noise`` at an operating point cannot see it.
      - minor
      - A line of its own in the budget, from the formula with the corner's capacitors.
-     - Open: the noise budget by source.
+     - Noise budget, sampling switch line: 0.46, 0.54 and 0.39 ps at tt, ss and ff (model bench, CI run of 405f31e).

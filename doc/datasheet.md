@@ -6,20 +6,21 @@ Every figure below names the bench that made it and is from transistors on the s
 
 ## Oscillator
 
-Four pseudo-differential stages of 150 nm devices with cross-coupled keepers, starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node. The rails are starved through 40 nm devices, so that their flicker noise is lower than at minimum length: a 64-fin footer on `vctrl`, a 64-fin header mirrored 4 to 1 from a 16-fin diode fed by a 12-fin device on `vctrl`, and fixed 10-fin footer and header that keep the ring running with `vctrl` at 0. The diode branch carries a quarter of the header current, counted in the ring's current below. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters.
+Four pseudo-differential stages of 150 nm devices (80-fin main inverters, 40-fin cross-coupled keepers), starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node (94.4 fF for the top bit). Every device and capacitor is ten times the first cut's, which kept the tuning and lowered the phase noise by 10 dB to the ring's share of the jitter budget (see Noise budget). The rails are starved through 40 nm devices, so that their flicker noise is lower than at minimum length: a 640-fin footer on `vctrl`, a 640-fin header mirrored 4 to 1 from a 160-fin diode fed by a 120-fin device on `vctrl`, and fixed 100-fin footer and header that keep the ring running with `vctrl` at 0. The diode branch carries a quarter of the header current, counted in the ring's current below. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers (8-fin input and 16-fin output inverters, four times the first cut's for quadrature mismatch) load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters.
 
 | Figure (bench `osc`, 64 bands at 0.2 and 0.42 V) | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency of the contiguous coverage | 0.519 GHz | 0.299 GHz | 0.936 GHz |
-| highest frequency of the contiguous coverage | 2.041 GHz | 1.460 GHz | 2.748 GHz |
-| smallest overlap of adjacent bands | 12.19% | 9.26% | 13.32% |
-| largest band step | 3.67% | 5.02% | 2.57% |
-| band nearest 1.125 GHz at 0.31 V | 19 (1.155 GHz) | 4 (1.170 GHz) | 55 (1.146 GHz) |
-| gain in that band at 0.31 V | 1.22 GHz/V | 0.76 GHz/V | 1.85 GHz/V |
-| buffer supply current, eight buffers into their loads | 21.2 uA | 19.9 uA | 25.3 uA |
-| ring supply current | 115 uA | 82 uA | 177 uA |
+| lowest frequency of the contiguous coverage | 0.525 GHz | 0.302 GHz | 0.949 GHz |
+| highest frequency of the contiguous coverage | 2.317 GHz | 1.696 GHz | 3.033 GHz |
+| smallest overlap of adjacent bands | 9.44% | 6.14% | 11.10% |
+| largest band step | 5.31% | 7.14% | 3.40% |
+| band nearest 1.125 GHz at 0.31 V | 21 (1.161 GHz) | 6 (1.179 GHz) | 57 (1.148 GHz) |
+| gain in that band at 0.31 V | 1.24 GHz/V | 0.77 GHz/V | 1.85 GHz/V |
+| buffer supply current, eight buffers into their loads | 46.6 uA | 48.3 uA | 55.7 uA |
+| ring supply current | 1,154 uA | 823 uA | 1,772 uA |
+| CPU seconds, Newton iterations | 345 s, 490,159 | 274 s, 409,597 | 406 s, 601,398 |
 
-The table is the `osc` bench of the CI run of 1549e56, with the 40 nm control path: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The 20 nm control path gave 96, 62 and 156 uA and 1.02, 0.59 and 1.71 GHz/V. The ring draws far less than its 2 mW budget, and its phase noise has not been estimated yet. Near the loop's operating point the new control path raises the gain, and its curvature is the same kind as before (by-hand runs of the ring-count deck, ±10 mV steps):
+The table is the `osc` bench of the CI run of 405f31e: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The first cut (CI run of 1549e56, ring a tenth of this size, buffers a quarter) covered 0.519 to 2.041, 0.299 to 1.460 and 0.936 to 2.748 GHz with at least 12.19, 9.26 and 13.32% overlap, and drew 115, 82 and 177 uA. Scaled ten times, the ring sees the buffers, the plate wires and the fixed wire loads as a smaller share of each node, so its range rose and the bit capacitors, set slightly above binary weights for the first cut's plate wire, left a smaller overlap and larger steps. The ring draws 0.81 mW at tt, inside its 2.5 mW budget. Near the loop's operating point the first cut's curves were (by-hand runs of the ring-count deck, ±10 mV steps, 20 nm control path in brackets):
 
 | Corner, band | frequency at 0.27 / 0.28 / 0.29 V | gain at 0.28 V (20 nm path) | gain at mid-supply (20 nm path) |
 |---|---|---|---|
@@ -129,14 +130,14 @@ The 24 parts took 75.0 CPU minutes. Each part stays well inside the bench's 16-m
 
 Each lane segment is a driver stage and a wire stage, then 150 um of wire as three pi sections. A stage is one repeater cell of one, two or four units' size: `spine_repeater` (two 24-fin inverters with a 12-fin cross-coupled pair) for the first driver, `spine_repeater_double` for the later drivers and `spine_repeater_quad` for every wire stage. A cell of several units has one device per position with the units' total fins, which costs the simulator a quarter of four parallel units and carries the same mismatch. Every lane is tapped after an even number of inversions.
 
-| Figure (bench `spine`, real ring and buffers at about 1.1 GHz, `signoff sim` runs) | tt | ss | ff |
+| Figure (bench `spine`, real ring and buffers at about 1.1 GHz, CI run of 405f31e) | tt | ss | ff |
 |---|---|---|---|
-| duty cycle at lane 3, worst phase | 49.96% | 49.85% | 49.99% |
-| quadrature spacing error at lane 3 | 0.14 ps | 0.62 ps | 0.01 ps |
+| duty cycle at lane 3, worst phase | 49.96% | 49.83% | 49.99% |
+| quadrature spacing error at lane 3 | 0.14 ps | 0.63 ps | 0.01 ps |
 | lane 1 / 2 / 3 delay against lane 0 | 31 / 63 / 93 ps | 43 / 87 / 127 ps | 22 / 46 / 67 ps |
-| spine power | 0.75 mW | 0.73 mW | 0.86 mW |
+| spine power | 0.78 mW | 0.80 mW | 0.89 mW |
 
-Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt in the CI run of 1549e56) the worst spacing error at lane 3 is 6.97 ps against the 4 ps limit, with 2.4 to 3.2 ps sigma per spacing; with the ring's 20 nm control mirror it was 6.69 ps (CI run of ed9a322), and with the earlier parallel units 6.48 ps. Both spine benches run the ring and buffers alone for ten cycles, then start the plain deck from an operating point with the ring held midway between the rising edges of p0 and p2; the mismatch bench runs its 30 seeds in one ngspice process at a 3 ps step. The table is the CI run of 1549e56, with the ring's 40 nm control path. Most of the mismatch comes from the small clock buffers and the ring stages, not from the spine: the control path at 40 nm with a mirror of ratio 4 cut its own mismatch several times over and left the figure where it was.
+Over 30 fixed seeds of threshold mismatch (bench `spine_mc` at tt in the CI run of 405f31e) the worst spacing error at lane 3 is 3.18 ps against the 4 ps limit, with 1.18 to 1.44 ps sigma per spacing, with the ring ten times the first cut and the clock buffers four times. The earlier attempts gave 6.97 ps (CI run of 1549e56, 40 nm control path), 6.69 ps with the ring's 20 nm control mirror (CI run of ed9a322), 6.48 ps with the earlier parallel units and 6.30 ps with the larger ring and the first cut's buffers (`signoff sim` on a5d7763). Both spine benches run the ring and buffers alone for ten cycles, then start the plain deck from an operating point with the ring held midway between the rising edges of p0 and p2; the mismatch bench runs its 30 seeds in one ngspice process at a 3 ps step. The buffers still set most of the spread: the sigma per spacing is above the plan's 1.0 ps, so another set of 30 seeds would exceed 4 ps in about a quarter of sets (failure note on ring and buffer mismatch).
 
 ## Loop
 
@@ -155,23 +156,23 @@ The levels `pll_core` (loop) and `ronspire` (loop, spine and lane loads) are han
 | div, vctrl | divider output and control voltage, for the logic and the benches |
 | lane0_i .. lane3_qb | the four phases at each lane |
 
-The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model at the delays of its own run of the retimer bench (see Front end), presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of e72cbb5 (`.ci/run` on a fresh clone, 8 cores, nothing else running), with the pump and DAC of this revision (see Charge pump and cancellation DAC); the CI run of 60425a4, with the first cut's pump and DAC, gave 0.95, 0.26 and 1.26 us, -72.2, -74.9 and -68.8 dBc and 3.4, 7.6 and 3.7%:
+The closed loop settles after a 500 ps reference step with the front end as transistors (bench `settle`, N = 11.25). The bench counts the ring as the model bench does (the band, level and trim that the logic's searches pick, one band at one level a short run), fits its behavioural oscillator to that curve and its divider to a run of the transistor divider at modulus 11 (the delay at 11 and 12 differed by at most 0.11 ps), finds the front end's lock gap from a charge-balance run of bias, PFD, pump, DAC and filter as transistors with the retimer's model at the delays of its own run of the retimer bench (see Front end), presets every filter node from the inverse of the fitted tuning curve, and runs 2.1 us with bias, PFD, pump, DAC and filter as transistors and the modulator through `d_cosim`. The deck is plain (`benches/settle.sp`): the ring, divider and retimer come from `spice/behavioural/` with the ports of the blocks they stand for, a small include chooses each block's cell or model, and the retimer runs on the opposite ring phase as it does in `pll_core`. Each corner below is the bench's run in the CI run of 405f31e (`.ci/run` on a fresh clone, 8 cores, nothing else running), with the ring ten times the first cut and the larger clock buffers; the CI run of e72cbb5, with the first cut's ring and buffers, gave 1.12, 0.30 and 1.42 us, -72.0, -74.6 and -67.7 dBc and 2.4, 8.5 and 4.9%, and that of 60425a4, with the first cut's pump and DAC, 0.95, 0.26 and 1.26 us:
 
 | Figure (bench `settle`, front end as transistors) | tt | ss | ff |
 |---|---|---|---|
-| settled to 10 ps (2% of the step) | 1.12 us | 0.30 us | 1.42 us |
-| overshoot | 12.6% | 14.3% | 9.8% |
-| phase offset at the end against the baseline | 5.4 ps | -0.8 ps | 6.5 ps |
-| reference spur (second harmonic) | -72.0 dBc (-87.6) | -74.6 dBc (-92.5) | -67.7 dBc (-79.9) |
-| coherent 100 MHz part of `vctrl`, peak | 34.1 uV | 33.1 uV | 41.9 uV |
-| reference-rate ripple of `vctrl`, peak to peak | 0.15 mV | 0.16 mV | 0.41 mV |
-| filter's own leakage at the lock voltage, into Cs and the R1/C2 node | -4.9 nA | +194.3 nA | -1.6 nA |
-| band, lock voltage, fitted gain | 19, 0.289 V, 1,469 MHz/V | 4, 0.266 V, 1,121 MHz/V | 55, 0.300 V, 1,958 MHz/V |
-| pump code, lock gap | 32, 1,840.4 ps | 35, 1,774.0 ps | 30, 1,858.0 ps |
-| behavioural retimer's fire and sample starts (retimer bench), periods | 1.5389, 3.5425 (1.5389, 3.5424) | 1.5528, 3.5570 (1.5528, 3.5570) | 1.5297, 3.5332 (1.5297, 3.5328) |
-| sampled-loop model on the same step: largest difference from the run, share of the step | 2.4% | 8.5% | 4.9% |
-| phase step: CPU seconds, time points, Newton iterations | 1,129 s, 188,617, 563,577 | 1,043 s, 169,450, 500,734 | 1,225 s, 206,507, 620,801 |
-| characterisation: CPU seconds, Newton iterations | 96 s, 91,197 | 82 s, 79,674 | 117 s, 110,772 |
+| settled to 10 ps (2% of the step) | 1.18 us | 0.27 us | 1.50 us |
+| overshoot | 12.7% | 16.7% | 9.9% |
+| phase offset at the end against the baseline | 5.5 ps | -0.6 ps | 7.0 ps |
+| reference spur (second harmonic) | -71.8 dBc (-87.1) | -75.5 dBc (-93.7) | -67.6 dBc (-79.7) |
+| coherent 100 MHz part of `vctrl`, peak | 34.3 uV | 29.0 uV | 42.4 uV |
+| reference-rate ripple of `vctrl`, peak to peak | 0.16 mV | 0.14 mV | 0.41 mV |
+| filter's own leakage at the lock voltage, into Cs and the R1/C2 node | -4.8 nA | +198.4 nA | -1.6 nA |
+| band, lock voltage, fitted gain | 21, 0.285 V, 1,499 MHz/V | 6, 0.259 V, 1,163 MHz/V | 57, 0.299 V, 1,967 MHz/V |
+| pump code, lock gap | 32, 1,839.9 ps | 34, 1,773.3 ps | 30, 1,858.3 ps |
+| behavioural retimer's fire and sample starts (retimer bench), periods | 1.5320, 3.5359 (1.5320, 3.5358) | 1.5436, 3.5481 (1.5436, 3.5481) | 1.5246, 3.5282 (1.5246, 3.5279) |
+| sampled-loop model on the same step: largest difference from the run, share of the step | 2.7% | 4.4% | 5.0% |
+| phase step: CPU seconds, time points, Newton iterations | 1,107 s, 196,073, 588,202 | 1,007 s, 176,033, 522,567 | 1,194 s, 215,890, 654,607 |
+| characterisation: CPU seconds, Newton iterations | 119 s, 112,023 | 108 s, 103,244 | 156 s, 135,727 |
 
 The reference spur is the coherent part of `vctrl` at the reference frequency over the run's last 50 reference cycles, with its least-squares line removed, taken as a narrowband FM sideband through the run's fitted gain: 20 log10(Kvco V1 / (2 f_ref)) with V1 its peak amplitude, and the same at twice the reference frequency. Before the forcing network moved onto Cs its off drivers' leakage ramped C2 between samples and gave -55.4 dBc at ss (-74.1 dBc at tt, -69.1 dBc at ff, CI run of 7bf83bc). The lock gap balances the pump's net charge against the filter's own leakage at the lock voltage, an operating point of the idle filter (`benches/filter_leak.sp`); at ss the loop holds the 194 nA with a pulse about 49 ps shorter, and without it in the preset the run started away from lock and did not settle (see the failure note on the settle run's preset). The behavioural retimer fires on the second clock edge after the divider edge and samples on the fourth, as the transistor retimer does, with the clock-to-output delays of the retimer bench at the corner, which the settle and lock benches each run for themselves (6 CPU seconds at tt); the table's starts are counted as the retimer bench counts them, from half a period before the clock edge that captures div. The CI run of 1549e56, whose retimer model fired a period early and whose preset left out the leakage, gave 0.76, 1.55 and 1.17 us and 2.5, 3.2 and 2.8% at tt, ss and ff.
 
@@ -187,18 +188,18 @@ With behavioural blocks the same bench closes in seconds; its cases in `tests/ca
 | oscillator fitted to the ring with its buffers (band 21, lock at 0.319 V, 902 MHz/V), pump code 53 (`LOOP_CASE=tests/cases/loop_step4_fitted_ring.toml signoff sim signoff/ronspire.toml settle --corner tt`) | none in the loop | 1.53 us |
 | the bench's own setting (table above) | front end | 0.95 us |
 
-The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model at the delays of its own run of the retimer bench: at tt and pump code 32 the balance gap was 1,779.5 ps in the settle run on commit d97a0ba, and 1,780.8 ps with the transistor retimer in the same deck by hand, at 78 CPU seconds and a 5 ps maximum step against 32 at 50 ps) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. The lock gap of the front-end run balances the filter's own leakage at the lock voltage, as in the settle bench. Figures from the CI run of e72cbb5. The deck starts with `uic`, so it presets the pump's filtered gates and `dump` from the front-end run's operating point and holds `vbn` and the UP gate there for its first nanosecond: without the hold, the drains of the devices on `vbn` lifted it 3.3 mV in 0.2 ns at tt as they rose from 0 V, 6% of the DAC's current, which the gate's 10.8 us pole kept for the whole run, and the correction at tt fell to +0.11 mV (`signoff sim` at tt on 578eb1d):
+The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, with the spine's first stage (two `spine_repeater` cells) as the buffers' load on its own supply; the quad repeaters that this stage drives are left out, as in the oscillator bench, since they shape only its output edge. The spine lies outside the feedback path and the buffers isolate it from the ring, so the ten-cycle run leaves out the rest of the spine and the lanes, which the spine benches judge with the real ring and buffers. The bench fills the deck with a small setup file: the searched band and pump code, the preset lock voltage on every filter node and the reference edges 200 ps early. It counts the ring as the settle bench does, makes one front-end charge-balance run (the settle bench's deck, with the retimer's model at the delays of its own run of the retimer bench: at tt and pump code 32 the balance gap was 1,779.5 ps in the settle run on commit d97a0ba, and 1,780.8 ps with the transistor retimer in the same deck by hand, at 78 CPU seconds and a 5 ps maximum step against 32 at 50 ps) and a 12.7 ns start run of ring, buffers, divider and retimer (`benches/lock_start.sp`) for the first divider edge. The run starts from `uic` with the ring pattern, the static lines and every flop preset, because the IP's operating point fails in gmin and source stepping; the UP source's gate `vbp` is preset from the front-end run's operating point (see the failure note on the lock run). The modulator runs alone in `d_cosim`: in the closed state it is the only logic that acts within ten reference cycles, and presetting the whole `ronspire_ctrl` into its closed state would need a test hook in the product. The spine and lanes' power comes from a short run of ring, buffers, spine and own-transistor lane buffers at the lock run's band and control voltage (`benches/power.sp`), and `power_mw` is the sum of the two runs. The lock gap of the front-end run balances the filter's own leakage at the lock voltage, as in the settle bench. Figures from the CI run of 405f31e; with the first cut's ring and buffers (CI run of e72cbb5) the loop and spine drew 1.16, 1.13 and 1.30 mW, and the ten cycles took 206,856, 163,835 and 239,285 Newton iterations. The deck starts with `uic`, so it presets the pump's filtered gates and `dump` from the front-end run's operating point and holds `vbn` and the UP gate there for its first nanosecond: without the hold, the drains of the devices on `vbn` lifted it 3.3 mV in 0.2 ns at tt as they rose from 0 V, 6% of the DAC's current, which the gate's 10.8 us pole kept for the whole run, and the correction at tt fell to +0.11 mV (`signoff sim` at tt on 578eb1d):
 
 | Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
 | count errors | 0 | 0 | 0 |
-| correction sign (`vctrl` change) | +1 (+0.84 mV) | +1 (+1.03 mV) | +1 (+0.38 mV) |
-| power, loop and spine (loop, spine) | 1.16 mW (0.39, 0.76) | 1.13 mW (0.40, 0.73) | 1.30 mW (0.45, 0.84) |
-| band, pump code, lock voltage | 19, 32, 0.288 V | 4, 35, 0.263 V | 55, 30, 0.299 V |
-| lock gap, filter's own leakage | 1,840.4 ps, -4.9 nA | 1,774.0 ps, +194.5 nA | 1,858.0 ps, -1.6 nA |
-| net charge on Cs in the first cycle, first DAC charge | +6.4 fC, 55.2 fC | +7.0 fC, 63.6 fC | +5.8 fC, 53.7 fC |
-| ten-cycle run: CPU seconds, time points, Newton iterations | 944 s, 61,830, 206,856 | 756 s, 48,746, 163,835 | 1,038 s, 71,743, 239,285 |
-| characterisation and power run: CPU seconds | 110 s, 17 s | 100 s, 16 s | 151 s, 19 s |
+| correction sign (`vctrl` change) | +1 (+0.69 mV) | +1 (+0.86 mV) | +1 (+0.22 mV) |
+| power, loop and spine (loop, spine) | 1.81 mW (1.05, 0.77) | 1.51 mW (0.78, 0.72) | 2.42 mW (1.57, 0.85) |
+| band, pump code, lock voltage | 21, 32, 0.284 V | 6, 34, 0.255 V | 57, 30, 0.298 V |
+| lock gap, filter's own leakage | 1,839.9 ps, -4.8 nA | 1,773.2 ps, +198.5 nA | 1,858.3 ps, -1.5 nA |
+| net charge on Cs in the first cycle, first DAC charge | +6.3 fC, 55.2 fC | +6.8 fC, 61.8 fC | +5.5 fC, 53.7 fC |
+| ten-cycle run: CPU seconds, time points, Newton iterations | 1,015 s, 72,518, 242,715 | 773 s, 58,618, 195,619 | 1,040 s, 80,050, 269,067 |
+| characterisation and power run: CPU seconds | 127 s, 19 s | 138 s, 14 s | 168 s, 20 s |
 
 The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop now locks near level 26 (0.28 V) with the trim's code for the gain there, code 30 to 35, where the band search at half the supply had locked near 0.35 V with codes 77 to 94; the pump's charge and so the `vctrl` correction in ten cycles are smaller, and the loop draws about half the power it did.
 
@@ -222,6 +223,25 @@ CPU minutes a corner of each bench in the CI run of e72cbb5 (`.ci/run` on a fres
 | planted faults (wall; two patched copies ran, the DAC fault's patch did not apply) | 4.6 | | | 8 in all |
 
 The CI run of 8da7b5b, which differs only in the planted DAC fault's patch and in documents, took the same Newton iterations at about 23% more CPU each (settle 25.2, 21.4 and 27.6 and lock 21.0, 16.0 and 24.9 CPU minutes at tt, ss and ff), 42 minutes and 224.4 CPU minutes in all, with the three faults in 7.7 minutes of wall. The DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The pump bench runs at tt only, for its noise row, and `dac_mc` at tt. The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
+
+## Crossings
+
+Each block's shortest bench also runs once at the specification's crossings, outside CI (`make crossings`, or `make BLOCK-crossings` for one block): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and the passives against the transistors (ss with R and C at 0.8, ff with R and C at 1.2). The table is one run of every target on 6357a62, the ring ten times the first cut and the clock buffers still of the first cut, three runs at a time; a failed run is given with its first error. The PFD, retimer and clock buffer scale no passive, so their passives settings are the plain ss and ff corners.
+
+| Block (bench) | slow and cold | fast and hot at low supply | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|
+| bias (`bias`), reference current | 6.63 uA | 16.59 uA | not run: signoff refuses a deck whose text never names the scaled passive | not run, as at ss |
+| PFD (`pfd`), reset delay, gain error | 29.6 ps, 2.90 ps | 28.7 ps, 4.80 ps | 36.8 ps, 5.54 ps | 20.7 ps, 3.21 ps |
+| retimer (`retimer`), fire width error at 1.0 GHz | failed: operating point, timestep too small at a clock buffer's inner node | +1.33 ps | +0.61 ps | +1.06 ps |
+| filter (`filter`), switch on resistance low / high, charge injection low / high | failed: operating point, timestep too small | 48.2 / 63.7 Ohm, -0.73 / +0.69 fC | 72.9 / 108.5 Ohm, -1.36 / -0.13 fC | 37.1 / 45.5 Ohm, -0.70 / +0.31 fC |
+| pump (`pump`), in-band floor, worst UP/DN mismatch | failed: DC sweep at code 77 (code 28 alone: mismatch +0.06%) | -116.9 dBc/Hz, -1.07% | -118.3 dBc/Hz, -5.84% | -112.5 dBc/Hz, -0.12% |
+| DAC (`dac`), gain error at 0.2 / 0.42 V | -1.95 / -1.10% | -1.94 / -0.87% | -1.10 / -0.92% | -2.16 / -1.23% |
+| forcing network (`forced`), Thevenin resistance and forced step against R1/8 | -0.04%, -0.03% | +0.25%, +0.25% | +1.06%, +1.00% | -0.46%, -0.43% |
+| divider (`divider`), count errors over 20 cycles, delay | 0, 74.2 ps | failed: the start run stops at 34 ps, timestep too small | 0, 83.5 ps | 0, 53.2 ps |
+| oscillator (`osc`), coverage, smallest overlap | 0.377 to 2.421 GHz, 8.99% | 0.640 to 1.968 GHz, 8.63% | 0.417 to 1.718 GHz, 8.12% | 0.712 to 3.056 GHz, 9.39% |
+| spine (`spine`), quadrature error and duty cycle at lane 3 | failed: the bench's band table has no entry for ss at -40 °C, so the ring ran at 1.65 GHz | 0.15 ps, 49.96% | 0.30 ps, 49.88% (ring at 1.36 GHz) | failed: the table takes no account of the passives, so the ring ran at 0.89 GHz |
+
+Every row that these benches read was met where the run gave a figure: `band_cover_low`, `band_cover_high` and `band_overlap` at all four, `forcing_resistance` and `forced_step` at all four, `divider_transitions` at three, `pump_noise_floor` at three, and `duty_cycle` and `quadrature_corners` at two. The six failures stay on the open list; none has been mended, and no crossing has become a row of its own. Two large figures have no row: the pump's UP/DN mismatch of -5.84% at code 215 with the passives at 0.8 (-1.52% at ss), and the DAC's nonlinearity of 1.82 LSB at 0.2 V there (0.35 LSB at tt).
 
 ## Logic
 
@@ -340,6 +360,44 @@ The pump model's scale is the measured current a code over the fitted bias curre
 
 Before the level search the trim measured the ring's gain at mid-supply, and the lock point's own gain differed from it by 31% at ss and 128% at ff, where N = 9.95 failed calibration (see the failure note on the trimmed gain).
 
+## Noise budget
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter figures are estimates from simulated sensitivities and device noise, not from a noisy run. The model bench builds the budget at its corner, at N = 11.25, from transistor runs of the blocks and the sampled-loop model (`benches/noise_budget.py`).
+
+The ring's phase noise comes from its impulse sensitivity and its devices' noise. One transient of the ring with its eight buffers and their loads (`benches/ring_isf.sp`), at the calibrated band and lock voltage, puts 40 small charge kicks on the ring: 20 of 1 fC on p0 across its cycle, 8 of 10 fC on each starved rail and 4 of 5 fC on the header mirror's gate. Each kick's phase step, read from straight-line fits of the differential crossings before and after it, over the charge is the sensitivity at the phase where it landed; the other ring nodes repeat p0's with their measured delays, and the rails and mirror gate repeat every eighth of a cycle. At four bias points spread over an eighth of a cycle, `benches/ring_noise.sp` holds every ring node, both rails and the mirror gate at their voltages from the transient and runs `.noise` at 10 kHz and 100 MHz with the current of each held node as its output, which gives every device's noise current into the nodes it joins. The two points split each device's noise into a thermal density and a flicker coefficient. A device's channel noise leaves one held node for another, so its sensitivity is the difference of the two nodes'. Devices that repeat each other a fraction of a cycle apart (a stage's device on either side of any stage) form a class whose samples cover the cycle. The ring's phase noise is then
+
+S_phi(f) = sum over devices of <Gamma^2 S_thermal> / (2 pi f)^2 + sum over devices of <Gamma sqrt(K_flicker)>^2 / f / (2 pi f)^2, and L(f) = S_phi / 2,
+
+with the averages taken over the cycle. The band switches' noise reaches the ring through their capacitors and is counted as the held nodes see it. The buffers' own additive noise and the spine are left out.
+
+The front end's sources come from `.noise` of the transistor cells at the lock point (`benches/front_noise.sp`): the pump with UP steered into a held output, with the bias cell and the pump's replica amplifier in circuit, and the DAC at code 128 fed from the pump's `vbn`. Each is a current density that flows for its part of the cycle (two oscillator periods for the pump, one for the DAC), and so a charge on Cs each reference cycle. The filter's `.noise` at `vctrl` (`benches/filter_noise.sp`), weighted over the cycle by the sample switch's open and closed times, gives the resistors' voltage noise, which reaches the output through Kvco / f. The sampling switch leaves kT Cs C2 / (Cs + C2) of charge at each share, and the reference source is taken at a floor of -150 dBc/Hz, an assumption of this budget and not a simulated figure. The quantisation residue and the DAC's truncation come from the modulator's own sequence (the logic's modulator, bit-exact in Python) with the DAC gain error that the model bench measures against the pump.
+
+Each source is shaped by the sampled loop at the lock point's own gain and the code the logic chose: charge on Cs through the charge transfer, the ring and the voltage on `vctrl` through the oscillator's transfer |1 - H|, and the reference and quantisation through H. A source sampled at the reference rate is computed to 50 MHz through the sampled loop, and its images from 50 to 100 MHz are the line at f_ref - f weighted by the continuous loop's response at f against f_ref - f. The jitter is sqrt(2 int L(f) df) / (2 pi f_out) from 1 to 100 MHz. With the spread on, the budget is taken at both ends of the triangle with the gain and code of the spread calibration, and the output's tracking error of the measured triangle (its odd phase harmonics through 1 - H, between 1 and 100 MHz) is added in root-sum-square; the worst end is the figure.
+
+| Line, rms jitter 1 to 100 MHz (bench `model`, N = 11.25, spread off) | tt | ss | ff | Plan's line |
+|---|---|---|---|---|
+| ring, thermal | 1.47 ps | 3.04 ps | 0.94 ps | 1.5 ps with flicker |
+| ring, flicker | 0.14 ps | 0.18 ps | 0.12 ps | |
+| pump, with the bias and replica | 0.71 ps | 0.69 ps | 0.76 ps | 0.6 ps with the DAC |
+| DAC | 0.67 ps | 0.68 ps | 0.71 ps | |
+| filter resistors R1 and R3 | 1.65 ps | 1.68 ps | 1.66 ps | 1.2 ps |
+| sampling switch, kT/C of each share | 0.46 ps | 0.54 ps | 0.39 ps | 0.4 ps |
+| reference, -150 dBc/Hz floor assumed | 0.14 ps | 0.13 ps | 0.14 ps | 0.2 ps |
+| quantisation residue at the measured DAC gain error | 0.16 ps | 0.13 ps | 0.21 ps | 0.6 ps at 3% |
+| DAC truncation | 0.27 ps | 0.23 ps | 0.30 ps | 0.4 ps |
+| total, spread off (`jitter_off_ps`) | 2.49 ps | 3.66 ps | 2.25 ps | 2.2 ps (limit 3.5 at tt) |
+| total, spread on, worst end with the tracking error (`jitter_on_ps`) | 2.54 ps | 3.69 ps | 2.30 ps | limit 4, stretch 3 at tt |
+| ring phase noise at 1 MHz, free-running | -101.6 dBc/Hz | -95.9 dBc/Hz | -105.1 dBc/Hz | -101.5 dBc/Hz |
+| closed form against the modulator's sequence, worst bin 1 to 50 MHz (`qn_formula_error_db`) | 0.34 dB | 0.34 dB | 0.34 dB | limit 1 dB |
+| residue at a 5% DAC gain error with truncation, 1 to 50 MHz (`residue_5pct_ps`) | 0.60 ps | 0.47 ps | 0.78 ps | 1.0 ps |
+| lock point of the budget: band, voltage, local gain, Icp | 21, 0.285 V, 1,498 MHz/V, 32.4 uA | 6, 0.258 V, 1,158 MHz/V, 34.1 uA | 57, 0.298 V, 1,961 MHz/V, 30.8 uA | |
+
+The table is the model bench in the CI run of 405f31e; all of it is an estimate from simulated sensitivities and device noise on the transistor schematics, and the sampled-loop model. That run took the front end's noise at the pump code nearest Icp / 1 uA instead of the logic's code, one code apart at tt; the budget now takes the logic's code. The rows are held at tt, where the total is 2.49 ps against 3.5 ps and 2.54 ps with the spread on against the 3 ps stretch. At ss the ring is 6 dB noisier (hot, at 0.665 V and 71% of tt's current) and the total is 3.66 ps; the specification sets no jitter there. The filter resistors are the largest line at tt, 1.65 ps against the plan's 1.2 ps, because the lock gain is 1.5 GHz/V rather than 1.03 (DR40); the total leaves the loop's impedance as it is. The pump and DAC together give 0.98 ps against 0.6 ps, both set by their own output devices (the UP source 96% of the pump's noise power at 1 MHz and the DAC's bit-7 source 95% of the DAC's, in a run of `benches/noise_front.py` by hand at tt with the first cut's ring). The ring's noise power at 1 MHz comes from its main inverters (52%) and keepers (36%), and the control path's six devices give the remaining 12%. The DAC mismatch residue is judged by its own bench (`dac_mc`, 0.19 ps median), which shares no result with this one, and would add under 0.01 ps in root-sum-square.
+
+![Phase noise by source at tt](phase_noise.png)
+
+The specification's closed form for quantisation with cancellation off, L(f) = (2 pi)^2 / (12 f_ref) (2 sin(pi f / f_ref))^4 |H(f)|^2, is checked against the modulator's own sequence of 4,194,304 cycles through the same sampled loop, bin by bin over 1 to 50 MHz (a Hann-windowed estimate with 24.4 kHz bins). A sequence at the reference rate has no spectrum of its own above 50 MHz; the bins from 1 to 50 MHz stand for 1 to 99 MHz of the closed form's span, whose 50 to 100 MHz part is their mirror. `residue_5pct_ps` is the gain residue at a 5% DAC gain error with the truncation, one sequence, from 1 to 50 MHz.
+
 ## Planted faults
 
 Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI runs of ed9a322, 2067365 and 1549e56 caught all three (7.6, 7.9 and 10.0 minutes).
@@ -355,14 +413,15 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | Plan | As built | Reason |
 |---|---|---|
 | ring devices at twice minimum length | 150 nm main devices | with 40 nm devices the slow and fast corners differed by 3.2 times; 150 nm and the next stage's gate as the band-0 load bring that to about 1.8 |
-| ring 2 mW, scaled by the noise budget | ring 81 uW at tt, the first cut with its 40 nm control path | the noise budget that sets the scale is not built yet |
+| ring 2.5 mW, scaled by the noise budget | ring ten times the first cut, 0.81 mW at tt | the noise budget puts the ring at 1.47 ps at tt on its 1.5 ps line; more power buys little while the filter resistors stay at 1.65 ps |
 | forcing DAC of resistors 32 kOhm / 2^i driven by inverters of 1% | resistors 1% below 32 kOhm / 2^i, drivers gated by `cal_force`, sram-threshold PMOS and RVT NMOS | with exact resistors the drivers put the Thevenin resistance 1.0 to 1.4% high at every corner and 2.06% high at the ss crossing with R 0.8; low-threshold drivers of these widths would leak about 5 uA into the filter at ss |
 | `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
 | DAC idle current to `dump` | deselected units parked on `dump`, and a mirror feeds all 255 units' current (4 Icp) into `dump`, which carries 20 pF | without a feed the idle current of up to 4 Icp starved the dump buffer; with a feed of 2 Icp and cut-off deselected units, `dump` sagged with the code and the long units' drains stepped at each pulse (failure note on the DAC's tail step) |
-| loop impedance halved with Icp doubled (DR40) | Icp, R1 and the capacitors as before | the DAC's unit left weak inversion by its length (12 fins at 2.4 um), not by a larger current; the filter resistors' share waits for the noise budget |
+| loop impedance halved with Icp doubled (DR40) | Icp, R1 and the capacitors as before | the DAC's unit left weak inversion by its length (12 fins at 2.4 um), not by a larger current; the noise budget puts the filter resistors at 1.65 ps at tt and the total at 2.49 ps against 3.5 ps, so the halving is not needed for the row |
 | forcing network at the R1/C2 node | forcing network on Cs, sample switch closed while `cal_force` is high | at the R1/C2 node the off drivers' leakage ramps C2 between samples (a -55.4 dBc reference spur at ss); on Cs it is sampled with the pump's charge, and the trim current crosses neither the switch nor R3 |
 | TSPC 2/3 cells | semi-static cells with 60 nm keepers and a `hold` input; output from the second cell | the evaluate node of the first cut drooped; a held idle cell rejoins as if it had kept running; the later tap gives the logic time to change the modulus |
 | lanes loaded by the kit's BUFx4f in every bench | the lock run's lanes loaded by the BUFx4f's devices as own transistors; the spine bench keeps the kit cell | the extracted cell costs a fifth of each Newton iteration of the lock run, and only its input load reaches the IP |
 | PFD: reset through a delay of about 80 ps | reset is the NOR of the two active-low flop outputs through one 150 nm inverter and a NAND with `en`, 27 ps from both set to reset; UP and DN stay 59 and 62 ps wide at zero offset at tt | the six-inverter delay and the static flops held the settle run's steps near 0.65 ps for about 200 ps every cycle |
 | DAC register of own flops | eight latches, transparent while `load` is high | half the devices and no switching while `load` is low; the code changes only at the next divider edge |
 | lock run from an operating point | lock run from `uic` with the ring pattern, the static lines, the filter and every flop preset | the operating point of the whole IP fails in gmin and source stepping |
+| clock buffers of 2 and 4 fins | 8 and 16 fins | the quadrature mismatch row needs the buffers' threshold mismatch halved; the ring ten times larger carries the larger input |
