@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from noise_files import write_raw, write_spectrum  # noqa: E402
 
 import loop_model  # noqa: E402
 import noise_common  # noqa: E402
@@ -20,21 +21,6 @@ DEVICES = {"pump": {"n.xpump.npup": 0.9, "r.xpump.rvbp": 0.09, "n.xbias.n4": 0.0
            "dac": {"n.xdac.nsource7": 0.9, "r.xpump.rvbn": 0.06, "n.xbias.n4": 0.04},
            "open": {"r.xfilter.r1": 0.8, "r.xfilter.r3": 0.2, "n.xfilter.nswitchn": 0.0},
            "closed": {"r.xfilter.r1": 0.5, "r.xfilter.r3": 0.1, "n.xfilter.nswitchn": 0.4}}
-
-
-def write_spectrum(path, frequency, density):
-    rows = "\n".join(f" {f:.10e}  {d:.10e} " for f, d in zip(frequency, density))
-    path.write_text(" frequency         onoise_spectrum  \n" + rows + "\n")
-    return path
-
-
-def write_raw(path, vectors, points=1):
-    names = "".join(f"\t{index}\t{name}\tvoltage-density\n" for index, (name, _) in enumerate(vectors))
-    values = "".join(f" 0\t{value:.15e}\n" if index == 0 else f"\t{value:.15e}\n"
-                     for index, (_, value) in enumerate(vectors))
-    path.write_text("Title: noise\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
-                    f"No. Variables: {len(vectors)}\nNo. Points: {points}\nVariables:\n{names}Values:\n{values}")
-    return path
 
 
 def write_source(folder, name, at=1e6):

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from noise_files import write_raw, write_spectrum  # noqa: E402
 
 import dac  # noqa: E402
 import pump  # noqa: E402
@@ -107,21 +108,6 @@ def test_read_table_missing_or_garbled_fails(tmp_path):
 
 
 # pump noise
-
-def write_spectrum(path, frequency, density):
-    rows = "\n".join(f" {f:.10e}  {d:.10e} " for f, d in zip(frequency, density))
-    path.write_text(" frequency         onoise_spectrum  \n" + rows + "\n")
-    return path
-
-
-def write_raw(path, vectors, points=1):
-    names = "".join(f"\t{index}\t{name}\tvoltage-density\n" for index, (name, _) in enumerate(vectors))
-    values = "".join(f" 0\t{value:.15e}\n" if index == 0 else f"\t{value:.15e}\n"
-                     for index, (_, value) in enumerate(vectors))
-    path.write_text("Title: pump noise\nPlotname: Noise Spectral Density Curves\nFlags: real\n"
-                    f"No. Variables: {len(vectors)}\nNo. Points: {points}\nVariables:\n{names}Values:\n{values}")
-    return path
-
 
 SUMMARY = [("frequency", 1e6), ("inoise_spectrum", 1e-6),
            ("onoise_n.xbias.n4", 3e-12), ("onoise_n.xbias.n4_id", 2.9e-12), ("onoise_n.xbias.n4_id", 0.1e-12),

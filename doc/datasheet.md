@@ -226,22 +226,22 @@ The CI run of 8da7b5b, which differs only in the planted DAC fault's patch and i
 
 ## Crossings
 
-Each block's shortest bench also runs once at the specification's crossings, outside CI (`make crossings`, or `make BLOCK-crossings` for one block): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and the passives against the transistors (ss with R and C at 0.8, ff with R and C at 1.2). The table is one run of every target on 6357a62, the ring ten times the first cut and the clock buffers still of the first cut, three runs at a time; a failed run is given with its first error. The PFD, retimer and clock buffer scale no passive, so their passives settings are the plain ss and ff corners.
+Each block's shortest bench also runs once at the specification's crossings, outside CI (`make crossings`, or `make BLOCK-crossings` for one block): slow and cold (ss, 0.665 V, -40 °C), fast and hot at low supply (ff, 0.665 V, 125 °C), and the passives against the transistors (ss with R and C at 0.8, ff with R and C at 1.2). The table is one run of every target on 75faf97, the ring ten times the first cut and the clock buffers four times, seven runs at a time alongside the doubled wire loads; a failed run is given with its first error. The PFD, retimer and clock buffer scale no passive, so their passives settings are the plain ss and ff corners.
 
 | Block (bench) | slow and cold | fast and hot at low supply | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|
-| bias (`bias`), reference current | 6.63 uA | 16.59 uA | not run: signoff refuses a deck whose text never names the scaled passive | not run, as at ss |
-| PFD (`pfd`), reset delay, gain error | 29.6 ps, 2.90 ps | 28.7 ps, 4.80 ps | 36.8 ps, 5.54 ps | 20.7 ps, 3.21 ps |
-| retimer (`retimer`), fire width error at 1.0 GHz | failed: operating point, timestep too small at a clock buffer's inner node | +1.33 ps | +0.61 ps | +1.06 ps |
+| bias (`bias`), reference current | 6.63 uA | 16.59 uA | not run: signoff refuses a deck whose own text never names the scaled passive | not run, as at ss |
+| PFD (`pfd`), gain error | 2.87 ps | 4.79 ps | 5.51 ps | 3.20 ps |
+| retimer (`retimer`), fire width error at 1.0 GHz | +0.76 ps | +1.28 ps | +0.59 ps | +1.00 ps |
 | filter (`filter`), switch on resistance low / high, charge injection low / high | failed: operating point, timestep too small | 48.2 / 63.7 Ohm, -0.73 / +0.69 fC | 72.9 / 108.5 Ohm, -1.36 / -0.13 fC | 37.1 / 45.5 Ohm, -0.70 / +0.31 fC |
-| pump (`pump`), in-band floor, worst UP/DN mismatch | failed: DC sweep at code 77 (code 28 alone: mismatch +0.06%) | -116.9 dBc/Hz, -1.07% | -118.3 dBc/Hz, -5.84% | -112.5 dBc/Hz, -0.12% |
-| DAC (`dac`), gain error at 0.2 / 0.42 V | -1.95 / -1.10% | -1.94 / -0.87% | -1.10 / -0.92% | -2.16 / -1.23% |
+| pump (`pump`), in-band floor, worst UP/DN mismatch | failed: the DC sweep's operating point, then a missing supply vector | -116.9 dBc/Hz, -1.07% | -118.3 dBc/Hz, -5.84% | -112.5 dBc/Hz, -0.12% |
+| DAC (`dac`), gain error at 0.2 / 0.42 V | -1.95 / -1.09% | -1.95 / -0.88% | -1.10 / -0.93% | -2.15 / -1.23% |
 | forcing network (`forced`), Thevenin resistance and forced step against R1/8 | -0.04%, -0.03% | +0.25%, +0.25% | +1.06%, +1.00% | -0.46%, -0.43% |
-| divider (`divider`), count errors over 20 cycles, delay | 0, 74.2 ps | failed: the start run stops at 34 ps, timestep too small | 0, 83.5 ps | 0, 53.2 ps |
-| oscillator (`osc`), coverage, smallest overlap | 0.377 to 2.421 GHz, 8.99% | 0.640 to 1.968 GHz, 8.63% | 0.417 to 1.718 GHz, 8.12% | 0.712 to 3.056 GHz, 9.39% |
-| spine (`spine`), quadrature error and duty cycle at lane 3 | failed: the bench's band table has no entry for ss at -40 °C, so the ring ran at 1.65 GHz | 0.15 ps, 49.96% | 0.30 ps, 49.88% (ring at 1.36 GHz) | failed: the table takes no account of the passives, so the ring ran at 0.89 GHz |
+| divider (`divider`), count errors over 20 cycles, delay | 0, 72.4 ps | failed: the start run stops at 34 ps, timestep too small | 0, 81.6 ps | 0, 52.1 ps |
+| oscillator (`osc`), coverage, smallest overlap | 0.376 to 2.395 GHz, 9.22% | 0.638 to 1.950 GHz, 8.76% | 0.416 to 1.700 GHz, 8.29% | 0.710 to 3.029 GHz, 9.58% |
+| spine (`spine`), quadrature error and duty cycle at lane 3 | failed: the bench's band table has no entry for ss at -40 °C, so the ring ran at 1.63 GHz | 0.15 ps, 49.96% | 0.31 ps, 49.88% (ring at 1.35 GHz) | failed: the table takes no account of the passives, so the ring ran at 0.89 GHz |
 
-Every row that these benches read was met where the run gave a figure: `band_cover_low`, `band_cover_high` and `band_overlap` at all four, `forcing_resistance` and `forced_step` at all four, `divider_transitions` at three, `pump_noise_floor` at three, and `duty_cycle` and `quadrature_corners` at two. The six failures stay on the open list; none has been mended, and no crossing has become a row of its own. Two large figures have no row: the pump's UP/DN mismatch of -5.84% at code 215 with the passives at 0.8 (-1.52% at ss), and the DAC's nonlinearity of 1.82 LSB at 0.2 V there (0.35 LSB at tt).
+Every row that these benches read was met where the run gave a figure: `band_cover_low`, `band_cover_high` and `band_overlap` at all four, `forcing_resistance` and `forced_step` at all four, `divider_transitions` at three, `pump_noise_floor` at three, and `duty_cycle` and `quadrature_corners` at two. The failures stay on the open list; none has been mended, and no crossing has become a row of its own. On 6357a62, with the first cut's buffers, the retimer's operating point also failed at slow and cold, and the pump's DC sweep failed there at code 77. Two large figures have no row: the pump's UP/DN mismatch of -5.84% at code 215 with the passives at 0.8 (-1.52% at ss), and the DAC's nonlinearity of 1.82 LSB at 0.2 V there (0.35 LSB at tt).
 
 ## Logic
 
