@@ -19,38 +19,41 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 
 | Row | Limit | tt | ss | ff | Bench | From |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 0.995 GHz | 0.519 | 0.299 | 0.936 | osc | transistors |
-| band_cover_high | at least 1.25 GHz | 2.041 | 1.460 | 2.748 | osc | transistors |
-| band_overlap | at least 5% | 12.19 | 9.26 | 13.32 | osc | transistors |
-| duty_cycle | 47 to 53% | 49.96 | 49.84 | 49.99 | spine | transistors |
-| quadrature_corners | at most 4 ps | 0.14 | 0.62 | 0.01 | spine | transistors |
-| quadrature_mismatch | at most 4 ps over 30 seeds | 6.97 | – | – | spine_mc | transistors, unmet |
+| band_cover_low | at most 0.995 GHz | 0.525 | 0.302 | 0.949 | osc | transistors |
+| band_cover_high | at least 1.25 GHz | 2.317 | 1.696 | 3.033 | osc | transistors |
+| band_overlap | at least 5% | 9.44 | 6.14 | 11.10 | osc | transistors |
+| duty_cycle | 47 to 53% | 49.96 | 49.83 | 49.99 | spine | transistors |
+| quadrature_corners | at most 4 ps | 0.14 | 0.63 | 0.01 | spine | transistors |
+| quadrature_mismatch | at most 4 ps over 30 seeds | 3.18 | – | – | spine_mc | transistors |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
 | forcing_resistance (the project's own) | within 2% of R1/8 | +0.01% | +0.37% | -0.19% | forced | transistors at operating points, codes 0, 16, 26, 48, 63 |
 | forced_step (the project's own) | within 2% of Icp R1/8 | +0.01% | +0.33% | -0.15% | forced | pump and filter as transistors at operating points, levels 22 and 42 |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | 1.12 us | 0.30 us | 1.42 us | settle | transistor front end, behavioural oscillator, divider and retimer fitted at the corner |
-| reference_spur (the project's own) | at most -65 dBc | -72.0 | -74.6 | -67.7 | settle | coherent 100 MHz part of `vctrl` in the same run, through the fitted gain |
+| lock_typical, lock_corners | settled within 2 us | 1.18 us | 0.27 us | 1.50 us | settle | transistor front end, behavioural oscillator, divider and retimer fitted at the corner |
+| reference_spur (the project's own) | at most -65 dBc | -71.8 | -75.5 | -67.6 | settle | coherent 100 MHz part of `vctrl` in the same run, through the fitted gain |
 | count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | loop as transistors with the spine's first stage as its load, ten reference cycles from a preset lock |
 | correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | loop as transistors |
-| power | at most 50 mW | 1.16 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
-| bandwidth | 3 to 5 MHz after trim | 3.89 to 4.04 | 3.80 to 4.00 | 3.85 to 4.05 | model | sampled-loop model at each lock point's local gain on the ring counted at the corner, at the code the logic chose |
-| peaking | at most 2 dB | 0.41 | 0.65 | 0.55 | model | sampled-loop model |
+| power | at most 50 mW | 1.81 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
+| bandwidth | 3 to 5 MHz after trim | 3.90 to 4.04 | 3.82 to 4.00 | 3.81 to 4.06 | model | sampled-loop model at each lock point's local gain on the ring counted at the corner, at the code the logic chose |
+| peaking | at most 2 dB | 0.41 | 0.63 | 0.56 | model | sampled-loop model |
 | spread_depth | 0.45 to 0.52% | 0.494 | 0.494 | 0.494 | model | real-number models with the real logic |
 | spread_rate | 31 to 33 kHz | 32.01 | 32.01 | 32.01 | model | real-number models with the real logic |
-| cold_start | at most 200 us | 172.1 | 172.1 | 172.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
+| cold_start | at most 200 us | 172.2 | 172.2 | 172.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
 | calibration_failures (the project's own) | 0 | 0 | 0 | 0 | model | real logic on the real-number models |
-| cancellation_match | at most 5% | 1.88 | 2.16 | 1.84 | model | DAC bench inside the model bench, transistors |
+| cancellation_match | at most 5% | 1.89 | 2.17 | 1.84 | model | DAC bench inside the model bench, transistors |
 | dac_mismatch_jitter (the project's own) | at most 1 ps, worst of 30 seeds | 0.50 | – | – | dac_mc | bias, pump and DAC at transistor operating points under mismatch, the modulator's sequence through the sampled-loop model |
 | pump_noise_floor (the project's own) | at most -110 dBc/Hz | -115.1 | – | – | pump | `.noise` of bias and pump at the lock point, UP into `out` |
-| model_agreement | model within 20% of the step | 2.4% | 8.5% | 4.9% | settle | sampled-loop model against the transistor front end |
-| jitter, quantisation formula | as specified | not built | | | model | |
+| model_agreement | model within 20% of the step | 2.7% | 4.4% | 5.0% | settle | sampled-loop model against the transistor front end |
+| jitter_spread_off (tt only) | at most 3.5 ps, 1 to 100 MHz | 2.48 | 3.65 | 2.23 | model | estimate from simulated sensitivities and device noise: ring impulse sensitivity from charge kicks and `.noise` at frozen bias points, front-end `.noise`, the modulator's own sequence, through the sampled-loop model |
+| jitter_spread_on (tt only) | at most 4 ps, stretch 3 | 2.54 | 3.68 | 2.29 | model | the same estimate at both ends of the spread, with the triangle's tracking error |
+| quantisation_formula (tt only) | within 1 dB, cancellation off | 0.34 | 0.34 | 0.34 | model | the modulator's own sequence through the sampled loop against the closed form, 1 to 50 MHz bins |
+| dac_residue (stretch, reported) | none | 0.60 ps | 0.47 ps | 0.78 ps | model | 5% DAC gain error with the truncation, same estimate |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.12 us at tt, 0.30 us at ss and 1.42 us at ff, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -72.0, -74.6 and -67.7 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.16 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.1 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.89 to 4.04 MHz at tt, 3.80 to 4.00 MHz at ss and 3.85 to 4.05 MHz at ff. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.18 us at tt, 0.27 us at ss and 1.50 us at ff, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -71.8, -75.5 and -67.6 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.81 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.1 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.90 to 4.04 MHz at tt, 3.82 to 4.00 MHz at ss and 3.81 to 4.06 MHz at ff. The ring is ten times the first cut (0.81 mW at tt), sized by the noise budget: from its impulse sensitivity (charge kicks in one transient) and `.noise` of its devices at frozen bias points it makes -101.6 dBc/Hz at 1 MHz free-running, and with the front end's `.noise`, the filter resistors, the sampling switch, an assumed reference floor and the modulator's own sequence, all through the sampled loop, the estimated jitter from 1 to 100 MHz is 2.48 ps at tt with the spread off and 2.54 ps with it on. The clock buffers are four times the first cut, which brings the quadrature mismatch over 30 seeds to 3.18 ps at the farthest lane. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
 
-The figures above are from the CI run of e72cbb5 (`.ci/run` on a fresh clone), whose every spec item passed or stood in `signoff/pending`; its fault check failed only because the planted DAC fault's patch still named the first cut's bit-7 source, which the patch now replaces with the resized one. The CI run of 8da7b5b, with that patch and this text's figures, gave SIGNOFF OPEN, exit 0: the same 28 of 35 spec items, the same figures, and 3 of 3 faults. The datasheet, `doc/datasheet.md`, gives every block's bench figures.
+The figures above are from the CI run of 98ebc26 (`.ci/run` on a fresh clone, 39 minutes on 8 cores, 185.5 CPU minutes), which gave SIGNOFF OPEN, exit 0: 32 of 35 spec items passed, the three logic flow rows stand in `signoff/pending`, and all three planted faults were caught. Later commits changed documents, the open list and test helpers only (`make test` passes on them). The datasheet, `doc/datasheet.md`, gives every block's bench figures, the noise budget by source, the crossings and the doubled wire loads.
 
 ## Running it
 
@@ -61,9 +64,9 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner (about 18 minutes) | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 
-The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 20.4 CPU minutes at tt in the CI run of e72cbb5, of which the phase step took 18.8. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 17.8 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about five minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start and spread (about five minutes).
+The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 20.4 CPU minutes at tt in the CI run of e72cbb5, of which the phase step took 18.8. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 17.8 CPU minutes at tt in that run. `make logic-bench` runs the control logic around the real-number model (about five minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start, spread and the noise budget (about eight minutes).
 
-The CI run of e72cbb5 took 32 minutes on 8 cores with nothing else on the machine (28 of 35 spec items passed, the rest on the open list) and 181.0 CPU minutes, which `.ci/run` prints before the verdict, with the settle and lock benches at 14 to 23 CPU minutes a corner (datasheet, run cost). The CI run of 8da7b5b took 42 minutes and 224.4 CPU minutes: its decks took the same Newton iterations at about 23% more CPU each, and it reran all three faults, where the DAC fault's patch of e72cbb5 did not apply. Both are on 8 cores; 200 CPU minutes would let the run end inside CI's 120 minutes on two. The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). The runs of 60425a4, 7bf83bc, 1549e56, 2067365 and ed9a322 took 169.2, 156.7, 293.2, 330.0 and 281.9 CPU minutes on machines of other speeds, so the failure note on the CI's CPU budget compares runs by their Newton iterations. `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The CI run of 98ebc26 took 39 minutes on 8 cores with nothing else on the machine and 185.5 CPU minutes, which `.ci/run` prints before the verdict, with the settle and lock benches at 12 to 19 CPU minutes a corner (datasheet, run cost); earlier runs took 181.0 (e72cbb5), 224.4 (8da7b5b) and 225.4 (405f31e, whose DAC fault stopped in the noise budget) CPU minutes. 200 CPU minutes would let the run end inside CI's 120 minutes on two cores. The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, `make crossings` and `make wire-loads` run the crossings and the doubled wire loads outside CI, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

@@ -205,24 +205,23 @@ The net charge on Cs falls each cycle as the loop pulls the divider edge in. Wit
 
 ## Run cost
 
-CPU minutes a corner of each bench in the CI run of e72cbb5 (`.ci/run` on a fresh clone, 8 cores, nothing else running, 32 minutes), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 181.0 CPU minutes, which `.ci/run` prints, against 200 (169.2 in the CI run of 60425a4, 156.7 in that of 7bf83bc, 293.2 in that of 1549e56, 330.0 in that of 2067365 and 281.9 in that of ed9a322; the machine's speed varies, so the failure note on the CI's CPU budget compares runs by their Newton iterations). The settle run's phase step and the lock bench's ten cycles took the same Newton iterations as in the run of 1549e56 within 0.7%.
+CPU minutes a corner of each bench in the CI run of 98ebc26 (`.ci/run` on a fresh clone, 8 cores, nothing else running, 39 minutes), from the cost each bench prints (the sum of its ngspice runs' analysis time), against the plan's share. The whole run took 185.5 CPU minutes, which `.ci/run` prints, against 200. The CI run of 405f31e, on the same design with the budget's front end at a pump code one away and 40 kicks in its transient, took 225.4 CPU minutes and 52 minutes, 17 of them in the planted faults, where the DAC fault stopped the model bench in the noise budget's check that the DAC fires at twice the pump's current (see Planted faults). Runs are compared between machines by their Newton iterations (failure note on the CI's CPU budget).
 
 | Bench | tt | ss | ff | Plan's share |
 |---|---|---|---|---|
-| lock | 17.8 | 14.5 | 20.1 | 18 |
-| settle | 20.4 | 18.7 | 22.4 | 18 |
-| osc | 3.6 | 4.9 | 4.3 | 4 |
-| divider | 3.9 | 3.6 | 4.1 | 4 |
-| model, transistor runs and block fits (its Verilator runs are not printed separately) | 2.6 | 2.1 | 3.1 | 5 |
-| spine | 1.1 | 1.2 | 1.2 | 2 |
-| spine_mc, 30 seeds | 8.8 | | | 10 |
-| dac_mc, 30 seeds at operating points | 2.1 | | | |
-| pump, with its noise run | 0.3 | | | 0.5 |
-| forced | 0.1 | 0.1 | 0.2 | |
-| logic (Verilator run, without its build) | 4.3 | | | |
-| planted faults (wall; two patched copies ran, the DAC fault's patch did not apply) | 4.6 | | | 8 in all |
+| lock | 15.7 | 12.0 | 16.4 | 18 |
+| settle | 16.7 | 14.9 | 18.3 | 18 |
+| osc | 5.5 | 4.7 | 6.4 | 4 |
+| divider | 3.1 | 2.8 | 3.4 | 4 |
+| model, transistor runs, block fits and the noise budget's decks (its Verilator runs and Python are not printed separately) | 5.6 | 5.0 | 6.4 | 5 |
+| spine | 0.8 | 0.8 | 0.8 | 2 |
+| spine_mc, 30 seeds | 6.9 | | | 10 |
+| dac_mc, 30 seeds at operating points | 1.4 | | | |
+| pump, with its noise run | 0.2 | | | 0.5 |
+| forced | 0.1 | 0.1 | 0.1 | |
+| planted faults (wall; three patched copies, the DAC fault's model bench at three corners) | 13.4 | | | 8 in all |
 
-The CI run of 8da7b5b, which differs only in the planted DAC fault's patch and in documents, took the same Newton iterations at about 23% more CPU each (settle 25.2, 21.4 and 27.6 and lock 21.0, 16.0 and 24.9 CPU minutes at tt, ss and ff), 42 minutes and 224.4 CPU minutes in all, with the three faults in 7.7 minutes of wall. The DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The pump bench runs at tt only, for its noise row, and `dac_mc` at tt. The model bench runs the PFD, bias and retimer decks and the divider fit itself for its models' parameters, 0.9 to 1.1 CPU minutes a corner of the figures above; the settle and lock benches run the retimer deck themselves for the retimer model's delays, 6 CPU seconds at tt. The logic bench's Verilator run grew from 85 to 399 CPU seconds with the level search, the trim's unforced window and four more instances.
+With the ring ten times larger and the larger buffers the osc bench took 5.5 CPU minutes at tt against 3.6 in the CI run of e72cbb5 (its Newton iterations were not recorded then), the lock bench's ten cycles 17% more Newton iterations (242,715 against 206,856 at tt) and the settle run's phase step 4% more (588,202 against 563,577). The noise budget adds about 3 CPU minutes a corner to the model bench, most of it the kick transient, and the DAC fault, which must move a row of the model, reruns the whole model bench at each corner. The DAC, bias, PFD, retimer and filter benches read no row, so CI does not run them; they print their cost too (`signoff sim`). The pump bench runs at tt only, for its noise row, and `dac_mc` at tt.
 
 ## Crossings
 
@@ -242,6 +241,42 @@ Each block's shortest bench also runs once at the specification's crossings, out
 | spine (`spine`), quadrature error and duty cycle at lane 3 | failed: the bench's band table has no entry for ss at -40 °C, so the ring ran at 1.63 GHz | 0.15 ps, 49.96% | 0.31 ps, 49.88% (ring at 1.35 GHz) | failed: the table takes no account of the passives, so the ring ran at 0.89 GHz |
 
 Every row that these benches read was met where the run gave a figure: `band_cover_low`, `band_cover_high` and `band_overlap` at all four, `forcing_resistance` and `forced_step` at all four, `divider_transitions` at three, `pump_noise_floor` at three, and `duty_cycle` and `quadrature_corners` at two. The failures stay on the open list; none has been mended, and no crossing has become a row of its own. On 6357a62, with the first cut's buffers, the retimer's operating point also failed at slow and cold, and the pump's DC sweep failed there at code 77. Two large figures have no row: the pump's UP/DN mismatch of -5.84% at code 215 with the passives at 0.8 (-1.52% at ss), and the DAC's nonlinearity of 1.82 LSB at 0.2 V there (0.35 LSB at tt).
+
+## Doubled wire loads
+
+Nothing analog is drawn, so every bench that a row reads runs once more with the estimated wire load doubled, `cwire` at 0.3 fF on every node of the own cells, and with it the spine's wire resistance and capacitance, which follow `cwire` (`make wire-loads`, outside CI: `signoff sim ... --at cwire=0.3e-15` at each of the row's corners). The 1x column is the CI run of 98ebc26, the 2x column one run of every target on 75faf97, which differs from it only in documents and test helpers. Margins are to the specification's limit, worst corner first where the row is held at every corner.
+
+| Row (bench) | Limit | 1x tt / ss / ff | 2x tt / ss / ff | Worst margin 1x, 2x |
+|---|---|---|---|---|
+| band_cover_low (`osc`) | at most 0.995 GHz | 0.525 / 0.302 / 0.949 | 0.525 / 0.301 / 0.948 | 0.046, 0.047 GHz |
+| band_cover_high (`osc`) | at least 1.25 GHz | 2.317 / 1.696 / 3.033 | 2.285 / 1.669 / 3.002 | 0.446, 0.419 GHz |
+| band_overlap (`osc`) | at least 5% | 9.44 / 6.14 / 11.10 | 9.79 / 6.54 / 11.38 | 1.14, 1.54 points |
+| divider_transitions (`divider`) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | met, met |
+| bandwidth (`model`) | 3 to 5 MHz | 3.90-4.04 / 3.82-4.00 / 3.81-4.06 | 3.94-4.08 / 3.83-3.98 / 3.84-4.09 | 0.81, 0.83 MHz |
+| peaking (`model`) | at most 2 dB (stretch 1) | 0.41 / 0.63 / 0.56 | 0.41 / 0.65 / 0.56 | 1.37, 1.35 dB |
+| jitter_spread_off (`model`, tt) | at most 3.5 ps | 2.48 | 2.46 | 1.02, 1.04 ps |
+| jitter_spread_on (`model`, tt) | at most 4 ps (stretch 3) | 2.54 | 2.49 | 1.46, 1.51 ps |
+| quantisation_formula (`model`, tt) | at most 1 dB | 0.34 | 0.34 | 0.66, 0.66 dB |
+| cancellation_match (`model`) | at most 5% | 1.89 / 2.17 / 1.84 | 1.92 / 2.23 / 1.85 | 2.83, 2.77 points |
+| spread_depth (`model`) | 0.45 to 0.52% | 0.494 / 0.494 / 0.494 | 0.494 / 0.494 / 0.494 | 0.026, 0.026 points |
+| spread_rate (`model`) | 31 to 33 kHz | 32.01 / 32.01 / 32.01 | 32.01 / 32.01 / 32.01 | 0.99, 0.99 kHz |
+| cold_start (`model`) | at most 200 us | 172.2 / 172.2 / 172.1 | 172.2 / 172.2 / 172.1 | 27.8, 27.8 us |
+| calibration_failures (`model`) | 0 | 0 / 0 / 0 | 0 / 0 / 0 | met, met |
+| lock_typical, lock_corners (`settle`) | at most 2 us | 1.18 / 0.27 / 1.50 | 1.27 / 0.29 / 1.50 | 0.50, 0.50 us |
+| model_agreement (`settle`) | at most 20% | 2.7 / 4.4 / 5.0 | 2.8 / 8.1 / 4.7 | 15.0, 11.9 points |
+| reference_spur (`settle`) | at most -65 dBc | -71.8 / -75.5 / -67.6 | -72.0 / -74.7 / -67.8 | 2.6, 2.8 dB |
+| count_typical, count_corners (`lock`) | 0 | 0 / 0 / 0 | 0 / 0 / failed | met, failed at ff |
+| correction_typical, correction_corners (`lock`) | +1 | +1 / +1 / +1 | +1 / +1 / failed | met, failed at ff |
+| power (`lock`, tt) | at most 50 mW | 1.81 | 2.23 | 48.2, 47.8 mW |
+| duty_cycle (`spine`) | 47 to 53% | 49.96 / 49.83 / 49.99 | 49.94 / 49.75 / 50.00 | 2.83, 2.75 points |
+| quadrature_corners (`spine`) | at most 4 ps | 0.14 / 0.63 / 0.01 | 0.15 / 0.65 / 0.01 | 3.37, 3.35 ps |
+| quadrature_mismatch (`spine_mc`, tt) | at most 4 ps | 3.18 | 4.46 | 0.82, -0.46 ps |
+| forcing_resistance (`forced`) | within 2% | +0.01 / +0.37 / -0.19 | +0.01 / +0.37 / -0.19 | 1.63, 1.63 points |
+| forced_step (`forced`) | within 2% | +0.01 / +0.33 / -0.15 | +0.01 / +0.33 / -0.15 | 1.67, 1.67 points |
+| pump_noise_floor (`pump`, tt) | at most -110 dBc/Hz | -115.1 | -115.1 | 5.1, 5.1 dB |
+| dac_mismatch_jitter (`dac_mc`, tt) | at most 1 ps | 0.50 | 0.50 | 0.50, 0.50 ps |
+
+Two rows fail at twice the wire load, and both stay on the open list (`wire_loads_doubled`). The quadrature mismatch rises to 4.46 ps, most likely because the doubled spine wire slows the edges on which the buffers' and repeaters' threshold offsets act; the split was not measured. The lock bench at ff stops before its ten cycles, in its front-end charge-balance run, with the timestep too small at 17.4 ns (on the source of one pump code bit), so it gives no count, correction or power there; the same deck ran at ff at 1x and at tt and ss at 2x. Neither has been mended. The 2x runs took 151 CPU minutes, seven at a time alongside the crossings.
 
 ## Logic
 
@@ -378,21 +413,21 @@ Each source is shaped by the sampled loop at the lock point's own gain and the c
 |---|---|---|---|---|
 | ring, thermal | 1.47 ps | 3.04 ps | 0.94 ps | 1.5 ps with flicker |
 | ring, flicker | 0.14 ps | 0.18 ps | 0.12 ps | |
-| pump, with the bias and replica | 0.71 ps | 0.69 ps | 0.76 ps | 0.6 ps with the DAC |
-| DAC | 0.67 ps | 0.68 ps | 0.71 ps | |
+| pump, with the bias and replica | 0.70 ps | 0.67 ps | 0.74 ps | 0.6 ps with the DAC |
+| DAC | 0.67 ps | 0.65 ps | 0.69 ps | |
 | filter resistors R1 and R3 | 1.65 ps | 1.68 ps | 1.66 ps | 1.2 ps |
 | sampling switch, kT/C of each share | 0.46 ps | 0.54 ps | 0.39 ps | 0.4 ps |
 | reference, -150 dBc/Hz floor assumed | 0.14 ps | 0.13 ps | 0.14 ps | 0.2 ps |
 | quantisation residue at the measured DAC gain error | 0.16 ps | 0.13 ps | 0.21 ps | 0.6 ps at 3% |
 | DAC truncation | 0.27 ps | 0.23 ps | 0.30 ps | 0.4 ps |
-| total, spread off (`jitter_off_ps`) | 2.49 ps | 3.66 ps | 2.25 ps | 2.2 ps (limit 3.5 at tt) |
-| total, spread on, worst end with the tracking error (`jitter_on_ps`) | 2.54 ps | 3.69 ps | 2.30 ps | limit 4, stretch 3 at tt |
+| total, spread off (`jitter_off_ps`) | 2.48 ps | 3.65 ps | 2.23 ps | 2.2 ps (limit 3.5 at tt) |
+| total, spread on, worst end with the tracking error (`jitter_on_ps`) | 2.54 ps | 3.68 ps | 2.29 ps | limit 4, stretch 3 at tt |
 | ring phase noise at 1 MHz, free-running | -101.6 dBc/Hz | -95.9 dBc/Hz | -105.1 dBc/Hz | -101.5 dBc/Hz |
 | closed form against the modulator's sequence, worst bin 1 to 50 MHz (`qn_formula_error_db`) | 0.34 dB | 0.34 dB | 0.34 dB | limit 1 dB |
 | residue at a 5% DAC gain error with truncation, 1 to 50 MHz (`residue_5pct_ps`) | 0.60 ps | 0.47 ps | 0.78 ps | 1.0 ps |
 | lock point of the budget: band, voltage, local gain, Icp | 21, 0.285 V, 1,498 MHz/V, 32.4 uA | 6, 0.258 V, 1,158 MHz/V, 34.1 uA | 57, 0.298 V, 1,961 MHz/V, 30.8 uA | |
 
-The table is the model bench in the CI run of 405f31e; all of it is an estimate from simulated sensitivities and device noise on the transistor schematics, and the sampled-loop model. That run took the front end's noise at the pump code nearest Icp / 1 uA instead of the logic's code, one code apart at tt; the budget now takes the logic's code. The rows are held at tt, where the total is 2.49 ps against 3.5 ps and 2.54 ps with the spread on against the 3 ps stretch. At ss the ring is 6 dB noisier (hot, at 0.665 V and 71% of tt's current) and the total is 3.66 ps; the specification sets no jitter there. The filter resistors are the largest line at tt, 1.65 ps against the plan's 1.2 ps, because the lock gain is 1.5 GHz/V rather than 1.03 (DR40); the total leaves the loop's impedance as it is. The pump and DAC together give 0.98 ps against 0.6 ps, both set by their own output devices (the UP source 96% of the pump's noise power at 1 MHz and the DAC's bit-7 source 95% of the DAC's, in a run of `benches/noise_front.py` by hand at tt with the first cut's ring). The ring's noise power at 1 MHz comes from its main inverters (52%) and keepers (36%), and the control path's six devices give the remaining 12%. The DAC mismatch residue is judged by its own bench (`dac_mc`, 0.19 ps median), which shares no result with this one, and would add under 0.01 ps in root-sum-square.
+The table is the model bench in the CI run of 98ebc26; all of it is an estimate from simulated sensitivities and device noise on the transistor schematics, and the sampled-loop model. The rows are held at tt, where the total is 2.48 ps against 3.5 ps and 2.54 ps with the spread on against the 3 ps stretch. At ss the ring is 6 dB noisier (hot, at 0.665 V and 71% of tt's current) and the total is 3.65 ps; the specification sets no jitter there. The filter resistors are the largest line at tt, 1.65 ps against the plan's 1.2 ps, because the lock gain is 1.5 GHz/V rather than 1.03 (DR40); the total leaves the loop's impedance as it is. The pump and DAC together give 0.97 ps against 0.6 ps, both set by their own output devices (the UP source 96% of the pump's noise power at 1 MHz and the DAC's bit-7 source 95% of the DAC's, in a run of `benches/noise_front.py` by hand at tt with the first cut's ring). The ring's noise power at 1 MHz comes from its main inverters (52%) and keepers (36%), and the control path's six devices give the remaining 12%. The DAC mismatch residue is judged by its own bench (`dac_mc`, 0.19 ps median), which shares no result with this one, and would add under 0.01 ps in root-sum-square. The kick transient took 184 CPU seconds at tt, about half of the model bench's ngspice time.
 
 ![Phase noise by source at tt](phase_noise.png)
 
