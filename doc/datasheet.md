@@ -373,23 +373,25 @@ The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of th
 
 The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`, one band at one level a run) and runs the logic's band search at level 26, its level search (levels 22 to 42) and its trim (unforced window, forced steps of Icp R1/8, correction to the lock point) for N = 9.95, 11.25 and 12.5 with the spread off and on, the counts quantised as the logic's windows quantise them. Band trials at least 2% from the target on the counted period ladder, and level trials bounded by counted neighbours, are decided without a run of their own. It writes the counted curves for the real-number model, and runs the real `ronspire_ctrl` around the real-number models in Verilator with those curves, the corner's R and C scales and supply, the pump's and DAC's measured gains, and the PFD, bias, divider and retimer parameters from short runs of their own benches at the corner (PFD reset delay and pulse width, bias current and start-up, divider delay, retimer fire and sample delays): cold start at each ratio with the spread off and on, the logic's band, level and code, and the spread's depth and rate at N = 11.25. It compares the logic's choice with its own and counts a band, a level more than one away or a code more than one away as a mismatch. The sampled model then gives bandwidth and peaking at each lock point's own local gain, from the quadratic through the trim's two counted points and its level, at the code the logic chose: each ratio with the spread off, and at the top and the bottom of the spread with the spread on. A failed calibration is its own figure, `calibration_failures`, with a row that holds it at 0.
 
-Figures from the model bench in the CI run of 1549e56 (`.ci/run` on a fresh clone), except the logic's choices, bandwidth, peaking, cold start and the DAC gain error, which are from the CI run of e72cbb5, with this revision's pump and DAC; its pump model follows a new code through the cell's 10.8 us pole (`PUMP_TIME_CONSTANT`, scaled with the corner's passives), which left the cold start within 0.1 us of the earlier runs'. Bandwidth and peaking come from the sampled-loop model on the ring counted as transistors at the corner, cold start and the logic's choices from the real-number models with the real logic:
+Figures from the model bench in the CI run of 98ebc26 (`.ci/run` on a fresh clone), with the ring ten times the first cut and the clock buffers four times. Its pump model follows a new code through the cell's 10.8 us pole (`PUMP_TIME_CONSTANT`, scaled with the corner's passives). Bandwidth and peaking come from the sampled-loop model on the ring counted as transistors at the corner, cold start and the logic's choices from the real-number models with the real logic:
 
 | Model bench | tt | ss | ff |
 |---|---|---|---|
-| band, level, code at N = 9.95 / 11.25 / 12.5, spread off (logic) | 25, 26, 30 / 19, 26, 31 / 14, 26, 31 | 7, 25, 31 / 4, 26, 32 / 2, 27, 37 | 63, 24, 29 / 55, 26, 29 / 45, 26, 29 |
-| the same with the spread on (logic) | 25, 26, 30 / 19, 26, 31 / 14, 26, 30 | 7, 25, 31 / 4, 25, 32 / 2, 27, 37 | 63, 24, 30 / 55, 26, 28 / 45, 26, 29 |
-| lock voltage at N | 0.281 to 0.289 V | 0.261 to 0.286 V | 0.275 to 0.299 V |
-| local gain at lock, N and spread bottom | 1,329 to 1,683 MHz/V | 1,029 to 1,132 MHz/V | 1,624 to 2,155 MHz/V |
-| bandwidth, each ratio spread off and both spread extremes | 3.89 to 4.04 MHz | 3.80 to 4.00 MHz | 3.85 to 4.05 MHz |
-| largest peaking | 0.41 dB | 0.65 dB | 0.55 dB |
-| cold start, worst of six; calibration failures; mismatches with the bench's own search | 172.1 us; 0; 0 | 172.1 us; 0; 0 | 172.1 us; 0; 0 |
-| DAC gain error against the pump, worst of 0.2 and 0.42 V | 1.88% | 2.16% | 1.84% |
+| band, level, code at N = 9.95 / 11.25 / 12.5, spread off (logic) | 27, 26, 31 / 21, 26, 31 / 17, 26, 32 | 9, 24, 30 / 6, 25, 31 / 4, 25, 32 | 63, 23, 33 / 57, 26, 29 / 48, 26, 29 |
+| the same with the spread on (logic) | 27, 26, 30 / 21, 26, 30 / 17, 26, 32 | 10, 28, 38 / 6, 25, 31 / 4, 25, 32 | 63, 23, 33 / 57, 26, 28 / 48, 26, 29 |
+| lock voltage at N | 0.281 to 0.290 V | 0.254 to 0.294 V | 0.264 to 0.299 V |
+| local gain at lock, N and spread bottom | 1,321 to 1,611 MHz/V | 819 to 1,267 MHz/V | 1,443 to 2,151 MHz/V |
+| bandwidth, each ratio spread off and both spread extremes | 3.90 to 4.04 MHz | 3.82 to 4.00 MHz | 3.81 to 4.06 MHz |
+| largest peaking | 0.41 dB | 0.63 dB | 0.56 dB |
+| cold start, worst of six; calibration failures; mismatches with the bench's own search | 172.2 us; 0; 0 | 172.2 us; 0; 0 | 172.1 us; 0; 0 |
+| DAC gain error against the pump, worst of 0.2 and 0.42 V | 1.89% | 2.17% | 1.84% |
 | spread depth and rate at N = 11.25, 0.50% and 32 kHz set | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz | 0.494%, 32.01 kHz |
-| PFD pulse width / reset delay | 60.3 / 27.0 ps | 79.8 / 36.8 ps | 48.1 / 20.7 ps |
+| PFD pulse width / reset delay | 60.3 / 27.0 ps | 79.7 / 36.8 ps | 48.1 / 20.7 ps |
 | bias current / start-up time constant | 10.15 uA / 3.40 ns | 11.04 uA / 3.70 ns | 10.08 uA / 3.16 ns |
-| divider delay; retimer fire / sample delay after the oscillator edge | 64.1 ps; 34.5 / 37.7 ps | 82.5 ps; 46.9 / 50.7 ps | 53.0 ps; 26.4 / 29.2 ps |
-| ring counts; CPU seconds of the transistor runs, Newton iterations; Verilator CPU seconds | 18; 204 s, 182,528; 85 s | 20; 234 s, 165,532; 120 s | 24; 259 s, 235,605; 119 s |
+| divider delay; retimer fire / sample delay after the oscillator edge | 66.2 ps; 28.5 / 31.8 ps | 85.2 ps; 38.7 / 42.7 ps | 54.8 ps; 21.8 / 24.8 ps |
+| ring counts; CPU seconds of the transistor runs (noise budget included), Newton iterations; Verilator CPU seconds | 20; 333 s, 504,961; 59 s | 25; 303 s, 447,589; 62 s | 21; 385 s, 583,457; 69 s |
+
+The larger clock buffers drive the divider's and retimer's clocks harder, so the divider's delay and the retimer's delays after the oscillator edge moved by +2.1 and -6.1 ps at tt from the first cut's 64.1 and 34.5 ps.
 
 The pump model's scale is the measured current a code over the fitted bias current, since the pump model multiplies by the bias model's reference; taken once more, it put the logic's codes 8 to 11% low at ss in a `signoff sim` run of the model bench.
 
@@ -435,13 +437,13 @@ The specification's closed form for quantisation with cancellation off, L(f) = (
 
 ## Planted faults
 
-Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI runs of ed9a322, 2067365 and 1549e56 caught all three (7.6, 7.9 and 10.0 minutes).
+Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a copy of the project; the row it names must fail there. The CI run of 98ebc26 caught all three in 13.4 minutes, the DAC fault's model bench at three corners setting the time. In the CI run of 405f31e the DAC fault was not caught: the noise budget, new in the model bench, stopped it with a check that the DAC at code 128 sinks twice the pump's current, so `cancellation_match` gave no value instead of failing. That check now asks only that the DAC fire, and the patched copy's model bench at tt gave a gain error of 27.2% against the 5% limit (`signoff sim` on 75faf97).
 
 | Fault | Slip | Row that catches it | Seen on a patched copy |
 |---|---|---|---|
 | `spine_narrow_q_wire` | q pair of the far segments routed at minimum width | `quadrature_corners` | caught in the CI runs |
 | `spread_on_fraction` | spread triangle taken from the fractional word alone | `logic_bench` | three failed checks of the logic bench (spread cases at N = 10.000, 11.000 and 12.000 spread by -9.5 to -7.8%) |
-| `dac_short_msb_source` | DAC's bit-7 source drawn with the fins of bit 6 | `cancellation_match` | DAC bench at tt: gain error -24.7% at 0.2 V and -25.6% at 0.42 V |
+| `dac_short_msb_source` | DAC's bit-7 source drawn with the fins of bit 6 | `cancellation_match` | DAC bench at tt: gain error -24.7% at 0.2 V and -25.6% at 0.42 V; model bench at tt: 27.2% worst |
 
 ## Departures from the plan
 
