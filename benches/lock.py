@@ -29,9 +29,10 @@ def add_cost(total, cost):
         total[key] = total.get(key, 0.0) + cost.get(key, 0.0)
 
 
-def write_setup(workdir, info, band, control, stop, code=0, gates=None, library=None):
-    params = {f"band{bit}": level for bit, level in zip(range(5, -1, -1), bits(band, 6))}
-    params.update({f"icp{bit}": level for bit, level in zip(range(7, -1, -1), bits(code, 8))})
+def write_setup(workdir, info, band, control, stop, code=0, gates=None, library=None, level=0):
+    params = {f"band{bit}": value for bit, value in zip(range(5, -1, -1), bits(band, 6))}
+    params.update({f"level{bit}": value for bit, value in zip(range(5, -1, -1), bits(level, 6))})
+    params.update({f"icp{bit}": value for bit, value in zip(range(7, -1, -1), bits(code, 8))})
     gates = gates or {}
     params.update(control=float(control), stop=float(stop),
                   **{name: float(gates.get(name, 0.0)) for name in ("pump_gate", "up_gate", "bias_gate")})
@@ -54,7 +55,7 @@ def oscillator(info, workdir, cost):
     counted as the model bench counts them."""
     bands, _ = ring_search.fit_ring(info, workdir, cost, (RATIO,))
     entry = bands[RATIO]
-    return {"band": entry["band"], "control": entry["voltage"], "gain": entry["gain"],
+    return {"band": entry["band"], "level": entry["level"], "control": entry["voltage"], "gain": entry["gain"],
             "trim_gain": entry["trim_gain"]}
 
 
@@ -144,7 +145,7 @@ def lock(info, workdir):
     write_edges(workdir / "lock_reference.txt", references, 0.5 / REFERENCE_HZ)
     (workdir / "lock_reset.txt").write_text(f"0 0s\n{first - 2e-9:.6e} 1s\n")
     (workdir / "lock_enable.txt").write_text(f"0 0s\n{enable_time:.6e} 1s\n")
-    write_setup(workdir, info, ring["band"], corrected, stop, code, front, library)
+    write_setup(workdir, info, ring["band"], corrected, stop, code, front, library, ring["level"])
     seconds, _, run = spice_run.run(BENCHES / "lock.sp", workdir, "lock", ["lock.txt", "lock.vcd"], stop)
     add_cost(lock_cost, run)
     figures = measure_lock(workdir, info, ring["gain"], enable_time, front["gap"])
@@ -153,7 +154,7 @@ def lock(info, workdir):
     figures["loop_power_mw"] = figures.pop("power_mw")
     figures["spine_power_mw"] = spine_mw
     figures["power_mw"] = figures["loop_power_mw"] + spine_mw
-    figures.update({"band": ring["band"], "pump_code": code, "lock_vctrl_v": corrected,
+    figures.update({"band": ring["band"], "level": ring["level"], "pump_code": code, "lock_vctrl_v": corrected,
                     "gain_mhz_per_v": ring["gain"] / 1e6, "trim_gain_mhz_per_v": ring["trim_gain"] / 1e6,
                     "startup_frequency_error_ppm": (startup["frequency"] / TARGET - 1) * 1e6,
                     "front_end_gap_ps": front["gap"] * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,

@@ -2,9 +2,9 @@ ronspire loop, ten reference cycles from a preset lock
 
 * lock_setup.sp, written by benches/lock.py in the run folder, includes the kit header and the cell
 * netlists, defines the d_cosim model `logic`, and sets
-* vdd, band5..band0 and icp7..icp0 (0 or 1), control (the preset lock voltage), pump_gate, up_gate and
-* bias_gate (the replica amplifier's output, the UP source's filtered gate and vbn at the front-end run's
-* operating point) and stop
+* vdd, band5..band0, level5..level0 and icp7..icp0 (0 or 1), control (the preset lock voltage),
+* pump_gate, up_gate and bias_gate (the replica amplifier's output, the UP source's filtered gate and vbn
+* at the front-end run's operating point) and stop
 .include lock_setup.sp
 .include ../spice/pll_core.sp
 
@@ -88,13 +88,30 @@ ricp0 icp_source0 icp0 200
 ven en_source 0 {vdd}
 ren en_source en 200
 
+* the trim level stays on the level lines after the close, as the tracking path's reference; the
+* tracking path is released, with vtrack preset at its calibration value
+vlevel5 level_source5 0 {level5*vdd}
+vlevel4 level_source4 0 {level4*vdd}
+vlevel3 level_source3 0 {level3*vdd}
+vlevel2 level_source2 0 {level2*vdd}
+vlevel1 level_source1 0 {level1*vdd}
+vlevel0 level_source0 0 {level0*vdd}
+rlevel5 level_source5 level5 200
+rlevel4 level_source4 level4 200
+rlevel3 level_source3 level3 200
+rlevel2 level_source2 level2 200
+rlevel1 level_source1 level1 200
+rlevel0 level_source0 level0 200
+vtrack_hold track_hold_source 0 0
+rtrack_hold track_hold_source track_hold 200
+
 * loop, with the spine's first stage as the buffers' load
 * Leave the rest of the spine and the lanes out: they hang on the buffers, outside the feedback path,
 * and nearly doubled the run's Newton iterations. Their power comes from the bench's power run, and the
 * first stage sits on its own supply so that vdd_ip carries the loop alone.
-xcore vdd_ip 0 en pfd_en dac_en 0 0 0 ref 0 0 0 0 0 0 band5 band4 band3 band2 band1 band0
-+ icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 mod4 mod3 mod2 mod1 mod0
-+ code7 code6 code5 code4 code3 code2 code1 code0 div vctrl i q ib qb pll_core
+xcore vdd_ip 0 en pfd_en dac_en 0 0 0 ref level5 level4 level3 level2 level1 level0
++ band5 band4 band3 band2 band1 band0 icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 mod4 mod3 mod2 mod1 mod0
++ code7 code6 code5 code4 code3 code2 code1 code0 div vctrl i q ib qb track_hold track_high track_low pll_core
 vdd_spine vdd_spine 0 {vdd}
 xdriver_i vdd_spine 0 i ib mid_i mid_ib spine_repeater
 xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
@@ -108,7 +125,7 @@ xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
 .ic v(xcore.p0)={vdd} v(xcore.p1)={vdd} v(xcore.p2)={vdd/2} v(xcore.p3)=0
 + v(xcore.p4)=0 v(xcore.p5)=0 v(xcore.p6)={vdd/2} v(xcore.p7)={vdd}
 + v(vctrl)={control} v(xcore.in)={control} v(xcore.xfilter.filter)={control}
-+ v(xcore.xfilter.integral)={control}
++ v(xcore.c1)={control}
 * preset the UP source's gate: left alone under uic it starts at the supply, and the replica amplifier
 * slews its 2 pF by about 2 mV a ns, which kept the UP source off for the whole run. The 2 pF hangs from
 * the supply, which uic takes at 0 V when it sets the initial charges, so the preset is pump_gate less vdd.
@@ -120,6 +137,8 @@ xdriver_q vdd_spine 0 q qb mid_q mid_qb spine_repeater
 .ic v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
 + v(band1)={band1*vdd} v(band0)={band0*vdd} v(icp7)={icp7*vdd} v(icp6)={icp6*vdd} v(icp5)={icp5*vdd}
 + v(icp4)={icp4*vdd} v(icp3)={icp3*vdd} v(icp2)={icp2*vdd} v(icp1)={icp1*vdd} v(icp0)={icp0*vdd} v(en)={vdd}
+.ic v(level5)={level5*vdd} v(level4)={level4*vdd} v(level3)={level3*vdd} v(level2)={level2*vdd}
++ v(level1)={level1*vdd} v(level0)={level0*vdd} v(track_hold)=0 v(xcore.vtrack)={vdd/2}
 
 * hold vbn and the UP gate at their operating points for the first nanosecond: under uic the drains of
 * the devices on vbn start at 0 V, and as they rose their gate charge lifted vbn 3.3 mV in 0.2 ns at tt

@@ -127,7 +127,7 @@ def fitted_oscillator(info, workdir):
     entry = bands[RATIO]
     # the table spans only the three counted levels, since the quadratic may turn over beyond them
     control = np.linspace(ring_search.LOW, ring_search.HIGH, 8)
-    return {"source": "transistors", "band": entry["band"], "control": control,
+    return {"source": "transistors", "band": entry["band"], "level": entry["level"], "control": control,
             "frequency": np.polyval(entry["curve"], control), "cost": cost}
 
 

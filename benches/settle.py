@@ -38,10 +38,13 @@ def reference_file(path, first_edge, cycles, step_cycle, step, width):
 
 def block_models(case):
     """Files the run includes first: behavioural models of oscillator, divider and retimer always, of
-    the other blocks as the case sets them and of the clock buffer when no kit model is loaded, and the
-    state starts of the transistor PFD and DAC."""
+    the other blocks as the case sets them (the tracking path with the filter) and of the clock buffer
+    when no kit model is loaded, and the state starts of the transistor PFD and DAC."""
     blocks = case["blocks"]
     names = ["ring", "divider"] + [block for block in blocks if blocks[block] == "behavioural"]
+    # the tracking path sits on the filter's C1 node and follows the filter's choice
+    if blocks["loop_filter"] == "behavioural":
+        names.append("track")
     if "transistor" not in blocks.values():
         names.append("ckbuf")
     starts = [BENCHES / f"settle_start_{block}.sp" for block in ("pfd", "qnc_dac") if blocks[block] == "transistor"]
@@ -67,6 +70,7 @@ def write_settle_setup(case, info, oscillator, divider, code, control, workdir, 
     params = {f"control{index}": value for index, value in enumerate(oscillator["control"])}
     params.update({f"frequency{index}": value for index, value in enumerate(oscillator["frequency"])})
     params.update(bit_params("icp", code, 8))
+    params.update(bit_params("level", trim_level(oscillator, control, info["vdd"]), 6))
     params.update({"divider_delay": divider["delay"], "divider_rise": divider["rise"], "pump_code": code,
                    "control": control, "stop": stop})
     params.update(retimer_fire_delay=retimer["fire_delay"], retimer_sample_delay=retimer["sample_delay"])
@@ -136,6 +140,13 @@ def model_agreement(measured, step_edge, gain, current, lead, info):
     model = loop_model.step_response(loop, len(start), STEP)
     difference = measure.model_difference(start, error, baseline, step_edge, model)
     return {"model_error_pct": difference / STEP * 100, "model_pump_ua": current * 1e6}
+
+
+def trim_level(oscillator, control, vdd):
+    """The level the calibration left on the level lines: the search's own where the ring was counted,
+    else the level nearest the lock voltage."""
+    level = oscillator.get("level")
+    return int(level) if level is not None else int(round(control / vdd * 64))
 
 
 def prefixed(prefix, cost):

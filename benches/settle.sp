@@ -7,6 +7,7 @@ ronspire loop settle: 500 ps reference step at N = 11.25
 * ignores a later cell of the same name ("redefinition of .subckt ..., ignored").
 * settle_setup.sp includes the kit header and cell netlists when a block is transistors, and sets vdd,
 * rscale, cscale, cwire, control0..control7 and frequency0..frequency7 (tuning table, V and Hz),
+* level5..level0 (the trim level's bits, 0 or 1),
 * divider_delay and divider_rise (s), retimer_fire_delay and retimer_sample_delay (s), icp7..icp0 (pump
 * code bits, 0 or 1), pump_code, control (lock voltage) and stop (s). The run folder holds reference.txt,
 * reset.txt and enable.txt for d_source and settle_cosim.so, the library of the modulator and the
@@ -33,7 +34,7 @@ abridge_ref [d_ref] [ref_source] bridge
 xref_drive vdd 0 ref_source ref ckbuf
 
 * oscillator, divider and retimer
-xring vdd 0 vctrl iref_ring 0 0 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd 0 vctrl vtrack iref_ring 0 0 0 0 0 0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xdivider d_count d_div divider
 .model divider_edge dac_bridge(out_low=0 out_high={vdd} t_rise={divider_rise} t_fall={divider_rise})
 abridge_div [d_div] [div_source] divider_edge
@@ -70,10 +71,19 @@ rcode2 code_source2 code2 1k
 rcode1 code_source1 code1 1k
 rcode0 code_source0 code0 1k
 xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sample in dump qnc_dac
-xfilter vdd 0 in vctrl sample 0 0 0 0 0 0 0 loop_filter
+xfilter vdd 0 in vctrl c1 sample 0 level5 level4 level3 level2 level1 level0 loop_filter
+
+* tracking path released at the trim level, vtrack at its calibration value
+vlevel5 level5 0 {level5*vdd}
+vlevel4 level4 0 {level4*vdd}
+vlevel3 level3 0 {level3*vdd}
+vlevel2 level2 0 {level2*vdd}
+vlevel1 level1 0 {level1*vdd}
+vlevel0 level0 0 {level0*vdd}
+xtrack vdd 0 vdd 0 c1 level5 level4 level3 level2 level1 level0 vtrack track_high track_low track
 
 * filter at the lock voltage
-.ic v(in)={control} v(vctrl)={control} v(xfilter.filter)={control} v(xfilter.integral)={control}
+.ic v(in)={control} v(vctrl)={control} v(xfilter.filter)={control} v(c1)={control} v(vtrack)={vdd/2}
 
 * xtrtol 7: with code models in the deck ngspice overrides trtol with xtrtol, default 1, which held
 * every front-end edge near 0.65 ps steps; 7 is trtol's default

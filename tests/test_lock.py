@@ -155,9 +155,10 @@ def test_oscillator_takes_the_model_benchs_search_at_the_runs_ratio(monkeypatch)
 
     def fit_ring(info, workdir, cost, ratios):
         calls.append(ratios)
-        return {11.25: {"band": 22, "voltage": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8, "curve": None}}, {}
+        return {11.25: {"band": 22, "level": 32, "voltage": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8,
+                        "curve": None}}, {}
 
     monkeypatch.setattr(lock.ring_search, "fit_ring", fit_ring)
     ring = lock.oscillator({"vdd": 0.7}, None, {})
     assert calls == [(11.25,)]
-    assert ring == {"band": 22, "control": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8}
+    assert ring == {"band": 22, "level": 32, "control": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8}

@@ -242,11 +242,12 @@ def test_fitted_oscillator_tabulates_the_searched_bands_curve(monkeypatch):
 
     def fit_ring(info, workdir, cost, ratios):
         assert ratios == (loop_blocks.RATIO,)
-        return {loop_blocks.RATIO: {"band": 22, "curve": curve}}, {}
+        return {loop_blocks.RATIO: {"band": 22, "level": 30, "curve": curve}}, {}
 
     monkeypatch.setattr(ring_search, "fit_ring", fit_ring)
     oscillator = loop_blocks.fitted_oscillator({"vdd": 0.7}, None)
     assert oscillator["band"] == 22
+    assert oscillator["level"] == 30
     assert oscillator["control"][0] == pytest.approx(ring_search.LOW)
     assert oscillator["control"][-1] == pytest.approx(ring_search.HIGH)
     assert oscillator["frequency"][-1] == pytest.approx(np.polyval(curve, ring_search.HIGH))
@@ -409,8 +410,14 @@ def test_block_models_follow_the_case():
     behavioural = {"blocks": {block: "behavioural" for block in loop_blocks.BLOCKS}}
     names = [path.name for path in settle.block_models(behavioural)]
     assert names == ["ring.sp", "divider.sp", "bias.sp", "pfd.sp", "cp.sp", "qnc_dac.sp", "loop_filter.sp",
-                     "retimer.sp", "ckbuf.sp"]
+                     "retimer.sp", "track.sp", "ckbuf.sp"]
     assert all(path.exists() for path in settle.block_models(case) + settle.block_models(behavioural))
+
+
+def test_trim_level_is_the_searchs_own_else_the_nearest_to_the_lock_voltage():
+    assert settle.trim_level({"level": 30}, 0.28, 0.7) == 30
+    assert settle.trim_level({"band": 22}, 0.28, 0.7) == 26
+    assert settle.trim_level({"level": None}, 0.2625, 0.7) == 24
 
 
 def test_reference_file_steps_early(tmp_path):
