@@ -31,31 +31,36 @@ module loop_harness #(
   logic [7:0]  dac_code;
   logic [5:0]  band, level;
   logic [7:0]  icp;
-  logic        pfd_en, force_up, force_dn, cal_force, qnc_en, lock, cal_fail;
+  logic        pfd_en, force_up, force_dn, cal_force, qnc_en, track_hold, lock, cal_fail;
   logic        div_clk, ck, up, dn, fire, sample;
   real         vctrl, v_cs;
   /* verilator lint_on UNUSEDSIGNAL */
+  logic        track_high = 1'b0;
+  logic        track_low = 1'b0;
 
   ronspire_ctrl ctrl (
-    .ref_clk   (ref_clk),
-    .div_clk   (div_clk),
-    .rst_n     (rst_n),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_we    (reg_we),
-    .reg_rdata (reg_rdata),
-    .mod       (mod),
-    .dac_code  (dac_code),
-    .band      (band),
-    .icp       (icp),
-    .pfd_en    (pfd_en),
-    .force_up  (force_up),
-    .force_dn  (force_dn),
-    .cal_force (cal_force),
-    .level     (level),
-    .qnc_en    (qnc_en),
-    .lock      (lock),
-    .cal_fail  (cal_fail)
+    .ref_clk    (ref_clk),
+    .div_clk    (div_clk),
+    .rst_n      (rst_n),
+    .reg_addr   (reg_addr),
+    .reg_wdata  (reg_wdata),
+    .reg_we     (reg_we),
+    .reg_rdata  (reg_rdata),
+    .mod        (mod),
+    .dac_code   (dac_code),
+    .band       (band),
+    .icp        (icp),
+    .pfd_en     (pfd_en),
+    .force_up   (force_up),
+    .force_dn   (force_dn),
+    .cal_force  (cal_force),
+    .level      (level),
+    .qnc_en     (qnc_en),
+    .track_hold (track_hold),
+    .track_high (track_high),
+    .track_low  (track_low),
+    .lock       (lock),
+    .cal_fail   (cal_fail)
   );
 
   ronspire_loop_model #(

@@ -55,14 +55,8 @@ module model_bench #(
       $display("model code%s %s = %0d", suffix, ratio, code);
     endtask
 
-    // the trim's unforced count over 1,024 cycles, its forced difference D, curvature S and corrected D'
-    task automatic report_trim(input string ratio, input string suffix, input logic [15:0] unforced,
-                               input logic [15:0] difference, input logic [19:0] curvature,
-                               input logic [23:0] corrected);
-      $display("model trim_unforced%s %s = %0d", suffix, ratio, unforced);
+    task automatic report_trim(input string ratio, input string suffix, input logic [15:0] difference);
       $display("model trim_difference%s %s = %0d", suffix, ratio, difference);
-      $display("model trim_curvature%s %s = %0d", suffix, ratio, $signed(curvature));
-      $display("model trim_corrected%s %s = %.4f", suffix, ratio, real'(corrected) / 256.0);
     endtask
 
     initial begin
@@ -80,18 +74,12 @@ module model_bench #(
              typical_spread.level, typical_spread.icp);
       report("12.5", "_spread", high_spread.lock_time, high_spread.cal_fail, high_spread.band, high_spread.level,
              high_spread.icp);
-      report_trim("9.95", "", low.ctrl.trim.unforced_count, low.ctrl.trim.difference, low.ctrl.trim.curvature,
-                  low.ctrl.trim.corrected_difference);
-      report_trim("11.25", "", typical.ctrl.trim.unforced_count, typical.ctrl.trim.difference,
-                  typical.ctrl.trim.curvature, typical.ctrl.trim.corrected_difference);
-      report_trim("12.5", "", high.ctrl.trim.unforced_count, high.ctrl.trim.difference, high.ctrl.trim.curvature,
-                  high.ctrl.trim.corrected_difference);
-      report_trim("9.95", "_spread", low_spread.ctrl.trim.unforced_count, low_spread.ctrl.trim.difference,
-                  low_spread.ctrl.trim.curvature, low_spread.ctrl.trim.corrected_difference);
-      report_trim("11.25", "_spread", typical_spread.ctrl.trim.unforced_count, typical_spread.ctrl.trim.difference,
-                  typical_spread.ctrl.trim.curvature, typical_spread.ctrl.trim.corrected_difference);
-      report_trim("12.5", "_spread", high_spread.ctrl.trim.unforced_count, high_spread.ctrl.trim.difference,
-                  high_spread.ctrl.trim.curvature, high_spread.ctrl.trim.corrected_difference);
+      report_trim("9.95", "", low.ctrl.trim.difference);
+      report_trim("11.25", "", typical.ctrl.trim.difference);
+      report_trim("12.5", "", high.ctrl.trim.difference);
+      report_trim("9.95", "_spread", low_spread.ctrl.trim.difference);
+      report_trim("11.25", "_spread", typical_spread.ctrl.trim.difference);
+      report_trim("12.5", "_spread", high_spread.ctrl.trim.difference);
       $finish;
     end
   end

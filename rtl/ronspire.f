@@ -16,5 +16,6 @@ rtl/ronspire_band_search.sv
 rtl/ronspire_level_search.sv
 rtl/ronspire_trim.sv
 rtl/ronspire_lock_detect.sv
+rtl/ronspire_flag_timer.sv
 rtl/ronspire_sequencer.sv
 rtl/ronspire_ctrl.sv

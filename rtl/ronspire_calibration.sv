@@ -14,16 +14,11 @@ package ronspire_calibration;
   localparam logic [9:0]  BandSettleCycles = 10'd16;
   localparam logic [11:0] SearchWindowCycles = 12'd256;
   localparam logic [11:0] TrimWindowCycles = 12'd2048;
-  localparam logic [11:0] UnforcedWindowCycles = 12'd1024;
 
   // at modulus 4 a 256-cycle window counts 64 N divider edges and a 2,048-cycle window 512 N; the ratio has
   // 24 fractional bits
   function automatic logic [15:0] count_target(input logic [28:0] ratio);
     return 16'((ratio + 29'd131072) >> 18);
-  endfunction
-
-  function automatic logic [15:0] trim_count_target(input logic [28:0] ratio);
-    return 16'((ratio + 29'd16384) >> 15);
   endfunction
 
   function automatic logic [5:0] control_range(input logic [5:0] level);

@@ -16,27 +16,31 @@ module ronspire_ctrl (
   output logic        cal_force,
   output logic [5:0]  level,
   output logic        qnc_en,
+  output logic        track_hold,
+  input  logic        track_high,
+  input  logic        track_low,
   output logic        lock,
   output logic        cal_fail
 );
 
   logic        ref_reset_n, div_reset_n;
 
-  logic        start, qnc_enable, spread_enable, manual, restart, configuration_written;
+  logic        start, qnc_enable, spread_enable, manual, automatic_restart, restart, configuration_written;
   logic [28:0] ratio;
-  logic [15:0] spread_depth, spread_half_period, trim_gain, trim_difference;
+  logic [15:0] spread_depth, spread_half_period, trim_gain, trim_difference, flag_time;
   logic [5:0]  band_preset, search_band, search_level;
   logic [7:0]  pump_preset, trim_code;
   logic [3:0]  state_code;
   logic        search_start, search_done;
-  logic        level_start, level_done, level_fail, level_settled;
+  logic        level_start, level_done, level_fail;
   logic        trim_start, trim_done, trim_fail;
   logic        loop_closed, lock_lost;
+  logic        track_high_synchronised, track_low_synchronised, flag_expired, flag_restart, lost_restart;
   logic        setup_ready, setup_send, setup_busy;
   logic [85:0] setup_word;
   logic [28:0] centre_ratio;
   logic [20:0] trim_target;
-  logic [15:0] count_target, trim_count_target;
+  logic [15:0] count_target;
 
   logic [15:0] divider_count;
   logic [7:0]  window_misses;
@@ -73,17 +77,23 @@ module ronspire_ctrl (
     .qnc_enable            (qnc_enable),
     .spread_enable         (spread_enable),
     .manual                (manual),
+    .automatic_restart     (automatic_restart),
     .ratio                 (ratio),
     .spread_depth          (spread_depth),
     .spread_half_period    (spread_half_period),
     .band_preset           (band_preset),
     .pump_preset           (pump_preset),
     .trim_gain             (trim_gain),
+    .flag_time             (flag_time),
     .restart               (restart),
     .configuration_written (configuration_written),
     .lock                  (lock),
     .cal_fail              (cal_fail),
     .lock_lost             (lock_lost),
+    .flag_restart          (flag_restart),
+    .lost_restart          (lost_restart),
+    .track_high            (track_high_synchronised),
+    .track_low             (track_low_synchronised),
     .state                 (state_code),
     .band_result           (band),
     .pump_result           (icp),
@@ -92,37 +102,42 @@ module ronspire_ctrl (
   );
 
   ronspire_sequencer sequencer (
-    .clock        (ref_clk),
-    .reset_n      (ref_reset_n),
-    .start        (start),
-    .restart      (restart),
-    .manual       (manual),
-    .setup_ready  (setup_ready),
-    .band_preset  (band_preset),
-    .pump_preset  (pump_preset),
-    .search_start (search_start),
-    .search_done  (search_done),
-    .search_band  (search_band),
-    .level_start  (level_start),
-    .level_done   (level_done),
-    .level_fail   (level_fail),
-    .search_level (search_level),
-    .trim_start   (trim_start),
-    .trim_done    (trim_done),
-    .trim_fail    (trim_fail),
-    .trim_code    (trim_code),
-    .state_code   (state_code),
-    .band         (band),
-    .level        (level),
-    .icp          (icp),
-    .cal_force    (cal_force),
-    .loop_closed  (loop_closed),
-    .cal_fail     (cal_fail)
+    .clock             (ref_clk),
+    .reset_n           (ref_reset_n),
+    .start             (start),
+    .restart           (restart),
+    .manual            (manual),
+    .automatic_restart (automatic_restart),
+    .flag_expired      (flag_expired),
+    .lock_lost         (lock_lost),
+    .setup_ready       (setup_ready),
+    .band_preset       (band_preset),
+    .pump_preset       (pump_preset),
+    .search_start      (search_start),
+    .search_done       (search_done),
+    .search_band       (search_band),
+    .level_start       (level_start),
+    .level_done        (level_done),
+    .level_fail        (level_fail),
+    .search_level      (search_level),
+    .trim_start        (trim_start),
+    .trim_done         (trim_done),
+    .trim_fail         (trim_fail),
+    .trim_code         (trim_code),
+    .state_code        (state_code),
+    .band              (band),
+    .level             (level),
+    .icp               (icp),
+    .cal_force         (cal_force),
+    .loop_closed       (loop_closed),
+    .track_hold        (track_hold),
+    .flag_restart      (flag_restart),
+    .lost_restart      (lost_restart),
+    .cal_fail          (cal_fail)
   );
 
   // both searches and the trim aim at the spread's centre, or at N with spread off
-  assign count_target      = ronspire_calibration::count_target(centre_ratio);
-  assign trim_count_target = ronspire_calibration::trim_count_target(centre_ratio);
+  assign count_target = ronspire_calibration::count_target(centre_ratio);
 
   ronspire_band_search band_search (
     .clock         (ref_clk),
@@ -142,16 +157,13 @@ module ronspire_ctrl (
     .divider_count (divider_count),
     .level         (search_level),
     .done          (level_done),
-    .fail          (level_fail),
-    .settled       (level_settled)
+    .fail          (level_fail)
   );
 
   ronspire_trim trim (
     .clock         (ref_clk),
     .reset_n       (ref_reset_n),
     .start         (trim_start),
-    .level_settled (level_settled),
-    .count_target  (trim_count_target),
     .target        (trim_target),
     .pump_preset   (pump_preset),
     .divider_count (divider_count),
@@ -194,7 +206,30 @@ module ronspire_ctrl (
   assign pfd_en = loop_closed;
   assign qnc_en = loop_closed;
 
+  ronspire_flag_timer flag_timer (
+    .clock   (ref_clk),
+    .reset_n (ref_reset_n),
+    .enable  (loop_closed),
+    .flag    (track_high_synchronised || track_low_synchronised),
+    .limit   (flag_time),
+    .expired (flag_expired)
+  );
+
   // crossings
+  ronspire_synchroniser track_high_sync (
+    .clock        (ref_clk),
+    .reset_n      (ref_reset_n),
+    .data         (track_high),
+    .synchronised (track_high_synchronised)
+  );
+
+  ronspire_synchroniser track_low_sync (
+    .clock        (ref_clk),
+    .reset_n      (ref_reset_n),
+    .data         (track_low),
+    .synchronised (track_low_synchronised)
+  );
+
   ronspire_handshake #(.Width(86)) setup_handshake (
     .source_clock        (ref_clk),
     .source_reset_n      (ref_reset_n),

@@ -6,8 +6,7 @@ module ronspire_level_search (
   input  logic [15:0] divider_count,
   output logic [5:0]  level,
   output logic        done,
-  output logic        fail,
-  output logic        settled
+  output logic        fail
 );
 
   localparam logic [5:0] Lowest = ronspire_calibration::LowestLevel;
@@ -50,8 +49,7 @@ module ronspire_level_search (
 
   // binary search on a frequency that rises with the level, every trial clamped into the control range;
   // if the nearest level is an end of the range and the target lies beyond it, a seventh window one level
-  // inside tells whether the target is within one level step of that end. Settled tells that the level
-  // found is the last window's, so C1 already sits at it.
+  // inside tells whether the target is within one level step of that end
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       searching  <= 1'b0;
@@ -65,7 +63,6 @@ module ronspire_level_search (
       best_count <= '0;
       done       <= 1'b0;
       fail       <= 1'b0;
-      settled    <= 1'b0;
     end else begin
       measure <= 1'b0;
       done    <= 1'b0;
@@ -83,7 +80,6 @@ module ronspire_level_search (
         searching <= 1'b0;
         done      <= 1'b1;
         fail      <= $signed({1'b0, best_error}) > $signed(end_step);
-        settled   <= 1'b0;
       end else if (searching && counted) begin
         best_level <= nearest_level;
         best_error <= better ? error : best_error;
@@ -94,7 +90,6 @@ module ronspire_level_search (
         end else if (bit_index == 3'd0) begin
           searching <= 1'b0;
           done      <= 1'b1;
-          settled   <= nearest_level == trial;
         end else begin
           kept      <= count < target ? probe : kept;
           probe     <= (count < target ? probe : kept) | (6'd1 << (bit_index - 1'b1));

@@ -4,6 +4,9 @@ module ronspire_sequencer (
   input  logic       start,
   input  logic       restart,
   input  logic       manual,
+  input  logic       automatic_restart,
+  input  logic       flag_expired,
+  input  logic       lock_lost,
   input  logic       setup_ready,
   input  logic [5:0] band_preset,
   input  logic [7:0] pump_preset,
@@ -26,6 +29,9 @@ module ronspire_sequencer (
   output logic [7:0] icp,
   output logic       cal_force,
   output logic       loop_closed,
+  output logic       track_hold,
+  output logic       flag_restart,
+  output logic       lost_restart,
   output logic       cal_fail
 );
 
@@ -45,8 +51,14 @@ module ronspire_sequencer (
   logic [8:0] bias_left;
   logic [5:0] band_chosen, level_chosen;
   logic [7:0] code_chosen;
+  logic       recalibrate;
 
-  // bias settle also waits for the setup's centre ratio and trim target after a register write
+  // only a closed loop restarts on its own: a failed calibration waits for a new start
+  assign recalibrate = automatic_restart && state == Closed && (flag_expired || lock_lost);
+
+  // bias settle also waits for the setup's centre ratio and trim target after a register write; an automatic
+  // restart skips its wait, since the bias stays up. Every restart reloads the preset pump code: the trim
+  // scales the preset by the gain it counts at the code in use.
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       state        <= Idle;
@@ -58,19 +70,27 @@ module ronspire_sequencer (
       search_start <= 1'b0;
       level_start  <= 1'b0;
       trim_start   <= 1'b0;
+      track_hold   <= 1'b1;
+      flag_restart <= 1'b0;
+      lost_restart <= 1'b0;
     end else begin
       search_start <= 1'b0;
       level_start  <= 1'b0;
       trim_start   <= 1'b0;
+      flag_restart <= 1'b0;
+      lost_restart <= 1'b0;
+      track_hold   <= state != Closed;
       if (!start) begin
         state <= Idle;
-      end else if (restart || state == Idle) begin
+      end else if (restart || state == Idle || recalibrate) begin
         state        <= BiasSettle;
-        bias_left    <= BiasCycles - 1'b1;
+        bias_left    <= restart || state == Idle ? BiasCycles - 1'b1 : '0;
         band_chosen  <= band_preset;
         level_chosen <= ronspire_calibration::IdleLevel;
         code_chosen  <= pump_preset;
         cal_fail     <= 1'b0;
+        flag_restart <= !restart && recalibrate && flag_expired;
+        lost_restart <= !restart && recalibrate && lock_lost;
       end else begin
         unique case (state)
           BiasSettle:

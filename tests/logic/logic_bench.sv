@@ -233,31 +233,35 @@ module logic_bench;
   logic [4:0]  bare_mod;
   logic [7:0]  bare_code, bare_icp;
   logic [5:0]  bare_band, bare_level;
-  logic        bare_pfd_en, bare_force_up, bare_force_dn, bare_cal_force, bare_qnc_en, bare_lock, bare_cal_fail;
+  logic        bare_pfd_en, bare_force_up, bare_force_dn, bare_cal_force, bare_qnc_en, bare_track_hold, bare_lock;
+  logic        bare_cal_fail;
   /* verilator lint_on UNUSEDSIGNAL */
 
   always #1818 bare_div_clk = !bare_div_clk;
 
   ronspire_ctrl bare (
-    .ref_clk   (ref_clk),
-    .div_clk   (bare_div_clk),
-    .rst_n     (rst_n),
-    .reg_addr  (bare_addr),
-    .reg_wdata (bare_wdata),
-    .reg_we    (bare_we),
-    .reg_rdata (bare_rdata),
-    .mod       (bare_mod),
-    .dac_code  (bare_code),
-    .band      (bare_band),
-    .icp       (bare_icp),
-    .pfd_en    (bare_pfd_en),
-    .force_up  (bare_force_up),
-    .force_dn  (bare_force_dn),
-    .cal_force (bare_cal_force),
-    .level     (bare_level),
-    .qnc_en    (bare_qnc_en),
-    .lock      (bare_lock),
-    .cal_fail  (bare_cal_fail)
+    .ref_clk    (ref_clk),
+    .div_clk    (bare_div_clk),
+    .rst_n      (rst_n),
+    .reg_addr   (bare_addr),
+    .reg_wdata  (bare_wdata),
+    .reg_we     (bare_we),
+    .reg_rdata  (bare_rdata),
+    .mod        (bare_mod),
+    .dac_code   (bare_code),
+    .band       (bare_band),
+    .icp        (bare_icp),
+    .pfd_en     (bare_pfd_en),
+    .force_up   (bare_force_up),
+    .force_dn   (bare_force_dn),
+    .cal_force  (bare_cal_force),
+    .level      (bare_level),
+    .qnc_en     (bare_qnc_en),
+    .track_hold (bare_track_hold),
+    .track_high (1'b0),
+    .track_low  (1'b0),
+    .lock       (bare_lock),
+    .cal_fail   (bare_cal_fail)
   );
 
   task automatic bare_write(input logic [4:0] address, input logic [15:0] data);
@@ -300,9 +304,9 @@ module logic_bench;
     bare_read(5'd13, value);
     check(value == 16'd32, $sformatf("level register reads mid-supply before the searches (%0d)", value));
     bare_write(5'd9, 16'h0008);
-    bare_write(5'd14, 16'd1);
+    bare_write(5'd15, 16'd1);
     bare_read(5'd9, status);
-    check(status[3], "a write above address 13 is flagged");
+    check(status[3], "a write above address 14 is flagged");
     bare_write(5'd0, 16'd0);
     repeat (4) @(posedge ref_clk);
     bare_read(5'd9, status);
@@ -345,22 +349,22 @@ module logic_bench;
                      1.0, 0, high_end.lock_time, high_end.lock_falls, high_end.cal_fail, int'(high_end.band),
                      int'(high_end.level), int'(high_end.icp));
 
+    // the trim takes the gain at the level, where the tracking path holds the loop, not at the lock point
     begin
       ring_t r;
-      real at_lock;
+      real at_level, at_lock;
       r = ring(1.6558e9, CurvedKappa, CurvedCurvature, CurvedVMid);
       check_calibrated("gain falling with vctrl", r, curved.target() / 100.0e6, 1.0, -1, curved.lock_time,
                        curved.lock_falls, curved.cal_fail, int'(curved.band), int'(curved.level), int'(curved.icp));
+      at_level = ideal_code(curved.target() / 100.0e6, band_gain(r, int'(curved.band), level_volts(real'(curved.level))),
+                            1.0);
       at_lock = ideal_code(curved.target() / 100.0e6, band_gain(r, int'(curved.band),
                            lock_volts(r, int'(curved.band), curved.target())), 1.0);
-      $display("gain falling with vctrl: trimmed at %.4f V, locked at %.4f V (vctrl %.4f V), code %0d against %.2f for the gain at lock",
+      $display("gain falling with vctrl: trimmed at %.4f V, locked at %.4f V (vctrl %.4f V), code %0d against %.2f for the gain at the level and %.2f at lock, D %0d",
                level_volts(real'(curved.level)), lock_volts(r, int'(curved.band), curved.target()), curved.vctrl,
-               curved.icp, at_lock);
-      $display("gain falling with vctrl: trim c0 %0d in 1,024 cycles, D %0d, S %0d, T - c0 %0d, D' %.2f",
-               curved.ctrl.trim.unforced_count, curved.ctrl.trim.difference, $signed(curved.ctrl.trim.curvature),
-               $signed(curved.ctrl.trim.offset), real'(curved.ctrl.trim.corrected_difference) / 256.0);
-      check(magnitude(real'(curved.icp) - at_lock) <= 1.0,
-            "gain falling with vctrl: pump code within one step of the code for the gain at lock");
+               curved.icp, at_level, at_lock, curved.ctrl.trim.difference);
+      check(magnitude(real'(curved.icp) - at_level) <= 1.0,
+            "gain falling with vctrl: pump code within one step of the code for the gain at the level");
     end
 
     $display("no band reaches the target: cal_fail %0d, state %0d, band %0d, level %0d, code %0d, lock at %.1f us",

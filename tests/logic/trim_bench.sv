@@ -9,15 +9,13 @@ module trim_bench;
   logic        clock;
   logic        reset_n = 1'b0;
   logic        start = 1'b0;
-  logic        level_settled = 1'b1;
-  logic [15:0] count_target = '0;
   logic [15:0] divider_count;
   logic        force_up, force_dn, done, fail;
   logic [7:0]  pump_code;
   logic [15:0] difference;
 
   // divider edges per 2,048 reference cycles unforced, forced up and forced down
-  longint unforced_rate, up_rate, down_rate, rate, edges;
+  longint unforced_rate = 5760, up_rate, down_rate, rate, edges;
 
   initial begin
     clock = 1'b0;
@@ -41,8 +39,6 @@ module trim_bench;
     .clock         (clock),
     .reset_n       (reset_n),
     .start         (start),
-    .level_settled (level_settled),
-    .count_target  (count_target),
     .target        (Target),
     .pump_preset   (Preset),
     .divider_count (divider_count),
@@ -54,14 +50,10 @@ module trim_bench;
     .fail          (fail)
   );
 
-  // one trim with counts c0, c+ and c- in 2,048-cycle windows and the target count; returns cycles to done
-  task automatic run_trim(input longint c0, input longint c_up, input longint c_down, input logic [15:0] t,
-                          input bit settled, output int cycles);
-    unforced_rate = c0;
-    up_rate       = c_up;
-    down_rate     = c_down;
-    count_target  = t;
-    level_settled = settled;
+  // one trim with counts c+ and c- in 2,048-cycle windows; returns cycles to done
+  task automatic run_trim(input longint c_up, input longint c_down, output int cycles);
+    up_rate   = c_up;
+    down_rate = c_down;
     @(negedge clock);
     start = 1'b1;
     @(negedge clock);
@@ -74,46 +66,39 @@ module trim_bench;
     end while (!done && cycles < 10000);
   endtask
 
-  task automatic expect_code(input string name, input longint c0, input longint c_up, input longint c_down,
-                             input logic [15:0] t, input int code);
+  task automatic expect_code(input string name, input longint c_up, input longint c_down, input int code,
+                             input bit failing);
     int cycles;
-    run_trim(c0, c_up, c_down, t, 1'b1, cycles);
-    $display("%s: code %0d, fail %0d, D %0d, D' %.2f, %0d cycles", name, pump_code, fail, difference,
-             real'(trim.corrected_difference) / 256.0, cycles);
-    check(done && !fail && int'(pump_code) == code, $sformatf("%s gives code %0d", name, code));
-  endtask
-
-  task automatic expect_fail(input string name, input longint c0, input longint c_up, input longint c_down,
-                             input logic [15:0] t);
-    int cycles;
-    run_trim(c0, c_up, c_down, t, 1'b1, cycles);
+    run_trim(c_up, c_down, cycles);
     $display("%s: code %0d, fail %0d, D %0d, %0d cycles", name, pump_code, fail, difference, cycles);
-    check(done && fail && pump_code == Preset, $sformatf("%s fails and keeps the preset code", name));
+    check(done && fail == failing && int'(pump_code) == code,
+          $sformatf("%s gives code %0d%s", name, code, failing ? " and fails" : ""));
   endtask
 
   initial begin
-    int settled_cycles, moved_cycles;
+    int cycles;
     #20000 reset_n = 1'b1;
 
-    // D 160 at the level; codes for D 160, 153.6 and 166.4 are 70.0, 72.9 and 67.3
-    expect_code("straight curve", 5760, 5840, 5680, 5776, 70);
-    expect_code("gain falling, lock above the level", 5760, 5832, 5672, 5776, 73);
-    expect_code("gain falling, lock below the level", 5760, 5832, 5672, 5744, 67);
-    expect_code("gain rising, lock above the level", 5760, 5848, 5688, 5776, 67);
+    // code = 47 x (61,000 / 256) / D, rounded: 69.99 at D 160, 72.72 at 154, 67.47 at 166
+    expect_code("D 160", 5840, 5680, 70, 1'b0);
+    expect_code("D 154", 5837, 5683, 73, 1'b0);
+    expect_code("D 166", 5843, 5677, 67, 1'b0);
 
-    // |S (T - c0)| of 524,000 is the largest below 2^19, 526,000 beyond it
-    expect_code("largest correction", 5760, 6840, 6680, 6022, 1);
-    expect_fail("correction beyond 19 bits", 5760, 6840, 6680, 6023);
-    expect_fail("corrected difference below zero", 5760, 5640, 5480, 5860);
-    expect_fail("corrected difference beyond 24 bits", 5760, 5961, 5959, 5860);
-    expect_fail("no forced difference", 5760, 5760, 5760, 5776);
+    // the counts' curvature about the unforced rate no longer moves the code
+    expect_code("D 160 with the gain falling", 5832, 5672, 70, 1'b0);
 
-    run_trim(5760, 5832, 5672, 5776, 1'b1, settled_cycles);
-    run_trim(5760, 5832, 5672, 5776, 1'b0, moved_cycles);
-    $display("trim takes %0d cycles at a settled level, %0d after a level move", settled_cycles, moved_cycles);
-    check(moved_cycles - settled_cycles == int'(ronspire_calibration::ForcedSettleCycles),
-          "the unforced window waits for C1 only after a level move");
-    check(int'(pump_code) == 73, "a level move leaves the code unchanged");
+    // 255.03 at D 44, 260.9 at D 43, 0.95 at D 25,000
+    expect_code("largest code", 5782, 5738, 255, 1'b0);
+    expect_code("code beyond 255", 5781, 5738, 255, 1'b1);
+    expect_code("code below 1", 30000, 5000, 1, 1'b1);
+    expect_code("no forced difference", 5760, 5760, int'(Preset), 1'b1);
+    expect_code("forced counts swapped", 5680, 5840, int'(Preset), 1'b1);
+
+    run_trim(5840, 5680, cycles);
+    $display("trim takes %0d cycles", cycles);
+    check(cycles > 2 * (int'(ronspire_calibration::ForcedSettleCycles) + int'(ronspire_calibration::TrimWindowCycles))
+          && cycles < 2 * (int'(ronspire_calibration::ForcedSettleCycles) + int'(ronspire_calibration::TrimWindowCycles)) + 64,
+          "the trim counts two forced windows after their waits and no unforced window");
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0) $fatal(1, "trim bench failed");
