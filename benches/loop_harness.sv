@@ -12,7 +12,11 @@ module loop_harness #(
   parameter real PumpScale     = 1.0,
   parameter real DacGainError  = 0.0,
   parameter real FilterLeakage = 0.0,
-  parameter real SpreadDepth   = 328.0 / 65536.0
+  parameter real SpreadDepth   = 328.0 / 65536.0,
+  parameter real RingTrackGain = 1.8,
+  parameter real TrackGmC      = 300.0,
+  parameter bit  RestartOff    = 1'b0,
+  parameter int  FlagTime      = 0
 ) (
   input logic ref_clk,
   input logic rst_n
@@ -33,10 +37,9 @@ module loop_harness #(
   logic [7:0]  icp;
   logic        pfd_en, force_up, force_dn, cal_force, qnc_en, track_hold, lock, cal_fail;
   logic        div_clk, ck, up, dn, fire, sample;
-  real         vctrl, v_cs;
+  real         vctrl, v_cs, v_c1, vtrack;
+  logic        track_high, track_low;
   /* verilator lint_on UNUSEDSIGNAL */
-  logic        track_high = 1'b0;
-  logic        track_low = 1'b0;
 
   ronspire_ctrl ctrl (
     .ref_clk    (ref_clk),
@@ -64,35 +67,42 @@ module loop_harness #(
   );
 
   ronspire_loop_model #(
-    .RING_FREQUENCY (RingFrequency),
-    .RING_KAPPA     (RingKappa),
-    .RING_CURVATURE (RingCurvature),
-    .RING_V_MID     (RingVMid),
-    .FILTER_RSCALE  (FilterRscale),
-    .FILTER_LEAKAGE (FilterLeakage),
-    .PUMP_SCALE     (PumpScale),
-    .DAC_GAIN_ERROR (DacGainError)
+    .RING_FREQUENCY  (RingFrequency),
+    .RING_KAPPA      (RingKappa),
+    .RING_CURVATURE  (RingCurvature),
+    .RING_V_MID      (RingVMid),
+    .RING_TRACK_GAIN (RingTrackGain),
+    .FILTER_RSCALE   (FilterRscale),
+    .FILTER_LEAKAGE  (FilterLeakage),
+    .PUMP_SCALE      (PumpScale),
+    .DAC_GAIN_ERROR  (DacGainError),
+    .TRACK_GM_C      (TrackGmC)
   ) model (
-    .ref_clk   (ref_clk),
-    .mod       (mod),
-    .dac_code  (dac_code),
-    .band      (band),
-    .icp       (icp),
-    .pfd_en    (pfd_en),
-    .force_up  (force_up),
-    .force_dn  (force_dn),
-    .cal_force (cal_force),
-    .level     (level),
-    .qnc_en    (qnc_en),
-    .bias_en   (1'b1),
-    .div_clk   (div_clk),
-    .ck        (ck),
-    .up        (up),
-    .dn        (dn),
-    .fire      (fire),
-    .sample    (sample),
-    .vctrl     (vctrl),
-    .v_cs      (v_cs)
+    .ref_clk    (ref_clk),
+    .mod        (mod),
+    .dac_code   (dac_code),
+    .band       (band),
+    .icp        (icp),
+    .pfd_en     (pfd_en),
+    .force_up   (force_up),
+    .force_dn   (force_dn),
+    .cal_force  (cal_force),
+    .level      (level),
+    .qnc_en     (qnc_en),
+    .bias_en    (1'b1),
+    .track_hold (track_hold),
+    .div_clk    (div_clk),
+    .ck         (ck),
+    .up         (up),
+    .dn         (dn),
+    .fire       (fire),
+    .sample     (sample),
+    .vctrl      (vctrl),
+    .v_cs       (v_cs),
+    .v_c1       (v_c1),
+    .vtrack     (vtrack),
+    .track_high (track_high),
+    .track_low  (track_low)
   );
 
   // register writes from the reference clock's falling edge
@@ -112,7 +122,8 @@ module loop_harness #(
     write(5'd2, 16'(RatioFraction >> 16));
     write(5'd3, 16'(RatioFraction & 'hffff));
     write(5'd6, 16'(BandPreset));
-    write(5'd0, {12'd0, Manual, Spread, 1'b1, 1'b1});
+    if (FlagTime > 0) write(5'd14, 16'(FlagTime));
+    write(5'd0, {11'd0, RestartOff, Manual, Spread, 1'b1, 1'b1});
   end
 
   function automatic real target();
@@ -131,6 +142,62 @@ module loop_harness #(
     if (lock_time < 0.0) lock_time = now * Picosecond;
   end
   always @(negedge lock) lock_falls++;
+
+  // automatic restarts, the first lock after the last one, and the code in use and chosen at each trim
+  /* verilator lint_off UNUSEDSIGNAL */
+  real  restart_time = -1.0, relock_time = -1.0;
+  int   restarts = 0, trims = 0;
+  logic [7:0] code_at_trim [2], trimmed_code [2];
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  always @(posedge ctrl.flag_restart or posedge ctrl.lost_restart) begin
+    real now;
+    now = $realtime;
+    restart_time = now * Picosecond;
+    relock_time = -1.0;
+    restarts++;
+  end
+  always @(posedge lock) begin
+    real now;
+    now = $realtime;
+    if (restart_time >= 0.0 && relock_time < 0.0) relock_time = now * Picosecond;
+  end
+  always @(posedge ctrl.trim_start) if (trims < 2) code_at_trim[trims] = icp;
+  always @(posedge ctrl.trim_done) begin
+    if (trims < 2) trimmed_code[trims] = ctrl.trim_code;
+    trims++;
+  end
+
+  // vtrack's largest distance from vdd / 2 while the loop is open, once the hold has stood two cycles; the
+  // last close and release; the last rise of either flag and the flag timer's expiries
+  /* verilator lint_off UNUSEDSIGNAL */
+  real open_track_offset = 0.0, close_time = -1.0, release_time = -1.0, flag_time = -1.0;
+  int  held_cycles = 0, expiries = 0;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  always @(posedge ref_clk) begin
+    real offset;
+    held_cycles = track_hold ? held_cycles + 1 : 0;
+    offset = vtrack - 0.5 * model.vdd;
+    if (offset < 0.0) offset = -offset;
+    if (rst_n && cal_force && held_cycles > 2 && offset > open_track_offset) open_track_offset = offset;
+  end
+  always @(posedge pfd_en) begin
+    real now;
+    now = $realtime;
+    close_time = now * Picosecond;
+  end
+  always @(negedge track_hold) begin
+    real now;
+    now = $realtime;
+    release_time = now * Picosecond;
+  end
+  always @(posedge track_high or posedge track_low) begin
+    real now;
+    now = $realtime;
+    flag_time = now * Picosecond;
+  end
+  always @(posedge ctrl.flag_expired) expiries++;
 
   // net pump pulse of each cycle against the code that the DAC fires after it
   real last_edge = 0.0, period = 0.0, up_rise = 0.0, up_width = 0.0, dn_rise = 0.0, dn_width = 0.0;

@@ -19,7 +19,8 @@ module ronspire_filter_model #(
   input  logic       cal_force,
   input  logic [5:0] level,
   output real        vctrl,
-  output real        v_cs
+  output real        v_cs,
+  output real        v_c1
 );
   timeunit 1ps;
   timeprecision 1fs;
@@ -42,7 +43,6 @@ module ronspire_filter_model #(
 
   real  v_sample;
   real  v_c2;
-  real  v_c1;
   real  v_c3;
   real  i_held;
   real  v_force;

@@ -26,6 +26,10 @@ module ronspire_loop_model #(
   parameter real   RING_KAPPA         = 0.8856,
   parameter real   RING_CURVATURE     = 0.0,
   parameter real   RING_V_MID         = 0.31,
+  parameter real   RING_TRACK_GAIN    = 1.8,
+  parameter real   RING_DRIFT         = 0.0,
+  parameter real   TRACK_GM_C         = 300.0,
+  parameter real   TRACK_STEP         = 10.0e-9,
   parameter real   DIVIDER_DELAY      = 40.0e-12,
   parameter real   RETIMER_FIRE_DELAY = 34.0e-12,
   parameter real   RETIMER_SAMPLE_DELAY = 38.0e-12
@@ -42,6 +46,7 @@ module ronspire_loop_model #(
   input  logic [5:0] level,
   input  logic       qnc_en,
   input  logic       bias_en,
+  input  logic       track_hold,
   output logic       div_clk,
   output logic       ck,
   output logic       up,
@@ -49,7 +54,11 @@ module ronspire_loop_model #(
   output logic       fire,
   output logic       sample,
   output real        vctrl,
-  output real        v_cs
+  output real        v_cs,
+  output real        v_c1,
+  output real        vtrack,
+  output logic       track_high,
+  output logic       track_low
 );
   timeunit 1ps;
   timeprecision 1fs;
@@ -59,6 +68,9 @@ module ronspire_loop_model #(
   real i_pump;
   real i_dac;
   real i_cs;
+
+  // the filter's supply plusarg sets the track's reference string and the ring's vtrack reference too
+  real vdd = ronspire_model_settings::setting({PLUSARG_PREFIX, "filter_"}, "vdd", VDD);
 
   ronspire_bias_model #(
     .IREF        (BIAS_IREF),
@@ -133,20 +145,40 @@ module ronspire_loop_model #(
     .cal_force (cal_force),
     .level     (level),
     .vctrl     (vctrl),
-    .v_cs      (v_cs)
+    .v_cs      (v_cs),
+    .v_c1      (v_c1)
+  );
+
+  ronspire_track_model #(
+    .GM_C    (TRACK_GM_C),
+    .STEP    (TRACK_STEP),
+    .PLUSARG ({PLUSARG_PREFIX, "track_"})
+  ) track (
+    .vdd    (vdd),
+    .en     (bias_en),
+    .hold   (track_hold),
+    .c1     (v_c1),
+    .level  (level),
+    .vtrack (vtrack),
+    .high   (track_high),
+    .low    (track_low)
   );
 
   ronspire_ring_model #(
-    .FREQUENCY (RING_FREQUENCY),
-    .RATIO     (RING_RATIO),
-    .KAPPA     (RING_KAPPA),
-    .CURVATURE (RING_CURVATURE),
-    .V_MID     (RING_V_MID),
-    .PLUSARG   ({PLUSARG_PREFIX, "ring_"})
+    .FREQUENCY  (RING_FREQUENCY),
+    .RATIO      (RING_RATIO),
+    .KAPPA      (RING_KAPPA),
+    .CURVATURE  (RING_CURVATURE),
+    .V_MID      (RING_V_MID),
+    .TRACK_GAIN (RING_TRACK_GAIN),
+    .DRIFT      (RING_DRIFT),
+    .PLUSARG    ({PLUSARG_PREFIX, "ring_"})
   ) ring (
-    .vctrl (vctrl),
-    .band  (band),
-    .ck    (ck)
+    .vdd    (vdd),
+    .vctrl  (vctrl),
+    .vtrack (vtrack),
+    .band   (band),
+    .ck     (ck)
   );
 
   ronspire_divider_model #(

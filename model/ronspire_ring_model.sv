@@ -1,13 +1,17 @@
 module ronspire_ring_model #(
-  parameter real   FREQUENCY = 1.6558e9,
-  parameter real   RATIO     = 0.981578,
-  parameter real   KAPPA     = 0.8856,
-  parameter real   CURVATURE = 0.0,
-  parameter real   V_MID     = 0.31,
-  parameter real   FLOOR     = 10.0e6,
-  parameter string PLUSARG   = ""
+  parameter real   FREQUENCY  = 1.6558e9,
+  parameter real   RATIO      = 0.981578,
+  parameter real   KAPPA      = 0.8856,
+  parameter real   CURVATURE  = 0.0,
+  parameter real   V_MID      = 0.31,
+  parameter real   TRACK_GAIN = 1.8,
+  parameter real   DRIFT      = 0.0,
+  parameter real   FLOOR      = 10.0e6,
+  parameter string PLUSARG    = ""
 ) (
+  input  real        vdd,
   input  real        vctrl,
+  input  real        vtrack,
   input  logic [5:0] band,
   output logic       ck
 );
@@ -22,6 +26,9 @@ module ronspire_ring_model #(
   real kappa = ronspire_model_settings::setting(PLUSARG, "kappa", KAPPA);
   real curvature = ronspire_model_settings::setting(PLUSARG, "curvature", CURVATURE);
   real v_mid = ronspire_model_settings::setting(PLUSARG, "v_mid", V_MID);
+  real track_gain = ronspire_model_settings::setting(PLUSARG, "track_gain", TRACK_GAIN);
+  real drift = ronspire_model_settings::setting(PLUSARG, "drift", DRIFT);
+  real drifted = 1.0;
 
   // fitted curves, c0 + c1 v + c2 v^2 in Hz for each band, when a curve file is given
   bit  curves_given = 1'b0;
@@ -81,10 +88,16 @@ module ronspire_ring_model #(
     curves_given = 1'b1;
   endtask
 
+  // vtrack scales every band by 1 + track_gain (vtrack - vdd / 2), its calibration value giving 1; the
+  // default is the plan's reach, 39% up over the 0.22 V from vdd / 2 to the high flag at 0.7 V
+  function automatic real frequency_now();
+    return band_frequency(int'(band), vctrl) * (1.0 + track_gain * (vtrack - 0.5 * vdd)) * drifted;
+  endfunction
+
   // hold a floor so that a fitted gain cannot stop the clock
   function automatic real half_period();
     real f;
-    f = band_frequency(int'(band), vctrl);
+    f = frequency_now();
     if (f < FLOOR) f = FLOOR;
     return 0.5 / f;
   endfunction
@@ -96,8 +109,12 @@ module ronspire_ring_model #(
     ck = 1'b0;
     if (PLUSARG != "" && $value$plusargs({PLUSARG, "curves=%s"}, path)) read_curves(path);
     forever begin
-      #(half_period() / Picosecond);
+      real half;
+      half = half_period();
+      #(half / Picosecond);
       ck = !ck;
+      // temperature drift, d(drifted)/dt = drift x drifted, as a relative frequency change per second
+      drifted = drifted * $exp(drift * half);
     end
   end
   /* verilator lint_on ZERODLY */

@@ -1,19 +1,12 @@
 module logic_bench;
   import bench_checks::check;
+  import loop_checks::*;
   timeunit 1ps;
   timeprecision 1fs;
 
   localparam real Picosecond = 1.0e-12;
-  localparam real TwoPi = 6.283185307179586;
-  localparam real BandRatio = 0.981578;
-  localparam real Kappa = 0.8856;
-  localparam real VMid = 0.31;
-  localparam real R1 = 4.0e3;
-  localparam real Vdd = 0.7;
   localparam real Depth = 328.0 / 65536.0;
   localparam int  BandSearchLevel = 26;
-  localparam int  PumpPreset = 47;
-  localparam real ReferencePeriod = 10.0e-9;
 
   // ring of the slip case: band 19 at 0.35 V runs 0.05% above 11.25 times the reference
   localparam real SlipFrequency = 1.1255625e9 / (0.7024556 * (1.0 + Kappa * 0.04));
@@ -59,7 +52,18 @@ module logic_bench;
   loop_harness #(.RatioInteger(11), .RatioFraction(0), .Spread(1'b1)) spread_11 (.ref_clk(ref_clk), .rst_n(rst_n));
   loop_harness #(.RatioInteger(12), .RatioFraction(0), .Spread(1'b1)) spread_12 (.ref_clk(ref_clk), .rst_n(rst_n));
 
-  loop_harness disturbed (.ref_clk(ref_clk), .rst_n(rst_n));
+
+  // the restart off: from the close a drift as in the restart bench holds the low flag past the flag time, and
+  // at 180 us an 8% ring jump drops lock
+  loop_harness #(.RestartOff(1'b1), .FlagTime(FlagTime), .TrackGmC(FastTrack), .RingTrackGain(ReachGain))
+    disturbed (.ref_clk(ref_clk), .rst_n(rst_n));
+
+  initial begin
+    @(negedge disturbed.track_hold);
+    disturbed.model.ring.drift = $ln(Cooling) / RampTime;
+    #(RampTime / Picosecond);
+    disturbed.model.ring.drift = 0.0;
+  end
 
   // DAC 3% low and 300 nA into Cs, above the 215 nA that the forcing network's off drivers leak at ss and
   // 125 C. In lock the leak moves every divider edge 300 nA x 10 ns / 47 uA = 64 ps earlier at code 47, and
@@ -106,59 +110,6 @@ module logic_bench;
       end
     end
   end
-
-  function automatic real magnitude(input real value);
-    return value < 0.0 ? -value : value;
-  endfunction
-
-  function automatic real level_volts(input real level);
-    return Vdd * level / 64.0;
-  endfunction
-
-  // the ring model's band table
-  typedef struct {
-    real top;
-    real kappa;
-    real curvature;
-    real v_mid;
-  } ring_t;
-
-  function automatic ring_t ring(input real top, input real kappa, input real curvature, input real v_mid);
-    ring_t made;
-    made.top = top;
-    made.kappa = kappa;
-    made.curvature = curvature;
-    made.v_mid = v_mid;
-    return made;
-  endfunction
-
-  function automatic real band_frequency(input ring_t r, input int code, input real volts);
-    real offset;
-    offset = volts - r.v_mid;
-    return r.top * $pow(BandRatio, code) * (1.0 + r.kappa * offset + r.curvature * offset * offset);
-  endfunction
-
-  function automatic real band_gain(input ring_t r, input int code, input real volts);
-    return r.top * $pow(BandRatio, code) * (r.kappa + 2.0 * r.curvature * (volts - r.v_mid));
-  endfunction
-
-  // control voltage at which the band meets the target, by bisection below the curve's peak
-  function automatic real lock_volts(input ring_t r, input int code, input real target);
-    real low, high, middle;
-    low = -0.2;
-    high = r.curvature < 0.0 ? r.v_mid - 0.5 * r.kappa / r.curvature : 1.0;
-    for (int step = 0; step < 60; step++) begin
-      middle = 0.5 * (low + high);
-      if (band_frequency(r, code, middle) < target) low = middle;
-      else high = middle;
-    end
-    return 0.5 * (low + high);
-  endfunction
-
-  // pump code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz, aimed at the ratio n_aim
-  function automatic real ideal_code(input real n_aim, input real gain, input real rscale);
-    return n_aim * TwoPi * 2.7e6 / (R1 * rscale * gain) / 1.0e-6;
-  endfunction
 
   function automatic int nearest_band(input ring_t r, input real target);
     int nearest;
@@ -307,6 +258,25 @@ module logic_bench;
     bare_write(5'd15, 16'd1);
     bare_read(5'd9, status);
     check(status[3], "a write above address 14 is flagged");
+    bare_read(5'd14, value);
+    bare_read(5'd9, status);
+    check(value == 16'd3906 && status[11:8] == 4'd0,
+          $sformatf("flag time resets to 3906 x 256 cycles (%0d), restart and flag bits clear (%b)", value,
+                    status[11:8]));
+    bare_write(5'd9, 16'h0008);
+    bare_write(5'd14, 16'd0);
+    bare_read(5'd14, value);
+    bare_read(5'd9, status);
+    check(value == 16'd1 && status[3], $sformatf("flag time 0 is clamped to 1 and flagged (%0d)", value));
+    bare_write(5'd9, 16'h0008);
+    bare_write(5'd0, 16'h0013);
+    bare_read(5'd0, value);
+    bare_read(5'd9, status);
+    check(value == 16'h0013 && !status[3] && !bare.automatic_restart,
+          $sformatf("control bit 4 turns the automatic restart off (%h)", value));
+    bare_write(5'd0, 16'h0033);
+    bare_read(5'd9, status);
+    check(status[3], "a control bit above the fifth is flagged");
     bare_write(5'd0, 16'd0);
     repeat (4) @(posedge ref_clk);
     bare_read(5'd9, status);
@@ -323,7 +293,7 @@ module logic_bench;
     #(180.0e-6 / Picosecond - $realtime);
     disturbed.model.ring.frequency = disturbed.model.ring.frequency * 1.08;
 
-    #(250.0e-6 / Picosecond - $realtime);
+    #(230.0e-6 / Picosecond - $realtime);
 
     check_calibrated("N 11.25", ring(1.6558e9, Kappa, 0.0, VMid), typical.target() / 100.0e6, 1.0, -1,
                      typical.lock_time, typical.lock_falls, typical.cal_fail, int'(typical.band), int'(typical.level),
@@ -394,6 +364,18 @@ module logic_bench;
     check(disturbed.lock_falls >= 1 && disturbed.ctrl.registers.lock_lost_flag,
           "an 8% ring jump drops lock and sets the lost flag");
     check(disturbed.lock, "the loop locks again after the jump");
+    $display("restart off: low flag from %.1f us, %0d flag time expiries, %0d restarts, state %0d, status %h",
+             disturbed.flag_time * 1.0e6, disturbed.expiries, disturbed.restarts, disturbed.ctrl.state_code,
+             disturbed.ctrl.registers.read_data);
+    check(disturbed.expiries >= 1 && disturbed.track_low && disturbed.ctrl.registers.track_low,
+          "restart off: the drift holds the low flag past the flag time");
+    check(disturbed.restarts == 0 && disturbed.ctrl.state_code == 4'd5 && disturbed.trims == 1
+          && !disturbed.ctrl.registers.flag_restart_flag && !disturbed.ctrl.registers.lost_restart_flag,
+          "restart off: neither the held flag nor lost lock restarts calibration");
+    check(disturbed.open_track_offset == 0.0 && disturbed.release_time > disturbed.close_time
+          && disturbed.release_time - disturbed.close_time < 2.5 * ReferencePeriod,
+          $sformatf("vtrack held at vdd / 2 through calibration (%.2f mV off) and released %.0f ns after the close",
+                    disturbed.open_track_offset * 1.0e3, (disturbed.release_time - disturbed.close_time) * 1.0e9));
 
     begin
       real period, mean_phase, mean_residue, spread, expected;

@@ -12,6 +12,7 @@ module model_smoke;
   localparam real VForce = 0.35;
   localparam real Cs = 3.0e-12;
   localparam real Leakage = 300.0e-9;
+  localparam real TrackGmC = 1.0e5;
 
   logic       ref_clk;
   logic [4:0] mod = 5'd11;
@@ -33,6 +34,10 @@ module model_smoke;
   logic       sample;
   real        vctrl;
   real        v_cs;
+  real        v_c1;
+  real        vtrack;
+  logic       track_high;
+  logic       track_low;
 
   logic unit_up;
   logic unit_dn;
@@ -46,32 +51,40 @@ module model_smoke;
   real  leaky_v_cs;
   real  unit_vctrl;
   real  unit_v_cs;
+  real  unit_v_c1;
+  real  leaky_v_c1;
+  real  track_vtrack;
   /* verilator lint_on UNUSEDSIGNAL */
 
   // the bench's waits are computed delays
   /* verilator lint_off ZERODLY */
 
   ronspire_loop_model loop (
-    .ref_clk   (ref_clk),
-    .mod       (mod),
-    .dac_code  (dac_code),
-    .band      (band),
-    .icp       (icp),
-    .pfd_en    (pfd_en),
-    .force_up  (force_up),
-    .force_dn  (force_dn),
-    .cal_force (cal_force),
-    .level     (ForceLevel),
-    .qnc_en    (qnc_en),
-    .bias_en   (bias_en),
-    .div_clk   (div_clk),
-    .ck        (ck),
-    .up        (up),
-    .dn        (dn),
-    .fire      (fire),
-    .sample    (sample),
-    .vctrl     (vctrl),
-    .v_cs      (v_cs)
+    .ref_clk    (ref_clk),
+    .mod        (mod),
+    .dac_code   (dac_code),
+    .band       (band),
+    .icp        (icp),
+    .pfd_en     (pfd_en),
+    .force_up   (force_up),
+    .force_dn   (force_dn),
+    .cal_force  (cal_force),
+    .level      (ForceLevel),
+    .qnc_en     (qnc_en),
+    .bias_en    (bias_en),
+    .track_hold (1'b1),
+    .div_clk    (div_clk),
+    .ck         (ck),
+    .up         (up),
+    .dn         (dn),
+    .fire       (fire),
+    .sample     (sample),
+    .vctrl      (vctrl),
+    .v_cs       (v_cs),
+    .v_c1       (v_c1),
+    .vtrack     (vtrack),
+    .track_high (track_high),
+    .track_low  (track_low)
   );
 
   ronspire_pump_model unit_pump (
@@ -98,7 +111,8 @@ module model_smoke;
     .cal_force (1'b0),
     .level     (ForceLevel),
     .vctrl     (unit_vctrl),
-    .v_cs      (unit_v_cs)
+    .v_cs      (unit_v_cs),
+    .v_c1      (unit_v_c1)
   );
 
   ronspire_filter_model #(.LEAKAGE(Leakage)) leaky_filter (
@@ -107,7 +121,25 @@ module model_smoke;
     .cal_force (1'b0),
     .level     (ForceLevel),
     .vctrl     (leaky_vctrl),
-    .v_cs      (leaky_v_cs)
+    .v_cs      (leaky_v_cs),
+    .v_c1      (leaky_v_c1)
+  );
+
+  real  track_vdd = 0.7;
+  real  track_c1 = 0.35;
+  logic track_en = 1'b1;
+  logic track_hold = 1'b1;
+  logic track_flag_high, track_flag_low;
+
+  ronspire_track_model #(.GM_C(TrackGmC)) unit_track (
+    .vdd    (track_vdd),
+    .en     (track_en),
+    .hold   (track_hold),
+    .c1     (track_c1),
+    .level  (ForceLevel),
+    .vtrack (track_vtrack),
+    .high   (track_flag_high),
+    .low    (track_flag_low)
   );
 
   function automatic real magnitude(input real value);
@@ -198,6 +230,9 @@ module model_smoke;
     check(magnitude(vctrl - expected) < 1.0e-3,
           $sformatf("forced %s: vctrl %.5f V against %.5f V after %.1f us", direction,
                     vctrl, expected, settle * Microsecond));
+    check(magnitude(v_c1 - expected) < 1.0e-3,
+          $sformatf("forced %s: C1 %.5f V against %.5f V after %.1f us", direction, v_c1, expected,
+                    settle * Microsecond));
   endtask
 
   // pulses into an isolated Cs, off the filter's step grid and off the picosecond grid
@@ -252,6 +287,41 @@ module model_smoke;
   endtask
 
   initial check_lag();
+
+  // the track integrates C1 against the level at gm / C, holds to vdd / 2 and flags 12/64 and 52/64 of vdd
+  task automatic check_track();
+    real start, expected;
+    #(20.0e-9 / Picosecond);
+    check(track_vtrack == 0.35 && !track_flag_high && !track_flag_low,
+          $sformatf("track held at %.4f V, flags %b%b", track_vtrack, track_flag_high, track_flag_low));
+    track_c1 = 0.35 + 0.01;
+    track_hold = 1'b0;
+    start = track_vtrack;
+    #(10.0e-6 / Picosecond);
+    expected = TrackGmC * 0.01 * 10.0e-6;
+    check(magnitude((track_vtrack - start) / expected - 1.0) < 0.01,
+          $sformatf("vtrack rises %.4f mV in 10 us with C1 10 mV above the level, %.4f mV expected",
+                    (track_vtrack - start) * 1.0e3, expected * 1.0e3));
+    track_c1 = 0.35 + 0.1;
+    #(30.0e-6 / Picosecond);
+    check(track_flag_high && !track_flag_low && track_vtrack > 0.7 * 52.0 / 64.0,
+          $sformatf("high flag at %.4f V", track_vtrack));
+    track_c1 = 0.35 - 0.2;
+    #(30.0e-6 / Picosecond);
+    check(track_flag_low && !track_flag_high && track_vtrack < 0.7 * 12.0 / 64.0,
+          $sformatf("low flag at %.4f V", track_vtrack));
+    start = track_vtrack;
+    track_en = 1'b0;
+    #(1.0e-6 / Picosecond);
+    check(!track_flag_low && !track_flag_high && track_vtrack == start,
+          $sformatf("powered down: flags %b%b, vtrack %.4f V kept", track_flag_high, track_flag_low, track_vtrack));
+    track_en = 1'b1;
+    track_hold = 1'b1;
+    #(20.0e-9 / Picosecond);
+    check(track_vtrack == 0.35 && !track_flag_low, "hold brings vtrack back to vdd / 2 and clears the flag");
+  endtask
+
+  initial check_track();
 
   initial begin
     band = 6'(nearest_band(Target));
