@@ -180,7 +180,7 @@ module loop_harness #(
     held_cycles = track_hold ? held_cycles + 1 : 0;
     offset = vtrack - 0.5 * model.vdd;
     if (offset < 0.0) offset = -offset;
-    if (rst_n && cal_force && held_cycles > 2 && offset > open_track_offset) open_track_offset = offset;
+    if (cal_force && held_cycles > 2 && offset > open_track_offset) open_track_offset = offset;
   end
   always @(posedge pfd_en) begin
     real now;
