@@ -16,7 +16,9 @@ module loop_harness #(
   parameter real RingTrackGain = 1.8,
   parameter real TrackGmC      = 300.0,
   parameter bit  RestartOff    = 1'b0,
-  parameter int  FlagTime      = 0
+  parameter int  FlagTime      = 0,
+  parameter real DriftFactor   = 1.0,
+  parameter real DriftTime     = 20.0e-6
 ) (
   input logic ref_clk,
   input logic rst_n
@@ -104,6 +106,14 @@ module loop_harness #(
     .track_high (track_high),
     .track_low  (track_low)
   );
+
+  // a temperature drift from the close: the ring's frequency moves by DriftFactor over DriftTime, then stays
+  initial if (DriftFactor != 1.0) begin
+    @(negedge track_hold);
+    model.ring.drift = $ln(DriftFactor) / DriftTime;
+    #(DriftTime / Picosecond);
+    model.ring.drift = 0.0;
+  end
 
   // register writes from the reference clock's falling edge
   task automatic write(input logic [4:0] address, input logic [15:0] data);

@@ -55,15 +55,9 @@ module logic_bench;
 
   // the restart off: from the close a drift as in the restart bench holds the low flag past the flag time, and
   // at 180 us an 8% ring jump drops lock
-  loop_harness #(.RestartOff(1'b1), .FlagTime(FlagTime), .TrackGmC(FastTrack), .RingTrackGain(ReachGain))
+  loop_harness #(.RestartOff(1'b1), .FlagTime(FlagTime), .TrackGmC(FastTrack), .RingTrackGain(ReachGain),
+                 .DriftFactor(Cooling), .DriftTime(RampTime))
     disturbed (.ref_clk(ref_clk), .rst_n(rst_n));
-
-  initial begin
-    @(negedge disturbed.track_hold);
-    disturbed.model.ring.drift = $ln(Cooling) / RampTime;
-    #(RampTime / Picosecond);
-    disturbed.model.ring.drift = 0.0;
-  end
 
   // DAC 3% low and 300 nA into Cs, above the 215 nA that the forcing network's off drivers leak at ss and
   // 125 C. In lock the leak moves every divider edge 300 nA x 10 ns / 47 uA = 64 ps earlier at code 47, and

@@ -16,17 +16,11 @@ module restart_bench;
 
   // the ring's gain is 1.66 times, so its trimmed code, about 28, is far from the preset's 47, and a second
   // trim counted at it would give about 1.7 times the code
-  loop_harness #(.RingKappa(Kappa * 1.66), .FlagTime(FlagTime), .TrackGmC(FastTrack), .RingTrackGain(ReachGain))
+  loop_harness #(.RingKappa(Kappa * 1.66), .FlagTime(FlagTime), .TrackGmC(FastTrack), .RingTrackGain(ReachGain),
+                 .DriftFactor(Cooling), .DriftTime(RampTime))
     drifting (.ref_clk(ref_clk), .rst_n(rst_n));
 
   loop_harness jumping (.ref_clk(ref_clk), .rst_n(rst_n));
-
-  initial begin
-    @(negedge drifting.track_hold);
-    drifting.model.ring.drift = $ln(Cooling) / RampTime;
-    #(RampTime / Picosecond);
-    drifting.model.ring.drift = 0.0;
-  end
 
   initial begin
     @(posedge jumping.lock);
