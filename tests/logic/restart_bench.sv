@@ -35,7 +35,10 @@ module restart_bench;
                                input logic [7:0] first_code, input logic [7:0] second_in_use, input int band,
                                input int level, input int code, input bit lock, input bit failed_calibration,
                                input real open_offset);
-    real ideal, waited, relock;
+    real   ideal, waited, relock;
+    string cause;
+    if (by_flag) cause = "flag";
+    else cause = "lost lock";
     ideal = ideal_code(n_aim, band_gain(r, band, level_volts(level)), 1.0);
     waited = restart_time - flag_time;
     relock = relock_time < 0.0 ? -1.0 : (relock_time - restart_time) * 1.0e6;
@@ -45,7 +48,7 @@ module restart_bench;
              second_in_use, band, level, code, ideal, relock);
     $display("relock_us = %.4f", relock);
     check(restarts == 1 && flag_bit == by_flag && lost_bit == !by_flag,
-          $sformatf("%s: one restart, with the %s status bit alone", name, by_flag ? "flag" : "lost lock"));
+          $sformatf("%s: one restart, with the %s status bit alone", name, cause));
     if (by_flag)
       check(waited >= real'(FlagTime) * 256.0 * ReferencePeriod
             && waited < (real'(FlagTime) * 256.0 + 4.0) * ReferencePeriod,
