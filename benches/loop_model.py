@@ -35,43 +35,15 @@ def trimmed_code(kvco, ratio, rscale=1.0, target=TRIM_TARGET, r1=4e3):
 # 2 pi 2.7 MHz / 4 over a 2,048-cycle window at modulus 4 (the forced steps are Icp R1/8 each way)
 PUMP_PRESET = 47
 TRIM_GAIN_WORD = 5559
-# widths of the logic's correction: curvature and offset in 16 bits, their product in 19, the corrected
-# difference in 24 with 8 fractional bits
-CORRECTION_BITS = 16
-PRODUCT_BITS = 19
-DIFFERENCE_BITS = 24
-
-
-def corrected_difference(up, down, unforced, word):
-    """The trim's forced count difference carried to the lock point as the logic carries it, in 1/256
-    counts, or None where the logic fails. Up and down are 2,048-cycle counts, unforced a 1,024-cycle
-    count at the level: on a quadratic the forced counts are c0 +- D/2 + S/2 about c0, twice the unforced
-    count, and the lock lies (T - c0) / D forced steps from the level, T the ratio's 2,048-cycle count, so
-    D' = D + 4 S (T - c0) / D, rounded."""
+def counted_code(up, down, word, preset=PUMP_PRESET, gain_word=TRIM_GAIN_WORD):
+    """Pump code from the trim's counts as the logic computes it: the preset times the target difference
+    over the forced difference at the level, both in 1/256 counts, rounded half up; returns the code and
+    whether the trim fails (a difference of zero or below, a quotient of zero or above 255)."""
     difference = up - down
     if difference <= 0:
-        return None
-    curvature = 2 * up - difference - 4 * unforced
-    offset = ((word + (1 << 14)) >> 15) - 2 * unforced
-    size = abs(curvature) * abs(offset)
-    if max(abs(curvature), abs(offset)) >= 1 << CORRECTION_BITS or size >= 1 << PRODUCT_BITS:
-        return None
-    correction = (size * 1024 + difference // 2) // difference
-    corrected = difference * 256 + (correction if (curvature < 0) == (offset < 0) else -correction)
-    if correction >= 1 << DIFFERENCE_BITS or not 0 < corrected < 1 << DIFFERENCE_BITS:
-        return None
-    return corrected
-
-
-def counted_code(up, down, unforced, word, preset=PUMP_PRESET, gain_word=TRIM_GAIN_WORD):
-    """Pump code from the trim's counts as the logic computes it: the preset times the target difference
-    over the corrected one, rounded half up; returns the code and whether the trim fails (a difference or
-    correction out of range, a quotient of zero or above 255)."""
-    corrected = corrected_difference(up, down, unforced, word)
-    if corrected is None:
         return preset, True
     target = (word * gain_word) >> 24
-    quotient = (preset * target + corrected // 2) // corrected
+    quotient = (preset * target + 128 * difference) // (256 * difference)
     if quotient > CODES[1]:
         return CODES[1], True
     if quotient == 0:

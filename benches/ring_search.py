@@ -30,7 +30,6 @@ PUMP_PRESET = 47
 R1 = 4e3
 SEARCH_WINDOW = 256 / REFERENCE_HZ / 4
 TRIM_WINDOW = 2048 / REFERENCE_HZ / 4
-UNFORCED_WINDOW = 1024 / REFERENCE_HZ / 4
 
 # a band trial is judged from the counted bands on either side when their period ladder puts it this far
 # from the target; every count checks the ladder, and a miss beyond the tolerance reruns every search counted
@@ -329,17 +328,15 @@ def level_search(counts, band, word, vdd):
 
 
 def trim(counts, band, level, word, vdd, step):
-    """The trim at the level: a 1,024-cycle window unforced and two 2,048-cycle windows with the pump forced
-    up and down, and the code that holds the loop's gain product at the lock point, rounded as the logic
-    rounds it; trim_gain is the gain that the corrected difference gives."""
+    """The trim at the level: two 2,048-cycle windows with the pump forced up and down, and the code that
+    holds the loop's gain product at the level, where the tracking path holds the loop, rounded as the
+    logic rounds it; trim_gain is the gain that the difference gives."""
     centre = level_voltage(level, vdd)
-    unforced = counts.count(band, centre, UNFORCED_WINDOW)
     up = counts.count(band, centre + step, TRIM_WINDOW)
     down = counts.count(band, centre - step, TRIM_WINDOW)
-    code, fail = loop_model.counted_code(up, down, unforced, word)
-    corrected = loop_model.corrected_difference(up, down, unforced, word)
-    gain = (corrected if corrected else 256 * (up - down)) / 256 / TRIM_WINDOW / (2 * step)
-    return {"difference": up - down, "corrected": corrected, "code": code, "trim_fail": fail, "trim_gain": gain}
+    code, fail = loop_model.counted_code(up, down, word)
+    gain = (up - down) / TRIM_WINDOW / (2 * step)
+    return {"difference": up - down, "code": code, "trim_fail": fail, "trim_gain": gain}
 
 
 def calibrate(counts, ratio, spread, vdd, step):
@@ -366,9 +363,8 @@ def calibrate(counts, ratio, spread, vdd, step):
 def code_at_level(result, level, curve):
     """The code the trim gives at a level of the calibrated band on a tuning curve."""
     centre = level_voltage(level, result["vdd"])
-    up, unforced, down = (window_count(np.polyval(curve, centre + sign * result["step"]), window)
-                          for sign, window in ((1, TRIM_WINDOW), (0, UNFORCED_WINDOW), (-1, TRIM_WINDOW)))
-    return loop_model.counted_code(up, down, unforced, result["word"])[0]
+    up, down = (window_count(np.polyval(curve, centre + sign * result["step"]), TRIM_WINDOW) for sign in (1, -1))
+    return loop_model.counted_code(up, down, result["word"])[0]
 
 
 def calibrate_all(counts, cases, vdd, step):

@@ -40,39 +40,34 @@ WORD = 11 * 2**24 + 2**22
 
 
 def straight(difference, centre=5760):
-    # up, down and unforced counts of a straight curve whose 2,048-cycle count at the level is centre
-    return centre + difference // 2, centre - difference // 2, centre // 2
+    # up and down counts of a straight curve whose 2,048-cycle count at the level is centre
+    return centre + difference // 2, centre - difference // 2
 
 
 def test_counted_code_known_answer():
-    # lock at the level: 47 x 62,538 / (256 x 218) = 52.67 rounds to 53; half the difference doubles the code
+    # 47 x 62,538 / (256 x 218) = 52.67 rounds to 53; half the difference doubles the code
     assert model.counted_code(*straight(218), WORD) == (53, False)
     assert model.counted_code(*straight(110), WORD) == (104, False)
     assert model.counted_code(*straight(436), WORD) == (26, False)
-    # a straight curve needs no correction wherever the lock lies
+    # the gain at the level alone sets the code, wherever the level's count lies
     assert model.counted_code(*straight(218, 5700), WORD) == (53, False)
     # rounds half up: 47 x 62,538 / 256 = 11,481.9 over 1,530 is 7.504, over 1,532 is 7.495
     assert model.counted_code(*straight(1530), WORD) == (8, False)
     assert model.counted_code(*straight(1532), WORD) == (7, False)
 
 
-def test_counted_code_carries_the_gain_to_the_lock():
-    # c0 = 5,740, D = 218 and S = -20: the lock 20 counts above the level sees D' = 218 - 4 x 20 x 20 / 218
-    # = 210.66 counts, and 11,481.9 / 210.66 = 54.50 rounds to 55
-    up, down, unforced = 5740 + 109 - 10, 5740 - 109 - 10, 2870
-    assert model.corrected_difference(up, down, unforced, WORD) == 218 * 256 - 1879
-    assert model.counted_code(up, down, unforced, WORD) == (55, False)
-    # the same curvature with the lock 20 counts below the level: D' = 225.34 counts, code 50.95
-    assert model.counted_code(5780 + 109 - 10, 5780 - 109 - 10, 2890, WORD) == (51, False)
+def test_counted_code_takes_no_curvature_correction():
+    # a curved band with the same forced difference gives the same code as a straight one
+    assert model.counted_code(5740 + 109 - 10, 5740 - 109 - 10, WORD) == (53, False)
+    # a doubled preset doubles the code
+    assert model.counted_code(*straight(218), WORD, preset=94) == (105, False)
 
 
 def test_counted_code_failures():
-    assert model.counted_code(5760, 5760, 2880, WORD) == (47, True)
-    assert model.counted_code(5750, 5762, 2880, WORD) == (47, True)
+    assert model.counted_code(5760, 5760, WORD) == (47, True)
+    assert model.counted_code(5750, 5762, WORD) == (47, True)
     assert model.counted_code(*straight(20), WORD) == (255, True)
     assert model.counted_code(*straight(30000, 30000), WORD) == (1, True)
-    # a curvature no quadratic near the level explains: the unforced count far off the forced ones
-    assert model.counted_code(5839, 5621, 0, WORD) == (47, True)
 
 
 # sampled loop against the continuous one

@@ -362,8 +362,9 @@ def test_compare_counts_mismatches_and_takes_the_logics_code(monkeypatch):
     neighbour = first["level"] + 1
     moved = ring_search.code_at_level(first, neighbour, table[first["band"]])
     assert ring_search.code_at_level(first, first["level"], table[first["band"]]) == first["code"]
-    # the trim carries its gain to the lock point, so one level up gives nearly the same code
-    assert abs(moved - first["code"]) <= 1
+    # the trim takes the gain at the level itself, and this curve's gain falls up the band, so one level
+    # up gives a larger code
+    assert moved > first["code"]
     for code, mismatched in ((moved, False), (moved + 1, False), (moved + 2, True)):
         mismatches, codes = model.compare(results, logic_as(results, {("level", 9.95): neighbour,
                                                                       ("code", 9.95): code}), table)
