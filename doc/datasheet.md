@@ -280,7 +280,7 @@ Two rows fail at twice the wire load, and both stay on the open list (`wire_load
 
 ## Logic
 
-`ronspire_ctrl` (in `rtl/`) runs on two clocks. The register block, sequencer, band search, level search, trim and lock detection run on `ref_clk`. The spread triangle, the MASH 1-1-1 modulator, the phase-error accumulator and the requantiser run on `div_clk`, the divider output. After reset the controller loads N = 11.25 with cancellation on and spread off, and starts calibration at once.
+`ronspire_ctrl` (in `rtl/`) runs on two clocks. The register block, sequencer, band search, level search, trim, lock detection and flag timer run on `ref_clk`. The spread triangle, the MASH 1-1-1 modulator, the phase-error accumulator and the requantiser run on `div_clk`, the divider output. After reset the controller loads N = 11.25 with cancellation on, spread off and the automatic restart on, holds `vtrack` at its calibration value and starts calibration at once.
 
 | Port | Direction | Width | Meaning |
 |---|---|---|---|
@@ -293,11 +293,13 @@ Two rows fail at twice the wire load, and both stay on the open list (`wire_load
 | pfd_en, qnc_en | out | 1 each | PFD and cancellation DAC enable, high while the loop is closed |
 | cal_force, force_up, force_dn | out | 1 each | forcing network on, pump forced up or down |
 | level | out | 6 | forcing level, vdd code / 64: 32 in idle and bias settle, 26 in band search, the trial level in level search, the level found in trim and after |
+| track_hold | out | 1 | registered; holds `vtrack` at its calibration value: high from reset and in every state but closed, low from the cycle after the close |
+| track_high, track_low | in | 1 each | `vtrack` near the top or bottom of its reach; asynchronous, each through its own two-stage synchroniser on `ref_clk` |
 | lock, cal_fail | out | 1 each | status |
 
 | Address | Register | Reset | Range and meaning |
 |---|---|---|---|
-| 0 | control | 3 | bit 0 start, bit 1 cancellation (code follows p; off holds 128), bit 2 spread, bit 3 manual (band and pump code from registers 6 and 7, no calibration). A write with start set restarts the sequence; start clear holds the loop open. |
+| 0 | control | 3 | bit 0 start, bit 1 cancellation (code follows p; off holds 128), bit 2 spread, bit 3 manual (band and pump code from registers 6 and 7, no calibration), bit 4 restart off (no automatic restart from the closed state). A write with start set restarts the sequence; start clear holds the loop open. Bits 15 to 5 are dropped, and a write that sets any of them sets the clamp flag. |
 | 1 | ratio integer | 11 | 9 to 12 |
 | 2 | ratio fraction, bits 23 to 16 | 0x40 | 0 to 255 |
 | 3 | ratio fraction, bits 15 to 0 | 0 | |
@@ -306,28 +308,33 @@ Two rows fail at twice the wire load, and both stay on the open list (`wire_load
 | 6 | band | 32 | band in manual mode, 0 to 63 |
 | 7 | pump code | 47 | pump code in manual mode and during the trim's count, 1 to 255 |
 | 8 | trim gain | 5559 | target count difference per unit of N in 1/256 counts (21.7 counts for 2 pi times 2.7 MHz), at least 1; a write starts the setup's products again |
-| 9 | status | | bit 0 lock, bit 1 cal_fail, bit 2 lock lost, bit 3 write clamped, bits 7 to 4 sequencer state; writing 1 to bit 2 or 3 clears it |
+| 9 | status | | bit 0 lock, bit 1 cal_fail, bit 2 lock lost, bit 3 write clamped, bits 7 to 4 sequencer state, bit 8 restarted on a tracking flag, bit 9 restarted on lost lock, bits 10 and 11 `track_high` and `track_low` as synchronised (live); writing 1 to bit 2, 3, 8 or 9 clears it |
 | 10, 11, 12, 13 | band, pump code, trim difference, level | | read only: the band, code and forcing level in use and the last forced count difference |
+| 14 | flag time | 3906 | time a tracking flag must stay set before an automatic restart, in units of 256 reference cycles (3906 is 10.0 ms), 1 to 65535 |
 
-A write outside a register's range is clamped to the nearest end and sets the clamp flag; so does a write to an address above 13.
+A write outside a register's range is clamped to the nearest end and sets the clamp flag; a write to an address above 14 is ignored and sets the flag too.
 
-| State | Code | Loop | Leaves when |
-|---|---|---|---|
-| idle | 0 | open, forced at level 32, modulus 4 | start is set |
-| bias settle | 1 | as idle | 256 reference cycles have passed and the centre ratio and trim target are computed |
-| band search | 2 | as idle at level 26, trial bands | six windows (seven if every trial was too slow); the first after 750 cycles, the others after 16 |
-| level search | 3 | as idle in the chosen band, trial levels 22 to 42 | six windows of 256 cycles, each after 750; a seventh at 23 or 41 when the nearest level is an end of the range and the target lies beyond it |
-| trim | 4 | at the level found: unforced, then pump forced up, then down | a window of 1,024 cycles (after 750 only if the level moved), then two of 2,048, each after 750 |
-| closed | 5 | PFD, DAC and modulator running | restart or start cleared |
-| failed | 6 | closed on the chosen band and level with the preset code (level search) or the trimmed code, `cal_fail` high | restart or start cleared |
+| State | Code | Loop | track_hold | Leaves when |
+|---|---|---|---|---|
+| idle | 0 | open, forced at level 32, modulus 4 | high | start is set |
+| bias settle | 1 | as idle | high | 256 reference cycles have passed (none after an automatic restart) and the centre ratio and trim target are computed; in manual mode, to closed once the cycles have passed |
+| band search | 2 | as idle at level 26, trial bands | high | six windows (seven if every trial was too slow); the first after 750 cycles, the others after 16 |
+| level search | 3 | as idle in the chosen band, trial levels 22 to 42 | high | six windows of 256 cycles, each after 750; a seventh at 23 or 41 when the nearest level is an end of the range and the target lies beyond it; to failed on a level miss |
+| trim | 4 | at the level found, pump forced up, then down, at the preset code | high | two windows of 2,048 cycles, each after 750; to failed when the code is out of range |
+| closed | 5 | PFD, DAC and modulator running | low | with the restart on, a tracking flag held for the flag time or lost lock (automatic restart, to bias settle); a restart write; start cleared |
+| failed | 6 | closed on the chosen band and level, `cal_fail` high, with the preset code (level miss, or a trim difference of zero or less) or the trimmed code clamped to 1 or 255 | high | a restart write or start cleared |
+
+A write to control with start set leads from any state to bias settle, and start cleared leads from any state to idle. `track_hold` follows the state one cycle late.
 
 Band search is a binary search over the six band bits with the filter forced at level 26 (about 0.28 V), the middle of the window that the pump's compliance leaves where slow transistors meet low passives. Each trial counts divider edges at modulus 4 over 256 reference cycles, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The first window waits 750 reference cycles for C1 to follow the new level; the later ones wait 16, since only the band moves. The band chosen is the trial whose count was nearest the target. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The band search has no verdict of its own; the level search judges a miss.
 
 Level search is a binary search over the six level bits in the chosen band (frequency rises with the level), each trial clamped into levels 22 to 42: from 0.2 V plus the preset code's forced step, up to the UP source's compliance less the Cs swing, at every corner. Each window of 256 cycles starts after the trim's 750-cycle wait, because C1 follows a new level through R1 + R1/8 with a 1.5 us (tt) to 2.1 us (ss) time constant; without the wait the search ends a level or more from the target. The level kept is the trial whose count was nearest the target, the lower on a tie. If that is level 22 or 42 and the target lies beyond it, one more window counts the level one step inside; when the end's error exceeds that one-step difference, no level comes within one level step of the target, so `cal_fail` is set and the loop closes on that band and level with the preset code, without a trim. With spread enabled both searches and the trim aim at the triangle's centre, N (1 - depth / 2), so the lock point moves only half the depth either side of the trim point.
 
-The trim works at the level found. It first counts divider edges unforced over 1,024 cycles (after 750 only if the level search ended away from its last window's level), then forces the pump up and then down into the forcing network, waits 750 reference cycles each time for C1 to settle (five times (R1 + R1/8) C1), and counts over 2,048 cycles each. The lock point lies up to half a level (5.5 mV) from the level, where the ring's gain can differ by 5% at ss, so the trim carries the difference to the lock point: with c0 the unforced count scaled to 2,048 cycles, D = c+ - c- and the curvature S = c+ + c- - 2 c0, a quadratic tuning curve gives the gain at the target count T in proportion to D' = D + 4 S (T - c0) / D. The new code is the preset code times the target difference over D', rounded, from one serial multiplier and two passes of a serial divider. A difference or corrected difference of zero or less, a correction out of range, or a code outside 1 to 255 sets `cal_fail`.
+The trim works at the level found, with the preset pump code. It forces the pump up and then down into the forcing network, waits 750 reference cycles each time for C1 to settle (five times (R1 + R1/8) C1), and counts divider edges over 2,048 cycles each. The new code is the preset code times the target difference over the counted difference D = c+ - c-, with the target in 1/256 counts, rounded half up, from one pass of the serial divider. In lock the tracking path holds C1, and with it `vctrl`, at the level, so the gain at the level is the gain in lock and the trim needs no correction toward the lock point. A difference of zero or less, or a code outside 1 to 255, sets `cal_fail`.
 
 Lock detection has two tests, and lock is declared after 1,024 reference cycles that pass both. The count test carries the difference between reference and divider edge counts from the start of qualification and fails when it has moved by two. The window test samples `ref_clk` at every divider edge through a two-stage synchroniser: in lock every divider edge falls 0 to 4 oscillator periods after the reference edge, inside the reference's high half (5 ns). An edge whose phase error p is below -1.5 may fall within half a period of the reference edge, where the sample would be marginal, so such edges are not judged. A loop that slips 5 ps a cycle leaves the window within about 300 cycles. The window is the reference's high half, so the reference's duty cycle must stay within about 40 to 60%.
+
+`track_hold` holds `vtrack` at its calibration value from reset to the close, so every count of band search, level search and trim sees it there, and releases it one cycle after the close. While the loop is closed, `ronspire_flag_timer` counts reference cycles as long as either synchronised flag is set, and starts again from zero when both clear. When a flag has stayed set for the flag time (10.0 ms at reset, about the tracking loop's settling), or lock detection drops lock, the sequencer restarts calibration: it returns to bias settle without the 256-cycle wait, since the bias stays up, sets status bit 8 for a flag or bit 9 for lost lock (lost lock also sets bit 2), and raises `track_hold` again for the whole recalibration. The restart reloads the band and the preset pump code from registers 6 and 7 before the searches, because the trim scales the preset by the gain it counts at the code in use; a trim counted at the previous trimmed code would come out too large by the preset over that code. Control bit 4 turns the restart off, and the loop then stays closed through a held flag or lost lock. The failed state never restarts by itself and keeps `track_hold` high, so after a failed calibration `vtrack` stays at its calibration value until a restart write or start cleared. In manual mode an automatic restart closes the loop again on the next cycle, on the register band and code, with `track_hold` high for that one cycle.
 
 The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bits) down by N times the depth register and back. In the reference domain one serial shift-and-add multiplier computes N times the depth, the centre ratio N less half of it, and the trim's target; a serial divider divides the amplitude by the half-period; the divider domain adds the quotient each cycle and carries the remainder, so each half-period ends exactly at the amplitude. The integer and fractional parts are split after the triangle, and the fraction's least significant bit is forced to 1, so a rational fraction such as 0.25 gives a sequence of period 2^24 instead of a short pattern of tones.
 
@@ -338,32 +345,39 @@ The spread triangle moves the whole 29-bit ratio (5 integer and 24 fractional bi
 | divider edge count | `div_clk` to `ref_clk` | `divider_edges`, a 16-bit Gray counter through two stages |
 | window misses | `div_clk` to `ref_clk` | `window_miss_count`, an 8-bit Gray counter through two stages |
 | reference level at the divider edge | `ref_clk` to `div_clk` | `reference_level_sync`, two stages; its first stage is the window test's sampler |
+| tracking flags | `track` to `ref_clk` | `track_high_sync`, `track_low_sync`, two stages each |
 | reset release | `rst_n` to each clock | `ref_reset_sync`, `div_reset_sync` |
 
-The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang` (8,810 generic cells from `yosys -p "read_slang ...; synth -flatten -top ronspire_ctrl; stat"` run by hand, against 11,363 with the two combinational 29 x 16 multipliers that the shared serial multiplier replaced; 1,369 of them flops).
+The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and synthesised by Yosys through `read_slang`. `yosys -p "read_slang ...; synth -flatten -top ronspire_ctrl; stat"`, run by hand on the merge of the logic branch (commit 3bdd26b), gives 8,014 generic cells, 1,420 of them flops.
 
 ### Logic bench
 
-The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) runs `ronspire_ctrl` in Verilator around the real-number model of the analog blocks (`model/`), with fifteen instances side by side for 250 us. The model's parameters in this bench are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain there and at the lock point. From `signoff sim signoff/ronspire.toml logic` at the commit that merged the level search (69 checks passed, none missed):
+The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) builds two Verilator binaries that run `ronspire_ctrl` around the real-number model of the analog blocks (`model/`), the tracking block included. `logic_bench` runs thirteen loops and a bare controller side by side for 230 us. `restart_bench` runs two loops with the automatic restart on until both have locked again after their restart (320 us in the run below), at most 400 us. Both take the ring table and the ideal level and code from `tests/logic/loop_checks.sv`. The model's parameters are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain at the level found.
+
+The cases with a drift speed it up some ten thousand times over a die's at 1 C/ms: the harness writes a flag time of 2 (5.12 us), runs the tracking path at a gm/C of 5e5 per second instead of 300, and from the close speeds the ring up 45% in 20 us, past the 39% that `vtrack` makes up by its low flag (a gain of 1.28 per volt on `vtrack`).
+
+From `signoff sim signoff/ronspire.toml logic` on the logic branch at 9d5cb2e, RTL on the real-number model with the plan's typical figures, not transistors (93 checks passed in the two binaries, none missed):
 
 | Case | Result |
 |---|---|
-| N = 11.25, typical | locks 164.6 us after reset; band 20, the nearest; level 27 against an ideal 26.84; pump code 47 against 47.2 |
-| N = 11.25, DAC code against the pump pulse of the edge it follows | 8,538 pulses in lock, none more than 1.5 codes off, worst 1.01 |
-| N = 9.95, gain 1.66 times, R 1.2 times | locks at 172.1 us; band 25, the nearest; level 26 (25.64); code 23 (23.0) |
-| N = 12.5, gain 0.59 times, R 0.8 times | locks at 164.6 us; band 14, the nearest; level 25 (24.74); code 100 (99.4) |
-| ring fast enough that the target needs the lowest level | locks at 182.2 us; band 63; level 22 (21.70), kept by the end check; code 45 (44.8) |
-| ring slow enough that the target needs the highest level | locks at 174.9 us; band 0; level 42 (41.60); code 54 (54.0) |
-| gain falling with `vctrl`, 31% higher 35 mV below 0.28 V | trimmed at level 26 (0.2844 V), locks at 0.2866 V; code 73 against 72.96 for the gain at lock (71.5 for the gain at the level); c0 2,876 in 1,024 cycles, D 160, S -16, T - c0 8, D' 156.8 |
+| N = 11.25, typical | locks 153.8 us after reset; band 20, the nearest; level 27 against an ideal 26.84; pump code 47 against 47.2 |
+| N = 11.25, DAC code against the pump pulse of the edge it follows | 7,615 pulses in lock, none more than 1.5 codes off, worst 1.01 |
+| N = 9.95, gain 1.66 times, R 1.2 times | locks at 153.9 us; band 25, the nearest; level 26 (25.64); code 23 (23.0) |
+| N = 12.5, gain 0.59 times, R 0.8 times | locks at 153.9 us; band 14, the nearest; level 25 (24.74); code 100 (99.4) |
+| ring fast enough that the target needs the lowest level | locks at 163.9 us, the latest from reset; band 63; level 22 (21.70), kept by the end check; code 45 (44.8) |
+| ring slow enough that the target needs the highest level | locks at 156.6 us; band 0; level 42 (41.60); code 54 (54.0) |
+| gain falling with `vctrl`, 31% higher 35 mV below 0.28 V | trimmed at level 26 (0.2844 V), locks at 0.2866 V; D 160; code 72 against 71.46 for the gain at the level (72.96 for the gain at the lock point) |
 | no band and level reach the target | `cal_fail` set, state failed, closed on band 0 at level 42 with the preset code 47, never locks |
-| loop 0.05% off, pump dead | never locks in 250 us (151 window misses) |
-| spread on at N = 10.000, 11.000, 12.000 (cold start with spread) | locks at 172.1 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
+| loop 0.05% off, pump dead | never locks in 230 us (113 window misses) |
+| spread on at N = 10.000, 11.000, 12.000 (cold start with spread) | locks at 153.8 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
 | spread on at N = 11.000, aim | search target 702 counts (702 at the centre, 704 at N); trim target 238.26 counts (238.27 at the centre); level 26 against 26.20 |
-| 8% jump of the ring's frequency at 180 us | lock drops once, the lost flag is set, and the loop locks again |
-| N = 11.28, DAC 3% low and 300 nA leaking into Cs (lock at the edge of the phase window) | locks at 164.6 us and holds lock for the 8,537 reference cycles to the end; band 19, level 25, code 46; the divider edge falls 118.4 ps earlier than (2 + p) periods on average, as the charge balance gives (53.2 ps from the DAC, 65.2 ps from the leak at code 46), 0.5 ps rms about that; 5 of 8,538 edges in lock fall before their reference edge, the earliest by 48.5 ps, all with p of -1.88 or below, which the window test leaves out |
-| registers on a bare controller | reset values, clamps of ratio, band and pump code, the level register, clamp flag clear, start 0 holds the loop open |
+| restart off, drift past the reach from the close, 8% jump of the ring's frequency at 180 us | the low flag from 162.1 us, one flag time expiry, no restart, state closed; the jump drops lock once and sets the lost flag, and the loop locks again without a restart; `vtrack` held at vdd / 2 through calibration and released 10 ns after the close |
+| N = 11.28, DAC 3% low and 300 nA leaking into Cs (lock at the edge of the phase window) | locks at 153.8 us and holds lock for the 7,614 reference cycles to the end; band 19, level 25, code 46; the divider edge falls 118.4 ps earlier than (2 + p) periods on average, as the charge balance gives (53.2 ps from the DAC, 65.2 ps from the leak at code 46), 0.5 ps rms about that; 4 of 7,615 edges in lock fall before their reference edge, the earliest by 48.6 ps, all with p of -1.88 or below, which the window test leaves out |
+| registers on a bare controller | reset values, flag time 3906 with the restart and flag bits clear; clamps of ratio, band, pump code and flag time (0 to 1); a control bit above bit 4 and a write to address 15 flagged; the level register; clamp flag clear; control bit 4 turns the restart off; start 0 holds the loop open |
+| restart bench: drift past the reach from the close, gain 1.66 times | restart 5.14 us after the low flag rose, status bit 8 alone; first code 28, the preset 47 in use at the second trim, which chooses 28 (27.9 ideal) on band 39 at level 26; locks again 151.24 us after the restart; `vtrack` held at vdd / 2 through both calibrations |
+| restart bench: 8% jump of the ring's frequency at lock | lost lock restarts calibration at 153.9 us, status bit 9 alone; the second trim, from the preset 47, chooses 47 (47.1) on band 24 at level 27; locks again 151.15 us after the restart; `vtrack` held at vdd / 2 through both calibrations |
 
-The simulation took 286 CPU seconds, after about a minute of Verilator build. The row for lock at the edge of the phase window comes from `signoff sim signoff/ronspire.toml logic --corner tt` on commit 8e183c0 (75 checks passed, none missed), on the same model with the plan's typical figures, not on transistors. Its leak is above the 215 nA that the forcing network's off drivers leak at ss and 125 °C (forced bench). It runs at N = 11.28 because at 11.25 the modulator keeps p above -1.76 over the run's lock span, and no edge would fall before its reference edge. On one machine the case took the simulation from 185 to 212 CPU seconds (the bench of 7bf83bc against that of 8e183c0), about 4 minutes of wall time with the build (`make logic-bench`). `make logic-trim` checks the trim's arithmetic alone against known codes (straight curve, gain falling or rising with the lock above or below the level, the ends of its ranges, a non-positive corrected difference, and the wait after a level move).
+The time from an automatic restart to lock is the `relock_us` row, at most 200 us: 151.24 us at worst. The simulation took 193 and 23 CPU seconds in the two binaries, about 4 minutes 30 seconds of CPU with both builds. The leak in the phase window case is above the 215 nA that the forcing network's off drivers leak at ss and 125 °C (forced bench). It runs at N = 11.28 because at 11.25 the modulator keeps p above -1.76 over the run's lock span, and no edge would fall before its reference edge. `make logic-trim` checks the trim's arithmetic alone against known codes (three differences, a gain falling with the level, which leaves the code alone, the largest code, codes beyond 255 and below 1, no forced difference and swapped forced counts) and that it counts two forced windows after their waits and no unforced window.
 
 ## Model
 
