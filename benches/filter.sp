@@ -14,23 +14,23 @@ rrscale rscale 0 1k
 
 * sample switch on resistance: 1 uA through the closed switch into vctrl held at the level, less the
 * drop with no test current, since the forcing network's off drivers leak up to about 0.2 uA into in at ss
-xron_low vdd 0 in_ron_low level_low tie_high
+xron_low vdd 0 in_ron_low level_low c1_ron_low tie_high
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 iron_low 0 in_ron_low 1u
-xron_high vdd 0 in_ron_high level_high tie_high
+xron_high vdd 0 in_ron_high level_high c1_ron_high tie_high
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 iron_high 0 in_ron_high 1u
 
 * leakage of the idle forcing network into the filter node, with in and vctrl held at 0.3 V
-xleak vdd 0 level_mid vctrl_leak tie_low
+xleak vdd 0 level_mid vctrl_leak c1_leak tie_low
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 vleak vctrl_leak level_mid 0
 
 * forcing network at code 32: level and Thevenin resistance at the filter node, 100 uA of trim current into in;
 * the forced bench measures five codes at operating points, since this deck costs minutes a corner
-xforce vdd 0 in_force vctrl_force tie_low
+xforce vdd 0 in_force vctrl_force c1_force tie_low
 + tie_high tie_high tie_low tie_low tie_low tie_low tie_low loop_filter
-xforce_load vdd 0 in_force_load vctrl_force_load tie_low
+xforce_load vdd 0 in_force_load vctrl_force_load c1_force_load tie_low
 + tie_high tie_high tie_low tie_low tie_low tie_low tie_low loop_filter
 iforce_load 0 in_force_load 100u
 
@@ -47,17 +47,17 @@ csample sample 0 2f
 * charge injection with no signal: vctrl bled to the level through 100 kOhm (33 us on C1), in bled to vctrl
 * through 1 MOhm (3 us), so in starts at the filter level whatever the leakage of the forcing switches
 * the switch opens about 30 ps after sample_src falls at 11 ns
-xinject_low vdd 0 in_inject_low vctrl_inject_low sample
+xinject_low vdd 0 in_inject_low vctrl_inject_low c1_inject_low sample
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 rbleed_in_low in_inject_low vctrl_inject_low 1meg
 rbleed_out_low vctrl_inject_low level_low 100k
-xinject_high vdd 0 in_inject_high vctrl_inject_high sample
+xinject_high vdd 0 in_inject_high vctrl_inject_high c1_inject_high sample
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 rbleed_in_high in_inject_high vctrl_inject_high 1meg
 rbleed_out_high vctrl_inject_high level_high 100k
 
 * charge packet: 100 uA from 2 to 7 ns into in, 500 fC or 167 mV on the sampling capacitor
-xpacket vdd 0 in_packet vctrl_packet sample
+xpacket vdd 0 in_packet vctrl_packet c1_packet sample
 + tie_low tie_low tie_low tie_low tie_low tie_low tie_low loop_filter
 rbleed_in_packet in_packet vctrl_packet 1meg
 rbleed_out_packet vctrl_packet level_mid 100k

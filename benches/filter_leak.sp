@@ -7,7 +7,7 @@ loop filter's own leakage into Cs and into the R1/C2 node at the lock voltage, a
 vdd vdd 0 {vdd}
 
 * cal_force and sample low, both ends held at the lock voltage
-xidle vdd 0 in vctrl 0 0 0 0 0 0 0 0 loop_filter
+xidle vdd 0 in vctrl c1 0 0 0 0 0 0 0 0 loop_filter
 vhold_in in 0 {control}
 vhold_vctrl vctrl 0 {control}
 

@@ -7,7 +7,7 @@ loop filter output noise at vctrl, its input driven by an ideal current source, 
 vdd vdd 0 {vdd}
 vsample sample 0 0
 vforce force 0 0
-xfilter vdd 0 in vctrl sample force force force force force force force loop_filter
+xfilter vdd 0 in vctrl c1 sample force force force force force force force loop_filter
 
 * the pump as an ideal current source; ngspice's noise aborts without an ac value on its input source
 iin 0 in dc 0 ac 1

@@ -15,7 +15,7 @@ vdnb_in dnb_in 0 {vdd}
 * pump into the forced filter, its output current read through vsense
 xpump vdd 0 iref icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 up upb dn dnb out dump vbn cp
 vsense out in_pump 0
-xforced vdd 0 in_pump vctrl_pump tie_low cal_force level5 level4 level3 level2 level1 level0 loop_filter
+xforced vdd 0 in_pump vctrl_pump c1_pump tie_low cal_force level5 level4 level3 level2 level1 level0 loop_filter
 
 * rshunt as in the forcing deck; the pump's points still need gmin or source stepping
 .options klu rshunt=1e10

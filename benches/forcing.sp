@@ -9,20 +9,20 @@ forcing network of the loop filter alone, at operating points
 vdd vdd 0 {vdd}
 
 * cal_force high, test_current in and out: the level midway, the Thevenin resistance from the difference
-xsource vdd 0 in_source vctrl_source tie_low cal_force level5 level4 level3 level2 level1 level0 loop_filter
+xsource vdd 0 in_source vctrl_source c1_source tie_low cal_force level5 level4 level3 level2 level1 level0 loop_filter
 isource 0 in_source {test_current}
-xsink vdd 0 in_sink vctrl_sink tie_low cal_force level5 level4 level3 level2 level1 level0 loop_filter
+xsink vdd 0 in_sink vctrl_sink c1_sink tie_low cal_force level5 level4 level3 level2 level1 level0 loop_filter
 isink in_sink 0 {test_current}
 
 * cal_force low: supply current, and leakage into the filter node held at the levels of codes 22 and 42
 * through in and vctrl
 vdd_idle_low vdd_idle_low 0 {vdd}
-xidle_low vdd_idle_low 0 in_idle_low vctrl_idle_low tie_low tie_low
+xidle_low vdd_idle_low 0 in_idle_low vctrl_idle_low c1_idle_low tie_low tie_low
 + level5 level4 level3 level2 level1 level0 loop_filter
 vhold_in_low in_idle_low 0 {vdd*22/64}
 vhold_vctrl_low vctrl_idle_low 0 {vdd*22/64}
 vdd_idle_high vdd_idle_high 0 {vdd}
-xidle_high vdd_idle_high 0 in_idle_high vctrl_idle_high tie_low tie_low
+xidle_high vdd_idle_high 0 in_idle_high vctrl_idle_high c1_idle_high tie_low tie_low
 + level5 level4 level3 level2 level1 level0 loop_filter
 vhold_in_high in_idle_high 0 {vdd*42/64}
 vhold_vctrl_high vctrl_idle_high 0 {vdd*42/64}

@@ -53,7 +53,7 @@ xpfd vdd 0 ref div enable 0 0 up upb dn dnb pfd
 xcp vdd 0 iref_cp icp7 icp6 icp5 icp4 icp3 icp2 icp1 icp0 up upb dn dnb pump_out dump vbn cp
 xdac vdd 0 vbn fire enable code7 code6 code5 code4 code3 code2 code1 code0 sample pump_out dump qnc_dac
 vsense pump_out in 0
-xfilter vdd 0 in vctrl sample 0 0 0 0 0 0 0 loop_filter
+xfilter vdd 0 in vctrl c1 sample 0 0 0 0 0 0 0 loop_filter
 
 * retimer model on the buffered clock and divider output, sensed at mid-supply
 .model retimer_sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
@@ -61,7 +61,7 @@ aretimer_sense [retimer_clock div] [d_retimer_clock d_div] retimer_sense
 xretimer vdd 0 d_retimer_clock d_div vdd fire sample retimer
 
 * filter near the lock voltage, PFD reset, DAC register at code 128
-.ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(xfilter.integral)=0.31
+.ic v(in)=0.31 v(vctrl)=0.31 v(xfilter.filter)=0.31 v(c1)=0.31
 .ic v(xpfd.up_arm)=0 v(xpfd.up_n)={vdd} v(xpfd.dn_arm)=0 v(xpfd.dn_n)={vdd}
 .ic v(xdac.held7)={vdd} v(xdac.notheld7)=0 v(xdac.held6)=0 v(xdac.notheld6)={vdd}
 + v(xdac.held5)=0 v(xdac.notheld5)={vdd} v(xdac.held4)=0 v(xdac.notheld4)={vdd}

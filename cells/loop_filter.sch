@@ -8,6 +8,7 @@ C {iopin.sym} -300 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 80 0 0 {name=p3 lab=in}
 C {opin.sym} -300 120 0 0 {name=p4 lab=vctrl}
+C {iopin.sym} -300 140 0 0 {name=p13 lab=c1}
 C {ipin.sym} -300 160 0 0 {name=p5 lab=sample}
 C {ipin.sym} -300 200 0 0 {name=p6 lab=cal_force}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=level5}
@@ -36,9 +37,9 @@ C {lab_pin.sym} 660 170 0 0 {name=l11 sig_type=std_logic lab=filter}
 C {lab_pin.sym} 660 230 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {res.sym} 880 200 0 0 {name=R1 value="\{4k*rscale\}" m=1}
 C {lab_pin.sym} 880 170 0 0 {name=l13 sig_type=std_logic lab=filter}
-C {lab_pin.sym} 880 230 0 1 {name=l14 sig_type=std_logic lab=integral}
+C {lab_pin.sym} 880 230 0 1 {name=l14 sig_type=std_logic lab=c1}
 C {capa.sym} 1100 200 0 0 {name=C1 value="\{330p*cscale\}" m=1}
-C {lab_pin.sym} 1100 170 0 0 {name=l15 sig_type=std_logic lab=integral}
+C {lab_pin.sym} 1100 170 0 0 {name=l15 sig_type=std_logic lab=c1}
 C {lab_pin.sym} 1100 230 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {res.sym} 0 400 0 0 {name=R3 value="\{1k*rscale\}" m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l17 sig_type=std_logic lab=filter}
@@ -420,7 +421,7 @@ C {res.sym} 2200 1800 0 0 {name=Rlevel0 value="\{31.68k*rscale\}" m=1}
 C {lab_pin.sym} 2200 1770 0 0 {name=l321 sig_type=std_logic lab=tap0}
 C {lab_pin.sym} 2200 1830 0 1 {name=l322 sig_type=std_logic lab=in}
 C {code_shown.sym} -300 520 0 0 {name=wire_load only_toplevel=false value="cw_filter filter vss \{cwire\}
-cw_integral integral vss \{cwire\}
+cw_c1 c1 vss \{cwire\}
 cw_vctrl vctrl vss \{cwire\}
 cw_close_x close_x vss \{cwire\}
 cw_close_b close_b vss \{cwire\}

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONTRACT = {
     "bias": "vdd vss en iref_cp iref_ring",
     "pfd": "vdd vss ref div en force_up force_dn up upb dn dnb",
-    "loop_filter": "vdd vss in vctrl sample cal_force level5 level4 level3 level2 level1 level0",
+    "loop_filter": "vdd vss in vctrl c1 sample cal_force level5 level4 level3 level2 level1 level0",
     "retimer": "vdd vss ck div en fire sample",
 }
 
