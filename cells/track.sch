@@ -85,17 +85,17 @@ C {lab_pin.sym} 420 200 0 0 {name=l48 lab=bias_n}
 C {lab_pin.sym} 460 230 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 460 200 0 1 {name=l50 lab=vss}
 T {64 fins, so one fin at the same length mirrors about 4 nA} 420 245 0 0 0.15 0.15 {}
-C {nfet.sym} 660 200 0 0 {name=Nbias_p_feed model=nmos_lvt l=2u nfin=4}
+C {nfet.sym} 660 200 0 0 {name=Nbias_p_feed model=nmos_lvt l=2u nfin=3}
 C {lab_pin.sym} 680 170 0 1 {name=l51 lab=bias_p}
 C {lab_pin.sym} 640 200 0 0 {name=l52 lab=bias_n}
 C {lab_pin.sym} 680 230 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 680 200 0 1 {name=l54 lab=vss}
-C {pfet.sym} 880 200 0 0 {name=Nbias_p_diode model=pmos_lvt l=2u nfin=4}
+C {pfet.sym} 880 200 0 0 {name=Nbias_p_diode model=pmos_rvt l=8u nfin=64}
 C {lab_pin.sym} 900 170 0 1 {name=l55 lab=bias_p}
 C {lab_pin.sym} 860 200 0 0 {name=l56 lab=bias_p}
 C {lab_pin.sym} 900 230 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 900 200 0 1 {name=l58 lab=vdd}
-T {PMOS reference for the flag stages' sources, 16 nA} 860 245 0 0 0.15 0.15 {}
+T {12 nA, so a 16-fin bleeder at the same length carries 3 nA} 860 245 0 0 0.15 0.15 {}
 C {pfet.sym} 0 400 0 0 {name=Nstring_enable model=pmos_lvt l=20n nfin=32}
 C {lab_pin.sym} 20 370 0 1 {name=l59 lab=tap[64]}
 C {lab_pin.sym} -20 400 0 0 {name=l60 lab=en_b}
@@ -248,12 +248,12 @@ C {lab_pin.sym} 680 1600 0 1 {name=l172 lab=vdd}
 C {capa.sym} 880 1600 0 0 {name=Cwire_level_b[5:0] value="\{cwire\}" m=1}
 C {lab_pin.sym} 880 1570 0 0 {name=l173 lab=level_b[5:0]}
 C {lab_pin.sym} 880 1630 0 1 {name=l174 lab=vss}
-C {nfet.sym} 1200 400 0 0 {name=Nintegrator_tail model=nmos_lvt l=2u nfin=1}
+C {nfet.sym} 1200 400 0 0 {name=Nintegrator_tail model=nmos_lvt l=2u nfin=2}
 C {lab_pin.sym} 1220 370 0 1 {name=l175 lab=integrator_tail}
 C {lab_pin.sym} 1180 400 0 0 {name=l176 lab=bias_n}
 C {lab_pin.sym} 1220 430 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 1220 400 0 1 {name=l178 lab=vss}
-T {4 nA: 2 nA a side in weak inversion, gm about 60 nS at tt} 1180 445 0 0 0.15 0.15 {}
+T {8 nA: 4 nA a side in weak inversion, 120 nS a device at tt} 1180 445 0 0 0.15 0.15 {}
 C {nfet.sym} 1420 400 0 0 {name=Nintegrator_plus model=nmos_lvt l=2u nfin=64}
 C {lab_pin.sym} 1440 370 0 1 {name=l179 lab=load_plus}
 C {lab_pin.sym} 1400 400 0 0 {name=l180 lab=c1}
@@ -265,92 +265,111 @@ C {lab_pin.sym} 1660 370 0 1 {name=l183 lab=load_minus}
 C {lab_pin.sym} 1620 400 0 0 {name=l184 lab=reference}
 C {lab_pin.sym} 1660 430 0 1 {name=l185 lab=integrator_tail}
 C {lab_pin.sym} 1660 400 0 1 {name=l186 lab=vss}
-C {pfet.sym} 1860 400 0 0 {name=Nload_plus model=pmos_rvt l=8u nfin=16}
+C {pfet.sym} 1860 400 0 0 {name=Nload_plus model=pmos_rvt l=8u nfin=4}
 C {lab_pin.sym} 1880 370 0 1 {name=l187 lab=load_plus}
 C {lab_pin.sym} 1840 400 0 0 {name=l188 lab=load_plus}
 C {lab_pin.sym} 1880 430 0 1 {name=l189 lab=vdd}
 C {lab_pin.sym} 1880 400 0 1 {name=l190 lab=vdd}
-T {every mirror at 128 fin um like the pair, each matched pair about 0.35 mV sigma at the input; rvt at 8 um keeps the mirrors 0.14 V above their zero-gate leakage at ss 125 C} 1840 445 0 0 0.15 0.15 {}
-C {pfet.sym} 2080 400 0 0 {name=Nload_minus model=pmos_rvt l=8u nfin=16}
+T {diodes take a quarter of each side's current, the bleeders the rest, so the output carries a quarter of the quiescent current of a plain mirror for the same gm: four times the gain; mismatch of diodes and mirrors reaches the input scaled by that quarter; rvt at 8 um keeps every mirror 0.14 V above its zero-gate leakage at ss 125 C} 1840 445 0 0 0.15 0.15 {}
+C {pfet.sym} 2080 400 0 0 {name=Nload_minus model=pmos_rvt l=8u nfin=4}
 C {lab_pin.sym} 2100 370 0 1 {name=l191 lab=load_minus}
 C {lab_pin.sym} 2060 400 0 0 {name=l192 lab=load_minus}
 C {lab_pin.sym} 2100 430 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 2100 400 0 1 {name=l194 lab=vdd}
-C {pfet.sym} 1200 600 0 0 {name=Nsource_out model=pmos_rvt l=8u nfin=16}
+C {pfet.sym} 1200 600 0 0 {name=Nsource_out model=pmos_rvt l=8u nfin=2}
 C {lab_pin.sym} 1220 570 0 1 {name=l195 lab=vtrack}
 C {lab_pin.sym} 1180 600 0 0 {name=l196 lab=load_plus}
 C {lab_pin.sym} 1220 630 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 1220 600 0 1 {name=l198 lab=vdd}
-T {one device to each rail at the output, so vtrack swings past both flag thresholds} 1180 645 0 0 0.15 0.15 {}
-C {pfet.sym} 1420 600 0 0 {name=Nsource_mirror model=pmos_rvt l=8u nfin=16}
+T {half the diode: 0.5 nA, gm 60 nS at tt; one device to each rail, so vtrack swings past both flag thresholds} 1180 645 0 0 0.15 0.15 {}
+C {pfet.sym} 1420 600 0 0 {name=Nsource_mirror model=pmos_rvt l=8u nfin=2}
 C {lab_pin.sym} 1440 570 0 1 {name=l199 lab=sink_diode}
 C {lab_pin.sym} 1400 600 0 0 {name=l200 lab=load_minus}
 C {lab_pin.sym} 1440 630 0 1 {name=l201 lab=vdd}
 C {lab_pin.sym} 1440 600 0 1 {name=l202 lab=vdd}
-C {nfet.sym} 1640 600 0 0 {name=Nsink_diode model=nmos_rvt l=8u nfin=16}
+C {nfet.sym} 1640 600 0 0 {name=Nsink_diode model=nmos_rvt l=8u nfin=2}
 C {lab_pin.sym} 1660 570 0 1 {name=l203 lab=sink_diode}
 C {lab_pin.sym} 1620 600 0 0 {name=l204 lab=sink_diode}
 C {lab_pin.sym} 1660 630 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 1660 600 0 1 {name=l206 lab=vss}
-C {nfet.sym} 1860 600 0 0 {name=Nsink_out model=nmos_rvt l=8u nfin=16}
+C {nfet.sym} 1860 600 0 0 {name=Nsink_out model=nmos_rvt l=8u nfin=2}
 C {lab_pin.sym} 1880 570 0 1 {name=l207 lab=vtrack}
 C {lab_pin.sym} 1840 600 0 0 {name=l208 lab=sink_diode}
 C {lab_pin.sym} 1880 630 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1880 600 0 1 {name=l210 lab=vss}
+C {pfet.sym} 2300 400 0 0 {name=Nbleed_plus model=pmos_rvt l=8u nfin=16}
+C {lab_pin.sym} 2320 370 0 1 {name=l353 lab=load_plus}
+C {lab_pin.sym} 2280 400 0 0 {name=l354 lab=bias_p}
+C {lab_pin.sym} 2320 430 0 1 {name=l355 lab=vdd}
+C {lab_pin.sym} 2320 400 0 1 {name=l356 lab=vdd}
+T {3 nA bleeders at 128 fin um: 0.25 mV sigma each, three quarters of it at the input} 2280 445 0 0 0.15 0.15 {}
+C {pfet.sym} 2300 600 0 0 {name=Nbleed_minus model=pmos_rvt l=8u nfin=16}
+C {lab_pin.sym} 2320 570 0 1 {name=l357 lab=load_minus}
+C {lab_pin.sym} 2280 600 0 0 {name=l358 lab=bias_p}
+C {lab_pin.sym} 2320 630 0 1 {name=l359 lab=vdd}
+C {lab_pin.sym} 2320 600 0 1 {name=l360 lab=vdd}
 C {capa.sym} 2080 600 0 0 {name=Ctrack value="\{150p*cscale\}" m=1}
 C {lab_pin.sym} 2080 570 0 0 {name=l211 lab=vtrack}
 C {lab_pin.sym} 2080 630 0 1 {name=l212 lab=vss}
 T {gm / C about 400 per second: 100 Hz in the loop with Ktrack 1.5 to 2 times Kvco; 1 MHz noise at vtrack is the output current noise over 1 mS} 2060 645 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 800 0 0 {name=Nhold_top model=pmos_lvt l=20n nfin=64}
+C {pfet.sym} 1200 800 0 0 {name=Nhold_top model=pmos_lvt l=20n nfin=256}
 C {lab_pin.sym} 1220 770 0 1 {name=l213 lab=hold_top}
 C {lab_pin.sym} 1180 800 0 0 {name=l214 lab=hold_active_b}
 C {lab_pin.sym} 1220 830 0 1 {name=l215 lab=vdd}
 C {lab_pin.sym} 1220 800 0 1 {name=l216 lab=vdd}
 T {hold divider: header and footer at tens of Ohm, so their difference leaves the hold level within about a mV of half the supply} 1180 845 0 0 0.15 0.15 {}
-C {res.sym} 1420 800 0 0 {name=Rhold_top value="\{2k*rscale\}" m=1}
+C {res.sym} 1420 800 0 0 {name=Rhold_top value="\{1.5k*rscale\}" m=1}
 C {lab_pin.sym} 1420 770 0 0 {name=l217 lab=hold_top}
 C {lab_pin.sym} 1420 830 0 1 {name=l218 lab=hold_level}
-T {1 kOhm Thevenin with the switches settles 150 pF from 0 V within 2 us; 175 uA only while hold is high} 1400 845 0 0 0.15 0.15 {}
-C {res.sym} 1640 800 0 0 {name=Rhold_bottom value="\{2k*rscale\}" m=1}
+T {750 Ohm Thevenin: with the switches it settles 150 pF from 0 V in about 2 us; 233 uA, only while hold is high} 1400 845 0 0 0.15 0.15 {}
+C {res.sym} 1640 800 0 0 {name=Rhold_bottom value="\{1.5k*rscale\}" m=1}
 C {lab_pin.sym} 1640 770 0 0 {name=l219 lab=hold_level}
 C {lab_pin.sym} 1640 830 0 1 {name=l220 lab=hold_bottom}
-C {nfet.sym} 1860 800 0 0 {name=Nhold_bottom model=nmos_lvt l=20n nfin=64}
+C {nfet.sym} 1860 800 0 0 {name=Nhold_bottom model=nmos_lvt l=20n nfin=128}
 C {lab_pin.sym} 1880 770 0 1 {name=l221 lab=hold_bottom}
 C {lab_pin.sym} 1840 800 0 0 {name=l222 lab=hold_active}
 C {lab_pin.sym} 1880 830 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 1880 800 0 1 {name=l224 lab=vss}
-C {nfet.sym} 1200 1000 0 0 {name=Nhold_pass_n1 model=nmos_lvt l=20n nfin=16}
+C {pfet.sym} 1200 1000 0 0 {name=Nhold_pass_outer model=pmos_lvt l=20n nfin=128}
 C {lab_pin.sym} 1220 970 0 1 {name=l225 lab=hold_level}
-C {lab_pin.sym} 1180 1000 0 0 {name=l226 lab=hold_active}
-C {lab_pin.sym} 1220 1030 0 1 {name=l227 lab=hold_stack_n}
-C {lab_pin.sym} 1220 1000 0 1 {name=l228 lab=vss}
-T {outer switches: what they leak with hold low ends in the tie devices, not on vtrack} 1180 1045 0 0 0.15 0.15 {}
-C {nfet.sym} 1420 1000 0 0 {name=Nhold_pass_n2 model=nmos_rvt l=40n nfin=16}
-C {lab_pin.sym} 1440 970 0 1 {name=l229 lab=hold_stack_n}
-C {lab_pin.sym} 1400 1000 0 0 {name=l230 lab=hold_active}
+C {lab_pin.sym} 1180 1000 0 0 {name=l226 lab=hold_active_b}
+C {lab_pin.sym} 1220 1030 0 1 {name=l227 lab=hold_stack}
+C {lab_pin.sym} 1220 1000 0 1 {name=l228 lab=vdd}
+T {outer switch, 0.5 kOhm at mid-supply: what it leaks with hold low ends in the tie device, not on vtrack} 1180 1045 0 0 0.15 0.15 {}
+C {pfet.sym} 1420 1000 0 0 {name=Nhold_pass_inner model=pmos_sram l=40n nfin=128}
+C {lab_pin.sym} 1440 970 0 1 {name=l229 lab=hold_stack}
+C {lab_pin.sym} 1400 1000 0 0 {name=l230 lab=hold_active_b}
 C {lab_pin.sym} 1440 1030 0 1 {name=l231 lab=vtrack}
-C {lab_pin.sym} 1440 1000 0 1 {name=l232 lab=vss}
-T {inner switches: with hold low their middle node is tied to the far rail, so the gate sits below the source by vtrack (NMOS) or by vdd - vtrack (PMOS); rvt at 40 nm for the leakage that is left at ss 125 C} 1400 1045 0 0 0.15 0.15 {}
-C {pfet.sym} 1640 1000 0 0 {name=Nhold_tie_n model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1660 970 0 1 {name=l233 lab=hold_stack_n}
-C {lab_pin.sym} 1620 1000 0 0 {name=l234 lab=hold_active}
-C {lab_pin.sym} 1660 1030 0 1 {name=l235 lab=vdd}
-C {lab_pin.sym} 1660 1000 0 1 {name=l236 lab=vdd}
-C {nfet.sym} 1860 1000 0 0 {name=Nhold_tie_p model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1880 970 0 1 {name=l237 lab=hold_stack_p}
-C {lab_pin.sym} 1840 1000 0 0 {name=l238 lab=hold_active_b}
-C {lab_pin.sym} 1880 1030 0 1 {name=l239 lab=vss}
-C {lab_pin.sym} 1880 1000 0 1 {name=l240 lab=vss}
-C {pfet.sym} 1200 1200 0 0 {name=Nhold_pass_p1 model=pmos_lvt l=20n nfin=16}
-C {lab_pin.sym} 1220 1170 0 1 {name=l241 lab=hold_level}
-C {lab_pin.sym} 1180 1200 0 0 {name=l242 lab=hold_active_b}
-C {lab_pin.sym} 1220 1230 0 1 {name=l243 lab=hold_stack_p}
-C {lab_pin.sym} 1220 1200 0 1 {name=l244 lab=vdd}
-C {pfet.sym} 1420 1200 0 0 {name=Nhold_pass_p2 model=pmos_rvt l=40n nfin=16}
-C {lab_pin.sym} 1440 1170 0 1 {name=l245 lab=hold_stack_p}
-C {lab_pin.sym} 1400 1200 0 0 {name=l246 lab=hold_active_b}
-C {lab_pin.sym} 1440 1230 0 1 {name=l247 lab=vtrack}
-C {lab_pin.sym} 1440 1200 0 1 {name=l248 lab=vdd}
+C {lab_pin.sym} 1440 1000 0 1 {name=l232 lab=vdd}
+T {inner switch, 0.9 kOhm at mid-supply. With hold low the middle node is tied to vss and the gate sits vdd - vtrack above the source: at ss 125 C it leaks under 1 pA up to vtrack at 0.4 V. PMOS alone and sram at 40 nm, because an NMOS here leaks 0.5 pA a fin from source to body at mid-supply (GIDL on the vtrack side), more than the whole PMOS} 1400 1045 0 0 0.15 0.15 {}
+C {nfet.sym} 1640 1000 0 0 {name=Nhold_tie model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1660 970 0 1 {name=l233 lab=hold_stack}
+C {lab_pin.sym} 1620 1000 0 0 {name=l234 lab=hold_active_b}
+C {lab_pin.sym} 1660 1030 0 1 {name=l235 lab=vss}
+C {lab_pin.sym} 1660 1000 0 1 {name=l236 lab=vss}
+C {nfet.sym} 1860 1000 0 0 {name=Nhold_level_tie model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1880 970 0 1 {name=l373 lab=hold_level}
+C {lab_pin.sym} 1840 1000 0 0 {name=l374 lab=hold_active_b}
+C {lab_pin.sym} 1880 1030 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 1880 1000 0 1 {name=l376 lab=vss}
+T {ties the divider to vss with hold low, so no node sits between off devices alone} 1840 1045 0 0 0.15 0.15 {}
+C {nfet.sym} 1200 1200 0 0 {name=Nhold_assist_outer model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1220 1170 0 1 {name=l361 lab=hold_level}
+C {lab_pin.sym} 1180 1200 0 0 {name=l362 lab=hold_active}
+C {lab_pin.sym} 1220 1230 0 1 {name=l363 lab=assist_stack}
+C {lab_pin.sym} 1220 1200 0 1 {name=l364 lab=vss}
+T {NMOS assist for the first volts of the hold: the PMOS pair alone slews 150 pF at under 0.3 V a us from 0 V} 1180 1245 0 0 0.15 0.15 {}
+C {nfet.sym} 1420 1200 0 0 {name=Nhold_assist_inner model=nmos_sram l=40n nfin=16}
+C {lab_pin.sym} 1440 1170 0 1 {name=l365 lab=assist_stack}
+C {lab_pin.sym} 1400 1200 0 0 {name=l366 lab=hold_active}
+C {lab_pin.sym} 1440 1230 0 1 {name=l367 lab=vtrack}
+C {lab_pin.sym} 1440 1200 0 1 {name=l368 lab=vss}
+T {16 fins only: its source-side GIDL, about 9 pA at mid-supply at ss 125 C, counts on vtrack; middle node tied to vdd with hold low} 1400 1245 0 0 0.15 0.15 {}
+C {pfet.sym} 1640 1200 0 0 {name=Nhold_assist_tie model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1660 1170 0 1 {name=l369 lab=assist_stack}
+C {lab_pin.sym} 1620 1200 0 0 {name=l370 lab=hold_active}
+C {lab_pin.sym} 1660 1230 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} 1660 1200 0 1 {name=l372 lab=vdd}
 C {nfet.sym} 2400 400 0 0 {name=Nhigh_tail model=nmos_lvt l=2u nfin=2}
 C {lab_pin.sym} 2420 370 0 1 {name=l249 lab=high_tail}
 C {lab_pin.sym} 2380 400 0 0 {name=l250 lab=bias_n}
@@ -502,8 +521,8 @@ cw_sink_diode sink_diode vss \{cwire\}
 cw_hold_top hold_top vss \{cwire\}
 cw_hold_level hold_level vss \{cwire\}
 cw_hold_bottom hold_bottom vss \{cwire\}
-cw_hold_stack_n hold_stack_n vss \{cwire\}
-cw_hold_stack_p hold_stack_p vss \{cwire\}
+cw_hold_stack hold_stack vss \{cwire\}
+cw_assist_stack assist_stack vss \{cwire\}
 cw_high_tail high_tail vss \{cwire\}
 cw_high_stage high_stage vss \{cwire\}
 cw_high_diode high_diode vss \{cwire\}
