@@ -3,8 +3,8 @@ track integrator at operating points: reference, gm and input error over vtrack'
 * track_setup.sp, written by benches/track.py in the run folder, includes the kit header and the cell
 * netlists and sets code (trim level, 0 to 63), which the control block steps through. vtrack is held
 * from one level inside the low flag to one level inside the high flag, and c1 is swept 1 mV either side
-* of the level at each; the sweep carries the solution from point to point, where single operating
-* points with vtrack near the high flag failed gmin and source stepping at tt
+* of the level at each; the sweep carries the solution from point to point in steps of 1 mV and one
+* level, where single operating points with vtrack near the high flag failed at tt
 .include track_setup.sp
 .include track_levels.sp
 
@@ -25,7 +25,7 @@ vtrack vtrack 0 {vdd*32/64}
 .control
 set wr_singlescale
 set wr_vecnames
-save all @n.xtrack.nintegrator_plus[gm] @n.xtrack.nbleed_plus[gm] @n.xtrack.nsource_out[gm] @n.xtrack.nsource_mirror[gm] @n.xtrack.nsink_out[gm]
+save all @n.xtrack.nintegrator_plus[gm] @n.xtrack.nbleed_plus[gm] @n.xtrack.nsource_out[gm] @n.xtrack.nsource_mirror[gm] @n.xtrack.nsink_out[gm] @n.xtrack.nsource_out[ids] @n.xtrack.nsink_out[ids]
 foreach code 26 42
   alterparam code = $code
   reset
@@ -34,8 +34,8 @@ foreach code 26 42
   let step = vdd/64
   let low = vdd*$code/64-1m
   let high = vdd*$code/64+1.0001m
-  dc vtrack $&first $&last $&step vc1 $&low $&high 1m
-  wrdata track_op_{$code}.txt v(vtrack) v(c1) v(xtrack.reference) i(vtrack) i(vdd_track) @n.xtrack.nintegrator_plus[gm] @n.xtrack.nbleed_plus[gm] @n.xtrack.nsource_out[gm] @n.xtrack.nsource_mirror[gm] @n.xtrack.nsink_out[gm]
+  dc vc1 $&low $&high 1m vtrack $&first $&last $&step
+  wrdata track_op_{$code}.txt v(vtrack) v(c1) v(xtrack.reference) i(vtrack) i(vdd_track) @n.xtrack.nintegrator_plus[gm] @n.xtrack.nbleed_plus[gm] @n.xtrack.nsource_out[gm] @n.xtrack.nsource_mirror[gm] @n.xtrack.nsink_out[gm] @n.xtrack.nsource_out[ids] @n.xtrack.nsink_out[ids]
   rusage all
 end
 quit

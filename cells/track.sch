@@ -292,11 +292,12 @@ C {lab_pin.sym} 1660 570 0 1 {name=l203 lab=sink_diode}
 C {lab_pin.sym} 1620 600 0 0 {name=l204 lab=sink_diode}
 C {lab_pin.sym} 1660 630 0 1 {name=l205 lab=vss}
 C {lab_pin.sym} 1660 600 0 1 {name=l206 lab=vss}
-C {nfet.sym} 1860 600 0 0 {name=Nsink_out model=nmos_rvt l=8u nfin=2}
+C {nfet.sym} 1860 600 0 0 {name=Nsink_out model=nmos_rvt l=8.5u nfin=2}
 C {lab_pin.sym} 1880 570 0 1 {name=l207 lab=vtrack}
 C {lab_pin.sym} 1840 600 0 0 {name=l208 lab=sink_diode}
 C {lab_pin.sym} 1880 630 0 1 {name=l209 lab=vss}
 C {lab_pin.sym} 1880 600 0 1 {name=l210 lab=vss}
+T {8.5 um against the diode's 8 um: takes out the 6% that the source mirror's higher drain voltage adds to the sink path, so the output balances near vdd / 2 at tt, ss and ff} 1840 645 0 0 0.15 0.15 {}
 C {pfet.sym} 2300 400 0 0 {name=Nbleed_plus model=pmos_rvt l=8u nfin=16}
 C {lab_pin.sym} 2320 370 0 1 {name=l353 lab=load_plus}
 C {lab_pin.sym} 2280 400 0 0 {name=l354 lab=bias_p}
