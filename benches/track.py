@@ -238,11 +238,9 @@ def operating_figures(folder, vdd, sizes, sigma_vt, cscale):
     return figures, leakage
 
 
-def supply_figures(folder, vdd):
+def supply_figures(folder):
     table = read_table(Path(folder) / "track_supply.txt")
-    return {"supply_ua_hold_high": -1e6 * float(table["i(vdd_hold)"][0]),
-            "supply_na_off": -1e9 * float(table["i(vdd_off)"][0]),
-            "hold_level_error_mv": 1e3 * (float(table["v(vtrack_hold)"][0]) - vdd * CALIBRATION_TAP / 64)}
+    return {"supply_na_off": -1e9 * float(table["i(vdd_off)"][-1])}
 
 
 def flag_figures(folder, vdd):
@@ -258,7 +256,9 @@ def hold_figures(folder, vdd):
     table = read_table(Path(folder) / "track_hold.txt")
     settle, error, step = hold_settling(table["time"], table["v(vtrack)"], vdd * CALIBRATION_TAP / 64,
                                         RELEASE, SETTLE_TOLERANCE)
-    return {"hold_settle_us": 1e6 * settle, "hold_final_error_mv": 1e3 * error, "release_step_mv": 1e3 * step}
+    supply = -float(np.interp(RELEASE - 0.1e-6, table["time"], table["i(vdd_hold)"]))
+    return {"hold_settle_us": 1e6 * settle, "hold_level_error_mv": 1e3 * error, "release_step_mv": 1e3 * step,
+            "supply_ua_hold_high": 1e6 * supply}
 
 
 def noise_figures(folder):
@@ -313,7 +313,7 @@ def main():
                                     ("track_noise", ("track_noise.txt",)), ("track_hold", ("track_hold.txt",))))
     sizes = device_sizes(Path(info["netlist"]).read_text())
     figures, _ = operating_figures(folder, info["vdd"], sizes, info["sigma_vt"], info["cscale"])
-    figures |= supply_figures(folder, info["vdd"])
+    figures |= supply_figures(folder)
     figures |= flag_figures(folder, info["vdd"])
     figures |= hold_figures(folder, info["vdd"])
     figures |= noise_figures(folder)

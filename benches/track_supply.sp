@@ -1,21 +1,16 @@
-track supply current with hold high and with en low, and the held level
+track supply current with en low
 
 * track_setup.sp, written by benches/track.py in the run folder, includes the kit header and the cell
-* netlists and sets code (trim level, 0 to 63)
+* netlists and sets code (trim level, 0 to 63). The supply with hold high comes from the hold run
 .include track_setup.sp
 .include track_levels.sp
 
 vc1 c1_source 0 {vdd*code/64}
 rc1 c1_source c1 {4k*rscale}
 
-* hold high, vtrack left to the cell
-vdd_hold vdd_hold 0 {vdd}
-xhold vdd_hold 0 tie_high tie_high c1 level5 level4 level3 level2 level1 level0 vtrack_hold
-+ high_hold low_hold track
-
-* en low: the cell powered down
+* en low: the cell powered down, hold high so that it must stay off too
 vdd_off vdd_off 0 {vdd}
-xoff vdd_off 0 tie_low tie_low c1 level5 level4 level3 level2 level1 level0 vtrack_off high_off low_off track
+xoff vdd_off 0 tie_low tie_high c1 level5 level4 level3 level2 level1 level0 vtrack_off high_off low_off track
 roff vtrack_off 0 1Meg
 
 * Newton from zero fails at some points of this cell at tt, and gmin stepping by 10 fails with it;
@@ -26,7 +21,7 @@ roff vtrack_off 0 1Meg
 set wr_singlescale
 set wr_vecnames
 op
-wrdata track_supply.txt i(vdd_hold) i(vdd_off) v(vtrack_hold)
+wrdata track_supply.txt i(vdd_off)
 rusage all
 quit
 .endc

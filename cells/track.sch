@@ -371,12 +371,12 @@ C {lab_pin.sym} 1660 1170 0 1 {name=l369 lab=assist_stack}
 C {lab_pin.sym} 1620 1200 0 0 {name=l370 lab=hold_active}
 C {lab_pin.sym} 1660 1230 0 1 {name=l371 lab=vdd}
 C {lab_pin.sym} 1660 1200 0 1 {name=l372 lab=vdd}
-C {nfet.sym} 2400 400 0 0 {name=Nhigh_tail model=nmos_lvt l=2u nfin=2}
+C {nfet.sym} 2400 400 0 0 {name=Nhigh_tail model=nmos_lvt l=2u nfin=24}
 C {lab_pin.sym} 2420 370 0 1 {name=l249 lab=high_tail}
 C {lab_pin.sym} 2380 400 0 0 {name=l250 lab=bias_n}
 C {lab_pin.sym} 2420 430 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 2420 400 0 1 {name=l252 lab=vss}
-T {high flag: vtrack against tap 52, 8 nA tail; NMOS gates on vtrack leak well under a pA} 2380 445 0 0 0.15 0.15 {}
+T {high flag: vtrack against tap 52, about 100 nA tail; the leakage of the pair and its loads at 125 C shifted the threshold 50 mV at 8 nA and 3 mV here. NMOS gates on vtrack leak well under a pA} 2380 445 0 0 0.15 0.15 {}
 C {nfet.sym} 2620 400 0 0 {name=Nhigh_plus model=nmos_lvt l=1u nfin=16}
 C {lab_pin.sym} 2640 370 0 1 {name=l253 lab=high_stage}
 C {lab_pin.sym} 2600 400 0 0 {name=l254 lab=vtrack}
@@ -388,23 +388,23 @@ C {lab_pin.sym} 2860 370 0 1 {name=l257 lab=high_diode}
 C {lab_pin.sym} 2820 400 0 0 {name=l258 lab=tap[52]}
 C {lab_pin.sym} 2860 430 0 1 {name=l259 lab=high_tail}
 C {lab_pin.sym} 2860 400 0 1 {name=l260 lab=vss}
-C {pfet.sym} 3060 400 0 0 {name=Nhigh_load_diode model=pmos_rvt l=1u nfin=8}
+C {pfet.sym} 3060 400 0 0 {name=Nhigh_load_diode model=pmos_lvt l=1u nfin=8}
 C {lab_pin.sym} 3080 370 0 1 {name=l261 lab=high_diode}
 C {lab_pin.sym} 3040 400 0 0 {name=l262 lab=high_diode}
 C {lab_pin.sym} 3080 430 0 1 {name=l263 lab=vdd}
 C {lab_pin.sym} 3080 400 0 1 {name=l264 lab=vdd}
-C {pfet.sym} 3280 400 0 0 {name=Nhigh_load model=pmos_rvt l=1u nfin=8}
+C {pfet.sym} 3280 400 0 0 {name=Nhigh_load model=pmos_lvt l=1u nfin=8}
 C {lab_pin.sym} 3300 370 0 1 {name=l265 lab=high_stage}
 C {lab_pin.sym} 3260 400 0 0 {name=l266 lab=high_diode}
 C {lab_pin.sym} 3300 430 0 1 {name=l267 lab=vdd}
 C {lab_pin.sym} 3300 400 0 1 {name=l268 lab=vdd}
-C {pfet.sym} 3500 400 0 0 {name=Nhigh_gain model=pmos_rvt l=1u nfin=16}
+C {pfet.sym} 3500 400 0 0 {name=Nhigh_gain model=pmos_lvt l=1u nfin=16}
 C {lab_pin.sym} 3520 370 0 1 {name=l269 lab=high_drive}
 C {lab_pin.sym} 3480 400 0 0 {name=l270 lab=high_stage}
 C {lab_pin.sym} 3520 430 0 1 {name=l271 lab=vdd}
 C {lab_pin.sym} 3520 400 0 1 {name=l272 lab=vdd}
-T {twice the load's fins: at balance it matches the 8 nA sink, so the second stage adds no offset} 3480 445 0 0 0.15 0.15 {}
-C {nfet.sym} 3720 400 0 0 {name=Nhigh_sink model=nmos_lvt l=2u nfin=2}
+T {twice the load's fins: at balance it matches the sink, which copies the tail, so the second stage adds no offset; lvt loads leave the pair 0.2 V of drain voltage at ff -40 C} 3480 445 0 0 0.15 0.15 {}
+C {nfet.sym} 3720 400 0 0 {name=Nhigh_sink model=nmos_lvt l=2u nfin=24}
 C {lab_pin.sym} 3740 370 0 1 {name=l273 lab=high_drive}
 C {lab_pin.sym} 3700 400 0 0 {name=l274 lab=bias_n}
 C {lab_pin.sym} 3740 430 0 1 {name=l275 lab=vss}
@@ -440,12 +440,12 @@ C {lab_pin.sym} 3520 570 0 1 {name=l297 lab=high}
 C {lab_pin.sym} 3480 600 0 0 {name=l298 lab=high_drive_b}
 C {lab_pin.sym} 3520 630 0 1 {name=l299 lab=vss}
 C {lab_pin.sym} 3520 600 0 1 {name=l300 lab=vss}
-C {nfet.sym} 2400 800 0 0 {name=Nlow_tail model=nmos_lvt l=2u nfin=2}
+C {nfet.sym} 2400 800 0 0 {name=Nlow_tail model=nmos_lvt l=2u nfin=24}
 C {lab_pin.sym} 2420 770 0 1 {name=l301 lab=low_tail}
 C {lab_pin.sym} 2380 800 0 0 {name=l302 lab=bias_n}
 C {lab_pin.sym} 2420 830 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 2420 800 0 1 {name=l304 lab=vss}
-T {low flag: tap 12 against vtrack, 8 nA tail} 2380 845 0 0 0.15 0.15 {}
+T {low flag: tap 12 against vtrack, about 100 nA tail for the same reason as the high flag's} 2380 845 0 0 0.15 0.15 {}
 C {nfet.sym} 2620 800 0 0 {name=Nlow_plus model=nmos_slvt l=1u nfin=32}
 C {lab_pin.sym} 2640 770 0 1 {name=l305 lab=low_stage}
 C {lab_pin.sym} 2600 800 0 0 {name=l306 lab=tap[12]}
@@ -457,22 +457,22 @@ C {lab_pin.sym} 2860 770 0 1 {name=l309 lab=low_diode}
 C {lab_pin.sym} 2820 800 0 0 {name=l310 lab=vtrack}
 C {lab_pin.sym} 2860 830 0 1 {name=l311 lab=low_tail}
 C {lab_pin.sym} 2860 800 0 1 {name=l312 lab=vss}
-C {pfet.sym} 3060 800 0 0 {name=Nlow_load_diode model=pmos_rvt l=1u nfin=8}
+C {pfet.sym} 3060 800 0 0 {name=Nlow_load_diode model=pmos_lvt l=1u nfin=8}
 C {lab_pin.sym} 3080 770 0 1 {name=l313 lab=low_diode}
 C {lab_pin.sym} 3040 800 0 0 {name=l314 lab=low_diode}
 C {lab_pin.sym} 3080 830 0 1 {name=l315 lab=vdd}
 C {lab_pin.sym} 3080 800 0 1 {name=l316 lab=vdd}
-C {pfet.sym} 3280 800 0 0 {name=Nlow_load model=pmos_rvt l=1u nfin=8}
+C {pfet.sym} 3280 800 0 0 {name=Nlow_load model=pmos_lvt l=1u nfin=8}
 C {lab_pin.sym} 3300 770 0 1 {name=l317 lab=low_stage}
 C {lab_pin.sym} 3260 800 0 0 {name=l318 lab=low_diode}
 C {lab_pin.sym} 3300 830 0 1 {name=l319 lab=vdd}
 C {lab_pin.sym} 3300 800 0 1 {name=l320 lab=vdd}
-C {pfet.sym} 3500 800 0 0 {name=Nlow_gain model=pmos_rvt l=1u nfin=16}
+C {pfet.sym} 3500 800 0 0 {name=Nlow_gain model=pmos_lvt l=1u nfin=16}
 C {lab_pin.sym} 3520 770 0 1 {name=l321 lab=low_drive}
 C {lab_pin.sym} 3480 800 0 0 {name=l322 lab=low_stage}
 C {lab_pin.sym} 3520 830 0 1 {name=l323 lab=vdd}
 C {lab_pin.sym} 3520 800 0 1 {name=l324 lab=vdd}
-C {nfet.sym} 3720 800 0 0 {name=Nlow_sink model=nmos_lvt l=2u nfin=2}
+C {nfet.sym} 3720 800 0 0 {name=Nlow_sink model=nmos_lvt l=2u nfin=24}
 C {lab_pin.sym} 3740 770 0 1 {name=l325 lab=low_drive}
 C {lab_pin.sym} 3700 800 0 0 {name=l326 lab=bias_n}
 C {lab_pin.sym} 3740 830 0 1 {name=l327 lab=vss}
