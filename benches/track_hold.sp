@@ -16,13 +16,14 @@ vdd_hold vdd_hold 0 {vdd}
 xhold vdd_hold 0 tie_high hold c1 level5 level4 level3 level2 level1 level0 vtrack high low track
 
 .ic v(vtrack)=0
-* reltol 1e-4: at the default the run stopped at 0.7 us at ss with too small a step
+* reltol 1e-4 and a 5 ns maximum step: with the default reltol, or a 20 ns step, the run stops with too
+* small a step when the low flag switches as vtrack rises past it
 .options method=gear maxord=2 chgtol=1e-17 klu reltol=1e-4
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 6u 0 20n
+tran 1n 6u 0 5n
 wrdata track_hold.txt v(vtrack) i(vdd_hold)
 rusage all
 quit
