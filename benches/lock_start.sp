@@ -10,6 +10,10 @@ vdd vdd 0 {vdd}
 vcontrol vctrl 0 {control}
 iref_source vdd iref_ring 10u
 
+* vtrack held at its calibration value through a few kOhm, as the tracking cell would hold it
+vtrack_source track_source 0 {vdd/2}
+rtrack track_source vtrack 5k
+
 * band lines from a 200 Ohm source, modulus 11 through 1 kOhm, as the ten-cycle run drives them
 vband5 band_source5 0 {band5*vdd}
 vband4 band_source4 0 {band4*vdd}
@@ -31,7 +35,7 @@ rmod1 mod_high mod1 1k
 rmod0 mod_high mod0 1k
 
 * ring, buffers, divider, retimer and dummy loads as pll_core has them
-xring vdd 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd 0 vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xbuffer0 vdd 0 p0 i ckbuf
 xbuffer1 vdd 0 p1 divider_clock ckbuf
 xbuffer2 vdd 0 p2 q ckbuf

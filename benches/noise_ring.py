@@ -11,13 +11,14 @@ from loop_measure import analog_crossings  # noqa: E402
 from pump import read_contributions  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "vsn", "vsp", "vbp")
+NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "vsn", "vsp", "vbp", "vbt")
 RING_NODES = NODES[:8]
 # the deck's kick schedule: node, first kick, count, charge; a kick every 4.075 periods
-KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 4, 10e-15), ("vsp", 24, 4, 10e-15), ("vbp", 28, 2, 5e-15))
+KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 4, 10e-15), ("vsp", 24, 4, 10e-15), ("vbp", 28, 2, 5e-15),
+         ("vbt", 30, 2, 5e-15))
 SPACING = 4.075
 SETTLE_PERIODS = 6
-# the rails and the mirror gate see the eight edges of a cycle alike, so their sensitivity repeats
+# the rails and the mirror gates see the eight edges of a cycle alike, so their sensitivity repeats
 # every eighth of a cycle
 RAIL_REPEAT = 1 / 8
 # a kick's step is read from fits that start this many periods after it, once the ring's amplitude

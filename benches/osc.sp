@@ -16,6 +16,10 @@ vlogic vdd_logic 0 {vdd}
 * the ring only terminates iref_ring, so a plain 10 uA stands in for the bias cell
 ireference vdd_logic iref_ring 10u
 
+* vtrack held at its calibration value through a few kOhm, as the tracking cell would hold it
+vtrack_source track_source 0 {vdd/2}
+rtrack track_source vtrack 5k
+
 * schedule
 aschedule %vd([band_source5 0 band_source4 0 band_source3 0 band_source2 0 band_source1 0 band_source0 0
 + vctrl 0]) schedule
@@ -36,7 +40,7 @@ cband2 band2 0 {cwire}
 cband1 band1 0 {cwire}
 cband0 band0 0 {cwire}
 
-xring vdd_ring 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd_ring 0 vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xoutputs vdd_buffer vdd_load 0 p0 p1 p2 p3 p4 p5 p6 p7 ring_outputs
 
 * start the ring in its running pattern

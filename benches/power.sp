@@ -11,6 +11,10 @@ vdd_spine vdd_spine 0 {vdd}
 vcontrol vctrl 0 {control}
 iref_source vdd iref_ring 10u
 
+* vtrack held at its calibration value through a few kOhm, as the tracking cell would hold it
+vtrack_source track_source 0 {vdd/2}
+rtrack track_source vtrack 5k
+
 * band lines from a 200 Ohm source, as the ten-cycle run drives them
 vband5 band_source5 0 {band5*vdd}
 vband4 band_source4 0 {band4*vdd}
@@ -26,7 +30,7 @@ rband1 band_source1 band1 200
 rband0 band_source0 band0 200
 
 * ring and buffers; the four taps that pll_core gives the divider, retimer and dummies drive a dummy each
-xring vdd 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd 0 vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 xbuffer0 vdd 0 p0 i ckbuf
 xbuffer1 vdd 0 p1 tap1 ckbuf
 xbuffer2 vdd 0 p2 q ckbuf

@@ -13,6 +13,10 @@ iref_source vdd iref_ring 10u
 vcontrol vctrl 0 pwl(0 {level0} {level_time} {level0} {level_time+0.2e-9} {level1}
 + {2*level_time} {level1} {2*level_time+0.2e-9} {level2} {3*level_time} {level2})
 
+* vtrack held at its calibration value through a few kOhm, as the tracking cell would hold it
+vtrack_source track_source 0 {vdd/2}
+rtrack track_source vtrack 5k
+
 * band lines from a 200 Ohm source, as the logic's outputs drive them
 vband5 band_source5 0 {band5*vdd}
 vband4 band_source4 0 {band4*vdd}
@@ -33,7 +37,7 @@ cband2 band2 0 {cwire}
 cband1 band1 0 {cwire}
 cband0 band0 0 {cwire}
 
-xring vdd 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring vdd 0 vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * buffers and their next stages, as in the oscillator bench
 xoutputs vdd vdd 0 p0 p1 p2 p3 p4 p5 p6 p7 ring_outputs

@@ -12,6 +12,10 @@ vcontrol control_source 0 {control}
 rcontrol control_source vctrl {2k*rscale}
 ccontrol vctrl 0 {0.5p*cscale}
 
+* vtrack held at its calibration value through a few kOhm, as the tracking cell would hold it
+vtrack_source track_source 0 {vdd/2}
+rtrack track_source vtrack 5k
+
 * band lines
 vband5 band_source5 0 {band5*vdd}
 vband4 band_source4 0 {band4*vdd}
@@ -32,7 +36,7 @@ cband2 band2 0 {cwire}
 cband1 band1 0 {cwire}
 cband0 band0 0 {cwire}
 
-xring ring 0 vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
+xring ring 0 vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * i, q, ib and qb from p0, p2, p4 and p6; divider, retimer and dummies as a kit inverter on each odd tap
 xbuffer0 drive 0 p0 i ckbuf

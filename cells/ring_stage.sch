@@ -18,49 +18,49 @@ C {ipin.sym} -300 400 0 0 {name=p11 lab=band3}
 C {ipin.sym} -300 440 0 0 {name=p12 lab=band2}
 C {ipin.sym} -300 480 0 0 {name=p13 lab=band1}
 C {ipin.sym} -300 520 0 0 {name=p14 lab=band0}
-C {pfet.sym} 0 -100 0 0 {name=Nmainpp model=pmos_lvt l=150n nfin=80}
+C {pfet.sym} 0 -100 0 0 {name=Nmainpp model=pmos_lvt l=100n nfin=80}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {80 fins at 150n, ten times the first cut for the ring's share of the jitter budget; long for flicker} 60 -110 0 0 0.15 0.15 {}
-C {nfet.sym} 0 100 0 0 {name=Nmainpn model=nmos_lvt l=150n nfin=80}
+T {80 fins, ten times the first cut for the ring's share of the jitter budget; 100n, five times minimum for flicker, yet fast enough that the starved rails set the frequency} 60 -110 0 0 0.15 0.15 {}
+C {nfet.sym} 0 100 0 0 {name=Nmainpn model=nmos_lvt l=100n nfin=80}
 C {lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {matches the pull-up} 60 90 0 0 0.15 0.15 {}
-C {pfet.sym} 400 -100 0 0 {name=Nmainnp model=pmos_lvt l=150n nfin=80}
+C {pfet.sym} 400 -100 0 0 {name=Nmainnp model=pmos_lvt l=100n nfin=80}
 C {lab_pin.sym} 420 -130 0 0 {name=l9 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 -100 0 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 -70 0 0 {name=l11 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 420 -100 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {as the true side} 460 -110 0 0 0.15 0.15 {}
-C {nfet.sym} 400 100 0 0 {name=Nmainnn model=nmos_lvt l=150n nfin=80}
+C {nfet.sym} 400 100 0 0 {name=Nmainnn model=nmos_lvt l=100n nfin=80}
 C {lab_pin.sym} 420 70 0 0 {name=l13 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 100 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 130 0 0 {name=l15 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 420 100 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {as the true side} 460 90 0 0 0.15 0.15 {}
-C {pfet.sym} 800 -100 0 0 {name=Nkeeppp model=pmos_lvt l=150n nfin=40}
+C {pfet.sym} 800 -100 0 0 {name=Nkeeppp model=pmos_lvt l=100n nfin=40}
 C {lab_pin.sym} 820 -130 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 -100 0 0 {name=l18 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 820 -70 0 0 {name=l19 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 820 -100 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {keeper at half the main drive: locks the pair in antiphase without stalling it} 860 -110 0 0 0.15 0.15 {}
-C {nfet.sym} 800 100 0 0 {name=Nkeeppn model=nmos_lvt l=150n nfin=40}
+C {nfet.sym} 800 100 0 0 {name=Nkeeppn model=nmos_lvt l=100n nfin=40}
 C {lab_pin.sym} 820 70 0 0 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 780 100 0 0 {name=l22 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 820 130 0 0 {name=l23 sig_type=std_logic lab=vsn}
 C {lab_pin.sym} 820 100 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {as the keeper pull-up} 860 90 0 0 0.15 0.15 {}
-C {pfet.sym} 1200 -100 0 0 {name=Nkeepnp model=pmos_lvt l=150n nfin=40}
+C {pfet.sym} 1200 -100 0 0 {name=Nkeepnp model=pmos_lvt l=100n nfin=40}
 C {lab_pin.sym} 1220 -130 0 0 {name=l25 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 -100 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 -70 0 0 {name=l27 sig_type=std_logic lab=vsp}
 C {lab_pin.sym} 1220 -100 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {as the true keeper} 1260 -110 0 0 0.15 0.15 {}
-C {nfet.sym} 1200 100 0 0 {name=Nkeepnn model=nmos_lvt l=150n nfin=40}
+C {nfet.sym} 1200 100 0 0 {name=Nkeepnn model=nmos_lvt l=100n nfin=40}
 C {lab_pin.sym} 1220 70 0 0 {name=l29 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 100 0 0 {name=l30 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1220 130 0 0 {name=l31 sig_type=std_logic lab=vsn}

@@ -1,4 +1,4 @@
-.subckt ring vdd vss vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7
+.subckt ring vdd vss vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0 p1 p2 p3 p4 p5 p6 p7
 
 * stages, each inverting, with the pair crossed by the node order
 x0 vdd vss vsp vsn p0 p4 p5 p1 band5 band4 band3 band2 band1 band0 ring_stage
@@ -7,29 +7,31 @@ x2 vdd vss vsp vsn p2 p6 p7 p3 band5 band4 band3 band2 band1 band0 ring_stage
 x3 vdd vss vsp vsn p3 p7 p0 p4 band5 band4 band3 band2 band1 band0 ring_stage
 
 * starved rails
-* Every device and capacitor of the ring is ten times the first cut's, which kept the tuning and lowers
-* the phase noise by 10 dB for the ring's share of the jitter budget; the fin counts below give the
-* first cut's reasons at a tenth of the size.
-* Every control-path device is 40 nm, twice minimum length, for lower flicker; a 40 nm device carries
-* 0.5 to 0.7 of a 20 nm one's current per fin at these gate voltages, so the fins grow to keep the
-* tuning curve.
-* fixed footer and header keep the ring running with vctrl at 0 at every corner; 10 fins keep band 63
-* at 0.2 V within 1.3% of the 20 nm pair's frequency at ff, where the low end of the coverage is closest
-Nfootfixed vsn vdd vss vss nmos_lvt l=40n nfin=100
-Nheadfixed vsp vss vdd vdd pmos_lvt l=40n nfin=100
-* control footer, as strong as the first cut's 40 fins at 20 nm
-Nfootcontrol vsn vctrl vss vss nmos_lvt l=40n nfin=640
+* The rails carry the whole ring current, with no fixed footer or header, and the 100 nm stages are
+* fast enough that the rails set the frequency: band 21 at tt and 125 C runs at 0.57 of its unstarved
+* frequency at level 42, so either end of vtrack still moves it by about a quarter there. With vctrl
+* and vtrack both below threshold the ring stops; track holds vtrack at vdd/2 from reset.
+* Every control-path device is 40 nm, twice minimum length, for lower flicker.
+* control footer: 40 fins keep vctrl's gain at 0.31 V near the first cut's (1.40 GHz/V at ss, 1.57 at ff)
+Nfootcontrol vsn vctrl vss vss nmos_lvt l=40n nfin=40
 * control header, mirrored 4 to 1 from the diode so that the diode's flicker reaches the ring only
 * four times over
-Nheadcontrol vsp vbp vdd vdd pmos_lvt l=40n nfin=640
+Nheadcontrol vsp vbp vdd vdd pmos_lvt l=40n nfin=40
+* track footer: three times the control footer, so that at level 42 vtrack still carries over a third
+* of the ring current at -40 C, which its low end takes away
+Nfoottrack vsn vtrack vss vss nmos_lvt l=40n nfin=120
+* track header, mirrored 4 to 1 as the control header
+Nheadtrack vsp vbt vdd vdd pmos_lvt l=40n nfin=120
 Cfoot vsn vss {800f*cscale}
 Chead vsp vdd {800f*cscale}
 
-* header gate follows vctrl
-* 12 fins hold the frequency at 0.35 V within 0.5% of the first cut's at tt and ff; the branch then
-* carries a quarter of the header's drive
-Nmirror vbp vctrl vss vss nmos_lvt l=40n nfin=120
-Nmirrorload vbp vbp vdd vdd pmos_lvt l=40n nfin=160
+* header gates follow vctrl and vtrack
+* The branch device is 3/16 of its footer, as in the first cut, where it held the frequency at
+* 0.35 V within 0.5%; each branch then carries a quarter of its header's drive.
+Nmirror vbp vctrl vss vss nmos_lvt l=40n nfin=8
+Nmirrorload vbp vbp vdd vdd pmos_lvt l=40n nfin=10
+Nmirrortrack vbt vtrack vss vss nmos_lvt l=40n nfin=22
+Nmirrortrackload vbt vbt vdd vdd pmos_lvt l=40n nfin=30
 
 * reference load, unused by the ring
 Nreference iref_ring iref_ring vss vss nmos_lvt l=20n nfin=1
@@ -37,5 +39,6 @@ Nreference iref_ring iref_ring vss vss nmos_lvt l=20n nfin=1
 cw_vsn vsn vss {cwire}
 cw_vsp vsp vss {cwire}
 cw_vbp vbp vss {cwire}
+cw_vbt vbt vss {cwire}
 cw_iref iref_ring vss {cwire}
 .ends ring
