@@ -14,10 +14,14 @@ ROOT = Path(__file__).resolve().parent.parent
 NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "vsn", "vsp", "vbp", "vbt")
 RING_NODES = NODES[:8]
 # the deck's kick schedule: node, first kick, count, charge; a kick every 4.075 periods
-KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 4, 10e-15), ("vsp", 24, 4, 10e-15), ("vbp", 28, 2, 5e-15),
+# A rail kick moves its rail by about 12 mV through the rail's 200 fF.
+KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 4, 2.5e-15), ("vsp", 24, 4, 2.5e-15), ("vbp", 28, 2, 5e-15),
          ("vbt", 30, 2, 5e-15))
 SPACING = 4.075
-SETTLE_PERIODS = 6
+# The starved rails settle from the uic start through their 800 fF in about 20 ns, so the kicks start
+# 24 periods in: after 6, the first kicks landed while the ring still sped up, their phases crept 0.007
+# of a cycle a kick instead of 0.075, and the phase noise came out 30 dB high.
+SETTLE_PERIODS = 24
 # the rails and the mirror gates see the eight edges of a cycle alike, so their sensitivity repeats
 # every eighth of a cycle
 RAIL_REPEAT = 1 / 8

@@ -13,10 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 100e6
 RATIOS = (9.95, 11.25, 12.5)
 LOW, HIGH = 0.2, 0.42
-# the ring starts in its running pattern, its first period within 0.12% of the settled one (ss, forced
-# voltage), so a count starts half a nanosecond in; 1.7 expected periods hold the three crossings of
-# one whole period with 13% to spare
-FIT_SETTLE_TIME = 0.5e-9
+# The starved rails and the header mirrors settle within about 2.5 ns of the start, so a count starts
+# there: half a nanosecond in, band 12 at tt counted 1.7% fast with 800 fF on the rails and 0.6% slow
+# with 200 fF. 1.7 expected periods hold the three crossings of one whole period with 13% to spare.
+FIT_SETTLE_TIME = 2.5e-9
 FIT_CYCLES = 1.7
 FIRST_SHARE = 0.75
 

@@ -12,24 +12,27 @@ x3 vdd vss vsp vsn p3 p7 p0 p4 band5 band4 band3 band2 band1 band0 ring_stage
 * frequency at level 42, so either end of vtrack still moves it by about a quarter there. With vctrl
 * and vtrack both below threshold the ring stops; track holds vtrack at vdd/2 from reset.
 * Every control-path device is 40 nm, twice minimum length, for lower flicker.
-* control footer: 40 fins keep vctrl's gain at 0.31 V near the first cut's (1.40 GHz/V at ss, 1.57 at ff)
-Nfootcontrol vsn vctrl vss vss nmos_lvt l=40n nfin=40
+* control footer: 32 fins keep vctrl's gain at the lock voltage near the first cut's; 40 left vtrack 1.1
+* times the drift at level 42 at ff, where the control device's share of the current is largest
+Nfootcontrol vsn vctrl vss vss nmos_lvt l=40n nfin=32
 * control header, mirrored 4 to 1 from the diode so that the diode's flicker reaches the ring only
 * four times over
-Nheadcontrol vsp vbp vdd vdd pmos_lvt l=40n nfin=40
-* track footer: three times the control footer, so that at level 42 vtrack still carries over a third
-* of the ring current at -40 C, which its low end takes away
+Nheadcontrol vsp vbp vdd vdd pmos_lvt l=40n nfin=32
+* track footer: nearly four times the control footer, so that at level 42 vtrack still carries over a
+* third of the ring current at -40 C, which its low end takes away
 Nfoottrack vsn vtrack vss vss nmos_lvt l=40n nfin=120
 * track header, mirrored 4 to 1 as the control header
 Nheadtrack vsp vbt vdd vdd pmos_lvt l=40n nfin=120
-Cfoot vsn vss {800f*cscale}
-Chead vsp vdd {800f*cscale}
+* Keep the rail capacitors small: the starved rails settle through them, in about 10 ns with 800 fF,
+* and a count that starts 2.5 ns after a step must see the settled ring.
+Cfoot vsn vss {200f*cscale}
+Chead vsp vdd {200f*cscale}
 
 * header gates follow vctrl and vtrack
 * The branch device is 3/16 of its footer, as in the first cut, where it held the frequency at
 * 0.35 V within 0.5%; each branch then carries a quarter of its header's drive.
-Nmirror vbp vctrl vss vss nmos_lvt l=40n nfin=8
-Nmirrorload vbp vbp vdd vdd pmos_lvt l=40n nfin=10
+Nmirror vbp vctrl vss vss nmos_lvt l=40n nfin=6
+Nmirrorload vbp vbp vdd vdd pmos_lvt l=40n nfin=8
 Nmirrortrack vbt vtrack vss vss nmos_lvt l=40n nfin=22
 Nmirrortrackload vbt vbt vdd vdd pmos_lvt l=40n nfin=30
 

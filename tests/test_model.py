@@ -79,12 +79,14 @@ def test_ring_run_retries_a_short_level(monkeypatch):
 
 
 def test_window_frequencies_short_settle():
-    time = np.arange(0, 3.5e-9, 1e-12)
+    # the count's own settle leaves 1.7 periods, a longer one too few crossings
+    level = ring_search.fit_level_time(0.9e9)
+    time = np.arange(0, level, 1e-12)
     wave = np.sin(2 * np.pi * 0.9e9 * time + 0.3)
-    found = ring_search.window_frequencies(time, wave, 1, 3.5e-9, ring_search.FIT_SETTLE_TIME)
+    found = ring_search.window_frequencies(time, wave, 1, level, ring_search.FIT_SETTLE_TIME)
     assert found == pytest.approx([0.9e9], rel=1e-3)
     with pytest.raises(BenchError):
-        ring_search.window_frequencies(time, wave, 1, 3.5e-9, SETTLE)
+        ring_search.window_frequencies(time, wave, 1, level, ring_search.FIT_SETTLE_TIME + 1.2e-9)
 
 
 def test_window_frequencies_whole_periods_of_a_skewed_wave():

@@ -144,10 +144,10 @@ def test_ring_state_fails_without_oscillation_or_node():
 
 
 def test_ring_params_bits_and_corners():
-    assert ring_params("tt", 25) == {"control": 0.31, "band5": 0, "band4": 1, "band3": 0, "band2": 1, "band1": 1,
+    assert ring_params("tt", 25) == {"control": 0.31, "band5": 0, "band4": 0, "band3": 1, "band2": 1, "band1": 0,
                                      "band0": 0}
-    assert ring_params("ff", 125)["band0"] == 1 and ring_params("ff", 125)["band3"] == 1
-    assert ring_params("ff", 25)["band5"] == 1 and ring_params("ff", 25)["band4"] == 1
+    assert ring_params("ff", 125)["band0"] == 1 and ring_params("ff", 125)["band1"] == 0
+    assert ring_params("ff", 25)["band0"] == 0 and ring_params("ff", 25)["band1"] == 1
     with pytest.raises(MeasurementError):
         ring_params("sf", 25)
 
