@@ -267,6 +267,14 @@ def noise_figures(folder):
     return {"noise_nv_1mhz": 1e9 * density}
 
 
+def unity_gain(gm_over_c, track_gain, vco_gain):
+    """Unity-gain frequency of the tracking loop, gm / (2 pi C) times the ring's gain through vtrack over
+    its gain through vctrl."""
+    if gm_over_c <= 0 or track_gain <= 0 or vco_gain <= 0:
+        raise ValueError("gm over C and both gains must be positive")
+    return gm_over_c * track_gain / vco_gain / (2 * np.pi)
+
+
 def reach_figures(info, folder, cost):
     """Figures of the ring's reach through vtrack, from benches/track_reach.py where it exists."""
     try:
@@ -318,6 +326,9 @@ def main():
     figures |= hold_figures(folder, info["vdd"])
     figures |= noise_figures(folder)
     figures |= reach_figures(info, folder, cost)
+    if "track_gain_mhz_per_v" in figures and "lock_gain_mhz_per_v" in figures:
+        figures["unity_gain_hz"] = unity_gain(figures["gm_over_c_per_s"], figures["track_gain_mhz_per_v"],
+                                              figures["lock_gain_mhz_per_v"])
     figures |= cost
     return spice_run.print_figures(list(figures.items()), "track")
 
@@ -325,6 +336,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, ValueError, KeyError, spice_run.SimulationError) as error:
+    except (RuntimeError, ValueError, KeyError, OSError, spice_run.SimulationError, spice_run.BenchError) as error:
         print(f"track bench failed: {error}", file=sys.stderr)
         sys.exit(1)
