@@ -18,6 +18,7 @@ CAPACITOR = 150e-12
 FIN_AREA = 20e-9
 SETTLE_TOLERANCE = 1e-3
 RELEASE = 4e-6
+SETTLE_MARGIN = 1e-6
 NOISE_FREQUENCY = 1e6
 MATCHED = {
     "pair": ("Nintegrator_plus", "Nintegrator_minus"),
@@ -127,7 +128,8 @@ def crossing(vtrack, flag, level, rising):
 
 def hold_settling(time, vtrack, target, release, tolerance):
     """Settling of vtrack under hold from its start: (time after which it stays within tolerance of its
-    value at release, that value less target, step from release to the end of the run)."""
+    value at release, that value less target, step from release to the end of the run). vtrack must
+    have stayed within tolerance for SETTLE_MARGIN before the release, or its value there is no level."""
     time = np.asarray(time, dtype=float)
     vtrack = np.asarray(vtrack, dtype=float)
     if time.size < 3 or time[-1] <= release or time[0] >= release:
@@ -135,12 +137,9 @@ def hold_settling(time, vtrack, target, release, tolerance):
     held = time <= release
     final = float(np.interp(release, time, vtrack))
     outside = np.nonzero(held & (np.abs(vtrack - final) > tolerance))[0]
-    if outside.size == 0:
-        settle = float(time[0])
-    elif outside[-1] + 1 >= np.count_nonzero(held):
-        raise ValueError("vtrack not settled by the release")
-    else:
-        settle = float(time[outside[-1] + 1])
+    settle = float(time[0]) if outside.size == 0 else float(time[outside[-1] + 1])
+    if settle > release - SETTLE_MARGIN:
+        raise ValueError(f"vtrack not settled {SETTLE_MARGIN * 1e6:g} us before the release")
     return settle, final - target, float(vtrack[-1]) - final
 
 
