@@ -14,13 +14,12 @@ ROOT = Path(__file__).resolve().parent.parent
 NODES = ("p0", "p1", "p2", "p3", "p4", "p5", "p6", "p7", "vsn", "vsp", "vbp", "vbt")
 RING_NODES = NODES[:8]
 # the deck's kick schedule: node, first kick, count, charge; a kick every 4.075 periods
-# A rail kick moves its rail by about 12 mV through the rail's 200 fF.
-KICKS = (("p0", 0, 20, 1e-15), ("vsn", 20, 4, 2.5e-15), ("vsp", 24, 4, 2.5e-15), ("vbp", 28, 2, 5e-15),
-         ("vbt", 30, 2, 5e-15))
+# The charges grew four times with the ring's capacitors, so that a kick still moves each node about
+# as far.
+KICKS = (("p0", 0, 20, 4e-15), ("vsn", 20, 4, 10e-15), ("vsp", 24, 4, 10e-15), ("vbp", 28, 2, 20e-15),
+         ("vbt", 30, 2, 20e-15))
 SPACING = 4.075
-# The starved rails settle from the uic start through their 800 fF in about 20 ns, so the kicks start
-# 24 periods in: after 6, the first kicks landed while the ring still sped up, their phases crept 0.007
-# of a cycle a kick instead of 0.075, and the phase noise came out 30 dB high.
+# the starved rails settle from the uic start in a few nanoseconds, and the kicks start well after
 SETTLE_PERIODS = 24
 # the rails and the mirror gates see the eight edges of a cycle alike, so their sensitivity repeats
 # every eighth of a cycle
@@ -57,7 +56,9 @@ def phase_steps(crossings, kicks, period):
     kicks = np.asarray(kicks, dtype=float)
     thetas, steps = [], []
     for index, kick in enumerate(kicks):
-        start = kicks[index - 1] + RECOVERY_PERIODS * period if index else -np.inf
+        # the first kick's fit takes as many periods as the others': from the start, the starved rails'
+        # settling bent it and gave that kick ten times its neighbours' step
+        start = (kicks[index - 1] if index else kick - SPACING * period) + RECOVERY_PERIODS * period
         stop = kicks[index + 1] if index + 1 < len(kicks) else np.inf
         before = np.nonzero((crossings > start) & (crossings < kick))[0]
         after = np.nonzero((crossings > kick + RECOVERY_PERIODS * period) & (crossings < stop))[0]

@@ -63,7 +63,7 @@ ikick_vbt 0 xring.vbt pwl(0 0
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
 
 * gear at 200 steps a cycle: trap stopped at ff on the band switches' plate nodes, which the 320-fin
-* switches and the wire load make stiff; the phase steps of 1 fC kicks, about a picosecond, stay well
+* switches and the wire load make stiff; the phase steps of 4 fC kicks, about a picosecond, stay well
 * above the integration error
 .options method=gear maxord=2 chgtol=1e-17 klu
 .tran 1p {settle+32*spacing+2*period} 0 {period/200} uic
