@@ -1,9 +1,9 @@
 track reach: ring, buffers and their next stages at one band and temperature through up to six points of vctrl and vtrack
 
 * track_reach_setup.sp, written by benches/track_reach.py in the run folder, includes the kit header, the
-* cell netlists and spice/ring.sp, sets the temperature with .temp after the header, and sets vdd,
-* band5..band0 (0 or 1), control0..control5 and track0..track5 (V), point_time (the time at each point)
-* and stop (one to six point times)
+* cell netlists and spice/ring.sp, sets the temperature with .temp after the header (.options temp= there
+* leaves the header's temperature in force), and sets band5..band0 (0 or 1), control0..control5 and
+* track0..track5 (V), point_time (the time at each point) and stop (one to six point times)
 .include track_reach_setup.sp
 .include osc_loads.sp
 
