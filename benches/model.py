@@ -16,6 +16,7 @@ import noise_budget  # noqa: E402
 import noise_front  # noqa: E402
 import ring_search  # noqa: E402
 import spice_run  # noqa: E402
+import temperature_run  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
 from pump import add_cost  # noqa: E402
 
@@ -69,9 +70,10 @@ def loop_rows(results, codes, unit_current, rscale, cscale):
     return rows
 
 
-def noise_run(info, workdir, cost, results, rows, gains, figures):
+def noise_run(info, workdir, cost, results, rows, gains, figures, track=None):
     """The noise budget at N = 11.25: spread off at its lock point and band, spread on at both ends of
-    the triangle that its own calibration serves."""
+    the triangle that its own calibration serves; track is the tracking path's spectrum, where the
+    design has one."""
     by_name = {row[0]: row for row in rows}
     off = by_name.get(f"N {NOISE_RATIO:g}")
     ends = [by_name.get(f"N {NOISE_RATIO:g} spread {end}") for end in ("top", "bottom")]
@@ -80,7 +82,31 @@ def noise_run(info, workdir, cost, results, rows, gains, figures):
     band = next(result["band"] for result in results if result["ratio"] == NOISE_RATIO and not result["spread"])
     spread = (figures[("spread_depth_pct", NOISE_RATIO)] / 100, figures[("spread_rate_khz", NOISE_RATIO)] * 1e3)
     return noise_budget.budget(info, workdir, cost, (off[-1], off[1], off[3]), [end[-1] for end in ends], band,
-                               noise_front.header_temperature(info), float(np.mean(gains["errors"])) / 100, spread)
+                               noise_front.header_temperature(info), float(np.mean(gains["errors"])) / 100, spread,
+                               track)
+
+
+def temperature_study(info, workdir, counts, results, gains):
+    """The slow model after a calibration at either end of the range, the loop at its snapshot
+    temperatures, and the tracking path's noise for the budget at the corner. Where the ring has no
+    vtrack or the track cell is not built, nothing runs, so the temperature rows stay unmeasured."""
+    missing = temperature_run.missing_parts()
+    if missing:
+        return [], [f"temperature study not run: {', '.join(missing)}"], None, {}
+    cost = {}
+    folder = workdir / "temperature"
+    track, spectrum = temperature_run.track_design(info, folder, cost)
+    celsius = noise_front.header_temperature(info)
+    figures, notes, conditions = temperature_run.study(info, folder, cost, counts, celsius,
+                                                       (gains["unit_current"], gains["low_unit_current"]), track)
+    calibrated = next(result for result in results if result["ratio"] == NOISE_RATIO and not result["spread"])
+    level = ring_search.level_voltage(calibrated["level"], info["vdd"])
+    spectrum["track_gain"] = temperature_run.noise_track_gain(conditions, celsius, calibrated["band"], level,
+                                                              info["vdd"])
+    notes.append(f"tracking gain {spectrum['track_gain'] / 1e6:.0f} MHz/V at band {calibrated['band']}, "
+                 f"{level:.4f} V, {celsius:g} C")
+    figures += [("temperature_cpu_s", cost.get("cpu_s", 0.0)), ("track_gain_mhz_v", spectrum["track_gain"] / 1e6)]
+    return figures, notes, spectrum, cost
 
 
 def dac_run(info, workdir, cost):
@@ -91,7 +117,8 @@ def dac_run(info, workdir, cost):
         add_cost(cost, run_cost)
         errors.append(figures["dac_gain_error_pct"])
         currents.append(figures["pump_up_ua"])
-    return {"errors": errors, "unit_current": float(np.mean(currents)) * 1e-6 / dac.PUMP_CODE}
+    return {"errors": errors, "unit_current": float(np.mean(currents)) * 1e-6 / dac.PUMP_CODE,
+            "low_unit_current": currents[list(dac.OUTS).index("low")] * 1e-6 / dac.PUMP_CODE}
 
 
 def model_run(info, curves, gains, blocks, iref, workdir):
@@ -201,7 +228,12 @@ def main():
         figures, model_seconds = model_run(info, curves, gains, blocks, block_figures["bias_iref_ua"] * 1e-6, workdir)
         mismatches, codes = compare(results, figures, table)
         rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
-        noise_figures, noise_notes, frequencies, noise_lines = noise_run(info, workdir, cost, results, rows, gains, figures)
+        temperature_figures, temperature_notes, track_spectrum, temperature_cost = temperature_study(
+            info, workdir, counts, results, gains)
+        if temperature_cost:
+            add_cost(cost, temperature_cost)
+        noise_figures, noise_notes, frequencies, noise_lines = noise_run(info, workdir, cost, results, rows, gains,
+                                                                         figures, track_spectrum)
         noise_budget.write_table(workdir / "phase_noise.csv", frequencies, noise_lines)
     except (BenchError, spice_run.SimulationError, measure.MeasurementError, OSError, RuntimeError,
             ValueError) as problem:
@@ -230,9 +262,10 @@ def main():
     lines += [("spread_depth_pct", figures[("spread_depth_pct", 11.25)]),
               ("spread_rate_khz", figures[("spread_rate_khz", 11.25)]),
               ("model_cpu_s", model_seconds), ("ring_runs", len(counts.measured))]
-    for note in noise_notes:
+    for note in noise_notes + temperature_notes:
         print(f"# {note}", file=sys.stderr)
     lines += noise_figures
+    lines += temperature_figures
     lines += sorted(block_figures.items())
     lines += sorted(cost.items())
     return spice_run.print_figures(lines, "model")

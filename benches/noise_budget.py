@@ -9,9 +9,10 @@ import noise_common  # noqa: E402
 import noise_front  # noqa: E402
 import noise_quantisation  # noqa: E402
 import noise_ring  # noqa: E402
+import noise_track  # noqa: E402
 
 RING_LINES = ("ring thermal", "ring flicker")
-LINES = RING_LINES + noise_front.LINES + noise_quantisation.LINES
+LINES = RING_LINES + noise_front.LINES + noise_quantisation.LINES + (noise_track.LINE,)
 SAMPLED = noise_front.SAMPLED_LINES + noise_quantisation.LINES
 FORMULA_GAIN = 0.05
 SHARES = 6
@@ -24,8 +25,10 @@ def ring_lines(loop, frequencies, sources):
     return {"ring thermal": thermal * shaping, "ring flicker": flicker * shaping}
 
 
-def all_lines(loop, frequencies, ring_sources, front_spectra, temperature_c, gain_error):
+def all_lines(loop, frequencies, ring_sources, front_spectra, temperature_c, gain_error, track=None):
     found = ring_lines(loop, frequencies, ring_sources)
+    if track is not None:
+        found.update(noise_track.lines(loop, frequencies, track))
     sampled = noise_front.lines(loop, frequencies, front_spectra, temperature_c)
     sampled.update(noise_quantisation.residue_lines(loop, loop.ratio, gain_error, frequencies))
     for name, ssb in sampled.items():
@@ -79,23 +82,23 @@ def write_table(path, frequencies, lines):
                                                        for value in values) + "\n")
 
 
-def budget(info, workdir, cost, off, ends, band, temperature_c, gain_error, spread):
+def budget(info, workdir, cost, off, ends, band, temperature_c, gain_error, spread, track=None):
     """The noise budget at the spread-off lock point (off: its loop, lock voltage and pump code) and at
     both ends of the spread (ends: their loops), with the ring at its band; spread is the model run's
-    depth (share) and rate (Hz). Returns the figures, the comment lines and the lines at the spread-off
-    point."""
+    depth (share) and rate (Hz), track the tracking path's spectrum (noise_track.lines). Returns the
+    figures, the comment lines and the lines at the spread-off point."""
     loop, voltage, code = off
     frequencies = noise_common.grid()
     sources, ring_frequency, _ = noise_ring.run(info, workdir, cost, band, voltage, loop.ratio * loop.reference)
     front = noise_front.run(info, workdir, cost, code, voltage, loop.ratio)
-    lines = all_lines(loop, frequencies, sources, front, temperature_c, gain_error)
+    lines = all_lines(loop, frequencies, sources, front, temperature_c, gain_error, track)
     jitters = jitter_by_line(loop, frequencies, lines)
     total = rss(jitters.values())
 
     spread_totals = []
     for end in ends:
         found = jitter_by_line(end, frequencies, all_lines(end, frequencies, sources, front, temperature_c,
-                                                          gain_error))
+                                                          gain_error, track))
         spread_totals.append(math.hypot(rss(found.values()), spread_tracking_ps(end, *spread)))
 
     formula_db = noise_quantisation.formula_error_db(loop, loop.ratio).error_db

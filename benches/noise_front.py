@@ -211,6 +211,8 @@ def jitter(loop, frequencies, found):
 
 
 def header_temperature(info):
+    if info.get("temperature") is not None:
+        return info["temperature"]
     found = re.findall(r"(?mi)^\.temp\s+(\S+)", Path(info["header"] or "").read_text())
     if len(found) != 1:
         raise RuntimeError(f"{len(found)} .temp lines in the kit header, expected one")

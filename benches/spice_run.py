@@ -48,11 +48,23 @@ def run_folder(default_prefix):
     return path
 
 
+def at_temperature(info, celsius):
+    """The corner's process, supply and passives at another die temperature."""
+    return dict(info, temperature=float(celsius))
+
+
+def temperature_lines(info):
+    # a .temp after the kit header's own replaces it, where .options temp does not
+    if info.get("temperature") is None:
+        return []
+    return [f".temp {info['temperature']:g}"]
+
+
 def write_setup(folder, info, name="setup.sp", **params):
     """The include that a plain deck reads first: kit header, cell netlists and the run's parameters."""
     if not info.get("header") or not info.get("netlist"):
         raise SimulationError("transistor decks need SIGNOFF_HEADER and SIGNOFF_NETLIST (run through signoff)")
-    lines = [f".include {info['header']}", f".include {info['netlist']}"]
+    lines = [f".include {info['header']}", *temperature_lines(info), f".include {info['netlist']}"]
     lines += [f".param {key}={format_value(value)}" for key, value in params.items()]
     path = Path(folder) / name
     path.write_text("\n".join(lines) + "\n")
@@ -165,7 +177,8 @@ def header_lines(info, transistors):
         return ""
     if not info["header"] or not info["netlist"]:
         raise BenchError("transistor blocks need SIGNOFF_HEADER and SIGNOFF_NETLIST (run through signoff)")
-    return f".include {info['header']}\n.include {info['netlist']}\n"
+    return "".join(f"{line}\n" for line in
+                   (f".include {info['header']}", *temperature_lines(info), f".include {info['netlist']}"))
 
 
 def bits(value, width):

@@ -303,3 +303,13 @@ def test_decks_hold_the_lock_point_without_klu():
         assert not any("klu" in line.lower() for line in deck if line.startswith("."))
         assert sum(line.startswith("noise ") and " lin 1 1meg 1meg 1" in line for line in deck) == 2
         assert sum(line.startswith("noise ") and " dec 20 10k 100meg" in line for line in deck) == 2
+
+
+def test_header_temperature_yields_to_the_run_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include kit.pm\n.temp 25\n.param vdd=0.7\n")
+    assert noise_front.header_temperature({"header": str(header)}) == 25.0
+    assert noise_front.header_temperature({"header": str(header), "temperature": -40.0}) == -40.0
+    header.write_text(".include kit.pm\n")
+    with pytest.raises(RuntimeError):
+        noise_front.header_temperature({"header": str(header)})

@@ -130,3 +130,13 @@ def test_op_cost_sums_every_circuit():
         spice_run.op_cost("Total iterations = 800\n")
     with pytest.raises(ValueError):
         spice_run.op_cost("Total iterations = many\nTotal analysis time (seconds) = 2.5\n")
+
+
+def test_temperature_follows_the_kit_header(tmp_path):
+    info = {"header": "kit.spice", "netlist": "cells.spice"}
+    assert spice_run.header_lines(info, True) == ".include kit.spice\n.include cells.spice\n"
+    cold = spice_run.at_temperature(info, -40)
+    assert spice_run.header_lines(cold, True) == ".include kit.spice\n.temp -40\n.include cells.spice\n"
+    assert "temperature" not in info
+    path = spice_run.write_setup(tmp_path, spice_run.at_temperature(info, 125), "setup.sp", code=3)
+    assert path.read_text().splitlines()[:3] == [".include kit.spice", ".temp 125", ".include cells.spice"]

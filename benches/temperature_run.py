@@ -1,0 +1,209 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
+import loop_model  # noqa: E402
+import ring_search  # noqa: E402
+import slow_model  # noqa: E402
+from pump import add_cost  # noqa: E402
+from slow_model import COLD, HOT, ROOM  # noqa: E402
+from spice_run import BenchError, at_temperature  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RATIO = 11.25
+ENDS = (COLD, HOT)
+SNAPSHOTS = (COLD, ROOM, HOT)
+# vtrack in 64ths of the supply: its calibration value, the end flags' taps, and one tap between
+MIDDLE = 32
+FLAG_CODES = (12, 52)
+TRACK_CODES = (12, 22, 32, 42, 52)
+# taps either side of the middle for the tracking gain at the noise budget's lock point
+NOISE_CODES = (28, 36)
+# a count far from any known point is sized for this share of the target: a slower ring would leave too
+# few edges and be run again at twice the length
+GUESS_SHARE = 0.7
+
+
+def track_voltage(code, vdd):
+    return code * vdd / ring_search.LEVELS
+
+
+class GuidedCounts(ring_search.RingCounts):
+    """Ring counts at one die temperature and vtrack; a band with nothing counted yet is sized from a
+    guess, not from the search's first share of the lowest ratio."""
+
+    def __init__(self, info, workdir, cost, guess):
+        super().__init__(info, workdir, cost)
+        self.guess = guess
+
+    def expected(self, band, voltage):
+        if not self.points(band) and self.ladder_frequency(band, voltage) is None:
+            return self.guess
+        return super().expected(band, voltage)
+
+
+class Conditions:
+    """One set of ring counts for each die temperature and vtrack tap, in its own folder; the corner's own
+    counts stand for its temperature with vtrack at its calibration value, so nothing is counted twice."""
+
+    def __init__(self, info, workdir, cost, corner_counts, corner_celsius):
+        self.info, self.workdir, self.cost = info, Path(workdir), cost
+        self.counts = {(float(corner_celsius), MIDDLE): corner_counts}
+
+    def at(self, celsius, code):
+        key = (float(celsius), int(code))
+        if key not in self.counts:
+            folder = self.workdir / f"ring_{celsius:+.0f}c_track{code:02d}"
+            folder.mkdir(parents=True, exist_ok=True)
+            info = dict(at_temperature(self.info, celsius), vtrack=track_voltage(code, self.info["vdd"]))
+            self.counts[key] = GuidedCounts(info, folder, self.cost, GUESS_SHARE * RATIO * ring_search.REFERENCE_HZ)
+        return self.counts[key]
+
+    def frequency(self, celsius, code, band, voltage):
+        return self.at(celsius, code).frequency(band, voltage)
+
+    def runs(self):
+        return sum(len(counts.measured) for counts in self.counts.values())
+
+
+def unit_currents(info, workdir, cost, corner_celsius, corner_current, corner_low_current):
+    """Pump current per code at each end of the range, the bias reference moving with the die: the DAC
+    bench's shortest run at its low output, scaled by the corner's mean over both outputs against its low
+    output alone; the corner's own runs stand for its temperature."""
+    currents = {float(corner_celsius): corner_current}
+    for celsius in ENDS:
+        if celsius not in currents:
+            figures, run_cost = dac.measure(at_temperature(info, celsius), Path(workdir) / f"dac_{celsius:+.0f}c",
+                                            dac.OUTS["low"], tail=False)
+            add_cost(cost, run_cost)
+            low = figures["pump_up_ua"] * 1e-6 / dac.PUMP_CODE
+            currents[celsius] = low * corner_current / corner_low_current
+    return currents
+
+
+def current_at(currents, celsius):
+    """Measured where there is a run, else straight between the nearest runs either side."""
+    known = sorted(currents)
+    if celsius < known[0] or celsius > known[-1]:
+        raise BenchError(f"no pump current measured around {celsius} C")
+    return float(np.interp(celsius, known, [currents[key] for key in known]))
+
+
+def calibration(conditions, celsius, vdd, step):
+    """Band, level and code that the logic finds for N = 11.25 with the spread off at that temperature,
+    vtrack held at its calibration value."""
+    counts = conditions.at(celsius, MIDDLE)
+    result = ring_search.calibrate_all(counts, [(RATIO, False)], vdd, step)[0]
+    if result["cal_fail"]:
+        raise BenchError(f"calibration at {celsius:g} C fails: {ring_search.describe(result)}")
+    return result
+
+
+def track_curve(conditions, celsius, band, level, codes, vdd):
+    frequencies = [conditions.frequency(celsius, code, band, level) for code in codes]
+    return [track_voltage(code, vdd) for code in codes], frequencies
+
+
+def holding_code(vtracks, frequencies, target, vdd):
+    """The vtrack tap nearest the value that makes the target at the level, clamped to the counted taps."""
+    curve = slow_model.Curve(tuple(vtracks), tuple(frequencies), (0.0, 0.0, 1.0))
+    grid = np.linspace(vtracks[0], vtracks[-1], 801)
+    best = grid[int(np.argmin(np.abs([curve.at_level(value) - target for value in grid])))]
+    return int(round(best / vdd * ring_search.LEVELS))
+
+
+def band_map(conditions, result, calibration_celsius, vdd, target):
+    """The calibrated band's map: vtrack's taps at the level at both ends; vctrl's quadratic at the
+    calibration end from the trim's counts, at the other end from counts at the level and a forced step
+    either side with vtrack at the tap that holds the target there; one count at 25 C for the bow."""
+    band, level = result["band"], ring_search.level_voltage(result["level"], vdd)
+    other = HOT if calibration_celsius == COLD else COLD
+    curves = {}
+    for celsius in (calibration_celsius, other):
+        vtracks, frequencies = track_curve(conditions, celsius, band, level, TRACK_CODES, vdd)
+        if celsius == calibration_celsius:
+            control = result["local"]
+        else:
+            code = holding_code(vtracks, frequencies, target, vdd)
+            voltages = (level - result["step"], level, level + result["step"])
+            control = ring_search.tuning_curve(voltages, [conditions.frequency(celsius, code, band, voltage)
+                                                          for voltage in voltages])
+        curves[celsius] = slow_model.Curve(tuple(vtracks), tuple(frequencies), tuple(control))
+    straight = slow_model.BandMap(level, curves[COLD], curves[HOT])
+    middle = track_voltage(MIDDLE, vdd)
+    room = conditions.frequency(ROOM, MIDDLE, band, level)
+    bow = room / straight.frequency(level, middle, ROOM) - 1
+    return slow_model.BandMap(level, curves[COLD], curves[HOT], bow)
+
+
+def snapshot_rows(ramp, band, code, currents, rscale, cscale):
+    """Bandwidth and peaking of the sampled loop at each snapshot temperature: the ring's local gain at the
+    slow model's state there and the code's pump current at that temperature."""
+    rows = []
+    for celsius in SNAPSHOTS:
+        vtrack, control = ramp.state(celsius)
+        gain = band.gain(control, vtrack, celsius)
+        icp = code * current_at(currents, celsius)
+        loop = loop_model.Loop(kvco=gain, ratio=RATIO, icp=icp, rscale=rscale, cscale=cscale)
+        rows.append((celsius, vtrack, control, gain, icp, *loop_model.bandwidth_and_peaking(loop)))
+    return rows
+
+
+def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, track):
+    """The slow model after a calibration at each end of the range, and the loop at its snapshot
+    temperatures. Returns the figures and the comment lines."""
+    vdd = info["vdd"]
+    target = RATIO * ring_search.REFERENCE_HZ
+    conditions = Conditions(info, workdir, cost, corner_counts, corner_celsius)
+    currents = unit_currents(info, workdir, cost, corner_celsius, *corner_currents)
+    figures, notes, errors, flags = [], [], [], 0
+    for celsius in ENDS:
+        other = HOT if celsius == COLD else COLD
+        step = ring_search.forced_step(current_at(currents, celsius), info["rscale"])
+        result = calibration(conditions, celsius, vdd, step)
+        band = band_map(conditions, result, celsius, vdd, target)
+        ramp = slow_model.ramp(band, track, target, celsius, other, track_voltage(MIDDLE, vdd))
+        errors.append(ramp.worst_error())
+        flags += ramp.flags() > 0
+        notes.append(f"calibrated at {celsius:g} C: band {result['band']}, level {result['level']}, code "
+                     f"{result['code']}, bow {100 * band.bow:+.2f}% at 25 C, tracking loop "
+                     f"{slow_model.unity_gain_hz(band, track, ramp.vtrack[0], celsius, target):.0f} Hz; worst "
+                     f"|C1 - level| {1e3 * ramp.worst_error():.3f} mV over the ramp, {ramp.flags()} ms with "
+                     f"a flag, vtrack {ramp.vtrack.min():.4f} to {ramp.vtrack.max():.4f} V")
+        for snapshot, vtrack, control, gain, icp, bandwidth, peaking in snapshot_rows(
+                ramp, band, result["code"], currents, info["rscale"], info["cscale"]):
+            notes.append(f"  at {snapshot:g} C: vtrack {vtrack:.4f} V, vctrl {control:.4f} V, {gain / 1e6:.0f} "
+                         f"MHz/V, {icp * 1e6:.1f} uA: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
+            figures += [("temperature_bandwidth_mhz", bandwidth / 1e6), ("temperature_peaking_db", peaking)]
+    notes.append("pump current per code " + ", ".join(f"{1e6 * currents[key]:.4f} uA at {key:g} C"
+                                                      for key in sorted(currents)))
+    figures = [("temperature_c1_error_mv", 1e3 * max(errors)), ("temperature_flags", flags)] + figures
+    figures.append(("temperature_ring_runs", conditions.runs() - len(corner_counts.measured)))
+    return figures, notes, conditions
+
+
+def noise_track_gain(conditions, corner_celsius, band, level, vdd):
+    """Ring frequency per volt of vtrack at the noise budget's band and level, at the corner's temperature,
+    from taps either side of the calibration value."""
+    low, high = (conditions.frequency(corner_celsius, code, band, level) for code in NOISE_CODES)
+    return (high - low) / (track_voltage(NOISE_CODES[1], vdd) - track_voltage(NOISE_CODES[0], vdd))
+
+
+def missing_parts(ring=ROOT / "spice" / "ring.sp"):
+    """What the design lacks for the temperature study: the ring's vtrack port and the track cell's bench."""
+    missing = []
+    ports = [line.split() for line in Path(ring).read_text().splitlines() if line.lower().startswith(".subckt ring ")]
+    if len(ports) != 1 or "vtrack" not in [port.lower() for port in ports[0]]:
+        missing.append("the ring has no vtrack port")
+    if not (ROOT / "benches" / "track.py").is_file():
+        missing.append("no track bench")
+    return missing
+
+
+def track_design(info, workdir, cost):
+    """The track cell at the corner: its integrator for the slow model and vtrack's noise spectrum."""
+    raise BenchError("the track bench gives no integrator figures yet")

@@ -1,0 +1,148 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop_model  # noqa: E402
+import ring_search  # noqa: E402
+import slow_model  # noqa: E402
+import temperature_run  # noqa: E402
+from spice_run import BenchError  # noqa: E402
+
+VDD = 0.7
+INFO = {"name": "tt", "vdd": VDD, "rscale": 1.0, "cscale": 1.0, "header": "header.spice", "netlist": "cells.spice"}
+
+
+class FakeConditions:
+    """Counts from a formula of die temperature, vtrack tap, band and vctrl, each call recorded."""
+
+    def __init__(self, formula):
+        self.formula = formula
+        self.calls = []
+
+    def frequency(self, celsius, code, band, voltage):
+        self.calls.append((celsius, code, band, round(voltage, 6)))
+        return self.formula(celsius, code * VDD / 64, band, voltage)
+
+
+def ring(celsius, vtrack, band, voltage):
+    """A band that slows by 1.5 MHz/C, 1.2 GHz/V on vtrack, 1 GHz/V on vctrl with a little curvature, and
+    lies 2% below the straight line at 25 C."""
+    straight = 1.125e9 - 1.5e6 * (celsius + 40) + 1.2e9 * (vtrack - VDD / 2) + 1e9 * (voltage - 0.2844) \
+        - 0.5e9 * (voltage - 0.2844) ** 2
+    return straight * (1 - 0.02 * slow_model.bow_shape(celsius))
+
+
+def test_holding_code_known_answer():
+    vtracks = [code * VDD / 64 for code in temperature_run.TRACK_CODES]
+    frequencies = [1.0e9 + 1.0e9 * (vtrack - VDD / 2) for vtrack in vtracks]
+    assert temperature_run.holding_code(vtracks, frequencies, 1.0e9 + 1.0e9 * 10 * VDD / 64, VDD) == 42
+    assert temperature_run.holding_code(vtracks, frequencies, 1.0e9 - 1.0e9 * 7 * VDD / 64, VDD) == 25
+    falling = [1.0e9 - 1.0e9 * (vtrack - VDD / 2) for vtrack in vtracks]
+    assert temperature_run.holding_code(vtracks, falling, 1.0e9 + 1.0e9 * 7 * VDD / 64, VDD) == 25
+    # beyond the counted taps it stays at the end tap
+    assert temperature_run.holding_code(vtracks, frequencies, 2.0e9, VDD) == 52
+
+
+def test_band_map_from_counts():
+    result = {"band": 21, "level": 26, "step": 0.02, "local": np.array([-0.5e9, 1e9 + 2 * 0.5e9 * 0.284375, 0.0])}
+    result["local"][2] = ring(-40, VDD / 2, 21, 0.284375) - np.polyval(np.append(result["local"][:2], 0), 0.284375)
+    conditions = FakeConditions(ring)
+    band = temperature_run.band_map(conditions, result, slow_model.COLD, VDD, 1.125e9)
+    level = 26 * VDD / 64
+    assert band.level == pytest.approx(level)
+    assert band.bow == pytest.approx(-0.02, abs=1e-6)
+    for celsius in (-40, 25, 80, 125):
+        for vtrack in (0.2, VDD / 2, 0.5):
+            assert band.frequency(level, vtrack, celsius) == pytest.approx(ring(celsius, vtrack, 21, level), rel=2e-4)
+    assert band.gain(level, 0.5, 125) == pytest.approx(1e9, rel=1e-3)
+    assert band.track_gain(0.4, 125) == pytest.approx(1.2e9, rel=1e-3)
+    # the hot end's vctrl points are counted at the tap that holds 1.125 GHz there, 247.5 MHz up: 0.206 V
+    # above the middle, tap 51
+    hot = [call for call in conditions.calls if call[0] == slow_model.HOT and call[3] != round(level, 6)]
+    assert sorted(call[3] for call in hot) == [round(level - 0.02, 6), round(level + 0.02, 6)]
+    assert {call[1] for call in hot} == {51}
+    assert (slow_model.ROOM, temperature_run.MIDDLE, 21, round(level, 6)) in conditions.calls
+
+
+def test_band_map_asks_for_thirteen_points():
+    # five taps at each end, the forced steps at the other end and one point at 25 C
+    result = {"band": 21, "level": 26, "step": 0.02, "local": np.array([0.0, 1e9, 0.8e9])}
+    conditions = FakeConditions(ring)
+    temperature_run.band_map(conditions, result, slow_model.HOT, VDD, 1.125e9)
+    assert len(set(conditions.calls)) == 13
+
+
+def test_current_at_interpolates_and_refuses_outside():
+    currents = {-40.0: 0.8e-6, 125.0: 1.13e-6}
+    assert temperature_run.current_at(currents, -40) == pytest.approx(0.8e-6)
+    assert temperature_run.current_at(currents, 25) == pytest.approx(0.8e-6 + 0.33e-6 * 65 / 165)
+    with pytest.raises(BenchError):
+        temperature_run.current_at(currents, 150)
+
+
+@pytest.mark.parametrize("corner, runs", [(25.0, [-40.0, 125.0]), (125.0, [-40.0]), (-40.0, [125.0])])
+def test_unit_currents_run_only_the_other_temperatures(monkeypatch, tmp_path, corner, runs):
+    ran = []
+
+    def fake_measure(info, folder, out, tail=True):
+        ran.append(info["temperature"])
+        assert out == temperature_run.dac.OUTS["low"] and not tail
+        return {"pump_up_ua": 77 * (0.9 if info["temperature"] < 0 else 1.2)}, {"cpu_s": 1.0, "time_points": 1,
+                                                                                 "newton_iterations": 1}
+
+    monkeypatch.setattr(temperature_run.dac, "measure", fake_measure)
+    cost = {}
+    currents = temperature_run.unit_currents(INFO, tmp_path, cost, corner, 1.05e-6, 1.0e-6)
+    assert ran == runs
+    assert currents[corner] == pytest.approx(1.05e-6)
+    for celsius in runs:
+        assert currents[celsius] == pytest.approx((0.9 if celsius < 0 else 1.2) * 1e-6 * 1.05)
+    assert cost["cpu_s"] == len(runs)
+
+
+def test_snapshot_rows_use_the_state_and_the_current_there():
+    level = 26 * VDD / 64
+    curve = slow_model.Curve((0.1, 0.35, 0.6), (0.9e9, 1.125e9, 1.35e9), (0.0, 1.0e9, 1.125e9 - 1.0e9 * level))
+    hot = slow_model.Curve((0.1, 0.35, 0.6), (0.9e9, 1.125e9, 1.35e9), (0.0, 0.6e9, 1.125e9 - 0.6e9 * level))
+    band = slow_model.BandMap(level, curve, hot)
+    track = slow_model.Track(gm=60e-9, capacitance=100e-12, offset=0, leakage=0, low=0.13, high=0.57,
+                             bottom=0.02, top=0.68)
+    ramp = slow_model.ramp(band, track, 1.125e9, slow_model.COLD, slow_model.HOT, VDD / 2)
+    currents = {-40.0: 0.7e-6, 125.0: 1.1e-6}
+    rows = temperature_run.snapshot_rows(ramp, band, 40, currents, 1.0, 1.0)
+    assert [row[0] for row in rows] == list(temperature_run.SNAPSHOTS)
+    cold, _, hot_row = rows
+    assert cold[3] == pytest.approx(1.0e9, rel=1e-6) and hot_row[3] == pytest.approx(0.6e9, rel=1e-6)
+    assert cold[4] == pytest.approx(40 * 0.7e-6) and hot_row[4] == pytest.approx(40 * 1.1e-6)
+    expected = loop_model.bandwidth_and_peaking(loop_model.Loop(kvco=0.6e9, ratio=11.25, icp=44e-6))
+    assert hot_row[5:] == pytest.approx(expected)
+
+
+def test_noise_track_gain_known_answer_and_sign():
+    rising = FakeConditions(lambda celsius, vtrack, band, voltage: 1e9 + 1.3e9 * vtrack)
+    assert temperature_run.noise_track_gain(rising, 25.0, 21, 0.28, VDD) == pytest.approx(1.3e9)
+    falling = FakeConditions(lambda celsius, vtrack, band, voltage: 1e9 - 0.7e9 * vtrack)
+    assert temperature_run.noise_track_gain(falling, 25.0, 21, 0.28, VDD) == pytest.approx(-0.7e9)
+
+
+def test_conditions_reuse_the_corner_counts(tmp_path):
+    corner = ring_search.RingCounts(INFO, tmp_path, {})
+    conditions = temperature_run.Conditions(INFO, tmp_path, {}, corner, 25)
+    assert conditions.at(25, temperature_run.MIDDLE) is corner
+    other = conditions.at(-40, 52)
+    assert other is not corner and conditions.at(-40.0, 52) is other
+    assert other.info["temperature"] == -40 and other.info["vtrack"] == pytest.approx(52 * VDD / 64)
+    assert other.expected(21, 0.28) == pytest.approx(temperature_run.GUESS_SHARE * 1.125e9)
+
+
+def test_missing_parts_reads_the_ring_ports(tmp_path):
+    ring_file = tmp_path / "ring.sp"
+    ring_file.write_text(".subckt ring vdd vss vctrl iref_ring band5 band4 band3 band2 band1 band0 p0 p1\n.ends\n")
+    assert "the ring has no vtrack port" in temperature_run.missing_parts(ring_file)
+    ring_file.write_text(".subckt ring vdd vss vctrl vtrack iref_ring band5 band4 band3 band2 band1 band0 p0\n.ends\n")
+    assert "the ring has no vtrack port" not in temperature_run.missing_parts(ring_file)
+    ring_file.write_text("")
+    assert "the ring has no vtrack port" in temperature_run.missing_parts(ring_file)
