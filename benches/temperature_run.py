@@ -1,4 +1,3 @@
-import math
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ RATIO = 11.25
 ENDS = (COLD, HOT)
 SNAPSHOTS = (COLD, ROOM, HOT)
 # vtrack in 64ths of the supply: its calibration value, the end flags' taps, and one tap between
-MIDDLE = 32
+MIDDLE = ring_search.TRACK_MIDDLE
 FLAG_CODES = (12, 52)
 TRACK_CODES = (12, 22, 32, 42, 52)
 # taps either side of the middle for the tracking gain at the noise budget's lock point
