@@ -142,14 +142,17 @@ class Ramp:
     settled: int
     level: float
     track: Track
+    # the temperature at which the main loop lost lock, where it did
+    lost: float | None = None
 
     @property
     def errors(self):
         return self.control - self.level
 
     def worst_error(self):
-        """Largest |C1 - level| after the first settling."""
-        return float(np.max(np.abs(self.errors[self.settled:])))
+        """Largest |C1 - level| after the first settling; a lost lock counts as C1 beyond the counted curve."""
+        worst = float(np.max(np.abs(self.errors[self.settled:]))) if len(self.errors) > self.settled else 0.0
+        return max(worst, CONTROL_REACH) if self.lost is not None else worst
 
     def flags(self):
         """Steps with low or high set."""
@@ -158,6 +161,8 @@ class Ramp:
     def state(self, celsius):
         """vtrack and vctrl where the first leg of the ramp reaches the temperature."""
         leg = self.temperatures[self.settled:]
+        if leg.size == 0:
+            raise ValueError(f"the loop lost lock at {self.lost} C, before the ramp")
         turn = int(np.argmax(np.abs(leg - leg[0])))
         index = self.settled + int(np.argmin(np.abs(leg[:turn + 1] - celsius)))
         if abs(self.temperatures[index] - celsius) > 0.5 * RAMP_RATE * STEP + 1e-9:
@@ -187,14 +192,20 @@ def track_step(band, track, target, vtrack, celsius, following, direction, step=
 
 def ramp(band, track, target, calibration, other, vtrack, settle=SETTLE, rate=RAMP_RATE, step=STEP):
     """The slow model: vtrack released at its calibration value at the calibration's temperature, held
-    there for settle, then the die ramped to the other end of the range and back."""
+    there for settle, then the die ramped to the other end of the range and back. The ramp ends where
+    the main loop loses lock."""
     celsius, settled = temperatures(calibration, other, settle, rate, step)
     direction = math.copysign(1.0, band.track_gain(vtrack, calibration))
     tracks, controls = np.zeros_like(celsius), np.zeros_like(celsius)
     for index, temperature in enumerate(celsius):
-        tracks[index], controls[index] = vtrack, band.control(vtrack, temperature, target)
         following = celsius[min(index + 1, len(celsius) - 1)]
-        vtrack = track_step(band, track, target, vtrack, temperature, following, direction, step)
+        try:
+            control = band.control(vtrack, temperature, target)
+            tracks[index], controls[index] = vtrack, control
+            vtrack = track_step(band, track, target, vtrack, temperature, following, direction, step)
+        except LockLost:
+            return Ramp(celsius[:index], tracks[:index], controls[:index], settled, band.level, track,
+                        float(temperature))
     return Ramp(celsius, tracks, controls, settled, band.level, track)
 
 

@@ -140,11 +140,15 @@ def band_map(conditions, result, calibration_celsius, vdd, target):
 
 
 def snapshot_rows(ramp, band, code, currents, rscale, cscale):
-    """Bandwidth and peaking of the sampled loop at each snapshot temperature: the ring's local gain at the
-    slow model's state there and the code's pump current at that temperature."""
+    """Bandwidth and peaking of the sampled loop at each snapshot temperature that the ramp reached in
+    lock: the ring's local gain at the slow model's state there and the code's pump current at that
+    temperature."""
     rows = []
     for celsius in SNAPSHOTS:
-        vtrack, control = ramp.state(celsius)
+        try:
+            vtrack, control = ramp.state(celsius)
+        except ValueError:
+            continue
         gain = band.gain(control, vtrack, celsius)
         icp = code * current_at(currents, celsius)
         loop = loop_model.Loop(kvco=gain, ratio=RATIO, icp=icp, rscale=rscale, cscale=cscale)
@@ -152,35 +156,50 @@ def snapshot_rows(ramp, band, code, currents, rscale, cscale):
     return rows
 
 
+def ramp_note(celsius, result, band, ramp, unity_gain):
+    note = (f"calibrated at {celsius:g} C: band {result['band']}, level {result['level']}, code {result['code']}, "
+            f"bow {100 * band.bow:+.2f}% at 25 C, tracking loop {unity_gain:.0f} Hz; ")
+    if ramp.lost is not None:
+        note += f"the main loop loses lock at {ramp.lost:.1f} C; "
+    return note + (f"worst |C1 - level| {1e3 * ramp.worst_error():.3f} mV, {ramp.flags()} ms with a flag, vtrack "
+                   f"{ramp.vtrack.min():.4f} to {ramp.vtrack.max():.4f} V against flags at {ramp.track.low:.4f} "
+                   f"and {ramp.track.high:.4f} V")
+
+
 def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, track):
     """The slow model after a calibration at each end of the range, and the loop at its snapshot
-    temperatures. Returns the figures and the comment lines."""
+    temperatures. A snapshot that a ramp never reached in lock leaves out every bandwidth and peaking
+    figure, so that their rows are not judged on the rest. Returns the figures, the comment lines and
+    the counts."""
     vdd = info["vdd"]
     target = RATIO * ring_search.REFERENCE_HZ
+    middle = track_voltage(MIDDLE, vdd)
     conditions = Conditions(info, workdir, cost, corner_counts, corner_celsius)
     currents = unit_currents(info, workdir, cost, corner_celsius, *corner_currents)
-    figures, notes, errors, flags = [], [], [], 0
+    notes, errors, flags, snapshots = [], [], 0, []
     for celsius in ENDS:
         other = HOT if celsius == COLD else COLD
         step = ring_search.forced_step(current_at(currents, celsius), info["rscale"])
         result = calibration(conditions, celsius, vdd, step)
         band = band_map(conditions, result, celsius, vdd, target)
-        ramp = slow_model.ramp(band, track, target, celsius, other, track_voltage(MIDDLE, vdd))
+        ramp = slow_model.ramp(band, track, target, celsius, other, middle)
         errors.append(ramp.worst_error())
         flags += ramp.flags() > 0
-        notes.append(f"calibrated at {celsius:g} C: band {result['band']}, level {result['level']}, code "
-                     f"{result['code']}, bow {100 * band.bow:+.2f}% at 25 C, tracking loop "
-                     f"{slow_model.unity_gain_hz(band, track, ramp.vtrack[0], celsius, target):.0f} Hz; worst "
-                     f"|C1 - level| {1e3 * ramp.worst_error():.3f} mV over the ramp, {ramp.flags()} ms with "
-                     f"a flag, vtrack {ramp.vtrack.min():.4f} to {ramp.vtrack.max():.4f} V")
-        for snapshot, vtrack, control, gain, icp, bandwidth, peaking in snapshot_rows(
-                ramp, band, result["code"], currents, info["rscale"], info["cscale"]):
+        notes.append(ramp_note(celsius, result, band, ramp,
+                               slow_model.unity_gain_hz(band, track, middle, celsius, target)))
+        rows = snapshot_rows(ramp, band, result["code"], currents, info["rscale"], info["cscale"])
+        for snapshot, vtrack, control, gain, icp, bandwidth, peaking in rows:
             notes.append(f"  at {snapshot:g} C: vtrack {vtrack:.4f} V, vctrl {control:.4f} V, {gain / 1e6:.0f} "
                          f"MHz/V, {icp * 1e6:.1f} uA: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
-            figures += [("temperature_bandwidth_mhz", bandwidth / 1e6), ("temperature_peaking_db", peaking)]
+        snapshots.append(rows if len(rows) == len(SNAPSHOTS) else None)
     notes.append("pump current per code " + ", ".join(f"{1e6 * currents[key]:.4f} uA at {key:g} C"
                                                       for key in sorted(currents)))
-    figures = [("temperature_c1_error_mv", 1e3 * max(errors)), ("temperature_flags", flags)] + figures
+    figures = [("temperature_c1_error_mv", 1e3 * max(errors)), ("temperature_flags", flags)]
+    if None in snapshots:
+        notes.append("a ramp lost lock before a snapshot temperature: no bandwidth or peaking figure")
+    else:
+        for row in (row for rows in snapshots for row in rows):
+            figures += [("temperature_bandwidth_mhz", row[5] / 1e6), ("temperature_peaking_db", row[6])]
     figures.append(("temperature_ring_runs", conditions.runs() - len(corner_counts.measured)))
     return figures, notes, conditions
 

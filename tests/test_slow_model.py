@@ -94,8 +94,14 @@ def test_drift_past_the_reach_sets_a_flag():
 
 
 def test_drift_past_the_swing_loses_lock():
-    with pytest.raises(slow_model.LockLost):
-        slow_model.ramp(drifting_band(3.0e6), track(), TARGET, COLD, HOT, MIDDLE)
+    ramp = slow_model.ramp(drifting_band(3.0e6), track(), TARGET, COLD, HOT, MIDDLE)
+    # vtrack clamps 0.33 V above the middle, worth 330 MHz or 110 C, and vctrl reaches 0.15 V off 50 C later
+    assert ramp.lost == pytest.approx(COLD + 160, abs=1.0)
+    assert ramp.worst_error() == slow_model.CONTROL_REACH
+    assert ramp.flags() > 0
+    assert ramp.state(ROOM)[0] == pytest.approx(MIDDLE + 3.0e6 * 65 / 1e9, rel=0.01)
+    with pytest.raises(ValueError):
+        ramp.state(HOT)
 
 
 def test_fast_tracking_loop_stays_stable():

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop_model  # noqa: E402
 import ring_search  # noqa: E402
 import slow_model  # noqa: E402
+from slow_model import COLD, HOT  # noqa: E402
 import temperature_run  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
@@ -146,3 +147,51 @@ def test_missing_parts_reads_the_ring_ports(tmp_path):
     assert "the ring has no vtrack port" not in temperature_run.missing_parts(ring_file)
     ring_file.write_text("")
     assert "the ring has no vtrack port" in temperature_run.missing_parts(ring_file)
+
+
+def fake_study(monkeypatch, tmp_path, drift):
+    """study() on a formula ring: band 21 makes 1.125 GHz at the level at -40 C, band 15 at 125 C, both
+    slowing by drift (Hz/C)."""
+
+    def formula(celsius, vtrack, band, voltage):
+        shift = drift * (HOT - COLD) if band == 15 else 0.0
+        return 1.125e9 + shift - drift * (celsius - COLD) + 1.2e9 * (vtrack - VDD / 2) + 1e9 * (voltage - 0.284375)
+
+    def fake_calibration(conditions, celsius, vdd, step):
+        band = 21 if celsius == COLD else 15
+        local = np.array([0.0, 1e9, formula(celsius, VDD / 2, band, 0.0)])
+        return {"band": band, "level": 26, "code": 40, "step": step, "local": local}
+
+    monkeypatch.setattr(temperature_run.Conditions, "frequency",
+                        lambda self, celsius, code, band, voltage: formula(celsius, code * VDD / 64, band, voltage))
+    monkeypatch.setattr(temperature_run.Conditions, "runs", lambda self: 30)
+    monkeypatch.setattr(temperature_run, "calibration", fake_calibration)
+    monkeypatch.setattr(temperature_run, "unit_currents", lambda *arguments: {-40.0: 0.8e-6, 25.0: 1e-6, 125.0: 1.2e-6})
+    track = slow_model.Track(gm=60e-9, capacitance=100e-12, offset=0.5e-3, leakage=6e-12, low=12 * VDD / 64,
+                             high=52 * VDD / 64, bottom=0.03, top=VDD - 0.03)
+    corner = ring_search.RingCounts(INFO, tmp_path, {})
+    figures, notes, _ = temperature_run.study(INFO, tmp_path, {}, corner, 25.0, (1e-6, 1e-6), track)
+    return figures, notes
+
+
+
+def test_study_figures_from_both_ends(monkeypatch, tmp_path):
+    figures, notes = fake_study(monkeypatch, tmp_path, 1.5e6)
+    names = [name for name, _ in figures]
+    assert names.count("temperature_bandwidth_mhz") == 6 and names.count("temperature_peaking_db") == 6
+    found = dict(figures)
+    # offset less leakage over gm, 0.4 mV, plus the ramp's 0.15 MHz/ms over 1.2 GHz/V times C/gm, 0.21 mV
+    assert found["temperature_c1_error_mv"] == pytest.approx(0.4 + 1e3 * 0.15e9 / 1.2e9 * 100e-12 / 60e-9, rel=0.03)
+    assert found["temperature_flags"] == 0
+    assert any(note.startswith("calibrated at -40 C: band 21") for note in notes)
+    assert any(note.startswith("calibrated at 125 C: band 15") for note in notes)
+
+
+def test_study_past_the_reach_flags_and_leaves_out_the_snapshots(monkeypatch, tmp_path):
+    # vtrack clamps 384 MHz up and leaves 193 MHz to vctrl, beyond the counted curve
+    figures, notes = fake_study(monkeypatch, tmp_path, 3.5e6)
+    found = dict(figures)
+    assert found["temperature_flags"] == 2
+    assert found["temperature_c1_error_mv"] == pytest.approx(1e3 * slow_model.CONTROL_REACH)
+    assert "temperature_bandwidth_mhz" not in found and "temperature_peaking_db" not in found
+    assert any("loses lock" in note for note in notes)
