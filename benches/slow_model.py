@@ -7,7 +7,9 @@ from scipy.interpolate import PchipInterpolator
 COLD, ROOM, HOT = -40.0, 25.0, 125.0
 RAMP_RATE = 100.0
 STEP = 1e-3
+# the hold before the ramp: at least this, and at least SETTLE_SPANS time constants of the tracking loop
 SETTLE = 50e-3
+SETTLE_SPANS = 10
 # a lock point further than this from the trim level is off the counted curve, and the loop is lost
 CONTROL_REACH = 0.15
 
@@ -190,10 +192,14 @@ def track_step(band, track, target, vtrack, celsius, following, direction, step=
     return min(max(vtrack + moved, track.bottom), track.top)
 
 
-def ramp(band, track, target, calibration, other, vtrack, settle=SETTLE, rate=RAMP_RATE, step=STEP):
+def ramp(band, track, target, calibration, other, vtrack, settle=None, rate=RAMP_RATE, step=STEP):
     """The slow model: vtrack released at its calibration value at the calibration's temperature, held
-    there for settle, then the die ramped to the other end of the range and back. The ramp ends where
-    the main loop loses lock."""
+    there for settle (by default SETTLE_SPANS time constants of the tracking loop, and at least SETTLE),
+    then the die ramped to the other end of the range and back. The ramp ends where the main loop loses
+    lock."""
+    if settle is None:
+        spans = SETTLE_SPANS / (2 * math.pi * unity_gain_hz(band, track, vtrack, calibration, target))
+        settle = max(SETTLE, step * math.ceil(spans / step - 1e-6))
     celsius, settled = temperatures(calibration, other, settle, rate, step)
     direction = math.copysign(1.0, band.track_gain(vtrack, calibration))
     tracks, controls = np.zeros_like(celsius), np.zeros_like(celsius)

@@ -152,3 +152,11 @@ def test_unity_gain_frequency():
     band = still_band()
     assert slow_model.unity_gain_hz(band, track(), MIDDLE, ROOM, TARGET) == pytest.approx(
         50e-9 / 100e-12 / (2 * math.pi), rel=1e-6)
+
+
+def test_hold_lasts_ten_time_constants_of_a_slow_loop():
+    assert slow_model.ramp(still_band(), track(), TARGET, COLD, HOT, MIDDLE).settled == 50
+    # 5 nS onto 100 pF is a loop of 8 Hz, 20 ms a time constant
+    slow = slow_model.ramp(still_band(), track(offset=1e-3, gm=5e-9), TARGET, COLD, HOT, MIDDLE)
+    assert slow.settled == 200
+    assert slow.errors[slow.settled] == pytest.approx(1e-3, rel=1e-3)
