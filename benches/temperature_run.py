@@ -32,8 +32,8 @@ def track_voltage(code, vdd):
 
 
 class GuidedCounts(ring_search.RingCounts):
-    """Ring counts at one die temperature and vtrack; a band with nothing counted yet is sized from a
-    guess, not from the search's first share of the lowest ratio."""
+    """Ring counts at one die temperature, vtrack at its calibration value; a band with nothing counted yet
+    is sized from a guess, not from the search's first share of the lowest ratio."""
 
     def __init__(self, info, workdir, cost, guess):
         super().__init__(info, workdir, cost)
@@ -46,27 +46,45 @@ class GuidedCounts(ring_search.RingCounts):
 
 
 class Conditions:
-    """One set of ring counts for each die temperature and vtrack tap, in its own folder; the corner's own
-    counts stand for its temperature with vtrack at its calibration value, so nothing is counted twice."""
+    """Ring counts at each die temperature: the logic's searches on the ring bench with vtrack at its
+    calibration value, the corner's own counts standing for its temperature; every other point of
+    vctrl and vtrack on the reach bench, up to six a run, each point counted once."""
 
     def __init__(self, info, workdir, cost, corner_counts, corner_celsius):
         self.info, self.workdir, self.cost = info, Path(workdir), cost
-        self.counts = {(float(corner_celsius), MIDDLE): corner_counts}
+        self.counts = {float(corner_celsius): corner_counts}
+        self.measured = {}
+        self.runs = 0
 
-    def at(self, celsius, code):
-        key = (float(celsius), int(code))
-        if key not in self.counts:
-            folder = self.workdir / f"ring_{celsius:+.0f}c_track{code:02d}"
+    def searches(self, celsius):
+        if float(celsius) not in self.counts:
+            folder = self.workdir / f"ring_{celsius:+.0f}c"
             folder.mkdir(parents=True, exist_ok=True)
-            info = dict(at_temperature(self.info, celsius), vtrack=track_voltage(code, self.info["vdd"]))
-            self.counts[key] = GuidedCounts(info, folder, self.cost, GUESS_SHARE * RATIO * ring_search.REFERENCE_HZ)
-        return self.counts[key]
+            self.counts[float(celsius)] = GuidedCounts(at_temperature(self.info, celsius), folder, self.cost,
+                                                       GUESS_SHARE * RATIO * ring_search.REFERENCE_HZ)
+        return self.counts[float(celsius)]
 
-    def frequency(self, celsius, code, band, voltage):
-        return self.at(celsius, code).frequency(band, voltage)
+    def frequencies(self, celsius, band, points):
+        """Frequency at each (vctrl, vtrack tap) point of the band at the temperature."""
+        import track_reach
 
-    def runs(self):
-        return sum(len(counts.measured) for counts in self.counts.values())
+        vdd = self.info["vdd"]
+        keys = [(float(celsius), band, round(voltage * 1e5), int(code)) for voltage, code in points]
+        wanted = list(dict.fromkeys(key for key in keys if key not in self.measured))
+        for first in range(0, len(wanted), track_reach.POINTS):
+            batch = wanted[first:first + track_reach.POINTS]
+            found = track_reach.counted_points(self.info, self.workdir, band, celsius,
+                                               [(key[2] / 1e5, track_voltage(key[3], vdd)) for key in batch],
+                                               GUESS_SHARE * RATIO * ring_search.REFERENCE_HZ, self.cost)
+            self.measured.update(zip(batch, (float(value) for value in found)))
+            self.runs += 1
+        return [self.measured[key] for key in keys]
+
+    def count(self):
+        """Ring runs of the study: the searches at other temperatures and the reach bench's runs."""
+        searches = sum(len(counts.measured) for celsius, counts in self.counts.items() if counts.info.get("temperature")
+                       is not None)
+        return searches + self.runs
 
 
 def unit_currents(info, workdir, cost, corner_celsius, corner_current, corner_low_current):
@@ -95,7 +113,7 @@ def current_at(currents, celsius):
 def calibration(conditions, celsius, vdd, step):
     """Band, level and code that the logic finds for N = 11.25 with the spread off at that temperature,
     vtrack held at its calibration value."""
-    counts = conditions.at(celsius, MIDDLE)
+    counts = conditions.searches(celsius)
     result = ring_search.calibrate_all(counts, [(RATIO, False)], vdd, step)[0]
     if result["cal_fail"]:
         raise BenchError(f"calibration at {celsius:g} C fails: {ring_search.describe(result)}")
@@ -103,7 +121,7 @@ def calibration(conditions, celsius, vdd, step):
 
 
 def track_curve(conditions, celsius, band, level, codes, vdd):
-    frequencies = [conditions.frequency(celsius, code, band, level) for code in codes]
+    frequencies = conditions.frequencies(celsius, band, [(level, code) for code in codes])
     return [track_voltage(code, vdd) for code in codes], frequencies
 
 
@@ -129,12 +147,12 @@ def band_map(conditions, result, calibration_celsius, vdd, target):
         else:
             code = holding_code(vtracks, frequencies, target, vdd)
             voltages = (level - result["step"], level, level + result["step"])
-            control = ring_search.tuning_curve(voltages, [conditions.frequency(celsius, code, band, voltage)
-                                                          for voltage in voltages])
+            control = ring_search.tuning_curve(voltages, conditions.frequencies(
+                celsius, band, [(voltage, code) for voltage in voltages]))
         curves[celsius] = slow_model.Curve(tuple(vtracks), tuple(frequencies), tuple(control))
     straight = slow_model.BandMap(level, curves[COLD], curves[HOT])
     middle = track_voltage(MIDDLE, vdd)
-    room = conditions.frequency(ROOM, MIDDLE, band, level)
+    room, = conditions.frequencies(ROOM, band, [(level, MIDDLE)])
     bow = room / straight.frequency(level, middle, ROOM) - 1
     return slow_model.BandMap(level, curves[COLD], curves[HOT], bow)
 
@@ -200,14 +218,14 @@ def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, t
     else:
         for row in (row for rows in snapshots for row in rows):
             figures += [("temperature_bandwidth_mhz", row[5] / 1e6), ("temperature_peaking_db", row[6])]
-    figures.append(("temperature_ring_runs", conditions.runs() - len(corner_counts.measured)))
+    figures.append(("temperature_ring_runs", conditions.count()))
     return figures, notes, conditions
 
 
 def noise_track_gain(conditions, corner_celsius, band, level, vdd):
     """Ring frequency per volt of vtrack at the noise budget's band and level, at the corner's temperature,
     from taps either side of the calibration value."""
-    low, high = (conditions.frequency(corner_celsius, code, band, level) for code in NOISE_CODES)
+    low, high = conditions.frequencies(corner_celsius, band, [(level, code) for code in NOISE_CODES])
     return (high - low) / (track_voltage(NOISE_CODES[1], vdd) - track_voltage(NOISE_CODES[0], vdd))
 
 
@@ -217,6 +235,8 @@ def missing_parts(ring=ROOT / "spice" / "ring.sp"):
     ports = [line.split() for line in Path(ring).read_text().splitlines() if line.lower().startswith(".subckt ring ")]
     if len(ports) != 1 or "vtrack" not in [port.lower() for port in ports[0]]:
         missing.append("the ring has no vtrack port")
+    if not (ROOT / "benches" / "track_reach.py").is_file():
+        missing.append("no reach bench of the ring")
     if not (ROOT / "benches" / "track.py").is_file():
         missing.append("no track bench")
     return missing

@@ -1,6 +1,8 @@
 import sys
 from pathlib import Path
 
+import types
+
 import numpy as np
 import pytest
 
@@ -23,9 +25,12 @@ class FakeConditions:
         self.formula = formula
         self.calls = []
 
-    def frequency(self, celsius, code, band, voltage):
-        self.calls.append((celsius, code, band, round(voltage, 6)))
-        return self.formula(celsius, code * VDD / 64, band, voltage)
+    def frequencies(self, celsius, band, points):
+        found = []
+        for voltage, code in points:
+            self.calls.append((celsius, code, band, round(voltage, 6)))
+            found.append(self.formula(celsius, code * VDD / 64, band, voltage))
+        return found
 
 
 def ring(celsius, vtrack, band, voltage):
@@ -132,11 +137,32 @@ def test_noise_track_gain_known_answer_and_sign():
 def test_conditions_reuse_the_corner_counts(tmp_path):
     corner = ring_search.RingCounts(INFO, tmp_path, {})
     conditions = temperature_run.Conditions(INFO, tmp_path, {}, corner, 25)
-    assert conditions.at(25, temperature_run.MIDDLE) is corner
-    other = conditions.at(-40, 52)
-    assert other is not corner and conditions.at(-40.0, 52) is other
-    assert other.info["temperature"] == -40 and other.info["vtrack"] == pytest.approx(52 * VDD / 64)
+    assert conditions.searches(25) is corner
+    other = conditions.searches(-40)
+    assert other is not corner and conditions.searches(-40.0) is other
+    assert other.info["temperature"] == -40
     assert other.expected(21, 0.28) == pytest.approx(temperature_run.GUESS_SHARE * 1.125e9)
+
+
+def test_conditions_count_each_point_once_six_a_run(monkeypatch, tmp_path):
+    runs = []
+
+    def counted_points(info, workdir, band, temperature, points, expected, cost):
+        runs.append((band, temperature, list(points)))
+        return np.array([1e9 + 1e9 * control + 1e8 * track for control, track in points])
+
+    monkeypatch.setitem(sys.modules, "track_reach", types.SimpleNamespace(POINTS=6, counted_points=counted_points))
+    conditions = temperature_run.Conditions(INFO, tmp_path, {}, ring_search.RingCounts(INFO, tmp_path, {}), 25)
+    points = [(0.28, code) for code in (12, 22, 32, 42, 52)] + [(0.26, 32), (0.30, 32), (0.28, 12)]
+    found = conditions.frequencies(125, 21, points)
+    assert [len(run[2]) for run in runs] == [6, 1]
+    assert found[0] == found[-1] == pytest.approx(1e9 + 0.28e9 + 1e8 * 12 * VDD / 64)
+    assert conditions.frequencies(125, 21, [(0.30, 32), (0.28, 52)]) == [found[6], found[4]]
+    assert len(runs) == 2
+    conditions.frequencies(-40, 21, [(0.30, 32)])
+    conditions.frequencies(125, 20, [(0.30, 32)])
+    assert [run[:2] for run in runs[2:]] == [(21, -40), (20, 125)]
+    assert conditions.count() == 4
 
 
 def test_missing_parts_reads_the_ring_ports(tmp_path):
@@ -162,9 +188,9 @@ def fake_study(monkeypatch, tmp_path, drift):
         local = np.array([0.0, 1e9, formula(celsius, VDD / 2, band, 0.0)])
         return {"band": band, "level": 26, "code": 40, "step": step, "local": local}
 
-    monkeypatch.setattr(temperature_run.Conditions, "frequency",
-                        lambda self, celsius, code, band, voltage: formula(celsius, code * VDD / 64, band, voltage))
-    monkeypatch.setattr(temperature_run.Conditions, "runs", lambda self: 30)
+    monkeypatch.setattr(temperature_run.Conditions, "frequencies", lambda self, celsius, band, points: [
+        formula(celsius, code * VDD / 64, band, voltage) for voltage, code in points])
+    monkeypatch.setattr(temperature_run.Conditions, "count", lambda self: 30)
     monkeypatch.setattr(temperature_run, "calibration", fake_calibration)
     monkeypatch.setattr(temperature_run, "unit_currents", lambda *arguments: {-40.0: 0.8e-6, 25.0: 1e-6, 125.0: 1.2e-6})
     track = slow_model.Track(gm=60e-9, capacitance=100e-12, offset=0.5e-3, leakage=6e-12, low=12 * VDD / 64,
