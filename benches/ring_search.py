@@ -26,8 +26,6 @@ SPREAD_DEPTH_WORD = 328
 BAND_LEVEL = 26
 LEVEL_CODES = (22, 42)
 LEVELS = 64
-# vtrack's calibration value in 64ths of the supply, where every search counts
-TRACK_MIDDLE = 32
 PUMP_PRESET = 47
 R1 = 4e3
 SEARCH_WINDOW = 256 / REFERENCE_HZ / 4
@@ -59,7 +57,6 @@ def ring_setup(info, band, levels, level_time, workdir):
     lines.append(".param " + " ".join(f"band{bit}={level}" for bit, level in zip(range(5, -1, -1), bits(band, 6))))
     lines.append(".param " + " ".join(f"level{index}={level:.5f}" for index, level in enumerate(levels)))
     lines.append(f".param level_time={level_time:.3e} stop={stop:.3e}")
-    lines.append(f".param vtrack={info.get('vtrack', info['vdd'] * TRACK_MIDDLE / LEVELS):.5f}")
     (workdir / "ring_fit_setup.sp").write_text("\n".join(lines) + "\n")
 
 

@@ -17,7 +17,7 @@ RATIO = 11.25
 ENDS = (COLD, HOT)
 SNAPSHOTS = (COLD, ROOM, HOT)
 # vtrack in 64ths of the supply: its calibration value, the end flags' taps, and one tap between
-MIDDLE = ring_search.TRACK_MIDDLE
+MIDDLE = 32
 FLAG_CODES = (12, 52)
 TRACK_CODES = (12, 22, 32, 42, 52)
 # taps either side of the middle for the tracking gain at the noise budget's lock point
