@@ -16,10 +16,11 @@ ROOT = Path(__file__).resolve().parent.parent
 RATIO = 11.25
 ENDS = (COLD, HOT)
 SNAPSHOTS = (COLD, ROOM, HOT)
-# vtrack in 64ths of the supply: its calibration value, the end flags' taps, and one tap between
+# vtrack in 64ths of the supply: its calibration value, the end flags' taps, and the first taps counted
+# either side of the middle
 MIDDLE = 32
 FLAG_CODES = (12, 52)
-TRACK_CODES = (12, 22, 32, 42, 52)
+FIRST_SPAN = 4
 # taps either side of the middle for the tracking gain at the noise budget's lock point
 NOISE_CODES = (28, 36)
 # a count far from any known point is sized for this share of the target: a slower ring would leave too
@@ -120,9 +121,24 @@ def calibration(conditions, celsius, vdd, step):
     return result
 
 
-def track_curve(conditions, celsius, band, level, codes, vdd):
-    frequencies = conditions.frequencies(celsius, band, [(level, code) for code in codes])
-    return [track_voltage(code, vdd) for code in codes], frequencies
+def path_taps(conditions, celsius, band, level, target):
+    """vtrack taps at the level from the middle towards the one that makes the target at this
+    temperature: the middle and FIRST_SPAN either side, then outward at twice the last step until the
+    target is bracketed or the flag's tap is counted. Returns the taps and their frequencies."""
+    taps = [MIDDLE - FIRST_SPAN, MIDDLE, MIDDLE + FIRST_SPAN]
+    span = FIRST_SPAN
+    while True:
+        frequencies = conditions.frequencies(celsius, band, [(level, tap) for tap in taps])
+        if min(frequencies) <= target <= max(frequencies):
+            return taps, frequencies
+        # frequency is monotonic in vtrack, so the target lies beyond the end that comes nearer it
+        upward = (target > max(frequencies)) == (frequencies[-1] > frequencies[0])
+        end = taps[-1] if upward else taps[0]
+        if end in FLAG_CODES:
+            return taps, frequencies
+        span *= 2
+        tap = min(end + span, FLAG_CODES[1]) if upward else max(end - span, FLAG_CODES[0])
+        taps = sorted(taps + [tap])
 
 
 def holding_code(vtracks, frequencies, target, vdd):
@@ -134,26 +150,26 @@ def holding_code(vtracks, frequencies, target, vdd):
 
 
 def band_map(conditions, result, calibration_celsius, vdd, target):
-    """The calibrated band's map: vtrack's taps at the level at both ends; vctrl's quadratic at the
-    calibration end from the trim's counts, at the other end from counts at the level and a forced step
-    either side with vtrack at the tap that holds the target there; one count at 25 C for the bow."""
+    """The calibrated band's map. At the other end of the range, vtrack's taps at the level towards the
+    one that holds the target there, and vctrl's quadratic through a forced step either side of the
+    level with vtrack at that tap; at the calibration end, the same taps at the level and the trim's
+    quadratic; one count at 25 C for the bow."""
     band, level = result["band"], ring_search.level_voltage(result["level"], vdd)
     other = HOT if calibration_celsius == COLD else COLD
+    taps, frequencies = path_taps(conditions, other, band, level, target)
+    code = holding_code([track_voltage(tap, vdd) for tap in taps], frequencies, target, vdd)
+    voltages = (level - result["step"], level, level + result["step"])
+    controls = {other: ring_search.tuning_curve(voltages, conditions.frequencies(
+        other, band, [(voltage, code) for voltage in voltages])), calibration_celsius: result["local"]}
+    taps = sorted(set(taps) | {code})
     curves = {}
     for celsius in (calibration_celsius, other):
-        vtracks, frequencies = track_curve(conditions, celsius, band, level, TRACK_CODES, vdd)
-        if celsius == calibration_celsius:
-            control = result["local"]
-        else:
-            code = holding_code(vtracks, frequencies, target, vdd)
-            voltages = (level - result["step"], level, level + result["step"])
-            control = ring_search.tuning_curve(voltages, conditions.frequencies(
-                celsius, band, [(voltage, code) for voltage in voltages]))
-        curves[celsius] = slow_model.Curve(tuple(vtracks), tuple(frequencies), tuple(control))
+        frequencies = conditions.frequencies(celsius, band, [(level, tap) for tap in taps])
+        curves[celsius] = slow_model.Curve(tuple(track_voltage(tap, vdd) for tap in taps), tuple(frequencies),
+                                           tuple(controls[celsius]))
     straight = slow_model.BandMap(level, curves[COLD], curves[HOT])
-    middle = track_voltage(MIDDLE, vdd)
     room, = conditions.frequencies(ROOM, band, [(level, MIDDLE)])
-    bow = room / straight.frequency(level, middle, ROOM) - 1
+    bow = room / straight.frequency(level, track_voltage(MIDDLE, vdd), ROOM) - 1
     return slow_model.BandMap(level, curves[COLD], curves[HOT], bow)
 
 

@@ -42,7 +42,7 @@ def ring(celsius, vtrack, band, voltage):
 
 
 def test_holding_code_known_answer():
-    vtracks = [code * VDD / 64 for code in temperature_run.TRACK_CODES]
+    vtracks = [code * VDD / 64 for code in (12, 22, 32, 42, 52)]
     frequencies = [1.0e9 + 1.0e9 * (vtrack - VDD / 2) for vtrack in vtracks]
     assert temperature_run.holding_code(vtracks, frequencies, 1.0e9 + 1.0e9 * 10 * VDD / 64, VDD) == 42
     assert temperature_run.holding_code(vtracks, frequencies, 1.0e9 - 1.0e9 * 7 * VDD / 64, VDD) == 25
@@ -73,12 +73,30 @@ def test_band_map_from_counts():
     assert (slow_model.ROOM, temperature_run.MIDDLE, 21, round(level, 6)) in conditions.calls
 
 
-def test_band_map_asks_for_thirteen_points():
-    # five taps at each end, the forced steps at the other end and one point at 25 C
+def test_band_map_counts_the_path_only():
+    # the hot ring is 247.5 MHz slow at the middle tap, 0.206 V of vtrack: taps 28, 32 and 36, then 44,
+    # then 52 bracket it, and tap 51 holds it; at 25 C only the middle
     result = {"band": 21, "level": 26, "step": 0.02, "local": np.array([0.0, 1e9, 0.8e9])}
     conditions = FakeConditions(ring)
-    temperature_run.band_map(conditions, result, slow_model.HOT, VDD, 1.125e9)
-    assert len(set(conditions.calls)) == 13
+    temperature_run.band_map(conditions, result, slow_model.COLD, VDD, 1.125e9)
+    level = round(26 * VDD / 64, 6)
+    taps = {(tap, level) for tap in (28, 32, 36, 44, 51, 52)}
+    hot = {(call[1], call[3]) for call in conditions.calls if call[0] == slow_model.HOT}
+    assert hot == taps | {(51, round(level - 0.02, 6)), (51, round(level + 0.02, 6))}
+    assert {(call[1], call[3]) for call in conditions.calls if call[0] == slow_model.COLD} == taps
+    assert {call for call in conditions.calls if call[0] == slow_model.ROOM} == {(slow_model.ROOM, 32, 21, level)}
+
+
+def test_path_taps_stop_at_the_flag():
+    conditions = FakeConditions(lambda celsius, vtrack, band, voltage: 1.0e9 + 0.5e9 * (vtrack - VDD / 2))
+    taps, frequencies = temperature_run.path_taps(conditions, slow_model.HOT, 21, 0.28, 1.3e9)
+    assert taps == [28, 32, 36, 44, 52]
+    assert frequencies[-1] < 1.3e9
+    falling = FakeConditions(lambda celsius, vtrack, band, voltage: 1.0e9 - 2e9 * (vtrack - VDD / 2))
+    taps, _ = temperature_run.path_taps(falling, slow_model.HOT, 21, 0.28, 1.05e9)
+    assert taps == [28, 32, 36]
+    taps, _ = temperature_run.path_taps(falling, slow_model.HOT, 21, 0.28, 1.2e9)
+    assert taps == [20, 28, 32, 36]
 
 
 def test_current_at_interpolates_and_refuses_outside():
