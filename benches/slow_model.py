@@ -122,7 +122,11 @@ class BandMap:
         if not roots:
             raise LockLost(f"no vctrl within {CONTROL_REACH} V of the level makes {target / 1e9:.4f} GHz "
                            f"at {celsius:.1f} C with vtrack at {vtrack:.4f} V")
-        return min(roots, key=lambda root: abs(root - self.level))
+        control = min(roots, key=lambda root: abs(root - self.level))
+        if self.gain(control, vtrack, celsius) <= 0:
+            raise LockLost(f"the ring's gain at {control:.4f} V is not positive at {celsius:.1f} C with vtrack "
+                           f"at {vtrack:.4f} V")
+        return control
 
 
 def temperatures(calibration, other, settle=SETTLE, rate=RAMP_RATE, step=STEP):
@@ -198,7 +202,10 @@ def ramp(band, track, target, calibration, other, vtrack, settle=None, rate=RAMP
     then the die ramped to the other end of the range and back. The ramp ends where the main loop loses
     lock."""
     if settle is None:
-        spans = SETTLE_SPANS / (2 * math.pi * unity_gain_hz(band, track, vtrack, calibration, target))
+        try:
+            spans = SETTLE_SPANS / (2 * math.pi * unity_gain_hz(band, track, vtrack, calibration, target))
+        except LockLost:
+            return Ramp(np.zeros(0), np.zeros(0), np.zeros(0), 0, band.level, track, float(calibration))
         settle = max(SETTLE, step * math.ceil(spans / step - 1e-6))
     celsius, settled = temperatures(calibration, other, settle, rate, step)
     direction = math.copysign(1.0, band.track_gain(vtrack, calibration))

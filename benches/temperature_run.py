@@ -153,14 +153,16 @@ def band_map(conditions, result, calibration_celsius, vdd, target):
     """The calibrated band's map. At the other end of the range, vtrack's taps at the level towards the
     one that holds the target there, and vctrl's quadratic through a forced step either side of the
     level with vtrack at that tap; at the calibration end, the same taps at the level and the trim's
-    quadratic; one count at 25 C for the bow."""
+    quadratic; one count at 25 C for the bow. Returns the map and a note of the other end's counts."""
     band, level = result["band"], ring_search.level_voltage(result["level"], vdd)
     other = HOT if calibration_celsius == COLD else COLD
     taps, frequencies = path_taps(conditions, other, band, level, target)
     code = holding_code([track_voltage(tap, vdd) for tap in taps], frequencies, target, vdd)
+    # the quadratic is not held to rise: where the ring's gain at the state is not positive, the slow
+    # model loses lock there, which the rows then show
     voltages = (level - result["step"], level, level + result["step"])
-    controls = {other: ring_search.tuning_curve(voltages, conditions.frequencies(
-        other, band, [(voltage, code) for voltage in voltages])), calibration_celsius: result["local"]}
+    counted = conditions.frequencies(other, band, [(voltage, code) for voltage in voltages])
+    controls = {other: np.polyfit(voltages, counted, 2), calibration_celsius: result["local"]}
     taps = sorted(set(taps) | {code})
     curves = {}
     for celsius in (calibration_celsius, other):
@@ -170,7 +172,9 @@ def band_map(conditions, result, calibration_celsius, vdd, target):
     straight = slow_model.BandMap(level, curves[COLD], curves[HOT])
     room, = conditions.frequencies(ROOM, band, [(level, MIDDLE)])
     bow = room / straight.frequency(level, track_voltage(MIDDLE, vdd), ROOM) - 1
-    return slow_model.BandMap(level, curves[COLD], curves[HOT], bow)
+    note = (f"  band {band} at {other:g} C with vtrack at tap {code}: " + ", ".join(
+        f"{frequency / 1e9:.4f} GHz at {voltage:.4f} V" for voltage, frequency in zip(voltages, counted)))
+    return slow_model.BandMap(level, curves[COLD], curves[HOT], bow), note
 
 
 def snapshot_rows(ramp, band, code, currents, rscale, cscale):
@@ -190,14 +194,16 @@ def snapshot_rows(ramp, band, code, currents, rscale, cscale):
     return rows
 
 
-def ramp_note(celsius, result, band, ramp, unity_gain):
+def ramp_note(celsius, result, band, ramp, track, target):
     note = (f"calibrated at {celsius:g} C: band {result['band']}, level {result['level']}, code {result['code']}, "
-            f"bow {100 * band.bow:+.2f}% at 25 C, tracking loop {unity_gain:.0f} Hz; ")
+            f"bow {100 * band.bow:+.2f}% at 25 C; ")
     if ramp.lost is not None:
         note += f"the main loop loses lock at {ramp.lost:.1f} C; "
-    return note + (f"worst |C1 - level| {1e3 * ramp.worst_error():.3f} mV, {ramp.flags()} ms with a flag, vtrack "
-                   f"{ramp.vtrack.min():.4f} to {ramp.vtrack.max():.4f} V against flags at {ramp.track.low:.4f} "
-                   f"and {ramp.track.high:.4f} V")
+    if len(ramp.vtrack):
+        note += (f"tracking loop {slow_model.unity_gain_hz(band, track, ramp.vtrack[0], celsius, target):.0f} Hz, "
+                 f"vtrack {ramp.vtrack.min():.4f} to {ramp.vtrack.max():.4f} V against flags at {track.low:.4f} "
+                 f"and {track.high:.4f} V, ")
+    return note + f"worst |C1 - level| {1e3 * ramp.worst_error():.3f} mV, {ramp.flags()} ms with a flag"
 
 
 def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, track):
@@ -215,12 +221,11 @@ def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, t
         other = HOT if celsius == COLD else COLD
         step = ring_search.forced_step(current_at(currents, celsius), info["rscale"])
         result = calibration(conditions, celsius, vdd, step)
-        band = band_map(conditions, result, celsius, vdd, target)
+        band, counted = band_map(conditions, result, celsius, vdd, target)
         ramp = slow_model.ramp(band, track, target, celsius, other, middle)
         errors.append(ramp.worst_error())
         flags += ramp.flags() > 0
-        notes.append(ramp_note(celsius, result, band, ramp,
-                               slow_model.unity_gain_hz(band, track, middle, celsius, target)))
+        notes += [ramp_note(celsius, result, band, ramp, track, target), counted]
         rows = snapshot_rows(ramp, band, result["code"], currents, info["rscale"], info["cscale"])
         for snapshot, vtrack, control, gain, icp, bandwidth, peaking in rows:
             notes.append(f"  at {snapshot:g} C: vtrack {vtrack:.4f} V, vctrl {control:.4f} V, {gain / 1e6:.0f} "

@@ -160,3 +160,17 @@ def test_hold_lasts_ten_time_constants_of_a_slow_loop():
     slow = slow_model.ramp(still_band(), track(offset=1e-3, gm=5e-9), TARGET, COLD, HOT, MIDDLE)
     assert slow.settled == 200
     assert slow.errors[slow.settled] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_falling_gain_loses_lock():
+    # vctrl's gain falls through zero 40 mV above the level at the hot end
+    falling = slow_model.Curve(TAPS, tuple(TARGET + 1e9 * (tap - MIDDLE) for tap in TAPS),
+                               (-12.5e9, 1e9 + 25e9 * LEVEL, TARGET - 1e9 * LEVEL - 12.5e9 * LEVEL ** 2))
+    band = slow_model.BandMap(LEVEL, linear_curve(TARGET), falling)
+    assert band.gain(LEVEL + 0.04, MIDDLE, HOT) == pytest.approx(0, abs=1e-3)
+    with pytest.raises(slow_model.LockLost):
+        band.control(MIDDLE, HOT, TARGET + 20e6)
+    assert band.control(MIDDLE, HOT, TARGET + 10e6) < LEVEL + 0.04
+    ramp = slow_model.ramp(band, track(), TARGET + 25e6, HOT, COLD, MIDDLE)
+    assert ramp.lost == HOT and len(ramp.errors) == 0
+    assert ramp.worst_error() == slow_model.CONTROL_REACH

@@ -56,7 +56,8 @@ def test_band_map_from_counts():
     result = {"band": 21, "level": 26, "step": 0.02, "local": np.array([-0.5e9, 1e9 + 2 * 0.5e9 * 0.284375, 0.0])}
     result["local"][2] = ring(-40, VDD / 2, 21, 0.284375) - np.polyval(np.append(result["local"][:2], 0), 0.284375)
     conditions = FakeConditions(ring)
-    band = temperature_run.band_map(conditions, result, slow_model.COLD, VDD, 1.125e9)
+    band, note = temperature_run.band_map(conditions, result, slow_model.COLD, VDD, 1.125e9)
+    assert note.startswith("  band 21 at 125 C with vtrack at tap 51: ")
     level = 26 * VDD / 64
     assert band.level == pytest.approx(level)
     assert band.bow == pytest.approx(-0.02, abs=1e-6)
