@@ -95,10 +95,10 @@ def temperature_study(info, workdir, counts, results, gains):
         return [], [f"temperature study not run: {', '.join(missing)}"], None, {}
     cost = {}
     folder = workdir / "temperature"
-    track, spectrum = temperature_run.track_design(info, folder, cost)
+    integrators, spectrum = temperature_run.track_design(info, folder, cost)
     celsius = noise_front.header_temperature(info)
     figures, notes, conditions = temperature_run.study(info, folder, cost, counts, celsius,
-                                                       (gains["unit_current"], gains["low_unit_current"]), track)
+                                                       (gains["unit_current"], gains["low_unit_current"]), integrators)
     calibrated = next(result for result in results if result["ratio"] == NOISE_RATIO and not result["spread"])
     level = ring_search.level_voltage(calibrated["level"], info["vdd"])
     spectrum["track_gain"] = temperature_run.noise_track_gain(conditions, celsius, calibrated["band"], level,

@@ -24,8 +24,27 @@ def track_line(loop, frequencies, voltage_density, track_gain):
             * noise_common.oscillator_shaping(loop, frequencies))
 
 
+def extended(spectrum_frequency, density, frequencies):
+    """A density on frequencies, log-log inside its span and carried on along its last decade's slope
+    above it; the track cell's .noise stops at 10 MHz, a decade under the budget's top."""
+    spectrum_frequency = np.asarray(spectrum_frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    top = spectrum_frequency[-1] if spectrum_frequency.size else 0.0
+    inside = frequencies <= top * (1 + 1e-9)
+    found = np.empty_like(frequencies)
+    found[inside] = noise_front.on_grid(spectrum_frequency, density, frequencies[inside])
+    if not np.all(inside):
+        last = spectrum_frequency >= top / 10
+        if np.count_nonzero(last) < 2:
+            raise ValueError("the spectrum's last decade holds fewer than two points")
+        slope = np.polyfit(np.log(spectrum_frequency[last]), np.log(density[last]), 1)[0]
+        found[~inside] = density[-1] * (frequencies[~inside] / top) ** slope
+    return found
+
+
 def lines(loop, frequencies, spectrum):
     """The tracking line on the budget's grid from spectrum: frequency (Hz), vtrack's density (V^2/Hz) and
     the ring's gain from vtrack (Hz/V)."""
-    density = noise_front.on_grid(spectrum["frequency"], spectrum["density"], frequencies)
+    density = extended(spectrum["frequency"], spectrum["density"], frequencies)
     return {LINE: track_line(loop, frequencies, density, spectrum["track_gain"])}

@@ -23,6 +23,8 @@ FLAG_CODES = (12, 52)
 FIRST_SPAN = 4
 # taps either side of the middle for the tracking gain at the noise budget's lock point
 NOISE_CODES = (28, 36)
+# the integrator's input offset in the slow model, either way
+OFFSET_SIGMAS = 3
 # a count far from any known point is sized for this share of the target: a slower ring would leave too
 # few edges and be run again at twice the length
 GUESS_SHARE = 0.7
@@ -196,7 +198,7 @@ def snapshot_rows(ramp, band, code, currents, rscale, cscale):
 
 def ramp_note(celsius, result, band, ramp, track, target):
     note = (f"calibrated at {celsius:g} C: band {result['band']}, level {result['level']}, code {result['code']}, "
-            f"bow {100 * band.bow:+.2f}% at 25 C; ")
+            f"bow {100 * band.bow:+.2f}% at 25 C, offset {1e3 * track.offset:+.2f} mV; ")
     if ramp.lost is not None:
         note += f"the main loop loses lock at {ramp.lost:.1f} C; "
     if len(ramp.vtrack):
@@ -206,11 +208,11 @@ def ramp_note(celsius, result, band, ramp, track, target):
     return note + f"worst |C1 - level| {1e3 * ramp.worst_error():.3f} mV, {ramp.flags()} ms with a flag"
 
 
-def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, track):
-    """The slow model after a calibration at each end of the range, and the loop at its snapshot
-    temperatures. A snapshot that a ramp never reached in lock leaves out every bandwidth and peaking
-    figure, so that their rows are not judged on the rest. Returns the figures, the comment lines and
-    the counts."""
+def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, integrators):
+    """The slow model after a calibration at each end of the range with each of the integrators (the
+    track cell with its offset either way), and the loop at the snapshot temperatures of the first. A
+    snapshot that a ramp never reached in lock leaves out every bandwidth and peaking figure, so that
+    their rows are not judged on the rest. Returns the figures, the comment lines and the counts."""
     vdd = info["vdd"]
     target = RATIO * ring_search.REFERENCE_HZ
     middle = track_voltage(MIDDLE, vdd)
@@ -222,11 +224,12 @@ def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, t
         step = ring_search.forced_step(current_at(currents, celsius), info["rscale"])
         result = calibration(conditions, celsius, vdd, step)
         band, counted = band_map(conditions, result, celsius, vdd, target)
-        ramp = slow_model.ramp(band, track, target, celsius, other, middle)
-        errors.append(ramp.worst_error())
-        flags += ramp.flags() > 0
-        notes += [ramp_note(celsius, result, band, ramp, track, target), counted]
-        rows = snapshot_rows(ramp, band, result["code"], currents, info["rscale"], info["cscale"])
+        ramps = [slow_model.ramp(band, track, target, celsius, other, middle) for track in integrators]
+        errors += [ramp.worst_error() for ramp in ramps]
+        flags += sum(ramp.flags() > 0 for ramp in ramps)
+        notes += [ramp_note(celsius, result, band, ramp, track, target) for ramp, track in zip(ramps, integrators)]
+        notes.append(counted)
+        rows = snapshot_rows(ramps[0], band, result["code"], currents, info["rscale"], info["cscale"])
         for snapshot, vtrack, control, gain, icp, bandwidth, peaking in rows:
             notes.append(f"  at {snapshot:g} C: vtrack {vtrack:.4f} V, vctrl {control:.4f} V, {gain / 1e6:.0f} "
                          f"MHz/V, {icp * 1e6:.1f} uA: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
@@ -264,5 +267,18 @@ def missing_parts(ring=ROOT / "spice" / "ring.sp"):
 
 
 def track_design(info, workdir, cost):
-    """The track cell at the corner: its integrator for the slow model and vtrack's noise spectrum."""
-    raise BenchError("the track bench gives no integrator figures yet")
+    """The track cell at the corner from its own bench's runs: the integrator for the slow model, with
+    its input offset at OFFSET_SIGMAS sigma each way and vtrack's swing the supply, and vtrack's noise
+    spectrum (V^2/Hz)."""
+    import track
+
+    folder = Path(workdir) / "track"
+    found = track.integrator_parameters(info, folder)
+    add_cost(cost, found["cost"])
+    integrators = [slow_model.Track(gm=found["gm"], capacitance=found["capacitor"],
+                                    offset=sign * OFFSET_SIGMAS * found["offset_sigma"], leakage=found["leakage"],
+                                    low=found["flag_low"], high=found["flag_high"], bottom=0.0, top=info["vdd"])
+                   for sign in (1, -1)]
+    table = track.read_table(folder / "track_noise.txt")
+    spectrum = {"frequency": np.asarray(table["frequency"]), "density": np.asarray(table["onoise_spectrum"]) ** 2}
+    return integrators, spectrum

@@ -49,8 +49,17 @@ def test_track_line_refuses_garbled_input():
     with pytest.raises(KeyError):
         noise_track.lines(loop, FREQUENCIES, {"frequency": FREQUENCIES, "density": np.full(41, 1e-16)})
     with pytest.raises(ValueError):
-        noise_track.lines(loop, FREQUENCIES, {"frequency": FREQUENCIES[:20], "density": np.full(20, 1e-16),
+        noise_track.lines(loop, FREQUENCIES, {"frequency": FREQUENCIES[20:], "density": np.full(21, 1e-16),
                                               "track_gain": 1e9})
+    with pytest.raises(ValueError):
+        noise_track.lines(loop, FREQUENCIES, {"frequency": np.array([1e3, 1e6]), "density": np.array([1e-12, 1e-18]),
+                                              "track_gain": 1e9})
+
+
+def test_spectrum_carried_past_its_top_along_its_slope():
+    spectrum = np.geomspace(1e3, 10e6, 41)
+    found = noise_track.extended(spectrum, 1e-10 * (1e3 / spectrum) ** 2, [1e5, 10e6, 100e6])
+    assert found == pytest.approx(1e-10 * (1e3 / np.array([1e5, 10e6, 100e6])) ** 2, rel=1e-6)
 
 
 def test_budget_sums_the_tracking_line(monkeypatch):

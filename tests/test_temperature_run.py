@@ -194,7 +194,7 @@ def test_missing_parts_reads_the_ring_ports(tmp_path):
     assert "the ring has no vtrack port" in temperature_run.missing_parts(ring_file)
 
 
-def fake_study(monkeypatch, tmp_path, drift):
+def fake_study(monkeypatch, tmp_path, drift, offsets=(0.5e-3,)):
     """study() on a formula ring: band 21 makes 1.125 GHz at the level at -40 C, band 15 at 125 C, both
     slowing by drift (Hz/C)."""
 
@@ -212,10 +212,10 @@ def fake_study(monkeypatch, tmp_path, drift):
     monkeypatch.setattr(temperature_run.Conditions, "count", lambda self: 30)
     monkeypatch.setattr(temperature_run, "calibration", fake_calibration)
     monkeypatch.setattr(temperature_run, "unit_currents", lambda *arguments: {-40.0: 0.8e-6, 25.0: 1e-6, 125.0: 1.2e-6})
-    track = slow_model.Track(gm=60e-9, capacitance=100e-12, offset=0.5e-3, leakage=6e-12, low=12 * VDD / 64,
-                             high=52 * VDD / 64, bottom=0.03, top=VDD - 0.03)
+    integrators = [slow_model.Track(gm=60e-9, capacitance=100e-12, offset=offset, leakage=6e-12, low=12 * VDD / 64,
+                                    high=52 * VDD / 64, bottom=0.03, top=VDD - 0.03) for offset in offsets]
     corner = ring_search.RingCounts(INFO, tmp_path, {})
-    figures, notes, _ = temperature_run.study(INFO, tmp_path, {}, corner, 25.0, (1e-6, 1e-6), track)
+    figures, notes, _ = temperature_run.study(INFO, tmp_path, {}, corner, 25.0, (1e-6, 1e-6), integrators)
     return figures, notes
 
 
@@ -240,3 +240,29 @@ def test_study_past_the_reach_flags_and_leaves_out_the_snapshots(monkeypatch, tm
     assert found["temperature_c1_error_mv"] == pytest.approx(1e3 * slow_model.CONTROL_REACH)
     assert "temperature_bandwidth_mhz" not in found and "temperature_peaking_db" not in found
     assert any("loses lock" in note for note in notes)
+
+
+@pytest.mark.parametrize("offsets", [(0.5e-3, -0.5e-3), (-0.5e-3, 0.5e-3)])
+def test_study_takes_the_worse_offset(monkeypatch, tmp_path, offsets):
+    figures, notes = fake_study(monkeypatch, tmp_path, 1.5e6, offsets)
+    found = dict(figures)
+    # -0.5 mV less 0.1 mV of leakage over gm, less the ramp's 0.21 mV on the way back
+    assert found["temperature_c1_error_mv"] == pytest.approx(0.6 + 1e3 * 0.15e9 / 1.2e9 * 100e-12 / 60e-9, rel=0.03)
+    assert [name for name, _ in figures].count("temperature_bandwidth_mhz") == 6
+    assert sum("offset -0.50 mV" in note for note in notes) == 2
+
+
+def test_track_design_from_the_track_bench(monkeypatch, tmp_path):
+    found = {"gm": 40e-9, "capacitor": 150e-12, "offset_sigma": 0.5e-3, "leakage": -2e-12, "flag_low": 0.132,
+             "flag_high": 0.567, "cost": {"cpu_s": 2.0, "time_points": 0.0, "newton_iterations": 10.0}}
+    table = {"frequency": np.array([1e3, 1e6]), "onoise_spectrum": np.array([2e-6, 3e-9])}
+    monkeypatch.setitem(sys.modules, "track", types.SimpleNamespace(
+        integrator_parameters=lambda info, folder: found, read_table=lambda path: table))
+    cost = {}
+    integrators, spectrum = temperature_run.track_design(INFO, tmp_path, cost)
+    assert [track.offset for track in integrators] == pytest.approx([1.5e-3, -1.5e-3])
+    assert all(track.gm == 40e-9 and track.capacitance == 150e-12 and track.leakage == -2e-12
+               and (track.low, track.high, track.bottom, track.top) == (0.132, 0.567, 0.0, VDD)
+               for track in integrators)
+    assert spectrum["density"] == pytest.approx([4e-12, 9e-18])
+    assert cost["cpu_s"] == 2.0
