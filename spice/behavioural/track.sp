@@ -1,5 +1,6 @@
 .subckt track vdd vss en hold c1 level5 level4 level3 level2 level1 level0 vtrack high low
-.param track_gm=70n track_capacitor=200p
+* the cell at tt: 67.5 nS onto 150 pF
+.param track_gm=67.5n track_capacitor=150p
 
 * trim level from the level lines, as the reference string's selector gives it
 breference reference vss v={(32*(v(level5)>vdd/2) + 16*(v(level4)>vdd/2) + 8*(v(level3)>vdd/2)
