@@ -308,3 +308,83 @@ The fifth review read the netlists, decks and waveforms of a clean CI run of 7bf
      - minor
      - A line of its own in the budget, from the formula with the corner's capacitors.
      - Noise budget, sampling switch line: 0.46, 0.54 and 0.39 ps at tt, ss and ff (model bench, CI run of 405f31e).
+
+Sixth review
+------------
+
+The sixth review read a clean CI run of 464bd3b, its netlists, decks and logs, and runs of the osc bench at tt with the temperature moved to -40 and 125 °C, at ss at -40 °C and at ff at 125 °C; the revised plan then went to a second independent reviewer. DR44, DR51, DR52 and DR54 to DR56 concern holding lock after calibration and are built; DR45 to DR50 and DR53 concern the pump's settling at each code change, the crossings and the doubled wire loads, and stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - DR44
+     - At a fixed band and control voltage the ring drifts by about a quarter from -40 to 125 °C; a loop calibrated at one temperature leaves its band within about 60 °C, and nothing calibrates again.
+     - serious
+     - A slow tracking path (``track``: C1 against the trim level, integrated onto ``vtrack``, a second starving control of the ring), held during calibration and released at the close; calibration restarts by itself on a held end flag or on lost lock.
+     - Track bench, rows ``track_reach_up`` and ``track_reach_down``; model bench, rows ``temperature_hold`` and ``temperature_flags`` from the slow model's ramp; logic bench restart cases and row ``relock_us``; the noise budget's tracking line (figures: datasheet, Tracking path).
+   * - DR45
+     - Lock is declared while UP, DN and the DAC still settle from the trim's code step; the DAC is about 13% off the pump at lock.
+     - serious
+     - Switches across the pump's bias-filter resistors, closed after every code change for as long as the UP gate's slew needs.
+     - Open: not built (``pump_settling`` in ``signoff/pending``).
+   * - DR46
+     - Five blocks stop at the specification's crossings.
+     - serious
+     - Show each case with a run that gets past the failure, mend what fails, keep each case as a row at its crossing.
+     - Open: the ``crossing_*`` rows of ``signoff/pending``.
+   * - DR47
+     - ``quadrature_mismatch`` and the lock bench at ff fail at twice the wire load.
+     - serious
+     - Resize for margin at twice the load; mend the front-end run.
+     - Open: ``wire_loads_doubled`` in ``signoff/pending``.
+   * - DR48
+     - The DAC code's margin after ``load`` is misstated at the smallest modulus.
+     - minor
+     - The datasheet states the margin at modulus 6.
+     - Open.
+   * - DR49
+     - ``band_cover_low`` is read at 0.2 V, below the lowest level that calibration reaches.
+     - minor
+     - None in the row; the datasheet gives the margin at the lowest reachable level.
+     - Open.
+   * - DR50
+     - The DAC bench holds ``out`` with an ideal source, so its tail step is zero by construction.
+     - minor
+     - None needed; the lock bench prints the DAC's charge against the pump's in each cycle.
+     - Lock bench at every corner (cycle charges in its figures).
+   * - DR51
+     - Past the end of the tracking reach nothing restarts, and the reach was sized at the wrong voltage.
+     - serious
+     - Reach sized at level 42 and at the lock voltage with margin; ``track`` flags ``vtrack`` near either end; a flag held for the flag time restarts calibration with its own status bit.
+     - Track bench, reach against the drift measured in the same bench at the lock voltage and level 42 (where the starved ring's drift changes sign near the lock voltage, the reach is counted in the drift's direction); logic bench cases for the flag restart and the restart turned off.
+   * - DR52
+     - A temperature ramp cannot run in the full real-number model: one leg would take 4 to 7 CPU hours.
+     - serious
+     - Two time scales: a slow model with the main loop as a static map and ``track`` stepped in milliseconds; the full model's sampled loop at the slow model's states at -40, 25 and 125 °C; hold, release and restart in the logic bench with an accelerated drift.
+     - Model bench, rows ``temperature_hold``, ``temperature_flags``, ``temperature_bandwidth`` and ``temperature_peaking``. Lock in the full real-number model from a snapshot state is not built (``temperature_snapshot_lock`` in ``signoff/pending``).
+   * - DR53
+     - A 1 us bypass is too short for the UP gate's slew at the smallest current.
+     - serious
+     - The bypass lasts as long as the slew; lock qualification starts when it opens.
+     - Open: not built (``pump_settling`` in ``signoff/pending``).
+   * - DR54
+     - Holding C1 at the level does not hold the ring's gain over temperature, and the loop settles at the level, not at the lock point the trim's correction aimed at.
+     - minor
+     - The trim takes the gain at the level; bandwidth and peaking shown at the temperature ends.
+     - Model bench, rows ``temperature_bandwidth`` and ``temperature_peaking``. On the fully starved ring the gain at the tracked state falls less than the pump's reference rises, so the bandwidth at 125 °C after a calibration at -40 °C is above 5 MHz at tt (``temperature_bandwidth`` in ``signoff/pending``; failure note on the bandwidth at the hot end).
+   * - DR55
+     - A restart with the trimmed code in place would scale the preset as if counted there.
+     - minor
+     - A restart reloads the preset pump code before the trim.
+     - Logic bench, restart case: the preset 47 is in use at the second trim and the code is 28 after it (ideal 27.9).
+   * - DR56
+     - Two figures of the tracking section were wrong: a copy of the forcing network draws 21 uA, and the offset figure mixed sigma and three sigma.
+     - minor
+     - The reference is a 640 kOhm string with a selector; offset and leakage together under about 2 mV at three sigma.
+     - Track bench: supply current with hold low and high, input offset sigma from the pair's area, leakage over gm (rows ``track_offset`` and ``track_leakage``).
