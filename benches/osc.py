@@ -29,7 +29,9 @@ ATTEMPTS = 3
 FIRST_PERIOD = 0.8e-9
 MARGIN = 1.1
 RETRY_STRETCH = 1.5
-START = 1.5
+# Count the first point 5 ns after the start, not a number of periods: the starved rails start from the
+# supplies, and band 0 at 0.2 V at ss counted 1.0% slow 2.5 ns in and 0.1% slow 5 ns in.
+START_TIME = 5e-9
 # the rails settle within 0.75 of a period after a band step, even at a carry into band4, and follow a
 # control step more slowly
 SETTLE = 0.75
@@ -53,11 +55,10 @@ def plan(points, periods, vdd):
     previous = None
     for (band, control), period in zip(points, periods):
         if previous is None:
-            settle = START
+            settle = START_TIME
         else:
-            settle = SETTLE if control == previous else CONTROL_SETTLE
+            settle = (SETTLE if control == previous else CONTROL_SETTLE) * MARGIN * period
         previous = control
-        settle *= MARGIN * period
         duration = settle + MEASURE * MARGIN * period + RAMP
         windows.append((time + settle, time + duration - RAMP))
         segments.append((band_levels(band, vdd) + [control], duration))

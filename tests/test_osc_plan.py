@@ -16,9 +16,10 @@ def test_plan_windows_sit_after_the_settling():
     points = [(0, 0.2), (1, 0.2), (1, 0.42)]
     segments, windows, stop = osc.plan(points, [1e-9, 2e-9, 1e-9], 0.7)
     assert stop == pytest.approx(sum(duration for _, duration in segments))
-    start = 0.0
-    for (levels, duration), (first, last), settle in zip(segments, windows, (osc.START, osc.SETTLE,
-                                                                             osc.CONTROL_SETTLE)):
+    assert windows[0] == pytest.approx((osc.START_TIME, osc.START_TIME + osc.MEASURE * osc.MARGIN * 1e-9))
+    start = segments[0][1]
+    for (levels, duration), (first, last), settle in zip(segments[1:], windows[1:], (osc.SETTLE,
+                                                                                   osc.CONTROL_SETTLE)):
         assert last - first == pytest.approx(osc.MEASURE * osc.MARGIN * (duration - osc.RAMP)
                                              / (osc.MARGIN * (settle + osc.MEASURE)))
         assert first == pytest.approx(start + (duration - osc.RAMP) * settle / (settle + osc.MEASURE))
