@@ -14,7 +14,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {eight fins: four times the first cut, which halves the sigma of threshold mismatch; on the ring, ten times the first cut, this is 0.4 of the first cut's share of the node load} 60 -110 0 0 0.15 0.15 {}
-C {nfet.sym} 0 100 0 0 {name=Ninn model=nmos_lvt l=20n nfin=8}
+C {nfet.sym} 0 100 0 0 {name=Ninn model=nmos_lvt l=20n nfin=24}
 C {lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
