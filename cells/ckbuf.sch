@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 100 0 0 {name=l6 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 130 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {matches the pull-up} 60 90 0 0 0.15 0.15 {}
+T {three times the pull-up: the starved ring swings between rails near 0.07 and 0.52 V at tt, so the input switches near their middle, not mid-supply} 60 90 0 0 0.15 0.15 {}
 C {pfet.sym} 500 -100 0 0 {name=Noutp model=pmos_lvt l=20n nfin=16}
 C {lab_pin.sym} 520 -130 0 0 {name=l9 sig_type=std_logic lab=out}
 C {lab_pin.sym} 480 -100 0 0 {name=l10 sig_type=std_logic lab=mid}
