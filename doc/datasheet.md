@@ -6,21 +6,18 @@ Every figure below names the bench that made it and is from transistors on the s
 
 ## Oscillator
 
-Four pseudo-differential stages of 150 nm devices (80-fin main inverters, 40-fin cross-coupled keepers), starved from `vctrl` through shared rails, and a 6-bit bank of switched capacitors on every node (94.4 fF for the top bit). Every device and capacitor is ten times the first cut's, which kept the tuning and lowered the phase noise by 10 dB to the ring's share of the jitter budget (see Noise budget). The rails are starved through 40 nm devices, so that their flicker noise is lower than at minimum length: a 640-fin footer on `vctrl`, a 640-fin header mirrored 4 to 1 from a 160-fin diode fed by a 120-fin device on `vctrl`, and fixed 100-fin footer and header that keep the ring running with `vctrl` at 0. The diode branch carries a quarter of the header current, counted in the ring's current below. The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers (8-fin input and 16-fin output inverters, four times the first cut's for quadrature mismatch) load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters.
+Four pseudo-differential stages of 100 nm devices (320-fin main inverters, 160-fin cross-coupled keepers) and a 6-bit bank of switched capacitors on every node (377.6 fF for the top bit), fully starved through shared rails: the rails carry the whole ring current, so the stages are fast enough that the rails set the frequency. Two controls starve them, each through a 40 nm footer and a header mirrored 1 to 1 from a diode fed by a device on the same control: a 128-fin pair on `vctrl` for the loop, and a 480-fin pair on `vtrack` for the tracking path, which holds the loop at the trim level as the die temperature moves (see Tracking path). `vtrack` sits at vdd / 2 during calibration and keeps over a third of the ring current at level 42 at -40 °C, which its low end can take away. There is no fixed footer or header: with `vctrl` and `vtrack` both below threshold the ring stops, and the tracking cell holds `vtrack` from reset. Each rail carries 800 fF. Every device and capacitor is four times the size that set the tuning, for the ring's share of the jitter budget (see Noise budget), and the 1 to 1 mirrors keep the diode branches' flicker from reaching the ring multiplied (at 4 to 1 the tracking mirror's branch made two thirds of the ring's phase noise). The bit capacitors sit slightly above binary weights so that the major carries do not open a gap. Eight identical `ckbuf` buffers load the eight nodes, each into its next stage as in `pll_core`: the spine's first stage, the clocked devices of the divider's first cell and of the retimer, and the dummy inverters. The buffer's input inverter has a 24-fin pull-down under an 8-fin pull-up, so that it switches near the middle of the starved ring's swing (rails near 0.07 and 0.52 V at tt) rather than at mid-supply; its output inverter is 16 fins each way.
 
-| Figure (bench `osc`, 64 bands at 0.2 and 0.42 V) | tt | ss | ff |
+| Figure (bench `osc`, 64 bands at 0.2 and 0.42 V, `vtrack` at vdd / 2) | tt | ss | ff |
 |---|---|---|---|
-| lowest frequency of the contiguous coverage | 0.525 GHz | 0.302 GHz | 0.949 GHz |
-| highest frequency of the contiguous coverage | 2.317 GHz | 1.696 GHz | 3.033 GHz |
-| smallest overlap of adjacent bands | 9.44% | 6.14% | 11.10% |
-| largest band step | 5.31% | 7.14% | 3.40% |
-| band nearest 1.125 GHz at 0.31 V | 21 (1.161 GHz) | 6 (1.179 GHz) | 57 (1.148 GHz) |
-| gain in that band at 0.31 V | 1.24 GHz/V | 0.77 GHz/V | 1.85 GHz/V |
-| buffer supply current, eight buffers into their loads | 46.6 uA | 48.3 uA | 55.7 uA |
-| ring supply current | 1,154 uA | 823 uA | 1,772 uA |
-| CPU seconds, Newton iterations | 345 s, 490,159 | 274 s, 409,597 | 406 s, 601,398 |
+| lowest frequency of the contiguous coverage | 0.360 GHz | 0.228 GHz | 0.650 GHz |
+| highest frequency of the contiguous coverage | 2.534 GHz | 1.952 GHz | 3.313 GHz |
+| smallest overlap of adjacent bands | 11.16% | 5.89% | 12.82% |
+| band nearest 1.125 GHz at 0.31 V, and its gain there | 14, 1.45 GHz/V | 6, 1.18 GHz/V | 35, 1.53 GHz/V |
+| ring supply current | 3,002 uA | 2,266 uA | 4,613 uA |
+| CPU seconds | 432 s | 351 s | 524 s |
 
-The table is the `osc` bench of the CI run of 405f31e: all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff). The first cut (CI run of 1549e56, ring a tenth of this size, buffers a quarter) covered 0.519 to 2.041, 0.299 to 1.460 and 0.936 to 2.748 GHz with at least 12.19, 9.26 and 13.32% overlap, and drew 115, 82 and 177 uA. Scaled ten times, the ring sees the buffers, the plate wires and the fixed wire loads as a smaller share of each node, so its range rose and the bit capacitors, set slightly above binary weights for the first cut's plate wire, left a smaller overlap and larger steps. The ring draws 0.81 mW at tt, inside its 2.5 mW budget. Near the loop's operating point the first cut's curves were (by-hand runs of the ring-count deck, ±10 mV steps, 20 nm control path in brackets):
+The coverage and overlap rows are `signoff sim signoff/ronspire.toml osc` at each corner on a05ae76 (the buffers' input inverter still 8 and 8 fins), all 64 bands at both control ends in four runs of one plain deck (`benches/osc.sp`), with trap at 5 ps (2.5 ps at ff); the gain and current rows are the same bench on 7a4016e. The first point of each run is counted 5 ns after the start, because the starved rails settle through their 800 fF: band 0 at 0.2 V at ss still counted 1% slow 2.5 ns in. The smallest overlap at ss, 5.89%, is between bands 0 and 1 at 1.64 GHz, well above the carrier; inside 0.995 to 1.25 GHz it is 10.65% (7a4016e). The ring before the tracking path (150 nm stages, ten times the first cut, a 640-fin footer on `vctrl` and fixed 100-fin footer and header) ran at 95% of its unstarved frequency at level 42, so a second control could add only a few percent; it covered 0.525 to 2.317, 0.302 to 1.696 and 0.949 to 3.033 GHz with at least 9.44, 6.14 and 11.10% overlap and drew 1,154, 823 and 1,772 uA (CI run of 405f31e). The ring now draws about 2.1 mW at tt, inside its 2.5 mW budget. Near the loop's operating point the first cut's curves were (by-hand runs of the ring-count deck, ±10 mV steps, 20 nm control path in brackets):
 
 | Corner, band | frequency at 0.27 / 0.28 / 0.29 V | gain at 0.28 V (20 nm path) | gain at mid-supply (20 nm path) |
 |---|---|---|---|
