@@ -1,16 +1,16 @@
 # Ronspire
 
-Ronspire is a spread-spectrum fractional-N clock generator for the transmitter of a four-lane 5 Gb/s serial link on ASAP7. A charge-pump PLL multiplies a 100 MHz reference by N = 9.95 to 12.5 into 0.995 to 1.25 GHz, in four quadrature phases from a four-stage pseudo-differential ring. A MASH 1-1-1 modulator dithers a multi-modulus divider, and a current-steering DAC mirrored from the pump cancels the modulator's accumulated phase error in charge. The DAC fires for exactly one oscillator period, so its gain follows pump current and oscillator period without calibration. Pump and DAC charge meet on a sampling capacitor, and only their sum moves into a third-order passive filter. A spine of cross-coupled inverter repeaters carries the phases to the four lanes. The design is pre-layout, on the kit's low-threshold FinFET models, at 0.7 V ±5% from -40 to 125 °C.
+Ronspire is a spread-spectrum fractional-N clock generator for the transmitter of a four-lane 5 Gb/s serial link on ASAP7. A charge-pump PLL multiplies a 100 MHz reference by N = 9.95 to 12.5 into 0.995 to 1.25 GHz, in four quadrature phases from a four-stage pseudo-differential ring. A MASH 1-1-1 modulator dithers a multi-modulus divider, and a current-steering DAC mirrored from the pump cancels the modulator's accumulated phase error in charge. The DAC fires for exactly one oscillator period, so its gain follows pump current and oscillator period without calibration. Pump and DAC charge meet on a sampling capacitor, and only their sum moves into a third-order passive filter. A slow tracking path holds the filter's integral node at the trim level through a second starving control of the ring, so the loop keeps its band and control voltage as the die temperature moves after calibration, and the logic calibrates again by itself when that path nears the end of its reach or lock is lost. A spine of cross-coupled inverter repeaters carries the phases to the four lanes. The design is pre-layout, on the kit's low-threshold FinFET models, at 0.7 V ±5% from -40 to 125 °C.
 
 ```
 ref ─► pfd ─► cp ──┬─► loop_filter (sampler, R1 C1 C2, R3 C3) ─► vctrl ─► ring ─► ckbuf x8 ─┬─► spine ─► lanes 0..3
-        ▲          │        ▲ sample                                                          │
-        │      qnc_dac ◄────┴──── retimer (oscillator clock) ◄────────────────────────────────┤
-        │          ▲ code                                                                     │
+        ▲          │        ▲ sample        │ c1                            ▲ vtrack          │
+        │      qnc_dac ◄────┴──── retimer ◄─┼───────────────────────────────┼─────────────────┤
+        │          ▲ code                   └──► track (c1 against level) ──┘                 │
         └── div ◄──┼── divider ◄────────────────────────────────────────────────────────────────┘
                    │      ▲ modulus
               ronspire_ctrl (registers, sequencer, band search, trim,    bias ─► cp, ring
-                             lock detection, spread, MASH 1-1-1, requantiser)
+                             lock detection, restart, spread, MASH 1-1-1, requantiser)
 ```
 
 ## Results
