@@ -23,8 +23,9 @@ xdivider vdd 0 clock modulus4 modulus3 modulus2 modulus1 modulus0 div divider
 xpfd_input vdd 0 div pfd_input ckbuf
 xretimer_input vdd 0 div retimer_input ckbuf
 
-* rshunt gives the divider's dynamic nodes a path, without which its operating point fails at ff
-.options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e10
+* rshunt gives the divider's dynamic nodes a path, without which its operating point fails at ff; at
+* 1e10 it failed again at ff once the clock buffer's pull-down grew to three times its pull-up
+.options method=gear maxord=2 chgtol=1e-17 klu rshunt=1e9
 .tran 1p {stop} 0 5p
 
 .control

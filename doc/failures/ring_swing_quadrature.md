@@ -17,3 +17,5 @@ The oscillator bench now counts its first point 5 ns after the start. With the l
 Band 0 to 1 at ss stepped 11.0% against a tuning span of 15.8%, where the ring with equal headers keeps 5.89% with the same start (6.07% with the start of 1.5 periods). Bit 0's capacitors at 85% of their binary step (12.99 fF) brought the overlap at ss to 6.50% and left tt at 11.0%. The reach at ff then fell short: at level 42 and 125 C, `vtrack` at vdd 52/64 raised band 40 by 19.1% against a drift of 19.4%, `reach_margin_up` 0.99 against 1.2 (`benches/track_reach.py` at ff, by hand), where the ring with equal headers gives 22.6% against 15.7%, a margin of 1.44; at tt the margins held (1.62 up, 3.22 down, band 16). Headers between 1 and 1.5 times the footers were not run; on a straight line between the two sizes the quadrature mismatch reaches 4 ps at about 1.3 times and the reach margin at ff falls to 1.2 at about 1.27 times, so no header size alone is expected to meet both. A larger share for `vtrack` would narrow `vctrl`'s span and the overlap at ss again. The searches' counts, which start 2.5 ns after a step, would also read the larger headers' ring 0.8% slow at tt. The spine bench's band 12 at 0.31 V also ran 1.335 GHz with the larger headers, outside the carrier range, so its figures above are not at the carrier.
 
 The ring keeps equal headers and footers and its binary bank. The mend is in the clock buffer instead: its input pull-down is three times its pull-up (24 and 8 fins), so it switches near the middle of the ring's swing. With it the buffers' input duty is 47.9%, the quadrature error at the farthest lane 1.00 ps at tt, 2.60 ps at ss and 0.17 ps at ff, and the quadrature mismatch over 30 seeds 3.63 ps at tt (seed 27), against 4 (`signoff sim` of `spine` at each corner and `spine_mc` at tt on 052b5d8's netlists).
+
+The clock buffer also drives other blocks' inputs in the benches. With the new pull-down the divider fit deck's operating point failed at ff (gmin and source stepping failed, "Timestep too small" at the first time point, in the settle bench at ff); its shunt on every node, `rshunt`, went from 1e10 to 1e9 Ohm, with which the same deck starts (by hand on the settle run's files).
