@@ -70,8 +70,10 @@ xretimer vdd 0 d_retimer_clock d_div vdd fire sample retimer
 
 * xtrtol 7 for the bridges' code models, which otherwise set trtol to 1
 * rshunt gives the stack nodes between two off devices the conductance that the OSDI devices leave
-* out; without it the operating point failed at ff, and 1e10 Ohm loads a node by under 0.1 nA
-.options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e10
+* out; without it the operating point failed at ff. At 1e10 Ohm the run then stopped at the enable
+* edge at ff with the timestep too small, once the clock buffer's pull-down grew; 1e9 Ohm loads a node
+* by under 0.7 nA.
+.options method=gear maxord=2 chgtol=1e-17 klu xtrtol=7 rshunt=1e9
 .tran 1p {stop} 0 50p
 
 .control

@@ -150,6 +150,13 @@ shold_vbn xcore.vbn hold_vbn release 0 preset_hold
 shold_up xcore.xcp.vbpup hold_up release 0 preset_hold
 .model preset_hold sw(vt=0.5 vh=0 ron=1 roff=1e15)
 
+* Hold vtrack at vdd/2 for the whole run, as the start run's source does: the track cell's bias starts
+* from 0 V under uic, and released from that start vtrack moved enough at ff that the ring ran fast and
+* the correction came out with the wrong sign. The cell's devices stay in the run; its output is not
+* judged here.
+vhold_track hold_track 0 {vdd/2}
+shold_track xcore.vtrack hold_track vdd 0 preset_hold
+
 * flop states, so the operating point holds no latch between its states
 .ic v(xcore.xpfd.up_arm)=0 v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_arm)=0 v(xcore.xpfd.dn_n)={vdd}
 .ic v(xcore.xretimer.captured_n)={vdd} v(xcore.xretimer.previous)=0 v(xcore.xretimer.firing)=0
