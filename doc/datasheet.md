@@ -425,11 +425,11 @@ The time from an automatic restart to lock is the `relock_us` row, at most 200 u
 
 ## Model
 
-The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay and a pulse width, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs, with a constant leakage into it that is 0 unless set, exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network at vdd `level` / 64 behind R1/8 while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency follows each band's own tuning curve c0 + c1 v + c2 v^2 from a file that the model bench writes (without it, f_b (1 + kappa (v - v_mid) + curvature (v - v_mid)^2) on a geometric band table), the divider counts oscillator edges with `ronspire_divider_count` and adds its fitted delay, and the retimer counts the oscillator's falling edges with its fitted fire and sample delays. The divider's count is written once: the settle run's behavioural divider is the same module, run through `d_cosim` in one library with the modulator. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_curves=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers, and `make divider-model` checks the divider's count at twelve moduli.
+The real-number models in `model/` read like the blocks' equations: the bias current settles after `en`, the PFD is a pair of resettable flops with a reset delay and a pulse width, the pump sources or sinks code x 1 uA (scaled by the bias), the DAC sinks its registered code x Icp/64 while `fire` is high and takes the code on `sample`, the filter integrates the charge on Cs, with a constant leakage into it that is 0 unless set, exactly at every current change and steps the rest of the network (C2, R1 with C1, R3 with C3, and the forcing network at vdd `level` / 64 behind R1/8 while `cal_force` is high) by the trapezoidal rule in 20 ps steps, the ring's frequency follows each band's own tuning curve c0 + c1 v + c2 v^2 from a file that the model bench writes, held flat past the curve's turning point, times 1 + g (`vtrack` - vdd / 2) for the tracking control and a relative drift per second for temperature (without the file, f_b (1 + kappa (v - v_mid) + curvature (v - v_mid)^2) on a geometric band table), the tracking model integrates C1 against vdd `level` / 64 with its gm / C, holds `vtrack` at vdd / 2 while `hold` is high and flags it below vdd 12/64 and above 52/64, the divider counts oscillator edges with `ronspire_divider_count` and adds its fitted delay, and the retimer counts the oscillator's falling edges with its fitted fire and sample delays. The divider's count is written once: the settle run's behavioural divider is the same module, run through `d_cosim` in one library with the modulator. `ronspire_loop_model` wires them as the block diagram does, with ports that face `ronspire_ctrl`. Its parameters can be set per instance or by plusargs (`+ronspire_ring_curves=...`, `+ronspire_filter_rscale=...`), which is how the model bench passes fitted values. `make model-smoke` closes the loop with a fixed modulus and checks the models against known answers, and `make divider-model` checks the divider's count at twelve moduli.
 
 The sampled-loop model (`benches/loop_model.py`) is the discrete-time loop of the plan: the pump's net charge lands on Cs at the reference edge, Cs and C2 share charge three periods after the divider edge and stay joined for one period, and the continuous filter and the oscillator run between samples. Each sub-interval is discretised exactly with a matrix exponential. It gives the closed-loop phase transfer and the transfers from a charge on Cs and from the oscillator's own phase to the output. On the plan's typical values (gain 1.03 GHz/V, code 46) it gives 3.94 MHz and 0.40 dB; the continuous third-order approximation of the same filter gives 3.15 MHz. For the first filter of the plan (R1 6 kOhm, C1 120 pF, C2 2 pF, Cs 4 pF) the sampled model gives 1.53 dB of peaking where the continuous one gives 0.60 dB. The join is treated as an instant charge share. The filter bench's switch of 37 to 109 Ohm with Cs in series with C2 gives a join time constant below 0.1 ns; run with the switch as a resistance, the typical case peaks 0.03 dB higher at 100 Ohm and 0.14 dB higher at 300 Ohm.
 
-The model bench (`model`) runs at its corner. It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`, one band at one level a run) and runs the logic's band search at level 26, its level search (levels 22 to 42) and its trim (unforced window, forced steps of Icp R1/8, correction to the lock point) for N = 9.95, 11.25 and 12.5 with the spread off and on, the counts quantised as the logic's windows quantise them. Band trials at least 2% from the target on the counted period ladder, and level trials bounded by counted neighbours, are decided without a run of their own. It writes the counted curves for the real-number model, and runs the real `ronspire_ctrl` around the real-number models in Verilator with those curves, the corner's R and C scales and supply, the pump's and DAC's measured gains, and the PFD, bias, divider and retimer parameters from short runs of their own benches at the corner (PFD reset delay and pulse width, bias current and start-up, divider delay, retimer fire and sample delays): cold start at each ratio with the spread off and on, the logic's band, level and code, and the spread's depth and rate at N = 11.25. It compares the logic's choice with its own and counts a band, a level more than one away or a code more than one away as a mismatch. The sampled model then gives bandwidth and peaking at each lock point's own local gain, from the quadratic through the trim's two counted points and its level, at the code the logic chose: each ratio with the spread off, and at the top and the bottom of the spread with the spread on. A failed calibration is its own figure, `calibration_failures`, with a row that holds it at 0.
+The model bench (`model`) runs at its corner, in `.temp`-shifted runs as well for the slow model (see Tracking path). It counts the ring with its eight buffers (plain deck `benches/ring_fit.sp`, one band at one level a run) and runs the logic's band search at level 26, its level search (levels 22 to 42) and its trim (forced steps of Icp R1/8 at the level, the gain taken at the level itself) for N = 9.95, 11.25 and 12.5 with the spread off and on, the counts quantised as the logic's windows quantise them. Band trials at least 2% from the target on the counted period ladder, and level trials bounded by counted neighbours, are decided without a run of their own. It writes the counted curves for the real-number model, and runs the real `ronspire_ctrl` around the real-number models in Verilator with those curves, the corner's R and C scales and supply, the pump's and DAC's measured gains, and the PFD, bias, divider and retimer parameters from short runs of their own benches at the corner (PFD reset delay and pulse width, bias current and start-up, divider delay, retimer fire and sample delays): cold start at each ratio with the spread off and on, the logic's band, level and code, and the spread's depth and rate at N = 11.25. It compares the logic's choice with its own and counts a band, a level more than one away or a code more than one away as a mismatch. The sampled model then gives bandwidth and peaking at each lock point's own local gain, from the quadratic through the trim's two counted points and its level, at the code the logic chose (the loop's state at the moment lock is declared; the tracking path then brings it to the level over the next milliseconds, where the slow model's snapshots take over): each ratio with the spread off, and at the top and the bottom of the spread with the spread on. A failed calibration is its own figure, `calibration_failures`, with a row that holds it at 0.
 
 Figures from the model bench in the CI run of 98ebc26 (`.ci/run` on a fresh clone), with the ring ten times the first cut and the clock buffers four times. Its pump model follows a new code through the cell's 10.8 us pole (`PUMP_TIME_CONSTANT`, scaled with the corner's passives). Bandwidth and peaking come from the sampled-loop model on the ring counted as transistors at the corner, cold start and the logic's choices from the real-number models with the real logic:
 
@@ -507,8 +507,8 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 
 | Plan | As built | Reason |
 |---|---|---|
-| ring devices at twice minimum length | 150 nm main devices | with 40 nm devices the slow and fast corners differed by 3.2 times; 150 nm and the next stage's gate as the band-0 load bring that to about 1.8 |
-| ring 2.5 mW, scaled by the noise budget | ring ten times the first cut, 0.81 mW at tt | the noise budget puts the ring at 1.47 ps at tt on its 1.5 ps line; more power buys little while the filter resistors stay at 1.65 ps |
+| ring devices at twice minimum length | 100 nm main devices | at 150 nm the stages, not the rails, set the frequency at the top of the level window, so a second starving control could add only a few percent; 100 nm stages leave the rails in charge |
+| ring 2.5 mW, scaled by the noise budget; a light starve with fixed footer and header | fully starved ring, four times the size that set its tuning, with `vctrl` and `vtrack` each through a 1 to 1 mirror, about 2.1 mW at tt | the tracking path needs the rails to set the frequency; the 1 to 1 mirrors keep the diode branches' flicker out of the ring; the noise budget puts the whole estimate at 2.44 ps at tt |
 | forcing DAC of resistors 32 kOhm / 2^i driven by inverters of 1% | resistors 1% below 32 kOhm / 2^i, drivers gated by `cal_force`, sram-threshold PMOS and RVT NMOS | with exact resistors the drivers put the Thevenin resistance 1.0 to 1.4% high at every corner and 2.06% high at the ss crossing with R 0.8; low-threshold drivers of these widths would leak about 5 uA into the filter at ss |
 | `qnc_dac` takes `ck` and `div` | `qnc_dac` takes `fire` from the `retimer` leaf cell, which also makes `sample` | one flop chain times both the DAC pulse and the sample switch |
 | DAC idle current to `dump` | deselected units parked on `dump`, and a mirror feeds all 255 units' current (4 Icp) into `dump`, which carries 20 pF | without a feed the idle current of up to 4 Icp starved the dump buffer; with a feed of 2 Icp and cut-off deselected units, `dump` sagged with the code and the long units' drains stepped at each pulse (failure note on the DAC's tail step) |
@@ -520,3 +520,6 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | DAC register of own flops | eight latches, transparent while `load` is high | half the devices and no switching while `load` is low; the code changes only at the next divider edge |
 | lock run from an operating point | lock run from `uic` with the ring pattern, the static lines, the filter and every flop preset | the operating point of the whole IP fails in gmin and source stepping |
 | clock buffers of 2 and 4 fins | 8 and 16 fins | the quadrature mismatch row needs the buffers' threshold mismatch halved; the ring ten times larger carries the larger input |
+| clock buffer switching at mid-supply | input pull-down 24 fins under an 8-fin pull-up | the starved ring swings between rails near 0.07 and 0.52 V at tt; at mid-supply the buffers ran at 45.5% input duty and the quadrature mismatch reached 4.82 ps |
+| tracking loop at about 100 Hz | 0.4 to 1 kHz | `vtrack` moves the starved ring 7 to 11 times as much as `vctrl`; still more than three decades under the loop, so bandwidth and peaking do not move |
+| ten-cycle lock run with the tracking path released | `vtrack` held at vdd / 2 by the bench through the run, the track cell's devices in place | the cell's nA bias starts from 0 V under `uic`, and released from there at ff it moved `vtrack` enough to reverse the correction; the settle run carries it released (`lock_track_released` in `signoff/pending`) |
