@@ -150,6 +150,13 @@ shold_vbn xcore.vbn hold_vbn release 0 preset_hold
 shold_up xcore.xcp.vbpup hold_up release 0 preset_hold
 .model preset_hold sw(vt=0.5 vh=0 ron=1 roff=1e15)
 
+* hold vctrl at the preset for the ring's first 5 ns: under uic its rails rise from 0 V, and through
+* the 224 fins of the control footer and mirror on vctrl they lifted it 1.4 mV at tt, which R3 and R1
+* carried into C1 and kept for the run; the start run's vctrl is a source and saw no such kick
+vhold_vctrl hold_vctrl 0 {control}
+vrelease_ring release_ring 0 pwl(0 1 5n 1 5.05n 0)
+shold_vctrl vctrl hold_vctrl release_ring 0 preset_hold
+
 * Hold vtrack at vdd/2 for the whole run, as the start run's source does: the track cell's bias starts
 * from 0 V under uic, and released from that start vtrack moved enough at ff that the ring ran fast and
 * the correction came out with the wrong sign. The cell's devices stay in the run; its output is not
