@@ -157,12 +157,12 @@ vhold_vctrl hold_vctrl 0 {control}
 vrelease_ring release_ring 0 pwl(0 1 5n 1 5.05n 0)
 shold_vctrl vctrl hold_vctrl release_ring 0 preset_hold
 
-* Hold vtrack at vdd/2 for the whole run, as the start run's source does: the track cell's bias starts
-* from 0 V under uic, and released from that start vtrack moved enough at ff that the ring ran fast and
-* the correction came out with the wrong sign. The cell's devices stay in the run; its output is not
-* judged here.
+* Hold vtrack at vdd/2 through 5 kOhm for the whole run, as the start run and the ring counts do: its
+* gates pick up the rails' ripple, so vtrack's mean differs by how stiffly it is held, and held through
+* 1 Ohm the ring ran 0.45% faster at ss than the start run had measured. The track cell starts from uic
+* with its nA bias at 0 V and is not judged here.
 vhold_track hold_track 0 {vdd/2}
-shold_track xcore.vtrack hold_track vdd 0 preset_hold
+rhold_track hold_track xcore.vtrack 5k
 
 * flop states, so the operating point holds no latch between its states
 .ic v(xcore.xpfd.up_arm)=0 v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_arm)=0 v(xcore.xpfd.dn_n)={vdd}

@@ -19,36 +19,44 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 
 | Row | Limit | tt | ss | ff | Bench | From |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 0.995 GHz | 0.525 | 0.302 | 0.949 | osc | transistors |
-| band_cover_high | at least 1.25 GHz | 2.317 | 1.696 | 3.033 | osc | transistors |
-| band_overlap | at least 5% | 9.44 | 6.14 | 11.10 | osc | transistors |
-| duty_cycle | 47 to 53% | 49.96 | 49.83 | 49.99 | spine | transistors |
-| quadrature_corners | at most 4 ps | 0.14 | 0.63 | 0.01 | spine | transistors |
-| quadrature_mismatch | at most 4 ps over 30 seeds | 3.18 | – | – | spine_mc | transistors |
+| band_cover_low | at most 0.995 GHz | 0.359 | 0.227 | 0.649 | osc | transistors |
+| band_cover_high | at least 1.25 GHz | 2.520 | 1.941 | 3.294 | osc | transistors |
+| band_overlap | at least 5% | 11.26 | 6.01 | 12.90 | osc | transistors |
+| duty_cycle | 47 to 53% | 49.85 | 49.62 | 50.04 | spine | transistors |
+| quadrature_corners | at most 4 ps | 1.00 | 2.60 | 0.17 | spine | transistors |
+| quadrature_mismatch | at most 4 ps over 30 seeds | 3.63 | – | – | spine_mc | transistors |
 | divider_transitions (the project's own) | 0 miscounts | 0 | 0 | 0 | divider | transistors |
 | forcing_resistance (the project's own) | within 2% of R1/8 | +0.01% | +0.37% | -0.19% | forced | transistors at operating points, codes 0, 16, 26, 48, 63 |
 | forced_step (the project's own) | within 2% of Icp R1/8 | +0.01% | +0.33% | -0.15% | forced | pump and filter as transistors at operating points, levels 22 and 42 |
 | logic_reset | 0 unknown outputs | 0 | – | – | reset | RTL in Icarus |
-| lock_typical, lock_corners | settled within 2 us | 1.18 us | 0.27 us | 1.50 us | settle | transistor front end, behavioural oscillator, divider and retimer fitted at the corner |
-| reference_spur (the project's own) | at most -65 dBc | -71.8 | -75.5 | -67.6 | settle | coherent 100 MHz part of `vctrl` in the same run, through the fitted gain |
+| lock_typical, lock_corners | settled within 2 us | 1.27 us | 0.28 us | 1.34 us | settle | transistor front end, behavioural oscillator, divider and retimer fitted at the corner |
+| reference_spur (the project's own) | at most -65 dBc | -71.1 | -74.0 | -70.8 | settle | coherent 100 MHz part of `vctrl` in the same run, through the fitted gain |
 | count_typical, count_corners | 0 count errors | 0 | 0 | 0 | lock | loop as transistors with the spine's first stage as its load, ten reference cycles from a preset lock |
-| correction_typical, correction_corners | sign +1 | +1 | +1 | +1 | lock | loop as transistors |
-| power | at most 50 mW | 1.81 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
-| bandwidth | 3 to 5 MHz after trim | 3.90 to 4.04 | 3.82 to 4.00 | 3.81 to 4.06 | model | sampled-loop model at each lock point's local gain on the ring counted at the corner, at the code the logic chose |
-| peaking | at most 2 dB | 0.41 | 0.63 | 0.56 | model | sampled-loop model |
+| correction_typical, correction_corners | sign +1 | -1 | -1 | -1 | lock | loop as transistors; missed in the CI run of c867469, see below |
+| power | at most 50 mW | 3.17 mW | – | – | lock | transistors: the ten-cycle loop run and a short run of ring, buffers, spine and lanes |
+| bandwidth | 3 to 5 MHz after trim | 3.66 to 4.21 | 3.40 to 3.93 | 3.77 to 4.22 | model | sampled-loop model at each lock point's local gain on the ring counted at the corner, at the code the logic chose |
+| peaking | at most 2 dB | 0.42 | 0.62 | 0.56 | model | sampled-loop model |
 | spread_depth | 0.45 to 0.52% | 0.494 | 0.494 | 0.494 | model | real-number models with the real logic |
 | spread_rate | 31 to 33 kHz | 32.01 | 32.01 | 32.01 | model | real-number models with the real logic |
-| cold_start | at most 200 us | 172.2 | 172.2 | 172.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
+| cold_start | at most 200 us | 154.0 | 164.2 | 154.1 | model | real-number models with the real logic on the ring curves counted at the corner, each N with the spread off and on |
 | calibration_failures (the project's own) | 0 | 0 | 0 | 0 | model | real logic on the real-number models |
-| cancellation_match | at most 5% | 1.89 | 2.17 | 1.84 | model | DAC bench inside the model bench, transistors |
+| cancellation_match | at most 5% | 1.88 | 2.16 | 1.84 | model | DAC bench inside the model bench, transistors |
 | dac_mismatch_jitter (the project's own) | at most 1 ps, worst of 30 seeds | 0.50 | – | – | dac_mc | bias, pump and DAC at transistor operating points under mismatch, the modulator's sequence through the sampled-loop model |
 | pump_noise_floor (the project's own) | at most -110 dBc/Hz | -115.1 | – | – | pump | `.noise` of bias and pump at the lock point, UP into `out` |
-| model_agreement | model within 20% of the step | 2.7% | 4.4% | 5.0% | settle | sampled-loop model against the transistor front end |
-| jitter_spread_off (tt only) | at most 3.5 ps, 1 to 100 MHz | 2.48 | 3.65 | 2.23 | model | estimate from simulated sensitivities and device noise: ring impulse sensitivity from charge kicks and `.noise` at frozen bias points, front-end `.noise`, the modulator's own sequence, through the sampled-loop model |
-| jitter_spread_on (tt only) | at most 4 ps, stretch 3 | 2.54 | 3.68 | 2.29 | model | the same estimate at both ends of the spread, with the triangle's tracking error |
+| model_agreement | model within 20% of the step | 6.1% | 8.9% | 3.0% | settle | sampled-loop model against the transistor front end |
+| jitter_spread_off (tt only) | at most 3.5 ps, 1 to 100 MHz | 2.44 | 3.11 | see `noise_ring_ff` | model | estimate from simulated sensitivities and device noise: ring impulse sensitivity from charge kicks and `.noise` at frozen bias points, front-end `.noise`, the modulator's own sequence, through the sampled-loop model |
+| jitter_spread_on (tt only) | at most 4 ps, stretch 3 | 2.45 | 3.15 | see `noise_ring_ff` | model | the same estimate at both ends of the spread, with the triangle's tracking error |
 | quantisation_formula (tt only) | within 1 dB, cancellation off | 0.34 | 0.34 | 0.34 | model | the modulator's own sequence through the sampled loop against the closed form, 1 to 50 MHz bins |
-| dac_residue (stretch, reported) | none | 0.60 ps | 0.47 ps | 0.78 ps | model | 5% DAC gain error with the truncation, same estimate |
+| dac_residue (stretch, reported) | none | 0.63 ps | 0.47 ps | 0.83 ps | model | 5% DAC gain error with the truncation, same estimate |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
+| relock_us (the project's own) | at most 200 us from a restart to lock | 151.2 | – | – | logic | real logic on the real-number model, a drift past the reach and lost lock |
+| track_reach_up, track_reach_down (the project's own) | reach at least 1.2 times the drift | 2.72, 4.67 | 3.21, 5.05 | 1.44, 3.13 | track | ring with its buffers counted at -40 and 125 °C, `vtrack` at its flags |
+| track_leakage (the project's own) | within 0.5 mV | 0.053 | 0.036 | 0.102 | track | track cell at operating points |
+| track_offset (the project's own) | at most 0.7 mV sigma | 0.553 | 0.588 | 0.533 | track | estimate from the matched pairs' areas |
+| temperature_hold (the project's own) | C1 within 2 mV of the level | 1.76 | 1.95 | 1.70 | model | slow model, ramps at 0.1 °C/ms after a calibration at either end |
+| temperature_flags (the project's own) | no end flag | 0 | 0 | 0 | model | slow model |
+| temperature_bandwidth (the project's own) | 3 to 5 MHz | 3.04 to 9.05 | 2.66 to 5.55 | 3.76 to 4.42 | model | sampled-loop model at the slow model's states at -40, 25 and 125 °C; unmet, in `signoff/pending` |
+| temperature_peaking (the project's own) | at most 2 dB | 3.26 | 1.83 | 0.56 | model | the same states; unmet, in `signoff/pending` |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
 The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.18 us at tt, 0.27 us at ss and 1.50 us at ff, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -71.8, -75.5 and -67.6 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 1.81 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current at that level for the lock point's gain, and declares lock within 172.1 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.90 to 4.04 MHz at tt, 3.82 to 4.00 MHz at ss and 3.81 to 4.06 MHz at ff. The ring is ten times the first cut (0.81 mW at tt), sized by the noise budget: from its impulse sensitivity (charge kicks in one transient) and `.noise` of its devices at frozen bias points it makes -101.6 dBc/Hz at 1 MHz free-running, and with the front end's `.noise`, the filter resistors, the sampling switch, an assumed reference floor and the modulator's own sequence, all through the sampled loop, the estimated jitter from 1 to 100 MHz is 2.48 ps at tt with the spread off and 2.54 ps with it on. The clock buffers are four times the first cut, which brings the quadrature mismatch over 30 seeds to 3.18 ps at the farthest lane. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
