@@ -245,7 +245,7 @@ The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, wi
 | ten-cycle run: CPU seconds, time points, Newton iterations | 1,015 s, 72,518, 242,715 | 773 s, 58,618, 195,619 | 1,040 s, 80,050, 269,067 |
 | characterisation and power run: CPU seconds | 127 s, 19 s | 138 s, 14 s | 168 s, 20 s |
 
-The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop now locks near level 26 (0.28 V) with the trim's code for the gain there, code 30 to 35, where the band search at half the supply had locked near 0.35 V with codes 77 to 94; the pump's charge and so the `vctrl` correction in ten cycles are smaller, and the loop draws about half the power it did.
+The lock table predates the tracking path. With `track` in `pll_core` the deck drives the level lines at the trim level and releases the cell (`hold` low), holds `vtrack` at vdd / 2 through 5 kOhm for the whole run, as its start run and the ring counts do, and holds `vctrl` at its preset for the ring's first 5 ns, whose rails rise from 0 V under `uic`. In the CI run of c867469, with `vtrack` held through 1 Ohm, the ring ran about 0.45% faster at ss than the start run had measured and the correction sign came out -1 at every corner (`lock_track_released` in `signoff/pending`); the ten cycles took 1,365, 1,041 CPU seconds at tt and ss, about a quarter more per Newton iteration than before, most of it the track cell's 323 devices. The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop now locks near level 26 (0.28 V) with the trim's code for the gain there, code 30 to 35, where the band search at half the supply had locked near 0.35 V with codes 77 to 94; the pump's charge and so the `vctrl` correction in ten cycles are smaller, and the loop draws about half the power it did.
 
 ## Run cost
 
