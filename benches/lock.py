@@ -18,7 +18,11 @@ TARGET = RATIO * REFERENCE_HZ
 PERIOD = 1.0 / TARGET
 # divider edges before this are the uic start's, not the ring's
 START_SETTLE = 1e-9
-RING_SETTLE = 2e-9
+# Count the start run's ring from 8 ns, after its starved rails settle from uic: from 2 ns the count
+# read 0.06% slow at tt and 0.14% at ss against the ring later in the ten-cycle run, and the loop then
+# corrected that frequency error, not the reference's 200 ps.
+RING_SETTLE = 8e-9
+START_PERIODS = 20
 POWER_SETTLE = 1e-9
 POWER_CYCLES = 2
 COSTS = ("cpu_s", "time_points", "newton_iterations")
@@ -61,7 +65,7 @@ def oscillator(info, workdir, cost):
 
 def ring_start(info, workdir, band, control, cost):
     """First divider edge after the uic start and the ring's frequency, with the pump held off."""
-    stop = START_SETTLE + 1.2 * N_INT * PERIOD
+    stop = RING_SETTLE + START_PERIODS * PERIOD
     write_setup(workdir, info, band, control, stop)
     _, _, run = spice_run.run(BENCHES / "lock_start.sp", workdir, "lock_start", ["lock_start.txt"], stop)
     add_cost(cost, run)
