@@ -18,7 +18,7 @@ MEASURE_CYCLES = 2
 # band and control voltage that put the ring near 1.125 GHz at each corner, and at a crossing of
 # process and temperature where the corner's own band leaves the carrier range
 RING_SETTINGS = {"tt": (12, 0.31), "ss": (5, 0.31), "ff": (30, 0.31), "ff 125": (29, 0.31)}
-RING_NODES = [f"p{node}" for node in range(8)] + ["xring.vsp", "xring.vsn"]
+RING_NODES = [f"p{node}" for node in range(8)] + ["xring.vsp", "xring.vsn", "xring.vbp", "xring.vbt"]
 SPINE_VECTORS = [*PHASES, *(f"lane{lane}_{phase}" for lane in range(4) for phase in PHASES), "i(vspine)"]
 
 

@@ -2,14 +2,14 @@ ring, buffers, spine and lane loads over fixed-seed threshold mismatch
 
 * spine_mc_setup.sp, written by benches/spine_mc.py in the run folder, includes the kit header and the
 * cell netlists and sets control, band5..band0, the ring's nominal state (ring_p0..ring_p7, ring_vsp,
-* ring_vsn), stop and samples. mismatch1.spiceinit to mismatch<samples>.spiceinit hold one alter line
-* of delvtrand for every device each.
+* ring_vsn, ring_vbp, ring_vbt), stop and samples. mismatch1.spiceinit to mismatch<samples>.spiceinit hold
+* one alter line of delvtrand for every device each.
 .include spine_mc_setup.sp
 .include spine_lanes.sp
 
 * Keep chgtol at its default. With no flops the 3 ps step runs clean, and 1e-17 makes the truncation
 * test cut the step to about 1.5 ps, which costs twice as much.
-.options method=trap klu rshunt=1e12
+.options method=trap klu rshunt=1e9
 .csparam stop={stop}
 .csparam samples={samples}
 

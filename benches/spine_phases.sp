@@ -1,13 +1,14 @@
 ring, buffers, spine and lane loads, nominal devices
 
 * spine_setup.sp, written by benches/spine.py in the run folder, includes the kit header and the cell
-* netlists and sets control, band5..band0, the ring's state (ring_p0..ring_p7, ring_vsp, ring_vsn)
+* netlists and sets control, band5..band0, the ring's state (ring_p0..ring_p7, ring_vsp, ring_vsn,
+* ring_vbp, ring_vbt)
 * and stop
 .include spine_setup.sp
 .include spine_lanes.sp
 
 * chgtol at its default, as in spine_mc.sp
-.options method=trap klu rshunt=1e12
+.options method=trap klu rshunt=1e9
 .csparam stop={stop}
 
 .control

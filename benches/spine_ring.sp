@@ -20,9 +20,10 @@ cload_qb qb 0 5f
 
 .control
 set wr_singlescale
-save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.vsp) v(xring.vsn)
+save v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.vsp) v(xring.vsn) v(xring.vbp) v(xring.vbt)
 tran 2p $&ring_stop 0 2p uic
-wrdata spine_ring.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.vsp) v(xring.vsn)
+wrdata spine_ring.txt v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(xring.vsp) v(xring.vsn) v(xring.vbp)
++ v(xring.vbt)
 rusage all
 .endc
 .end

@@ -114,20 +114,24 @@ def ring_table(delays):
 
 
 def test_ring_state_between_rises_of_p0_and_p2():
-    table = ring_table([0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0, 0])
+    table = ring_table([0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0, 0, 0, 0])
     table["xring.vsp"] = np.full_like(table["time"], 0.66)
     table["xring.vsn"] = np.full_like(table["time"], 0.03)
+    table["xring.vbp"] = np.full_like(table["time"], 0.41)
+    table["xring.vbt"] = np.full_like(table["time"], 0.44)
     state = ring_state(table, VDD)
     # p1 crosses there, p5 with it; i and q's sources p0 and p2 and their complements sit at the rails
     assert state["ring_p1"] == pytest.approx(VDD / 2, abs=0.01)
     assert state["ring_p5"] == pytest.approx(VDD / 2, abs=0.01)
     assert [state[f"ring_p{node}"] for node in (0, 2, 3, 4, 6, 7)] == pytest.approx([VDD, 0, 0, 0, VDD, VDD])
     assert state["ring_vsp"] == pytest.approx(0.66) and state["ring_vsn"] == pytest.approx(0.03)
-    assert sorted(state) == sorted(["ring_p" + str(node) for node in range(8)] + ["ring_vsp", "ring_vsn"])
+    assert state["ring_vbp"] == pytest.approx(0.41) and state["ring_vbt"] == pytest.approx(0.44)
+    assert sorted(state) == sorted(["ring_p" + str(node) for node in range(8)]
+                                   + ["ring_vsp", "ring_vsn", "ring_vbp", "ring_vbt"])
 
 
 def test_ring_state_takes_the_last_cycle():
-    table = ring_table([0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0, 0])
+    table = ring_table([0, 0.125, 0.25, 0.375, 0.5, 0.625, 0.75, 0.875, 0, 0, 0, 0])
     table["xring.vsp"] = np.where(table["time"] > 3 * PERIOD, 0.6, 0.5)
     assert ring_state(table, VDD)["ring_vsp"] == pytest.approx(0.6)
 
