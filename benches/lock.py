@@ -18,11 +18,9 @@ TARGET = RATIO * REFERENCE_HZ
 PERIOD = 1.0 / TARGET
 # divider edges before this are the uic start's, not the ring's
 START_SETTLE = 1e-9
-# Count the start run's ring from 8 ns, after its starved rails settle from uic: from 2 ns the count
-# read 0.06% slow at tt and 0.14% at ss against the ring later in the ten-cycle run, and the loop then
-# corrected that frequency error, not the reference's 200 ps.
-RING_SETTLE = 8e-9
-START_PERIODS = 20
+# count the start run's ring once its starved rails have settled from uic, in about 3 ns
+RING_SETTLE = 4e-9
+START_PERIODS = 12
 POWER_SETTLE = 1e-9
 POWER_CYCLES = 2
 COSTS = ("cpu_s", "time_points", "newton_iterations")
@@ -141,8 +139,13 @@ def lock(info, workdir):
     front = front_end_offset(info, workdir, code, retimer, ring["control"])
     add_cost(characterisation, front["cost"])
     startup = ring_start(info, workdir, ring["band"], ring["control"], characterisation)
+    # Count the ring again at the corrected voltage: the fitted gain is the curve's, not the local one, and
+    # at ss one correction by it left the ring 0.1% fast, which drifts the divider by the 200 ps offset in
+    # two cycles.
+    control = ring["control"] + (TARGET - startup["frequency"]) / ring["gain"]
+    recount = ring_start(info, workdir, ring["band"], control, characterisation)
 
-    corrected, first, references = reference_edges(startup, ring["gain"], ring["control"], front)
+    corrected, first, references = reference_edges(recount, ring["gain"], control, front)
     enable_time = first + 6 * PERIOD
     # the last divider edge comes a lock gap, about two periods, after the last reference edge
     stop = references[-1] + 4 * PERIOD
@@ -161,6 +164,7 @@ def lock(info, workdir):
     figures.update({"band": ring["band"], "level": ring["level"], "pump_code": code, "lock_vctrl_v": corrected,
                     "gain_mhz_per_v": ring["gain"] / 1e6, "trim_gain_mhz_per_v": ring["trim_gain"] / 1e6,
                     "startup_frequency_error_ppm": (startup["frequency"] / TARGET - 1) * 1e6,
+                    "recount_frequency_error_ppm": (recount["frequency"] / TARGET - 1) * 1e6,
                     "front_end_gap_ps": front["gap"] * 1e12, "front_end_offset_fc": front["offset_charge"] * 1e15,
                     "filter_leak_na": front["leak"] * 1e9,
                     "front_end_cpu_s": front["cost"]["cpu_s"], "lock_wall_s": seconds})

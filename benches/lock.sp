@@ -157,10 +157,8 @@ vhold_vctrl hold_vctrl 0 {control}
 vrelease_ring release_ring 0 pwl(0 1 5n 1 5.05n 0)
 shold_vctrl vctrl hold_vctrl release_ring 0 preset_hold
 
-* Hold vtrack at vdd/2 through 5 kOhm for the whole run, as the start run and the ring counts do: its
-* gates pick up the rails' ripple, so vtrack's mean differs by how stiffly it is held, and held through
-* 1 Ohm the ring ran 0.45% faster at ss than the start run had measured. The track cell starts from uic
-* with its nA bias at 0 V and is not judged here.
+* Hold vtrack at vdd/2 through 5 kOhm for the whole run, as the start run holds it: the track cell starts
+* from uic with its nA bias at 0 V, and is not judged here.
 vhold_track hold_track 0 {vdd/2}
 rhold_track hold_track xcore.vtrack 5k
 

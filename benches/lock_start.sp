@@ -10,9 +10,12 @@ vdd vdd 0 {vdd}
 vcontrol vctrl 0 {control}
 iref_source vdd iref_ring 10u
 
-* vtrack held at its calibration value through a few kOhm, as the tracking cell would hold it
+* vtrack held at its calibration value through a few kOhm and on the track cell's 150 pF, as in the
+* ten-cycle run: through 5 kOhm alone, from 0 V under uic, the ring fell 220 ps behind that run in its
+* first 2 ns at tt and ran 0.07% slower after
 vtrack_source track_source 0 {vdd/2}
 rtrack track_source vtrack 5k
+ctrack vtrack 0 {150p*cscale}
 
 * band lines from a 200 Ohm source, modulus 11 through 1 kOhm, as the ten-cycle run drives them
 vband5 band_source5 0 {band5*vdd}
@@ -59,6 +62,7 @@ xdriver_q vdd 0 q qb mid_q mid_qb spine_repeater
 
 * start with uic from the ten-cycle run's presets, so that the first divider edge falls alike in both
 .ic v(p0)={vdd} v(p1)={vdd} v(p2)={vdd/2} v(p3)=0 v(p4)=0 v(p5)=0 v(p6)={vdd/2} v(p7)={vdd}
++ v(vtrack)={vdd/2}
 + v(band5)={band5*vdd} v(band4)={band4*vdd} v(band3)={band3*vdd} v(band2)={band2*vdd}
 + v(band1)={band1*vdd} v(band0)={band0*vdd}
 .ic v(xretimer.captured_n)={vdd} v(xretimer.previous)=0 v(xretimer.firing)=0

@@ -25,7 +25,7 @@ def pulses(time, edges, width):
     return wave
 
 
-def start_table(frequency=1.12e9, first=0.3e-9, divider=(0.03e-9, 0.5e-9, 9.8e-9), stop=26e-9):
+def start_table(frequency=1.12e9, first=0.3e-9, divider=(0.03e-9, 0.5e-9, 9.8e-9), stop=15e-9):
     time = np.arange(0, stop, STEP)
     return np.column_stack((time, square(time, first, frequency), pulses(time, divider, 0.3e-9)))
 
@@ -41,8 +41,8 @@ def test_start_edges_known_answer():
 
 def test_start_edges_count_the_settled_ring():
     table = start_table()
-    # slow for the first 6 ns, as the starved rails settle from uic
-    early = table[:, 0] < 6e-9
+    # slow for the first 3 ns, as the starved rails settle from uic
+    early = table[:, 0] < 3e-9
     table[early, 1] = square(table[early, 0], 0.3e-9, 1.0e9)
     found = lock.start_edges(table, VDD)
     assert found["frequency"] == pytest.approx(1.12e9, rel=2e-4)
