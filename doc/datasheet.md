@@ -237,15 +237,15 @@ The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, wi
 | Lock run (loop, ten cycles, reference 200 ps early) | tt | ss | ff |
 |---|---|---|---|
 | count errors | 0 | 0 | 0 |
-| correction sign (`vctrl` change) | +1 (+0.69 mV) | +1 (+0.86 mV) | +1 (+0.22 mV) |
-| power, loop and spine (loop, spine) | 1.81 mW (1.05, 0.77) | 1.51 mW (0.78, 0.72) | 2.42 mW (1.57, 0.85) |
-| band, pump code, lock voltage | 21, 32, 0.284 V | 6, 34, 0.255 V | 57, 30, 0.298 V |
-| lock gap, filter's own leakage | 1,839.9 ps, -4.8 nA | 1,773.2 ps, +198.5 nA | 1,858.3 ps, -1.5 nA |
-| net charge on Cs in the first cycle, first DAC charge | +6.3 fC, 55.2 fC | +6.8 fC, 61.8 fC | +5.5 fC, 53.7 fC |
-| ten-cycle run: CPU seconds, time points, Newton iterations | 1,015 s, 72,518, 242,715 | 773 s, 58,618, 195,619 | 1,040 s, 80,050, 269,067 |
-| characterisation and power run: CPU seconds | 127 s, 19 s | 138 s, 14 s | 168 s, 20 s |
+| correction sign (`vctrl` change) | +1 (+0.72 mV) | +1 (+0.60 mV) | +1 (+0.05 mV) |
+| power, loop and spine (loop, spine) | 3.18 mW (2.44, 0.73) | 2.54 mW (1.81, 0.73) | 4.81 mW (3.86, 0.95) |
+| band, level, pump code, lock voltage | 12, 26, 41, 0.287 V | 5, 28, 30, 0.289 V | 30, 26, 47, 0.301 V |
+| lock gap, filter's own leakage | 1,825.6 ps, -4.9 nA | 1,774.9 ps, +179.7 nA | 1,825.3 ps, -1.6 nA |
+| net charge on Cs in the first cycle, first DAC charge | +8.2 fC, 69.3 fC | +5.8 fC, 55.2 fC | +8.8 fC, 80.3 fC |
+| ten-cycle run: CPU seconds, time points, Newton iterations | 1,384 s, 70,624, 238,302 | 999 s, 52,918, 176,830 | 1,698 s, 86,622, 293,319 |
+| characterisation and power run: CPU seconds | 202 s, 16 s | 183 s, 12 s | 241 s, 23 s |
 
-The lock table predates the tracking path. With `track` in `pll_core` the deck drives the level lines at the trim level and releases the cell (`hold` low), holds `vtrack` at vdd / 2 through 5 kOhm for the whole run, as its start run and the ring counts do, and holds `vctrl` at its preset for the ring's first 5 ns, whose rails rise from 0 V under `uic`. In the CI run of c867469, with `vtrack` held through 1 Ohm, the ring ran about 0.45% faster at ss than the start run had measured and the correction sign came out -1 at every corner (`lock_track_released` in `signoff/pending`); the ten cycles took 1,365, 1,041 CPU seconds at tt and ss, about a quarter more per Newton iteration than before, most of it the track cell's 323 devices. The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop now locks near level 26 (0.28 V) with the trim's code for the gain there, code 30 to 35, where the band search at half the supply had locked near 0.35 V with codes 77 to 94; the pump's charge and so the `vctrl` correction in ten cycles are smaller, and the loop draws about half the power it did.
+Figures from `signoff sim signoff/ronspire.toml lock` at each corner on 36e02ed, transistors. With `track` in `pll_core` the deck drives the level lines at the trim level and releases the cell (`hold` low), holds `vtrack` at vdd / 2 through 5 kOhm for the whole run beside the cell's 150 pF, and holds `vctrl` at its preset for the ring's first 5 ns, whose rails rise from 0 V under `uic`. The start run carries a 150 pF capacitor on `vtrack`, preset at vdd / 2, as the cell has: without it the start run's ring fell 220 ps behind the ten-cycle run's in its first two periods, and the loop corrected that instead of the 200 ps offset (sign -1 at every corner in the CI run of c867469; see the failure note on the lock run's start run). The start run counts the ring from 4 ns over 12 periods, and the bench counts it again at the corrected voltage: at the fitted lock voltage the ring ran 2,499, 5,353 and 2,330 ppm fast (tt, ss, ff), after one correction by the fitted gain 19, 640 and 22 ppm, and the ten-cycle run takes a second correction from that count. The cell's devices sit in the run, but the released cell is not judged there (`lock_track_released` in `signoff/pending`); the ten cycles take about a quarter more CPU per Newton iteration than before the tracking path, most of it the track cell's selector. The net charge on Cs falls each cycle as the loop pulls the divider edge in; at ff the loop pulls the phase in fastest, and the last cycles' negative phase error takes most of the first cycles' charge back. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop locks near level 26 (0.28 V) with the trim's code for the gain there.
 
 ## Run cost
 
