@@ -52,7 +52,7 @@ def phase_steps(crossings, kicks, period):
     """Phase in cycles after the last rising crossing at which each kick lands, and the phase step in
     radians that it leaves (an earlier output is a positive step), from straight-line fits of the
     crossings between the kicks."""
-    crossings = np.asarray(crossings, dtype=float)
+    crossings = single_crossings(crossings, period)
     kicks = np.asarray(kicks, dtype=float)
     thetas, steps = [], []
     for index, kick in enumerate(kicks):
@@ -75,6 +75,20 @@ def phase_steps(crossings, kicks, period):
         thetas.append(((kick - crossings[before[-1]]) / local) % 1.0)
         steps.append(-2 * math.pi * shift / local)
     return np.array(thetas), np.array(steps)
+
+
+def single_crossings(crossings, period):
+    """Rising crossings less any that follow the last one kept by under three quarters of a period.
+    A kick that lands on p0 as p0 - p4 falls through zero at ff turned it back up for a moment, and the
+    extra rising crossing read as a whole cycle's step."""
+    spacing = np.median(np.diff(crossings)) if len(crossings) > 1 else period
+    if abs(spacing / period - 1) > 0.05:
+        raise ValueError(f"ring period {spacing * 1e12:.2f} ps, expected about {period * 1e12:.2f} ps")
+    kept = []
+    for crossing in np.asarray(crossings, dtype=float):
+        if not kept or crossing - kept[-1] >= 0.75 * period:
+            kept.append(crossing)
+    return np.array(kept)
 
 
 def periodic_interpolation(theta, samples_theta, samples, repeat=1.0):

@@ -29,6 +29,20 @@ def test_phase_steps_read_phase_and_sign():
     assert steps == pytest.approx([-2 * math.pi * 2e-3, 2 * math.pi * 1e-3, 0.0], abs=1e-9)
 
 
+def test_phase_steps_drop_a_kicked_extra_crossing():
+    kicks = np.array([10.25e-9, 20.6e-9, 30.9e-9])
+    crossings = kicked_crossings(kicks, [2e-12, -1e-12, 0.0])
+    # the second kick turns the falling ring back through zero half a period before its next rising edge
+    extra = np.sort(np.append(crossings, 20.61e-9))
+    _, steps = noise_ring.phase_steps(extra, kicks, PERIOD)
+    assert steps == pytest.approx([-2 * math.pi * 2e-3, 2 * math.pi * 1e-3, 0.0], abs=1e-9)
+
+
+def test_single_crossings_keep_the_first_of_a_close_pair():
+    kept = noise_ring.single_crossings([0.0, 1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 5e-9], PERIOD)
+    assert kept == pytest.approx([0.0, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9])
+
+
 def test_phase_steps_need_crossings_on_both_sides():
     kicks = np.array([10.25e-9, 10.9e-9])
     with pytest.raises(ValueError, match="crossings"):
