@@ -522,4 +522,4 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | clock buffers of 2 and 4 fins | 8 and 16 fins | the quadrature mismatch row needs the buffers' threshold mismatch halved; the ring ten times larger carries the larger input |
 | clock buffer switching at mid-supply | input pull-down 24 fins under an 8-fin pull-up | the starved ring swings between rails near 0.07 and 0.52 V at tt; at mid-supply the buffers ran at 45.5% input duty and the quadrature mismatch reached 4.82 ps |
 | tracking loop at about 100 Hz | 0.4 to 1 kHz | `vtrack` moves the starved ring 7 to 11 times as much as `vctrl`; still more than three decades under the loop, so bandwidth and peaking do not move |
-| ten-cycle lock run with the tracking path released | `vtrack` held at vdd / 2 by the bench through the run, the track cell's devices in place | the cell's nA bias starts from 0 V under `uic`, and released from there at ff it moved `vtrack` enough to reverse the correction; the settle run carries it released (`lock_track_released` in `signoff/pending`) |
+| ten-cycle lock run with the tracking path released | `vtrack` held at vdd / 2 by the bench through 5 kOhm beside the cell's 150 pF, the track cell's devices in place | the cell's nA bias starts from 0 V under `uic`, and released from there at ff it moved `vtrack`; presetting the cell's nodes from an operating point is not built; the settle run carries it released (`lock_track_released` in `signoff/pending`) |
