@@ -44,8 +44,8 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | dac_mismatch_jitter (the project's own) | at most 1 ps, worst of 30 seeds | 0.50 | – | – | dac_mc | bias, pump and DAC at transistor operating points under mismatch, the modulator's sequence through the sampled-loop model |
 | pump_noise_floor (the project's own) | at most -110 dBc/Hz | -115.1 | – | – | pump | `.noise` of bias and pump at the lock point, UP into `out` |
 | model_agreement | model within 20% of the step | 6.1% | 8.9% | 3.0% | settle | sampled-loop model against the transistor front end |
-| jitter_spread_off (tt only) | at most 3.5 ps, 1 to 100 MHz | 2.44 | 3.11 | see `noise_ring_ff` | model | estimate from simulated sensitivities and device noise: ring impulse sensitivity from charge kicks and `.noise` at frozen bias points, front-end `.noise`, the modulator's own sequence, through the sampled-loop model |
-| jitter_spread_on (tt only) | at most 4 ps, stretch 3 | 2.45 | 3.15 | see `noise_ring_ff` | model | the same estimate at both ends of the spread, with the triangle's tracking error |
+| jitter_spread_off (tt only) | at most 3.5 ps, 1 to 100 MHz | 2.44 | 3.11 | 1.97 | model | estimate from simulated sensitivities and device noise: ring impulse sensitivity from charge kicks and `.noise` at frozen bias points, front-end `.noise`, the modulator's own sequence, through the sampled-loop model |
+| jitter_spread_on (tt only) | at most 4 ps, stretch 3 | 2.45 | 3.15 | 1.98 | model | the same estimate at both ends of the spread, with the triangle's tracking error |
 | quantisation_formula (tt only) | within 1 dB, cancellation off | 0.34 | 0.34 | 0.34 | model | the modulator's own sequence through the sampled loop against the closed form, 1 to 50 MHz bins |
 | dac_residue (stretch, reported) | none | 0.63 ps | 0.47 ps | 0.83 ps | model | 5% DAC gain error with the truncation, same estimate |
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
