@@ -18,7 +18,8 @@ module loop_harness #(
   parameter bit  RestartOff    = 1'b0,
   parameter int  FlagTime      = 0,
   parameter real DriftFactor   = 1.0,
-  parameter real DriftTime     = 20.0e-6
+  parameter real DriftTime     = 20.0e-6,
+  parameter bit  Snapshot      = 1'b0
 ) (
   input logic ref_clk,
   input logic rst_n
@@ -42,6 +43,25 @@ module loop_harness #(
   real         vctrl, v_cs, v_c1, vtrack;
   logic        track_high, track_low;
   /* verilator lint_on UNUSEDSIGNAL */
+
+  // A snapshot run starts in lock at a state that plusargs give: band and pump code through the registers,
+  // manual mode closing the loop at them. Manual mode holds the idle level, so the level lines into the model
+  // carry the state's level, which the level search would have left there.
+  /* verilator lint_off UNUSEDSIGNAL */
+  int         snapshot_band = 0, snapshot_code = 0, snapshot_level = 0;
+  /* verilator lint_on UNUSEDSIGNAL */
+  real        snapshot_vctrl = 0.0, snapshot_vtrack = 0.0;
+  logic [5:0] model_level;
+
+  initial if (Snapshot) begin
+    if (!$value$plusargs("snapshot_band=%d", snapshot_band) || !$value$plusargs("snapshot_code=%d", snapshot_code)
+        || !$value$plusargs("snapshot_level=%d", snapshot_level)
+        || !$value$plusargs("snapshot_vctrl=%f", snapshot_vctrl)
+        || !$value$plusargs("snapshot_vtrack=%f", snapshot_vtrack))
+      $fatal(1, "snapshot run: +snapshot_band, _code, _level, _vctrl and _vtrack are all needed");
+  end
+
+  assign model_level = Snapshot ? 6'(snapshot_level) : level;
 
   ronspire_ctrl ctrl (
     .ref_clk    (ref_clk),
@@ -89,7 +109,7 @@ module loop_harness #(
     .force_up   (force_up),
     .force_dn   (force_dn),
     .cal_force  (cal_force),
-    .level      (level),
+    .level      (model_level),
     .qnc_en     (qnc_en),
     .bias_en    (1'b1),
     .track_hold (track_hold),
@@ -115,6 +135,19 @@ module loop_harness #(
     model.ring.drift = 0.0;
   end
 
+  // at the close the filter's nodes, vtrack and the pump's filtered gates take the locked state; one
+  // picosecond later, so that the track's step at the close cannot set vtrack back to vdd / 2
+  initial if (Snapshot) begin
+    @(negedge track_hold);
+    #1;
+    model.filter.v_sample = snapshot_vctrl;
+    model.filter.v_c2 = snapshot_vctrl;
+    model.filter.v_c1 = snapshot_vctrl;
+    model.filter.v_c3 = snapshot_vctrl;
+    model.track.vtrack = snapshot_vtrack;
+    model.pump.filtered = model.pump.target;
+  end
+
   // register writes from the reference clock's falling edge
   task automatic write(input logic [4:0] address, input logic [15:0] data);
     @(negedge ref_clk);
@@ -131,7 +164,8 @@ module loop_harness #(
     write(5'd1, 16'(RatioInteger));
     write(5'd2, 16'(RatioFraction >> 16));
     write(5'd3, 16'(RatioFraction & 'hffff));
-    write(5'd6, 16'(BandPreset));
+    write(5'd6, 16'(Snapshot ? snapshot_band : BandPreset));
+    if (Snapshot) write(5'd7, 16'(snapshot_code));
     if (FlagTime > 0) write(5'd14, 16'(FlagTime));
     write(5'd0, {11'd0, RestartOff, Manual, Spread, 1'b1, 1'b1});
   end

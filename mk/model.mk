@@ -39,3 +39,9 @@ $(MODEL_NOISE): build/model_bench/ratios/Vmodel_bench build/model_bench/spread/V
 
 doc/phase_noise.png: $(MODEL_NOISE) benches/noise_plot.py
 	python3 benches/noise_plot.py $@ $<
+
+# one state a run: the model bench starts it in lock at each snapshot of its temperature study
+all: build/model_bench/snapshot/Vsnapshot_bench
+
+build/model_bench/snapshot/Vsnapshot_bench: $(MODEL_BENCH_SOURCES) benches/snapshot_bench.sv
+	sh benches/verilate_loop.sh snapshot_bench benches/snapshot_bench.sv $(@D)

@@ -20,9 +20,11 @@ module ronspire_track_model #(
   // the default gm / C puts the tracking path's unity gain near 100 Hz with the ring model's default gains
   real gm_c = ronspire_model_settings::setting(PLUSARG, "gm_c", GM_C);
   real step = ronspire_model_settings::setting(PLUSARG, "step", STEP);
+  real offset = ronspire_model_settings::setting(PLUSARG, "offset", 0.0);
 
-  // dvtrack/dt = gm / C (c1 - vdd level / 64) between the rails; hold sets vtrack to vdd / 2, the
-  // reference string's middle tap; en low stops the integrator and clears the flags
+  // dvtrack/dt = gm / C (c1 - vdd level / 64 - offset) between the rails, the input offset on the c1 side;
+  // hold sets vtrack to vdd / 2, the reference string's middle tap; en low stops the integrator and clears
+  // the flags
   /* verilator lint_off ZERODLY */
   initial begin
     vtrack = 0.0;
@@ -33,7 +35,7 @@ module ronspire_track_model #(
       if (en && hold) begin
         vtrack = 0.5 * vdd;
       end else if (en) begin
-        vtrack = vtrack + gm_c * (c1 - vdd * $itor(level) / 64.0) * step;
+        vtrack = vtrack + gm_c * (c1 - vdd * $itor(level) / 64.0 - offset) * step;
         if (vtrack < 0.0) vtrack = 0.0;
         if (vtrack > vdd) vtrack = vdd;
       end
