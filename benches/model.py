@@ -15,6 +15,7 @@ import loop_model  # noqa: E402
 import noise_budget  # noqa: E402
 import noise_front  # noqa: E402
 import ring_search  # noqa: E402
+import snapshot_lock  # noqa: E402
 import spice_run  # noqa: E402
 import temperature_run  # noqa: E402
 from loop_blocks import BenchError  # noqa: E402
@@ -92,13 +93,13 @@ def temperature_study(info, workdir, counts, results, gains):
     vtrack or the track cell is not built, nothing runs, so the temperature rows stay unmeasured."""
     missing = temperature_run.missing_parts()
     if missing:
-        return [], [f"temperature study not run: {', '.join(missing)}"], None, {}
+        return [], [f"temperature study not run: {', '.join(missing)}"], None, {}, []
     cost = {}
     folder = workdir / "temperature"
     integrators, spectrum = temperature_run.track_design(info, folder, cost)
     celsius = noise_front.header_temperature(info)
-    figures, notes, conditions = temperature_run.study(info, folder, cost, counts, celsius,
-                                                       (gains["unit_current"], gains["low_unit_current"]), integrators)
+    figures, notes, conditions, states = temperature_run.study(
+        info, folder, cost, counts, celsius, (gains["unit_current"], gains["low_unit_current"]), integrators)
     calibrated = next(result for result in results if result["ratio"] == NOISE_RATIO and not result["spread"])
     level = ring_search.level_voltage(calibrated["level"], info["vdd"])
     spectrum["track_gain"] = temperature_run.noise_track_gain(conditions, celsius, calibrated["band"], level,
@@ -106,7 +107,31 @@ def temperature_study(info, workdir, counts, results, gains):
     notes.append(f"tracking gain {spectrum['track_gain'] / 1e6:.0f} MHz/V at band {calibrated['band']}, "
                  f"{level:.4f} V, {celsius:g} C")
     figures += [("temperature_cpu_s", cost.get("cpu_s", 0.0)), ("track_gain_mhz_v", spectrum["track_gain"] / 1e6)]
-    return figures, notes, spectrum, cost
+    return figures, notes, spectrum, cost, states
+
+
+def snapshot_run(info, workdir, states, table, gains, blocks, iref):
+    """The full model with the real logic from lock at each snapshot state of the temperature study."""
+    rows, seconds = snapshot_lock.run(states, table, workdir, info,
+                                      lambda state: pump_scale(state["unit_current"], iref),
+                                      common_arguments(info, gains, blocks), temperature_run.RATIO)
+    notes = []
+    for state, summary, judged, holds, failed in rows:
+        notes.append(f"full model from the state at {state['celsius']:g} C after a calibration at "
+                     f"{state['calibration']:g} C: band {state['band']}, level {state['level']}, code {state['code']}, "
+                     f"vtrack {state['vtrack']:.4f} V, vctrl {state['control']:.4f} V, vtrack gain "
+                     f"{state['ring_gain']:.3f} /V, drift {state['drift'] * 1e3:+.3f} /ms; lock at "
+                     f"{summary['lock_us']:.1f} us, {judged['edges']} edges in lock, phase "
+                     f"{judged['phase_mean_periods']:+.3f} periods, at most {judged['phase_spread_periods']:.3f} from "
+                     f"it, C1 {summary['end_c1']:.4f} V and vtrack {summary['end_vtrack']:.4f} V at the end: "
+                     + ("holds lock" if holds else "fails, " + ", ".join(failed)))
+    figures = [("temperature_snapshot_locked", sum(row[3] for row in rows)),
+               ("temperature_snapshot_count_errors", sum(row[2]["count_errors"] for row in rows)),
+               ("temperature_snapshot_cpu_s", seconds)]
+    if rows:
+        figures.append(("temperature_snapshot_phase_spread_periods",
+                        max(row[2]["phase_spread_periods"] for row in rows)))
+    return figures, notes
 
 
 def dac_run(info, workdir, cost):
@@ -128,14 +153,9 @@ def model_run(info, curves, gains, blocks, iref, workdir):
     missing = [str(path.relative_to(ROOT)) for path in BINARIES.values() if not path.is_file()]
     if missing:
         raise BenchError(f"{', '.join(missing)} missing: make all builds the model bench")
-    # the pump model multiplies by the bias model's reference, which the measured unit current already holds
-    pump_scale = gains["unit_current"] / loop_model.UNIT_CURRENT / (iref / IREF_NOMINAL)
     arguments = [f"+ronspire_ring_curves={curves}",
-                 f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
-                 f"+ronspire_filter_vdd={info['vdd']}",
-                 f"+ronspire_pump_scale={pump_scale:.5f}",
-                 f"+ronspire_pump_time_constant={PUMP_TIME_CONSTANT * info['rscale'] * info['cscale']:.4e}",
-                 f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}", *blocks]
+                 f"+ronspire_pump_scale={pump_scale(gains['unit_current'], iref):.5f}",
+                 *common_arguments(info, gains, blocks)]
     text = ""
     before = os.times()
     for name, binary in BINARIES.items():
@@ -148,6 +168,20 @@ def model_run(info, curves, gains, blocks, iref, workdir):
     after = os.times()
     seconds = (after.children_user + after.children_system) - (before.children_user + before.children_system)
     return parse_model_run(text), seconds
+
+
+def pump_scale(unit_current, iref):
+    """The pump model's scale for a measured current per code: the model multiplies by the bias model's
+    reference, which the measured current already holds."""
+    return unit_current / loop_model.UNIT_CURRENT / (iref / IREF_NOMINAL)
+
+
+def common_arguments(info, gains, blocks):
+    """Plusargs of every full-model run at the corner, the ring's curves and the pump's scale aside."""
+    return [f"+ronspire_filter_rscale={info['rscale']}", f"+ronspire_filter_cscale={info['cscale']}",
+            f"+ronspire_filter_vdd={info['vdd']}",
+            f"+ronspire_pump_time_constant={PUMP_TIME_CONSTANT * info['rscale'] * info['cscale']:.4e}",
+            f"+ronspire_dac_gain_error={np.mean(gains['errors']) / 100:.6f}", *blocks]
 
 
 def parse_model_run(text):
@@ -228,10 +262,15 @@ def main():
         figures, model_seconds = model_run(info, curves, gains, blocks, block_figures["bias_iref_ua"] * 1e-6, workdir)
         mismatches, codes = compare(results, figures, table)
         rows = loop_rows(results, codes, gains["unit_current"], info["rscale"], info["cscale"])
-        temperature_figures, temperature_notes, track_spectrum, temperature_cost = temperature_study(
+        temperature_figures, temperature_notes, track_spectrum, temperature_cost, states = temperature_study(
             info, workdir, counts, results, gains)
         if temperature_cost:
             add_cost(cost, temperature_cost)
+        if states:
+            snapshot_figures, snapshot_notes = snapshot_run(info, workdir, states, table, gains, blocks,
+                                                            block_figures["bias_iref_ua"] * 1e-6)
+            temperature_figures += snapshot_figures
+            temperature_notes += snapshot_notes
         noise_figures, noise_notes, frequencies, noise_lines = noise_run(info, workdir, cost, results, rows, gains,
                                                                          figures, track_spectrum)
         noise_budget.write_table(workdir / "phase_noise.csv", frequencies, noise_lines)

@@ -212,13 +212,15 @@ def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, i
     """The slow model after a calibration at each end of the range with each of the integrators (the
     track cell with its offset either way), and the loop at the snapshot temperatures of the first. A
     snapshot that a ramp never reached in lock leaves out every bandwidth and peaking figure, so that
-    their rows are not judged on the rest. Returns the figures, the comment lines and the counts."""
+    their rows are not judged on the rest. Returns the figures, the comment lines, the counts and the
+    states at the snapshots (calibration, the other end, the snapshot's temperature, band, level, code,
+    vtrack, vctrl, the band's map, the first integrator and the pump's current per code there)."""
     vdd = info["vdd"]
     target = RATIO * ring_search.REFERENCE_HZ
     middle = track_voltage(MIDDLE, vdd)
     conditions = Conditions(info, workdir, cost, corner_counts, corner_celsius)
     currents = unit_currents(info, workdir, cost, corner_celsius, *corner_currents)
-    notes, errors, flags, snapshots = [], [], 0, []
+    notes, errors, flags, snapshots, states = [], [], 0, [], []
     for celsius in ENDS:
         other = HOT if celsius == COLD else COLD
         step = ring_search.forced_step(current_at(currents, celsius), info["rscale"])
@@ -234,6 +236,10 @@ def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, i
             notes.append(f"  at {snapshot:g} C: vtrack {vtrack:.4f} V, vctrl {control:.4f} V, {gain / 1e6:.0f} "
                          f"MHz/V, {icp * 1e6:.1f} uA: {bandwidth / 1e6:.3f} MHz, {peaking:.3f} dB")
         snapshots.append(rows if len(rows) == len(SNAPSHOTS) else None)
+        states += [{"calibration": celsius, "other": other, "celsius": row[0], "band": result["band"],
+                    "level": result["level"], "code": result["code"], "vtrack": row[1], "control": row[2],
+                    "map": band, "track": integrators[0], "unit_current": current_at(currents, row[0])}
+                   for row in rows]
     notes.append("pump current per code " + ", ".join(f"{1e6 * currents[key]:.4f} uA at {key:g} C"
                                                       for key in sorted(currents)))
     figures = [("temperature_c1_error_mv", 1e3 * max(errors)), ("temperature_flags", flags)]
@@ -243,7 +249,7 @@ def study(info, workdir, cost, corner_counts, corner_celsius, corner_currents, i
         for row in (row for rows in snapshots for row in rows):
             figures += [("temperature_bandwidth_mhz", row[5] / 1e6), ("temperature_peaking_db", row[6])]
     figures.append(("temperature_ring_runs", conditions.count()))
-    return figures, notes, conditions
+    return figures, notes, conditions, states
 
 
 def noise_track_gain(conditions, corner_celsius, band, level, vdd):

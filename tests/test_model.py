@@ -429,3 +429,32 @@ def test_window_count_nearest_whole_number():
     assert ring_search.window_count(1.1171e9, ring_search.SEARCH_WINDOW) == 715
     assert ring_search.window_count(1.1326e9, ring_search.SEARCH_WINDOW) == 725
     assert ring_search.window_count(0.5 / ring_search.TRIM_WINDOW, ring_search.TRIM_WINDOW) == 1
+
+
+def snapshot_rows(spreads, verdicts, errors):
+    state = {"celsius": 125.0, "calibration": -40.0, "band": 10, "level": 23, "code": 107, "vtrack": 0.33,
+             "control": 0.2532, "ring_gain": 5.8, "drift": -0.009, "unit_current": 1.37e-6}
+    summary = {"lock_us": 13.1, "end_c1": 0.2532, "end_vtrack": 0.33}
+    return [(state, summary, {"edges": 8000, "phase_mean_periods": 0.0, "phase_spread_periods": spread,
+                              "count_errors": error}, verdict, [] if verdict else ["1 restarts"])
+            for spread, verdict, error in zip(spreads, verdicts, errors)]
+
+
+@pytest.mark.parametrize("spreads", [(0.02, 0.3), (0.3, 0.02)])
+def test_snapshot_run_counts_states_and_takes_the_worst_phase(monkeypatch, tmp_path, spreads):
+    seen = {}
+
+    def fake_run(states, table, workdir, info, pump_scale_of, common, ratio):
+        seen.update(scale=pump_scale_of({"unit_current": 2e-6}), common=common, ratio=ratio)
+        return snapshot_rows(spreads, (True, False), (0, 2)), 4.5
+
+    monkeypatch.setattr(model.snapshot_lock, "run", fake_run)
+    info = {"vdd": 0.7, "rscale": 1.2, "cscale": 1.2}
+    figures, notes = model.snapshot_run(info, tmp_path, [{}], [], {"errors": [-2.0, -1.0]}, ["+block"], 5e-6)
+    found = dict(figures)
+    assert found["temperature_snapshot_locked"] == 1 and found["temperature_snapshot_count_errors"] == 2
+    assert found["temperature_snapshot_phase_spread_periods"] == pytest.approx(0.3)
+    # 2 uA a code over the model's 1 uA, with the bias model's reference at half its nominal
+    assert seen["scale"] == pytest.approx(4.0) and seen["ratio"] == 11.25
+    assert "+ronspire_dac_gain_error=-0.015000" in seen["common"] and seen["common"][-1] == "+block"
+    assert sum("holds lock" in note for note in notes) == 1 and sum("1 restarts" in note for note in notes) == 1

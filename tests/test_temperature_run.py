@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop_model  # noqa: E402
 import ring_search  # noqa: E402
 import slow_model  # noqa: E402
-from slow_model import COLD, HOT  # noqa: E402
+from slow_model import COLD, HOT, ROOM  # noqa: E402
 import temperature_run  # noqa: E402
 from spice_run import BenchError  # noqa: E402
 
@@ -215,13 +215,20 @@ def fake_study(monkeypatch, tmp_path, drift, offsets=(0.5e-3,)):
     integrators = [slow_model.Track(gm=60e-9, capacitance=100e-12, offset=offset, leakage=6e-12, low=12 * VDD / 64,
                                     high=52 * VDD / 64, bottom=0.03, top=VDD - 0.03) for offset in offsets]
     corner = ring_search.RingCounts(INFO, tmp_path, {})
-    figures, notes, _ = temperature_run.study(INFO, tmp_path, {}, corner, 25.0, (1e-6, 1e-6), integrators)
-    return figures, notes
+    figures, notes, _, states = temperature_run.study(INFO, tmp_path, {}, corner, 25.0, (1e-6, 1e-6), integrators)
+    return figures, notes, states
 
 
 
 def test_study_figures_from_both_ends(monkeypatch, tmp_path):
-    figures, notes = fake_study(monkeypatch, tmp_path, 1.5e6)
+    figures, notes, states = fake_study(monkeypatch, tmp_path, 1.5e6)
+    assert [(state["calibration"], state["other"], state["celsius"], state["band"]) for state in states] == [
+        (COLD, HOT, COLD, 21), (COLD, HOT, ROOM, 21), (COLD, HOT, HOT, 21),
+        (HOT, COLD, COLD, 15), (HOT, COLD, ROOM, 15), (HOT, COLD, HOT, 15)]
+    # the main loop holds C1 within a millivolt of the level, 0.284375 V, and the ring makes the target there
+    for state in states:
+        assert state["control"] == pytest.approx(0.284375, abs=1e-3) and state["code"] == 40
+        assert state["map"].frequency(state["control"], state["vtrack"], state["celsius"]) == pytest.approx(1.125e9)
     names = [name for name, _ in figures]
     assert names.count("temperature_bandwidth_mhz") == 6 and names.count("temperature_peaking_db") == 6
     found = dict(figures)
@@ -234,7 +241,7 @@ def test_study_figures_from_both_ends(monkeypatch, tmp_path):
 
 def test_study_past_the_reach_flags_and_leaves_out_the_snapshots(monkeypatch, tmp_path):
     # vtrack clamps 384 MHz up and leaves 193 MHz to vctrl, beyond the counted curve
-    figures, notes = fake_study(monkeypatch, tmp_path, 3.5e6)
+    figures, notes, _ = fake_study(monkeypatch, tmp_path, 3.5e6)
     found = dict(figures)
     assert found["temperature_flags"] == 2
     assert found["temperature_c1_error_mv"] == pytest.approx(1e3 * slow_model.CONTROL_REACH)
@@ -244,7 +251,7 @@ def test_study_past_the_reach_flags_and_leaves_out_the_snapshots(monkeypatch, tm
 
 @pytest.mark.parametrize("offsets", [(0.5e-3, -0.5e-3), (-0.5e-3, 0.5e-3)])
 def test_study_takes_the_worse_offset(monkeypatch, tmp_path, offsets):
-    figures, notes = fake_study(monkeypatch, tmp_path, 1.5e6, offsets)
+    figures, notes, _ = fake_study(monkeypatch, tmp_path, 1.5e6, offsets)
     found = dict(figures)
     # -0.5 mV less 0.1 mV of leakage over gm, less the ramp's 0.21 mV on the way back
     assert found["temperature_c1_error_mv"] == pytest.approx(0.6 + 1e3 * 0.15e9 / 1.2e9 * 100e-12 / 60e-9, rel=0.03)
