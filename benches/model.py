@@ -120,7 +120,7 @@ def snapshot_run(info, workdir, states, table, gains, blocks, iref):
         notes.append(f"full model from the state at {state['celsius']:g} C after a calibration at "
                      f"{state['calibration']:g} C: band {state['band']}, level {state['level']}, code {state['code']}, "
                      f"vtrack {state['vtrack']:.4f} V, vctrl {state['control']:.4f} V, vtrack gain "
-                     f"{state['ring_gain']:.3f} /V, drift {state['drift'] * 1e3:+.3f} /ms; lock at "
+                     f"{state['ring_gain']:.3f} /V, drift {state['drift'] * 1e3:+.1f} ppm/ms; lock at "
                      f"{summary['lock_us']:.1f} us, {judged['edges']} edges in lock, phase "
                      f"{judged['phase_mean_periods']:+.3f} periods, at most {judged['phase_spread_periods']:.3f} from "
                      f"it, C1 {summary['end_c1']:.4f} V and vtrack {summary['end_vtrack']:.4f} V at the end: "
