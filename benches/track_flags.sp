@@ -15,8 +15,11 @@ rsweep sweep vtrack 1k
 xflags vdd 0 tie_high tie_low c1 level5 level4 level3 level2 level1 level0 vtrack high low track
 
 * Newton from zero fails at some points of this cell at tt, and gmin stepping by 10 fails with it;
-* stepping by 1.5 met every point at tt, ss and ff, as in the DAC's mismatch deck
-.options klu noopiter gminfactor=1.5
+* stepping by 1.5 met every point at tt, ss and ff, as in the DAC's mismatch deck.
+* rshunt 1e9: without it the sweep stops where a flag's inverters switch, at tt or ff depending on
+* which node feeds the comparators (the 64-tap string of the earlier reference too, swept down at ff);
+* it moves each flag 0.5 mV down at tt and ss
+.options klu noopiter gminfactor=1.5 rshunt=1e9
 .csparam vdd={vdd}
 
 .control

@@ -60,16 +60,6 @@ C {lab_pin.sym} 1560 -30 0 1 {name=l29 lab=hold_active}
 C {lab_pin.sym} 1520 0 0 0 {name=l30 lab=hold_active_b}
 C {lab_pin.sym} 1560 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 1560 0 0 1 {name=l32 lab=vss}
-C {pfet.sym} 1760 0 0 0 {name=Nlevel_inv_p[5:0] model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1780 -30 0 1 {name=l33 lab=level_b[5:0]}
-C {lab_pin.sym} 1740 0 0 0 {name=l34 lab=level5,level4,level3,level2,level1,level0}
-C {lab_pin.sym} 1780 30 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 1780 0 0 1 {name=l36 lab=vdd}
-C {nfet.sym} 1980 0 0 0 {name=Nlevel_inv_n[5:0] model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 2000 -30 0 1 {name=l37 lab=level_b[5:0]}
-C {lab_pin.sym} 1960 0 0 0 {name=l38 lab=level5,level4,level3,level2,level1,level0}
-C {lab_pin.sym} 2000 30 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 2000 0 0 1 {name=l40 lab=vss}
 C {pfet.sym} 0 200 0 0 {name=Nbias_enable model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 170 0 1 {name=l41 lab=bias_top}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=en_b}
@@ -96,158 +86,141 @@ C {lab_pin.sym} 860 200 0 0 {name=l56 lab=bias_p}
 C {lab_pin.sym} 900 230 0 1 {name=l57 lab=vdd}
 C {lab_pin.sym} 900 200 0 1 {name=l58 lab=vdd}
 T {12 nA, so a 16-fin bleeder at the same length carries 3 nA} 860 245 0 0 0.15 0.15 {}
-C {pfet.sym} 0 400 0 0 {name=Nstring_enable model=pmos_lvt l=20n nfin=32}
-C {lab_pin.sym} 20 370 0 1 {name=l59 lab=tap[64]}
-C {lab_pin.sym} -20 400 0 0 {name=l60 lab=en_b}
-C {lab_pin.sym} 20 430 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 20 400 0 1 {name=l62 lab=vdd}
-T {32 fins: its drop at the string's 1.1 uA is about 0.1 mV, so the taps stay vdd n / 64} -20 445 0 0 0.15 0.15 {}
-C {res.sym} 220 400 0 0 {name=Rstring[63:0] value="\{10k*rscale\}" m=1}
-C {lab_pin.sym} 220 370 0 0 {name=l63 lab=tap[64:1]}
-C {lab_pin.sym} 220 430 0 1 {name=l64 lab=tap[63:1],vss}
-T {64 equal segments, 640 kOhm: the trim level's reference and the flags' thresholds from one string} 200 445 0 0 0.15 0.15 {}
-C {capa.sym} 440 400 0 0 {name=Cwire_tap[64:1] value="\{cwire\}" m=1}
-C {lab_pin.sym} 440 370 0 0 {name=l65 lab=tap[64:1]}
-C {lab_pin.sym} 440 430 0 1 {name=l66 lab=vss}
-C {nfet.sym} 0 600 0 0 {name=Nselect5_low_n[31:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 570 0 1 {name=l67 lab=tap[31:1],vss}
-C {lab_pin.sym} -20 600 0 0 {name=l68 lab=level_b[5]}
-C {lab_pin.sym} 20 630 0 1 {name=l69 lab=choice5[31:0]}
-C {lab_pin.sym} 20 600 0 1 {name=l70 lab=vss}
-T {selector tree, most significant bit first: rvt at 40 nm, since it drives only a gate and what an off branch leaks into the selected tap moves the reference} -20 645 0 0 0.15 0.15 {}
-C {pfet.sym} 220 600 0 0 {name=Nselect5_low_p[31:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 240 570 0 1 {name=l71 lab=tap[31:1],vss}
-C {lab_pin.sym} 200 600 0 0 {name=l72 lab=level5}
-C {lab_pin.sym} 240 630 0 1 {name=l73 lab=choice5[31:0]}
-C {lab_pin.sym} 240 600 0 1 {name=l74 lab=vdd}
-C {nfet.sym} 440 600 0 0 {name=Nselect5_high_n[31:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 460 570 0 1 {name=l75 lab=tap[63:32]}
-C {lab_pin.sym} 420 600 0 0 {name=l76 lab=level5}
-C {lab_pin.sym} 460 630 0 1 {name=l77 lab=choice5[31:0]}
-C {lab_pin.sym} 460 600 0 1 {name=l78 lab=vss}
-C {pfet.sym} 660 600 0 0 {name=Nselect5_high_p[31:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 680 570 0 1 {name=l79 lab=tap[63:32]}
-C {lab_pin.sym} 640 600 0 0 {name=l80 lab=level_b[5]}
-C {lab_pin.sym} 680 630 0 1 {name=l81 lab=choice5[31:0]}
-C {lab_pin.sym} 680 600 0 1 {name=l82 lab=vdd}
-C {capa.sym} 880 600 0 0 {name=Cwire_choice5[31:0] value="\{cwire\}" m=1}
-C {lab_pin.sym} 880 570 0 0 {name=l83 lab=choice5[31:0]}
-C {lab_pin.sym} 880 630 0 1 {name=l84 lab=vss}
-C {nfet.sym} 0 800 0 0 {name=Nselect4_low_n[15:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 770 0 1 {name=l85 lab=choice5[15:0]}
-C {lab_pin.sym} -20 800 0 0 {name=l86 lab=level_b[4]}
-C {lab_pin.sym} 20 830 0 1 {name=l87 lab=choice4[15:0]}
-C {lab_pin.sym} 20 800 0 1 {name=l88 lab=vss}
-C {pfet.sym} 220 800 0 0 {name=Nselect4_low_p[15:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 240 770 0 1 {name=l89 lab=choice5[15:0]}
-C {lab_pin.sym} 200 800 0 0 {name=l90 lab=level4}
-C {lab_pin.sym} 240 830 0 1 {name=l91 lab=choice4[15:0]}
-C {lab_pin.sym} 240 800 0 1 {name=l92 lab=vdd}
-C {nfet.sym} 440 800 0 0 {name=Nselect4_high_n[15:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 460 770 0 1 {name=l93 lab=choice5[31:16]}
-C {lab_pin.sym} 420 800 0 0 {name=l94 lab=level4}
-C {lab_pin.sym} 460 830 0 1 {name=l95 lab=choice4[15:0]}
-C {lab_pin.sym} 460 800 0 1 {name=l96 lab=vss}
-C {pfet.sym} 660 800 0 0 {name=Nselect4_high_p[15:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 680 770 0 1 {name=l97 lab=choice5[31:16]}
-C {lab_pin.sym} 640 800 0 0 {name=l98 lab=level_b[4]}
-C {lab_pin.sym} 680 830 0 1 {name=l99 lab=choice4[15:0]}
-C {lab_pin.sym} 680 800 0 1 {name=l100 lab=vdd}
-C {capa.sym} 880 800 0 0 {name=Cwire_choice4[15:0] value="\{cwire\}" m=1}
-C {lab_pin.sym} 880 770 0 0 {name=l101 lab=choice4[15:0]}
-C {lab_pin.sym} 880 830 0 1 {name=l102 lab=vss}
-C {nfet.sym} 0 1000 0 0 {name=Nselect3_low_n[7:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 970 0 1 {name=l103 lab=choice4[7:0]}
-C {lab_pin.sym} -20 1000 0 0 {name=l104 lab=level_b[3]}
-C {lab_pin.sym} 20 1030 0 1 {name=l105 lab=choice3[7:0]}
-C {lab_pin.sym} 20 1000 0 1 {name=l106 lab=vss}
-C {pfet.sym} 220 1000 0 0 {name=Nselect3_low_p[7:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 240 970 0 1 {name=l107 lab=choice4[7:0]}
-C {lab_pin.sym} 200 1000 0 0 {name=l108 lab=level3}
-C {lab_pin.sym} 240 1030 0 1 {name=l109 lab=choice3[7:0]}
-C {lab_pin.sym} 240 1000 0 1 {name=l110 lab=vdd}
-C {nfet.sym} 440 1000 0 0 {name=Nselect3_high_n[7:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 460 970 0 1 {name=l111 lab=choice4[15:8]}
-C {lab_pin.sym} 420 1000 0 0 {name=l112 lab=level3}
-C {lab_pin.sym} 460 1030 0 1 {name=l113 lab=choice3[7:0]}
-C {lab_pin.sym} 460 1000 0 1 {name=l114 lab=vss}
-C {pfet.sym} 660 1000 0 0 {name=Nselect3_high_p[7:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 680 970 0 1 {name=l115 lab=choice4[15:8]}
-C {lab_pin.sym} 640 1000 0 0 {name=l116 lab=level_b[3]}
-C {lab_pin.sym} 680 1030 0 1 {name=l117 lab=choice3[7:0]}
-C {lab_pin.sym} 680 1000 0 1 {name=l118 lab=vdd}
-C {capa.sym} 880 1000 0 0 {name=Cwire_choice3[7:0] value="\{cwire\}" m=1}
-C {lab_pin.sym} 880 970 0 0 {name=l119 lab=choice3[7:0]}
-C {lab_pin.sym} 880 1030 0 1 {name=l120 lab=vss}
-C {nfet.sym} 0 1200 0 0 {name=Nselect2_low_n[3:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 1170 0 1 {name=l121 lab=choice3[3:0]}
-C {lab_pin.sym} -20 1200 0 0 {name=l122 lab=level_b[2]}
-C {lab_pin.sym} 20 1230 0 1 {name=l123 lab=choice2[3:0]}
-C {lab_pin.sym} 20 1200 0 1 {name=l124 lab=vss}
-C {pfet.sym} 220 1200 0 0 {name=Nselect2_low_p[3:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 240 1170 0 1 {name=l125 lab=choice3[3:0]}
-C {lab_pin.sym} 200 1200 0 0 {name=l126 lab=level2}
-C {lab_pin.sym} 240 1230 0 1 {name=l127 lab=choice2[3:0]}
-C {lab_pin.sym} 240 1200 0 1 {name=l128 lab=vdd}
-C {nfet.sym} 440 1200 0 0 {name=Nselect2_high_n[3:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 460 1170 0 1 {name=l129 lab=choice3[7:4]}
-C {lab_pin.sym} 420 1200 0 0 {name=l130 lab=level2}
-C {lab_pin.sym} 460 1230 0 1 {name=l131 lab=choice2[3:0]}
-C {lab_pin.sym} 460 1200 0 1 {name=l132 lab=vss}
-C {pfet.sym} 660 1200 0 0 {name=Nselect2_high_p[3:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 680 1170 0 1 {name=l133 lab=choice3[7:4]}
-C {lab_pin.sym} 640 1200 0 0 {name=l134 lab=level_b[2]}
-C {lab_pin.sym} 680 1230 0 1 {name=l135 lab=choice2[3:0]}
-C {lab_pin.sym} 680 1200 0 1 {name=l136 lab=vdd}
-C {capa.sym} 880 1200 0 0 {name=Cwire_choice2[3:0] value="\{cwire\}" m=1}
-C {lab_pin.sym} 880 1170 0 0 {name=l137 lab=choice2[3:0]}
-C {lab_pin.sym} 880 1230 0 1 {name=l138 lab=vss}
-C {nfet.sym} 0 1400 0 0 {name=Nselect1_low_n[1:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 1370 0 1 {name=l139 lab=choice2[1:0]}
-C {lab_pin.sym} -20 1400 0 0 {name=l140 lab=level_b[1]}
-C {lab_pin.sym} 20 1430 0 1 {name=l141 lab=choice1[1:0]}
-C {lab_pin.sym} 20 1400 0 1 {name=l142 lab=vss}
-C {pfet.sym} 220 1400 0 0 {name=Nselect1_low_p[1:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 240 1370 0 1 {name=l143 lab=choice2[1:0]}
-C {lab_pin.sym} 200 1400 0 0 {name=l144 lab=level1}
-C {lab_pin.sym} 240 1430 0 1 {name=l145 lab=choice1[1:0]}
-C {lab_pin.sym} 240 1400 0 1 {name=l146 lab=vdd}
-C {nfet.sym} 440 1400 0 0 {name=Nselect1_high_n[1:0] model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 460 1370 0 1 {name=l147 lab=choice2[3:2]}
-C {lab_pin.sym} 420 1400 0 0 {name=l148 lab=level1}
-C {lab_pin.sym} 460 1430 0 1 {name=l149 lab=choice1[1:0]}
-C {lab_pin.sym} 460 1400 0 1 {name=l150 lab=vss}
-C {pfet.sym} 660 1400 0 0 {name=Nselect1_high_p[1:0] model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 680 1370 0 1 {name=l151 lab=choice2[3:2]}
-C {lab_pin.sym} 640 1400 0 0 {name=l152 lab=level_b[1]}
-C {lab_pin.sym} 680 1430 0 1 {name=l153 lab=choice1[1:0]}
-C {lab_pin.sym} 680 1400 0 1 {name=l154 lab=vdd}
-C {capa.sym} 880 1400 0 0 {name=Cwire_choice1[1:0] value="\{cwire\}" m=1}
-C {lab_pin.sym} 880 1370 0 0 {name=l155 lab=choice1[1:0]}
-C {lab_pin.sym} 880 1430 0 1 {name=l156 lab=vss}
-C {nfet.sym} 0 1600 0 0 {name=Nselect0_low_n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 20 1570 0 1 {name=l157 lab=choice1[0]}
-C {lab_pin.sym} -20 1600 0 0 {name=l158 lab=level_b[0]}
-C {lab_pin.sym} 20 1630 0 1 {name=l159 lab=reference}
-C {lab_pin.sym} 20 1600 0 1 {name=l160 lab=vss}
-C {pfet.sym} 220 1600 0 0 {name=Nselect0_low_p model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 240 1570 0 1 {name=l161 lab=choice1[0]}
-C {lab_pin.sym} 200 1600 0 0 {name=l162 lab=level0}
-C {lab_pin.sym} 240 1630 0 1 {name=l163 lab=reference}
-C {lab_pin.sym} 240 1600 0 1 {name=l164 lab=vdd}
-C {nfet.sym} 440 1600 0 0 {name=Nselect0_high_n model=nmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 460 1570 0 1 {name=l165 lab=choice1[1]}
-C {lab_pin.sym} 420 1600 0 0 {name=l166 lab=level0}
-C {lab_pin.sym} 460 1630 0 1 {name=l167 lab=reference}
-C {lab_pin.sym} 460 1600 0 1 {name=l168 lab=vss}
-C {pfet.sym} 660 1600 0 0 {name=Nselect0_high_p model=pmos_rvt l=40n nfin=1}
-C {lab_pin.sym} 680 1570 0 1 {name=l169 lab=choice1[1]}
-C {lab_pin.sym} 640 1600 0 0 {name=l170 lab=level_b[0]}
-C {lab_pin.sym} 680 1630 0 1 {name=l171 lab=reference}
-C {lab_pin.sym} 680 1600 0 1 {name=l172 lab=vdd}
-C {capa.sym} 880 1600 0 0 {name=Cwire_level_b[5:0] value="\{cwire\}" m=1}
-C {lab_pin.sym} 880 1570 0 0 {name=l173 lab=level_b[5:0]}
-C {lab_pin.sym} 880 1630 0 1 {name=l174 lab=vss}
+C {pfet.sym} 0 400 0 0 {name=Nlevel_nand_p1[5:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 370 0 1 {name=l401 lab=drive_b[5:0]}
+C {lab_pin.sym} -20 400 0 0 {name=l402 lab=en}
+C {lab_pin.sym} 20 430 0 1 {name=l403 lab=vdd}
+C {lab_pin.sym} 20 400 0 1 {name=l404 lab=vdd}
+T {level gates at 2 fins: en low drives every leg low, so the reference draws nothing; a level holds for the whole wait, so the slow driver gates cost nothing} -20 445 0 0 0.15 0.15 {}
+C {pfet.sym} 220 400 0 0 {name=Nlevel_nand_p2[5:0] model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 240 370 0 1 {name=l405 lab=drive_b[5:0]}
+C {lab_pin.sym} 200 400 0 0 {name=l406 lab=level5,level4,level3,level2,level1,level0}
+C {lab_pin.sym} 240 430 0 1 {name=l407 lab=vdd}
+C {lab_pin.sym} 240 400 0 1 {name=l408 lab=vdd}
+C {nfet.sym} 440 400 0 0 {name=Nlevel_nand_n1[5:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 460 370 0 1 {name=l409 lab=drive_b[5:0]}
+C {lab_pin.sym} 420 400 0 0 {name=l410 lab=en}
+C {lab_pin.sym} 460 430 0 1 {name=l411 lab=level_stack[5:0]}
+C {lab_pin.sym} 460 400 0 1 {name=l412 lab=vss}
+C {nfet.sym} 660 400 0 0 {name=Nlevel_nand_n2[5:0] model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 680 370 0 1 {name=l413 lab=level_stack[5:0]}
+C {lab_pin.sym} 640 400 0 0 {name=l414 lab=level5,level4,level3,level2,level1,level0}
+C {lab_pin.sym} 680 430 0 1 {name=l415 lab=vss}
+C {lab_pin.sym} 680 400 0 1 {name=l416 lab=vss}
+C {capa.sym} 880 400 0 0 {name=Cwire_drive_b[5:0] value="\{cwire\}" m=1}
+C {lab_pin.sym} 880 370 0 0 {name=l417 lab=drive_b[5:0]}
+C {lab_pin.sym} 880 430 0 1 {name=l418 lab=vss}
+C {capa.sym} 1100 400 0 0 {name=Cwire_level_stack[5:0] value="\{cwire\}" m=1}
+C {lab_pin.sym} 1100 370 0 0 {name=l419 lab=level_stack[5:0]}
+C {lab_pin.sym} 1100 430 0 1 {name=l420 lab=vss}
+C {pfet.sym} 0 600 0 0 {name=Nleg_up5 model=pmos_rvt l=20n nfin=96}
+C {lab_pin.sym} 20 570 0 1 {name=l421 lab=leg[5]}
+C {lab_pin.sym} -20 600 0 0 {name=l422 lab=drive_b[5]}
+C {lab_pin.sym} 20 630 0 1 {name=l423 lab=vdd}
+C {lab_pin.sym} 20 600 0 1 {name=l424 lab=vdd}
+T {leg drivers: fins scale with each leg's conductance, 3 PMOS and 2 NMOS fins a unit, so every driver is about 0.05% of its leg and an up leg matches a down leg within 0.01% at tt, ss and ff: the reference stays within 15 uV of vdd level / 64 at every level. rvt, so the off half leaks 0.2 uA at most at ss, 125 C, and its leakage through the on half moves the reference 14 uV} -20 645 0 0 0.15 0.15 {}
+C {nfet.sym} 220 600 0 0 {name=Nleg_down5 model=nmos_rvt l=20n nfin=64}
+C {lab_pin.sym} 240 570 0 1 {name=l425 lab=leg[5]}
+C {lab_pin.sym} 200 600 0 0 {name=l426 lab=drive_b[5]}
+C {lab_pin.sym} 240 630 0 1 {name=l427 lab=vss}
+C {lab_pin.sym} 240 600 0 1 {name=l428 lab=vss}
+C {pfet.sym} 440 600 0 0 {name=Nleg_up4 model=pmos_rvt l=20n nfin=48}
+C {lab_pin.sym} 460 570 0 1 {name=l429 lab=leg[4]}
+C {lab_pin.sym} 420 600 0 0 {name=l430 lab=drive_b[4]}
+C {lab_pin.sym} 460 630 0 1 {name=l431 lab=vdd}
+C {lab_pin.sym} 460 600 0 1 {name=l432 lab=vdd}
+C {nfet.sym} 660 600 0 0 {name=Nleg_down4 model=nmos_rvt l=20n nfin=32}
+C {lab_pin.sym} 680 570 0 1 {name=l433 lab=leg[4]}
+C {lab_pin.sym} 640 600 0 0 {name=l434 lab=drive_b[4]}
+C {lab_pin.sym} 680 630 0 1 {name=l435 lab=vss}
+C {lab_pin.sym} 680 600 0 1 {name=l436 lab=vss}
+C {pfet.sym} 0 800 0 0 {name=Nleg_up3 model=pmos_rvt l=20n nfin=24}
+C {lab_pin.sym} 20 770 0 1 {name=l437 lab=leg[3]}
+C {lab_pin.sym} -20 800 0 0 {name=l438 lab=drive_b[3]}
+C {lab_pin.sym} 20 830 0 1 {name=l439 lab=vdd}
+C {lab_pin.sym} 20 800 0 1 {name=l440 lab=vdd}
+C {nfet.sym} 220 800 0 0 {name=Nleg_down3 model=nmos_rvt l=20n nfin=16}
+C {lab_pin.sym} 240 770 0 1 {name=l441 lab=leg[3]}
+C {lab_pin.sym} 200 800 0 0 {name=l442 lab=drive_b[3]}
+C {lab_pin.sym} 240 830 0 1 {name=l443 lab=vss}
+C {lab_pin.sym} 240 800 0 1 {name=l444 lab=vss}
+C {pfet.sym} 440 800 0 0 {name=Nleg_up2 model=pmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 460 770 0 1 {name=l445 lab=leg[2]}
+C {lab_pin.sym} 420 800 0 0 {name=l446 lab=drive_b[2]}
+C {lab_pin.sym} 460 830 0 1 {name=l447 lab=vdd}
+C {lab_pin.sym} 460 800 0 1 {name=l448 lab=vdd}
+C {nfet.sym} 660 800 0 0 {name=Nleg_down2 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 680 770 0 1 {name=l449 lab=leg[2]}
+C {lab_pin.sym} 640 800 0 0 {name=l450 lab=drive_b[2]}
+C {lab_pin.sym} 680 830 0 1 {name=l451 lab=vss}
+C {lab_pin.sym} 680 800 0 1 {name=l452 lab=vss}
+C {pfet.sym} 0 1000 0 0 {name=Nleg_up1 model=pmos_rvt l=20n nfin=6}
+C {lab_pin.sym} 20 970 0 1 {name=l453 lab=leg[1]}
+C {lab_pin.sym} -20 1000 0 0 {name=l454 lab=drive_b[1]}
+C {lab_pin.sym} 20 1030 0 1 {name=l455 lab=vdd}
+C {lab_pin.sym} 20 1000 0 1 {name=l456 lab=vdd}
+C {nfet.sym} 220 1000 0 0 {name=Nleg_down1 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 240 970 0 1 {name=l457 lab=leg[1]}
+C {lab_pin.sym} 200 1000 0 0 {name=l458 lab=drive_b[1]}
+C {lab_pin.sym} 240 1030 0 1 {name=l459 lab=vss}
+C {lab_pin.sym} 240 1000 0 1 {name=l460 lab=vss}
+C {pfet.sym} 440 1000 0 0 {name=Nleg_up0 model=pmos_rvt l=20n nfin=3}
+C {lab_pin.sym} 460 970 0 1 {name=l461 lab=leg[0]}
+C {lab_pin.sym} 420 1000 0 0 {name=l462 lab=drive_b[0]}
+C {lab_pin.sym} 460 1030 0 1 {name=l463 lab=vdd}
+C {lab_pin.sym} 460 1000 0 1 {name=l464 lab=vdd}
+C {nfet.sym} 660 1000 0 0 {name=Nleg_down0 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 680 970 0 1 {name=l465 lab=leg[0]}
+C {lab_pin.sym} 640 1000 0 0 {name=l466 lab=drive_b[0]}
+C {lab_pin.sym} 680 1030 0 1 {name=l467 lab=vss}
+C {lab_pin.sym} 680 1000 0 1 {name=l468 lab=vss}
+C {res.sym} 0 1200 0 0 {name=Rleg5 value="\{200k*rscale\}" m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l469 lab=leg[5]}
+C {lab_pin.sym} 0 1230 0 1 {name=l470 lab=reference}
+T {binary-weighted legs, 6.4 MOhm / 2^bit, and a 6.4 MOhm unit to vss: 64 units, so the reference is vdd level / 64 behind 100 kOhm (scaled with the passives); 1.75 uA at most, at level 32, tt} -20 1245 0 0 0.15 0.15 {}
+C {res.sym} 220 1200 0 0 {name=Rleg4 value="\{400k*rscale\}" m=1}
+C {lab_pin.sym} 220 1170 0 0 {name=l471 lab=leg[4]}
+C {lab_pin.sym} 220 1230 0 1 {name=l472 lab=reference}
+C {res.sym} 440 1200 0 0 {name=Rleg3 value="\{800k*rscale\}" m=1}
+C {lab_pin.sym} 440 1170 0 0 {name=l473 lab=leg[3]}
+C {lab_pin.sym} 440 1230 0 1 {name=l474 lab=reference}
+C {res.sym} 660 1200 0 0 {name=Rleg2 value="\{1.6Meg*rscale\}" m=1}
+C {lab_pin.sym} 660 1170 0 0 {name=l475 lab=leg[2]}
+C {lab_pin.sym} 660 1230 0 1 {name=l476 lab=reference}
+C {res.sym} 880 1200 0 0 {name=Rleg1 value="\{3.2Meg*rscale\}" m=1}
+C {lab_pin.sym} 880 1170 0 0 {name=l477 lab=leg[1]}
+C {lab_pin.sym} 880 1230 0 1 {name=l478 lab=reference}
+C {res.sym} 1100 1200 0 0 {name=Rleg0 value="\{6.4Meg*rscale\}" m=1}
+C {lab_pin.sym} 1100 1170 0 0 {name=l479 lab=leg[0]}
+C {lab_pin.sym} 1100 1230 0 1 {name=l480 lab=reference}
+C {res.sym} 0 1400 0 0 {name=Runit value="\{6.4Meg*rscale\}" m=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l481 lab=reference}
+C {lab_pin.sym} 0 1430 0 1 {name=l482 lab=unit_foot}
+C {nfet.sym} 220 1400 0 0 {name=Nunit model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 240 1370 0 1 {name=l483 lab=unit_foot}
+C {lab_pin.sym} 200 1400 0 0 {name=l484 lab=en}
+C {lab_pin.sym} 240 1430 0 1 {name=l485 lab=vss}
+C {lab_pin.sym} 240 1400 0 1 {name=l486 lab=vss}
+T {the unit's own switch, the size of bit 0's down driver, so the unit is one more down leg} 200 1445 0 0 0.15 0.15 {}
+C {capa.sym} 440 1400 0 0 {name=Cwire_leg[5:0] value="\{cwire\}" m=1}
+C {lab_pin.sym} 440 1370 0 0 {name=l487 lab=leg[5:0]}
+C {lab_pin.sym} 440 1430 0 1 {name=l488 lab=vss}
+C {pfet.sym} 0 1600 0 0 {name=Nflag_enable model=pmos_lvt l=20n nfin=16}
+C {lab_pin.sym} 20 1570 0 1 {name=l489 lab=flag_top}
+C {lab_pin.sym} -20 1600 0 0 {name=l490 lab=en_b}
+C {lab_pin.sym} 20 1630 0 1 {name=l491 lab=vdd}
+C {lab_pin.sym} 20 1600 0 1 {name=l492 lab=vdd}
+T {16 fins, 0.45 kOhm: the thresholds sit 0.4 mV under vdd 52/64 and 0.1 mV under vdd 12/64, against 11 mV a level} -20 1645 0 0 0.15 0.15 {}
+C {res.sym} 220 1600 0 0 {name=Rflag_top value="\{120k*rscale\}" m=1}
+C {lab_pin.sym} 220 1570 0 0 {name=l493 lab=flag_top}
+C {lab_pin.sym} 220 1630 0 1 {name=l494 lab=threshold_high}
+T {flag divider, 12, 40 and 12 units of 10 kOhm, 1.1 uA: vdd 52/64 and vdd 12/64 behind 97 kOhm, as the string's taps 52 and 12 were} 200 1645 0 0 0.15 0.15 {}
+C {res.sym} 440 1600 0 0 {name=Rflag_middle value="\{400k*rscale\}" m=1}
+C {lab_pin.sym} 440 1570 0 0 {name=l495 lab=threshold_high}
+C {lab_pin.sym} 440 1630 0 1 {name=l496 lab=threshold_low}
+C {res.sym} 660 1600 0 0 {name=Rflag_bottom value="\{120k*rscale\}" m=1}
+C {lab_pin.sym} 660 1570 0 0 {name=l497 lab=threshold_low}
+C {lab_pin.sym} 660 1630 0 1 {name=l498 lab=vss}
 C {nfet.sym} 1200 400 0 0 {name=Nintegrator_tail model=nmos_lvt l=2u nfin=2}
 C {lab_pin.sym} 1220 370 0 1 {name=l175 lab=integrator_tail}
 C {lab_pin.sym} 1180 400 0 0 {name=l176 lab=bias_n}
@@ -376,16 +349,16 @@ C {lab_pin.sym} 2420 370 0 1 {name=l249 lab=high_tail}
 C {lab_pin.sym} 2380 400 0 0 {name=l250 lab=bias_n}
 C {lab_pin.sym} 2420 430 0 1 {name=l251 lab=vss}
 C {lab_pin.sym} 2420 400 0 1 {name=l252 lab=vss}
-T {high flag: vtrack against tap 52, about 100 nA tail; the leakage of the pair and its loads at 125 C shifted the threshold 50 mV at 8 nA and 3 mV here. NMOS gates on vtrack leak well under a pA} 2380 445 0 0 0.15 0.15 {}
+T {high flag: vtrack against the flag divider's vdd 52/64, about 100 nA tail; the leakage of the pair and its loads at 125 C shifted the threshold 50 mV at 8 nA and 3 mV here. NMOS gates on vtrack leak well under a pA} 2380 445 0 0 0.15 0.15 {}
 C {nfet.sym} 2620 400 0 0 {name=Nhigh_plus model=nmos_lvt l=1u nfin=16}
 C {lab_pin.sym} 2640 370 0 1 {name=l253 lab=high_stage}
 C {lab_pin.sym} 2600 400 0 0 {name=l254 lab=vtrack}
 C {lab_pin.sym} 2640 430 0 1 {name=l255 lab=high_tail}
 C {lab_pin.sym} 2640 400 0 1 {name=l256 lab=vss}
-T {16 fins at 1 um: 1 mV sigma of threshold, small against the 41 mV between taps} 2600 445 0 0 0.15 0.15 {}
+T {16 fins at 1 um: 1 mV sigma of threshold, small against the 11 mV of a level} 2600 445 0 0 0.15 0.15 {}
 C {nfet.sym} 2840 400 0 0 {name=Nhigh_minus model=nmos_lvt l=1u nfin=16}
 C {lab_pin.sym} 2860 370 0 1 {name=l257 lab=high_diode}
-C {lab_pin.sym} 2820 400 0 0 {name=l258 lab=tap[52]}
+C {lab_pin.sym} 2820 400 0 0 {name=l258 lab=threshold_high}
 C {lab_pin.sym} 2860 430 0 1 {name=l259 lab=high_tail}
 C {lab_pin.sym} 2860 400 0 1 {name=l260 lab=vss}
 C {pfet.sym} 3060 400 0 0 {name=Nhigh_load_diode model=pmos_lvt l=1u nfin=8}
@@ -445,10 +418,10 @@ C {lab_pin.sym} 2420 770 0 1 {name=l301 lab=low_tail}
 C {lab_pin.sym} 2380 800 0 0 {name=l302 lab=bias_n}
 C {lab_pin.sym} 2420 830 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 2420 800 0 1 {name=l304 lab=vss}
-T {low flag: tap 12 against vtrack, about 100 nA tail for the same reason as the high flag's} 2380 845 0 0 0.15 0.15 {}
+T {low flag: the flag divider's vdd 12/64 against vtrack, about 100 nA tail for the same reason as the high flag's} 2380 845 0 0 0.15 0.15 {}
 C {nfet.sym} 2620 800 0 0 {name=Nlow_plus model=nmos_slvt l=1u nfin=32}
 C {lab_pin.sym} 2640 770 0 1 {name=l305 lab=low_stage}
-C {lab_pin.sym} 2600 800 0 0 {name=l306 lab=tap[12]}
+C {lab_pin.sym} 2600 800 0 0 {name=l306 lab=threshold_low}
 C {lab_pin.sym} 2640 830 0 1 {name=l307 lab=low_tail}
 C {lab_pin.sym} 2640 800 0 1 {name=l308 lab=vss}
 T {slvt NMOS, 32 fins: the pair's sources stay above the tail's saturation at a 0.13 V input (ff, -40 C); a PMOS pair would load vtrack with its gate leakage} 2600 845 0 0 0.15 0.15 {}
@@ -515,6 +488,10 @@ cw_bias_top bias_top vss \{cwire\}
 cw_bias_n bias_n vss \{cwire\}
 cw_bias_p bias_p vss \{cwire\}
 cw_reference reference vss \{cwire\}
+cw_unit_foot unit_foot vss \{cwire\}
+cw_flag_top flag_top vss \{cwire\}
+cw_threshold_high threshold_high vss \{cwire\}
+cw_threshold_low threshold_low vss \{cwire\}
 cw_integrator_tail integrator_tail vss \{cwire\}
 cw_load_plus load_plus vss \{cwire\}
 cw_load_minus load_minus vss \{cwire\}
