@@ -24,6 +24,8 @@ START_PERIODS = 12
 POWER_SETTLE = 1e-9
 POWER_CYCLES = 2
 COSTS = ("cpu_s", "time_points", "newton_iterations")
+TRACK_INSTANCE = "xcore.xtrack"
+TRACK_NODES = ("reference", "bias_n", "load_plus", "load_minus")
 
 
 def add_cost(total, cost):
@@ -85,6 +87,41 @@ def start_edges(data, vdd):
     # start of the ring's first period, extrapolated back from its settled edges
     origin = settled[0] - np.searchsorted(clock, settled[0]) / frequency
     return {"frequency": float(frequency), "first_edge": float(candidates[0]), "origin": float(origin)}
+
+
+def track_presets(text, vdd):
+    """.ic lines that preset the track cell's internal nodes in the ten-cycle run, from the print-all
+    dump of its operating point (lines "xtrack.node = volts")."""
+    presets = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            volts = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable line in the track cell's operating point: {line.strip()}") from None
+        name = name.strip()
+        if not equals or not name or not np.isfinite(volts):
+            raise BenchError(f"unreadable line in the track cell's operating point: {line.strip()}")
+        if not name.startswith("xtrack.") or "#" in name:
+            continue
+        if not -0.1 * vdd <= volts <= 1.1 * vdd:
+            raise BenchError(f"{name} at {volts:g} V, outside the supply")
+        presets[name[len("xtrack."):]] = volts
+    missing = [node for node in TRACK_NODES if node not in presets]
+    if missing:
+        raise BenchError(f"the track cell's operating point lacks {', '.join(missing)}")
+    return [f".ic v({TRACK_INSTANCE}.{node})={volts:.9g}" for node, volts in sorted(presets.items())]
+
+
+def track_start(workdir, vdd, cost):
+    """Preset include for the track cell at the run's c1 and level, from its own operating point."""
+    _, log, _ = spice_run.run(BENCHES / "lock_track.sp", workdir, "lock_track", ["lock_track_op.txt"], cost=False)
+    cpu, iterations = spice_run.op_cost(log)
+    add_cost(cost, {"cpu_s": cpu, "newton_iterations": iterations})
+    lines = track_presets((workdir / "lock_track_op.txt").read_text(), vdd)
+    (workdir / "lock_track_ic.sp").write_text("\n".join(lines) + "\n")
 
 
 def spine_power(info, workdir, band, control, cost):
@@ -153,6 +190,7 @@ def lock(info, workdir):
     (workdir / "lock_reset.txt").write_text(f"0 0s\n{first - 2e-9:.6e} 1s\n")
     (workdir / "lock_enable.txt").write_text(f"0 0s\n{enable_time:.6e} 1s\n")
     write_setup(workdir, info, ring["band"], corrected, stop, code, front, library, ring["level"])
+    track_start(workdir, info["vdd"], characterisation)
     seconds, _, run = spice_run.run(BENCHES / "lock.sp", workdir, "lock", ["lock.txt", "lock.vcd"], stop)
     add_cost(lock_cost, run)
     figures = measure_lock(workdir, info, ring["gain"], enable_time, front["gap"])
@@ -180,7 +218,7 @@ def lock(info, workdir):
 def measure_lock(workdir, info, gain, enable_time, lock_gap):
     vdd = info["vdd"]
     data = np.loadtxt(workdir / "lock.txt", ndmin=2)
-    if data.ndim != 2 or data.shape[1] < 9:
+    if data.ndim != 2 or data.shape[1] < 10:
         raise BenchError("lock.txt is garbled")
     time = data[:, 0]
     clock = measure.analog_crossings(time, data[:, 1], vdd / 2, rising=True)
@@ -188,6 +226,7 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     vctrl, node_in, fire, sample = data[:, 3], data[:, 4], data[:, 5], data[:, 6]
     ref = measure.analog_crossings(time, data[:, 7], vdd / 2, rising=True)
     supply = data[:, 8]
+    vtrack = data[:, 9]
     signals = measure.read_vcd(workdir / "lock.vcd")
 
     active = ref[ref > enable_time]
@@ -208,8 +247,12 @@ def measure_lock(workdir, info, gain, enable_time, lock_gap):
     sign = measure.correction_sign(start_v, end_v, np.sign(gain), 1e-6)
     power = -mean_between(time, supply, cycles[0], cycles[-1]) * vdd
 
+    track_start_v = float(np.interp(cycles[0] - 0.2e-9, time, vtrack))
+    track_end_v = float(np.interp(cycles[-1] - 0.2e-9, time, vtrack))
     figures = {"count_errors": errors, "correction_sign": sign, "power_mw": power * 1e3,
-               "vctrl_change_uv": (end_v - start_v) * 1e6}
+               "vctrl_change_uv": (end_v - start_v) * 1e6,
+               "vtrack_start_error_uv": (track_start_v - vdd / 2) * 1e6,
+               "vtrack_change_uv": (track_end_v - track_start_v) * 1e6}
     codes = measure.bus_value_at(signals, [f"d_code{bit}" for bit in range(7, -1, -1)], divs - 0.05e-9)
     charges = measure.cycle_charges(time, node_in, fire, sample, cycles[:-1], divs, vdd / 2, CS * info["cscale"])
     for index, (reference, divider) in enumerate(zip(cycles[:-1], divs), start=1):

@@ -157,10 +157,10 @@ vhold_vctrl hold_vctrl 0 {control}
 vrelease_ring release_ring 0 pwl(0 1 5n 1 5.05n 0)
 shold_vctrl vctrl hold_vctrl release_ring 0 preset_hold
 
-* Hold vtrack at vdd/2 through 5 kOhm for the whole run, as the start run holds it: the track cell starts
-* from uic with its nA bias at 0 V, and is not judged here.
-vhold_track hold_track 0 {vdd/2}
-rhold_track hold_track xcore.vtrack 5k
+* the track cell drives vtrack from vdd/2: lock_track_ic.sp, written by benches/lock.py, presets the
+* cell's internal nodes to its own operating point at this c1 and level with hold low, where uic would
+* start its nA bias at 0 V. The start run holds vtrack at vdd/2 through 5 kOhm on 150 pF.
+.include lock_track_ic.sp
 
 * flop states, so the operating point holds no latch between its states
 .ic v(xcore.xpfd.up_arm)=0 v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_arm)=0 v(xcore.xpfd.dn_n)={vdd}
@@ -179,10 +179,10 @@ rhold_track hold_track xcore.vtrack 5k
 
 .control
 set wr_singlescale
-save v(xcore.divider_clock) v(div) v(vctrl) v(xcore.in) v(xcore.fire) v(xcore.sample) v(ref) i(vdd_ip)
+save v(xcore.divider_clock) v(div) v(vctrl) v(xcore.in) v(xcore.fire) v(xcore.sample) v(ref) i(vdd_ip) v(xcore.vtrack)
 run
 rusage all
-wrdata lock.txt v(xcore.divider_clock) v(div) v(vctrl) v(xcore.in) v(xcore.fire) v(xcore.sample) v(ref) i(vdd_ip)
+wrdata lock.txt v(xcore.divider_clock) v(div) v(vctrl) v(xcore.in) v(xcore.fire) v(xcore.sample) v(ref) i(vdd_ip) v(xcore.vtrack)
 eprvcd d_ref d_div d_reset d_mod4 d_mod3 d_mod2 d_mod1 d_mod0 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 > lock.vcd
 quit
 .endc

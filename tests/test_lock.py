@@ -171,3 +171,47 @@ def test_oscillator_takes_the_model_benchs_search_at_the_runs_ratio(monkeypatch)
     ring = lock.oscillator({"vdd": 0.7}, None, {})
     assert calls == [(11.25,)]
     assert ring == {"band": 22, "level": 32, "control": 0.351, "gain": 6.0e8, "trim_gain": 6.3e8}
+
+
+# track cell preset
+
+TRACK_DUMP = """c1 = 2.900000000e-01
+vtrack#branch = 1.2e-12
+xtrack.reference = 2.843750000e-01
+xtrack.bias_n = 3.104000000e-01
+xtrack.load_plus = 4.511000000e-01
+xtrack.load_minus = 4.498000000e-01
+xtrack.leg[5] = 1.0e-04
+xtrack.nleg_up5#dint = 0.5
+"""
+
+
+def test_track_presets_known_answer():
+    lines = lock.track_presets(TRACK_DUMP, VDD)
+    assert lines == [".ic v(xcore.xtrack.bias_n)=0.3104", ".ic v(xcore.xtrack.leg[5])=0.0001",
+                     ".ic v(xcore.xtrack.load_minus)=0.4498", ".ic v(xcore.xtrack.load_plus)=0.4511",
+                     ".ic v(xcore.xtrack.reference)=0.284375"]
+
+
+def test_track_presets_leave_out_ports_and_branches():
+    text = "\n".join(lock.track_presets(TRACK_DUMP, VDD))
+    assert "c1" not in text and "branch" not in text and "#" not in text
+
+
+def test_track_presets_with_a_garbled_line_fail():
+    with pytest.raises(BenchError):
+        lock.track_presets(TRACK_DUMP.replace("= 3.104", "= three"), VDD)
+    with pytest.raises(BenchError):
+        lock.track_presets(TRACK_DUMP + "xtrack.bias_p 0.5\n", VDD)
+
+
+def test_track_presets_without_the_integrator_fail():
+    with pytest.raises(BenchError):
+        lock.track_presets(TRACK_DUMP.replace("xtrack.load_plus", "xother.load_plus"), VDD)
+    with pytest.raises(BenchError):
+        lock.track_presets("", VDD)
+
+
+def test_track_presets_outside_the_supply_fail():
+    with pytest.raises(BenchError):
+        lock.track_presets(TRACK_DUMP.replace("= 4.511000000e-01", "= 7.1"), VDD)
