@@ -162,6 +162,13 @@ shold_vctrl vctrl hold_vctrl release_ring 0 preset_hold
 * start its nA bias at 0 V. The start run holds vtrack at vdd/2 through 5 kOhm on 150 pF.
 .include lock_track_ic.sp
 
+* hold vtrack at vdd/2 for the ring's first 5 ns too: what .ic does not reach, the devices' internal
+* nodes, starts at 0 V under uic, and with the cell alone from these presets that lifted vtrack 54 uV
+* in 5 ns at tt (82 uV with the ring at the first counted cycle when released from the start, 3.5 uV
+* with this hold)
+vhold_vtrack hold_vtrack 0 {vdd/2}
+shold_vtrack xcore.vtrack hold_vtrack release_ring 0 preset_hold
+
 * flop states, so the operating point holds no latch between its states
 .ic v(xcore.xpfd.up_arm)=0 v(xcore.xpfd.up_n)={vdd} v(xcore.xpfd.dn_arm)=0 v(xcore.xpfd.dn_n)={vdd}
 .ic v(xcore.xretimer.captured_n)={vdd} v(xcore.xretimer.previous)=0 v(xcore.xretimer.firing)=0
