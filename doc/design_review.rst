@@ -386,5 +386,5 @@ The sixth review read a clean CI run of 464bd3b, its netlists, decks and logs, a
    * - DR56
      - Two figures of the tracking section were wrong: a copy of the forcing network draws 21 uA, and the offset figure mixed sigma and three sigma.
      - minor
-     - The reference is a 640 kOhm string with a selector; offset and leakage together under about 2 mV at three sigma.
+     - The reference is a 100 kOhm binary-weighted resistor network with gated drivers (96 transistors in the cell); its error is under 15 uV, and offset and leakage together are under about 2 mV at three sigma.
      - Track bench: supply current with hold low and high, input offset sigma from the pair's area, leakage over gm (rows ``track_offset`` and ``track_leakage``).

@@ -51,8 +51,8 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | logic_bench | 0 failed checks | 0 | – | – | logic | RTL in Verilator around the real-number model, on the plan's typical parameters |
 | relock_us (the project's own) | at most 200 us from a restart to lock | 151.2 | – | – | logic | real logic on the real-number model, a drift past the reach and lost lock |
 | track_reach_up, track_reach_down (the project's own) | reach at least 1.2 times the drift | 2.72, 4.67 | 3.21, 5.05 | 1.44, 3.13 | track | ring with its buffers counted at -40 and 125 °C, `vtrack` at its flags |
-| track_leakage (the project's own) | within 0.5 mV | 0.053 | 0.036 | 0.102 | track | track cell at operating points |
-| track_offset (the project's own) | at most 0.7 mV sigma | 0.553 | 0.588 | 0.533 | track | estimate from the matched pairs' areas |
+| track_leakage (the project's own) | within 0.5 mV | 0.050 | 0.038 | 0.097 | track | track cell at operating points |
+| track_offset (the project's own) | at most 0.7 mV sigma | 0.554 | 0.590 | 0.535 | track | estimate from the matched pairs' areas |
 | temperature_hold (the project's own) | C1 within 2 mV of the level | 1.76 | 1.95 | 1.70 | model | slow model, ramps at 0.1 °C/ms after a calibration at either end |
 | temperature_flags (the project's own) | no end flag | 0 | 0 | 0 | model | slow model |
 | temperature_bandwidth (the project's own) | 3 to 5 MHz | 3.04 to 9.05 | 2.66 to 5.55 | 3.76 to 4.42 | model | sampled-loop model at the slow model's states at -40, 25 and 125 °C; unmet, in `signoff/pending` |

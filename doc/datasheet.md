@@ -100,7 +100,7 @@ The settle run and the front-end charge-balance run stand the retimer's behaviou
 
 Calibration sets band, level and pump code at one die temperature, and at a fixed band and control voltage the ring then drifts with temperature by more than its control range. The tracking path holds the loop filter's C1 node, the integral of the loop's correction, at the trim level by moving `vtrack`, the ring's second starving control, so the main loop keeps the output frequency and the tracking path keeps `vctrl`, and with it the gain that the trim measured, where calibration left it.
 
-`track` integrates C1 against a reference at the trim level onto its own 150 pF capacitor. The reference is a 64 x 10 kOhm string (640 kOhm, scaled with the passives) with a six-level selector tree, so it follows vdd `level` / 64 exactly, as the forcing network does. The integrator is an NMOS pair of 64 fins at 2 um on 4 nA a side, with diode-and-bleeder loads that raise its gain to about 200, and long RVT mirrors. While `hold` is high a 2 x 1.5 kOhm divider drives `vtrack` to vdd / 2 through a PMOS pair whose middle node is tied off when `hold` is low, so the off switch sees almost no voltage and leaks little; the divider draws current only while `hold` is high. Two comparators of about 100 nA each flag `vtrack` below the string's tap 12 (`low`) and above tap 52 (`high`). The cell biases itself from a 2 MOhm resistor and a diode, and `en` low powers it down. The logic holds `vtrack` from reset to the close and through every recalibration, and restarts calibration when a flag stays set for the flag time (see Logic).
+`track` integrates C1 against a reference at the trim level onto its own 150 pF capacitor. The reference is a binary-weighted resistor network, as the forcing network is: legs of 6.4 MOhm / 2^bit from each level bit's own driver and a 6.4 MOhm unit to vss, scaled with the passives, so it gives vdd `level` / 64 behind 100 kOhm and draws at most 1.75 uA at tt. The drivers' fins scale with their legs' conductance, 3 PMOS and 2 NMOS RVT fins a unit, so the reference stays within 15 uV of vdd `level` / 64 at every level and corner, and `en` low drives every leg low. The network replaced a 64 x 10 kOhm string with a six-level selector tree, whose 250 devices raised the settle run's CPU per Newton iteration by about 70%; the cell now has 96 transistors. The integrator is an NMOS pair of 64 fins at 2 um on 4 nA a side, with diode-and-bleeder loads that raise its gain to about 200, and long RVT mirrors. While `hold` is high a 2 x 1.5 kOhm divider drives `vtrack` to vdd / 2 through a PMOS pair whose middle node is tied off when `hold` is low, so the off switch sees almost no voltage and leaks little; the divider draws current only while `hold` is high. Two comparators of about 100 nA each flag `vtrack` below vdd 12/64 (`low`) and above vdd 52/64 (`high`), from a 12:40:12 divider of 10 kOhm units that `en` switches off. The cell biases itself from a 2 MOhm resistor and a diode, and `en` low powers it down. The logic holds `vtrack` from reset to the close and through every recalibration, and restarts calibration when a flag stays set for the flag time (see Logic).
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -117,18 +117,18 @@ Calibration sets band, level and pump code at one die temperature, and at a fixe
 | gm, capacitor, gm / C | 67.5 nS, 150 pF, 450 /s | 41.7 nS, 180 pF, 232 /s | 109.7 nS, 120 pF, 914 /s |
 | vtrack's gain against vctrl's at the lock band (MHz/V) | 7,801 / 1,127 | 6,125 / 551 | 9,069 / 1,332 |
 | unity-gain frequency of the tracking loop | 496 Hz | 409 Hz | 990 Hz |
-| input offset sigma, from the pairs' areas (row `track_offset`, at most 0.7 mV) | 0.553 mV | 0.588 mV | 0.533 mV |
-| leakage and systematic offset over gm at the calibration value (row `track_leakage`, within 0.5 mV) | 0.053 mV | 0.036 mV | 0.102 mV |
+| input offset sigma, from the pairs' areas (row `track_offset`, at most 0.7 mV) | 0.554 mV | 0.590 mV | 0.535 mV |
+| leakage and systematic offset over gm at the calibration value (row `track_leakage`, within 0.5 mV) | 0.050 mV | 0.038 mV | 0.097 mV |
 | input error one level inside the low / high flag | -0.80 / 1.48 mV | -1.35 / 12.3 mV | -0.65 / 1.38 mV |
-| reference error, worst of levels 26 and 42 | -0.18 mV | -0.06 mV | -0.17 mV |
-| high / low flag threshold error | 0.0 / -0.5 mV | +3.4 / -4.4 mV | -0.4 / -0.06 mV |
+| reference error, worst of levels 26 and 42 | +0.007 mV | +0.006 mV | +0.011 mV |
+| high / low flag threshold error | -1.0 / 0.0 mV | +2.4 / -3.9 mV | -0.44 / -0.06 mV |
 | hold: settling from 0 V to 1 mV, level error, step at release | 1.84 us, +1.52 mV, 0.006 mV | 2.35 us, +1.30 mV, 0.004 mV | 1.28 us, +1.74 mV, 0.009 mV |
-| supply current with hold low / high, with en low | 1.59 / 230 uA, 58 nA | 2.93 / 181 uA, 1,876 nA | 2.00 / 302 uA, 2.7 nA |
+| supply current with hold low / high, with en low | 3.28 / 231 uA, 59 nA | 4.44 / 183 uA, 1,972 nA | 4.22 / 304 uA, 2.8 nA |
 | noise at `vtrack` at 1 MHz | 0.033 nV/sqrt(Hz) | 0.025 nV/sqrt(Hz) | 0.047 nV/sqrt(Hz) |
-| reach over drift, up / down (rows `track_reach_up`, `track_reach_down`, at least 1.2) | 2.77 / 4.65 | 4.13 / 5.56 | 1.47 / 3.13 |
-| CPU seconds, time points, Newton iterations | 153, 63,496, 210,624 | 153, 73,568, 238,722 | 160, 71,999, 237,614 |
+| reach over drift, up / down (rows `track_reach_up`, `track_reach_down`, at least 1.2) | 2.72 / 4.67 | 3.21 / 5.05 | 1.44 / 3.13 |
+| CPU seconds, time points, Newton iterations | 138, 59,412, 198,711 | 115, 53,483, 174,772 | 136, 65,953, 215,542 |
 
-The track bench holds the cell at operating points for gm, offset, leakage and the reference, sweeps `vtrack` slowly through the flags, runs `hold` from 0 V, and takes `.noise` at `vtrack`; the offset is an estimate from the areas of its five matched pairs, not a seeded run. It then counts the ring with its buffers at the lock band of N = 11.25, chosen by the logic's band search at level 26 at the corner, at the lock voltage and at level 42: at -40 and 125 °C with `vtrack` at vdd / 2 for the drift, and with `vtrack` at the flag threshold that the drift asks for, for the reach (`benches/track_reach.py`, with `.temp` after the kit header). Near the lock voltage the fully starved ring runs faster hot than cold at tt and ss, so there the loop calibrated at -40 °C must slow the hot ring, and the reach is counted in the drift's direction. The table comes from `signoff sim signoff/ronspire.toml track` at each corner on the cell's own branch with the ring of 210f7bd; with the ring of 7a4016e the reach margins were 2.73 / 4.67, 3.22 / 5.03 and 1.44 / 3.13 (the reach function by hand). The hold switch leaks near the high flag at ss and 125 °C, so one level inside the flag the integrator balances 12.3 mV from the level, which moves the lock point there but not within the tracking range.
+The track bench holds the cell at operating points for gm, offset, leakage and the reference, sweeps `vtrack` slowly through the flags, runs `hold` from 0 V, and takes `.noise` at `vtrack`; the offset is an estimate from the areas of its five matched pairs, not a seeded run. It then counts the ring with its buffers at the lock band of N = 11.25, chosen by the logic's band search at level 26 at the corner, at the lock voltage and at level 42: at -40 and 125 °C with `vtrack` at vdd / 2 for the drift, and with `vtrack` at the flag threshold that the drift asks for, for the reach (`benches/track_reach.py`, with `.temp` after the kit header). Near the lock voltage the fully starved ring runs faster hot than cold at tt and ss, so there the loop calibrated at -40 °C must slow the hot ring, and the reach is counted in the drift's direction. The table comes from `signoff sim signoff/ronspire.toml track` at each corner on 872d080, the weighted reference on the fully starved ring, except the rows of gm, gain, unity-gain frequency, input error and hold, which come from the same bench on the string cell and the ring of 210f7bd. The flags deck carries `rshunt=1e9`, without which its DC sweep stopped where the low flag switches (failure note on the flag divider's sweep). The hold switch leaks near the high flag at ss and 125 °C, so one level inside the flag the integrator balances 12.3 mV from the level, which moves the lock point there but not within the tracking range.
 
 The tracking loop's unity-gain frequency is 0.4 to 1 kHz, not the plan's 100 Hz, because `vtrack` moves the fully starved ring 7 to 11 times as much as `vctrl` does. It is still more than three decades below the 4 MHz loop, so it moves neither bandwidth nor peaking, and at 32 kHz it follows the spread triangle by about 3% of the triangle's share of `vctrl`, which moves only the split between the two controls. The tracking line of the noise budget is 0.011 ps at tt (model bench on the slow model's branch).
 
