@@ -57,6 +57,7 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | temperature_flags (the project's own) | no end flag | 0 | 0 | 0 | model | slow model |
 | temperature_bandwidth (the project's own) | 3 to 5 MHz | 3.04 to 9.05 | 2.66 to 5.55 | 3.76 to 4.42 | model | sampled-loop model at the slow model's states at -40, 25 and 125 °C; unmet, in `signoff/pending` |
 | temperature_peaking (the project's own) | at most 2 dB | 3.26 | 1.83 | 0.56 | model | the same states; unmet, in `signoff/pending` |
+| temperature_snapshot_lock (the project's own) | 6 of 6 states hold lock | 6 | 6 | 6 | model | real-number models with the real logic, started in lock at the slow model's states, 100 us each |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
 The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.27 us at tt, 0.28 us at ss and 1.34 us at ff, with the tracking cell released on the filter's C1 node, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -71.1, -74.0 and -70.8 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 3.17 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current for the ring's gain at that level, where the tracking path then holds the loop, and declares lock within 164.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.66 to 4.21 MHz at tt, 3.40 to 3.93 MHz at ss and 3.77 to 4.22 MHz at ff. The ring is fully starved through `vctrl` and `vtrack` and four times the size that set its tuning (about 2.1 mW at tt), sized by the noise budget: from its impulse sensitivity (charge kicks in one transient) and `.noise` of its devices at frozen bias points it makes -99.6 dBc/Hz at 1 MHz free-running, and with the front end's `.noise`, the filter resistors, the sampling switch, an assumed reference floor and the modulator's own sequence, all through the sampled loop, the estimated jitter from 1 to 100 MHz is 2.44 ps at tt with the spread off and 2.45 ps with it on. The clock buffers switch near the middle of the starved ring's swing, which brings the quadrature mismatch over 30 seeds to 3.63 ps at the farthest lane. The tracking path's reach covers at least 1.44 times the ring's drift from -40 to 125 °C at every corner, and the slow model holds C1 within 1.95 mV of the trim level through 0.1 °C/ms ramps over the whole range after a calibration at either end, with no end flag; the bandwidth at those states still moves with temperature (3.04 to 9.05 MHz at tt), which is open. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
