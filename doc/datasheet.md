@@ -132,7 +132,7 @@ The track bench holds the cell at operating points for gm, offset, leakage and t
 
 The tracking loop's unity-gain frequency is 0.4 to 1 kHz, not the plan's 100 Hz, because `vtrack` moves the fully starved ring 7 to 11 times as much as `vctrl` does. It is still more than three decades below the 4 MHz loop, so it moves neither bandwidth nor peaking, and at 32 kHz it follows the spread triangle by about 3% of the triangle's share of `vctrl`, which moves only the split between the two controls. The tracking line of the noise budget is 0.011 ps at tt (model bench on the slow model's branch).
 
-The slow model (`benches/slow_model.py`, in the model bench) holds the main loop as a static map, `vctrl` solving f(band, `vctrl`, `vtrack`, T) = N f_ref on curves that the bench counts at -40 and 125 °C at the corner's process and supply, and steps the integrator in 1 ms steps with the cell's gm, capacitor, leakage and its offset at three sigma either way. After a calibration at each end it holds the calibration temperature for ten time constants and then ramps at 0.1 °C/ms to the other end and back. From the slow model's states at -40, 25 and 125 °C the sampled-loop model gives bandwidth and peaking at the ring's local gain there and the trimmed code's pump current at that temperature.
+The slow model (`benches/slow_model.py`, in the model bench) holds the main loop as a static map, `vctrl` solving f(band, `vctrl`, `vtrack`, T) = N f_ref on curves that the bench counts at -40 and 125 °C at the corner's process and supply, and steps the integrator in 1 ms steps with the cell's gm, capacitor, leakage and its offset at three sigma either way. After a calibration at each end it holds the calibration temperature for ten time constants and then ramps at 0.1 °C/ms to the other end and back. From the slow model's states at -40, 25 and 125 °C the sampled-loop model gives bandwidth and peaking at the ring's local gain there and the trimmed code's pump current at that temperature. Started in lock at the same six states (a calibration at either end; -40, 25 and 125 °C), the full real-number model with the real logic (`benches/snapshot_bench.sv`, the band and code through the registers, the filter nodes, `vtrack` and the pump's filtered current set at the close, the ring at the state's temperature and drift) holds lock for 100 us at every corner: 6 of 6, no count error, the divider's phase within 0.006 of an oscillator period of its mean (row `temperature_snapshot_lock`; model bench by `signoff sim` at tt on 6c0865e, ss on 269580c and ff on d99556c, model).
 
 | Slow model (model bench) | tt | ss | ff |
 |---|---|---|---|
