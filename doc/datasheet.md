@@ -244,8 +244,10 @@ The lock run places the loop (`pll_core`) in a plain deck, `benches/lock.sp`, wi
 | net charge on Cs in the first cycle, first DAC charge | +8.2 fC, 69.3 fC | +5.8 fC, 55.2 fC | +8.8 fC, 80.3 fC |
 | ten-cycle run: CPU seconds, time points, Newton iterations | 1,384 s, 70,624, 238,302 | 999 s, 52,918, 176,830 | 1,698 s, 86,622, 293,319 |
 | characterisation and power run: CPU seconds | 202 s, 16 s | 183 s, 12 s | 241 s, 23 s |
+| with the track cell released: correction sign (`vctrl` change), `vtrack` at the first counted cycle less vdd / 2, its change in ten cycles | +1 (+1.32 mV), +3.5 uV, -4.2 uV | +1 (+0.87 mV), +2.3 uV, +1.4 uV | +1 (+1.06 mV), +7.2 uV, -12.5 uV |
+| with the track cell released: ten-cycle run's CPU seconds, Newton iterations | 1,219 s, 238,334 | 771 s, 176,995 | 1,274 s, 293,457 |
 
-Figures from `signoff sim signoff/ronspire.toml lock` at each corner on 36e02ed, transistors. With `track` in `pll_core` the deck drives the level lines at the trim level and releases the cell (`hold` low), holds `vtrack` at vdd / 2 through 5 kOhm for the whole run beside the cell's 150 pF, and holds `vctrl` at its preset for the ring's first 5 ns, whose rails rise from 0 V under `uic`. The start run carries a 150 pF capacitor on `vtrack`, preset at vdd / 2, as the cell has: without it the start run's ring fell 220 ps behind the ten-cycle run's in its first two periods, and the loop corrected that instead of the 200 ps offset (sign -1 at every corner in the CI run of c867469; see the failure note on the lock run's start run). The start run counts the ring from 4 ns over 12 periods, and the bench counts it again at the corrected voltage: at the fitted lock voltage the ring ran 2,499, 5,353 and 2,330 ppm fast (tt, ss, ff), after one correction by the fitted gain 19, 640 and 22 ppm, and the ten-cycle run takes a second correction from that count. The cell's devices sit in the run, but the released cell is not judged there (`lock_track_released` in `signoff/pending`); the ten cycles take about a quarter more CPU per Newton iteration than before the tracking path, most of it the track cell's selector. The net charge on Cs falls each cycle as the loop pulls the divider edge in; at ff the loop pulls the phase in fastest, and the last cycles' negative phase error takes most of the first cycles' charge back. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop locks near level 26 (0.28 V) with the trim's code for the gain there.
+Figures from `signoff sim signoff/ronspire.toml lock` at each corner on 36e02ed, transistors, with `vtrack` held at vdd / 2 through 5 kOhm; the last two rows from the same bench with the track cell released and its weighted reference, at tt on the cell's own branch (3df619a) and at ss and ff on cab41bd. With `track` in `pll_core` the deck drives the level lines at the trim level and releases the cell (`hold` low). The bench first finds the cell's own operating point at the run's C1, level and `vtrack` = vdd / 2 (`benches/lock_track.sp`) and presets the cell's internal nodes from it, since under `uic` its nA bias would start at 0 V; the deck holds `vtrack` at vdd / 2 for the first 5 ns through the switch that holds `vctrl`, since the devices' internal OSDI nodes, which `.ic` cannot reach, start at 0 V and released from t = 0 put `vtrack` 82 uV high at tt (failure note on the release kick). The start run carries a 150 pF capacitor on `vtrack`, preset at vdd / 2, as the cell has: without it the start run's ring fell 220 ps behind the ten-cycle run's in its first two periods, and the loop corrected that instead of the 200 ps offset (sign -1 at every corner in the CI run of c867469; see the failure note on the lock run's start run). The start run counts the ring from 4 ns over 12 periods, and the bench counts it again at the corrected voltage: at the fitted lock voltage the ring ran 2,499, 5,353 and 2,330 ppm fast (tt, ss, ff), after one correction by the fitted gain 19, 640 and 22 ppm, and the ten-cycle run takes a second correction from that count. `vctrl` moves about 7 uV for each uV of `vtrack` offset from the start run's, whose `vtrack` sits 22 uV above vdd / 2 at tt, so part of the spread between the held and released runs is where `vtrack` starts. With the string reference the cell made the ten cycles about a quarter dearer per Newton iteration; with the weighted reference the released run at tt took 1,219 CPU seconds against 1,384 held with the string cell. The net charge on Cs falls each cycle as the loop pulls the divider edge in. Without the spine, its lanes and the first stage's quad repeaters the ten cycles take 48% fewer Newton iterations at tt than the whole IP did (396,844). The loop locks near level 26 (0.28 V) with the trim's code for the gain there.
 
 ## Run cost
 
@@ -522,4 +524,3 @@ Each planted fault is a patch in `tests/faults/` that `signoff run` applies to a
 | clock buffers of 2 and 4 fins | 8 and 16 fins | the quadrature mismatch row needs the buffers' threshold mismatch halved; the ring ten times larger carries the larger input |
 | clock buffer switching at mid-supply | input pull-down 24 fins under an 8-fin pull-up | the starved ring swings between rails near 0.07 and 0.52 V at tt; at mid-supply the buffers ran at 45.5% input duty and the quadrature mismatch reached 4.82 ps |
 | tracking loop at about 100 Hz | 0.4 to 1 kHz | `vtrack` moves the starved ring 7 to 11 times as much as `vctrl`; still more than three decades under the loop, so bandwidth and peaking do not move |
-| ten-cycle lock run with the tracking path released | `vtrack` held at vdd / 2 by the bench through 5 kOhm beside the cell's 150 pF, the track cell's devices in place | the cell's nA bias starts from 0 V under `uic`, and released from there at ff it moved `vtrack`; presetting the cell's nodes from an operating point is not built; the settle run carries it released (`lock_track_released` in `signoff/pending`) |
