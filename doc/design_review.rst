@@ -367,7 +367,7 @@ The sixth review read a clean CI run of 464bd3b, its netlists, decks and logs, a
      - A temperature ramp cannot run in the full real-number model: one leg would take 4 to 7 CPU hours.
      - serious
      - Two time scales: a slow model with the main loop as a static map and ``track`` stepped in milliseconds; the full model's sampled loop at the slow model's states at -40, 25 and 125 °C; hold, release and restart in the logic bench with an accelerated drift.
-     - Model bench, rows ``temperature_hold``, ``temperature_flags``, ``temperature_bandwidth`` and ``temperature_peaking``. Lock in the full real-number model from a snapshot state is not built (``temperature_snapshot_lock`` in ``signoff/pending``).
+     - Model bench, rows ``temperature_hold``, ``temperature_flags``, ``temperature_bandwidth`` and ``temperature_peaking``. Row ``temperature_snapshot_lock``: the full real-number model with the real logic, started in lock at the six snapshot states, holds lock at every corner. ``temperature_bandwidth`` and ``temperature_peaking`` are unmet and open with five recorded attempts, the last of which meets both in the model but needs a level floor of 26 in the logic and a bias cell whose pump reference rises about 1.2 times over the range.
    * - DR53
      - A 1 us bypass is too short for the UP gate's slew at the smallest current.
      - serious
