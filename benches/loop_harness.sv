@@ -5,6 +5,7 @@ module loop_harness #(
   parameter bit  Manual        = 1'b0,
   parameter int  BandPreset    = 32,
   parameter real RingFrequency = 1.6558e9,
+  parameter real RingRatio     = 0.981578,
   parameter real RingKappa     = 0.8856,
   parameter real RingCurvature = 0.0,
   parameter real RingVMid      = 0.31,
@@ -90,6 +91,7 @@ module loop_harness #(
 
   ronspire_loop_model #(
     .RING_FREQUENCY  (RingFrequency),
+    .RING_RATIO      (RingRatio),
     .RING_KAPPA      (RingKappa),
     .RING_CURVATURE  (RingCurvature),
     .RING_V_MID      (RingVMid),

@@ -26,6 +26,7 @@ SPREAD_DEPTH_WORD = 328
 BAND_LEVEL = 26
 LEVEL_CODES = (22, 42)
 LEVELS = 64
+BANDS = 64
 PUMP_PRESET = 47
 R1 = 4e3
 SEARCH_WINDOW = 256 / REFERENCE_HZ / 4
@@ -285,17 +286,29 @@ def nearest(counts, band_of, voltage_of, order, target, lower_ties=False):
     return best, errors[best]
 
 
+def at_or_below(counts, band, voltage, target):
+    """Whether the window's count is at or below the target, counted only where its bounds leave it open."""
+    low, high = counts.bounds(band, voltage, BAND_MARGIN)
+    if low > target:
+        return False
+    if high <= target:
+        return True
+    return counts.count(band, voltage) <= target
+
+
 def band_search(counts, word, vdd):
     """The logic's band search at level 26: frequency falls as the code rises, a trial whose count reaches
-    the target keeps its bit, band 0 is counted last only when every trial was too slow, and the nearest
-    band counted is kept; the level search judges whether the band reaches the target."""
+    the target keeps its bit, band 0 is counted last only when every trial was too slow, and the lowest
+    code counted at or below the target is kept, band 63 where every trial was faster; the level search
+    judges whether the band reaches the target."""
     target = search_target(word)
     voltage = level_voltage(BAND_LEVEL, vdd)
     order, kept, last = binary_search(lambda band: counts.reaches(band, voltage, target))
     if kept == 0 and not last:
         order.append(0)
-    band, error = nearest(counts, lambda code: code, lambda code: voltage, order, target)
-    return {"band": band, "band_trials": order, "band_error": error}
+    slower = [code for code in order if at_or_below(counts, code, voltage, target)]
+    band = min(slower) if slower else BANDS - 1
+    return {"band": band, "band_trials": order, "band_error": abs(counts.count(band, voltage) - target)}
 
 
 def level_search(counts, band, word, vdd):

@@ -37,19 +37,23 @@ module ronspire_ring_model #(
   // band 0 runs at frequency at v_mid, each band step multiplies it by ratio
   // defaults: band 19 gives 1.163 GHz and 1.03 GHz/V at 0.31 V, as the transistor ring at tt; the ratio spreads
   // the ring's span of 0.52 to 2.04 GHz over 63 steps, so both ends sit 11% low because its steps are not geometric
+  // Hold either form flat past its turning point: the quadratic turns back there while the ring's frequency
+  // does not, and a control voltage that strays past it would latch the loop.
   function automatic real band_frequency(input int code, input real v);
     real offset, turn, held;
+    held = v;
     if (curves_given) begin
-      // Hold a fitted curve flat past its turning point: the quadratic turns back there while the ring's
-      // frequency does not, and a control voltage that strays past it would latch the loop.
-      held = v;
       if (curve[code][2] != 0.0) begin
         turn = -curve[code][1] / (2.0 * curve[code][2]);
         if ((curve[code][2] > 0.0 && v < turn) || (curve[code][2] < 0.0 && v > turn)) held = turn;
       end
       return curve[code][0] + curve[code][1] * held + curve[code][2] * held * held;
     end
-    offset = v - v_mid;
+    if (curvature != 0.0) begin
+      turn = v_mid - 0.5 * kappa / curvature;
+      if ((curvature > 0.0 && v < turn) || (curvature < 0.0 && v > turn)) held = turn;
+    end
+    offset = held - v_mid;
     return frequency * $pow(ratio, code) * (1.0 + kappa * offset + curvature * offset * offset);
   endfunction
 

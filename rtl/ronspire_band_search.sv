@@ -11,7 +11,7 @@ module ronspire_band_search (
   logic        searching, measure, fastest, settled;
   logic [5:0]  kept, trial, best_band;
   logic [2:0]  bit_index;
-  logic [15:0] count, error, best_error;
+  logic [15:0] count;
   logic        counted;
   logic [9:0]  wait_cycles;
 
@@ -29,10 +29,9 @@ module ronspire_band_search (
     .count         (count)
   );
 
-  assign error = count > target ? count - target : target - count;
-
-  // binary search on a frequency that falls as the code rises, keeping the nearest band measured;
-  // band 0 is measured in a seventh window only when every trial was too slow
+  // binary search on a frequency that falls as the code rises, keeping the fastest band measured that is
+  // not faster than the target, so that the level search reaches it from level 26 upwards; band 0 is
+  // measured in a seventh window only when every trial was too slow
   always_ff @(posedge clock or negedge reset_n) begin
     if (!reset_n) begin
       searching  <= 1'b0;
@@ -43,7 +42,6 @@ module ronspire_band_search (
       trial      <= '0;
       bit_index  <= '0;
       best_band  <= '0;
-      best_error <= '1;
       done       <= 1'b0;
     end else begin
       measure <= 1'b0;
@@ -56,13 +54,11 @@ module ronspire_band_search (
         kept       <= '0;
         trial      <= 6'b100000;
         bit_index  <= 3'd5;
-        best_error <= '1;
+        best_band  <= '1;
       end else if (searching && counted) begin
         settled <= 1'b1;
-        if (error < best_error) begin
-          best_error <= error;
-          best_band  <= trial;
-        end
+        // where every band is faster than the target band 63 stays, the slowest
+        if (count <= target && trial < best_band) best_band <= trial;
         if (bit_index == 3'd0 && count < target && kept == '0 && !fastest) begin
           fastest <= 1'b1;
           trial   <= '0;

@@ -130,25 +130,27 @@ def counts_on(monkeypatch, ring, ladder_on=True):
 
 
 def test_calibration_known_ring(monkeypatch):
-    # band 22 is 0.6% fast at level 26, 0.875% a level: level 25 is 0.28% slow, nearer than 26;
-    # the trim counts 42.6 MHz of difference, 218 counts, and 47 x 62,538 / (256 x 218) rounds to 53
+    # band 22 is 0.6% fast at level 26 and band 23 1.36% slow, so band 23 is kept; at 0.875% a level the
+    # target lies 1.55 levels up, and level 28 is 0.39% fast, nearer than 27; the trim counts 214, and
+    # 47 x 62,538 / (256 x 214) rounds to 54
     counts, _ = counts_on(monkeypatch, ladder(1.006))
     result = ring_search.calibrate(counts, 11.25, False, VDD, STEP)
-    assert (result["band"], result["level"], result["code"], result["cal_fail"]) == (22, 25, 53, False)
+    assert (result["band"], result["level"], result["code"], result["cal_fail"]) == (23, 28, 54, False)
     # 32 and 24 too slow, 16, 20 and 22 fast enough, so the last trial is 23
     assert result["band_trials"] == [32, 16, 24, 20, 22, 23]
-    assert result["difference"] in (217, 218)
-    assert loop_model.trimmed_code(result["trim_gain"], 11.25) == 53
+    assert result["difference"] in (213, 214)
+    assert loop_model.trimmed_code(result["trim_gain"], 11.25) == 54
 
 
 def test_calibration_aims_at_the_spread_centre(monkeypatch):
-    # 0.25% lower aim: level 25 moves from 0.28% slow to 0.03% fast of the aim, and the code scales with N
+    # band 23 at 0.25% lower aim: level 28 moves from 0.36% to 0.61% fast of the aim and level 27 from 0.50%
+    # to 0.25% slow, so the aim takes 27; the code scales with N
     counts, _ = counts_on(monkeypatch, ladder(1.006))
     off = ring_search.calibrate(counts, 11.25, False, VDD, STEP)
     on = ring_search.calibrate(counts, 11.25, True, VDD, STEP)
     word = ring_search.ratio_word(11.25)
     assert ring_search.ratio_word(11.25, True) == word - (word * 328 >> 17)
-    assert on["level"] == off["level"] == 25
+    assert (off["band"], off["level"], on["band"], on["level"]) == (23, 28, 23, 27)
     assert on["code"] == off["code"] or on["code"] == off["code"] - 1
     ratio = on["word"] / 2**24
     assert ratio == pytest.approx(11.25 * (1 - 164 / 65536), rel=1e-7)
@@ -197,6 +199,40 @@ def test_band_search_seventh_window_and_miss(monkeypatch):
         calibrated = ring_search.calibrate(counts, ratio, False, VDD, STEP)
         assert calibrated["cal_fail"] is fails
         assert (calibrated["level"] == 42) is fails
+
+
+def wide_steps(band_4_at_26):
+    """Bands 9% apart at level 26 whose fully starved bottom is flat: 2.3% from level 26 down to 22,
+    23% from 26 up to 42."""
+    def ring(band, voltage):
+        offset = max(voltage - ring_search.level_voltage(21, VDD), 0.0)
+        shape = 0.9765 + 0.30 * offset + 3.5 * offset**2
+        return band_4_at_26 * 0.91 ** (band - 4) * shape / (0.9765 + 0.30 * 0.0547 + 3.5 * 0.0547**2)
+    return ring
+
+
+def test_band_search_keeps_the_slower_band_where_two_straddle(monkeypatch):
+    # 11.55 lies 2.6% below band 4 at level 26, nearer than band 5 at 6.6% above it, and below band 4's
+    # floor; band 5 reaches it at a level above 26, and so does every target short of band 4's own count
+    for ratio in (11.55, 11.70, 11.85):
+        counts, _ = counts_on(monkeypatch, wide_steps(1.186e9), ladder_on=False)
+        result = ring_search.calibrate(counts, ratio, False, VDD, STEP)
+        assert result["band"] == 5
+        assert result["cal_fail"] is False
+        assert 26 < result["level"] < 42
+    # a target exactly at band 4's count keeps band 4 at level 26
+    counts, _ = counts_on(monkeypatch, wide_steps(1.186e9), ladder_on=False)
+    word = ring_search.ratio_word(11.86)
+    target = ring_search.search_target(word)
+    assert counts.count(4, LEVEL_26) == target
+    assert ring_search.band_search(counts, word, VDD)["band"] == 4
+
+
+def test_band_search_keeps_band_63_where_every_band_is_faster(monkeypatch):
+    counts, _ = counts_on(monkeypatch, ladder(2.0))
+    result = ring_search.band_search(counts, ring_search.ratio_word(11.25), VDD)
+    assert result["band_trials"] == [32, 48, 56, 60, 62, 63]
+    assert result["band"] == 63
 
 
 def linear_band(frequency_at_22, kappa):
@@ -250,8 +286,8 @@ def test_fit_ring_single_ratio_keys_and_runs(monkeypatch):
     monkeypatch.setattr(ring_search, "RingCounts", lambda info, workdir, cost: counts)
     bands, _ = ring_search.fit_ring({"vdd": VDD, "rscale": 1.0}, None, {}, (11.25,))
     entry = bands[11.25]
-    # 1.31% a level at level 26, 0.6% fast there: level 25 is 0.76% slow
-    assert (entry["band"], entry["level"]) == (22, 26)
+    # band 22 0.6% fast at level 26 and band 23 1.36% slow there, at 1.31% a level: level 27 is 0.10% slow
+    assert (entry["band"], entry["level"]) == (23, 27)
     assert np.polyval(entry["curve"], entry["voltage"]) == pytest.approx(1.125e9, rel=2e-4)
     assert entry["gain"] == pytest.approx(np.polyval(np.polyder(entry["local"]), entry["voltage"]), rel=1e-9)
     assert entry["trim_gain"] == pytest.approx(entry["gain"], rel=0.05)

@@ -45,6 +45,19 @@ module logic_bench;
 
   loop_harness #(.RingFrequency(0.6e9)) no_band (.ref_clk(ref_clk), .rst_n(rst_n));
 
+  // bands 9.5% apart with a flat bottom, as the ring at slow devices and -40 C: band 1 at 1.2066, 1.2101 and
+  // 1.2345 GHz at levels 22, 23 and 26, flat at 1.2054 GHz below 0.23 V, band 2 at 1.1171 GHz at level 26.
+  // N = 11.90 lies 3.6% below band 1 at level 26, nearer than band 2, and below band 1's floor.
+  localparam real StraddleRatio = 1.1171 / 1.2345;
+  localparam real StraddleTop = 1.2345e9 / StraddleRatio;
+  localparam real StraddleVMid = 0.7 * 26.0 / 64.0;
+  localparam real StraddleKappa = 0.861;
+  localparam real StraddleCurvature = 7.87;
+
+  loop_harness #(.RatioFraction('he66666), .RingFrequency(StraddleTop), .RingRatio(StraddleRatio),
+                 .RingKappa(StraddleKappa), .RingCurvature(StraddleCurvature), .RingVMid(StraddleVMid))
+    straddle (.ref_clk(ref_clk), .rst_n(rst_n));
+
   loop_harness #(.Manual(1'b1), .BandPreset(19), .RingFrequency(SlipFrequency), .PumpScale(0.0))
     slip (.ref_clk(ref_clk), .rst_n(rst_n));
 
@@ -105,37 +118,35 @@ module logic_bench;
     end
   end
 
-  function automatic int nearest_band(input ring_t r, input real target);
-    int nearest;
-    nearest = 0;
-    for (int trial = 1; trial < 64; trial++)
-      if (magnitude(band_frequency(r, trial, level_volts(BandSearchLevel)) - target)
-          < magnitude(band_frequency(r, nearest, level_volts(BandSearchLevel)) - target))
-        nearest = trial;
-    return nearest;
+  // the fastest band at or below the target at the band search's level, band 63 where every band is faster
+  function automatic int slower_band(input ring_t r, input real target);
+    for (int trial = 0; trial < 64; trial++)
+      if (band_frequency(r, trial, level_volts(BandSearchLevel)) <= target) return trial;
+    return 63;
   endfunction
 
   // searches, trim and lock of a calibrated loop; an end band is the expected band where every band
-  // misses the target at the band search's level, or -1 where the nearest band is
+  // misses the target at the band search's level or two bands straddle it, or -1 where the band search's
+  // own choice is
   task automatic check_calibrated(input string name, input ring_t r, input real n_aim, input real rscale,
                                   input int end_band, input real lock_time, input int falls,
                                   input bit failed_calibration, input int band, input int level, input int code);
     real at_level, at_lock, ideal_level, level_code;
-    int  nearest;
-    nearest = nearest_band(r, n_aim * 100.0e6);
+    int  slower;
+    slower = slower_band(r, n_aim * 100.0e6);
     at_level = band_frequency(r, band, level_volts(BandSearchLevel));
     at_lock = lock_volts(r, band, n_aim * 100.0e6);
     ideal_level = at_lock * 64.0 / Vdd;
     level_code = ideal_code(n_aim, band_gain(r, band, level_volts(level)), rscale);
-    $display("%s: lock at %.1f us, %0d drops, band %0d (nearest %0d, %.2f%% off at level 26), level %0d (ideal %.2f), code %0d (%.1f at the level, %.1f at lock)",
-             name, lock_time * 1.0e6, falls, band, nearest, 100.0 * (at_level / (n_aim * 100.0e6) - 1.0), level,
+    $display("%s: lock at %.1f us, %0d drops, band %0d (%0d at or below the target, %.2f%% off at level 26), level %0d (ideal %.2f), code %0d (%.1f at the level, %.1f at lock)",
+             name, lock_time * 1.0e6, falls, band, slower, 100.0 * (at_level / (n_aim * 100.0e6) - 1.0), level,
              ideal_level, code, level_code, ideal_code(n_aim, band_gain(r, band, at_lock), rscale));
     check(!failed_calibration, $sformatf("%s calibration succeeds", name));
     check(lock_time > 0.0 && lock_time < 200.0e-6, $sformatf("%s locks from reset within 200 us", name));
     check(falls == 0, $sformatf("%s holds lock once declared", name));
     if (end_band < 0)
-      check(band >= nearest - 1 && band <= nearest + 1 && magnitude(at_level / (n_aim * 100.0e6) - 1.0) < 0.031,
-            $sformatf("%s band within one of the nearest", name));
+      check(band >= slower - 1 && band <= slower + 1 && magnitude(at_level / (n_aim * 100.0e6) - 1.0) < 0.031,
+            $sformatf("%s band within one of the fastest at or below the target", name));
     else
       check(band == end_band, $sformatf("%s band search ends on band %0d", name, end_band));
     check(magnitude(real'(level) - ideal_level) <= 1.0, $sformatf("%s level within one level step of the ideal", name));
@@ -312,6 +323,11 @@ module logic_bench;
     check_calibrated("high end of the control range", ring(SlowRing, Kappa, 0.0, VMid), high_end.target() / 100.0e6,
                      1.0, 0, high_end.lock_time, high_end.lock_falls, high_end.cal_fail, int'(high_end.band),
                      int'(high_end.level), int'(high_end.icp));
+
+    check_calibrated("two bands straddle the target below the faster band's floor",
+                     stepped_ring(StraddleTop, StraddleRatio, StraddleKappa, StraddleCurvature, StraddleVMid),
+                     straddle.target() / 100.0e6, 1.0, 2, straddle.lock_time, straddle.lock_falls, straddle.cal_fail,
+                     int'(straddle.band), int'(straddle.level), int'(straddle.icp));
 
     // the trim takes the gain at the level, where the tracking path holds the loop, not at the lock point
     begin

@@ -31,28 +31,45 @@ package loop_checks;
   // the ring model's band table
   typedef struct {
     real top;
+    real ratio;
     real kappa;
     real curvature;
     real v_mid;
   } ring_t;
 
-  function automatic ring_t ring(input real top, input real kappa, input real curvature, input real v_mid);
+  function automatic ring_t stepped_ring(input real top, input real ratio, input real kappa, input real curvature,
+                                         input real v_mid);
     ring_t made;
     made.top = top;
+    made.ratio = ratio;
     made.kappa = kappa;
     made.curvature = curvature;
     made.v_mid = v_mid;
     return made;
   endfunction
 
+  function automatic ring_t ring(input real top, input real kappa, input real curvature, input real v_mid);
+    return stepped_ring(top, BandRatio, kappa, curvature, v_mid);
+  endfunction
+
+  // flat past the turning point, as the model holds it
+  function automatic real held_volts(input ring_t r, input real volts);
+    real turn;
+    if (r.curvature == 0.0) return volts;
+    turn = r.v_mid - 0.5 * r.kappa / r.curvature;
+    if ((r.curvature > 0.0 && volts < turn) || (r.curvature < 0.0 && volts > turn)) return turn;
+    return volts;
+  endfunction
+
   function automatic real band_frequency(input ring_t r, input int code, input real volts);
     real offset;
-    offset = volts - r.v_mid;
-    return r.top * $pow(BandRatio, code) * (1.0 + r.kappa * offset + r.curvature * offset * offset);
+    offset = held_volts(r, volts) - r.v_mid;
+    return r.top * $pow(r.ratio, code) * (1.0 + r.kappa * offset + r.curvature * offset * offset);
   endfunction
 
   function automatic real band_gain(input ring_t r, input int code, input real volts);
-    return r.top * $pow(BandRatio, code) * (r.kappa + 2.0 * r.curvature * (volts - r.v_mid));
+    if (held_volts(r, volts) != volts) return 0.0;
+    return r.top * $pow(r.ratio, code) * (r.kappa + 2.0 * r.curvature * (volts - r.v_mid));
   endfunction
 
   // control voltage at which the band meets the target, by bisection below the curve's peak

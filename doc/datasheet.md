@@ -372,7 +372,7 @@ A write outside a register's range is clamped to the nearest end and sets the cl
 
 A write to control with start set leads from any state to bias settle, and start cleared leads from any state to idle. `track_hold` follows the state one cycle late.
 
-Band search is a binary search over the six band bits with the filter forced at level 26 (about 0.28 V), the middle of the window that the pump's compliance leaves where slow transistors meet low passives. Each trial counts divider edges at modulus 4 over 256 reference cycles, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The first window waits 750 reference cycles for C1 to follow the new level; the later ones wait 16, since only the band moves. The band chosen is the trial whose count was nearest the target. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The band search has no verdict of its own; the level search judges a miss.
+Band search is a binary search over the six band bits with the filter forced at level 26 (about 0.28 V), the middle of the window that the pump's compliance leaves where slow transistors meet low passives. Each trial counts divider edges at modulus 4 over 256 reference cycles, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The first window waits 750 reference cycles for C1 to follow the new level; the later ones wait 16, since only the band moves. The band chosen is the fastest trial whose count was at or below the target, which is the slower of the two bands that straddle it, so the level search always reaches the target from level 26 upwards (band 63 where every trial was faster, and the level search then looks below 26). The nearest band would not do at slow devices. There one band step at level 26 is 8.8 to 10.5%, while the fully starved ring tunes only 2.3 to 2.9% from level 26 down to 22, so a target just faster than the midpoint between two bands lies below the faster band's floor. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The band search has no verdict of its own; the level search judges a miss.
 
 Level search is a binary search over the six level bits in the chosen band (frequency rises with the level), each trial clamped into levels 22 to 42: from 0.2 V plus the preset code's forced step, up to the UP source's compliance less the Cs swing, at every corner. Each window of 256 cycles starts after the trim's 750-cycle wait, because C1 follows a new level through R1 + R1/8 with a 1.5 us (tt) to 2.1 us (ss) time constant; without the wait the search ends a level or more from the target. The level kept is the trial whose count was nearest the target, the lower on a tie. If that is level 22 or 42 and the target lies beyond it, one more window counts the level one step inside; when the end's error exceeds that one-step difference, no level comes within one level step of the target, so `cal_fail` is set and the loop closes on that band and level with the preset code, without a trim. With spread enabled both searches and the trim aim at the triangle's centre, N (1 - depth / 2), so the lock point moves only half the depth either side of the trim point.
 
