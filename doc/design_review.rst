@@ -388,3 +388,8 @@ The sixth review read a clean CI run of 464bd3b, its netlists, decks and logs, a
      - minor
      - The reference is a 100 kOhm binary-weighted resistor network with gated drivers (96 transistors in the cell); its error is under 15 uV, and offset and leakage together are under about 2 mV at three sigma.
      - Track bench: supply current with hold low and high, input offset sigma from the pair's area, leakage over gm (rows ``track_offset`` and ``track_leakage``).
+   * - DR57
+     - At slow devices a target just past two bands' midpoint lies below the nearer, faster band's floor.
+     - serious
+     - Band search keeps the fastest band at or below the target.
+     - Bench ``calibration``, rows ``sweep_*``; logic bench straddle case.

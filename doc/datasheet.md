@@ -372,7 +372,7 @@ A write outside a register's range is clamped to the nearest end and sets the cl
 
 A write to control with start set leads from any state to bias settle, and start cleared leads from any state to idle. `track_hold` follows the state one cycle late.
 
-Band search is a binary search over the six band bits with the filter forced at level 26 (about 0.28 V), the middle of the window that the pump's compliance leaves where slow transistors meet low passives. Each trial counts divider edges at modulus 4 over 256 reference cycles, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The first window waits 750 reference cycles for C1 to follow the new level; the later ones wait 16, since only the band moves. The band chosen is the fastest trial whose count was at or below the target, which is the slower of the two bands that straddle it, so the level search always reaches the target from level 26 upwards (band 63 where every trial was faster, and the level search then looks below 26). The nearest band would not do at slow devices. There one band step at level 26 is 8.8 to 10.5%, while the fully starved ring tunes only 2.3 to 2.9% from level 26 down to 22, so a target just faster than the midpoint between two bands lies below the faster band's floor. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The band search has no verdict of its own; the level search judges a miss.
+Band search is a binary search over the six band bits with the filter forced at level 26 (about 0.28 V), the middle of the window that the pump's compliance leaves where slow transistors meet low passives. Each trial counts divider edges at modulus 4 over 256 reference cycles, and keeps a bit while the count is at or above the target of 64 N (frequency falls as the code rises). The first window waits 750 reference cycles for C1 to follow the new level; the later ones wait 16, since only the band moves. The band chosen is the fastest trial whose count was at or below the target, which is the slower of the two bands that straddle it, so the level search always reaches the target from level 26 upwards (band 63 where every trial was faster, and the level search then looks below 26). The nearest band would not do at slow devices. There one band step at level 26 is 8.8 to 10.5%, while the fully starved ring tunes only 2.3 to 2.9% from level 26 down to 22, so a target between two bands but nearer the faster one can lie below that band's floor. When every trial was too slow, band 0 is counted in a seventh window, because the search never reaches it otherwise. The band search has no verdict of its own; the level search judges a miss.
 
 Level search is a binary search over the six level bits in the chosen band (frequency rises with the level), each trial clamped into levels 22 to 42: from 0.2 V plus the preset code's forced step, up to the UP source's compliance less the Cs swing, at every corner. Each window of 256 cycles starts after the trim's 750-cycle wait, because C1 follows a new level through R1 + R1/8 with a 1.5 us (tt) to 2.1 us (ss) time constant; without the wait the search ends a level or more from the target. The level kept is the trial whose count was nearest the target, the lower on a tie. If that is level 22 or 42 and the target lies beyond it, one more window counts the level one step inside; when the end's error exceeds that one-step difference, no level comes within one level step of the target, so `cal_fail` is set and the loop closes on that band and level with the preset code, without a trim. With spread enabled both searches and the trim aim at the triangle's centre, N (1 - depth / 2), so the lock point moves only half the depth either side of the trim point.
 
@@ -398,32 +398,50 @@ The logic is clean under Verilator's `-Wall` (`make logic-lint`) and is read and
 
 ### Logic bench
 
-The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) builds two Verilator binaries that run `ronspire_ctrl` around the real-number model of the analog blocks (`model/`), the tracking block included. `logic_bench` runs thirteen loops and a bare controller side by side for 230 us. `restart_bench` runs two loops with the automatic restart on until both have locked again after their restart (320 us in the run below), at most 400 us. Both take the ring table and the ideal level and code from `tests/logic/loop_checks.sv`. The model's parameters are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain at the level found.
+The logic bench (`make logic-bench`, and bench `logic` of `signoff run`) builds two Verilator binaries that run `ronspire_ctrl` around the real-number model of the analog blocks (`model/`), the tracking block included. `logic_bench` runs fourteen loops and a bare controller side by side for 230 us. `restart_bench` runs two loops with the automatic restart on until both have locked again after their restart (320 us in the run below), at most 400 us. Both take the ring table and the ideal level and code from `tests/logic/loop_checks.sv`. The model's parameters are the plan's typical figures (band 0 at 1.656 GHz and 0.981578 per band step at 0.31 V, gain 0.886 of the frequency per volt, R1 4 kOhm), scaled per case as the table says; they are not fitted to transistor benches. The ideal level and code of each case come from the same model: the level at which the chosen band meets the target, and the code that holds Icp R1 Kvco / N at 2 pi times 2.7 MHz with the gain at the level found.
 
 The cases with a drift speed it up some ten thousand times over a die's at 1 C/ms: the harness writes a flag time of 2 (5.12 us), runs the tracking path at a gm/C of 5e5 per second instead of 300, and from the close speeds the ring up 45% in 20 us, past the 39% that `vtrack` makes up by its low flag (a gain of 1.28 per volt on `vtrack`).
 
-From `signoff sim signoff/ronspire.toml logic` on the logic branch at 9d5cb2e, RTL on the real-number model with the plan's typical figures, not transistors (93 checks passed in the two binaries, none missed):
+From `signoff sim signoff/ronspire.toml logic` on dba61d6, RTL on the real-number model with the plan's typical figures, not transistors (99 checks passed in the two binaries, none missed):
 
 | Case | Result |
 |---|---|
-| N = 11.25, typical | locks 153.8 us after reset; band 20, the nearest; level 27 against an ideal 26.84; pump code 47 against 47.2 |
+| N = 11.25, typical | locks 153.8 us after reset; band 20, the fastest at or below the target at level 26; level 27 against an ideal 26.84; pump code 47 against 47.2 |
 | N = 11.25, DAC code against the pump pulse of the edge it follows | 7,615 pulses in lock, none more than 1.5 codes off, worst 1.01 |
-| N = 9.95, gain 1.66 times, R 1.2 times | locks at 153.9 us; band 25, the nearest; level 26 (25.64); code 23 (23.0) |
-| N = 12.5, gain 0.59 times, R 0.8 times | locks at 153.9 us; band 14, the nearest; level 25 (24.74); code 100 (99.4) |
+| N = 9.95, gain 1.66 times, R 1.2 times | locks at 153.9 us; band 26, the fastest at or below the target; level 27 (26.76); code 23 (23.4) |
+| N = 12.5, gain 0.59 times, R 0.8 times | locks at 153.9 us; band 15, the fastest at or below the target; level 28 (27.95); code 100 (101.2) |
+| two bands 9.5% apart straddle N = 11.90, the nearer and faster one's flat bottom above it (band 1 at 1.2345 GHz at level 26, 1.2054 GHz at its floor) | locks at 153.9 us; band 2, 6.13% below the target at level 26; level 31 (30.71); code 26 (26.2); the same case with the band search of ecd3d91 (`sh benches/logic_bench.sh`, by hand) set `cal_fail` on band 1 at level 22 and missed 5 checks |
 | ring fast enough that the target needs the lowest level | locks at 163.9 us, the latest from reset; band 63; level 22 (21.70), kept by the end check; code 45 (44.8) |
 | ring slow enough that the target needs the highest level | locks at 156.6 us; band 0; level 42 (41.60); code 54 (54.0) |
-| gain falling with `vctrl`, 31% higher 35 mV below 0.28 V | trimmed at level 26 (0.2844 V), locks at 0.2866 V; D 160; code 72 against 71.46 for the gain at the level (72.96 for the gain at the lock point) |
+| gain falling with `vctrl`, 31% higher 35 mV below 0.28 V | trimmed at level 26 (0.2844 V), locks at 0.2866 V; D 161; code 71 against 71.46 for the gain at the level (72.96 for the gain at the lock point) |
 | no band and level reach the target | `cal_fail` set, state failed, closed on band 0 at level 42 with the preset code 47, never locks |
 | loop 0.05% off, pump dead | never locks in 230 us (113 window misses) |
 | spread on at N = 10.000, 11.000, 12.000 (cold start with spread) | locks at 153.8 us and keeps lock; 0.494% down-spread; no step above 0.034% between 1 us windows |
 | spread on at N = 11.000, aim | search target 702 counts (702 at the centre, 704 at N); trim target 238.26 counts (238.27 at the centre); level 26 against 26.20 |
 | restart off, drift past the reach from the close, 8% jump of the ring's frequency at 180 us | the low flag from 162.1 us, one flag time expiry, no restart, state closed; the jump drops lock once and sets the lost flag, and the loop locks again without a restart; `vtrack` held at vdd / 2 through calibration and released 10 ns after the close |
-| N = 11.28, DAC 3% low and 300 nA leaking into Cs (lock at the edge of the phase window) | locks at 153.8 us and holds lock for the 7,614 reference cycles to the end; band 19, level 25, code 46; the divider edge falls 118.4 ps earlier than (2 + p) periods on average, as the charge balance gives (53.2 ps from the DAC, 65.2 ps from the leak at code 46), 0.5 ps rms about that; 4 of 7,615 edges in lock fall before their reference edge, the earliest by 48.6 ps, all with p of -1.88 or below, which the window test leaves out |
+| N = 11.28, DAC 3% low and 300 nA leaking into Cs (lock at the edge of the phase window) | locks at 153.8 us and holds lock for the 7,614 reference cycles to the end; band 20, level 27, code 47; the divider edge falls 117.1 ps earlier than (2 + p) periods on average, against 117.0 ps from the charge balance, 0.5 ps rms about that; 4 of 7,615 edges in lock fall before their reference edge, the earliest by 47.1 ps, all with p of -1.88 or below, which the window test leaves out |
 | registers on a bare controller | reset values, flag time 3906 with the restart and flag bits clear; clamps of ratio, band, pump code and flag time (0 to 1); a control bit above bit 4 and a write to address 15 flagged; the level register; clamp flag clear; control bit 4 turns the restart off; start 0 holds the loop open |
 | restart bench: drift past the reach from the close, gain 1.66 times | restart 5.14 us after the low flag rose, status bit 8 alone; first code 28, the preset 47 in use at the second trim, which chooses 28 (27.9 ideal) on band 39 at level 26; locks again 151.24 us after the restart; `vtrack` held at vdd / 2 through both calibrations |
 | restart bench: 8% jump of the ring's frequency at lock | lost lock restarts calibration at 153.9 us, status bit 9 alone; the second trim, from the preset 47, chooses 47 (47.1) on band 24 at level 27; locks again 151.15 us after the restart; `vtrack` held at vdd / 2 through both calibrations |
 
-The time from an automatic restart to lock is the `relock_us` row, at most 200 us: 151.24 us at worst. The simulation took 193 and 23 CPU seconds in the two binaries, about 4 minutes 30 seconds of CPU with both builds. The leak in the phase window case is above the 215 nA that the forcing network's off drivers leak at ss and 125 °C (forced bench). It runs at N = 11.28 because at 11.25 the modulator keeps p above -1.76 over the run's lock span, and no edge would fall before its reference edge. `make logic-trim` checks the trim's arithmetic alone against known codes (three differences, a gain falling with the level, which leaves the code alone, the largest code, codes beyond 255 and below 1, no forced difference and swapped forced counts) and that it counts two forced windows after their waits and no unforced window.
+The time from an automatic restart to lock is the `relock_us` row, at most 200 us: 151.24 us at worst. The simulation took 278 and 36 CPU seconds in the two binaries. The leak in the phase window case is above the 215 nA that the forcing network's off drivers leak at ss and 125 °C (forced bench). It runs at N = 11.28 because at 11.25 the modulator keeps p above -1.76 over the run's lock span, and no edge would fall before its reference edge. `make logic-trim` checks the trim's arithmetic alone against known codes (three differences, a gain falling with the level, which leaves the code alone, the largest code, codes beyond 255 and below 1, no forced difference and swapped forced counts) and that it counts two forced windows after their waits and no unforced window.
+
+### Calibration sweep
+
+The bench `calibration` (`benches/calibration_sweep.py`) runs the logic's band search, level search and trim, as `benches/ring_search.py` mirrors them, on the ring with its eight buffers counted at the corner with `vtrack` at vdd / 2, for every N from 9.95 to 12.5 in steps of 0.01 with the spread off and on (512 calibrations). The counts are quantised as the logic's windows quantise them, and each point of the ring is counted once, so the sweep costs about 60 to 130 ring runs of one point. For each calibration it checks that `cal_fail` stays low, that the band's counted frequencies at levels 22 and 42 bracket N f_ref and the bottom of the spread, and that the sampled-loop model after trim gives 3 to 5 MHz at the lock point's local gain (the quadratic through the trim's counted points and its level) and the trimmed code's share of the pump's UP current there, from the pump bench's DC sweep with its bias cell. The slow and cold crossing (ss devices, 0.665 V, R and C 20% high, -40 °C) has rows of its own.
+
+From `signoff sim signoff/ronspire.toml calibration` at each corner on the sources of dba61d6 (transistor counts, model bandwidth):
+
+| Figure | tt | ss | ff | ss at -40 °C |
+|---|---|---|---|---|
+| failed calibrations of 512 (row `sweep_calibration_failures`) | 0 | 0 | 0 | 0 |
+| band short of the target or the spread's bottom (row `sweep_reach`) | 0 | 0 | 0 | 0 |
+| bandwidth after trim (row `sweep_bandwidth`, 3 to 5 MHz) | 3.64 to 4.61 MHz | 3.65 to 4.56 MHz | 3.48 to 4.64 MHz | 3.18 to 4.79 MHz |
+| largest peaking | 0.49 dB | 1.01 dB | 0.59 dB | 1.20 dB |
+| bands, levels, codes chosen | 10 to 15, 26 to 30, 27 to 39 | 4 to 7, 26 to 33, 26 to 37 | 25 to 37, 26 to 28, 33 to 45 | 1 to 3, 26 to 31, 18 to 51 |
+| ring runs, CPU | 90, 694 s | 89, 540 s | 130, 1,163 s | 56, 470 s |
+
+With the band search that kept the nearest band (the same bench on the search of ecd3d91), 26 calibrations failed at ss (N = 11.40 to 11.52 with the spread off, 11.43 to 11.55 with it on) and 113 at ss and -40 °C (N = 10.39 to 10.66 and 11.59 to 11.86 off, 10.41 to 10.69 and 11.62 to 11.89 on), and the bandwidth fell to 2.95 and 1.06 MHz where the loop locked below level 22 (failure note on the band search's straddle).
 
 ## Model
 
