@@ -213,22 +213,48 @@ def compare(results, figures, table):
     """The logic's band, level and code against the mirror's. The logic's windows count one edge more or
     fewer than the mirror's with the divider's phase, so a level one away is no mismatch; its code is then
     judged against the trim at the logic's level on the curve the logic ran on. A mismatch is a different
-    outcome or band, a level more than one away or a code more than one away. Returns the mismatches and
+    outcome or band, a level more than one away or a code more than one away; a neighbouring band is no
+    mismatch where the faster one counts the target or one above. Returns the mismatches and
     the code to run each case at, the logic's where it calibrated."""
     mismatches, codes = [], []
     for result in results:
         logic = logic_choice(figures, result["ratio"], result["spread"])
         failed = bool(logic["cal_fail"])
-        if failed != result["cal_fail"] or logic["band"] != result["band"]:
+        band = int(logic["band"])
+        if failed != result["cal_fail"] or not same_band(result, band, table):
             mismatches.append(result)
         elif not failed:
             level = int(logic["level"])
-            expected = result["code"] if level == result["level"] else \
-                ring_search.code_at_level(result, level, table[result["band"]])
-            if abs(level - result["level"]) > 1 or abs(logic["code"] - expected) > 1:
+            expected_level = result["level"] if band == result["band"] else nearest_level(result, table[band])
+            expected = result["code"] if (band, level) == (result["band"], result["level"]) else \
+                ring_search.code_at_level(result, level, table[band])
+            if abs(level - expected_level) > 1 or abs(logic["code"] - expected) > 1:
                 mismatches.append(result)
         codes.append(result["code"] if failed else int(logic["code"]))
     return mismatches, codes
+
+
+def same_band(result, band, table):
+    """The logic's band against the mirror's: the band search keeps the faster of two neighbours only when
+    its count is at or below the target, and a window counts one edge more or fewer than the nearest whole
+    number, so where that count on the curve the logic ran on is the target or one above, either neighbour
+    is the logic's choice."""
+    if band == result["band"]:
+        return True
+    if abs(band - result["band"]) != 1:
+        return False
+    faster = min(band, result["band"])
+    voltage = ring_search.level_voltage(ring_search.BAND_LEVEL, result["vdd"])
+    count = ring_search.window_count(np.polyval(table[faster], voltage), ring_search.SEARCH_WINDOW)
+    return 0 <= count - ring_search.search_target(result["word"]) <= 1
+
+
+def nearest_level(result, curve):
+    """The level of the window whose frequency on the curve is nearest the calibration's aim."""
+    aim = ring_search.search_target(result["word"]) / ring_search.SEARCH_WINDOW
+    low, high = ring_search.LEVEL_CODES
+    return min(range(low, high + 1),
+               key=lambda level: abs(np.polyval(curve, ring_search.level_voltage(level, result["vdd"])) - aim))
 
 
 def cold_start(figures):

@@ -415,6 +415,20 @@ def test_compare_counts_mismatches_and_takes_the_logics_code(monkeypatch):
     assert [(result["ratio"], result["spread"]) for result in mismatches] == \
         [(9.95, True), (11.25, False), (11.25, True), (12.5, False)]
     assert codes[1] == results[1]["code"] and codes[5] == results[5]["code"] + 1
+    # at 9.95 with the spread on band 29 counts 636 against 635 and the mirror keeps band 30: the logic may
+    # count 635 there and keep 29, at band 29's own level; at 11.25 band 22 counts 724 against 718 and may not
+    spread_on = results[1]
+    faster = spread_on["band"] - 1
+    level = model.nearest_level(spread_on, table[faster])
+    code = ring_search.code_at_level(spread_on, level, table[faster])
+    for band, level, code, mismatched in ((faster, level, code, False), (faster, level + 2, code, True),
+                                          (faster, level, code + 2, True), (spread_on["band"] + 1, level, code, True)):
+        mismatches, _ = model.compare(results, logic_as(results, {("band_spread", 9.95): band,
+                                                                  ("level_spread", 9.95): level,
+                                                                  ("code_spread", 9.95): code}), table)
+        assert (spread_on in mismatches) is mismatched
+    mismatches, _ = model.compare(results, logic_as(results, {("band", 11.25): results[2]["band"] - 1}), table)
+    assert results[2] in mismatches
 
 
 def test_cold_start_worst_over_calibrated_runs():

@@ -73,6 +73,7 @@ From a fresh machine with the tools below, in a clone of this repository:
 | the closed loop at the typical corner (about 18 minutes) | `make bench-settle CORNER=tt` |
 | the tests | `make test` |
 | the tracking cell and the ring's reach against its drift at one corner (about 2.5 CPU minutes) | `make bench-track CORNER=tt` |
+| calibration over N = 9.95 to 12.5 in steps of 0.01 on the ring counted at ss, and at ss and -40 °C (about 9 and 8 CPU minutes) | `make bench-calibration CORNER=ss` |
 
 The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 20.4 CPU minutes at tt in the CI run of e72cbb5, of which the phase step took 18.8. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 25.8 CPU minutes at tt in the CI run of 2ef5ba3, and the settle run 29.1. `make logic-bench` runs the control logic around the real-number model (about five minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start, spread and the noise budget (about eight minutes).
 
