@@ -55,8 +55,8 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | track_offset (the project's own) | at most 0.7 mV sigma | 0.554 | 0.590 | 0.535 | track | estimate from the matched pairs' areas |
 | temperature_hold (the project's own) | C1 within 2 mV of the level | 1.76 | 1.95 | 1.70 | model | slow model, ramps at 0.1 °C/ms after a calibration at either end |
 | temperature_flags (the project's own) | no end flag | 0 | 0 | 0 | model | slow model |
-| temperature_bandwidth (the project's own) | 3 to 5 MHz | 3.04 to 9.05 | 2.66 to 5.55 | 3.76 to 4.42 | model | sampled-loop model at the slow model's states at -40, 25 and 125 °C; unmet, in `signoff/pending` |
-| temperature_peaking (the project's own) | at most 2 dB | 3.26 | 1.83 | 0.56 | model | the same states; unmet, in `signoff/pending` |
+| temperature_bandwidth (the project's own) | 3 to 5 MHz | 3.04 to 4.69 | 2.66 to 5.55 | 3.76 to 4.42 | model | sampled-loop model at the slow model's states at -40, 25 and 125 °C; unmet at ss, in `signoff/pending` |
+| temperature_peaking (the project's own) | at most 2 dB | 0.53 | 1.83 | 0.56 | model | the same states |
 | temperature_snapshot_lock (the project's own) | 6 of 6 states hold lock | 6 | 6 | 6 | model | real-number models with the real logic, started in lock at the slow model's states, 100 us each |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
