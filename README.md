@@ -58,11 +58,13 @@ Figures are from transistors on the schematic netlists (nothing analog is drawn)
 | temperature_bandwidth (the project's own) | 3 to 5 MHz | 3.04 to 4.69 | 2.66 to 5.55 | 3.76 to 4.42 | model | sampled-loop model at the slow model's states at -40, 25 and 125 °C; unmet at ss, in `signoff/pending` |
 | temperature_peaking (the project's own) | at most 2 dB | 0.53 | 1.83 | 0.56 | model | the same states |
 | temperature_snapshot_lock (the project's own) | 6 of 6 states hold lock | 6 | 6 | 6 | model | real-number models with the real logic, started in lock at the slow model's states, 100 us each |
+| sweep_calibration_failures, sweep_reach (the project's own) | 0 over N = 9.95 to 12.5 in steps of 0.01, spread off and on | 0, 0 | 0, 0 (0, 0 at -40 °C) | 0, 0 | calibration | the logic's searches and trim on the ring counted at the corner |
+| sweep_bandwidth (the project's own) | 3 to 5 MHz after trim | 3.64 to 4.61 | 3.65 to 4.56 (3.18 to 4.79 at -40 °C) | 3.48 to 4.64 | calibration | sampled-loop model at each lock point of the sweep |
 | routing and slack of the logic | as specified | not built | | | flow | |
 
-The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.27 us at tt, 0.28 us at ss and 1.34 us at ff, with the tracking cell released on the filter's C1 node, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -71.1, -74.0 and -70.8 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 3.18 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current for the ring's gain at that level, where the tracking path then holds the loop, and declares lock within 164.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.66 to 4.21 MHz at tt, 3.40 to 3.93 MHz at ss and 3.77 to 4.22 MHz at ff. The ring is fully starved through `vctrl` and `vtrack` and four times the size that set its tuning (about 2.1 mW at tt), sized by the noise budget: from its impulse sensitivity (charge kicks in one transient) and `.noise` of its devices at frozen bias points it makes -99.6 dBc/Hz at 1 MHz free-running, and with the front end's `.noise`, the filter resistors, the sampling switch, an assumed reference floor and the modulator's own sequence, all through the sampled loop, the estimated jitter from 1 to 100 MHz is 2.44 ps at tt with the spread off and 2.45 ps with it on. The clock buffers switch near the middle of the starved ring's swing, which brings the quadrature mismatch over 30 seeds to 3.63 ps at the farthest lane. The tracking path's reach covers at least 1.44 times the ring's drift from -40 to 125 °C at every corner, and the slow model holds C1 within 1.95 mV of the trim level through 0.1 °C/ms ramps over the whole range after a calibration at either end, with no end flag; the bandwidth at those states still moves with temperature (3.04 to 9.05 MHz at tt), which is open. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
+The closed loop settles with the front end as transistors (bias, PFD, pump, DAC and filter) and the oscillator, divider and retimer fitted to their transistor benches at each corner: after a 500 ps reference step it stays within 10 ps from 1.27 us at tt, 0.28 us at ss and 1.34 us at ff, with the tracking cell released on the filter's C1 node, and the coherent part of `vctrl` at the reference frequency gives a reference spur of -71.1, -74.0 and -70.8 dBc. The loop filter's forcing network ends on the sampling capacitor, so what its off drivers leak at 125 °C is sampled with the pump's charge instead of ramping C2 between samples (-55.4 dBc at ss before). The loop as transistors (`pll_core`, with the spine's first stage as the buffers' load, the modulator through `d_cosim`) runs ten reference cycles from a preset lock with the reference 200 ps early at every corner: no count error, and `vctrl` moves the right way. Loop and spine draw 3.18 mW at tt, the spine's share from a short run of ring, buffers, spine and lanes in the same bench. The control logic calibrates itself where the loop will lock: from reset it searches the band with the filter forced at level 26 (about 0.28 V), then the forcing level in that band, trims the pump current for the ring's gain at that level, where the tracking path then holds the loop, and declares lock within 164.2 us at every corner for N = 9.95, 11.25 and 12.5 with the spread off and on, in the real-number model of the loop on the ring counted at the corner. The sampled-loop model at each lock point's own gain and the logic's code gives 3.66 to 4.21 MHz at tt, 3.40 to 3.93 MHz at ss and 3.77 to 4.22 MHz at ff. The ring is fully starved through `vctrl` and `vtrack` and four times the size that set its tuning (about 2.1 mW at tt), sized by the noise budget: from its impulse sensitivity (charge kicks in one transient) and `.noise` of its devices at frozen bias points it makes -99.6 dBc/Hz at 1 MHz free-running, and with the front end's `.noise`, the filter resistors, the sampling switch, an assumed reference floor and the modulator's own sequence, all through the sampled loop, the estimated jitter from 1 to 100 MHz is 2.44 ps at tt with the spread off and 2.45 ps with it on. The clock buffers switch near the middle of the starved ring's swing, which brings the quadrature mismatch over 30 seeds to 3.63 ps at the farthest lane. The tracking path's reach covers at least 1.44 times the ring's drift from -40 to 125 °C at every corner, and the slow model holds C1 within 1.95 mV of the trim level through 0.1 °C/ms ramps over the whole range after a calibration at either end, with no end flag; the bandwidth at those states still moves with temperature at ss (2.66 to 5.55 MHz), which is open. The forcing network is a 6-bit conductance DAC whose Thevenin resistance stays within 0.37% of R1/8 at every code, and the forced step of pump and filter follows Icp R1/8 within 0.33%, which is the trim's premise. The divider's full sweep of 147 ordered modulus pairs counts right at tt, ss and ff (`make divider-sweep`, outside CI). The cancellation DAC's units are long enough (12 fins at 2.4 um, about 1% current sigma) that its mismatch, through the modulator's own code sequence and the sampled loop, leaves at most 0.50 ps over 30 seeds at tt (0.19 ps median), where the first cut's weak-inversion units left 13.4 ps; the pump's UP gate and `vbn` are filtered, so its in-band floor is -115.1 dBc/Hz at tt, set by the UP source itself, where the replica loop's noise had held it at -100.2.
 
-The figures above are from the CI run of 2ef5ba3 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, 70 minutes), which gave SIGNOFF OPEN: `make test` passed, 40 of the 45 rows were met, the five that were not (`temperature_bandwidth`, `temperature_peaking` and the three flow rows) stand in `signoff/pending`, and all three planted faults were caught. `.ci/run` printed 290.1 CPU minutes. In the CI run of c867469 the ten-cycle lock run had moved `vctrl` the wrong way at every corner: its start run, which predicts the divider edges, held `vtrack` through 5 kOhm alone from 0 V, and its ring fell 220 ps behind the ten-cycle run's, where `vtrack` sits on the track cell's 150 pF; the start run now carries that capacitor (failure note on the lock run's start run). The same run's spine fault went uncaught, because the patched spine deck's operating point failed at ff; the spine decks now carry `rshunt=1e9`. The track cell's reference is now a weighted resistor network, which cut the cell from 323 to 96 transistors and the settle run's step at tt from 1,946 to 1,573 CPU seconds. The datasheet, `doc/datasheet.md`, gives every block's bench figures, the tracking path, the noise budget by source, the crossings and the doubled wire loads (both run before the tracking path).
+The figures above are from the CI run of f06f3a5 (`.ci/run` on a fresh clone with an empty HOME, 8 cores, 76 minutes), which gave SIGNOFF OPEN: `make test` passed, 47 of the 51 rows were met, the four that were not (`temperature_bandwidth` at ss and the three flow rows) stand in `signoff/pending`, and all three planted faults were caught. `.ci/run` printed 361.3 CPU minutes. The band search now keeps the fastest band at or below the target, which leaves every target at or above level 26: with the nearest band, targets between two bands but nearer the faster one fell below that band's floor at slow devices, and the calibration sweep at ss set `cal_fail` for 26 of its 512 calibrations (113 at ss and -40 °C). The slower band also brought `temperature_peaking` under 2 dB and `temperature_bandwidth` within 3 to 5 MHz at tt. The CI run of 2ef5ba3, before the sweep and with the nearest band, took 70 minutes and 290.1 CPU minutes. In the CI run of c867469 the ten-cycle lock run had moved `vctrl` the wrong way at every corner: its start run, which predicts the divider edges, held `vtrack` through 5 kOhm alone from 0 V, and its ring fell 220 ps behind the ten-cycle run's, where `vtrack` sits on the track cell's 150 pF; the start run now carries that capacitor (failure note on the lock run's start run). The same run's spine fault went uncaught, because the patched spine deck's operating point failed at ff; the spine decks now carry `rshunt=1e9`. The track cell's reference is now a weighted resistor network, which cut the cell from 323 to 96 transistors and the settle run's step at tt from 1,946 to 1,573 CPU seconds. The datasheet, `doc/datasheet.md`, gives every block's bench figures, the tracking path, the noise budget by source, the crossings and the doubled wire loads (both run before the tracking path).
 
 ## Running it
 
@@ -77,7 +79,7 @@ From a fresh machine with the tools below, in a clone of this repository:
 
 The settle run at tt counts the ring at the band, level and trim that the logic's searches pick, fits the behavioural oscillator and divider of the plain deck `benches/settle.sp` to the ring and divider runs, finds the front end's lock gap, and then runs the phase step with the front end as transistors: 20.4 CPU minutes at tt in the CI run of e72cbb5, of which the phase step took 18.8. `make loop-step1` closes the same loop with every block behavioural in a few seconds, and `make bench-lock CORNER=tt` runs the loop as transistors for ten reference cycles from a preset lock (the plain deck `benches/lock.sp`), 25.8 CPU minutes at tt in the CI run of 2ef5ba3, and the settle run 29.1. `make logic-bench` runs the control logic around the real-number model (about five minutes), and `make bench-model CORNER=tt` fits the model at a corner and gives bandwidth, peaking, cold start, spread and the noise budget (about eight minutes).
 
-The CI run of 2ef5ba3 took 70 minutes on 8 cores and 290.1 CPU minutes, which `.ci/run` prints before the verdict, with the settle and lock benches at 20 to 30 CPU minutes a corner; before the tracking path the CI run of 98ebc26 took 39 minutes and 185.5 CPU minutes, and earlier runs took 181.0 (e72cbb5), 224.4 (8da7b5b) and 225.4 (405f31e, whose DAC fault stopped in the noise budget) CPU minutes. 200 CPU minutes would let the run end inside CI's 120 minutes on two cores. The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, `make crossings` and `make wire-loads` run the crossings and the doubled wire loads outside CI, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
+The CI run of f06f3a5 took 76 minutes on 8 cores and 361.3 CPU minutes, which `.ci/run` prints before the verdict, with the settle and lock benches at 20 to 30 CPU minutes a corner and the calibration sweep at 6 to 17 (2ef5ba3, without the sweep: 70 minutes, 290.1); before the tracking path the CI run of 98ebc26 took 39 minutes and 185.5 CPU minutes, and earlier runs took 181.0 (e72cbb5), 224.4 (8da7b5b) and 225.4 (405f31e, whose DAC fault stopped in the noise budget) CPU minutes. 200 CPU minutes would let the run end inside CI's 120 minutes on two cores. The flow bench is not in CI yet, and with it the plan expects 200 to 245 CPU minutes, so the two-core case stays on the open list (`ci_cpu_budget`). `make` netlists every schematic with xschem and builds the logic's cosimulation libraries and the model bench. `make bench-NAME CORNER=ss` runs one bench at one corner, `make crossings` and `make wire-loads` run the crossings and the doubled wire loads outside CI, and `make plots` redraws the plots in `doc/`. CI (`.ci/run`) builds everything, runs `make test` and then `signoff run signoff/ronspire.toml`.
 
 ## Tools
 

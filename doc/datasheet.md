@@ -136,12 +136,12 @@ The slow model (`benches/slow_model.py`, in the model bench) holds the main loop
 
 | Slow model (model bench) | tt | ss | ff |
 |---|---|---|---|
-| worst distance of C1 from the level over the ramps (row `temperature_hold`, at most 2 mV) | 1.754 mV | 1.942 mV | 1.705 mV |
+| worst distance of C1 from the level over the ramps (row `temperature_hold`, at most 2 mV) | 1.762 mV | 1.955 mV | 1.701 mV |
 | ramps with an end flag set (row `temperature_flags`) | 0 | 0 | 0 |
-| bandwidth at the tracked states (row `temperature_bandwidth`, 3 to 5 MHz) | 3.78 to 5.77 MHz | 2.66 to 6.07 MHz | 3.73 to 4.41 MHz |
-| peaking at the tracked states (row `temperature_peaking`, at most 2 dB) | 0.40 to 1.02 dB | 0.37 to 2.30 dB | 0.51 to 0.57 dB |
+| bandwidth at the tracked states (row `temperature_bandwidth`, 3 to 5 MHz) | 3.04 to 4.69 MHz | 2.66 to 5.55 MHz | 3.76 to 4.42 MHz |
+| peaking at the tracked states (row `temperature_peaking`, at most 2 dB) | 0.40 to 0.53 dB | 0.37 to 1.83 dB | 0.51 to 0.56 dB |
 
-The tt and ff columns are `signoff sim` runs of the model bench on the slow model's branch (ring of 210f7bd), the ss column on 0e81867 (ring of 7a4016e). The bandwidth rows miss: the pump's reference rises about 1.68 times from -40 to 125 °C while the starved ring's gain at the tracked state falls only about 13%, so a loop calibrated at -40 °C reaches 5.77 MHz at 125 °C at tt, and one calibrated at 125 °C falls to 2.66 MHz at -40 °C at ss. They stand in `signoff/pending`. Lock in the full real-number model from those states is not built.
+The table is the model bench in the CI run of f06f3a5, where the band search keeps the slower of two bands. The bandwidth row misses at ss: the pump's reference rises about 1.68 times from -40 to 125 °C while the starved ring's gain at the tracked state moves far less, so a loop calibrated at 125 °C falls to 2.66 MHz at -40 °C, and one calibrated at -40 °C reaches 5.55 MHz at 125 °C. It stands in `signoff/pending`. With the nearest band the same bench gave 3.04 to 9.05 MHz and up to 3.26 dB at tt (CI run of 2ef5ba3), because the -40 °C calibration there sat at level 23, where the cold, fully starved ring's gain is low.
 
 ## Divider
 
@@ -430,7 +430,7 @@ The time from an automatic restart to lock is the `relock_us` row, at most 200 u
 
 The bench `calibration` (`benches/calibration_sweep.py`) runs the logic's band search, level search and trim, as `benches/ring_search.py` mirrors them, on the ring with its eight buffers counted at the corner with `vtrack` at vdd / 2, for every N from 9.95 to 12.5 in steps of 0.01 with the spread off and on (512 calibrations). The counts are quantised as the logic's windows quantise them, and each point of the ring is counted once, so the sweep costs about 60 to 130 ring runs of one point. For each calibration it checks that `cal_fail` stays low, that the band's counted frequencies at levels 22 and 42 bracket N f_ref and the bottom of the spread, and that the sampled-loop model after trim gives 3 to 5 MHz at the lock point's local gain (the quadratic through the trim's counted points and its level) and the trimmed code's share of the pump's UP current there, from the pump bench's DC sweep with its bias cell. The slow and cold crossing (ss devices, 0.665 V, R and C 20% high, -40 °C) has rows of its own.
 
-From `signoff sim signoff/ronspire.toml calibration` at each corner on the sources of dba61d6 (transistor counts, model bandwidth):
+From `signoff sim signoff/ronspire.toml calibration` at each corner on the sources of dba61d6 (transistor counts, model bandwidth); the CI run of f06f3a5 gave the same figures, at 560, 446, 1,016 and 364 CPU seconds:
 
 | Figure | tt | ss | ff | ss at -40 °C |
 |---|---|---|---|---|
